@@ -1,0 +1,56 @@
+# isochron-wire: characterisation of IHP SG13G2 cells from our own ngspice runs
+
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+JOBS ?= $(shell nproc)
+
+CELLS := sg13g2_inv_1 sg13g2_nand2b_1
+SAMPLE := sg13g2_inv_1 sg13g2_nand2b_1
+REFERENCE := tt_1p20V_25C
+NEW := ss_1p08V_150C
+CORNERS := $(REFERENCE) $(NEW)
+
+.PHONY: all test unit sample signoff pending bench reports clean
+
+all: $(BIN)/isochron
+	$(BIN)/isochron waveform --corner $(REFERENCE)
+	$(BIN)/isochron characterise --corner $(REFERENCE) --cells $(CELLS) -j $(JOBS) \
+		--out lib/reference/$(REFERENCE).lib --report build/reports/$(REFERENCE).json
+	$(foreach corner,$(NEW),$(BIN)/isochron characterise --corner $(corner) --cells $(CELLS) -j $(JOBS) \
+		--out lib/$(corner).lib --report build/reports/$(corner).json &&) true
+	$(MAKE) sample signoff reports
+
+$(BIN)/isochron: pyproject.toml
+	$(PYTHON) -c 'import sys; assert sys.version_info >= (3, 11), "isochron needs Python 3.11 or newer"'
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+test: $(BIN)/isochron
+	$(MAKE) unit sample signoff pending
+
+unit: $(BIN)/isochron
+	$(BIN)/python -m pytest -q
+
+sample: $(BIN)/isochron
+	$(foreach corner,$(CORNERS),$(BIN)/isochron characterise --corner $(corner) --cells $(SAMPLE) -j $(JOBS) \
+		--out build/sample/$(corner).lib --report build/sample/$(corner).json &&) true
+
+signoff:
+	signoff run signoff/sg13g2.toml | tee build/signoff.log
+	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+pending: $(BIN)/isochron
+	$(BIN)/isochron pending signoff/pending
+
+reports: $(BIN)/isochron
+	$(foreach corner,$(CORNERS),$(BIN)/isochron report --corner $(corner) --summary build/reports/$(corner).json \
+		--signoff build/signoff/sg13g2/report.json --out reports/$(corner).md &&) true
+
+bench: $(BIN)/isochron
+	$(BIN)/isochron bench --corners $(CORNERS) --cells $(CELLS) -j $(JOBS) --out reports/bench.md
+
+clean:
+	rm -rf build

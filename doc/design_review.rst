@@ -1,0 +1,164 @@
+Design review findings
+======================
+
+The plan (*isochron-wire architecture*) has had two reviews, *Design review of the architecture*
+(findings R1 to R10) and *Cases from a second review of the plan* (S1 to S3, its cases 1 to 3).
+The table holds every finding of both reviews with the failing case, its severity, the fix and the
+test or run that covers it. A finding whose part is not built yet says so, and that part has a row
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - The lowest load points of ``sg13g2_ebufn_2`` (1, 1.89 and 3.55 fF) lie below its declared Z
+       capacitance (4.5 fF rise, 7.4 fF fall at tt). Taking that capacitance off the index asks for
+       external capacitors of -3.5 to -0.7 fF in three or four columns of every table. One offset
+       shared by both edges would also leave rising Z 1.45 fF too light, which is 6.9 % of a 63 ps
+       delay.
+     - External capacitors run from 1 fF to 300 fF in every table. The index is written as the
+       external capacitor plus ``rise_capacitance`` in rise tables and plus ``fall_capacitance`` in
+       fall tables, and a negative external capacitor is refused (*isochron-wire architecture*,
+       "Tables and the speed-up").
+     - Not built yet. ``sg13g2_ebufn_2`` has a row in ``signoff/pending``, and the rule in the fix
+       is kept for it.
+   * - R2
+     - high
+     - A copy of the shipped header brings along ``default_operating_conditions``,
+       ``default_wire_load`` and ``default_wire_load_selection``, which name groups that our
+       libraries do not contain. OpenSTA warns about each of them and signoff's ``liberty`` check
+       allows no warning, so every library would fail.
+     - Only thresholds, slew derate and units are taken from the shipped header. An attribute that
+       names a group is generated from the groups we write or is left out (*isochron-wire
+       architecture*, "Liberty header").
+     - Built. The writer (``isochron/liberty/writer.py``) writes ``default_operating_conditions``
+       only for the ``operating_conditions`` group that it writes, and it writes no wire_load
+       attribute. ``tests/test_writer.py`` reads a written library into OpenSTA and fails on any
+       warning. In a run of ``signoff run signoff/sg13g2.toml`` the ``liberty`` check read both
+       committed libraries without a warning.
+   * - R3
+     - high
+     - CI rebuilt three cells into a corner file and ``[[rebuilt]]`` compared it with the committed
+       seven-cell file. The two could not be equal, so CI would fail on every landing. The tt
+       reference library that signoff's ``reference`` check needs had not been committed.
+     - A sample library per corner, made by the same writer, is committed and ``[[rebuilt]]``
+       points at it. The tt reference library is committed for signoff (*isochron-wire
+       architecture*, "CI").
+     - Built. CI rebuilds the sample into ``build/sample`` and ``[[rebuilt]]`` compares it with
+       ``lib/sample``. The committed ``lib/reference/tt_1p20V_25C.lib`` is judged by signoff's
+       ``reference`` check.
+   * - R4
+     - medium
+     - Timed with the worst side state merged, ``sg13g2_a221oi_1`` A1 rise reads 0.135 ns instead of
+       the 0.113 ns of the ring's own state (B1 = B2 = 0). OpenSTA also times the default
+       ``non_unate`` arc of ``sg13g2_xnor2_1`` next to its ``when`` arc. Worked out on the kit
+       tables, the ring period comes out 3.4 % to 3.9 % long at three corners and 5.8 % long with
+       both effects, a third of the 10 % gate.
+     - One ``when`` group per side state, merged by the rule of R10, plus a default group. In the
+       ring STA the tied pins get ``set_case_analysis`` and ``sta_cond_default_arcs_enabled`` is 0
+       (*isochron-wire architecture*, "Arcs" and "Ring prediction").
+     - Not built yet. The ring has a row in ``signoff/pending``. Arcs are already enumerated per
+       side state (``isochron/arcs/logic.py``, tested in ``tests/test_logic.py``), and the ``when``
+       groups will be built on that.
+   * - R5
+     - medium
+     - The cache key held only the deck text and the top-level model file. A change to how the
+       disable point is measured in Python, or a kit update inside a nested model file
+       (``sg13g2_moslv_mod.lib``, included by ``cornerMOSlv.lib``) or in ``psp103.osdi``, would
+       bring back stale numbers, and cells that were not run again would reach ``lib/`` unchecked.
+     - The key also depends on every nested model file, on each OSDI module and on the measurement
+       code with its parameters (*isochron-wire architecture*, "Simulation session").
+     - Built. The key in ``isochron/spice/cache.py`` holds the deck text, the alter and analysis
+       lines, the ngspice version, a digest of every model file reached through nested ``.lib``
+       and ``.include`` lines, each OSDI module, and a digest of the measurement code and
+       parameters. ``tests/test_cache.py`` changes a nested model file, an OSDI file and the
+       measurement digest in turn and expects a new key each time. ``tests/test_characterise.py``
+       characterises a corner twice and expects zero runs on the second pass and an identical
+       library.
+   * - R6
+     - medium
+     - ``global_placement`` has no seed option and gives the same placement each time, so a second
+       placement "with another seed" either stops with an error or repeats the first. The median
+       wire-load error is then 0 % by construction and the gate cannot fail.
+     - The second placement uses another ``place_pins`` random seed and another target density,
+       and a check asserts that the two sets of half-perimeters differ (*isochron-wire
+       architecture*, "Wires").
+     - Not built yet. Wire-load models have a row in ``signoff/pending`` that carries this rule.
+   * - R7
+     - medium
+     - The separable fill was budgeted as a fourfold saving. With the kit tables as a stand-in and
+       the unseen-point check at the table corners, 1 of 49 timing groups passes at tt, and a table
+       that falls back costs 106 runs (19 + 8 + 75 + 4) against 108 for a checked full grid.
+     - Every arc is budgeted at full-grid cost. The table corners are run first, so a miss falls
+       back at once, and the sign fault is caught on an analytic separable table
+       (*isochron-wire architecture*, "Tables and the speed-up" and "Budgets").
+     - Not built yet. The fill has a row in ``signoff/pending``. Until it is built, every table is
+       filled from the full 10 x 10 grid and the budgets count full-grid cost.
+   * - R8
+     - medium
+     - A 4 ns window was assumed for every run. ``sg13g2_a221oi_1`` A1 rise at 2.5074 ns and 300 fF
+       at slow 1.08 V and 125 C needs at least 10 ns (a 4.18 ns ramp, a 5.08 ns delay and a 5.75 ns
+       slew). About 23 % of its rise points would not reach 80 %, and the cell would be dropped.
+     - The stop time is set from the neighbouring point's delay and slew plus three output slews.
+       A run that does not complete is repeated with the window doubled, up to four times, and the
+       point then fails (*isochron-wire architecture*, "Simulation session").
+     - Built in ``isochron/arcs/cellrun.py``, where the neighbouring smaller load gives the delay
+       and slew and the window is scaled by the load ratio. ``tests/test_characterise.py`` checks
+       that a point which does not complete fails with the cell, corner and load named and leaves
+       no cache row. At ss_1p08V_150C the 2.5 ns, 300 fF points of both cells completed.
+   * - R9
+     - medium
+     - The CI sample (``sg13g2_nand2b_1``, ``sg13g2_xnor2_1``, ``sg13g2_ebufn_2``) had no pin with
+       several side states of one sense. The latest-of-states path, which 106 of 192 tables use,
+       was therefore not rebuilt in CI.
+     - ``sg13g2_a221oi_1`` is added to the sample, which then takes about 35 minutes on two cores
+       (*isochron-wire architecture*, "CI").
+     - Not built yet for the latest-of-states path. ``sg13g2_a221oi_1`` has a row in
+       ``signoff/pending``. The CI sample is ``sg13g2_inv_1`` and ``sg13g2_nand2b_1`` for now.
+   * - R10
+     - medium
+     - A ``when`` group for each full side state of ``sg13g2_mux4_1`` gives 38 groups and about
+       355 kB per corner, and 433 kB once the grid grows. That is over the 400 kB budget.
+     - Side states whose tables agree within 1 % or 0.5 ps are merged into one cube ``when`` (the
+       unselected data inputs of the mux, as the kit writes them). The budget is 300 kB per corner
+       (*isochron-wire architecture*, "Arcs" and "Budgets").
+     - Not built yet. ``sg13g2_mux4_1`` has a row in ``signoff/pending`` with the cube-merge rule.
+   * - S1
+     - high
+     - A disable delay of ``sg13g2_ebufn_2`` taken through the pull resistor follows the resistor,
+       so the three-state disable tables would ship the bench resistor. The case held. At tt and
+       300 fF the 10 % delay was 326 ps with 10 kohm and 662 ps with 20 kohm, against 315 ps and
+       630 ps from the hand figure 0.105 RC. Without a resistor the output transistors carry only
+       leakage before the edge, so a current criterion needs the resistor as well.
+     - Every disable point is timed by the current of the enable device (XP2 for Z high, XN3 for
+       Z low) falling to 10 %, with the resistor stated. The comparison with the second bench is
+       made at the largest load. With a resistor this current fell to 10 % after 5 to 8 ps
+       (Z high) and 40 to 41 ps (Z low) at both loads and both resistors.
+     - Not built yet. The fix is kept in the ``sg13g2_ebufn_2`` row of ``signoff/pending``.
+   * - S2
+     - high
+     - Used as the wire itself, the reduced pi leaves too little resistance ahead of the far
+       capacitance, so wires delivered this way would ship 44 % short. The case held in direction
+       but not in size. For 400 ohm and 100 fF into a 100 fF pin, the distributed line gave
+       43.6 ps at 50 % and the O'Brien-Savarino pi 24.5 ps. The 35 ps quoted in the case is the
+       Elmore figure of the pi.
+     - The pi serves only as the driver's load, and the wire is built from symmetric C/2n, R/n,
+       C/2n segments. With n = 2 these came within 1 % of the line.
+     - Not built yet. The fix is kept in the pi and SPEF row of ``signoff/pending``.
+   * - S3
+     - medium
+     - Wire resistance is taken at 27 C for every corner. The case held. The kit's Magic extraction
+       rules carry no temperature, while the SG13G2 process specification (section 2.13) gives a
+       TC1 of 3400 ppm/K for Metal1, 3500 ppm/K for Metal2 to Metal5, 3700 ppm/K for TopMetal1 and
+       3800 ppm/K for TopMetal2 at 27 C. For Metal2 the resistance is 1.43 times as large at 150 C
+       and 0.77 times at -40 C.
+     - Each layer's resistance is scaled by 1 + TC1 (T - 27 C), and the result is checked against
+       a hand calculation at one hot and one cold corner.
+     - Not built yet. The fix is kept in the layer RC row of ``signoff/pending``.

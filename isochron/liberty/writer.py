@@ -1,0 +1,140 @@
+"""Liberty text for one corner."""
+
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+TEMPLATE = "delay_template_{rows}x{columns}"
+
+
+@dataclass
+class Timing:
+    related_pin: str
+    sense: str
+    when: str = None
+    tables: dict = field(default_factory=dict)  # cell_rise, rise_transition, cell_fall, fall_transition: [[s]]
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    function: str = None
+    three_state: str = None
+    rise_capacitance: float = None
+    fall_capacitance: float = None
+    rise_range: tuple = None
+    fall_range: tuple = None
+    max_capacitance: float = None
+    timings: list = field(default_factory=list)
+
+
+@dataclass
+class CellModel:
+    name: str
+    area: float
+    pins: list
+    slews: tuple
+    loads: tuple
+
+
+def number(value, digits=5):
+    text = f"{value:.{digits}g}"
+    return "0" if text in ("-0", "0") else text
+
+
+def _index(values, scale):
+    return ", ".join(number(value / scale) for value in values)
+
+
+def _table(name, model, values, indent):
+    pad = " " * indent
+    rows = [f'{pad}    "{", ".join(number(value / 1e-9) for value in row)}"' for row in values]
+    return [f"{pad}{name} ({TEMPLATE.format(rows=len(model.slews), columns=len(model.loads))}) {{",
+            f'{pad}  index_1 ("{_index(model.slews, 1e-9)}");',
+            f'{pad}  index_2 ("{_index(model.loads, 1e-12)}");',
+            f"{pad}  values ( \\",
+            ", \\\n".join(rows) + " \\",
+            f"{pad}  );",
+            f"{pad}}}"]
+
+
+def _pin(pin, model):
+    lines = [f"    pin ({pin.name}) {{", f'      direction : {pin.direction};']
+    if pin.function:
+        lines.append(f'      function : "{pin.function}";')
+    if pin.three_state:
+        lines.append(f'      three_state : "{pin.three_state}";')
+    if pin.rise_capacitance is not None:
+        average = (pin.rise_capacitance + pin.fall_capacitance) / 2
+        lines += [f"      capacitance : {number(average / 1e-12)};",
+                  f"      rise_capacitance : {number(pin.rise_capacitance / 1e-12)};",
+                  f"      rise_capacitance_range ({number(pin.rise_range[0] / 1e-12)}, {number(pin.rise_range[1] / 1e-12)});",
+                  f"      fall_capacitance : {number(pin.fall_capacitance / 1e-12)};",
+                  f"      fall_capacitance_range ({number(pin.fall_range[0] / 1e-12)}, {number(pin.fall_range[1] / 1e-12)});"]
+    if pin.max_capacitance is not None:
+        lines.append(f"      max_capacitance : {number(pin.max_capacitance / 1e-12)};")
+    for timing in pin.timings:
+        lines += ["      timing () {", f'        related_pin : "{timing.related_pin}";',
+                  f"        timing_sense : {timing.sense};", "        timing_type : combinational;"]
+        if timing.when:
+            lines.append(f'        when : "{timing.when}";')
+            lines.append(f'        sdf_cond : "{timing.when}";')
+        for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            if name in timing.tables:
+                lines += _table(name, model, timing.tables[name], 8)
+        lines.append("      }")
+    lines.append("    }")
+    return lines
+
+
+def library_text(name, header, corner, models, comment):
+    """The whole file. Group-naming defaults point only at groups written here."""
+    condition = corner.name
+    shapes = sorted({(len(model.slews), len(model.loads)) for model in models})
+    lines = [f"library ({name}) {{",
+             f'  comment : "{comment}";',
+             "  delay_model : table_lookup;",
+             f'  time_unit : "{header.time_unit}";',
+             f'  voltage_unit : "{header.voltage_unit}";',
+             f'  current_unit : "{header.current_unit}";',
+             f'  pulling_resistance_unit : "{header.pulling_resistance_unit}";',
+             f'  leakage_power_unit : "{header.leakage_power_unit}";',
+             f"  capacitive_load_unit ({number(header.capacitive_load_unit[0])}, {header.capacitive_load_unit[1]});"]
+    for attribute in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+                      "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                      "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library"):
+        lines.append(f"  {attribute} : {number(getattr(header, attribute))};")
+    lines += ["  nom_process : 1;",
+              f"  nom_temperature : {number(corner.temp)};",
+              f"  nom_voltage : {number(corner.vdd)};",
+              f"  operating_conditions ({condition}) {{",
+              "    process : 1;",
+              f"    temperature : {number(corner.temp)};",
+              f"    voltage : {number(corner.vdd)};",
+              "  }",
+              f"  default_operating_conditions : {condition};"]
+    for rows, columns in shapes:
+        lines += [f"  lu_table_template ({TEMPLATE.format(rows=rows, columns=columns)}) {{",
+                  "    variable_1 : input_net_transition;",
+                  "    variable_2 : total_output_net_capacitance;",
+                  "  }"]
+    for model in models:
+        lines += [f"  cell ({model.name}) {{", f"    area : {number(model.area, 6)};"]
+        for pin in model.pins:
+            lines += _pin(pin, model)
+        lines.append("  }")
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def write_atomic(path, text):
+    """Write beside the target and rename, so a failure leaves the old file whole."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    try:
+        temporary.write_text(text)
+        os.replace(temporary, path)
+    finally:
+        temporary.unlink(missing_ok=True)

@@ -1,0 +1,64 @@
+"""A loaded circuit in the worker's session, with cached runs."""
+
+import inspect
+from pathlib import Path
+
+from . import cache as cache_module
+from .decks import OPTIONS, node, render
+from .session import Session, SpiceError
+
+
+def pwl_command(source, times, volts):
+    points = " ".join(f"{t:.6e} {v:.6e}" for t, v in zip(times, volts))
+    return f"alter @{source}[pwl] = [ {points} ]"
+
+
+class Bench:
+    """One worker's view of ngspice: a circuit a (corner, deck) pair, reloaded only when it changes."""
+
+    def __init__(self, kit, folder, cache, measurement):
+        self.kit = kit
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.session = Session(osdi=kit.osdi)
+        self.version = self.session.version()
+        self.cache = cache
+        self.measurement = measurement
+        self.deck_text = None
+        self.deck_path = None
+        self.runs = 0
+
+    def use(self, name, template, **fields):
+        text = render(template, **fields)
+        path = self.folder / f"{name}.sp"
+        if text != self.deck_text or self.session.circuit != str(path):
+            path.write_text(text)
+            self.session.load(path)
+            self.deck_text = text
+            self.deck_path = path
+
+    def key(self, commands):
+        return cache_module.run_key(self.deck_text, self.folder, commands, self.version, self.kit.osdi, self.measurement)
+
+    def simulate(self, commands, stop, tmax, saves):
+        for line in commands:
+            self.session.checked(line)
+        self.runs += 1
+        return self.session.transient(min(tmax, stop / 200), stop, tmax, saves)
+
+
+def cell_deck_fields(kit, corner, cell, ports, inputs, outputs):
+    sources = "\n".join(f"v{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in inputs)
+    loads = "\n".join(f"cload_{node(pin)} {node(pin)} 0 1f" for pin in outputs)
+    saves = " ".join([*(f"v({node(pin)})" for pin in outputs), *(f"i(v{node(pin)})" for pin in inputs)])
+    port_nodes = " ".join("vdd" if p.upper() == "VDD" else "vss" if p.upper() == "VSS" else node(p) for p in ports)
+    return dict(cell=cell, corner=corner.name, corner_lib=kit.corner_lib, mos=corner.mos, netlist=kit.netlist,
+                temp=corner.temp, vdd=corner.vdd, options=OPTIONS, sources=sources, ports=port_nodes,
+                loads=loads, saves=saves)
+
+
+def source_code_digest(*modules):
+    return cache_module.digest([inspect.getsource(module) for module in modules])
+
+
+__all__ = ["Bench", "SpiceError", "cell_deck_fields", "pwl_command", "source_code_digest"]

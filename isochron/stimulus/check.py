@@ -1,0 +1,80 @@
+"""Second simulations of the stimulus: the driver chain itself, and the one shape that signoff replays."""
+
+from dataclasses import replace
+
+import numpy as np
+
+from ..arcs import cellrun
+from ..arcs.measure import last_crossing, output_edge
+from ..spice.decks import OPTIONS, node
+from .driver import DRIVER, RAMP, START, Edge, _ramp_command
+from .spline import Spline
+
+
+def chain_delay(bench, kit, task, edge, load, stop):
+    """Cell delay with the driver stage itself in front, through a unity-gain repeater."""
+    vdd = task.corner.vdd
+    sources = "\n".join(f"v{node(pin)} {node(pin)} 0 {dict(task.side)[pin] * vdd}" for pin in task.inputs if pin != task.pin)
+    ports = " ".join("vdd" if p.upper() == "VDD" else "vss" if p.upper() == "VSS" else node(p) for p in task.ports)
+    bench.use(f"chain_{task.corner.name}_{task.cell}_{task.pin}", "chain.sp", cell=task.cell, corner=task.corner.name,
+              corner_lib=kit.corner_lib, mos=task.corner.mos, netlist=kit.netlist, temp=task.corner.temp,
+              options=OPTIONS, vdd=vdd, driver=DRIVER, ck=f"{edge.ck:.6e}", pin=node(task.pin), sources=sources,
+              ports=ports, output=node(task.output), load=f"{load:.6e}")
+    found = bench.simulate([_ramp_command(edge.direction, vdd)], stop, max(0.2e-12, edge.slew / 25),
+                           [node(task.pin), node(task.output)])
+    rising = edge.direction == "rise"
+    input_time = last_crossing(found["time"], found[node(task.pin)], task.header.input_fraction(task.input_edge) * vdd,
+                               rising, "the repeated driver edge")
+    output_rising = task.output_edge == "rise"
+    return output_edge(found["time"], found[node(task.output)], vdd, output_rising, input_time, task.header)
+
+
+def replay_delay(bench, kit, task, edge, load, stop):
+    fields = cellrun.cell_deck_fields(kit, task.corner, task.cell, task.ports, task.inputs, task.outputs)
+    bench.use(f"{task.corner.name}_{task.cell}", "cell.sp", **fields)
+    found, _ = cellrun._point(bench, replace(task, unseen=[]), edge, load, stop, edge.slew)
+    return found["delay"], found["slew"]
+
+
+def as_shape(edge, direction, slew):
+    """The edge's share-against-time shape, scaled so its 20-80 time is slew, played in the given direction."""
+    times, shares = edge.shares()
+    low, high = np.interp([0.2, 0.8], shares, times)
+    factor = slew / (high - low)
+    knots = np.asarray(edge.spline.knots) * factor
+    return Edge(direction, slew, slew, edge.ck, Spline.fit(knots, edge.spline.values))
+
+
+REPLAY_BOUND = 0.01
+SHAPE_BOUND = 0.01
+
+
+def stimulus_rows(kit, corner, cells, header, grid, folder, reference_edge):
+    """Per arc and input edge at one grid point: the chain, our replay and signoff's single shape."""
+    from ..arcs.cellrun import ArcTask
+    from ..arcs import logic
+    from ..kit import cell_logic, subckt_ports
+    from ..spice.bench import Bench
+    from .driver import driver_fields, find_edge
+
+    bench = Bench(kit, folder, None, "stimulus check")
+    slew, load = grid.slews[7], grid.loads[5]
+    rows = []
+    for cell in cells:
+        pins = cell_logic(kit, cell)
+        inputs = [pin for pin, info in pins.items() if info["direction"] == "input"]
+        outputs = [pin for pin, info in pins.items() if info["direction"] == "output"]
+        for output in outputs:
+            for arc in logic.sensitised_arcs(inputs, output, logic.Function.parse(pins[output]["function"])):
+                for direction in ("rise", "fall"):
+                    bench.use(f"driver_{corner.name}", "driver.sp", **driver_fields(kit, corner))
+                    edge, _ = find_edge(bench, corner, direction, slew)
+                    task = ArcTask(corner, cell, subckt_ports(kit, cell), inputs, outputs, arc.pin, output, arc.side,
+                                   arc.sense, direction, (), (), {}, [], (0, 0), header)
+                    window = 4 * edge.duration + 4e-9
+                    chain = chain_delay(bench, kit, task, edge, load, edge.duration + window)[0]
+                    replay = replay_delay(bench, kit, task, edge, load, window)[0]
+                    single = replay_delay(bench, kit, task, as_shape(reference_edge, direction, edge.slew), load, window)[0]
+                    rows.append({"cell": cell, "pin": arc.pin, "when": arc.when, "edge": direction,
+                                 "slew": slew, "load": load, "chain": chain, "replay": replay, "single": single})
+    return rows

@@ -1,0 +1,15 @@
+[[corner]]
+name = "ss_1p08V_150C"
+mos = "mos_ss"
+vdd = 1.08
+temp = 150
+rc = "high"
+role = "new"
+
+[[corner]]
+name = "ss_1p08V_150C"
+mos = "mos_ss"
+vdd = 1.08
+temp = 140
+rc = "high"
+role = "new"

@@ -1,0 +1,6 @@
+[[corner]]
+name = "ss_1p08V_150C"
+mos = "mos_ss"
+vdd = 1.08
+rc = "high"
+role = "new"

@@ -1,0 +1,107 @@
+import json
+
+import pytest
+
+from isochron.arcs import cellrun
+from isochron.arcs.cellrun import ArcTask, RunFailed
+from isochron.arcs.tables import Grid, geometric
+from isochron.characterise import characterise
+from isochron.corners import CornerError, load_corners
+from isochron.kit import KitError, find_kit, subckt_ports
+from isochron.liberty.header import read_header
+from isochron.spice.bench import Bench
+from isochron.spice.cache import Cache
+from isochron.stimulus.driver import driver_fields, find_edge
+
+SMALL = Grid((18.6e-12, 164.46e-12, 2.5074e-9), (1e-15, 12.617e-15, 300e-15))
+# Narrow enough that bilinear interpolation holds, so the cell is written.
+NARROW = Grid(tuple(geometric(18.6e-12, 164.46e-12, 6)), tuple(geometric(1e-15, 12.617e-15, 6)))
+
+
+def test_pool_size_does_not_change_the_library(tmp_path):
+    texts = []
+    for jobs in (1, 2):
+        out = tmp_path / f"j{jobs}.lib"
+        characterise("tt_1p20V_25C", ["sg13g2_inv_1"], out, jobs, build=str(tmp_path / f"build{jobs}"),
+                     grid=NARROW, use_cache=False)
+        texts.append(out.read_bytes())
+
+    assert texts[0] == texts[1]
+    assert b"cell (sg13g2_inv_1)" in texts[0]
+
+
+def test_cache_returns_the_same_library(tmp_path):
+    build = str(tmp_path / "build")
+    first = characterise("tt_1p20V_25C", ["sg13g2_inv_1"], tmp_path / "a.lib", 2, build=build, grid=SMALL)
+    second = characterise("tt_1p20V_25C", ["sg13g2_inv_1"], tmp_path / "b.lib", 2, build=build, grid=SMALL)
+
+    assert (tmp_path / "a.lib").read_text() == (tmp_path / "b.lib").read_text()
+    assert second["cells"][0]["runs"] == 0
+    assert second["cells"][0]["cache_hits"] == first["cells"][0]["runs"]
+
+
+def failing_task(kit, corner, bench):
+    bench.use(f"driver_{corner.name}", "driver.sp", **driver_fields(kit, corner))
+    edge, _ = find_edge(bench, corner, "rise", 18.6e-12)
+    return ArcTask(corner, "sg13g2_inv_1", subckt_ports(kit, "sg13g2_inv_1"), ["A"], ["Y"], "A", "Y", (),
+                   "negative_unate", "rise", (18.6e-12,), (300e-15,), {18.6e-12: edge}, [], (0, 0),
+                   read_header(kit.typ_liberty))
+
+
+def test_failed_run_raises_and_leaves_no_cache_row(tmp_path, monkeypatch):
+    kit = find_kit()
+    corner = load_corners("corners.toml", kit)["tt_1p20V_25C"]
+    cache = Cache(tmp_path / "results.sqlite")
+    bench = Bench(kit, tmp_path / "run", cache, "test")
+    task = failing_task(kit, corner, bench)
+    monkeypatch.setattr(cellrun, "WINDOW_DOUBLINGS", 0)
+    monkeypatch.setattr(cellrun, "FIRST_WINDOW", 1e-12)
+
+    result = cellrun.run_arc(bench, kit, task)
+
+    assert result.error is not None
+    assert "sg13g2_inv_1" in result.error and "tt_1p20V_25C" in result.error
+    assert "load 300 fF" in result.error
+    assert cache.db.execute("select count(*) from result").fetchone()[0] == 0
+
+
+def test_failed_point_raises_run_failed(tmp_path, monkeypatch):
+    kit = find_kit()
+    corner = load_corners("corners.toml", kit)["tt_1p20V_25C"]
+    bench = Bench(kit, tmp_path / "run", None, "test")
+    task = failing_task(kit, corner, bench)
+    bench.use("cell", "cell.sp", **cellrun.cell_deck_fields(kit, corner, task.cell, task.ports, task.inputs, task.outputs))
+    monkeypatch.setattr(cellrun, "WINDOW_DOUBLINGS", 1)
+
+    with pytest.raises(RunFailed, match="after 1 doublings"):
+        cellrun._point(bench, task, task.edges[18.6e-12], 300e-15, 1e-12, 1e-12)
+
+
+def test_bad_corner_file_keeps_the_old_library(tmp_path):
+    out = tmp_path / "kept.lib"
+    out.write_text("library (old) {}\n")
+    garbled = tmp_path / "corners.toml"
+    garbled.write_text("[[corner]]\nname = \"x\"\nvdd = 1.0.8\n")
+
+    with pytest.raises(CornerError, match="corners.toml"):
+        characterise("x", ["sg13g2_inv_1"], out, 1, corners_file=str(garbled), build=str(tmp_path / "build"))
+    assert out.read_text() == "library (old) {}\n"
+
+
+def test_unknown_cell_fails_before_writing(tmp_path):
+    out = tmp_path / "kept.lib"
+    out.write_text("library (old) {}\n")
+
+    with pytest.raises(KitError, match="sg13g2_nosuch_1"):
+        characterise("tt_1p20V_25C", ["sg13g2_nosuch_1"], out, 1, build=str(tmp_path / "build"))
+    assert out.read_text() == "library (old) {}\n"
+
+
+def test_report_names_cells_and_checks(tmp_path):
+    summary = characterise("tt_1p20V_25C", ["sg13g2_inv_1"], tmp_path / "x.lib", 2, build=str(tmp_path / "build"),
+                           grid=SMALL, report=tmp_path / "x.json")
+    stored = json.loads((tmp_path / "x.json").read_text())
+
+    assert stored["cells"][0]["name"] == "sg13g2_inv_1"
+    assert len(summary["cells"][0]["checks"]) == 4
+    assert all(check["ratio"] >= 0 for check in summary["cells"][0]["checks"])

@@ -1,0 +1,49 @@
+import pytest
+
+from isochron.spice.session import Session, SpiceError
+
+RC_DECK = """* rc
+vin in 0 pwl(0 0 10p 1)
+r1 in out 1k
+c1 out 0 10f
+.end
+"""
+
+BROKEN_DECK = """* broken
+vin in 0 1
+x1 in out nosuchcell
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def session():
+    return Session()
+
+
+def test_unknown_subcircuit_is_reported(session, tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text(BROKEN_DECK)
+    with pytest.raises(SpiceError, match="unknown subckt.*nosuchcell"):
+        session.load(deck)
+    assert session.circuit is None
+
+
+def test_transient_of_rc(session, tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC_DECK)
+    session.load(deck)
+    vectors = session.transient(1e-12, 100e-12, 1e-12, ["out"])
+    assert list(vectors) == ["time", "out"]
+    assert len(vectors["time"]) == len(vectors["out"]) > 100
+    assert vectors["time"][-1] == pytest.approx(100e-12, rel=1e-9)
+    assert vectors["out"][-1] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_missing_vector_raises(session, tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC_DECK)
+    session.load(deck)
+    session.transient(1e-12, 50e-12, 1e-12, [])
+    with pytest.raises(SpiceError, match="no vector nosuch"):
+        session.vector("nosuch")

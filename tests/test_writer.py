@@ -1,0 +1,83 @@
+import os
+import subprocess
+
+import pytest
+from liberty.parser import parse_liberty
+
+from isochron.corners import Corner
+from isochron.kit import find_kit
+from isochron.liberty import writer
+from isochron.liberty.header import read_header
+from isochron.liberty.writer import CellModel, Pin, Timing, library_text, write_atomic
+
+SLEWS = (10e-12, 100e-12, 1e-9)
+LOADS = (1e-15, 10e-15, 100e-15)
+
+
+def _table(first):
+    return [[first * (1 + i) + 10e-12 * j for j in range(3)] for i in range(3)]
+
+
+def _inverter():
+    timing = Timing("A", "negative_unate", tables={"cell_rise": _table(20e-12), "rise_transition": _table(30e-12),
+                                                   "cell_fall": _table(15e-12), "fall_transition": _table(25e-12)})
+    pins = [Pin("A", "input", rise_capacitance=2.1e-15, fall_capacitance=1.9e-15,
+                rise_range=(2.0e-15, 2.2e-15), fall_range=(1.8e-15, 2.0e-15)),
+            Pin("Y", "output", function="!A", max_capacitance=300e-15, timings=[timing])]
+    return CellModel("sg13g2_inv_1", 5.4432, pins, SLEWS, LOADS)
+
+
+@pytest.fixture(scope="module")
+def library(tmp_path_factory):
+    header = read_header(find_kit().typ_liberty)
+    corner = Corner("tt_1p20V_25C", "mos_tt", 1.2, 25.0, "nominal", "new")
+    path = tmp_path_factory.mktemp("liberty") / "probe_tt_1p20V_25C.lib"
+    write_atomic(path, library_text("probe_tt_1p20V_25C", header, corner, [_inverter()], "written by a test"))
+    return path
+
+
+def test_table_reads_back_in_library_units(library):
+    group = parse_liberty(library.read_text())
+    cell = group.get_group("cell", "sg13g2_inv_1")
+    timing = cell.get_group("pin", "Y").get_groups("timing")[0]
+    table = timing.get_group("cell_rise")
+    assert table.get_array("index_1")[0] == pytest.approx([0.01, 0.1, 1.0])
+    assert table.get_array("index_2")[0] == pytest.approx([0.001, 0.01, 0.1])
+    assert table.get_array("values")[1][2] == pytest.approx(0.06)
+    assert cell.get_group("pin", "A")["rise_capacitance"] == pytest.approx(0.0021)
+
+
+def test_opensta_reads_without_warnings(library, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {library}\nreport_lib_cell probe_tt_1p20V_25C/sg13g2_inv_1\n")
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    said = run.stdout + run.stderr
+    assert run.returncode == 0, said
+    assert "A -> Y" in said
+    assert not [line for line in said.splitlines() if "Warning" in line or "Error" in line], said
+
+
+def test_yosys_reads(library):
+    run = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {library}"], capture_output=True, text=True,
+                         timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+
+def test_failed_write_leaves_the_old_file(tmp_path, monkeypatch):
+    path = tmp_path / "old.lib"
+    path.write_text("library (old) {\n}\n")
+
+    def refuse(source, target):
+        raise OSError("disk full")
+
+    monkeypatch.setattr(writer.os, "replace", refuse)
+    with pytest.raises(OSError, match="disk full"):
+        write_atomic(path, "library (new) {\n}\n")
+    assert path.read_text() == "library (old) {\n}\n"
+
+
+def test_write_leaves_no_temporary_file(tmp_path):
+    path = tmp_path / "new.lib"
+    write_atomic(path, "library (new) {\n}\n")
+    assert os.listdir(tmp_path) == ["new.lib"]
+    assert path.read_text() == "library (new) {\n}\n"

@@ -1,0 +1,53 @@
+# isochron-wire
+
+isochron-wire re-characterises IHP SG13G2 standard cells at operating points that the kit's
+`sg13g2_stdcell` Liberty does not ship. Every number in its Liberty comes from our own ngspice runs
+on the kit's transistor netlist with the kit's `cornerMOSlv.lib` models. The method follows the
+course "IC Design Challenges and Methods for Contemporary Technologies", section 4 (logic cell
+characterization) and section 9 (IP blocks characterization speed-up).
+
+## Set-up and use
+
+On a new machine these two commands are the whole set-up:
+
+    make          # builds .venv, characterises every built corner, writes lib/, signs off and writes reports/
+    make test     # unit tests, the CI sample, `signoff run signoff/sg13g2.toml`, then prints signoff/pending
+
+The project needs these tools on `PATH`: ngspice with libngspice, OpenSTA (`sta`), Yosys, OpenROAD and
+`signoff`, the sign-off command of this workplace. Only a last line of `SIGNOFF PASS` from `signoff run`
+is signed off. The kit is found at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`).
+
+Single steps:
+
+| command | what it does |
+|---|---|
+| `isochron characterise --corner NAME --cells ... --out FILE [-j N]` | one corner's Liberty |
+| `isochron waveform --corner NAME` | the driver edge that signoff replays (`signoff/waveform.toml`) |
+| `isochron stimulus --corners-list ... --cells ... --out FILE` | replayed edges against the driver chain and signoff's single shape |
+| `isochron report --corner NAME ...` | `reports/NAME.md` from a characterisation summary and signoff's report |
+| `isochron pending signoff/pending` | prints the open items and refuses an accuracy gate among them |
+| `make bench` | counts and times the runs per corner and cell (`reports/bench.md`) |
+
+## What is built
+
+| corner | MOS | VDD (V) | T (C) | role | library |
+|---|---|---|---|---|---|
+| tt_1p20V_25C | mos_tt | 1.20 | 25 | reference, judged against the kit | `lib/reference/tt_1p20V_25C.lib` |
+| ss_1p08V_150C | mos_ss | 1.08 | 150 | new, extrapolated | `lib/ss_1p08V_150C.lib` |
+
+The cells are `sg13g2_inv_1` and `sg13g2_nand2b_1`, with 10 x 10 NLDM tables of delay and slew and
+rise and fall pin capacitance. Everything else in the plan stands in `signoff/pending` with its reason.
+The libraries, `lib/sample/` and `reports/` are generated and committed with the command that made them.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `corners.toml` | corners and their RC scaling |
+| `isochron/spice/` | libngspice session, result cache, deck templates (`decks/*.sp`) |
+| `isochron/stimulus/` | driver stage, spline edges, replay checks |
+| `isochron/arcs/` | arc enumeration, measurement, tables, the unseen-point check |
+| `isochron/liberty/` | header reader and Liberty writer |
+| `signoff/` | `sg13g2.toml`, the generated `waveform.toml`, `pending` |
+| `tests/` | pytest; `cases/` holds inputs we write |
+| `doc/` | `design_review.rst` |
