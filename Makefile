@@ -46,6 +46,7 @@ pending: $(BIN)/isochron
 	$(BIN)/isochron pending signoff/pending
 
 reports: $(BIN)/isochron
+	$(BIN)/isochron stimulus --corners-list $(CORNERS) --cells $(CELLS) --out reports/stimulus.md
 	$(foreach corner,$(CORNERS),$(BIN)/isochron report --corner $(corner) --summary build/reports/$(corner).json \
 		--signoff build/signoff/sg13g2/report.json --out reports/$(corner).md &&) true
 

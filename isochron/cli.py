@@ -15,7 +15,7 @@ from .kit import KitError, find_kit
 from .liberty.header import read_header
 from .liberty.writer import write_atomic
 from .spice.bench import Bench
-from .stimulus.check import REPLAY_BOUND, SHAPE_BOUND, stimulus_rows
+from .stimulus.check import stimulus_misses, stimulus_rows
 from .stimulus.driver import driver_fields, find_edge
 from .stimulus.waveform import write_waveform
 from .liberty.header import HeaderError
@@ -37,9 +37,7 @@ def stimulus_command(arguments):
     text = stimulus_markdown(rows, shape)
     write_atomic(arguments.out, text)
     print(text)
-    missed = [row for row in rows if abs(row["replay"] / row["chain"] - 1) > REPLAY_BOUND
-              or abs(row["single"] / row["replay"] - 1) > SHAPE_BOUND]
-    return 1 if missed else 0
+    return 1 if stimulus_misses(rows) else 0
 
 
 def stimulus_markdown(rows, shape):

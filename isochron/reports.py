@@ -68,6 +68,8 @@ def corner_report(summary, figures, command):
         for check in cell["checks"]:
             lines.append(f"| {check['table']} | {check['error_pct']:+.2f} % | {check['slew'] * 1e9:.4g} | "
                          f"{check['load'] * 1e12:.4g} | {check['table_value'] * 1e12:.2f} | {check['direct'] * 1e12:.2f} |")
+    lines += ["", "Not run at this corner: the other cells of the release, the separable fill, wires, wire-load models "
+              "and the ring. Each stands in `signoff/pending`."]
     left = [cell for cell in summary["cells"] if not cell["written"]]
     if left:
         lines += ["", "## Left out", ""] + [f"- {cell['name']}: {cell['error']}" for cell in left]

@@ -105,7 +105,9 @@ def _point(bench, task, edge, load, window, guess_slew):
             problem = error
             stop *= 2
             continue
-        result = {"delay": delay, "slew": slew, "charge": charge(vectors["time"], vectors[f"v{node(task.pin)}#branch"])}
+        inside = (vectors["time"] >= START) & (vectors["time"] <= START + edge.duration)
+        current = vectors[f"v{node(task.pin)}#branch"]
+        result = {"delay": delay, "slew": slew, "charge": charge(vectors["time"][inside], current[inside])}
         if not all(np.isfinite(list(result.values()))):
             raise RunFailed(f"{task.label}: non-finite measurement at slew {edge.target * 1e12:.4g} ps, load {load * 1e15:.4g} fF")
         if bench.cache is not None:

@@ -41,5 +41,5 @@ def output_edge(times, volts, vdd, rising, input_time, header):
 
 
 def charge(times, current):
-    """Charge delivered into the pin by its source over the whole run (ngspice's branch current flows out of +)."""
+    """Charge delivered into the pin by its source over the given samples (ngspice's branch current flows out of +)."""
     return float(-np.trapezoid(current, times))

@@ -78,3 +78,9 @@ def stimulus_rows(kit, corner, cells, header, grid, folder, reference_edge):
                     rows.append({"cell": cell, "pin": arc.pin, "when": arc.when, "edge": direction,
                                  "slew": slew, "load": load, "chain": chain, "replay": replay, "single": single})
     return rows
+
+
+def stimulus_misses(rows):
+    """Rows whose replay strays from the chain, or whose single shape strays from the replay, by more than 1 %."""
+    return [row for row in rows if abs(row["replay"] / row["chain"] - 1) > REPLAY_BOUND
+            or abs(row["single"] / row["replay"] - 1) > SHAPE_BOUND]

@@ -1,0 +1,34 @@
+import pytest
+
+from isochron.stimulus.check import stimulus_misses
+
+
+def row(chain, replay, single):
+    return {"chain": chain, "replay": replay, "single": single}
+
+
+@pytest.mark.parametrize("replay", [101.01, 98.99])
+def test_replay_just_past_one_percent_misses(replay):
+    assert len(stimulus_misses([row(100.0, replay, replay)])) == 1
+
+
+@pytest.mark.parametrize("replay", [100.99, 99.01])
+def test_replay_just_inside_one_percent_holds(replay):
+    assert stimulus_misses([row(100.0, replay, replay)]) == []
+
+
+@pytest.mark.parametrize("single", [101.01, 98.99])
+def test_single_shape_just_past_one_percent_misses(single):
+    assert len(stimulus_misses([row(100.0, 100.0, single)])) == 1
+
+
+def test_only_the_stray_row_is_named():
+    good, bad = row(100.0, 100.2, 100.1), row(100.0, 100.2, 102.0)
+
+    assert stimulus_misses([good, bad]) == [bad]
+    assert stimulus_misses([bad, good]) == [bad]
+
+
+def test_missing_figure_fails():
+    with pytest.raises(KeyError):
+        stimulus_misses([{"chain": 100.0, "replay": 100.0}])
