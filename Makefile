@@ -39,6 +39,7 @@ sample: $(BIN)/isochron
 		--out build/sample/$(corner).lib --report build/sample/$(corner).json &&) true
 
 signoff:
+	mkdir -p build
 	signoff run signoff/sg13g2.toml | tee build/signoff.log
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 

@@ -22,7 +22,6 @@ from .stimulus import driver, spline
 from .stimulus.driver import Edge, find_edge
 
 EDGES = ("rise", "fall")
-MEASUREMENT = None
 _worker = {}
 
 
@@ -46,16 +45,14 @@ def _driver_job(job):
     bench, kit = _worker["bench"], _worker["kit"]
     bench.use(f"driver_{corner.name}", "driver.sp", **driver.driver_fields(kit, corner))
     key = bench.key([f"driver edge {direction} {target:.6e}"])
-    hits = runs = 0
     cached = bench.cache.get(key) if bench.cache is not None else None
     if cached is not None:
         return Edge.from_dict(cached), 1, 0
     before = bench.runs
     edge, _ = find_edge(bench, corner, direction, target)
-    runs = bench.runs - before
     if bench.cache is not None:
         bench.cache.put(key, edge.as_dict())
-    return edge, hits, runs
+    return edge, 0, bench.runs - before
 
 
 def _arc_job(task):

@@ -16,7 +16,9 @@ from .liberty.header import read_header
 from .liberty.writer import write_atomic
 from .spice.bench import Bench
 from .stimulus.check import stimulus_misses, stimulus_rows
-from .stimulus.driver import driver_fields, find_edge
+from .arcs.measure import NotCrossed
+from .spice.session import SpiceError
+from .stimulus.driver import DriverError, driver_fields, find_edge
 from .stimulus.waveform import write_waveform
 from .liberty.header import HeaderError
 
@@ -138,7 +140,7 @@ def main(argv=None):
             print(text)
         elif arguments.command == "stimulus":
             return stimulus_command(arguments)
-    except (CornerError, KitError, HeaderError) as error:
+    except (CornerError, KitError, HeaderError, DriverError, SpiceError, NotCrossed) as error:
         print(f"isochron: {error}", file=sys.stderr)
         return 2
     return 0

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import cache as cache_module
 from .decks import OPTIONS, node, render
-from .session import Session, SpiceError
+from .session import Session
 
 
 def pwl_command(source, times, volts):
@@ -60,5 +60,3 @@ def cell_deck_fields(kit, corner, cell, ports, inputs, outputs):
 def source_code_digest(*modules):
     return cache_module.digest([inspect.getsource(module) for module in modules])
 
-
-__all__ = ["Bench", "SpiceError", "cell_deck_fields", "pwl_command", "source_code_digest"]
