@@ -70,8 +70,26 @@ class CellOutcome:
     seconds: float = 0.0
 
 
-def _latest(tables_list):
-    return np.max(np.asarray(tables_list), axis=0).tolist()
+class NotBuilt(RuntimeError):
+    pass
+
+
+def refuse_unbuilt(kit, name):
+    """Cells whose arc kinds are not built yet are refused before any run."""
+    pins = kit_module.cell_logic(kit, name)
+    inputs = [pin for pin, info in pins.items() if info["direction"] == "input"]
+    for output, info in pins.items():
+        if info["direction"] != "output":
+            continue
+        if info["three_state"] or not info["function"]:
+            raise NotBuilt(f"{name}: output {output} is three-state or has no function, and such arcs are not built yet "
+                           "(signoff/pending)")
+        arcs = logic.sensitised_arcs(inputs, output, logic.Function.parse(info["function"]))
+        for pin in inputs:
+            sides = [arc for arc in arcs if arc.pin == pin]
+            if len(sides) > 1:
+                raise NotBuilt(f"{name}: pin {pin} sensitises {output} in {len(sides)} side states, and when groups "
+                               "are not built yet (signoff/pending)")
 
 
 def _cell_model(kit, name, results, header, grid):
@@ -87,35 +105,19 @@ def _cell_model(kit, name, results, header, grid):
             if result.task.output == output:
                 by_pin.setdefault(result.task.pin, []).append(result)
         for pin, group in by_pin.items():
-            sides = sorted({result.task.side for result in group})
-            sense = logic.pin_sense([logic.SideArc(pin, output, r.task.side, r.task.sense) for r in group])
-            entries = []
-            for side in sides:
-                members = [result for result in group if result.task.side == side]
-                tables_for = {}
-                for result in members:
-                    out_edge = "rise" if (result.task.sense == "positive_unate") == (result.task.input_edge == "rise") else "fall"
-                    tables_for[f"cell_{out_edge}"] = result.delay
-                    tables_for[f"{out_edge}_transition"] = result.slew
-                    for kind, values, position in (("delay", result.delay, 2), ("slew", result.slew, 3)):
-                        points = [(point[0], point[1], point[position]) for point in result.unseen]
-                        ratio, where, table_value, direct = tables.worst_unseen(grid, values, points)
-                        checks.append({"table": f"{name}/{pin}->{output}/{result.task.input_edge}/{kind}"
-                                       + (f" when {logic.SideArc(pin, output, side, '').when}" if side and len(sides) > 1 else ""),
-                                       "ratio": ratio, "slew": where[0], "load": where[1],
-                                       "table_value": table_value, "direct": direct,
-                                       "error_pct": 100 * (table_value - direct) / direct if direct else float("inf")})
-                entries.append((side, members[0].task.sense, tables_for))
-            if len(entries) == 1:
-                timings[output].append(writer.Timing(pin, entries[0][1], None, entries[0][2]))
-            else:
-                for side, side_sense, tables_for in entries:
-                    when = logic.SideArc(pin, output, side, side_sense).when
-                    timings[output].append(writer.Timing(pin, side_sense, when, tables_for))
-                latest = {}
-                for key in entries[0][2]:
-                    latest[key] = _latest([tables_for[key] for _, _, tables_for in entries if key in tables_for])
-                timings[output].append(writer.Timing(pin, sense, None, latest))
+            tables_for = {}
+            for result in group:
+                edge = result.task.output_edge
+                tables_for[f"cell_{edge}"] = result.delay
+                tables_for[f"{edge}_transition"] = result.slew
+                for kind, values, position in (("delay", result.delay, 2), ("slew", result.slew, 3)):
+                    points = [(point[0], point[1], point[position]) for point in result.unseen]
+                    ratio, where, table_value, direct = tables.worst_unseen(grid, values, points)
+                    checks.append({"table": f"{name}/{pin}->{output}/{result.task.input_edge}/{kind}",
+                                   "ratio": ratio, "slew": where[0], "load": where[1],
+                                   "table_value": table_value, "direct": direct,
+                                   "error_pct": 100 * (table_value - direct) / direct})
+            timings[output].append(writer.Timing(pin, group[0].task.sense, None, tables_for))
         for result in results:
             if result.task.output == output and result.charge is not None:
                 capacitance.setdefault((result.task.pin, result.task.input_edge), []).append(
@@ -170,8 +172,8 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
     grid = grid or tables.Grid.standard()
     unseen = tables.unseen_slews(grid, corner.name)
     for name in cells:
-        kit_module.cell_logic(kit, name)
         kit_module.subckt_ports(kit, name)
+        refuse_unbuilt(kit, name)
     jobs = jobs or os.cpu_count()
 
     context = multiprocessing.get_context("spawn")

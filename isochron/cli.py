@@ -9,7 +9,7 @@ from pathlib import Path
 from . import reports
 
 from .arcs.tables import Grid
-from .characterise import characterise
+from .characterise import NotBuilt, characterise
 from .corners import CornerError, load_corners
 from .kit import KitError, find_kit
 from .liberty.header import read_header
@@ -140,7 +140,7 @@ def main(argv=None):
             print(text)
         elif arguments.command == "stimulus":
             return stimulus_command(arguments)
-    except (CornerError, KitError, HeaderError, DriverError, SpiceError, NotCrossed) as error:
+    except (CornerError, KitError, HeaderError, DriverError, SpiceError, NotCrossed, NotBuilt) as error:
         print(f"isochron: {error}", file=sys.stderr)
         return 2
     return 0

@@ -5,7 +5,7 @@ import pytest
 from isochron.arcs import cellrun
 from isochron.arcs.cellrun import ArcTask, RunFailed
 from isochron.arcs.tables import Grid, geometric
-from isochron.characterise import characterise
+from isochron.characterise import NotBuilt, characterise
 from isochron.corners import CornerError, load_corners
 from isochron.kit import KitError, find_kit, subckt_ports
 from isochron.liberty.header import read_header
@@ -105,3 +105,11 @@ def test_report_names_cells_and_checks(tmp_path):
     assert stored["cells"][0]["name"] == "sg13g2_inv_1"
     assert len(summary["cells"][0]["checks"]) == 4
     assert all(check["ratio"] >= 0 for check in summary["cells"][0]["checks"])
+
+
+@pytest.mark.parametrize("cell, words", [("sg13g2_a221oi_1", "side states"), ("sg13g2_xnor2_1", "side states"),
+                                         ("sg13g2_ebufn_2", "three-state")])
+def test_unbuilt_arc_kinds_are_refused_before_any_run(tmp_path, cell, words):
+    with pytest.raises(NotBuilt, match=words):
+        characterise("tt_1p20V_25C", [cell], tmp_path / "x.lib", 1, build=str(tmp_path / "build"))
+    assert not (tmp_path / "x.lib").exists()
