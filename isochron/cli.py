@@ -1,4 +1,4 @@
-"""Command line: isochron characterise | report | bench."""
+"""The isochron command line."""
 
 import argparse
 import json
@@ -7,20 +7,18 @@ import sys
 from pathlib import Path
 
 from . import reports
-
+from .arcs.measure import NotCrossed
 from .arcs.tables import Grid
 from .characterise import NotBuilt, characterise
 from .corners import CornerError, load_corners
 from .kit import KitError, find_kit
-from .liberty.header import read_header
+from .liberty.header import HeaderError, read_header
 from .liberty.writer import write_atomic
 from .spice.bench import Bench
-from .stimulus.check import stimulus_misses, stimulus_rows
-from .arcs.measure import NotCrossed
 from .spice.session import SpiceError
+from .stimulus.check import stimulus_misses, stimulus_rows
 from .stimulus.driver import DriverError, driver_fields, find_edge
 from .stimulus.waveform import write_waveform
-from .liberty.header import HeaderError
 
 
 def stimulus_command(arguments):

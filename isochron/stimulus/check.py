@@ -4,10 +4,13 @@ from dataclasses import replace
 
 import numpy as np
 
-from ..arcs import cellrun
+from ..arcs import cellrun, logic
+from ..arcs.cellrun import ArcTask
 from ..arcs.measure import last_crossing, output_edge
+from ..kit import cell_logic, subckt_ports
+from ..spice.bench import Bench
 from ..spice.decks import OPTIONS, node
-from .driver import DRIVER, RAMP, START, Edge, _ramp_command
+from .driver import DRIVER, Edge, _ramp_command, driver_fields, find_edge
 from .spline import Spline
 
 
@@ -51,12 +54,6 @@ SHAPE_BOUND = 0.01
 
 def stimulus_rows(kit, corner, cells, header, grid, folder, reference_edge):
     """Per arc and input edge at one grid point: the chain, our replay and signoff's single shape."""
-    from ..arcs.cellrun import ArcTask
-    from ..arcs import logic
-    from ..kit import cell_logic, subckt_ports
-    from ..spice.bench import Bench
-    from .driver import driver_fields, find_edge
-
     bench = Bench(kit, folder, None, "stimulus check")
     slew, load = grid.slews[7], grid.loads[5]
     rows = []
