@@ -29,7 +29,7 @@ $(BIN)/isochron: pyproject.toml
 	touch $@
 
 test: $(BIN)/isochron
-	$(MAKE) unit sample signoff pending
+	$(MAKE) unit sample signoff paths pending
 
 unit: $(BIN)/isochron
 	$(BIN)/python -m pytest -q
@@ -50,6 +50,27 @@ reports: $(BIN)/isochron
 	$(BIN)/isochron stimulus --corners-list $(CORNERS) --cells $(CELLS) --out reports/stimulus.md
 	$(foreach corner,$(CORNERS),$(BIN)/isochron report --corner $(corner) --summary build/reports/$(corner).json \
 		--signoff build/signoff/sg13g2/report.json --out reports/$(corner).md &&) true
+
+.PHONY: paths paths-report pincap-study
+
+# Every corner is timed before the target fails, so each corner's figures are printed.
+paths: $(BIN)/isochron
+	mkdir -p build/paths
+	status=0; \
+	$(BIN)/isochron paths --corner $(REFERENCE) --lib lib/reference/$(REFERENCE).lib \
+		--json build/paths/$(REFERENCE).json || status=1; \
+	$(foreach corner,$(NEW),$(BIN)/isochron paths --corner $(corner) --lib lib/$(corner).lib \
+		--json build/paths/$(corner).json || status=1;) \
+	exit $$status
+
+paths-report: $(BIN)/isochron
+	$(BIN)/isochron paths-report --json $(foreach corner,$(CORNERS),build/paths/$(corner).json) --out reports/paths.md
+
+# Every candidate pin capacitance definition timed on the paths; the winner must be the one in the code.
+pincap-study: $(BIN)/isochron
+	$(foreach corner,$(CORNERS),$(BIN)/isochron characterise --corner $(corner) --cells $(CELLS) -j $(JOBS) \
+		--out build/study/$(corner).lib --report build/study/$(corner).json --candidates build/study/$(corner) &&) true
+	$(BIN)/isochron pincap-study --corners-list $(CORNERS) --study build/study --out reports/pin_capacitance.md
 
 bench: $(BIN)/isochron
 	$(BIN)/isochron bench --corners $(CORNERS) --cells $(CELLS) -j $(JOBS) --out reports/bench.md

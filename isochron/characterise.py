@@ -4,13 +4,14 @@ import json
 import multiprocessing
 import os
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
 from . import kit as kit_module
-from .arcs import cellrun, logic, measure, tables
+from .arcs import capacitance, cellrun, logic, measure, tables
+from .arcs.capacitance import CapacitanceError
 from .arcs.cellrun import ArcTask, run_arc
 from .corners import load_corners
 from .liberty import writer
@@ -27,7 +28,7 @@ _worker = {}
 
 def measurement_digest(header):
     """Changes whenever the code or a parameter that turns vectors into numbers changes."""
-    return source_code_digest(measure, cellrun, driver, spline, tables) + repr(header)
+    return source_code_digest(measure, cellrun, capacitance, driver, spline, tables) + repr(header)
 
 
 def _start_worker(counter, kit_root, build, header, use_cache):
@@ -60,6 +61,55 @@ def _arc_job(task):
 
 
 @dataclass
+class PinTask:
+    corner: object
+    cell: str
+    ports: list
+    inputs: list
+    outputs: list
+    pin: str
+    sides: list
+    condition: object
+    edges: dict
+    header: object
+
+
+def _sweep_job(job):
+    corner, condition, direction, edges, header = job
+    bench, kit = _worker["bench"], _worker["kit"]
+    clock = time.perf_counter()
+    try:
+        found = capacitance.sweep(bench, kit, corner, header, edges, condition, direction)
+    except CapacitanceError as error:
+        return {"error": str(error)}
+    capacitors, delays, slews, runs, hits = found
+    return {"capacitors": capacitors, "delays": delays, "slews": slews, "runs": runs, "hits": hits,
+            "seconds": time.perf_counter() - clock}
+
+
+def _pin_job(task):
+    bench, kit = _worker["bench"], _worker["kit"]
+    clock = time.perf_counter()
+    try:
+        found, runs, hits = capacitance.pin_runs(bench, kit, task.corner, task.header, task.edges, task.condition,
+                                                 task.cell, task.ports, task.pin, task.inputs, task.outputs, task.sides)
+    except CapacitanceError as error:
+        return {"error": str(error), "runs": 0, "hits": 0, "seconds": time.perf_counter() - clock}
+    return {"found": found, "runs": runs, "hits": hits, "seconds": time.perf_counter() - clock}
+
+
+def _bench_job(job):
+    corner, condition, direction, value, edges, header = job
+    bench, kit = _worker["bench"], _worker["kit"]
+    before = bench.runs
+    try:
+        found, hit = capacitance.capacitor_run(bench, kit, corner, header, edges, condition, direction, value)
+    except CapacitanceError as error:
+        return {"error": str(error), "runs": bench.runs - before}
+    return {"delay": found["delay"], "runs": bench.runs - before, "hits": int(hit)}
+
+
+@dataclass
 class CellOutcome:
     name: str
     model: object = None
@@ -68,6 +118,8 @@ class CellOutcome:
     runs: int = 0
     hits: int = 0
     seconds: float = 0.0
+    pins: dict = None
+    bench: list = field(default_factory=list)
 
 
 class NotBuilt(RuntimeError):
@@ -92,13 +144,41 @@ def refuse_unbuilt(kit, name):
                                "are not built yet (signoff/pending)")
 
 
-def _cell_model(kit, name, results, header, grid):
-    """Tables, senses, capacitance and the unseen-point check for one cell."""
+def pin_sides(kit, name):
+    """{input pin: [side states]} over every output that the pin sensitises."""
+    pins = kit_module.cell_logic(kit, name)
+    inputs = [pin for pin, info in pins.items() if info["direction"] == "input"]
+    sides = {pin: [] for pin in inputs}
+    for output, info in pins.items():
+        if info["direction"] != "output":
+            continue
+        for arc in logic.sensitised_arcs(inputs, output, logic.Function.parse(info["function"])):
+            if arc.side not in sides[arc.pin]:
+                sides[arc.pin].append(arc.side)
+    return sides
+
+
+def pin_fits(sweeps, found, definition, cell, pin, sides):
+    """{edge: [capacitance per side state]} of one pin by one definition."""
+    values = {}
+    for direction in EDGES:
+        capacitors, delays, slews = sweeps[(definition.condition, direction)]
+        values[direction] = []
+        for side in sides:
+            run = found[(side, direction)]
+            state = " ".join(f"{other}={level}" for other, level in side) or "no side pins"
+            label = f"{cell} {pin} ({direction}) [{state}], {definition.label}"
+            values[direction].append(capacitance.fit(capacitors, delays, slews, run["delay"], run["slew"],
+                                                     definition.fit, label))
+    return values
+
+
+def _cell_model(kit, name, results, grid, pin_values):
+    """Tables, senses, pin capacitance and the unseen-point check for one cell."""
     pins = kit_module.cell_logic(kit, name)
     outputs = [pin for pin, info in pins.items() if info["direction"] == "output"]
     checks = []
     timings = {output: [] for output in outputs}
-    capacitance = {}
     for output in outputs:
         by_pin = {}
         for result in results:
@@ -118,26 +198,36 @@ def _cell_model(kit, name, results, header, grid):
                                    "table_value": table_value, "direct": direct,
                                    "error_pct": 100 * (table_value - direct) / direct})
             timings[output].append(writer.Timing(pin, group[0].task.sense, None, tables_for))
-        for result in results:
-            if result.task.output == output and result.charge is not None:
-                capacitance.setdefault((result.task.pin, result.task.input_edge), []).append(
-                    abs(result.charge) / result.task.corner.vdd)
 
     model_pins = []
     for pin, info in pins.items():
         entry = writer.Pin(pin, info["direction"], info["function"], info["three_state"])
         if info["direction"] == "input":
-            rise, fall = capacitance.get((pin, "rise")), capacitance.get((pin, "fall"))
-            if not rise or not fall:
-                raise RuntimeError(f"{name}: no capacitance measured on {pin}")
-            entry.rise_capacitance, entry.fall_capacitance = float(np.mean(rise)), float(np.mean(fall))
-            entry.rise_range, entry.fall_range = (min(rise), max(rise)), (min(fall), max(fall))
+            set_capacitance(entry, pin_values[pin])
         else:
             entry.max_capacitance = grid.loads[-1]
             entry.timings = timings[pin]
         model_pins.append(entry)
     model = writer.CellModel(name, kit_module.cell_area(kit, name), model_pins, grid.slews, grid.loads)
     return model, checks
+
+
+def set_capacitance(entry, values):
+    """The written value is the mean over side states, and the range spans the side states."""
+    rise, fall = values["rise"], values["fall"]
+    entry.rise_capacitance, entry.fall_capacitance = float(np.mean(rise)), float(np.mean(fall))
+    entry.rise_range, entry.fall_range = (min(rise), max(rise)), (min(fall), max(fall))
+
+
+def with_definition(model, values):
+    """A copy of a cell model whose input pins carry other capacitance values."""
+    pins = []
+    for entry in model.pins:
+        entry = replace(entry)
+        if entry.name in values:
+            set_capacitance(entry, values[entry.name])
+        pins.append(entry)
+    return replace(model, pins=pins)
 
 
 def _tasks(kit, corner, name, header, grid, edges, unseen):
@@ -159,8 +249,12 @@ def _tasks(kit, corner, name, header, grid, edges, unseen):
     return jobs
 
 
+def _definition_slug(definition):
+    return f"{definition.condition.driver}_{definition.condition.slew * 1e12:.4g}ps_{definition.fit}"
+
+
 def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml", build="build",
-                 kit_root=None, grid=None, use_cache=True, report=None, library_name=None):
+                 kit_root=None, grid=None, use_cache=True, report=None, library_name=None, candidates=None):
     """Characterise cells at one corner and write their Liberty. Returns the report as a dict."""
     started = time.time()
     kit = kit_module.find_kit(kit_root)
@@ -175,12 +269,17 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
         kit_module.subckt_ports(kit, name)
         refuse_unbuilt(kit, name)
     jobs = jobs or os.cpu_count()
+    chosen = capacitance.CHOSEN
+    # A definition study tries more driver slews and writes one library a candidate definition.
+    slews = capacitance.STUDY_SLEWS if candidates else capacitance.DRIVER_SLEWS
+    conditions, definitions = capacitance.conditions(slews), capacitance.definitions(slews)
 
     context = multiprocessing.get_context("spawn")
     counter = context.Value("i", 0)
     with context.Pool(jobs, _start_worker, (counter, str(kit.root), build, header, use_cache)) as pool:
         # driver edges
-        wanted = [(corner, direction, target) for direction in EDGES for target in [*grid.slews, *unseen]]
+        targets = sorted({*grid.slews, *unseen, *slews})
+        wanted = [(corner, direction, target) for direction in EDGES for target in targets]
         found = pool.map(_driver_job, wanted, chunksize=1)
         edges = {direction: {} for direction in EDGES}
         driver_runs = driver_hits = 0
@@ -188,35 +287,111 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
             edges[direction][target] = edge
             driver_runs += runs
             driver_hits += hits
+        driver_edges = {direction: {slew: edges[direction][slew] for slew in slews} for direction in EDGES}
 
-        # arc sweeps
+        # capacitor sweeps, shared by every pin
+        sweep_jobs = [(corner, condition, direction, driver_edges, header)
+                      for condition in conditions for direction in EDGES]
+        sweep_results = pool.map(_sweep_job, sweep_jobs, chunksize=1)
+        sweeps, sweep_error = {}, None
+        sweep_runs = sweep_hits = 0
+        for (_, condition, direction, _, _), result in zip(sweep_jobs, sweep_results):
+            if "error" in result:
+                sweep_error = sweep_error or result["error"]
+                continue
+            sweeps[(condition, direction)] = (result["capacitors"], result["delays"], result["slews"])
+            sweep_runs += result["runs"]
+            sweep_hits += result["hits"]
+
+        # real pins and arc sweeps
+        sides = {name: pin_sides(kit, name) for name in cells}
+        pin_tasks = []
+        for name in cells:
+            pins = kit_module.cell_logic(kit, name)
+            inputs = [pin for pin, info in pins.items() if info["direction"] == "input"]
+            outputs = [pin for pin, info in pins.items() if info["direction"] == "output"]
+            for pin in inputs:
+                for condition in conditions:
+                    pin_tasks.append(PinTask(corner, name, kit_module.subckt_ports(kit, name), inputs, outputs, pin,
+                                             sides[name][pin], condition, driver_edges, header))
         work = {name: _tasks(kit, corner, name, header, grid, edges, unseen) for name in cells}
         flat = [task for name in cells for task in work[name]]
+        pin_pending = pool.map_async(_pin_job, pin_tasks, chunksize=1)
         results = pool.map(_arc_job, flat, chunksize=1)
+        pin_results = pin_pending.get()
 
-    outcomes = []
-    for name in cells:
-        mine = [result for result in results if result.task.cell == name]
-        outcome = CellOutcome(name, runs=sum(r.runs for r in mine), hits=sum(r.hits for r in mine),
-                              seconds=sum(r.seconds for r in mine))
-        errors = [result.error for result in mine if result.error]
-        if errors:
-            outcome.error = errors[0]
-        else:
-            outcome.model, outcome.checks = _cell_model(kit, name, mine, header, grid)
-            missed = [check for check in outcome.checks if check["ratio"] > 1]
-            if missed:
-                worst = max(missed, key=lambda check: check["ratio"])
-                outcome.error = (f"unseen-point check: {worst['table']} is {worst['error_pct']:+.2f} % off ngspice at "
-                                 f"slew {worst['slew'] * 1e9:.4g} ns, load {worst['load'] * 1e12:.4g} pF")
-        outcomes.append(outcome)
+        outcomes = []
+        for name in cells:
+            mine = [result for result in results if result.task.cell == name]
+            pin_mine = [(task, result) for task, result in zip(pin_tasks, pin_results) if task.cell == name]
+            outcome = CellOutcome(name, runs=sum(r.runs for r in mine) + sum(r["runs"] for _, r in pin_mine),
+                                  hits=sum(r.hits for r in mine) + sum(r["hits"] for _, r in pin_mine),
+                                  seconds=sum(r.seconds for r in mine) + sum(r["seconds"] for _, r in pin_mine))
+            errors = [result.error for result in mine if result.error]
+            errors += [result["error"] for _, result in pin_mine if "error" in result]
+            if sweep_error:
+                errors.append(f"capacitor sweep: {sweep_error}")
+            if not errors:
+                try:
+                    outcome.pins = _pin_report(name, pin_mine, sweeps, sides[name], mine, definitions)
+                except CapacitanceError as error:
+                    errors.append(str(error))
+            if errors:
+                outcome.error = errors[0]
+            else:
+                chosen_values = {pin: values["definitions"][chosen.label]["values"] for pin, values in outcome.pins.items()}
+                outcome.model, outcome.checks = _cell_model(kit, name, mine, grid, chosen_values)
+                missed = [check for check in outcome.checks if check["ratio"] > 1]
+                if missed:
+                    worst = max(missed, key=lambda check: check["ratio"])
+                    outcome.error = (f"unseen-point check: {worst['table']} is {worst['error_pct']:+.2f} % off ngspice "
+                                     f"at slew {worst['slew'] * 1e9:.4g} ns, load {worst['load'] * 1e12:.4g} pF")
+            outcomes.append(outcome)
 
-    kept = [outcome.model for outcome in outcomes if outcome.error is None]
-    comment = (f"Generated by isochron characterise --corner {corner.name}; {corner.mos} {corner.vdd:g} V {corner.temp:g} C"
-               + (", temperature outside -40 to 125 C, extrapolated" if corner.extrapolated else ""))
-    name = library_name or f"isochron_sg13g2_{corner.name}"
-    text = writer.library_text(name, header, corner, kept, comment)
+        comment = (f"Generated by isochron characterise --corner {corner.name}; {corner.mos} {corner.vdd:g} V "
+                   f"{corner.temp:g} C" + (", temperature outside -40 to 125 C, extrapolated" if corner.extrapolated else ""))
+        name = library_name or f"isochron_sg13g2_{corner.name}"
+        kept = [outcome.model for outcome in outcomes if outcome.error is None]
+        text = writer.library_text(name, header, corner, kept, comment)
+
+        # second bench on the values as written
+        written = capacitance.written_values(text)
+        bench_jobs = [(corner, chosen.condition, direction, value, driver_edges, header)
+                      for (cell, pin), edge_values in written.items() for direction, value in edge_values.items()]
+        bench_results = pool.map(_bench_job, bench_jobs, chunksize=1)
+
+    keys = [(cell, pin, direction) for (cell, pin), edge_values in written.items() for direction in edge_values]
+    for outcome in outcomes:
+        if outcome.error is not None:
+            continue
+        for (cell, pin, direction), job, result in zip(keys, bench_jobs, bench_results):
+            if cell != outcome.name:
+                continue
+            outcome.runs += result["runs"]
+            outcome.hits += result.get("hits", 0)
+            if "error" in result:
+                outcome.error = outcome.error or f"second bench: {result['error']}"
+                continue
+            real = outcome.pins[pin]["definitions"][chosen.label]["delays"][direction]
+            outcome.bench.append(capacitance.bench_row(cell, pin, direction, job[3], result["delay"], real))
+        missed = capacitance.bench_misses(outcome.bench)
+        if missed and outcome.error is None:
+            worst = capacitance.worst_row(missed)
+            outcome.error = (f"second bench: {worst['pin']} {worst['edge']} written {worst['written'] * 1e15:.4g} fF gives "
+                             f"{worst['capacitor_delay'] * 1e12:.2f} ps against {worst['pin_delay'] * 1e12:.2f} ps into "
+                             f"the pin ({worst['error_pct']:+.2f} %)")
+
+    kept_outcomes = [outcome for outcome in outcomes if outcome.error is None]
+    text = writer.library_text(name, header, corner, [outcome.model for outcome in kept_outcomes], comment)
     writer.write_atomic(out, text)
+    if candidates:
+        for definition in definitions:
+            models = [with_definition(outcome.model, {pin: values["definitions"][definition.label]["values"]
+                                                      for pin, values in outcome.pins.items()})
+                      for outcome in kept_outcomes]
+            note = f"{comment}; pin capacitance by the {definition.label}, a candidate definition"
+            writer.write_atomic(Path(candidates) / f"{_definition_slug(definition)}.lib",
+                                writer.library_text(name, header, corner, models, note))
 
     summary = {
         "corner": corner.name, "mos": corner.mos, "vdd": corner.vdd, "temp": corner.temp,
@@ -226,11 +401,68 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
         "driver": {"runs": driver_runs, "cache_hits": driver_hits, "edges": len(wanted),
                    "slews": {direction: {f"{target:.6e}": {"ck": edge.ck, "slew": edge.slew, "knots": len(edge.spline.knots)}
                                          for target, edge in edges[direction].items()} for direction in EDGES}},
+        "capacitance": {"definition": chosen.label, "sweep_runs": sweep_runs, "sweep_cache_hits": sweep_hits,
+                        "output_load": capacitance.OUTPUT_LOAD,
+                        "sweep": {f"{condition.label} {direction}": {"capacitors": values[0], "delays": values[1],
+                                                                       "slews": values[2]}
+                                  for (condition, direction), values in sweeps.items()}},
         "cells": [{"name": outcome.name, "written": outcome.error is None, "error": outcome.error,
                    "runs": outcome.runs, "cache_hits": outcome.hits, "worker_seconds": round(outcome.seconds, 2),
-                   "checks": outcome.checks} for outcome in outcomes],
+                   "checks": outcome.checks, "pins": _pins_summary(outcome.pins, conditions),
+                   "bench": outcome.bench}
+                  for outcome in outcomes],
         "seconds": round(time.time() - started, 1),
     }
     if report:
         writer.write_atomic(report, json.dumps(summary, indent=1) + "\n")
     return summary
+
+
+def _pin_report(name, pin_mine, sweeps, sides, arc_results, definitions):
+    """Per pin: every definition's values and the real pin's delays, and the charge over the whole edge."""
+    found = {}
+    for task, result in pin_mine:
+        found.setdefault(task.pin, {})[task.condition] = result["found"]
+    charges = {}
+    for result in arc_results:
+        if result.charge is not None:
+            charges.setdefault((result.task.pin, result.task.input_edge), []).append(
+                abs(result.charge) / result.task.corner.vdd)
+    report = {}
+    for pin, by_condition in found.items():
+        by_definition = {}
+        for definition in definitions:
+            runs = by_condition[definition.condition]
+            values = pin_fits(sweeps, runs, definition, name, pin, sides[pin])
+            delays = {direction: [(side, runs[(side, direction)]["delay"]) for side in sides[pin]] for direction in EDGES}
+            estimate = {}
+            for direction in EDGES:
+                capacitors, sweep_delays, _ = sweeps[(definition.condition, direction)]
+                written = float(np.mean(values[direction]))
+                row = capacitance.bench_row(name, pin, direction, written,
+                                            capacitance.capacitor_delay(capacitors, sweep_delays, written),
+                                            delays[direction])
+                estimate[direction] = {"ratio": row["ratio"], "error_pct": row["error_pct"]}
+            by_definition[definition.label] = {"values": values, "delays": delays, "bench_estimate": estimate}
+        report[pin] = {"definitions": by_definition, "sides": sides[pin],
+                       "charge": {direction: float(np.mean(charges[(pin, direction)])) if charges.get((pin, direction))
+                                  else None for direction in EDGES}}
+    return report
+
+
+def _pins_summary(pins, conditions):
+    if not pins:
+        return []
+    rows = []
+    for pin, values in pins.items():
+        for direction in EDGES:
+            chosen = values["definitions"][capacitance.CHOSEN.label]["values"][direction]
+            spread = [float(np.mean(values["definitions"][capacitance.Definition(condition, capacitance.CHOSEN.fit).label]
+                                    ["values"][direction])) for condition in conditions]
+            rows.append({"pin": pin, "edge": direction, "written": float(np.mean(chosen)),
+                         "range": [min(chosen), max(chosen)], "side_states": len(chosen),
+                         "spread": [min(spread), max(spread)], "charge": values["charge"][direction],
+                         "definitions": {label: {"value": float(np.mean(entry["values"][direction])),
+                                                 "bench_estimate": entry["bench_estimate"][direction]}
+                                         for label, entry in values["definitions"].items()}})
+    return rows

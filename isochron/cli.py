@@ -14,6 +14,10 @@ from .corners import CornerError, load_corners
 from .kit import KitError, find_kit
 from .liberty.header import HeaderError, read_header
 from .liberty.writer import write_atomic
+from .arcs.capacitance import CHOSEN, CapacitanceError
+from .paths import study
+from .paths.netlist import PathError
+from .paths.report import paths_command, paths_report_command
 from .spice.bench import Bench
 from .spice.session import SpiceError
 from .stimulus.check import stimulus_misses, stimulus_rows
@@ -56,6 +60,21 @@ def stimulus_markdown(rows, shape):
     return "\n".join(lines) + "\n"
 
 
+def pincap_study_command(arguments):
+    try:
+        studies = {name: study.corner_study(name, arguments.study, arguments.build, arguments.corners)
+                   for name in arguments.names}
+        chosen, table = study.choose(studies)
+    except PathError as error:
+        print(f"isochron pincap-study: {error}", file=sys.stderr)
+        return 2
+    command = f"isochron pincap-study --corners-list {' '.join(arguments.names)} --study {arguments.study}"
+    text = study.markdown(studies, table, chosen, command)
+    write_atomic(arguments.out, text)
+    print(text)
+    return 0 if chosen == CHOSEN.label else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="isochron")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -69,6 +88,7 @@ def main(argv=None):
     run.add_argument("--corners", default="corners.toml")
     run.add_argument("--build", default="build")
     run.add_argument("--no-cache", action="store_true")
+    run.add_argument("--candidates", help="folder for one library a candidate pin capacitance definition")
 
     shape = commands.add_parser("waveform", help="write the driver edge that signoff replays")
     shape.add_argument("--corner", required=True)
@@ -99,12 +119,30 @@ def main(argv=None):
     bench.add_argument("--out", required=True)
     bench.add_argument("--build", default="build")
 
+    timed = commands.add_parser("paths", help="time whole paths in OpenSTA and ngspice and judge the path gate")
+    timed.add_argument("--corner", required=True)
+    timed.add_argument("--lib", required=True, help="Liberty file to time")
+    timed.add_argument("--json", help="result to write, for paths-report")
+    timed.add_argument("--corners", default="corners.toml")
+    timed.add_argument("--build", default="build")
+
+    timed_report = commands.add_parser("paths-report", help="write the timed-path report from paths results")
+    timed_report.add_argument("--json", nargs="+", required=True)
+    timed_report.add_argument("--out", default="reports/paths.md")
+
+    study = commands.add_parser("pincap-study", help="choose the pin capacitance definition on the timed paths")
+    study.add_argument("--corners-list", nargs="+", required=True, dest="names")
+    study.add_argument("--study", default="build/study", help="folder of the candidate libraries and summaries")
+    study.add_argument("--out", default="reports/pin_capacitance.md")
+    study.add_argument("--corners", default="corners.toml")
+    study.add_argument("--build", default="build")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "characterise":
             summary = characterise(arguments.corner, arguments.cells, arguments.out, arguments.jobs,
                                    arguments.corners, arguments.build, use_cache=not arguments.no_cache,
-                                   report=arguments.report)
+                                   report=arguments.report, candidates=arguments.candidates)
             for cell in summary["cells"]:
                 state = "written" if cell["written"] else f"left out: {cell['error']}"
                 print(f"{summary['corner']} {cell['name']}: {cell['runs']} runs, {cell['cache_hits']} cache hits, {state}")
@@ -138,7 +176,14 @@ def main(argv=None):
             print(text)
         elif arguments.command == "stimulus":
             return stimulus_command(arguments)
-    except (CornerError, KitError, HeaderError, DriverError, SpiceError, NotCrossed, NotBuilt) as error:
+        elif arguments.command == "paths":
+            return paths_command(arguments)
+        elif arguments.command == "paths-report":
+            return paths_report_command(arguments)
+        elif arguments.command == "pincap-study":
+            return pincap_study_command(arguments)
+    except (CornerError, KitError, HeaderError, DriverError, SpiceError, NotCrossed, NotBuilt,
+            CapacitanceError) as error:
         print(f"isochron: {error}", file=sys.stderr)
         return 2
     return 0

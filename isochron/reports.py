@@ -56,6 +56,9 @@ def corner_report(summary, figures, command):
     lines += ["## Runs", "",
               "| part | ngspice runs | cache hits | worker time (s) | written |", "|---|---|---|---|---|",
               f"| driver edges | {summary['driver']['runs']} | {summary['driver']['cache_hits']} | - | - |"]
+    sweep = summary.get("capacitance")
+    if sweep:
+        lines.append(f"| capacitor sweeps | {sweep['sweep_runs']} | {sweep['sweep_cache_hits']} | - | - |")
     for cell in summary["cells"]:
         lines.append(f"| {cell['name']} | {cell['runs']} | {cell['cache_hits']} | {cell.get('worker_seconds', 0):.1f} | "
                      f"{'yes' if cell['written'] else 'no'} |")
@@ -68,12 +71,45 @@ def corner_report(summary, figures, command):
         for check in cell["checks"]:
             lines.append(f"| {check['table']} | {check['error_pct']:+.2f} % | {check['slew'] * 1e9:.4g} | "
                          f"{check['load'] * 1e12:.4g} | {check['table_value'] * 1e12:.2f} | {check['direct'] * 1e12:.2f} |")
+    if sweep:
+        lines += pin_capacitance_section(summary)
     lines += ["", "Not run at this corner: the other cells of the release, the separable fill, wires, wire-load models "
               "and the ring. Each stands in `signoff/pending`."]
     left = [cell for cell in summary["cells"] if not cell["written"]]
     if left:
         lines += ["", "## Left out", ""] + [f"- {cell['name']}: {cell['error']}" for cell in left]
     return "\n".join(lines) + "\n"
+
+
+def pin_capacitance_section(summary):
+    sweep = summary["capacitance"]
+    lines = ["", "## Pin capacitance", "",
+             f"Each input pin is written as the {sweep['definition']}: the capacitor that, in the pin's place, "
+             "reproduces the edge at the pin, with the cell's output loaded by "
+             f"{sweep['output_load'] * 1e15:.3g} fF. The range spans the sensitising side states and the written "
+             "value is their mean. The spread is that of the same fit behind `sg13g2_inv_1` and `sg13g2_inv_4` at "
+             "each driver slew run, and the charge is taken over the whole input edge at the table's middle slew "
+             "and first load. Neither goes into the library.", "",
+             "| cell | pin | edge | written (fF) | side states | range (fF) | spread over drivers (fF) | "
+             "charge over the edge (fF) |", "|---|---|---|---|---|---|---|---|"]
+    for cell in summary["cells"]:
+        for pin in cell.get("pins", []):
+            charge = f"{pin['charge'] * 1e15:.3f}" if pin["charge"] is not None else "-"
+            lines.append(f"| {cell['name']} | {pin['pin']} | {pin['edge']} | {pin['written'] * 1e15:.3f} | "
+                         f"{pin['side_states']} | {pin['range'][0] * 1e15:.3f} to {pin['range'][1] * 1e15:.3f} | "
+                         f"{pin['spread'][0] * 1e15:.3f} to {pin['spread'][1] * 1e15:.3f} | {charge} |")
+    lines += ["", "### Second bench", "",
+              "The reference driver into a capacitor of the value read back from the written library, against the "
+              "same driver into the real pin (mean over side states). The driver's 50 % delays must agree within "
+              "5 % or 2 ps, whichever is larger.", "",
+              "| cell | pin | edge | written (fF) | into the capacitor (ps) | into the pin (ps) | error | result |",
+              "|---|---|---|---|---|---|---|---|"]
+    for cell in summary["cells"]:
+        for row in cell.get("bench", []):
+            lines.append(f"| {cell['name']} | {row['pin']} | {row['edge']} | {row['written'] * 1e15:.3f} | "
+                         f"{row['capacitor_delay'] * 1e12:.2f} | {row['pin_delay'] * 1e12:.2f} | "
+                         f"{row['error_pct']:+.2f} % | {'pass' if row['ratio'] <= 1 else 'miss'} |")
+    return lines
 
 
 def benchmark(corners, cells, jobs, build, characterise):

@@ -1,5 +1,3 @@
-import re
-
 import numpy as np
 import pytest
 
@@ -28,12 +26,11 @@ cload y 0 1f
 """
 
 
-def test_rise_capacitance_matches_a_constant_current_bench(tmp_path):
+def test_reported_charge_matches_a_constant_current_bench(tmp_path):
     kit = find_kit()
-    characterise("tt_1p20V_25C", ["sg13g2_inv_1"], tmp_path / "inv.lib", 2, build=str(tmp_path / "build"),
-                 grid=GRID, use_cache=False)
-    text = (tmp_path / "inv.lib").read_text()
-    stated = float(re.search(r"rise_capacitance : ([\d.e-]+);", text)[1]) * 1e-12
+    summary = characterise("tt_1p20V_25C", ["sg13g2_inv_1"], tmp_path / "inv.lib", 2, build=str(tmp_path / "build"),
+                           grid=GRID, use_cache=False)
+    stated = next(row["charge"] for row in summary["cells"][0]["pins"] if row["pin"] == "A" and row["edge"] == "rise")
 
     # A constant current brings the pin from 0 V to VDD, so the charge over swing is I t / VDD.
     deck = tmp_path / "current.sp"
@@ -44,6 +41,6 @@ def test_rise_capacitance_matches_a_constant_current_bench(tmp_path):
     reached = last_crossing(found["time"], found["a"], 1.2, True, "pin A")
     second = CURRENT * (reached - 20.5e-12) / 1.2
 
-    print(f"charge over swing: table {stated * 1e15:.4f} fF, constant-current bench {second * 1e15:.4f} fF")
+    print(f"charge over swing: report {stated * 1e15:.4f} fF, constant-current bench {second * 1e15:.4f} fF")
     assert found["y"][np.searchsorted(found["time"], reached)] < 0.1 * 1.2
-    assert second == pytest.approx(stated, rel=0.03)
+    assert second == pytest.approx(stated, rel=0.03, abs=0)

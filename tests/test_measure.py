@@ -26,7 +26,7 @@ def _rc_edge(rising, settle=12.0):
 def test_crossing_of_a_ramp():
     times = np.linspace(0.0, 1e-9, 11)
     volts = np.linspace(0.0, 1.2, 11)
-    assert crossings(times, volts, 0.3, rising=True) == pytest.approx([0.25e-9], rel=1e-12)
+    assert crossings(times, volts, 0.3, rising=True) == pytest.approx([0.25e-9], rel=1e-12, abs=0)
     assert len(crossings(times, volts, 0.3, rising=False)) == 0
 
 
@@ -48,8 +48,8 @@ def test_last_crossing_that_never_happens():
 def test_output_edge_of_rc(header, rising):
     times, volts = _rc_edge(rising)
     delay, slew = output_edge(times, volts, VDD, rising, INPUT_TIME, header)
-    assert delay == pytest.approx(RC * math.log(2), rel=1e-3)
-    assert slew == pytest.approx(RC * math.log(4), rel=1e-3)
+    assert delay == pytest.approx(RC * math.log(2), rel=1e-3, abs=0)
+    assert slew == pytest.approx(RC * math.log(4), rel=1e-3, abs=0)
 
 
 def test_output_short_of_eighty_percent(header):
@@ -68,4 +68,4 @@ def test_falling_edge_measured_as_rising(header):
 def test_charge_of_constant_current():
     times = np.linspace(0.0, 1e-9, 101)
     current = np.full_like(times, -2e-6)
-    assert charge(times, current) == pytest.approx(2e-15, rel=1e-12)
+    assert charge(times, current) == pytest.approx(2e-15, rel=1e-12, abs=0)

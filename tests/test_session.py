@@ -36,7 +36,7 @@ def test_transient_of_rc(session, tmp_path):
     vectors = session.transient(1e-12, 100e-12, 1e-12, ["out"])
     assert list(vectors) == ["time", "out"]
     assert len(vectors["time"]) == len(vectors["out"]) > 100
-    assert vectors["time"][-1] == pytest.approx(100e-12, rel=1e-9)
+    assert vectors["time"][-1] == pytest.approx(100e-12, rel=1e-9, abs=0)
     assert vectors["out"][-1] == pytest.approx(1.0, abs=1e-3)
 
 

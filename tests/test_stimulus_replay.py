@@ -59,5 +59,5 @@ def test_scaled_shape_keeps_slew(setting):
     import numpy as np
     low, high = np.interp([0.2, 0.8], shares, times)
 
-    assert high - low == pytest.approx(2 * SLEW, rel=0.003)
+    assert high - low == pytest.approx(2 * SLEW, rel=0.003, abs=0)
     assert scaled.direction == "rise"

@@ -32,10 +32,10 @@ def test_bilinear_below_first_point_extrapolates():
 
 
 def test_allowed_error():
-    assert allowed_error(100e-12) == pytest.approx(5e-12)
-    assert allowed_error(-100e-12) == pytest.approx(5e-12)
+    assert allowed_error(100e-12) == pytest.approx(5e-12, rel=1e-12, abs=0)
+    assert allowed_error(-100e-12) == pytest.approx(5e-12, rel=1e-12, abs=0)
     assert allowed_error(10e-12) == 2e-12
-    assert allowed_error(40e-12) == pytest.approx(2e-12)
+    assert allowed_error(40e-12) == pytest.approx(2e-12, rel=1e-12, abs=0)
 
 
 def _flat(value):
@@ -50,7 +50,7 @@ def test_worst_unseen_at_five_percent(factor, outside):
     assert (ratio > 1) is outside
     assert ratio == pytest.approx(0.0501 / 0.05 if outside else 0.0499 / 0.05, rel=1e-9)
     assert (point, found) == ((5e-11, 5e-14), direct)
-    assert table == pytest.approx(direct * factor, rel=1e-12)
+    assert table == pytest.approx(direct * factor, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("offset, outside", [(2.01e-12, True), (1.99e-12, False)])

@@ -1,0 +1,313 @@
+"""Timed paths built from the cells and timing groups of a Liberty file."""
+
+import itertools
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+from liberty.tokenized import ParserError
+
+from ..arcs.logic import Function, FunctionError
+from ..kit import subckt_ports
+from ..spice.decks import node
+
+INVERTER = "sg13g2_inv_1"
+DRIVER = "sg13g2_buf_2"
+MIN_STAGES = 9
+FANOUT = 4
+SMALLEST_LOAD = 1e-15
+LARGEST_LOAD = 300e-15
+# Outputs off the path (the tail and the fanout copies) drive about one inv_1 pin. An open output
+# switches so fast that its input's Miller charge is far above that of any gate in a real netlist.
+OFF_PATH_LOAD = 3.552e-15
+TIMED_TYPES = ("combinational", "combinational_rise", "combinational_fall")
+EDGES = ("rise", "fall")
+
+
+class PathError(RuntimeError):
+    pass
+
+
+def other_edge(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+@dataclass(frozen=True)
+class Arc:
+    """One timing group with the side state that its stages are tied to."""
+
+    cell: str
+    pin: str
+    output: str
+    when: str
+    side: tuple
+    sense: str
+    inputs: tuple
+    outputs: tuple
+
+    @property
+    def label(self):
+        side = " ".join(f"{pin}={level}" for pin, level in self.side)
+        return f"{self.cell} {self.pin}->{self.output}" + (f" [{side}]" if side else "")
+
+    def output_edge(self, input_edge):
+        return input_edge if self.sense == "positive_unate" else other_edge(input_edge)
+
+    def as_dict(self):
+        return {"cell": self.cell, "pin": self.pin, "output": self.output, "when": self.when,
+                "side": dict(self.side), "sense": self.sense}
+
+
+@dataclass(frozen=True)
+class LibraryArcs:
+    name: str
+    arcs: tuple
+    skipped: tuple
+    disabled: tuple
+
+
+@dataclass(frozen=True)
+class TimedPath:
+    name: str
+    stages: tuple
+    tail: Arc
+    fanout: int
+    loads: tuple
+    min_delay: bool
+
+    def edges(self, start):
+        """The edge at the path input and at every measured stage output."""
+        found = [start]
+        for stage in self.stages:
+            found.append(stage.output_edge(found[-1]))
+        return found
+
+    def description(self):
+        if self.fanout > 1:
+            return f"fanout-{self.fanout} chain"
+        if any(self.loads):
+            return (f"load path, {self.loads[0] * 1e15:.3g} fF to {self.loads[-1] * 1e15:.3g} fF "
+                    "on every stage output")
+        return "fanout-1 chain"
+
+
+# Liberty reading
+
+def _text(value):
+    if value is None:
+        return None
+    return str(getattr(value, "value", value)).strip().strip('"').strip()
+
+
+def _side_state(function, three_state, arc_pin, inputs, when, wanted_sense, where):
+    """The first assignment of the other inputs that satisfies when and moves the output with the wanted sense."""
+    others = [pin for pin in inputs if pin != arc_pin]
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, levels))
+        low, high = side | {arc_pin: 0}, side | {arc_pin: 1}
+        try:
+            if when is not None and not (when(low) and when(high)):
+                continue
+            if three_state is not None and (three_state(low) or three_state(high)):
+                continue
+            before, after = function(low), function(high)
+        except FunctionError as error:
+            raise PathError(f"{where}: {error}") from None
+        if before == after:
+            continue
+        sense = "positive_unate" if after else "negative_unate"
+        if wanted_sense in ("positive_unate", "negative_unate") and sense != wanted_sense:
+            continue
+        return tuple(zip(others, levels)), sense
+    raise PathError(f"{where}: no side state sensitises the arc" + (f" under when {when.text}" if when else ""))
+
+
+def library_arcs(path):
+    """Every timing group of the library that a path can pass, and those it cannot, with the reason."""
+    try:
+        library = parse_liberty(Path(path).read_text())
+    except OSError as error:
+        raise PathError(f"{path}: cannot be read ({error.strerror})") from None
+    except (ParserError, AssertionError, ValueError) as error:
+        raise PathError(f"{path}: does not parse as Liberty ({error})") from None
+
+    arcs, skipped, disabled = [], [], []
+    for cell in library.get_groups("cell"):
+        name = _text(cell.args[0])
+        pins = {}
+        for group in cell.get_groups("pin"):
+            for pin in group.args:
+                pins[_text(pin)] = group
+        inputs = tuple(pin for pin, group in pins.items() if _text(group.get("direction")) == "input")
+        outputs = tuple(pin for pin, group in pins.items() if _text(group.get("direction")) == "output")
+
+        for output in outputs:
+            group = pins[output]
+            where = f"{path}: cell {name} pin {output}"
+            try:
+                function = Function.parse(_text(group.get("function")) or "")
+                three_state = _text(group.get("three_state"))
+                three_state = Function.parse(three_state) if three_state else None
+            except FunctionError as error:
+                raise PathError(f"{where}: {error}") from None
+
+            timings = group.get_groups("timing")
+            conditioned = {pin for timing in timings if timing.get("when") is not None
+                           for pin in (_text(timing.get("related_pin")) or "").split()}
+            for timing in timings:
+                kind = _text(timing.get("timing_type")) or "combinational"
+                sense = _text(timing.get("timing_sense"))
+                when_text = _text(timing.get("when"))
+                related = (_text(timing.get("related_pin")) or "").split()
+                if not related:
+                    raise PathError(f"{where}: a timing group has no related_pin")
+                for pin in related:
+                    label = f"{name} {pin}->{output}" + (f" when {when_text}" if when_text else "")
+                    if pin not in inputs:
+                        raise PathError(f"{where}: related_pin {pin} is no input of the cell")
+                    if kind == "three_state_disable":
+                        skipped.append((label, "three_state_disable: the output floats in ngspice, "
+                                                "so no path crosses it"))
+                        disabled.append((name, pin, output))
+                        continue
+                    if kind == "three_state_enable":
+                        skipped.append((label, "three_state_enable: the other edge of the same pin disables "
+                                               "the output, so a two-edge path cannot cross it"))
+                        continue
+                    if kind not in TIMED_TYPES:
+                        raise PathError(f"{where}: timing_type {kind} from {pin} is not timed on paths")
+                    # OpenSTA ignores a default group beside when groups of the same pin once
+                    # sta_cond_default_arcs_enabled is 0, so no stage can be timed by it.
+                    if when_text is None and pin in conditioned:
+                        skipped.append((label, "default group beside when groups, which OpenSTA leaves out "
+                                               "with sta_cond_default_arcs_enabled 0"))
+                        continue
+                    try:
+                        when = Function.parse(when_text) if when_text else None
+                    except FunctionError as error:
+                        raise PathError(f"{where}: {error}") from None
+                    side, found_sense = _side_state(function, three_state, pin, inputs, when, sense,
+                                                    f"{where} related_pin {pin}")
+                    arcs.append(Arc(name, pin, output, when_text, side, found_sense, inputs, outputs))
+
+    if not arcs:
+        raise PathError(f"{path}: no timing group that a path can pass")
+    return LibraryArcs(_text(library.args[0]) if library.args else Path(path).stem,
+                       tuple(arcs), tuple(skipped), tuple(disabled))
+
+
+# Path building
+
+def _inversions(stages):
+    return sum(stage.sense == "negative_unate" for stage in stages)
+
+
+def build_paths(found):
+    """The fanout-1 chain, the fanout-4 chain and the load path over every arc of the library."""
+    inverters = [arc for arc in found.arcs if arc.cell == INVERTER]
+    if not inverters:
+        raise PathError(f"library {found.name} has no {INVERTER}, which the chains put between the other stages")
+    inverter = inverters[0]
+
+    # Each round passes every arc once. An odd number of inversions a round sends the opposite
+    # edge through every arc in the next round, so one start times both edges of each arc.
+    cycle = [inverter]
+    for arc in found.arcs:
+        if arc != inverter:
+            cycle += [arc, inverter]
+    if _inversions(cycle) % 2 == 0:
+        cycle.append(inverter)
+    stages = []
+    while len(stages) < MIN_STAGES:
+        stages += cycle
+    stages = tuple(stages)
+    tail = cycle[0]
+
+    count = len(stages)
+    ratio = (LARGEST_LOAD / SMALLEST_LOAD) ** (1 / (count - 1))
+    loads = tuple(SMALLEST_LOAD * ratio ** index for index in range(count))
+    return [TimedPath("fanout1", stages, tail, 1, (0.0,) * count, True),
+            TimedPath("fanout4", stages, tail, FANOUT, (0.0,) * count, False),
+            TimedPath("load", stages, tail, 1, loads, False)]
+
+
+# Instances
+
+def _ties(arc):
+    return {pin: f"tie{level}" for pin, level in arc.side}
+
+
+def instances(path):
+    """(instance, arc, {pin: net}) for every cell of the path, measured stages first."""
+    found = []
+    previous = "in"
+    following = [*path.stages[1:], path.tail]
+    for index, stage in enumerate(path.stages, 1):
+        net = f"n{index}"
+        found.append((f"s{index}", stage, {stage.pin: previous, **_ties(stage), stage.output: net}))
+        previous = net
+    found.append(("sload", path.tail, {path.tail.pin: previous, **_ties(path.tail), path.tail.output: "out"}))
+    for index, stage in enumerate(path.stages, 1):
+        for copy in range(1, path.fanout):
+            load = following[index - 1]
+            found.append((f"s{index}_c{copy}", load, {load.pin: f"n{index}", **_ties(load)}))
+    return found
+
+
+def tied_arcs(path):
+    """(instance, tied pin, output) of every side pin. OpenSTA needs them disabled, see time_path.tcl."""
+    return [(name, pin, arc.output) for name, arc, _ in instances(path) for pin, _ in arc.side]
+
+
+def through_pins(path):
+    return [f"s{index}/{stage.output}" for index, stage in enumerate(path.stages, 1)]
+
+
+def verilog(path):
+    lines = [f"module {path.name} (in, out, tie0, tie1);", "  input in;", "  input tie0;", "  input tie1;",
+             "  output out;"]
+    lines += [f"  wire n{index};" for index in range(1, len(path.stages) + 1)]
+    for name, arc, nets in instances(path):
+        connections = [f".{pin}({nets[pin]})" for pin in arc.inputs]
+        connections += [f".{pin}({nets.get(pin, '')})" for pin in arc.outputs]
+        lines.append(f"  {arc.cell} {name} ({', '.join(connections)});")
+    return "\n".join(lines + ["endmodule", ""])
+
+
+def spice_instances(kit, path):
+    cells = [("buf", DRIVER, {"A": "ramp", "X": "in"}, ())]
+    cells += [(name, arc.cell, nets, arc.outputs) for name, arc, nets in instances(path)]
+    lines = []
+    for name, cell, nets, outputs in cells:
+        wired = {pin.upper(): net for pin, net in nets.items()}
+        ports = []
+        for port in subckt_ports(kit, cell):
+            if port.upper() in ("VDD", "VSS"):
+                ports.append(port.lower())
+            elif port.upper() in wired:
+                net = wired[port.upper()]
+                ports.append({"tie0": "vss", "tie1": "vdd"}.get(net, node(net)))
+            elif port in outputs:
+                ports.append(f"{name}_{node(port)}")
+            else:
+                raise PathError(f"path {path.name}: {cell} port {port} of instance {name} is left unconnected")
+        lines.append(f"x{name} {' '.join(ports)} {cell}")
+    return "\n".join(lines)
+
+
+def off_path_outputs(path):
+    """Nets of every output that no measured stage reads."""
+    found = []
+    for name, arc, nets in instances(path):
+        for output in arc.outputs:
+            if name == "sload":
+                found.append(nets[output])
+            elif output not in nets:
+                found.append(f"{name}_{node(output)}")
+    return found
+
+
+def spice_loads(path):
+    lines = [f"cload{index} n{index} 0 {load:.6e}" for index, load in enumerate(path.loads, 1) if load > 0]
+    lines += [f"coff_{net} {net} 0 {OFF_PATH_LOAD:.6e}" for net in off_path_outputs(path)]
+    return "\n".join(lines)

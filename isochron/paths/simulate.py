@@ -1,0 +1,170 @@
+"""ngspice runs of the timed paths on the kit's transistor netlists."""
+
+import re
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ..arcs.measure import crossings
+from ..corners import load_corners
+from ..kit import find_kit
+from ..liberty.header import read_header
+from ..spice.bench import Bench, pwl_command
+from ..spice.decks import OPTIONS
+from ..spice.session import SpiceError
+from .netlist import EDGES, PathError, build_paths, library_arcs, spice_instances, spice_loads
+
+START = 50e-12
+RAMP = 50e-12
+# A 2 ps step keeps every stage delay within 0.1 % of a 0.25 ps run at tt.
+TIME_STEP = 2e-12
+WINDOW_DOUBLINGS = 3
+
+# First guess of the time that one edge needs to cross a path
+WINDOW_BASE = 200e-12
+WINDOW_PER_STAGE = 100e-12
+WINDOW_PER_FARAD = 10e-12 / 1e-15
+
+
+@dataclass
+class SpicePath:
+    name: str
+    input_slew: dict
+    arrivals: dict
+    slews: dict
+    window: float
+    runs: int
+    seconds: float
+
+
+@dataclass
+class SpiceTiming:
+    corner: str
+    vdd: float
+    library: str
+    paths: list
+    results: dict = field(default_factory=dict)
+    skipped: tuple = ()
+    version: str = ""
+    seconds: float = 0.0
+
+
+class _Unsettled(Exception):
+    pass
+
+
+def _where(path, corner):
+    return f"path {path.name} at {corner.name}"
+
+
+def _node_name(path, index):
+    if index == 0:
+        return "path input (in)"
+    stage = path.stages[index - 1]
+    return f"stage {index} ({stage.label}) output n{index}"
+
+
+def _edge_at(times, volts, vdd, rising, header, what):
+    """50 % time and 20-80 % slew of the one edge in the window, or _Unsettled if it is not complete yet."""
+    edge = "rise" if rising else "fall"
+    middle = header.output_fraction(edge) * vdd
+    against = crossings(times, volts, middle, not rising)
+    if len(against):
+        raise PathError(f"{what} crosses {middle:.4g} V {'falling' if rising else 'rising'}, "
+                        f"against its expected {edge}")
+    found = crossings(times, volts, middle, rising)
+    if len(found) > 1:
+        raise PathError(f"{what} crosses {middle:.4g} V {len(found)} times in one edge")
+    low, high = header.slew_fractions(edge)
+    settled = volts[-1] >= high * vdd if rising else volts[-1] <= low * vdd
+    if len(found) == 0 or not settled:
+        raise _Unsettled(f"{what} has not completed its {edge} ({volts[-1]:.4g} V at the end of the window)")
+    first, second = (low, high) if rising else (high, low)
+    start = crossings(times, volts, first * vdd, rising)
+    end = crossings(times, volts, second * vdd, rising)
+    if len(start) == 0 or len(end) == 0:
+        raise _Unsettled(f"{what} does not cross both slew thresholds of its {edge}")
+    return float(found[0]), float(end[-1] - start[-1]) / header.slew_derate_from_library
+
+
+def _measure(vectors, path, corner, header, windows):
+    times = vectors["time"]
+    arrivals, slews = {}, {}
+    for start, (begin, end) in zip(EDGES, windows):
+        inside = slice(np.searchsorted(times, begin), np.searchsorted(times, end, side="right"))
+        edges = path.edges(start)
+        middles, widths = [], []
+        for index, edge in enumerate(edges):
+            what = f"{_where(path, corner)}, {start} start: {_node_name(path, index)}"
+            middle, slew = _edge_at(times[inside], vectors[f"n{index}" if index else "in"][inside], corner.vdd,
+                                    edge == "rise", header, what)
+            middles.append(middle)
+            widths.append(slew)
+        arrivals[start] = [middle - middles[0] for middle in middles]
+        slews[start] = widths
+    return arrivals, slews
+
+
+def first_window(path):
+    return WINDOW_BASE + WINDOW_PER_STAGE * len(path.stages) + WINDOW_PER_FARAD * sum(path.loads)
+
+
+def run_path(bench, kit, corner, header, path, library):
+    """Both start edges of one path in one run. The window doubles until every stage completes its edges."""
+    clock = time.perf_counter()
+    where = _where(path, corner)
+    saves = ["in", *(f"n{index}" for index in range(1, len(path.stages) + 1))]
+    fields = dict(path=path.name, library=library, corner=corner.name, corner_lib=kit.corner_lib, mos=corner.mos,
+                  netlist=kit.netlist, temp=corner.temp, vdd=corner.vdd, options=OPTIONS,
+                  instances=spice_instances(kit, path), loads=spice_loads(path),
+                  saves=" ".join(f"v({name})" for name in saves))
+    try:
+        bench.use(f"{corner.name}_{path.name}", "path.sp", **fields)
+    except SpiceError as error:
+        raise PathError(f"{where}: ngspice cannot load the deck: {error}") from None
+
+    half = first_window(path)
+    runs = 0
+    for _ in range(WINDOW_DOUBLINGS + 1):
+        stop = START + 2 * half
+        ramp = pwl_command("vramp", [0.0, START, START + RAMP, START + half, START + half + RAMP, stop],
+                           [0.0, 0.0, corner.vdd, corner.vdd, 0.0, 0.0])
+        try:
+            vectors = bench.simulate([ramp], stop, TIME_STEP, saves)
+        except SpiceError as error:
+            raise PathError(f"{where}: ngspice run failed: {error}") from None
+        runs += 1
+        windows = [(START, START + half), (START + half, stop)]
+        try:
+            arrivals, slews = _measure(vectors, path, corner, header, windows)
+        except _Unsettled as problem:
+            unsettled = problem
+            half *= 2
+            continue
+        return SpicePath(path.name, {start: slews[start][0] for start in EDGES}, arrivals, slews, half, runs,
+                         time.perf_counter() - clock)
+    raise PathError(f"{unsettled} after {WINDOW_DOUBLINGS} doublings of the window")
+
+
+def spice_timing(corner_name, library, build="build", corners_file="corners.toml", kit_root=None):
+    """One ngspice run a path at one corner. The paths come from the library's cells and arcs, the delays do not."""
+    clock = time.perf_counter()
+    kit = find_kit(kit_root)
+    corners = load_corners(corners_file, kit)
+    if corner_name not in corners:
+        raise PathError(f"{corners_file}: no corner named {corner_name}")
+    corner = corners[corner_name]
+    header = read_header(kit.typ_liberty)
+    found = library_arcs(library)
+    paths = build_paths(found)
+
+    bench = Bench(kit, Path(build) / "run" / "paths" / corner.name, None, "paths")
+    version = re.search(r"ngspice-\S+", bench.version)
+    timing = SpiceTiming(corner.name, corner.vdd, found.name, paths, skipped=found.skipped,
+                         version=version.group(0) if version else bench.version)
+    for path in paths:
+        timing.results[path.name] = run_path(bench, kit, corner, header, path, found.name)
+    timing.seconds = time.perf_counter() - clock
+    return timing

@@ -1,0 +1,234 @@
+"""OpenSTA runs of the timed paths on a written library."""
+
+import hashlib
+import os
+import re
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..liberty.header import read_header
+from .netlist import EDGES, PathError, build_paths, library_arcs, tied_arcs, through_pins, verilog
+
+STA = "sta"
+SCRIPT = Path(__file__).with_name("time_path.tcl")
+SETUP_VARIABLE = "ISOCHRON_PATH_SETUP"
+# A safety net only. A run that needs it has hung.
+TIMEOUT = 300
+
+# Library units, which read_header holds to 1 ns and 1 pF
+TIME_UNIT = 1e-9
+CAPACITANCE_UNIT = 1e-12
+
+_NUMBER = r"-?\d+\.\d+"
+_ROW = re.compile(rf"^\s*({_NUMBER})\s+({_NUMBER})\s+({_NUMBER})\s+([v^])\s+(\S+)\s+\((\S+)\)$")
+_EXTERNAL = re.compile(rf"^\s*({_NUMBER})\s+({_NUMBER})\s+([v^])\s+input external delay$")
+_ARRIVAL = re.compile(rf"^\s*({_NUMBER})\s+data arrival time$")
+_COLUMNS = re.compile(r"^\s*Slew\s+Delay\s+Time\s+Description$")
+_RULE = re.compile(r"^-+$")
+_FIELD = re.compile(r"^(Startpoint|Endpoint|Path Group|Path Type): (.+)$")
+_MARK = "isochron report "
+_END = "isochron end"
+_EDGE_SIGN = {"rise": "^", "fall": "v"}
+
+
+@dataclass
+class StaPath:
+    name: str
+    arrivals: dict = field(default_factory=dict)
+    slews: dict = field(default_factory=dict)
+    seconds: float = 0.0
+
+
+@dataclass
+class StaTiming:
+    corner: str
+    library: str
+    results: dict = field(default_factory=dict)
+    version: str = ""
+    seconds: float = 0.0
+
+
+def analyses(path):
+    return ("max", "min") if path.min_delay else ("max",)
+
+
+def _word(value):
+    text = str(value)
+    if any(character in text for character in "{}\\"):
+        raise PathError(f"'{text}' cannot be passed to the OpenSTA script")
+    return "{" + text + "}"
+
+
+def setup_text(library, path, netlist_file, slews, disabled=()):
+    loads = [(f"n{index}", load / CAPACITANCE_UNIT) for index, load in enumerate(path.loads, 1) if load > 0]
+    lines = [f"set library {_word(Path(library).resolve())}",
+             f"set netlist {_word(Path(netlist_file).resolve())}",
+             f"set top {path.name}",
+             "set input in",
+             "set ties {tie0 0 tie1 1}",
+             f"set slew_rise {slews['rise'] / TIME_UNIT:.9g}",
+             f"set slew_fall {slews['fall'] / TIME_UNIT:.9g}",
+             "set loads {" + " ".join(f"{net} {load:.9g}" for net, load in loads) + "}",
+             "set through {" + " ".join(through_pins(path)) + "}",
+             "set tied_arcs {" + " ".join(" ".join(arc) for arc in tied_arcs(path)) + "}",
+             "set disabled {" + " ".join(" ".join(arc) for arc in disabled) + "}",
+             "set analyses {" + " ".join(analyses(path)) + "}"]
+    return "\n".join(lines) + "\n"
+
+
+def run_sta(setup, where):
+    """Runs the project's script on one setup file and returns its output, stdout and stderr in order."""
+    environment = os.environ | {SETUP_VARIABLE: str(Path(setup).resolve())}
+    try:
+        done = subprocess.run([STA, "-no_init", "-no_splash", "-exit", str(SCRIPT)], stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, timeout=TIMEOUT, env=environment)
+    except FileNotFoundError:
+        raise PathError(f"{where}: OpenSTA ({STA}) is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise PathError(f"{where}: OpenSTA did not finish within {TIMEOUT} s") from None
+    if done.returncode != 0:
+        raise PathError(f"{where}: OpenSTA exited with status {done.returncode}: {done.stdout.strip()[-400:]}")
+    return done.stdout
+
+
+def sta_version():
+    try:
+        done = subprocess.run([STA, "-version"], capture_output=True, text=True, timeout=60)
+    except (FileNotFoundError, subprocess.TimeoutExpired):
+        raise PathError(f"OpenSTA ({STA}) is not on PATH or does not answer -version") from None
+    return done.stdout.strip()
+
+
+# Report reading
+
+def _section(lines, path, analysis, start, where):
+    """{pin: (edge sign, arrival, slew)} of one report_checks path, every line accounted for."""
+    where = f"{where}, {analysis} delay, {start} start"
+    rows, fields, arrival, rules = {}, {}, None, 0
+    external = None
+    for line in lines:
+        if not line.strip():
+            continue
+        if line.strip() == "No paths found.":
+            raise PathError(f"{where}: OpenSTA found no path")
+        found = _FIELD.match(line)
+        if found:
+            fields[found.group(1)] = found.group(2)
+            continue
+        if _COLUMNS.match(line) or line.strip() == "(Path is unconstrained)":
+            continue
+        if _RULE.match(line.strip()):
+            rules += 1
+            continue
+        found = _ROW.match(line)
+        if found:
+            slew, _, arrival_time, sign, pin, _ = found.groups()
+            if pin in rows:
+                raise PathError(f"{where}: OpenSTA reports pin {pin} twice")
+            rows[pin] = (sign, float(arrival_time), float(slew))
+            continue
+        found = _EXTERNAL.match(line)
+        if found:
+            external = found.group(3)
+            continue
+        found = _ARRIVAL.match(line)
+        if found:
+            arrival = float(found.group(1))
+            continue
+        raise PathError(f"{where}: OpenSTA report line cannot be read: '{line.strip()}'")
+
+    if not rows or arrival is None or rules != 2:
+        raise PathError(f"{where}: OpenSTA report is incomplete")
+    if fields.get("Path Type") != analysis:
+        raise PathError(f"{where}: OpenSTA reports path type {fields.get('Path Type')}")
+    if external != _EDGE_SIGN[start]:
+        raise PathError(f"{where}: OpenSTA starts the path with edge {external}, not {_EDGE_SIGN[start]}")
+
+    arrivals, slews = [], []
+    pins = ["in", *through_pins(path)]
+    for pin, edge in zip(pins, path.edges(start)):
+        if pin not in rows:
+            raise PathError(f"{where}: OpenSTA report has no row for {pin}")
+        sign, arrival_time, slew = rows[pin]
+        if sign != _EDGE_SIGN[edge]:
+            raise PathError(f"{where}: OpenSTA times pin {pin} with edge {sign}, the path has {_EDGE_SIGN[edge]}")
+        arrivals.append(arrival_time * TIME_UNIT)
+        slews.append(slew * TIME_UNIT)
+    return [value - arrivals[0] for value in arrivals], slews
+
+
+def parse_reports(text, path, where):
+    """Arrivals and slews a (analysis, start edge). Any warning, error or unread line fails."""
+    for line in text.splitlines():
+        if "Warning" in line or "Error" in line:
+            raise PathError(f"{where}: OpenSTA says '{line.strip()}'")
+
+    sections, current = {}, None
+    ended = False
+    for line in text.splitlines():
+        if ended and line.strip():
+            raise PathError(f"{where}: OpenSTA wrote after the end of the script: '{line.strip()}'")
+        if line.startswith(_MARK):
+            words = line[len(_MARK):].split()
+            current = tuple(words)
+            if len(words) != 2 or current in sections:
+                raise PathError(f"{where}: OpenSTA report marker cannot be read: '{line.strip()}'")
+            sections[current] = []
+        elif line.strip() == _END:
+            ended = True
+        elif current is not None:
+            sections[current].append(line)
+        elif line.strip():
+            raise PathError(f"{where}: OpenSTA line cannot be read: '{line.strip()}'")
+    if not ended:
+        raise PathError(f"{where}: OpenSTA stopped before the end of the script")
+
+    result = StaPath(path.name)
+    for analysis in analyses(path):
+        for start in EDGES:
+            if (analysis, start) not in sections:
+                raise PathError(f"{where}: OpenSTA gave no {analysis} delay report for the {start} start")
+            arrivals, slews = _section(sections.pop((analysis, start)), path, analysis, start, where)
+            result.arrivals[(analysis, start)] = arrivals
+            result.slews[(analysis, start)] = slews
+    if sections:
+        raise PathError(f"{where}: OpenSTA gave reports that were not asked for: {sorted(sections)}")
+    return result
+
+
+def _same_paths(ours, theirs):
+    def shape(path):
+        return (path.name, [stage.label for stage in path.stages], path.tail.label, path.fanout, path.loads)
+    return [shape(path) for path in ours] == [shape(path) for path in theirs]
+
+
+def sta_timing(library, spice, build="build"):
+    """OpenSTA times the paths of an ngspice run on a library, with that run's slews at the path inputs."""
+    clock = time.perf_counter()
+    read_header(library)
+    found = library_arcs(library)
+    paths = build_paths(found)
+    if not _same_paths(paths, spice.paths):
+        raise PathError(f"{library}: its cells and arcs build other paths than the ngspice run at {spice.corner} "
+                        f"(made from {spice.library})")
+
+    tag = hashlib.sha256(str(Path(library).resolve()).encode()).hexdigest()[:8]
+    folder = Path(build) / "paths" / spice.corner / f"{Path(library).stem}_{tag}"
+    folder.mkdir(parents=True, exist_ok=True)
+    timing = StaTiming(spice.corner, str(library), version=sta_version())
+    for path in paths:
+        where = f"path {path.name} at {spice.corner} ({Path(library).name})"
+        if path.name not in spice.results:
+            raise PathError(f"{where}: the ngspice run holds no such path")
+        netlist_file = folder / f"{path.name}.v"
+        netlist_file.write_text(verilog(path))
+        setup = folder / f"{path.name}.tcl"
+        setup.write_text(setup_text(library, path, netlist_file, spice.results[path.name].input_slew,
+                                    found.disabled))
+        started = time.perf_counter()
+        timing.results[path.name] = parse_reports(run_sta(setup, where), path, where)
+        timing.results[path.name].seconds = time.perf_counter() - started
+    timing.seconds = time.perf_counter() - clock
+    return timing

@@ -1,0 +1,42 @@
+# One timed path in OpenSTA. The setup file named by ISOCHRON_PATH_SETUP gives the path.
+
+source $::env(ISOCHRON_PATH_SETUP)
+
+set sta_cond_default_arcs_enabled 0
+read_liberty $library
+read_verilog $netlist
+link_design $top
+
+# Tied side pins
+foreach {port level} $ties {
+  set_case_analysis $level [get_ports $port]
+}
+
+# OpenSTA still carries a slew through the arcs of a pin held by set_case_analysis, and the least or
+# greatest slew at the output then comes from the tie's slew, so the tied pins' arcs are disabled.
+foreach {instance pin output} $tied_arcs {
+  set_disable_timing -from $pin -to $output [get_cells $instance]
+}
+foreach {cell pin output} $disabled {
+  set_disable_timing -from $pin -to $output [get_lib_cells "*/$cell"]
+}
+
+set_input_transition -rise $slew_rise [get_ports $input]
+set_input_transition -fall $slew_fall [get_ports $input]
+foreach {net load} $loads {
+  set_load $load [get_nets $net]
+}
+
+set route {}
+foreach pin $through {
+  lappend route -through [get_pins $pin]
+}
+
+foreach analysis $analyses {
+  foreach edge {rise fall} {
+    puts "isochron report $analysis $edge"
+    report_checks -unconstrained -path_delay $analysis -${edge}_from [get_ports $input] {*}$route \
+      -fields {slew} -digits 6
+  }
+}
+puts "isochron end"

@@ -1,0 +1,298 @@
+import json
+
+import numpy as np
+import pytest
+
+from isochron.cli import main
+from isochron.corners import load_corners
+from isochron.kit import find_kit
+from isochron.liberty.header import read_header
+from isochron.paths import report, simulate, sta
+from isochron.paths.gate import PATH_DELAY_BOUND, PathFigure, judge, summary
+from isochron.paths.netlist import (EDGES, OFF_PATH_LOAD, PathError, build_paths, library_arcs, off_path_outputs,
+                                    spice_loads, verilog)
+from isochron.paths.simulate import SpicePath, SpiceTiming
+from isochron.spice.bench import Bench
+from isochron.spice.session import SpiceError
+
+LINEAR = "tests/cases/paths_linear.lib"
+WHEN = "tests/cases/paths_when.lib"
+REFERENCE = "lib/reference/tt_1p20V_25C.lib"
+CORNER = "tt_1p20V_25C"
+RISE_SLEW = 50e-12
+FALL_SLEW = 120e-12
+
+
+def spice_stand_in(library):
+    """Input slews as an ngspice run would give them, without the run."""
+    found = library_arcs(library)
+    paths = build_paths(found)
+    timing = SpiceTiming(CORNER, 1.2, found.name, paths, skipped=found.skipped)
+    for path in paths:
+        timing.results[path.name] = SpicePath(path.name, {"rise": RISE_SLEW, "fall": FALL_SLEW}, {}, {}, 0.0, 0, 0.0)
+    return timing
+
+
+# Gate decision
+
+def test_gate_just_past_the_bound_fails():
+    worst, passed = judge([PathFigure("fanout1", "max", "rise", 110.01e-12, 100e-12)])
+    assert not passed
+    assert worst.error == pytest.approx(0.1001)
+
+
+def test_gate_just_inside_the_bound_passes():
+    worst, passed = judge([PathFigure("fanout1", "max", "rise", 109.99e-12, 100e-12),
+                          PathFigure("fanout1", "max", "fall", 90.02e-12, 100e-12)])
+    assert passed
+    assert worst.error == pytest.approx(0.0999)
+
+
+def test_bound_is_ten_percent():
+    assert PATH_DELAY_BOUND == 0.10
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_two_paths_in_either_order(order):
+    short = PathFigure("fanout4", "max", "fall", 95e-12, 100e-12)
+    long = PathFigure("load", "max", "rise", 1080e-12, 1000e-12)
+    worst, passed = judge([short, long][::order])
+    assert worst == long
+    assert passed
+
+
+def test_no_figures_fail():
+    with pytest.raises(PathError, match="no path figures"):
+        judge([])
+
+
+def test_non_finite_figure_fails():
+    with pytest.raises(PathError, match="fanout1 min delay, fall start"):
+        judge([PathFigure("fanout1", "min", "fall", float("nan"), 100e-12)])
+
+
+# Paths from the library
+
+def test_chain_passes_every_arc_with_both_edges():
+    found = library_arcs(LINEAR)
+    fanout1, fanout4, load = build_paths(found)
+
+    assert 9 <= len(fanout1.stages) <= 12
+    assert {arc.label for arc in fanout1.stages} == {arc.label for arc in found.arcs}
+    for start in EDGES:
+        edges = fanout1.edges(start)
+        passed = {(stage.label, edge) for stage, edge in zip(fanout1.stages, edges)}
+        assert passed == {(arc.label, edge) for arc in found.arcs for edge in EDGES}
+    assert fanout1.tail.cell == "sg13g2_inv_1"
+    assert fanout4.stages == fanout1.stages and fanout4.fanout == 4
+    assert load.loads[0] == pytest.approx(1e-15, rel=1e-9, abs=0) and load.loads[-1] == pytest.approx(300e-15, rel=1e-9, abs=0)
+    assert np.allclose(np.diff(np.log(load.loads)), np.log(300) / (len(load.stages) - 1))
+
+
+def test_side_pins_follow_the_function():
+    arcs = {arc.pin: arc for arc in library_arcs(LINEAR).arcs if arc.cell == "sg13g2_nand2b_1"}
+    assert arcs["B"].side == (("A_N", 0),) and arcs["B"].sense == "negative_unate"
+    assert arcs["A_N"].side == (("B", 1),) and arcs["A_N"].sense == "positive_unate"
+
+
+def test_fanout4_netlist_has_three_copies_per_stage():
+    path = build_paths(library_arcs(LINEAR))[1]
+    text = verilog(path)
+    assert text.count("(.A_N(n1)") == 4
+    assert text.count("_c") == 3 * len(path.stages)
+
+
+def test_every_output_off_the_path_is_loaded():
+    fanout1, fanout4, _ = build_paths(library_arcs(LINEAR))
+    assert off_path_outputs(fanout1) == ["out"]
+    assert len(off_path_outputs(fanout4)) == 1 + 3 * len(fanout4.stages)
+    loads = spice_loads(fanout4)
+    assert all(f" {net} 0 {OFF_PATH_LOAD:.6e}" in loads for net in off_path_outputs(fanout4))
+
+
+def test_when_groups_set_the_side_state():
+    found = library_arcs(WHEN)
+    xnor = {(arc.pin, arc.when): arc for arc in found.arcs if arc.cell == "sg13g2_xnor2_1"}
+    assert xnor[("A", "!B")].side == (("B", 0),) and xnor[("A", "!B")].sense == "negative_unate"
+    assert xnor[("A", "B")].side == (("B", 1),) and xnor[("A", "B")].sense == "positive_unate"
+    assert [arc.side for arc in found.arcs if arc.cell == "sg13g2_ebufn_2"] == [(("TE_B", 0),)]
+    assert found.disabled == (("sg13g2_ebufn_2", "TE_B", "Z"),)
+    reasons = " ".join(reason for _, reason in found.skipped)
+    assert "three_state_disable" in reasons and "default group" in reasons
+
+
+def test_library_without_inverter_is_refused(tmp_path):
+    text = open(WHEN).read().replace("cell (sg13g2_inv_1)", "cell (sg13g2_inv_2)")
+    (tmp_path / "no_inverter.lib").write_text(text)
+    with pytest.raises(PathError, match="no sg13g2_inv_1"):
+        build_paths(library_arcs(tmp_path / "no_inverter.lib"))
+
+
+# OpenSTA
+
+def test_stage_delay_is_the_table_value_by_hand(tmp_path):
+    timing = sta.sta_timing(LINEAR, spice_stand_in(LINEAR), tmp_path)
+    fanout1, fanout4, load = (timing.results[name] for name in ("fanout1", "fanout4", "load"))
+
+    # Rise start: inv_1 A rises, Y falls into the next A_N's fall capacitance (2.5 fF).
+    # cell_fall = 0.020 + 0.3 slew + 1.0 C in ns and pF, exact on the linear table.
+    assert fanout1.arrivals[("max", "rise")][1] == pytest.approx((0.020 + 0.3 * 0.050 + 1.0 * 0.0025) * 1e-9, abs=1e-15)
+    # Fall start: Y rises into A_N's rise capacitance (1.5 fF); cell_rise = 0.010 + 0.5 slew + 2.0 C.
+    assert fanout1.arrivals[("max", "fall")][1] == pytest.approx((0.010 + 0.5 * 0.120 + 2.0 * 0.0015) * 1e-9, abs=1e-15)
+    assert fanout1.arrivals[("min", "fall")] == fanout1.arrivals[("max", "fall")]
+    # Four A_N pins, and 1 fF from set_load beside one pin
+    assert fanout4.arrivals[("max", "rise")][1] == pytest.approx((0.020 + 0.015 + 4 * 0.0025) * 1e-9, abs=1e-15)
+    assert load.arrivals[("max", "rise")][1] == pytest.approx((0.020 + 0.015 + 0.001 + 0.0025) * 1e-9, abs=1e-15)
+    # Stage 2 (A_N falls, Y falls) sees stage 1's fall_transition = 0.008 + 0.1 slew + 1.5 C.
+    slew = 0.008 + 0.1 * 0.050 + 1.5 * 0.0025
+    assert fanout1.slews[("max", "rise")][1] == pytest.approx(slew * 1e-9, abs=1e-15)
+    delay = 0.040 + 0.2 * slew + 1.2 * 0.004
+    assert fanout1.arrivals[("max", "rise")][2] - fanout1.arrivals[("max", "rise")][1] == pytest.approx(delay * 1e-9, abs=1e-15)
+
+
+def test_when_group_of_the_tied_state_is_timed(tmp_path):
+    timing = sta.sta_timing(WHEN, spice_stand_in(WHEN), tmp_path)
+    path = timing.results["fanout1"]
+    stages = build_paths(library_arcs(WHEN))[0].stages
+    delays = np.diff(path.arrivals[("max", "rise")]) * 1e9
+    expected = {("A", "!B"): 0.111, ("A", "B"): 0.122}
+    for stage, delay in zip(stages, delays):
+        if stage.cell == "sg13g2_xnor2_1" and stage.pin == "A":
+            assert delay == pytest.approx(expected[(stage.pin, stage.when)], abs=1e-6)
+        assert delay < 0.9
+
+
+def _fake_output(monkeypatch, change):
+    real = sta.run_sta
+    monkeypatch.setattr(sta, "run_sta", lambda setup, where: change(real(setup, where)))
+
+
+def test_missing_report_names_path_and_corner(tmp_path, monkeypatch):
+    _fake_output(monkeypatch, lambda text: text.split("isochron report max fall")[0] + "isochron end\n")
+    with pytest.raises(PathError, match=r"path fanout1 at tt_1p20V_25C .*no max delay report for the fall start"):
+        sta.sta_timing(LINEAR, spice_stand_in(LINEAR), tmp_path)
+
+
+def test_unread_line_names_path_and_corner(tmp_path, monkeypatch):
+    _fake_output(monkeypatch, lambda text: text.replace("data arrival time", "data arrival time (estimated)", 1))
+    with pytest.raises(PathError, match=r"path fanout1 at tt_1p20V_25C .*cannot be read: .*estimated"):
+        sta.sta_timing(LINEAR, spice_stand_in(LINEAR), tmp_path)
+
+
+def test_no_path_found_names_path_and_corner(tmp_path, monkeypatch):
+    _fake_output(monkeypatch, lambda text: "isochron report max rise\nNo paths found.\nisochron end\n")
+    with pytest.raises(PathError, match=r"path fanout1 at tt_1p20V_25C .*max delay, rise start: OpenSTA found no path"):
+        sta.sta_timing(LINEAR, spice_stand_in(LINEAR), tmp_path)
+
+
+def test_swapped_edge_in_the_report_fails(tmp_path, monkeypatch):
+    _fake_output(monkeypatch, lambda text: text.replace("v s1/Y", "^ s1/Y", 1))
+    with pytest.raises(PathError, match=r"path fanout1 at tt_1p20V_25C .*s1/Y with edge \^"):
+        sta.sta_timing(LINEAR, spice_stand_in(LINEAR), tmp_path)
+
+
+def test_opensta_warning_names_path_and_corner(tmp_path):
+    text = open(LINEAR).read()
+    start = text.index("        rise_transition")
+    end = text.index("        cell_fall", start)
+    (tmp_path / "warning.lib").write_text(text[:start] + text[end:])
+    with pytest.raises(PathError, match=r"path fanout1 at tt_1p20V_25C \(warning.lib\): OpenSTA says 'Warning"):
+        sta.sta_timing(tmp_path / "warning.lib", spice_stand_in(LINEAR), tmp_path)
+
+
+def test_other_paths_than_the_ngspice_run_are_refused(tmp_path):
+    with pytest.raises(PathError, match="build other paths"):
+        sta.sta_timing(WHEN, spice_stand_in(LINEAR), tmp_path)
+
+
+# ngspice
+
+@pytest.fixture(scope="module")
+def setting():
+    kit = find_kit()
+    corner = load_corners("corners.toml", kit)[CORNER]
+    found = library_arcs(REFERENCE)
+    return kit, corner, read_header(kit.typ_liberty), found, build_paths(found)
+
+
+def test_failed_deck_names_path_and_corner(setting, tmp_path, monkeypatch):
+    kit, corner, header, found, paths = setting
+    bench = Bench(kit, tmp_path, None, "test")
+    monkeypatch.setattr(simulate, "spice_loads", lambda path: "xbroken in out vdd vss nokit_inv")
+    with pytest.raises(PathError, match=r"path fanout1 at tt_1p20V_25C: ngspice cannot load the deck: .*nokit_inv"):
+        simulate.run_path(bench, kit, corner, header, paths[0], found.name)
+
+
+def test_failed_run_names_path_and_corner(setting, tmp_path, monkeypatch):
+    kit, corner, header, found, paths = setting
+    bench = Bench(kit, tmp_path, None, "test")
+
+    def fail(*arguments):
+        raise SpiceError("ngspice failed on 'tran': timestep too small")
+    monkeypatch.setattr(bench, "simulate", fail)
+    with pytest.raises(PathError, match=r"path load at tt_1p20V_25C: ngspice run failed: .*timestep too small"):
+        simulate.run_path(bench, kit, corner, header, paths[2], found.name)
+
+
+def test_edge_that_does_not_cross_names_path_and_corner(setting, tmp_path, monkeypatch):
+    kit, corner, header, found, paths = setting
+    bench = Bench(kit, tmp_path, None, "test")
+    monkeypatch.setattr(simulate, "WINDOW_DOUBLINGS", 1)
+    monkeypatch.setattr(simulate, "first_window", lambda path: 20e-12)
+    with pytest.raises(PathError, match=r"path fanout1 at tt_1p20V_25C, rise start: .*has not completed .* after 1 doublings"):
+        simulate.run_path(bench, kit, corner, header, paths[0], found.name)
+
+
+def _direct_slew(times, volts, vdd, begin, end):
+    """20-80 % time of the rising edge between begin and end, read with np.interp on its 10-90 % part."""
+    inside = (times >= begin) & (times <= end)
+    times, volts = times[inside], volts[inside]
+    high = int(np.argmax(volts >= 0.9 * vdd))
+    low = int(np.nonzero(volts[:high] <= 0.1 * vdd)[0][-1])
+    assert np.all(np.diff(volts[low:high + 1]) > 0)
+    return float(np.diff(np.interp([0.2 * vdd, 0.8 * vdd], volts[low:high + 1], times[low:high + 1]))[0])
+
+
+def test_fanout1_chain_end_to_end(setting, tmp_path, monkeypatch):
+    kit, corner, header, found, paths = setting
+    bench = Bench(kit, tmp_path / "run", None, "test")
+    measured = simulate.run_path(bench, kit, corner, header, paths[0], found.name)
+
+    times, volts = bench.session.vector("time"), bench.session.vector("in")
+    begin = simulate.START
+    direct = _direct_slew(times, volts, corner.vdd, begin, begin + measured.window)
+    assert measured.input_slew["rise"] == pytest.approx(direct, rel=0.005, abs=0)
+    assert 5e-12 < measured.input_slew["rise"] < 50e-12
+
+    spice = SpiceTiming(CORNER, corner.vdd, found.name, paths[:1], {"fanout1": measured})
+    monkeypatch.setattr(sta, "build_paths", lambda arcs: build_paths(arcs)[:1])
+    timed = sta.sta_timing(REFERENCE, spice, tmp_path)
+    result = summary(spice, timed)
+
+    assert [(row["name"], len(row["timings"])) for row in result["paths"]] == [("fanout1", 4)]
+    for timing in result["paths"][0]["timings"]:
+        assert timing["spice"] == pytest.approx(sum(stage["spice"] for stage in timing["stages"]), rel=1e-9, abs=0)
+        assert abs(timing["error"]) < 0.25
+        for stage in timing["stages"]:
+            assert abs(stage["error"]) < 0.25, stage
+
+    text = json.dumps(result | {"command": "isochron paths", "seconds": 1.0})
+    (tmp_path / "tt.json").write_text(text)
+    assert main(["paths-report", "--json", str(tmp_path / "tt.json"), "--out", str(tmp_path / "paths.md")]) == 0
+    written = (tmp_path / "paths.md").read_text()
+    assert "Generated by `isochron paths-report" in written
+    assert f"{result['worst']['error'] * 100:+.2f} %" in written
+
+
+def test_paths_command_fails_on_a_missing_library(tmp_path, capsys):
+    assert main(["paths", "--corner", CORNER, "--lib", str(tmp_path / "nokit.lib")]) == 2
+    assert "nokit.lib: no such Liberty file" in capsys.readouterr().err
+
+
+def test_report_refuses_a_result_whose_worst_does_not_follow(tmp_path):
+    result = {"corner": CORNER, "library": LINEAR, "bound": 0.1, "command": "isochron paths", "commit": "x",
+              "passed": True, "worst": {"error": 0.05},
+              "paths": [{"name": "fanout1", "timings": [{"analysis": "max", "start": "rise", "sta": 1.2, "spice": 1.0}]}]}
+    (tmp_path / "bad.json").write_text(json.dumps(result))
+    with pytest.raises(PathError, match="does not follow"):
+        report._load(tmp_path / "bad.json")
