@@ -1,11 +1,13 @@
 Design review findings
 ======================
 
-The plan (*isochron-wire architecture*) has had two reviews, *Design review of the architecture*
-(findings R1 to R10) and *Cases from a second review of the plan* (S1 to S3, its cases 1 to 3).
-The table holds every finding of both reviews with the failing case, its severity, the fix and the
-test or run that covers it. A finding whose part is not built yet says so, and that part has a row
-in ``signoff/pending``.
+The plan (*isochron-wire architecture*) has been reviewed in *Design review of the architecture*
+(findings R1 to R10, R11 to R14 on pin capacitance and timed paths, and R15 from a trial of the
+wire-load flow) and in *Cases from a second review of the plan* (S1 to S3, its cases 1 to 3). T1
+is the trial of timed paths that started the pin capacitance repair, and T2 a weakness that we
+found while choosing the new definition. The table holds every finding with the failing case, its
+severity, the fix and the test or run that covers it. A finding whose part is not built yet says
+so, and that part has a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -87,9 +89,9 @@ in ``signoff/pending``.
      - ``global_placement`` has no seed option and gives the same placement each time, so a second
        placement "with another seed" either stops with an error or repeats the first. The median
        wire-load error is then 0 % by construction and the gate cannot fail.
-     - The second placement uses another ``place_pins`` random seed and another target density,
-       and a check asserts that the two sets of half-perimeters differ (*isochron-wire
-       architecture*, "Wires").
+     - The second placement uses another target density and another pin arrangement, and a check
+       asserts that the two sets of half-perimeters differ (*isochron-wire architecture*,
+       "Wires"). R15 changed how the pins are placed.
      - Not built yet. Wire-load models have a row in ``signoff/pending`` that carries this rule.
    * - R7
      - medium
@@ -162,3 +164,88 @@ in ``signoff/pending``.
      - Each layer's resistance is scaled by 1 + TC1 (T - 27 C), and the result is checked against
        a hand calculation at one hot and one cold corner.
      - Not built yet. The fix is kept in the layer RC row of ``signoff/pending``.
+   * - T1
+     - high
+     - A fanout-1 chain of nine ``sg13g2_inv_1`` started by a kit ``sg13g2_buf_2`` timed 14.0 %
+       long in OpenSTA at tt (232.8 ps against 204.2 ps in ngspice) and 13.9 % long at
+       ss_1p08V_150C. The last stage, which drives no pin, was within 1.5 %, so the tables were
+       right and the pin load was wrong: ``sg13g2_inv_1`` A was written as 3.75 fF, the charge over
+       the whole input edge, which counts the Miller charge that flows after the driver's 50 %
+       crossing. The kit writes 2.92 fF with ranges up to 3.27 fF and times the chain +0.4 %.
+     - Input pin capacitance is an effective capacitance, the linear capacitor that reproduces the
+       edge at the pin behind a reference driver, fitted to its 50 % time and its slew together.
+       The driver, slew and fit were chosen on whole timed paths, and ``isochron paths`` gates
+       every corner at 10 % (*isochron-wire architecture*, "Arcs" and "Timed paths").
+     - Built. ``isochron/arcs/capacitance.py`` fits the joint capacitor behind ``sg13g2_inv_4`` at
+       1454.1 ps, and ``make pincap-study`` times 42 candidate definitions on the paths
+       (``reports/pin_capacitance.md``, explained in ``doc/pin_capacitance.rst``). With the new
+       values the fanout-1 chain of ``isochron paths`` is +2.85 % at tt and +1.38 % at
+       ss_1p08V_150C, and the worst path of each corner is -3.08 % and -5.13 %
+       (``reports/paths.md``). ``make test`` runs the gate.
+   * - R11
+     - high
+     - The path gate cannot catch a wrong pin capacitance on its own. On a ring timed from the
+       kit's tables, doubling one pin moves the period by +2.7 % to +5.6 %, inside 10 %. A rise and
+       fall value swapped cancels to first order in a rise-plus-fall sum, and once ``differs`` is
+       declared signoff compares no pin.
+     - Every written pin value gets a second bench: the reference driver into the real pin
+       against the same driver into a capacitor of the written value, rise and fall apart, within
+       5 % or 2 ps.
+     - Built. ``characterise`` reads the values back from the Liberty text it has just made and
+       leaves out a cell whose pin misses. The corner reports list every pin's bench.
+       ``tests/test_pin_capacitance.py`` shows that the bench fails a doubled value (ratio 9.3)
+       and swapped rise and fall values (ratio 1.8) on an NMOS-gate pin whose edges differ
+       (9.53 fF rise, 10.72 fF fall), and passes the fitted values (ratio 0.59). signoff's
+       capacitance check passes on charge over swing within its own factor, so no ``differs``
+       entry was needed.
+   * - R12
+     - high
+     - A range on ``Z`` of ``sg13g2_ebufn_2`` breaks R1's index. STA adds the range's greatest
+       value in max and its least in min analysis, while the index holds one value, so one
+       analysis reads the table 1.8 to 2.9 fF off, 8 to 10 % of a 63 to 66 ps delay.
+     - Z's capacitance is charge over swing with the driver off, and each range is one point
+       equal to the value that the index adds. The spread is reported.
+     - Not built yet. ``sg13g2_ebufn_2`` has a row in ``signoff/pending``.
+   * - R13
+     - high
+     - A chain through every arc kind would cross ``three_state_disable``. OpenSTA times the next
+       stage from it, but in ngspice Z floats and that stage never switches, so the gate would
+       fail at every corner.
+     - Paths never cross a disable arc, and the path script puts ``set_disable_timing`` on it.
+       The disable arc keeps its own bench.
+     - Built in ``isochron/paths``, which leaves disable arcs off every path and disables them in
+       ``time_path.tcl``. ``tests/test_paths.py`` builds paths from a library with enable and
+       disable arcs (``tests/cases/paths_when.lib``). The disable bench is not built yet and stands
+       in the ``sg13g2_ebufn_2`` row.
+   * - R14
+     - medium
+     - A range over drivers and slews biases max paths long. ``sg13g2_inv_1`` A fitted behind
+       two drivers at two slews spans 2.64 to 3.29 fF, and max analysis takes 3.29 fF where
+       2.9 fF timed the chain within 0.3 %.
+     - Ranges span side states only, fitted at one condition chosen on the timed paths, and the
+       written value is their mean. The spread over drivers and slews goes in the corner report.
+       One path per corner is also timed for min delay.
+     - Built. The spread over ``sg13g2_inv_1`` and ``sg13g2_inv_4`` at 18.6 ps and 1454.1 ps is
+       in ``reports/<corner>.md`` and not in the library. The fanout-1 chain is timed for min
+       delay at every corner (``reports/paths.md``). Each pin of this release has one side state,
+       so its range is a single point.
+   * - R15
+     - high
+     - In the installed OpenROAD ``place_pins -random -random_seed`` is obsolete. It warns, places
+       no pin, and ``global_placement`` then stops on an unplaced clock port.
+     - The second placement uses another target density and places the pins one by one with
+       ``place_pin`` in an order drawn with a fixed seed. The check that the two sets of
+       half-perimeters differ stays.
+     - Not built yet. The rule is kept in the wire-load row of ``signoff/pending``.
+   * - T2
+     - low
+     - The joint fit trades the pin's 50 % time against its slew, so on a strongly nonlinear or
+       large pin a correctly fitted value can miss the second bench's 5 % on the driver's 50 %
+       time. A probe at tt read the bench off the capacitor sweep behind the chosen driver for 58
+       inputs of 23 kit cells. ``sg13g2_inv_2`` A (ratio 1.11) and ``sg13g2_einvn_8`` TE_B (1.17)
+       missed, and neither cell is in the release.
+     - None needed for this release. Its closest pins are ``sg13g2_buf_8`` A and
+       ``sg13g2_ebufn_2`` TE_B (0.83 each). A later cell whose pin misses is left out and listed
+       until the fit or the bench is revisited.
+     - Probe figures in ``doc/pin_capacitance.rst``. The probe script is not kept. The cells of
+       this release read +2.93 % at most (ratio 0.59) in ``reports/tt_1p20V_25C.md``.

@@ -11,7 +11,7 @@ characterization) and section 9 (IP blocks characterization speed-up).
 On a new machine these two commands are the whole set-up:
 
     make          # builds .venv, characterises every built corner, writes lib/, signs off and writes reports/
-    make test     # unit tests, the CI sample, `signoff run signoff/sg13g2.toml`, then prints signoff/pending
+    make test     # unit tests, the CI sample, `signoff run signoff/sg13g2.toml`, the timed-path gate, then signoff/pending
 
 The project needs these tools on `PATH`: ngspice with libngspice, OpenSTA (`sta`), Yosys, OpenROAD and
 `signoff`, the sign-off command of this workplace. Only a last line of `SIGNOFF PASS` from `signoff run`
@@ -25,8 +25,11 @@ Single steps:
 | `isochron waveform --corner NAME` | the driver edge that signoff replays (`signoff/waveform.toml`) |
 | `isochron stimulus --corners-list ... --cells ... --out FILE` | replayed edges against the driver chain and signoff's single shape |
 | `isochron report --corner NAME ...` | `reports/NAME.md` from a characterisation summary and signoff's report |
+| `isochron paths --corner NAME --lib FILE` | times whole paths in OpenSTA and ngspice and fails past 10 % |
+| `isochron paths-report --json ...` | `reports/paths.md` from the results of `isochron paths` |
 | `isochron pending signoff/pending` | prints the open items and refuses an accuracy gate among them |
 | `make bench` | counts and times the runs per corner and cell (`reports/bench.md`) |
+| `make pincap-study` | times every candidate pin capacitance definition on the paths (`reports/pin_capacitance.md`) |
 
 ## What is built
 
@@ -36,7 +39,11 @@ Single steps:
 | ss_1p08V_150C | mos_ss | 1.08 | 150 | new, extrapolated | `lib/ss_1p08V_150C.lib` |
 
 The cells are `sg13g2_inv_1` and `sg13g2_nand2b_1`, with 10 x 10 NLDM tables of delay and slew and
-rise and fall pin capacitance. Everything else in the plan stands in `signoff/pending` with its reason.
+rise and fall pin capacitance. Pin capacitance is an effective capacitance, chosen on whole timed
+paths and checked by a second bench (`doc/pin_capacitance.rst`). `isochron paths` times a fanout-1
+chain, a fanout-4 chain and a load path at every built corner and fails when OpenSTA and ngspice
+differ by more than 10 % on any of them. Everything else in the plan stands in `signoff/pending`
+with its reason.
 The libraries, `lib/sample/` and `reports/` are generated and committed with the command that made them.
 
 ## Layout
@@ -46,8 +53,9 @@ The libraries, `lib/sample/` and `reports/` are generated and committed with the
 | `corners.toml` | corners and their RC scaling |
 | `isochron/spice/` | libngspice session, result cache, deck templates (`decks/*.sp`) |
 | `isochron/stimulus/` | driver stage, spline edges, replay checks |
-| `isochron/arcs/` | arc enumeration, measurement, tables, the unseen-point check |
+| `isochron/arcs/` | arc enumeration, measurement, tables, the unseen-point check, pin capacitance |
 | `isochron/liberty/` | header reader and Liberty writer |
+| `isochron/paths/` | timed-path netlists, the OpenSTA script and the path gate |
 | `signoff/` | `sg13g2.toml`, the generated `waveform.toml`, `pending` |
 | `tests/` | pytest; `cases/` holds inputs we write |
-| `doc/` | `design_review.rst` |
+| `doc/` | `design_review.rst`, `pin_capacitance.rst` |
