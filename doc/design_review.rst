@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The plan (*isochron-wire architecture*) has been reviewed in *Design review of the architecture*
-(findings R1 to R10, R11 to R14 on pin capacitance and timed paths, and R15 from a trial of the
-wire-load flow) and in *Cases from a second review of the plan* (S1 to S3, its cases 1 to 3). T1
+The findings on the plan (*isochron-wire architecture*) come from *Design review of the
+architecture* (R1 to R10, R11 to R14 on pin capacitance and timed paths, and R15 from a trial of
+the wire-load flow) and from *Cases from a second review of the plan* (S1 to S3, its cases 1 to 3). T1
 is the trial of timed paths that started the pin capacitance repair, and T2 a weakness that we
 found while choosing the new definition. The table holds every finding with the failing case, its
 severity, the fix and the test or run that covers it. A finding whose part is not built yet says

@@ -160,6 +160,8 @@ def pin_sides(kit, name):
 
 def pin_fits(sweeps, found, definition, cell, pin, sides):
     """{edge: [capacitance per side state]} of one pin by one definition."""
+    if not sides:
+        raise CapacitanceError(f"{cell} {pin}: no side state sensitises the pin, so there is no state to measure it in")
     values = {}
     for direction in EDGES:
         capacitors, delays, slews = sweeps[(definition.condition, direction)]

@@ -5,13 +5,12 @@ import pytest
 
 from isochron.arcs import capacitance as cap
 from isochron.arcs.capacitance import CapacitanceError
-from isochron.characterise import _pin_report
+from isochron.characterise import _pin_report, pin_fits
 from isochron.corners import load_corners
 from isochron.kit import find_kit
 from isochron.liberty.header import read_header
 from isochron.liberty.writer import CellModel, Pin, library_text
 from isochron.spice.bench import Bench
-from isochron.spice.session import SpiceError
 from isochron.stimulus.driver import driver_fields, find_edge
 
 CASES = Path(__file__).parent / "cases"
@@ -304,3 +303,13 @@ def test_pin_report_carries_the_chosen_definition(sweeps, gate):
     fitted = _fitted(sweeps, gate)
     assert values["rise"] == pytest.approx([fitted["rise"]], rel=1e-9, abs=0)
     assert values["fall"] == pytest.approx([fitted["fall"]], rel=1e-9, abs=0)
+
+
+def test_chosen_definition_is_run_at_every_corner():
+    assert cap.CHOSEN in cap.DEFINITIONS
+    assert cap.CHOSEN in cap.definitions(cap.STUDY_SLEWS)
+
+
+def test_pin_without_a_side_state_fails():
+    with pytest.raises(CapacitanceError, match="sg13g2_inv_1 A: no side state"):
+        pin_fits({}, {}, cap.CHOSEN, "sg13g2_inv_1", "A", [])

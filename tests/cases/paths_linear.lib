@@ -1,5 +1,5 @@
 library (paths_linear) {
-  comment : "Test case of isochron paths, tables written by hand";
+  comment : "Test case of isochron paths, small linear tables chosen for the test";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
