@@ -5,8 +5,8 @@ VENV := .venv
 BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 
-CELLS := sg13g2_inv_1 sg13g2_nand2b_1
-SAMPLE := sg13g2_inv_1 sg13g2_nand2b_1
+CELLS := sg13g2_inv_1 sg13g2_nand2b_1 sg13g2_xnor2_1 sg13g2_a221oi_1
+SAMPLE := sg13g2_nand2b_1 sg13g2_xnor2_1 sg13g2_a221oi_1
 REFERENCE := tt_1p20V_25C
 NEW := ss_1p08V_150C
 CORNERS := $(REFERENCE) $(NEW)
@@ -44,12 +44,14 @@ signoff:
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 pending: $(BIN)/isochron
-	$(BIN)/isochron pending signoff/pending
+	$(BIN)/isochron pending signoff/pending --summaries $(foreach corner,$(CORNERS),build/sample/$(corner).json)
 
 reports: $(BIN)/isochron
 	$(BIN)/isochron stimulus --corners-list $(CORNERS) --cells $(CELLS) --out reports/stimulus.md
 	$(foreach corner,$(CORNERS),$(BIN)/isochron report --corner $(corner) --summary build/reports/$(corner).json \
 		--signoff build/signoff/sg13g2/report.json --out reports/$(corner).md &&) true
+	$(BIN)/isochron histograms --corner $(REFERENCE) --csv build/signoff/sg13g2/models/reference.$(REFERENCE).csv \
+		--signoff build/signoff/sg13g2/report.json --lib lib/reference/$(REFERENCE).lib --out reports/histograms.md
 
 .PHONY: paths paths-report pincap-study
 
@@ -57,9 +59,9 @@ reports: $(BIN)/isochron
 paths: $(BIN)/isochron
 	mkdir -p build/paths
 	status=0; \
-	$(BIN)/isochron paths --corner $(REFERENCE) --lib lib/reference/$(REFERENCE).lib \
+	$(BIN)/isochron paths -j $(JOBS) --corner $(REFERENCE) --lib lib/reference/$(REFERENCE).lib \
 		--json build/paths/$(REFERENCE).json || status=1; \
-	$(foreach corner,$(NEW),$(BIN)/isochron paths --corner $(corner) --lib lib/$(corner).lib \
+	$(foreach corner,$(NEW),$(BIN)/isochron paths -j $(JOBS) --corner $(corner) --lib lib/$(corner).lib \
 		--json build/paths/$(corner).json || status=1;) \
 	exit $$status
 

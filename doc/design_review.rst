@@ -5,7 +5,8 @@ The findings on the plan (*isochron-wire architecture*) come from *Design review
 architecture* (R1 to R10, R11 to R14 on pin capacitance and timed paths, and R15 from a trial of
 the wire-load flow) and from *Cases from a second review of the plan* (S1 to S3, its cases 1 to 3). T1
 is the trial of timed paths that started the pin capacitance repair, and T2 a weakness that we
-found while choosing the new definition. The table holds every finding with the failing case, its
+found while choosing the new definition. T3 to T6 came up when ``sg13g2_xnor2_1`` and
+``sg13g2_a221oi_1`` joined the library and the timed paths. The table holds every finding with the failing case, its
 severity, the fix and the test or run that covers it. A finding whose part is not built yet says
 so, and that part has a row in ``signoff/pending``.
 
@@ -66,9 +67,13 @@ so, and that part has a row in ``signoff/pending``.
      - One ``when`` group per side state, merged by the rule of R10, plus a default group. In the
        ring STA the tied pins get ``set_case_analysis`` and ``sta_cond_default_arcs_enabled`` is 0
        (*isochron-wire architecture*, "Arcs" and "Ring prediction").
-     - Not built yet. The ring has a row in ``signoff/pending``. Arcs are already enumerated per
-       side state (``isochron/arcs/logic.py``, tested in ``tests/test_logic.py``), and the ``when``
-       groups will be built on that.
+     - Built for the cells, not yet for the ring. ``isochron/arcs/groups.py`` writes one ``when``
+       group per merged group of side states and a default group that is the latest state at each
+       point with that state's transition, and checks every ``when`` against the cell's function
+       (``tests/test_groups.py``). The timed paths tie each stage's side pins to a state of its own
+       ``when`` group with ``sta_cond_default_arcs_enabled`` at 0, and ``time_path.tcl`` also puts
+       ``set_disable_timing`` on every edge that the case analysis disables (T5). The ring has a
+       row in ``signoff/pending``.
    * - R5
      - medium
      - The cache key held only the deck text and the top-level model file. A change to how the
@@ -122,8 +127,11 @@ so, and that part has a row in ``signoff/pending``.
        was therefore not rebuilt in CI.
      - ``sg13g2_a221oi_1`` is added to the sample, which then takes about 35 minutes on two cores
        (*isochron-wire architecture*, "CI").
-     - Not built yet for the latest-of-states path. ``sg13g2_a221oi_1`` has a row in
-       ``signoff/pending``. The CI sample is ``sg13g2_inv_1`` and ``sg13g2_nand2b_1`` for now.
+     - Built. The CI sample is ``sg13g2_nand2b_1``, ``sg13g2_xnor2_1`` and ``sg13g2_a221oi_1``
+       at both built corners, rebuilt into ``build/sample`` and compared with ``lib/sample`` by
+       ``[[rebuilt]]``. The time-step limit now follows the output edge only (the input's knots
+       are breakpoints), which cut ``sg13g2_a221oi_1`` at ss_1p08V_150C from 2439 s to 616 s of
+       worker time and moved no table by more than 0.25 %. The CI time is in ``reports/bench.md``.
    * - R10
      - medium
      - A ``when`` group for each full side state of ``sg13g2_mux4_1`` gives 38 groups and about
@@ -131,7 +139,12 @@ so, and that part has a row in ``signoff/pending``.
      - Side states whose tables agree within 1 % or 0.5 ps are merged into one cube ``when`` (the
        unselected data inputs of the mux, as the kit writes them). The budget is 300 kB per corner
        (*isochron-wire architecture*, "Arcs" and "Budgets").
-     - Not built yet. ``sg13g2_mux4_1`` has a row in ``signoff/pending`` with the cube-merge rule.
+     - The merge is built in ``isochron/arcs/groups.py``: the largest cubes of side states whose
+       tables all agree are taken first, and a cube is taken only when every state that its
+       ``when`` allows is a sensitising state of the group. ``tests/test_groups.py`` merges two
+       states 0.9 % apart and keeps them apart at 1.1 %. No states of ``sg13g2_xnor2_1`` or
+       ``sg13g2_a221oi_1`` merge at tt or ss_1p08V_150C, as the plan expected for the B inputs.
+       ``sg13g2_mux4_1`` has a row in ``signoff/pending``.
    * - S1
      - high
      - A disable delay of ``sg13g2_ebufn_2`` taken through the pull resistor follows the resistor,
@@ -249,3 +262,61 @@ so, and that part has a row in ``signoff/pending``.
        until the fit or the bench is revisited.
      - Probe figures in ``doc/pin_capacitance.rst``. The probe script is not kept. The cells of
        this release read +2.93 % at most (ratio 0.59) in ``reports/tt_1p20V_25C.md``.
+   * - T3
+     - high
+     - The first path run with ``sg13g2_xnor2_1`` and ``sg13g2_a221oi_1`` timed the fanout-1 chain
+       10.28 % long at tt (max delay, fall start). Both start edges were one ngspice run, so the
+       fall start found every stage right after its first edge. In a stack the inner nodes then
+       sit near a threshold voltage instead of at the rail that the operating point gives them.
+       A probe at tt and 3.12 fF put ``sg13g2_a221oi_1`` A1 falling 7.9 % faster after one
+       toggle than from the operating point (B1 = B2 = 0), 6.8 % with B1 = 1, B1 3.8 % and C1
+       0 %. The tables and signoff's own ``arcs`` runs both start from the operating point.
+     - Each start edge of a path is its own run from the operating point, as every table point
+       is. The tables stay as they are, so a stage that toggled a moment before can be up to
+       about 8 % faster than the table says.
+     - Built in ``isochron/paths/simulate.py``. With T5 the chain reads +2.43 % at tt and
+       +1.35 % at ss_1p08V_150C, and the worst path of each corner is in ``reports/paths.md``.
+       A later ring, which toggles every stage all the time, meets this effect in full and must
+       measure it.
+   * - T4
+     - medium
+     - The default group of ``sg13g2_xnor2_1`` misses its unseen points on its transition tables,
+       by +27.98 % on A to Y fall_transition at tt (616 ps, 10.0 fF) and by +138.24 % on B to Y
+       rise_transition at ss_1p08V_150C. Its two states are close in delay and far apart in
+       slew (252.5 ps and 158.6 ps against 258.8 ps and 79.7 ps at the tt point), so the latest
+       state and its transition change inside one grid cell and no interpolation follows them.
+     - A default group that misses is left out on its own and stands in ``signoff/pending`` by
+       name with its error. The ``when`` groups cover every sensitising state, so OpenSTA and
+       Yosys still time every arc.
+     - Built in ``isochron/characterise.py``. ``tests/test_characterise.py`` checks that a default
+       group is written exactly when all four of its tables pass. The corner reports list the
+       groups left out.
+   * - T5
+     - high
+     - OpenSTA 3.1.0 leaves a ``when`` group that the case analysis disables out of the arrivals,
+       but still carries its slew to the next stage. On the fanout-1 chain at tt the
+       ``sg13g2_inv_1`` after ``sg13g2_xnor2_1`` B (``when A``) read 45 % long in max analysis,
+       because the disabled ``!A`` group's 60 ps slew reached it instead of the 30 ps of its
+       own group.
+     - ``time_path.tcl`` puts ``set_disable_timing`` on every timing edge that OpenSTA reports as
+       disabled by a constant or by ``sta_cond_default_arcs_enabled``.
+     - Built. In ``tests/test_paths.py`` the ``!B`` group and the default of a hand-made
+       ``sg13g2_xnor2_1`` get 200 ps and 500 ps transitions, and the stage tied to B = 1 must hand
+       on the 20 ps of its own group in max and min analysis. Without the disable it hands on
+       200 ps.
+   * - T6
+     - medium
+     - signoff replays one normalised shape, the falling edge of the tt driver stage, for every
+       edge at every corner. The plan bounds the difference that this makes at 1 %. With
+       ``sg13g2_a221oi_1`` in the stimulus check, its rising inputs at ss_1p08V_150C read
+       -1.04 % to -1.32 % against our own rising edge (843 ps, 23.8 fF). Every other row stays
+       within 1 %, the closest being ``sg13g2_xnor2_1`` A rising at ss_1p08V_150C (-0.99 %). The
+       rising edge's upper tail differs from the falling one, and at 1.08 V the NMOS stack turns
+       on late in the edge.
+     - Not fixed yet. A probe replayed the worst row with the mean of the rising and falling
+       shapes, each scaled to its own 20 to 80 % time, and read -0.56 %. Any new shape must be
+       checked on every row of both edges before it replaces the falling shape in
+       ``signoff/waveform.toml``.
+     - The miss stands in ``signoff/pending`` as ``isochron:stimulus:ss_1p08V_150C``.
+       ``isochron stimulus`` fails when a corner misses and is not listed, or is listed and no
+       longer misses (``tests/test_stimulus_bounds.py``). The rows are in ``reports/stimulus.md``.

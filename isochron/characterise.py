@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit as kit_module
-from .arcs import capacitance, cellrun, logic, measure, tables
+from .arcs import capacitance, cellrun, groups, logic, measure, tables
 from .arcs.capacitance import CapacitanceError
 from .arcs.cellrun import ArcTask, run_arc
 from .corners import load_corners
@@ -120,6 +120,7 @@ class CellOutcome:
     seconds: float = 0.0
     pins: dict = None
     bench: list = field(default_factory=list)
+    groups: list = field(default_factory=list)
 
 
 class NotBuilt(RuntimeError):
@@ -129,19 +130,10 @@ class NotBuilt(RuntimeError):
 def refuse_unbuilt(kit, name):
     """Cells whose arc kinds are not built yet are refused before any run."""
     pins = kit_module.cell_logic(kit, name)
-    inputs = [pin for pin, info in pins.items() if info["direction"] == "input"]
     for output, info in pins.items():
-        if info["direction"] != "output":
-            continue
-        if info["three_state"] or not info["function"]:
+        if info["direction"] == "output" and (info["three_state"] or not info["function"]):
             raise NotBuilt(f"{name}: output {output} is three-state or has no function, and such arcs are not built yet "
                            "(signoff/pending)")
-        arcs = logic.sensitised_arcs(inputs, output, logic.Function.parse(info["function"]))
-        for pin in inputs:
-            sides = [arc for arc in arcs if arc.pin == pin]
-            if len(sides) > 1:
-                raise NotBuilt(f"{name}: pin {pin} sensitises {output} in {len(sides)} side states, and when groups "
-                               "are not built yet (signoff/pending)")
 
 
 def pin_sides(kit, name):
@@ -175,31 +167,49 @@ def pin_fits(sweeps, found, definition, cell, pin, sides):
     return values
 
 
+def pin_states(results, output):
+    """{pin: [State]} of one output from the arc sweeps, each state with both input edges."""
+    found = {}
+    for result in results:
+        task = result.task
+        if task.output != output:
+            continue
+        states = found.setdefault(task.pin, {})
+        state = states.setdefault(task.side, groups.State(task.side, task.sense, {}, {}))
+        edge = task.output_edge
+        state.tables[groups.delay_table(edge)] = result.delay
+        state.tables[groups.transition_table(edge)] = result.slew
+        state.unseen[edge] = list(result.unseen)
+    return {pin: list(states.values()) for pin, states in found.items()}
+
+
 def _cell_model(kit, name, results, grid, pin_values):
-    """Tables, senses, pin capacitance and the unseen-point check for one cell."""
+    """Timing groups, pin capacitance and the unseen-point check of every written table of one cell."""
     pins = kit_module.cell_logic(kit, name)
+    inputs = [pin for pin, info in pins.items() if info["direction"] == "input"]
     outputs = [pin for pin, info in pins.items() if info["direction"] == "output"]
-    checks = []
+    checks, written_groups = [], []
     timings = {output: [] for output in outputs}
     for output in outputs:
-        by_pin = {}
-        for result in results:
-            if result.task.output == output:
-                by_pin.setdefault(result.task.pin, []).append(result)
-        for pin, group in by_pin.items():
-            tables_for = {}
-            for result in group:
-                edge = result.task.output_edge
-                tables_for[f"cell_{edge}"] = result.delay
-                tables_for[f"{edge}_transition"] = result.slew
-                for kind, values, position in (("delay", result.delay, 2), ("slew", result.slew, 3)):
-                    points = [(point[0], point[1], point[position]) for point in result.unseen]
-                    ratio, where, table_value, direct = tables.worst_unseen(grid, values, points)
-                    checks.append({"table": f"{name}/{pin}->{output}/{result.task.input_edge}/{kind}",
-                                   "ratio": ratio, "slew": where[0], "load": where[1],
-                                   "table_value": table_value, "direct": direct,
-                                   "error_pct": 100 * (table_value - direct) / direct})
-            timings[output].append(writer.Timing(pin, group[0].task.sense, None, tables_for))
+        function = logic.Function.parse(pins[output]["function"])
+        for pin, states in pin_states(results, output).items():
+            for written in groups.timing_groups(states):
+                where = f"{name} {pin}->{output}"
+                if written.when:
+                    groups.check_when(function, inputs, pin, written.when, written.sense, where)
+                part = {"single": "", "when": f"/when {written.when}", "default": "/default"}[written.kind]
+                rows = groups.unseen_checks(f"{name}/{pin}->{output}{part}", grid, written, where)
+                # The when groups cover every sensitising state, so a default group that misses is
+                # left out on its own and the cell is still written.
+                left_out = written.kind == "default" and any(row["ratio"] > 1 for row in rows)
+                for row in rows:
+                    row["left_out"] = left_out
+                checks += rows
+                if not left_out:
+                    timings[output].append(writer.Timing(pin, written.sense, written.when, written.tables))
+                written_groups.append({"pin": pin, "output": output, "kind": written.kind, "sense": written.sense,
+                                       "when": written.when, "states": [state.label for state in written.states],
+                                       "class": written.arc_class, "written": not left_out})
 
     model_pins = []
     for pin, info in pins.items():
@@ -211,7 +221,7 @@ def _cell_model(kit, name, results, grid, pin_values):
             entry.timings = timings[pin]
         model_pins.append(entry)
     model = writer.CellModel(name, kit_module.cell_area(kit, name), model_pins, grid.slews, grid.loads)
-    return model, checks
+    return model, checks, written_groups
 
 
 def set_capacitance(entry, values):
@@ -239,15 +249,16 @@ def _tasks(kit, corner, name, header, grid, edges, unseen):
     outputs = [pin for pin, info in pins.items() if info["direction"] == "output"]
     jobs = []
     middle = grid.middle[0]
+    # Every side state and edge of a pin shares its unseen points, so a group is checked against the
+    # latest of its states at each point.
+    points = {pin: list(zip(unseen, tables.unseen_loads(grid, f"{corner.name} {name} {pin}"))) for pin in inputs}
     for output in outputs:
         function = logic.Function.parse(pins[output]["function"])
         for arc in logic.sensitised_arcs(inputs, output, function):
             for input_edge in EDGES:
-                label = f"{corner.name} {name} {arc.pin} {arc.side} {input_edge}"
-                loads = tables.unseen_loads(grid, label)
-                points = list(zip(unseen, loads))
                 jobs.append(ArcTask(corner, name, ports, inputs, outputs, arc.pin, output, arc.side, arc.sense,
-                                    input_edge, grid.slews, grid.loads, edges[input_edge], points, (middle, 0), header))
+                                    input_edge, grid.slews, grid.loads, edges[input_edge], points[arc.pin], (middle, 0),
+                                    header))
     return jobs
 
 
@@ -342,8 +353,13 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
                 outcome.error = errors[0]
             else:
                 chosen_values = {pin: values["definitions"][chosen.label]["values"] for pin, values in outcome.pins.items()}
-                outcome.model, outcome.checks = _cell_model(kit, name, mine, grid, chosen_values)
-                missed = [check for check in outcome.checks if check["ratio"] > 1]
+                try:
+                    outcome.model, outcome.checks, outcome.groups = _cell_model(kit, name, mine, grid, chosen_values)
+                except groups.GroupError as error:
+                    outcome.error = f"timing groups: {error}"
+                    outcomes.append(outcome)
+                    continue
+                missed = [check for check in outcome.checks if check["ratio"] > 1 and not check["left_out"]]
                 if missed:
                     worst = max(missed, key=lambda check: check["ratio"])
                     outcome.error = (f"unseen-point check: {worst['table']} is {worst['error_pct']:+.2f} % off ngspice "
@@ -411,7 +427,7 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
         "cells": [{"name": outcome.name, "written": outcome.error is None, "error": outcome.error,
                    "runs": outcome.runs, "cache_hits": outcome.hits, "worker_seconds": round(outcome.seconds, 2),
                    "checks": outcome.checks, "pins": _pins_summary(outcome.pins, conditions),
-                   "bench": outcome.bench}
+                   "bench": outcome.bench, "groups": outcome.groups}
                   for outcome in outcomes],
         "seconds": round(time.time() - started, 1),
     }

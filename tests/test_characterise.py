@@ -107,9 +107,29 @@ def test_report_names_cells_and_checks(tmp_path):
     assert all(check["ratio"] >= 0 for check in summary["cells"][0]["checks"])
 
 
-@pytest.mark.parametrize("cell, words", [("sg13g2_a221oi_1", "side states"), ("sg13g2_xnor2_1", "side states"),
-                                         ("sg13g2_ebufn_2", "three-state")])
-def test_unbuilt_arc_kinds_are_refused_before_any_run(tmp_path, cell, words):
-    with pytest.raises(NotBuilt, match=words):
-        characterise("tt_1p20V_25C", [cell], tmp_path / "x.lib", 1, build=str(tmp_path / "build"))
+def test_unbuilt_arc_kinds_are_refused_before_any_run(tmp_path):
+    with pytest.raises(NotBuilt, match="three-state"):
+        characterise("tt_1p20V_25C", ["sg13g2_ebufn_2"], tmp_path / "x.lib", 1, build=str(tmp_path / "build"))
     assert not (tmp_path / "x.lib").exists()
+
+
+def test_non_unate_cell_gets_a_when_group_per_sense_and_a_default(tmp_path):
+    summary = characterise("tt_1p20V_25C", ["sg13g2_xnor2_1"], tmp_path / "x.lib", 4, build=str(tmp_path / "build"),
+                           grid=NARROW)
+    cell = summary["cells"][0]
+    text = (tmp_path / "x.lib").read_text()
+
+    assert cell["written"], cell["error"]
+    assert [(group["pin"], group["sense"], group["when"]) for group in cell["groups"]] == [
+        ("A", "positive_unate", "B"), ("A", "negative_unate", "!B"), ("A", "non_unate", None),
+        ("B", "positive_unate", "A"), ("B", "negative_unate", "!A"), ("B", "non_unate", None)]
+    assert 'when : "!B";' in text and 'when : "A";' in text
+    # four tables a group, each checked at its unseen points
+    assert len(cell["checks"]) == 6 * 4
+    # a default group that misses is left out alone, and only then
+    defaults = [group for group in cell["groups"] if group["kind"] == "default"]
+    assert text.count("timing_sense : non_unate;") == sum(group["written"] for group in defaults)
+    for group in defaults:
+        rows = [check for check in cell["checks"] if check["table"].startswith(f"sg13g2_xnor2_1/{group['pin']}->Y/default/")]
+        assert len(rows) == 4
+        assert group["written"] == all(row["ratio"] <= 1 for row in rows)

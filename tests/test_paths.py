@@ -9,8 +9,8 @@ from isochron.kit import find_kit
 from isochron.liberty.header import read_header
 from isochron.paths import report, simulate, sta
 from isochron.paths.gate import PATH_DELAY_BOUND, PathFigure, judge, summary
-from isochron.paths.netlist import (EDGES, OFF_PATH_LOAD, PathError, build_paths, library_arcs, off_path_outputs,
-                                    spice_loads, verilog)
+from isochron.paths.netlist import (EDGES, Arc, OFF_PATH_LOAD, PathError, build_paths, library_arcs, off_path_outputs,
+                                    spice_loads, verilog, path_arcs)
 from isochron.paths.simulate import SpicePath, SpiceTiming
 from isochron.spice.bench import Bench
 from isochron.spice.session import SpiceError
@@ -258,11 +258,12 @@ def test_fanout1_chain_end_to_end(setting, tmp_path, monkeypatch):
     bench = Bench(kit, tmp_path / "run", None, "test")
     measured = simulate.run_path(bench, kit, corner, header, paths[0], found.name)
 
+    # the fall start is the last run; its edge is read mirrored
     times, volts = bench.session.vector("time"), bench.session.vector("in")
-    begin = simulate.START
-    direct = _direct_slew(times, volts, corner.vdd, begin, begin + measured.window)
-    assert measured.input_slew["rise"] == pytest.approx(direct, rel=0.005, abs=0)
-    assert 5e-12 < measured.input_slew["rise"] < 50e-12
+    direct = _direct_slew(times, corner.vdd - volts, corner.vdd, simulate.START, times[-1])
+    assert measured.input_slew["fall"] == pytest.approx(direct, rel=0.005, abs=0)
+    assert 5e-12 < measured.input_slew["fall"] < 50e-12
+    assert measured.runs == 2
 
     spice = SpiceTiming(CORNER, corner.vdd, found.name, paths[:1], {"fanout1": measured})
     monkeypatch.setattr(sta, "build_paths", lambda arcs: build_paths(arcs)[:1])
@@ -296,3 +297,38 @@ def test_report_refuses_a_result_whose_worst_does_not_follow(tmp_path):
     (tmp_path / "bad.json").write_text(json.dumps(result))
     with pytest.raises(PathError, match="does not follow"):
         report._load(tmp_path / "bad.json")
+
+
+def test_one_group_a_pin_and_sense_is_timed():
+    def arc(pin, when, sense):
+        return Arc("sg13g2_a221oi_1", pin, "Y", when, (), sense, (), ("Y",))
+    first, second = arc("A1", "A2&!B1&!B2&!C1", "negative_unate"), arc("A1", "A2&B1&!B2&!C1", "negative_unate")
+    other = arc("B1", "!A1&!A2&B2&!C1", "negative_unate")
+
+    assert path_arcs([first, second, other]) == [first, other]
+    assert path_arcs([second, first, other]) == [second, other]
+
+
+def test_slew_of_a_group_disabled_by_case_analysis_does_not_reach_the_next_stage(tmp_path):
+    # The !B group and the default of xnor2 A get slow transitions; the stage tied to B=1 must
+    # still hand on the 20 ps of its own group in both analyses.
+    text = open(WHEN).read()
+    negative = text.index('when : "!B";')
+    positive = text.index("timing () {", negative)
+    default = text.index("timing_sense : non_unate;", positive)
+    end = text.index('related_pin : "B";', default)
+    text = (text[:negative] + text[negative:positive].replace('"0.02, 0.02"', '"0.2, 0.2"') + text[positive:default]
+            + text[default:end].replace('"0.02, 0.02"', '"0.5, 0.5"') + text[end:])
+    (tmp_path / "slow_groups.lib").write_text(text)
+    library = tmp_path / "slow_groups.lib"
+
+    timing = sta.sta_timing(library, spice_stand_in(library), tmp_path)
+    stages = build_paths(library_arcs(library))[0].stages
+    path = timing.results["fanout1"]
+    checked = 0
+    for index, stage in enumerate(stages, 1):
+        if stage.cell == "sg13g2_xnor2_1" and stage.pin == "A" and stage.when == "B":
+            for key in path.slews:
+                assert path.slews[key][index] == pytest.approx(0.020e-9, rel=0, abs=1e-15), key
+                checked += 1
+    assert checked >= 4

@@ -1,6 +1,10 @@
 from pathlib import Path
 
-from isochron.reports import pending_rows
+import json
+
+import pytest
+
+from isochron.reports import left_out_problems, pending_rows
 
 
 def write(tmp_path, text):
@@ -51,3 +55,46 @@ def test_missing_list_fails(tmp_path):
 
     with pytest.raises(FileNotFoundError):
         pending_rows(tmp_path / "nosuch")
+
+
+# Left-out groups against the list
+
+def summary(tmp_path, name, written):
+    cell = {"name": "sg13g2_xnor2_1", "groups": [
+        {"pin": "A", "output": "Y", "kind": "when", "written": True},
+        {"pin": "A", "output": "Y", "kind": "default", "written": written}]}
+    path = tmp_path / name
+    path.write_text(json.dumps({"corner": "tt_1p20V_25C", "cells": [cell]}))
+    return path
+
+
+ROW = "isochron:arc:sg13g2_xnor2_1/tt_1p20V_25C/A->Y/default  left out: misses its unseen points by 28 %\n"
+
+
+def test_left_out_group_on_the_list_passes(tmp_path):
+    rows, _ = pending_rows(write(tmp_path, ROW))
+    assert left_out_problems(rows, [summary(tmp_path, "s.json", False)]) == []
+
+
+def test_left_out_group_missing_from_the_list_fails(tmp_path):
+    rows, _ = pending_rows(write(tmp_path, "isochron:cell:sg13g2_buf_8  not built yet today\n"))
+    problems = left_out_problems(rows, [summary(tmp_path, "s.json", False)])
+    assert len(problems) == 1 and "does not stand in the pending list" in problems[0]
+
+
+def test_listed_group_that_was_written_fails(tmp_path):
+    rows, _ = pending_rows(write(tmp_path, ROW))
+    problems = left_out_problems(rows, [summary(tmp_path, "s.json", True)])
+    assert len(problems) == 1 and "wrote it" in problems[0]
+
+
+def test_listed_group_of_a_cell_not_run_stands(tmp_path):
+    rows, _ = pending_rows(write(tmp_path, ROW.replace("tt_1p20V_25C", "ss_1p08V_150C")))
+    assert left_out_problems(rows, [summary(tmp_path, "s.json", True)]) == []
+
+
+def test_garbled_summary_fails(tmp_path):
+    (tmp_path / "s.json").write_text('{"corner": "tt_1p20V_25C", "cells": [{"name": "x"}]}')
+    rows, _ = pending_rows(write(tmp_path, ROW))
+    with pytest.raises(ValueError, match="cannot be read as a characterisation summary"):
+        left_out_problems(rows, [tmp_path / "s.json"])

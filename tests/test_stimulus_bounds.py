@@ -1,6 +1,6 @@
 import pytest
 
-from isochron.stimulus.check import stimulus_misses
+from isochron.stimulus.check import stimulus_misses, unlisted_misses
 
 
 def row(chain, replay, single):
@@ -32,3 +32,24 @@ def test_only_the_stray_row_is_named():
 def test_missing_figure_fails():
     with pytest.raises(KeyError):
         stimulus_misses([{"chain": 100.0, "replay": 100.0}])
+
+
+# Misses against the pending list
+
+def corner_row(corner, single):
+    return row(100.0, 100.0, single) | {"corner": corner}
+
+
+def test_listed_corner_with_a_miss_passes():
+    rows = [corner_row("ss_1p08V_150C", 98.68), corner_row("tt_1p20V_25C", 99.5)]
+    assert unlisted_misses(rows, {"isochron:stimulus:ss_1p08V_150C"}) == []
+
+
+def test_corner_with_a_miss_off_the_list_fails():
+    problems = unlisted_misses([corner_row("ss_1p08V_150C", 98.68)], set())
+    assert len(problems) == 1 and "does not stand in the pending list" in problems[0]
+
+
+def test_listed_corner_without_a_miss_fails():
+    problems = unlisted_misses([corner_row("tt_1p20V_25C", 99.5)], {"isochron:stimulus:tt_1p20V_25C"})
+    assert len(problems) == 1 and "within 1 %" in problems[0]

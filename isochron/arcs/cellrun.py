@@ -15,6 +15,9 @@ START = 20e-12
 WINDOW_DOUBLINGS = 4
 FIRST_WINDOW = 200e-12
 MARGIN_SLEWS = 3
+STEPS_PER_SLEW = 25
+SMALLEST_STEP = 0.2e-12
+FIRST_SLEW_GUESS = 10e-12
 
 
 class RunFailed(RuntimeError):
@@ -92,7 +95,8 @@ def _point(bench, task, edge, load, window, guess_slew):
         found = bench.cache.get(key)
         if found is not None:
             return found, True
-    tmax = max(0.2e-12, min(edge.slew, guess_slew) / 25)
+    # The input edge's knots are breakpoints, so the step limit only has to follow the output edge.
+    tmax = max(SMALLEST_STEP, guess_slew / STEPS_PER_SLEW)
     problem = None
     for _ in range(WINDOW_DOUBLINGS + 1):
         try:
@@ -125,13 +129,16 @@ def run_arc(bench, kit, task):
     start_runs = bench.runs
     try:
         delays, slews = [], []
+        # The output slew at the first load only grows with the input slew, so each row starts
+        # from the row below it.
+        first_guess = FIRST_SLEW_GUESS
         for slew_index, target in enumerate(task.slews):
             edge = task.edges[target]
             row_delay, row_slew = [], []
             previous = None
             for load_index, load in enumerate(task.loads):
                 if previous is None:
-                    window, guess = FIRST_WINDOW, 10e-12
+                    window, guess = FIRST_WINDOW, first_guess
                 else:
                     ratio = load / task.loads[load_index - 1]
                     window, guess = ratio * (previous["delay"] + MARGIN_SLEWS * previous["slew"]) + 20e-12, previous["slew"]
@@ -141,6 +148,8 @@ def run_arc(bench, kit, task):
                     result.charge = found["charge"]
                 row_delay.append(found["delay"])
                 row_slew.append(found["slew"])
+                if previous is None:
+                    first_guess = found["slew"]
                 previous = found
             delays.append(row_delay)
             slews.append(row_slew)

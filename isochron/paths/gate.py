@@ -92,12 +92,12 @@ def summary(spice, sta, bound=PATH_DELAY_BOUND):
             "passed": passed, "spice_seconds": spice.seconds, "sta_seconds": sta.seconds}
 
 
-def time_paths(corner_name, library, build="build", corners_file="corners.toml", kit_root=None):
+def time_paths(corner_name, library, build="build", corners_file="corners.toml", kit_root=None, jobs=1):
     """ngspice and OpenSTA on the paths of one corner and library, judged against the bound."""
     clock = time.perf_counter()
     if not Path(library).is_file():
         raise PathError(f"{library}: no such Liberty file")
-    spice = spice_timing(corner_name, library, build, corners_file, kit_root)
+    spice = spice_timing(corner_name, library, build, corners_file, kit_root, jobs)
     sta = sta_timing(library, spice, build)
     result = summary(spice, sta)
     result["seconds"] = time.perf_counter() - clock

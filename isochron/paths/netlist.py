@@ -4,11 +4,9 @@ import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-from liberty.tokenized import ParserError
-
 from ..arcs.logic import Function, FunctionError
 from ..kit import subckt_ports
+from ..liberty.reader import read_library, text
 from ..spice.decks import node
 
 INVERTER = "sg13g2_inv_1"
@@ -93,12 +91,6 @@ class TimedPath:
 
 # Liberty reading
 
-def _text(value):
-    if value is None:
-        return None
-    return str(getattr(value, "value", value)).strip().strip('"').strip()
-
-
 def _side_state(function, three_state, arc_pin, inputs, when, wanted_sense, where):
     """The first assignment of the other inputs that satisfies when and moves the output with the wanted sense."""
     others = [pin for pin in inputs if pin != arc_pin]
@@ -124,41 +116,36 @@ def _side_state(function, three_state, arc_pin, inputs, when, wanted_sense, wher
 
 def library_arcs(path):
     """Every timing group of the library that a path can pass, and those it cannot, with the reason."""
-    try:
-        library = parse_liberty(Path(path).read_text())
-    except OSError as error:
-        raise PathError(f"{path}: cannot be read ({error.strerror})") from None
-    except (ParserError, AssertionError, ValueError) as error:
-        raise PathError(f"{path}: does not parse as Liberty ({error})") from None
+    library = read_library(path, PathError)
 
     arcs, skipped, disabled = [], [], []
     for cell in library.get_groups("cell"):
-        name = _text(cell.args[0])
+        name = text(cell.args[0])
         pins = {}
         for group in cell.get_groups("pin"):
             for pin in group.args:
-                pins[_text(pin)] = group
-        inputs = tuple(pin for pin, group in pins.items() if _text(group.get("direction")) == "input")
-        outputs = tuple(pin for pin, group in pins.items() if _text(group.get("direction")) == "output")
+                pins[text(pin)] = group
+        inputs = tuple(pin for pin, group in pins.items() if text(group.get("direction")) == "input")
+        outputs = tuple(pin for pin, group in pins.items() if text(group.get("direction")) == "output")
 
         for output in outputs:
             group = pins[output]
             where = f"{path}: cell {name} pin {output}"
             try:
-                function = Function.parse(_text(group.get("function")) or "")
-                three_state = _text(group.get("three_state"))
+                function = Function.parse(text(group.get("function")) or "")
+                three_state = text(group.get("three_state"))
                 three_state = Function.parse(three_state) if three_state else None
             except FunctionError as error:
                 raise PathError(f"{where}: {error}") from None
 
             timings = group.get_groups("timing")
             conditioned = {pin for timing in timings if timing.get("when") is not None
-                           for pin in (_text(timing.get("related_pin")) or "").split()}
+                           for pin in (text(timing.get("related_pin")) or "").split()}
             for timing in timings:
-                kind = _text(timing.get("timing_type")) or "combinational"
-                sense = _text(timing.get("timing_sense"))
-                when_text = _text(timing.get("when"))
-                related = (_text(timing.get("related_pin")) or "").split()
+                kind = text(timing.get("timing_type")) or "combinational"
+                sense = text(timing.get("timing_sense"))
+                when_text = text(timing.get("when"))
+                related = (text(timing.get("related_pin")) or "").split()
                 if not related:
                     raise PathError(f"{where}: a timing group has no related_pin")
                 for pin in related:
@@ -192,7 +179,7 @@ def library_arcs(path):
 
     if not arcs:
         raise PathError(f"{path}: no timing group that a path can pass")
-    return LibraryArcs(_text(library.args[0]) if library.args else Path(path).stem,
+    return LibraryArcs(text(library.args[0]) if library.args else Path(path).stem,
                        tuple(arcs), tuple(skipped), tuple(disabled))
 
 
@@ -202,17 +189,29 @@ def _inversions(stages):
     return sum(stage.sense == "negative_unate" for stage in stages)
 
 
+def path_arcs(arcs):
+    """The first timing group of each cell, pin, output and sense, in the library's order."""
+    chosen, seen = [], set()
+    for arc in arcs:
+        key = (arc.cell, arc.pin, arc.output, arc.sense)
+        if key not in seen:
+            seen.add(key)
+            chosen.append(arc)
+    return chosen
+
+
 def build_paths(found):
-    """The fanout-1 chain, the fanout-4 chain and the load path over every arc of the library."""
+    """The fanout-1 chain, the fanout-4 chain and the load path, through one group a pin and sense."""
     inverters = [arc for arc in found.arcs if arc.cell == INVERTER]
     if not inverters:
         raise PathError(f"library {found.name} has no {INVERTER}, which the chains put between the other stages")
     inverter = inverters[0]
 
-    # Each round passes every arc once. An odd number of inversions a round sends the opposite
-    # edge through every arc in the next round, so one start times both edges of each arc.
+    # Each round passes every chosen arc once. An odd number of inversions a round sends the opposite
+    # edge through every arc in the next round, so one start times both edges of each arc. A pin with
+    # several when groups of one sense is timed in its first group only, to keep the chains short.
     cycle = [inverter]
-    for arc in found.arcs:
+    for arc in path_arcs(found.arcs):
         if arc != inverter:
             cycle += [arc, inverter]
     if _inversions(cycle) % 2 == 0:

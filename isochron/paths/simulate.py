@@ -1,5 +1,6 @@
 """ngspice runs of the timed paths on the kit's transistor netlists."""
 
+import multiprocessing
 import re
 import time
 from dataclasses import dataclass, field
@@ -89,30 +90,23 @@ def _edge_at(times, volts, vdd, rising, header, what):
     return float(found[0]), float(end[-1] - start[-1]) / header.slew_derate_from_library
 
 
-def _measure(vectors, path, corner, header, windows):
+def _measure(vectors, path, corner, header, start):
     times = vectors["time"]
-    arrivals, slews = {}, {}
-    for start, (begin, end) in zip(EDGES, windows):
-        inside = slice(np.searchsorted(times, begin), np.searchsorted(times, end, side="right"))
-        edges = path.edges(start)
-        middles, widths = [], []
-        for index, edge in enumerate(edges):
-            what = f"{_where(path, corner)}, {start} start: {_node_name(path, index)}"
-            middle, slew = _edge_at(times[inside], vectors[f"n{index}" if index else "in"][inside], corner.vdd,
-                                    edge == "rise", header, what)
-            middles.append(middle)
-            widths.append(slew)
-        arrivals[start] = [middle - middles[0] for middle in middles]
-        slews[start] = widths
-    return arrivals, slews
+    middles, widths = [], []
+    for index, edge in enumerate(path.edges(start)):
+        what = f"{_where(path, corner)}, {start} start: {_node_name(path, index)}"
+        middle, slew = _edge_at(times, vectors[f"n{index}" if index else "in"], corner.vdd, edge == "rise", header, what)
+        middles.append(middle)
+        widths.append(slew)
+    return [middle - middles[0] for middle in middles], widths
 
 
 def first_window(path):
     return WINDOW_BASE + WINDOW_PER_STAGE * len(path.stages) + WINDOW_PER_FARAD * sum(path.loads)
 
 
-def run_path(bench, kit, corner, header, path, library):
-    """Both start edges of one path in one run. The window doubles until every stage completes its edges."""
+def run_path(bench, kit, corner, header, path, library, starts=EDGES):
+    """One run a start edge. The window doubles until every stage completes its edge."""
     clock = time.perf_counter()
     where = _where(path, corner)
     saves = ["in", *(f"n{index}" for index in range(1, len(path.stages) + 1))]
@@ -125,46 +119,93 @@ def run_path(bench, kit, corner, header, path, library):
     except SpiceError as error:
         raise PathError(f"{where}: ngspice cannot load the deck: {error}") from None
 
-    half = first_window(path)
+    # Each start edge begins from the operating point, as every table point and signoff's own arcs
+    # runs do. A second edge in the same run would find the stacks' inner nodes at other voltages
+    # than the operating point, which moves some stage delays by several percent.
+    arrivals, slews, windows = {}, {}, []
     runs = 0
-    for _ in range(WINDOW_DOUBLINGS + 1):
-        stop = START + 2 * half
-        ramp = pwl_command("vramp", [0.0, START, START + RAMP, START + half, START + half + RAMP, stop],
-                           [0.0, 0.0, corner.vdd, corner.vdd, 0.0, 0.0])
-        try:
-            vectors = bench.simulate([ramp], stop, TIME_STEP, saves)
-        except SpiceError as error:
-            raise PathError(f"{where}: ngspice run failed: {error}") from None
-        runs += 1
-        windows = [(START, START + half), (START + half, stop)]
-        try:
-            arrivals, slews = _measure(vectors, path, corner, header, windows)
-        except _Unsettled as problem:
-            unsettled = problem
-            half *= 2
-            continue
-        return SpicePath(path.name, {start: slews[start][0] for start in EDGES}, arrivals, slews, half, runs,
-                         time.perf_counter() - clock)
-    raise PathError(f"{unsettled} after {WINDOW_DOUBLINGS} doublings of the window")
+    for start in starts:
+        window = first_window(path)
+        low, high = (0.0, corner.vdd) if start == "rise" else (corner.vdd, 0.0)
+        for _ in range(WINDOW_DOUBLINGS + 1):
+            stop = START + window
+            ramp = pwl_command("vramp", [0.0, START, START + RAMP, stop], [low, low, high, high])
+            try:
+                vectors = bench.simulate([ramp], stop, TIME_STEP, saves)
+            except SpiceError as error:
+                raise PathError(f"{where}: ngspice run failed: {error}") from None
+            runs += 1
+            try:
+                arrivals[start], slews[start] = _measure(vectors, path, corner, header, start)
+            except _Unsettled as problem:
+                unsettled = problem
+                window *= 2
+                continue
+            windows.append(window)
+            break
+        else:
+            raise PathError(f"{unsettled} after {WINDOW_DOUBLINGS} doublings of the window")
+    return SpicePath(path.name, {start: slews[start][0] for start in starts}, arrivals, slews, max(windows), runs,
+                     time.perf_counter() - clock)
 
 
-def spice_timing(corner_name, library, build="build", corners_file="corners.toml", kit_root=None):
-    """One ngspice run a path at one corner. The paths come from the library's cells and arcs, the delays do not."""
-    clock = time.perf_counter()
+def _setting(corner_name, library, corners_file, kit_root):
     kit = find_kit(kit_root)
     corners = load_corners(corners_file, kit)
     if corner_name not in corners:
         raise PathError(f"{corners_file}: no corner named {corner_name}")
-    corner = corners[corner_name]
-    header = read_header(kit.typ_liberty)
     found = library_arcs(library)
-    paths = build_paths(found)
+    return kit, corners[corner_name], read_header(kit.typ_liberty), found, build_paths(found)
 
-    bench = Bench(kit, Path(build) / "run" / "paths" / corner.name, None, "paths")
-    version = re.search(r"ngspice-\S+", bench.version)
+
+def _path_job(job):
+    corner_name, library, folder, corners_file, kit_root, index, start = job
+    kit, corner, header, found, paths = _setting(corner_name, library, corners_file, kit_root)
+    bench = Bench(kit, folder, None, "paths")
+    try:
+        return run_path(bench, kit, corner, header, paths[index], found.name, (start,)), bench.version
+    except PathError as error:
+        return str(error), bench.version
+
+
+def _joined(parts):
+    first = parts[0]
+    for part in parts[1:]:
+        first.input_slew.update(part.input_slew)
+        first.arrivals.update(part.arrivals)
+        first.slews.update(part.slews)
+        first.window = max(first.window, part.window)
+        first.runs += part.runs
+        first.seconds += part.seconds
+    return first
+
+
+def spice_timing(corner_name, library, build="build", corners_file="corners.toml", kit_root=None, jobs=1):
+    """One ngspice run a path and start edge at one corner, spread over jobs workers.
+    The paths come from the library's cells and arcs, the delays do not."""
+    clock = time.perf_counter()
+    kit, corner, header, found, paths = _setting(corner_name, library, corners_file, kit_root)
+    folder = Path(build) / "run" / "paths" / corner.name
+    # The fanout-4 chain runs longest, then the load path, so they go first.
+    order = sorted(range(len(paths)), key=lambda index: (-paths[index].fanout, -sum(paths[index].loads)))
+    wanted = [(corner_name, str(library), str(folder / f"{paths[index].name}_{start}"), corners_file, kit_root, index,
+               start) for index in order for start in EDGES]
+    if jobs > 1:
+        context = multiprocessing.get_context("spawn")
+        with context.Pool(min(jobs, len(wanted))) as pool:
+            done = pool.map(_path_job, wanted, chunksize=1)
+    else:
+        done = [_path_job(job) for job in wanted]
+
+    banner = done[0][1]
+    version = re.search(r"ngspice-\S+", banner)
     timing = SpiceTiming(corner.name, corner.vdd, found.name, paths, skipped=found.skipped,
-                         version=version.group(0) if version else bench.version)
-    for path in paths:
-        timing.results[path.name] = run_path(bench, kit, corner, header, path, found.name)
+                         version=version.group(0) if version else banner)
+    for index, path in enumerate(paths):
+        parts = [result for job, (result, _) in zip(wanted, done) if job[5] == index]
+        for result in parts:
+            if isinstance(result, str):
+                raise PathError(result)
+        timing.results[path.name] = _joined(parts)
     timing.seconds = time.perf_counter() - clock
     return timing

@@ -21,6 +21,16 @@ foreach {cell pin output} $disabled {
   set_disable_timing -from $pin -to $output [get_lib_cells "*/$cell"]
 }
 
+# The same holds for the other when groups of a stage's own pin. Case analysis leaves their delays
+# out of the arrivals, but a slew from any of them would still reach the next stage.
+foreach instance [get_cells *] {
+  foreach edge [concat {*}[get_timing_edges -of_objects $instance]] {
+    if {[$edge is_disabled_constant] || [$edge is_disabled_cond_default]} {
+      set_disable_timing $edge
+    }
+  }
+}
+
 set_input_transition -rise $slew_rise [get_ports $input]
 set_input_transition -fall $slew_fall [get_ports $input]
 foreach {net load} $loads {

@@ -53,7 +53,7 @@ SHAPE_BOUND = 0.01
 
 
 def stimulus_rows(kit, corner, cells, header, grid, folder, reference_edge):
-    """Per arc and input edge at one grid point: the chain, our replay and signoff's single shape."""
+    """Per pin, sense and input edge at one grid point: the chain, our replay and signoff's single shape."""
     bench = Bench(kit, folder, None, "stimulus check")
     slew, load = grid.slews[7], grid.loads[5]
     rows = []
@@ -62,7 +62,13 @@ def stimulus_rows(kit, corner, cells, header, grid, folder, reference_edge):
         inputs = [pin for pin, info in pins.items() if info["direction"] == "input"]
         outputs = [pin for pin, info in pins.items() if info["direction"] == "output"]
         for output in outputs:
+            # The replay is a property of the input edge, so one side state a pin and sense is enough.
+            arcs, seen = [], set()
             for arc in logic.sensitised_arcs(inputs, output, logic.Function.parse(pins[output]["function"])):
+                if (arc.pin, arc.sense) not in seen:
+                    seen.add((arc.pin, arc.sense))
+                    arcs.append(arc)
+            for arc in arcs:
                 for direction in ("rise", "fall"):
                     bench.use(f"driver_{corner.name}", "driver.sp", **driver_fields(kit, corner))
                     edge, _ = find_edge(bench, corner, direction, slew)
@@ -81,3 +87,15 @@ def stimulus_misses(rows):
     """Rows whose replay strays from the chain, or whose single shape strays from the replay, by more than 1 %."""
     return [row for row in rows if abs(row["replay"] / row["chain"] - 1) > REPLAY_BOUND
             or abs(row["single"] / row["replay"] - 1) > SHAPE_BOUND]
+
+
+def unlisted_misses(rows, listed):
+    """A corner with a miss must stand in the pending list as isochron:stimulus:CORNER, and a listed
+    corner that was checked must still miss."""
+    missed = {row["corner"] for row in stimulus_misses(rows)}
+    checked = {row["corner"] for row in rows}
+    problems = [f"isochron:stimulus:{corner} misses the 1 % bound and does not stand in the pending list"
+                for corner in sorted(missed) if f"isochron:stimulus:{corner}" not in listed]
+    problems += [f"isochron:stimulus:{corner} stands in the pending list, but every row of it is within 1 %"
+                 for corner in sorted(checked - missed) if f"isochron:stimulus:{corner}" in listed]
+    return problems

@@ -1,0 +1,246 @@
+"""Side states of one pin grouped into Liberty timing groups: cube `when` merges and latest-of-states tables."""
+
+import itertools
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .logic import Function, FunctionError
+from .tables import worst_unseen
+
+# Side states merge only where every table agrees within 1 % or 0.5 ps, whichever is larger.
+MERGE_FRACTION = 0.01
+MERGE_FLOOR = 0.5e-12
+
+OUTPUT_EDGES = ("rise", "fall")
+
+# Arc classes of the reports and histograms
+SINGLE, WHEN_UNATE, WHEN_NON_UNATE, DEFAULT = ("single state", "when, one sense", "when, non-unate pin", "default")
+CLASSES = (SINGLE, WHEN_UNATE, WHEN_NON_UNATE, DEFAULT)
+SENSES = ("positive_unate", "negative_unate")
+
+
+class GroupError(ValueError):
+    pass
+
+
+def delay_table(edge):
+    return f"cell_{edge}"
+
+
+def transition_table(edge):
+    return f"{edge}_transition"
+
+
+@dataclass
+class State:
+    """One sensitising side state of a pin: its tables by Liberty name and its unseen points by output edge."""
+
+    side: tuple
+    sense: str
+    tables: dict
+    unseen: dict = field(default_factory=dict)  # output edge: [(slew, load, delay, transition)]
+
+    @property
+    def label(self):
+        return " ".join(f"{pin}={level}" for pin, level in self.side) or "no side pins"
+
+
+@dataclass
+class Group:
+    """Side states written as one timing group; `cube` holds the side pins that its `when` fixes."""
+
+    sense: str
+    cube: tuple
+    states: list
+
+    @property
+    def when(self):
+        return "&".join(pin if level else f"!{pin}" for pin, level in self.cube)
+
+
+def agree(first, second):
+    """Every point within 1 % of the larger value or 0.5 ps, whichever is larger."""
+    a, b = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    if a.shape != b.shape:
+        raise GroupError(f"tables of shapes {a.shape} and {b.shape} cannot be compared")
+    bound = np.maximum(MERGE_FRACTION * np.maximum(np.abs(a), np.abs(b)), MERGE_FLOOR)
+    return bool(np.all(np.abs(a - b) <= bound))
+
+
+def states_agree(states):
+    """Every pair of states agrees in every table that either has."""
+    for first, second in itertools.combinations(states, 2):
+        if set(first.tables) != set(second.tables):
+            return False
+        if not all(agree(first.tables[name], second.tables[name]) for name in first.tables):
+            return False
+    return True
+
+
+def merge(states):
+    """Groups of one sense: the largest cubes of side states whose tables agree, then single states.
+
+    A cube fixes some side pins and leaves the others free. It is taken only when every assignment it
+    covers is a state of the list and not yet in a group, so its `when` allows no state outside it.
+    """
+    if not states:
+        return []
+    senses = {state.sense for state in states}
+    if len(senses) != 1:
+        raise GroupError(f"states of senses {sorted(senses)} cannot share a group")
+    pins = [pin for pin, _ in states[0].side]
+    order = {state.side: index for index, state in enumerate(states)}
+    if len(order) != len(states):
+        raise GroupError("a side state is listed twice")
+    if any([pin for pin, _ in state.side] != pins for state in states):
+        raise GroupError("side states over different pins cannot be grouped")
+
+    candidates = []
+    for fixed in itertools.product((0, 1, None), repeat=len(pins)):
+        choices = [(level,) if level is not None else (0, 1) for level in fixed]
+        covered = [tuple(zip(pins, levels)) for levels in itertools.product(*choices)]
+        if all(side in order for side in covered):
+            cube = tuple((pin, level) for pin, level in zip(pins, fixed) if level is not None)
+            candidates.append((cube, covered))
+    candidates.sort(key=lambda item: (-len(item[1]), min(order[side] for side in item[1])))
+
+    groups, taken = [], set()
+    by_side = {state.side: state for state in states}
+    for cube, covered in candidates:
+        if taken.intersection(covered):
+            continue
+        members = sorted((by_side[side] for side in covered), key=lambda state: order[state.side])
+        if len(members) > 1 and not states_agree(members):
+            continue
+        groups.append(Group(states[0].sense, cube, members))
+        taken.update(covered)
+    groups.sort(key=lambda group: order[group.states[0].side])
+    return groups
+
+
+def latest(states, edge):
+    """(delay, transition, index of the state) for one output edge: the latest state at each point."""
+    name = delay_table(edge)
+    having = [state for state in states if name in state.tables]
+    if not having:
+        raise GroupError(f"no state has a {name} table")
+    delays = np.array([state.tables[name] for state in having], dtype=float)
+    transitions = np.array([state.tables[transition_table(edge)] for state in having], dtype=float)
+    which = np.argmax(delays, axis=0)
+    delay = np.take_along_axis(delays, which[None], axis=0)[0]
+    transition = np.take_along_axis(transitions, which[None], axis=0)[0]
+    return delay, transition, which
+
+
+def group_tables(states):
+    tables = {}
+    for edge in OUTPUT_EDGES:
+        if any(delay_table(edge) in state.tables for state in states):
+            delay, transition, _ = latest(states, edge)
+            tables[delay_table(edge)] = delay.tolist()
+            tables[transition_table(edge)] = transition.tolist()
+    return tables
+
+
+def latest_direct(states, edge, where):
+    """[(slew, load, delay, transition)] of the latest state at each unseen point of one output edge."""
+    having = [state for state in states if edge in state.unseen]
+    if not having:
+        raise GroupError(f"{where}: no state has unseen points for the {edge} edge")
+    points = [[(slew, load) for slew, load, _, _ in state.unseen[edge]] for state in having]
+    if any(found != points[0] for found in points):
+        raise GroupError(f"{where}: the states were checked at different unseen points")
+    found = []
+    for index, (slew, load) in enumerate(points[0]):
+        delay, transition = max(((state.unseen[edge][index][2], state.unseen[edge][index][3]) for state in having),
+                                key=lambda pair: pair[0])
+        found.append((slew, load, delay, transition))
+    return found
+
+
+def pin_sense(states):
+    senses = {state.sense for state in states}
+    return senses.pop() if len(senses) == 1 else "non_unate"
+
+
+@dataclass
+class Written:
+    """One timing group as written: sense, when (None for a plain or default group), tables and states."""
+
+    sense: str
+    when: str
+    tables: dict
+    states: list
+    kind: str  # single, when, default
+    pin_sense: str = None
+
+    @property
+    def arc_class(self):
+        if self.kind == "single":
+            return SINGLE
+        if self.kind == "default":
+            return DEFAULT
+        return WHEN_NON_UNATE if self.pin_sense == "non_unate" else WHEN_UNATE
+
+
+def timing_groups(states):
+    """The timing groups of one pin and output, in the order that they are written."""
+    if not states:
+        raise GroupError("no sensitising side state")
+    groups = []
+    for sense in SENSES:
+        groups += merge([state for state in states if state.sense == sense])
+    sense = pin_sense(states)
+    if len(groups) == 1:
+        return [Written(groups[0].sense, None, group_tables(states), list(states), "single", sense)]
+    written = [Written(group.sense, group.when, group_tables(group.states), group.states, "when", sense)
+               for group in groups]
+    written.append(Written(sense, None, group_tables(states), list(states), "default", sense))
+    return written
+
+
+def check_when(function, inputs, pin, when, sense, where):
+    """Every input assignment that `when` allows toggles the output through `pin` with `sense`."""
+    try:
+        condition = Function.parse(when)
+    except FunctionError as error:
+        raise GroupError(f"{where}: when '{when}': {error}") from None
+    others = [other for other in inputs if other != pin]
+    unknown = condition.pins - set(others)
+    if unknown:
+        raise GroupError(f"{where}: when '{when}' names {', '.join(sorted(unknown))}, which are not side pins of {pin}")
+    allowed = 0
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, levels))
+        if not condition(side):
+            continue
+        allowed += 1
+        low, high = function(side | {pin: 0}), function(side | {pin: 1})
+        state = " ".join(f"{other}={level}" for other, level in side.items())
+        if low == high:
+            raise GroupError(f"{where}: when '{when}' allows [{state}], where {pin} does not move the output")
+        found = "positive_unate" if high else "negative_unate"
+        if found != sense:
+            raise GroupError(f"{where}: when '{when}' allows [{state}], where {pin} is {found}, not {sense}")
+    if not allowed:
+        raise GroupError(f"{where}: when '{when}' allows no state")
+    return allowed
+
+
+def unseen_checks(table_label, grid, written, where):
+    """Check rows of one written group: each of its tables against the latest state at its unseen points."""
+    rows = []
+    for edge in OUTPUT_EDGES:
+        if delay_table(edge) not in written.tables:
+            continue
+        direct = latest_direct(written.states, edge, where)
+        for name, position in ((delay_table(edge), 2), (transition_table(edge), 3)):
+            points = [(point[0], point[1], point[position]) for point in direct]
+            try:
+                ratio, where_at, table, value = worst_unseen(grid, written.tables[name], points)
+            except ValueError:
+                raise GroupError(f"{where}: no unseen point was run for {name}") from None
+            rows.append({"table": f"{table_label}/{name}", "class": written.arc_class, "ratio": ratio, "slew": where_at[0], "load": where_at[1],
+                         "table_value": table, "direct": value, "error_pct": 100 * (table - value) / value})
+    return rows

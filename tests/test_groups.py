@@ -1,0 +1,159 @@
+import numpy as np
+import pytest
+
+from isochron.arcs.groups import (GroupError, State, check_when, latest, latest_direct, merge, timing_groups,
+                                  unseen_checks)
+from isochron.arcs.logic import Function
+from isochron.arcs.tables import Grid
+
+GRID = Grid((1e-11, 1e-10), (1e-15, 1e-14))
+PS = 1e-12
+
+
+def tables(delay, transition=None):
+    delay = np.asarray(delay, dtype=float)
+    transition = delay / 2 if transition is None else np.asarray(transition, dtype=float)
+    return {"cell_rise": delay.tolist(), "rise_transition": transition.tolist(),
+            "cell_fall": (delay * 1.5).tolist(), "fall_transition": (transition * 1.5).tolist()}
+
+
+def state(levels, delay, transition=None, sense="negative_unate"):
+    return State(tuple(zip(("S", "T"), levels)), sense, tables(delay, transition))
+
+
+BASE = np.array([[100.0, 200.0], [300.0, 400.0]]) * PS
+
+
+# merge rule
+
+def test_states_0p9_percent_apart_merge_into_one_cube():
+    groups = merge([state((0, 1), BASE), state((1, 1), BASE * 1.009)])
+
+    assert [group.when for group in groups] == ["T"]
+    assert len(groups[0].states) == 2
+
+
+def test_states_1p1_percent_apart_keep_their_own_groups():
+    groups = merge([state((0, 1), BASE), state((1, 1), BASE * 1.011)])
+
+    assert [group.when for group in groups] == ["!S&T", "S&T"]
+
+
+def test_a_difference_in_one_transition_point_keeps_states_apart():
+    slow = BASE / 2
+    slow[1, 0] *= 1.02
+    groups = merge([state((0, 1), BASE), state((1, 1), BASE, slow)])
+
+    assert len(groups) == 2
+
+
+def flat_state(levels, value):
+    table = np.full((2, 2), value).tolist()
+    return State(tuple(zip(("S", "T"), levels)), "negative_unate",
+                 {name: table for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")})
+
+
+def test_half_picosecond_floor_merges_small_values():
+    assert len(merge([flat_state((0, 1), 10 * PS), flat_state((1, 1), 10.49 * PS)])) == 1
+    assert len(merge([flat_state((0, 1), 10 * PS), flat_state((1, 1), 10.51 * PS)])) == 2
+
+
+def test_a_cube_is_not_taken_over_a_state_that_does_not_sensitise():
+    # S=1 T=0 is missing, so neither S nor !T may be a cube; S=0 covers two listed states
+    groups = merge([state((0, 0), BASE), state((0, 1), BASE), state((1, 1), BASE)])
+
+    assert [group.when for group in groups] == ["!S", "S&T"]
+
+
+def test_states_of_two_senses_are_refused_in_one_merge():
+    with pytest.raises(GroupError, match="senses"):
+        merge([state((0, 1), BASE), state((1, 1), BASE, sense="positive_unate")])
+
+
+# latest of states
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_default_takes_the_latest_state_with_its_own_transition(order):
+    first = state((0, 1), [[100 * PS, 300 * PS], [500 * PS, 700 * PS]], [[1 * PS, 3 * PS], [5 * PS, 7 * PS]])
+    second = state((1, 1), [[200 * PS, 250 * PS], [600 * PS, 650 * PS]], [[2 * PS, 2.5 * PS], [6 * PS, 6.5 * PS]])
+    states = [(first, second)[index] for index in order]
+
+    delay, transition, _ = latest(states, "rise")
+
+    np.testing.assert_array_equal(delay, [[200 * PS, 300 * PS], [600 * PS, 700 * PS]])
+    np.testing.assert_array_equal(transition, [[2 * PS, 3 * PS], [6 * PS, 7 * PS]])
+
+
+def test_non_unate_default_joins_output_edges_of_both_senses():
+    positive = state((0, 1), BASE, sense="positive_unate")
+    negative = state((1, 1), BASE * 1.2)
+    written = timing_groups([positive, negative])
+
+    assert [(group.kind, group.sense, group.when) for group in written] == [
+        ("when", "positive_unate", "!S&T"), ("when", "negative_unate", "S&T"), ("default", "non_unate", None)]
+    np.testing.assert_array_equal(written[-1].tables["cell_rise"], BASE * 1.2)
+
+
+def test_one_state_is_written_without_when_or_default():
+    written = timing_groups([state((0, 1), BASE)])
+
+    assert [(group.kind, group.when) for group in written] == [("single", None)]
+
+
+# when strings against the function
+
+A221OI = Function.parse("!((A1&A2)|(B1&B2)|C1)")
+INPUTS = ["A1", "A2", "B1", "B2", "C1"]
+
+
+def test_a_when_that_sensitises_every_state_it_allows_passes():
+    assert check_when(A221OI, INPUTS, "A1", "A2&!B1&!B2&!C1", "negative_unate", "a221oi") == 1
+    assert check_when(A221OI, INPUTS, "A1", "A2&!B1&!C1", "negative_unate", "a221oi") == 2
+
+
+def test_a_when_that_allows_a_state_without_sensitisation_fails():
+    with pytest.raises(GroupError, match="does not move the output"):
+        check_when(A221OI, INPUTS, "A1", "A2&!C1", "negative_unate", "a221oi")
+
+
+def test_a_when_with_the_wrong_sense_fails():
+    xnor = Function.parse("!(A^B)")
+    assert check_when(xnor, ["A", "B"], "A", "B", "positive_unate", "xnor") == 1
+    with pytest.raises(GroupError, match="positive_unate, not negative_unate"):
+        check_when(xnor, ["A", "B"], "A", "B", "negative_unate", "xnor")
+
+
+@pytest.mark.parametrize("when, words", [("A2&!A2", "allows no state"), ("A2&Q", "not side pins"),
+                                         ("A2&(B1", "missing")])
+def test_empty_foreign_or_garbled_when_fails(when, words):
+    with pytest.raises(GroupError, match=words):
+        check_when(A221OI, INPUTS, "A1", when, "negative_unate", "a221oi")
+
+
+# unseen points of a group
+
+def with_unseen(found, points):
+    found.unseen = {"rise": points, "fall": [(s, c, d * 1.5, t * 1.5) for s, c, d, t in points]}
+    return found
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_group_check_uses_the_latest_state_at_each_point(order):
+    flat = np.full((2, 2), 100 * PS)
+    early = with_unseen(state((0, 1), flat), [(5e-11, 5e-15, 100 * PS, 50 * PS)])
+    late = with_unseen(state((1, 1), flat), [(5e-11, 5e-15, 120 * PS, 60 * PS)])
+    states = [(early, late)[index] for index in order]
+
+    assert latest_direct(states, "rise", "toy") == [(5e-11, 5e-15, 120 * PS, 60 * PS)]
+    written = timing_groups(states)[-1]
+    rows = {row["table"].split("/")[-1]: row for row in unseen_checks("toy", GRID, written, "toy")}
+    # 100 ps in the table against 120 ps direct is past 5 %
+    assert rows["cell_rise"]["direct"] == pytest.approx(120 * PS, rel=0, abs=0)
+    assert rows["cell_rise"]["ratio"] > 1
+
+
+def test_states_checked_at_different_points_fail():
+    one = with_unseen(state((0, 1), BASE), [(5e-11, 5e-15, 1e-10, 5e-11)])
+    two = with_unseen(state((1, 1), BASE), [(5e-11, 6e-15, 1e-10, 5e-11)])
+    with pytest.raises(GroupError, match="different unseen points"):
+        latest_direct([one, two], "rise", "toy")

@@ -25,8 +25,9 @@ Single steps:
 | `isochron waveform --corner NAME` | the driver edge that signoff replays (`signoff/waveform.toml`) |
 | `isochron stimulus --corners-list ... --cells ... --out FILE` | replayed edges against the driver chain and signoff's single shape |
 | `isochron report --corner NAME ...` | `reports/NAME.md` from a characterisation summary and signoff's report |
-| `isochron paths --corner NAME --lib FILE` | times whole paths in OpenSTA and ngspice and fails past 10 % |
+| `isochron paths --corner NAME --lib FILE [-j N]` | times whole paths in OpenSTA and ngspice and fails past 10 % |
 | `isochron paths-report --json ...` | `reports/paths.md` from the results of `isochron paths` |
+| `isochron histograms --corner NAME ...` | `reports/histograms.md`, table errors per arc class against the kit and signoff's ngspice runs |
 | `isochron pending signoff/pending` | prints the open items and refuses an accuracy gate among them |
 | `make bench` | counts and times the runs per corner and cell (`reports/bench.md`) |
 | `make pincap-study` | times every candidate pin capacitance definition on the paths (`reports/pin_capacitance.md`) |
@@ -38,12 +39,17 @@ Single steps:
 | tt_1p20V_25C | mos_tt | 1.20 | 25 | reference, judged against the kit | `lib/reference/tt_1p20V_25C.lib` |
 | ss_1p08V_150C | mos_ss | 1.08 | 150 | new, extrapolated | `lib/ss_1p08V_150C.lib` |
 
-The cells are `sg13g2_inv_1` and `sg13g2_nand2b_1`, with 10 x 10 NLDM tables of delay and slew and
-rise and fall pin capacitance. Pin capacitance is an effective capacitance, chosen on whole timed
+The cells are `sg13g2_inv_1`, `sg13g2_nand2b_1`, `sg13g2_xnor2_1` and `sg13g2_a221oi_1`, with
+10 x 10 NLDM tables of delay and slew and rise and fall pin capacitance. Every sensitising side
+state of a pin is characterised on the full grid. States of one sense that agree within 1 % or
+0.5 ps merge into one cube `when`, and a pin with several groups also gets a default group, the
+latest state at each table point. A default group that misses its unseen points is left out and
+listed in `signoff/pending`, because its `when` groups already cover every state (finding T4 of
+`doc/design_review.rst`). Pin capacitance is an effective capacitance, chosen on whole timed
 paths and checked by a second bench (`doc/pin_capacitance.rst`). `isochron paths` times a fanout-1
-chain, a fanout-4 chain and a load path at every built corner and fails when OpenSTA and ngspice
-differ by more than 10 % on any of them. Everything else in the plan stands in `signoff/pending`
-with its reason.
+chain, a fanout-4 chain and a load path at every built corner through one `when` group of each
+pin and sense, and fails when OpenSTA and ngspice differ by more than 10 % on any of them.
+Everything else in the plan stands in `signoff/pending` with its reason.
 The libraries, `lib/sample/` and `reports/` are generated and committed with the command that made them.
 
 ## Layout
@@ -53,7 +59,7 @@ The libraries, `lib/sample/` and `reports/` are generated and committed with the
 | `corners.toml` | corners and their RC scaling |
 | `isochron/spice/` | libngspice session, result cache, deck templates (`decks/*.sp`) |
 | `isochron/stimulus/` | driver stage, spline edges, replay checks |
-| `isochron/arcs/` | arc enumeration, measurement, tables, the unseen-point check, pin capacitance |
+| `isochron/arcs/` | arc enumeration, side-state groups, measurement, tables, the unseen-point check, pin capacitance |
 | `isochron/liberty/` | header reader and Liberty writer |
 | `isochron/paths/` | timed-path netlists, the OpenSTA script and the path gate |
 | `signoff/` | `sg13g2.toml`, the generated `waveform.toml`, `pending` |
