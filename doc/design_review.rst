@@ -131,7 +131,9 @@ so, and that part has a row in ``signoff/pending``.
        at both built corners, rebuilt into ``build/sample`` and compared with ``lib/sample`` by
        ``[[rebuilt]]``. The time-step limit now follows the output edge only (the input's knots
        are breakpoints), which cut ``sg13g2_a221oi_1`` at ss_1p08V_150C from 2439 s to 616 s of
-       worker time and moved no table by more than 0.25 %. The CI time is in ``reports/bench.md``.
+       worker time and moved no table by more than 0.25 %. On a clean clone of commit 822d3ee,
+       ``.ci/run`` on two cores (``taskset -c 0,1``) took 25.8 minutes, of which the sample took
+       16.5 (525 s at tt and 465 s at ss_1p08V_150C).
    * - R10
      - medium
      - A ``when`` group for each full side state of ``sg13g2_mux4_1`` gives 38 groups and about
