@@ -5,7 +5,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 
-CELLS := sg13g2_inv_1 sg13g2_nand2b_1 sg13g2_xnor2_1 sg13g2_a221oi_1
+CELLS := sg13g2_inv_1 sg13g2_nand2b_1 sg13g2_xnor2_1 sg13g2_a221oi_1 sg13g2_mux4_1
 SAMPLE := sg13g2_nand2b_1 sg13g2_xnor2_1 sg13g2_a221oi_1
 REFERENCE := tt_1p20V_25C
 NEW := ss_1p08V_150C
@@ -75,7 +75,7 @@ pincap-study: $(BIN)/isochron
 	$(BIN)/isochron pincap-study --corners-list $(CORNERS) --study build/study --out reports/pin_capacitance.md
 
 bench: $(BIN)/isochron
-	$(BIN)/isochron bench --corners $(CORNERS) --cells $(CELLS) -j $(JOBS) --out reports/bench.md
+	$(BIN)/isochron bench --corners $(CORNERS) --cells $(CELLS) -j $(JOBS) --out reports/bench.md --before reports/bench_before.md
 
 clean:
 	rm -rf build

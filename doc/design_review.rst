@@ -6,7 +6,8 @@ architecture* (R1 to R10, R11 to R14 on pin capacitance and timed paths, and R15
 the wire-load flow) and from *Cases from a second review of the plan* (S1 to S3, its cases 1 to 3). T1
 is the trial of timed paths that started the pin capacitance repair, and T2 a weakness that we
 found while choosing the new definition. T3 to T6 came up when ``sg13g2_xnor2_1`` and
-``sg13g2_a221oi_1`` joined the library and the timed paths. The table holds every finding with the failing case, its
+``sg13g2_a221oi_1`` joined the library and the timed paths, and T7 to T10 with ``sg13g2_mux4_1``.
+The table holds every finding with the failing case, its
 severity, the fix and the test or run that covers it. A finding whose part is not built yet says
 so, and that part has a row in ``signoff/pending``.
 
@@ -71,9 +72,9 @@ so, and that part has a row in ``signoff/pending``.
        group per merged group of side states and a default group that is the latest state at each
        point with that state's transition, and checks every ``when`` against the cell's function
        (``tests/test_groups.py``). The timed paths tie each stage's side pins to a state of its own
-       ``when`` group with ``sta_cond_default_arcs_enabled`` at 0, and ``time_path.tcl`` also puts
-       ``set_disable_timing`` on every edge that the case analysis disables (T5). The ring has a
-       row in ``signoff/pending``.
+       ``when`` group and disable the default groups, and ``time_path.tcl`` also puts
+       ``set_disable_timing`` on every edge that the case analysis disables (T5, T10). The ring
+       has a row in ``signoff/pending``.
    * - R5
      - medium
      - The cache key held only the deck text and the top-level model file. A change to how the
@@ -141,12 +142,17 @@ so, and that part has a row in ``signoff/pending``.
      - Side states whose tables agree within 1 % or 0.5 ps are merged into one cube ``when`` (the
        unselected data inputs of the mux, as the kit writes them). The budget is 300 kB per corner
        (*isochron-wire architecture*, "Arcs" and "Budgets").
-     - The merge is built in ``isochron/arcs/groups.py``: the largest cubes of side states whose
-       tables all agree are taken first, and a cube is taken only when every state that its
-       ``when`` allows is a sensitising state of the group. ``tests/test_groups.py`` merges two
-       states 0.9 % apart and keeps them apart at 1.1 %. No states of ``sg13g2_xnor2_1`` or
-       ``sg13g2_a221oi_1`` merge at tt or ss_1p08V_150C, as the plan expected for the B inputs.
-       ``sg13g2_mux4_1`` has a row in ``signoff/pending``.
+     - Built. The largest cubes of side states that agree are taken first, and a cube is taken
+       only when every state that its ``when`` allows is a sensitising state of the group
+       (``isochron/arcs/groups.py``). States are compared at their probe points before any full
+       grid is run (T7). ``tests/test_groups.py`` merges two states 0.9 % apart and keeps them
+       apart at 1.1 %, and ``tests/test_probes.py`` keeps apart the one state of a three-input
+       toy function that differs in one point. ``sg13g2_mux4_1`` gets 23 groups at both built
+       corners. The four data pins each merge all 8 of their states into one group without a
+       ``when``, and S1 merges its 16 states into four cubes of 4, as the kit writes them. S0
+       keeps 13 ``when`` groups, because its states differ by more than 1 % with the unselected
+       data pair. The library is 273.2 kB at tt and 274.3 kB at ss_1p08V_150C (T9). No states of
+       ``sg13g2_xnor2_1`` or ``sg13g2_a221oi_1`` merge.
    * - S1
      - high
      - A disable delay of ``sg13g2_ebufn_2`` taken through the pull resistor follows the resistor,
@@ -322,3 +328,63 @@ so, and that part has a row in ``signoff/pending``.
      - The miss stands in ``signoff/pending`` as ``isochron:stimulus:ss_1p08V_150C``.
        ``isochron stimulus`` fails when a corner misses and is not listed, or is listed and no
        longer misses (``tests/test_stimulus_bounds.py``). The rows are in ``reports/stimulus.md``.
+   * - T7
+     - high
+     - A full grid for every one of the 64 sensitising states of ``sg13g2_mux4_1`` took 13,866
+       runs and 7,597 s of worker time at tt (548 ms a run, 972 s on 8 workers), and 6,458 s at
+       ss_1p08V_150C. That is more than the other four cells together, and a corner would not
+       fit the plan's 10 minutes.
+     - Each state and input edge first runs its probe points, the first load of every slew and
+       the whole middle slew row, which are points of its full grid. When every probe of a pin
+       is in, the states merge on their probe values by the rule of R10, and each group runs the
+       rest of one full grid from the state with the greatest summed delay at the probes, split
+       into one task a slew row. Every state still runs its own unseen points, and a group's
+       tables are checked against every state that it covers, so a merge that hides a slower
+       state fails the cell.
+     - Built in ``isochron/characterise.py`` (``sweep_arcs``) and ``isochron/arcs/cellrun.py``.
+       ``sg13g2_mux4_1`` took 6,876 runs and 3,051 s of worker time at tt and 6,965 runs and
+       2,941 s at ss_1p08V_150C, and the whole corner 482 s and 468 s on 8 workers
+       (``reports/bench.md`` gives the bench). The groups are the same cubes as those of the
+       full-grid merge at both corners, and the shared tables are within 0.95 % of the
+       latest-of-states tables of that run. The tables of the other four cells moved by 0.030 %
+       at most. ``tests/test_probes.py`` covers the merge just inside and just past the bound,
+       the shared grid with a pool that runs each task at once, a failed row, the choice of the
+       greatest state in both orders, and a group check that fails on a covered state other
+       than the first.
+   * - T8
+     - medium
+     - Every run went on until the input had finished its edge, because the pin charge is taken
+       over the whole edge. For slow inputs the output has settled long before, and the rest of
+       the run kept the output edge's fine time step. Only one point a state and edge needs the
+       charge.
+     - A run now ends with its window, except at the charge point. The first load of each slew
+       row takes its window from the row below. The waveform up to the stop does not depend on
+       the stop, so the measured values do not change.
+     - Built in ``isochron/arcs/cellrun.py``. ``tests/test_characterise.py`` measures one point
+       both ways and gets the same delay and slew. A probe and two rows of ``sg13g2_mux4_1`` S0
+       took 19.9 s instead of 29.6 s with the same values. A loose step limit outside the output
+       edge was also tried, with breakpoints or a cubic crossing, and moved slews by 0.35 % to
+       0.7 %, so it was not taken.
+   * - T9
+     - medium
+     - With ``sg13g2_mux4_1`` the library at tt came to about 327 kB, over the 300 kB budget.
+       Every table carried its own ``index_1`` and ``index_2``, about a quarter of its text.
+     - The index goes into the ``lu_table_template``, one template for each pair of indices in
+       the library, and the tables name their template only.
+     - Built in ``isochron/liberty/writer.py``. ``tests/test_writer.py`` reads the index back
+       from the template, and gives two cells with different loads a template each. The
+       libraries are 273.2 kB at tt and 274.3 kB at ss_1p08V_150C, and signoff's ``liberty``
+       check reads them.
+   * - T10
+     - high
+     - The first path run with ``sg13g2_mux4_1`` found no path at tt. With
+       ``sta_cond_default_arcs_enabled`` at 0, OpenSTA 3.1.0 dropped the stage through A0 to X,
+       whose only group has no ``when``. It marks that group as a conditional default because
+       S0 and S1 have ``when`` groups to the same output, and it does the same with the kit's own
+       library.
+     - ``time_path.tcl`` reads which edges OpenSTA marks as defaults, disables only those that
+       share their pins with a ``when`` group, and then turns ``sta_cond_default_arcs_enabled``
+       back on. A lone group is timed, and a real default group stays out.
+     - Built. ``tests/test_paths.py`` times a toy two-input mux whose A0 and A1 have one group
+       each beside the ``when`` groups of S. The test fails without the change. The fanout-1
+       chain at tt now passes every ``sg13g2_mux4_1`` pin (``reports/paths.md``).

@@ -3,6 +3,7 @@
 import json
 import multiprocessing
 import os
+import queue
 import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -12,11 +13,12 @@ import numpy as np
 from . import kit as kit_module
 from .arcs import capacitance, cellrun, groups, logic, measure, tables
 from .arcs.capacitance import CapacitanceError
-from .arcs.cellrun import ArcTask, run_arc
+from .arcs.cellrun import ArcTask
 from .corners import load_corners
 from .liberty import writer
 from .reports import commit
 from .liberty.header import read_header
+from .progress import Progress
 from .spice.bench import Bench, source_code_digest
 from .spice.cache import Cache
 from .stimulus import driver, spline
@@ -44,20 +46,149 @@ def _start_worker(counter, kit_root, build, header, use_cache):
 def _driver_job(job):
     corner, direction, target = job
     bench, kit = _worker["bench"], _worker["kit"]
+    clock = time.perf_counter()
     bench.use(f"driver_{corner.name}", "driver.sp", **driver.driver_fields(kit, corner))
     key = bench.key([f"driver edge {direction} {target:.6e}"])
     cached = bench.cache.get(key) if bench.cache is not None else None
     if cached is not None:
-        return Edge.from_dict(cached), 1, 0
+        return Edge.from_dict(cached), 1, 0, time.perf_counter() - clock
     before = bench.runs
     edge, _ = find_edge(bench, corner, direction, target)
     if bench.cache is not None:
         bench.cache.put(key, edge.as_dict())
-    return edge, 0, bench.runs - before
+    return edge, 0, bench.runs - before, time.perf_counter() - clock
 
 
-def _arc_job(task):
-    return run_arc(_worker["bench"], _worker["kit"], task)
+def _probe_job(task):
+    return cellrun.run_probe(_worker["bench"], _worker["kit"], task)
+
+
+def _row_job(job):
+    task, slew_index, start = job
+    return cellrun.run_row(_worker["bench"], _worker["kit"], task, slew_index, start)
+
+
+def _unseen_job(job):
+    task, delays, slews = job
+    return cellrun.run_unseen(_worker["bench"], _worker["kit"], task, delays, slews)
+
+
+def _probe_state(probes):
+    """A side state with its probe values as tables, so that states merge as their full grids would."""
+    first = probes[0].task
+    state = groups.State(first.side, first.sense, {})
+    for probe in probes:
+        edge = probe.task.output_edge
+        state.tables[groups.delay_table(edge)] = probe.values("delay")
+        state.tables[groups.transition_table(edge)] = probe.values("slew")
+    return state
+
+
+def sweep_arcs(pool, tasks, progress):
+    """Every arc task through probes, shared full grids split by slew row, and unseen points.
+
+    The side states of one pin and output are merged on their probe points as soon as the last of
+    their probes is in. Each group then runs one full grid, from the state with the greatest delay
+    at the probes, and every state runs its own unseen points against that grid. Returns the
+    results in the order of `tasks` and {(cell, output, pin): [[side] per group]}.
+    """
+    done = queue.SimpleQueue()
+    outstanding = 0
+
+    def submit(kind, key, function, argument, points):
+        nonlocal outstanding
+        outstanding += 1
+        progress.expect(1, 0)
+        pool.apply_async(function, (argument,), callback=lambda result: done.put((kind, key, points, result)),
+                         error_callback=lambda error: done.put(("crash", key, points, error)))
+
+    rows_per_task = len(tasks[0].slews) - 1 if tasks else 0
+    loads = len(tasks[0].loads) if tasks else 0
+    by_pin = {}
+    for index, task in enumerate(tasks):
+        by_pin.setdefault((task.cell, task.output, task.pin), []).append(index)
+    probes, rows, unseen, merged = {}, {}, {}, {}
+    waiting = {pin: len(indices) for pin, indices in by_pin.items()}
+    rows_waiting = {}
+    for index, task in enumerate(tasks):
+        probe_points = len(task.slews) + loads - 1
+        grid_points = len(task.slews) * loads
+        # Until its pin is merged a task is expected to run its whole grid and its unseen points.
+        progress.expect(0, grid_points + len(task.unseen))
+        submit("probe", index, _probe_job, task, probe_points)
+    shares = {}  # task index of a representative: [task indices that share its grid]
+
+    def handle(kind, key, result):
+        if kind == "probe":
+            probes[key] = result
+            pin = (tasks[key].cell, tasks[key].output, tasks[key].pin)
+            waiting[pin] -= 1
+            if waiting[pin]:
+                return
+            indices = by_pin[pin]
+            if any(probes[index].error for index in indices):
+                progress.unexpect(0, sum(rows_per_task * (loads - 1) + len(tasks[index].unseen) for index in indices))
+                return
+            by_side = {}
+            for index in indices:
+                by_side.setdefault(tasks[index].side, []).append(index)
+            states = {side: _probe_state([probes[index] for index in found]) for side, found in by_side.items()}
+            found_groups = groups.merge_senses(list(states.values()))
+            merged[pin] = [[state.side for state in group.states] for group in found_groups]
+            for group in found_groups:
+                chosen = groups.representative(group).side
+                for index in by_side[chosen]:
+                    shares[index] = [other for state in group.states for other in by_side[state.side]
+                                     if tasks[other].input_edge == tasks[index].input_edge]
+                    for slew_index in range(len(tasks[index].slews)):
+                        if slew_index == probes[index].middle:
+                            continue
+                        rows_waiting[index] = rows_waiting.get(index, 0) + 1
+                        submit("row", (index, slew_index), _row_job,
+                               (tasks[index], slew_index, probes[index].column[slew_index]), loads - 1)
+            progress.unexpect(0, sum(rows_per_task * (loads - 1) for index in indices if index not in shares))
+        elif kind == "row":
+            index, slew_index = key
+            rows.setdefault(index, {})[slew_index] = result
+            rows_waiting[index] -= 1
+            if rows_waiting[index]:
+                return
+            mine = rows[index]
+            if any(row.error for row in mine.values()):
+                progress.unexpect(0, sum(len(tasks[other].unseen) for other in shares[index]))
+                return
+            delays, slews = cellrun.full_tables(probes[index], {number: row.points for number, row in mine.items()})
+            for other in shares[index]:
+                submit("unseen", other, _unseen_job, (tasks[other], delays, slews), len(tasks[other].unseen))
+        else:
+            unseen[key] = result
+
+    # Follow-up tasks are submitted before a task counts as done, so the count only reaches the total at the end.
+    while outstanding:
+        kind, key, points, result = done.get()
+        outstanding -= 1
+        if kind == "crash":
+            raise result
+        handle(kind, key, result)
+        progress.finished(points, result.runs, result.hits)
+
+    results = []
+    for index, task in enumerate(tasks):
+        probe = probes[index]
+        owner = next((chosen for chosen, covered in shares.items() if index in covered), None)
+        own_rows = list(rows.get(index, {}).values())
+        if probe.error or owner is None:
+            results.append(cellrun.combine(task, probe, own_rows, None))
+            continue
+        failed = [row.error for row in rows[owner].values() if row.error]
+        if failed:
+            result = cellrun.combine(task, probe, own_rows, None)
+            result.error = result.error or f"{task.label} shares the grid of {tasks[owner].label}: {failed[0]}"
+            results.append(result)
+            continue
+        delays, slews = cellrun.full_tables(probes[owner], {number: row.points for number, row in rows[owner].items()})
+        results.append(cellrun.combine(task, probe, own_rows, unseen[index], delays, slews))
+    return results, merged
 
 
 @dataclass
@@ -101,12 +232,13 @@ def _pin_job(task):
 def _bench_job(job):
     corner, condition, direction, value, edges, header = job
     bench, kit = _worker["bench"], _worker["kit"]
-    before = bench.runs
+    before, clock = bench.runs, time.perf_counter()
     try:
         found, hit = capacitance.capacitor_run(bench, kit, corner, header, edges, condition, direction, value)
     except CapacitanceError as error:
-        return {"error": str(error), "runs": bench.runs - before}
-    return {"delay": found["delay"], "runs": bench.runs - before, "hits": int(hit)}
+        return {"error": str(error), "runs": bench.runs - before, "seconds": time.perf_counter() - clock}
+    return {"delay": found["delay"], "runs": bench.runs - before, "hits": int(hit),
+            "seconds": time.perf_counter() - clock}
 
 
 @dataclass
@@ -183,7 +315,7 @@ def pin_states(results, output):
     return {pin: list(states.values()) for pin, states in found.items()}
 
 
-def _cell_model(kit, name, results, grid, pin_values):
+def _cell_model(kit, name, results, grid, pin_values, merged=None):
     """Timing groups, pin capacitance and the unseen-point check of every written table of one cell."""
     pins = kit_module.cell_logic(kit, name)
     inputs = [pin for pin, info in pins.items() if info["direction"] == "input"]
@@ -193,7 +325,7 @@ def _cell_model(kit, name, results, grid, pin_values):
     for output in outputs:
         function = logic.Function.parse(pins[output]["function"])
         for pin, states in pin_states(results, output).items():
-            for written in groups.timing_groups(states):
+            for written in groups.timing_groups(states, (merged or {}).get((name, output, pin))):
                 where = f"{name} {pin}->{output}"
                 if written.when:
                     groups.check_when(function, inputs, pin, written.when, written.sense, where)
@@ -296,10 +428,12 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
         found = pool.map(_driver_job, wanted, chunksize=1)
         edges = {direction: {} for direction in EDGES}
         driver_runs = driver_hits = 0
-        for (_, direction, target), (edge, hits, runs) in zip(wanted, found):
+        driver_seconds = 0.0
+        for (_, direction, target), (edge, hits, runs, seconds) in zip(wanted, found):
             edges[direction][target] = edge
             driver_runs += runs
             driver_hits += hits
+            driver_seconds += seconds
         driver_edges = {direction: {slew: edges[direction][slew] for slew in slews} for direction in EDGES}
 
         # capacitor sweeps, shared by every pin
@@ -315,6 +449,7 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
             sweeps[(condition, direction)] = (result["capacitors"], result["delays"], result["slews"])
             sweep_runs += result["runs"]
             sweep_hits += result["hits"]
+            driver_seconds += result["seconds"]
 
         # real pins and arc sweeps
         sides = {name: pin_sides(kit, name) for name in cells}
@@ -329,8 +464,9 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
                                              sides[name][pin], condition, driver_edges, header))
         work = {name: _tasks(kit, corner, name, header, grid, edges, unseen) for name in cells}
         flat = [task for name in cells for task in work[name]]
+        progress = Progress(f"{corner.name} arcs")
         pin_pending = pool.map_async(_pin_job, pin_tasks, chunksize=1)
-        results = pool.map(_arc_job, flat, chunksize=1)
+        results, merged = sweep_arcs(pool, flat, progress)
         pin_results = pin_pending.get()
 
         outcomes = []
@@ -354,7 +490,8 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
             else:
                 chosen_values = {pin: values["definitions"][chosen.label]["values"] for pin, values in outcome.pins.items()}
                 try:
-                    outcome.model, outcome.checks, outcome.groups = _cell_model(kit, name, mine, grid, chosen_values)
+                    outcome.model, outcome.checks, outcome.groups = _cell_model(kit, name, mine, grid, chosen_values,
+                                                                                merged)
                 except groups.GroupError as error:
                     outcome.error = f"timing groups: {error}"
                     outcomes.append(outcome)
@@ -387,6 +524,7 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
                 continue
             outcome.runs += result["runs"]
             outcome.hits += result.get("hits", 0)
+            outcome.seconds += result["seconds"]
             if "error" in result:
                 outcome.error = outcome.error or f"second bench: {result['error']}"
                 continue
@@ -417,6 +555,7 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
         "command": f"isochron characterise --corner {corner.name} --cells {' '.join(cells)} -j {jobs} --out {out}",
         "commit": commit(),
         "driver": {"runs": driver_runs, "cache_hits": driver_hits, "edges": len(wanted),
+                   "worker_seconds": round(driver_seconds, 2),
                    "slews": {direction: {f"{target:.6e}": {"ck": edge.ck, "slew": edge.slew, "knots": len(edge.spline.knots)}
                                          for target, edge in edges[direction].items()} for direction in EDGES}},
         "capacitance": {"definition": chosen.label, "sweep_runs": sweep_runs, "sweep_cache_hits": sweep_hits,
@@ -430,6 +569,7 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
                    "bench": outcome.bench, "groups": outcome.groups}
                   for outcome in outcomes],
         "seconds": round(time.time() - started, 1),
+        "library_bytes": len(text.encode()),
     }
     if report:
         writer.write_atomic(report, json.dumps(summary, indent=1) + "\n")

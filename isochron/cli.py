@@ -139,6 +139,7 @@ def main(argv=None):
     bench.add_argument("-j", "--jobs", type=int, default=None)
     bench.add_argument("--out", required=True)
     bench.add_argument("--build", default="build")
+    bench.add_argument("--before", help="an earlier bench report, printed after this one for comparison")
 
     timed = commands.add_parser("paths", help="time whole paths in OpenSTA and ngspice and judge the path gate")
     timed.add_argument("--corner", required=True)
@@ -211,6 +212,8 @@ def main(argv=None):
             rows = reports.benchmark(arguments.names, arguments.cells, jobs, arguments.build, characterise)
             command = f"isochron bench --corners {' '.join(arguments.names)} --cells {' '.join(arguments.cells)} -j {jobs}"
             text = reports.bench_markdown(rows, jobs, command)
+            if arguments.before:
+                text += reports.earlier_bench(arguments.before)
             reports.write(arguments.out, text)
             print(text)
         elif arguments.command == "stimulus":

@@ -90,16 +90,22 @@ def corner_report(summary, figures, command, kit_classes=None):
     if median is not None:
         lines += [f"signoff's `reference` check puts the median error of our delay and slew entries against the kit's "
                   f"tables at {median:.2f} % (limit 25 %), from `signoff run signoff/sg13g2.toml`.", ""]
+    seconds = summary["driver"].get("worker_seconds")
+    driver_time = "-" if seconds is None else f"{seconds:.1f}"
     lines += ["## Runs", "",
               "| part | ngspice runs | cache hits | worker time (s) | written |", "|---|---|---|---|---|",
-              f"| driver edges | {summary['driver']['runs']} | {summary['driver']['cache_hits']} | - | - |"]
+              f"| driver edges | {summary['driver']['runs']} | {summary['driver']['cache_hits']} | {driver_time} | - |"]
     sweep = summary.get("capacitance")
     if sweep:
-        lines.append(f"| capacitor sweeps | {sweep['sweep_runs']} | {sweep['sweep_cache_hits']} | - | - |")
+        lines.append(f"| capacitor sweeps | {sweep['sweep_runs']} | {sweep['sweep_cache_hits']} | with the driver edges | - |")
     for cell in summary["cells"]:
         lines.append(f"| {cell['name']} | {cell['runs']} | {cell['cache_hits']} | {cell.get('worker_seconds', 0):.1f} | "
                      f"{'yes' if cell['written'] else 'no'} |")
     lines += ["", f"Wall time of the whole corner was {summary['seconds']:g} s.", ""]
+    if "library_bytes" in summary:
+        count = sum(1 for cell in summary["cells"] for group in cell.get("groups", []) if group["written"])
+        lines += [f"The library holds {count} timing groups in {summary['library_bytes'] / 1000:.1f} kB "
+                  "(budget 300 kB a corner).", ""]
     lines += groups_section(summary)
     lines += unseen_section(summary)
     lines += kit_class_section(kit_classes)
@@ -135,11 +141,13 @@ def kit_class_section(kit_classes):
 
 def groups_section(summary):
     lines = ["## Timing groups", "",
-             "Every sensitising side state of a pin is swept on the full grid. States of one sense merge into a "
-             "cube `when` where all their tables agree within 1 % or 0.5 ps, whichever is larger, and a pin with "
-             "more than one group also gets a default group, the latest state at each table point with that "
-             "state's transition.", "",
-             "| cell | pin | side states | when groups | merged states | default group |", "|---|---|---|---|---|---|"]
+             "Every sensitising side state of a pin is first run at its probe points, the first load of every slew "
+             "and the whole middle slew row. States of one sense merge into a cube `when` where they agree there "
+             "within 1 % or 0.5 ps, whichever is larger, and each group runs one full grid, from the state with "
+             "the greatest delay at the probes. A pin with more than one group also gets a default group, the "
+             "latest group at each table point with that group's transition.", "",
+             "| cell | pin | side states | groups | when groups | merged states | default group |",
+             "|---|---|---|---|---|---|---|"]
     for cell in summary["cells"]:
         by_pin = {}
         for group in cell.get("groups", []):
@@ -155,18 +163,22 @@ def groups_section(summary):
                 state = f"written, {default[0]['sense']}"
             else:
                 state = "left out, misses its unseen points"
-            lines.append(f"| {cell['name']} | {pin} -> {output} | {len(states)} | {len(when)} | {merged} | {state} |")
+            written = sum(1 for group in found if group["written"])
+            lines.append(f"| {cell['name']} | {pin} -> {output} | {len(states)} | {written} | {len(when)} | {merged} | "
+                         f"{state} |")
     return lines + [""]
 
 
 def unseen_section(summary):
     lines = ["## Unseen points", "",
              "Each written table is checked by direct runs at four off-grid points, one of them in the last interval "
-             "of both indices. Every side state of a pin is run at the same points, and a group's table is compared "
-             "with its latest state there. The limit is 5 % or 2 ps, whichever is larger. Below is the worst table "
-             "of each cell and arc class among the written tables.", "",
-             "| cell | class | tables | worst table | error | at slew (ns) | at load (pF) | table (ps) | ngspice (ps) |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "of both indices. Every side state of a pin is run at the same points. A group's table is compared "
+             "with every state that it covers, and a default table with the latest state at each point. The limit "
+             "is 5 % or 2 ps, whichever is larger. Below is the worst table of each cell and arc class among the "
+             "written tables, with the state that sets it.", "",
+             "| cell | class | tables | worst table | state | error | at slew (ns) | at load (pF) | table (ps) | "
+             "ngspice (ps) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     left = []
     for cell in summary["cells"]:
         by_class = {}
@@ -178,7 +190,8 @@ def unseen_section(summary):
             by_class.setdefault(check["class"], []).append(check)
         for name, checks in by_class.items():
             worst = max(checks, key=lambda check: check["ratio"])
-            lines.append(f"| {cell['name']} | {name} | {len(checks)} | {worst['table']} | {worst['error_pct']:+.2f} % | "
+            lines.append(f"| {cell['name']} | {name} | {len(checks)} | {worst['table']} | {worst.get('state', '-')} | "
+                         f"{worst['error_pct']:+.2f} % | "
                          f"{worst['slew'] * 1e9:.4g} | {worst['load'] * 1e12:.4g} | {worst['table_value'] * 1e12:.2f} | "
                          f"{worst['direct'] * 1e12:.2f} |")
     if left:
@@ -222,7 +235,7 @@ def pin_capacitance_section(summary):
 
 
 def benchmark(corners, cells, jobs, build, characterise):
-    """Runs and wall time per corner and cell from an empty cache, driver edges counted apart."""
+    """Runs, wall time and summed worker time per corner and cell from an empty cache."""
     rows = []
     for corner in corners:
         folder = Path(build) / "bench" / corner
@@ -232,12 +245,14 @@ def benchmark(corners, cells, jobs, build, characterise):
         start = time.perf_counter()
         summary = characterise(corner, [], folder / "empty.lib", jobs, build=str(folder))
         runs = summary["driver"]["runs"] + summary["capacitance"]["sweep_runs"]
-        rows.append((corner, "driver edges and capacitor sweeps", runs, time.perf_counter() - start))
+        rows.append((corner, "driver edges and capacitor sweeps", runs, time.perf_counter() - start,
+                     summary["driver"]["worker_seconds"]))
         for cell in cells:
             start = time.perf_counter()
-            summary = characterise(corner, [cell], folder / f"{cell}.lib", jobs, build=str(folder))
-            runs = summary["cells"][0]["runs"]
-            rows.append((corner, cell, runs, time.perf_counter() - start))
+            summary = characterise(corner, [cell], folder / f"{cell}.lib", jobs, build=str(folder),
+                                   report=folder / f"{cell}.json")
+            found = summary["cells"][0]
+            rows.append((corner, cell, found["runs"], time.perf_counter() - start, found["worker_seconds"]))
     return rows
 
 
@@ -245,11 +260,26 @@ def bench_markdown(rows, jobs, command):
     lines = ["# Benchmark", "",
              f"Generated by `{command}` at commit {commit()} on a machine with {os.cpu_count()} cores, "
              f"{jobs} workers, from an empty cache. Cell rows reuse the corner's driver edges and the capacitor sweeps "
-             "behind the reference drivers, which are counted apart.", "",
-             "| corner | part | ngspice runs | wall time (s) | ms per run |", "|---|---|---|---|---|"]
-    for corner, part, runs, seconds in rows:
-        lines.append(f"| {corner} | {part} | {runs} | {seconds:.1f} | {1000 * seconds / runs if runs else 0:.0f} |")
+             "behind the reference drivers, which are counted apart. Worker time is the time spent in the workers' "
+             "tasks, summed over workers, and worker use is that sum over the wall time of all workers.", "",
+             "| corner | part | ngspice runs | wall time (s) | worker time (s) | worker ms per run | worker use |",
+             "|---|---|---|---|---|---|---|"]
+    for corner, part, runs, seconds, worker in rows:
+        per_run = f"{1000 * worker / runs:.0f}" if runs else "no runs"
+        lines.append(f"| {corner} | {part} | {runs} | {seconds:.1f} | {worker:.1f} | {per_run} | "
+                     f"{100 * worker / (seconds * jobs):.0f} % |")
     return "\n".join(lines) + "\n"
+
+
+def earlier_bench(path):
+    """An earlier bench report as a section of this one, its own first line kept."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SystemExit(f"{path}: cannot read the earlier bench ({error})") from None
+    if not lines or lines[0] != "# Benchmark" or not any(line.startswith("Generated by") for line in lines):
+        raise SystemExit(f"{path}: not a bench report of isochron bench")
+    return "\n".join(["", "## Before", "", f"Copied from `{path}`.", *lines[1:]]) + "\n"
 
 
 def write(path, text):

@@ -133,3 +133,23 @@ def test_non_unate_cell_gets_a_when_group_per_sense_and_a_default(tmp_path):
         rows = [check for check in cell["checks"] if check["table"].startswith(f"sg13g2_xnor2_1/{group['pin']}->Y/default/")]
         assert len(rows) == 4
         assert group["written"] == all(row["ratio"] <= 1 for row in rows)
+
+
+def test_a_run_that_stops_after_the_output_edge_measures_the_same(tmp_path):
+    kit = find_kit()
+    corner = load_corners("corners.toml", kit)["tt_1p20V_25C"]
+    bench = Bench(kit, tmp_path / "run", None, "test")
+    bench.use(f"driver_{corner.name}", "driver.sp", **driver_fields(kit, corner))
+    edge, _ = find_edge(bench, corner, "rise", 1.4541e-9)
+    task = ArcTask(corner, "sg13g2_inv_1", subckt_ports(kit, "sg13g2_inv_1"), ["A"], ["Y"], "A", "Y", (),
+                   "negative_unate", "rise", (1.4541e-9,), (12.617e-15,), {1.4541e-9: edge}, [], (0, 0),
+                   read_header(kit.typ_liberty))
+    bench.use("cell", "cell.sp", **cellrun.cell_deck_fields(kit, corner, task.cell, task.ports, task.inputs, task.outputs))
+
+    whole, _ = cellrun._point(bench, task, edge, 12.617e-15, 200e-12, 20e-12)
+    short, _ = cellrun._point(bench, task, edge, 12.617e-15, 200e-12, 20e-12, whole_edge=False)
+
+    # The input edge lasts several ns past its threshold, so the short run ends well before it.
+    assert edge.duration > 2e-9
+    assert short["delay"] == pytest.approx(whole["delay"], rel=1e-6)
+    assert short["slew"] == pytest.approx(whole["slew"], rel=1e-6)

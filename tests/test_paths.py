@@ -332,3 +332,42 @@ def test_slew_of_a_group_disabled_by_case_analysis_does_not_reach_the_next_stage
                 assert path.slews[key][index] == pytest.approx(0.020e-9, rel=0, abs=1e-15), key
                 checked += 1
     assert checked >= 4
+
+
+def test_a_lone_group_beside_when_groups_of_other_pins_is_timed(tmp_path):
+    # OpenSTA 3.1.0 marks the only group of A0 as a conditional default because S has when groups.
+    from isochron.corners import Corner
+    from isochron.liberty.writer import CellModel, Pin, Timing, library_text
+
+    grid = ((0.01e-9, 1e-9), (1e-15, 301e-15))
+
+    def flat(delay, transition=0.02e-9):
+        return {"cell_rise": [[delay] * 2] * 2, "rise_transition": [[transition] * 2] * 2,
+                "cell_fall": [[delay] * 2] * 2, "fall_transition": [[transition] * 2] * 2}
+
+    def pin(name):
+        return Pin(name, "input", rise_capacitance=2e-15, fall_capacitance=2e-15, rise_range=(2e-15, 2e-15),
+                   fall_range=(2e-15, 2e-15))
+
+    inverter = CellModel("sg13g2_inv_1", 5.4432, [pin("A"), Pin("Y", "output", "!(A)", max_capacitance=301e-15,
+                                                                timings=[Timing("A", "negative_unate", None, flat(0.011e-9))])],
+                         *grid)
+    timings = [Timing("A0", "positive_unate", None, flat(0.031e-9)), Timing("A1", "positive_unate", None, flat(0.032e-9)),
+               Timing("S", "positive_unate", "!A0&A1", flat(0.041e-9)),
+               Timing("S", "negative_unate", "A0&!A1", flat(0.042e-9)), Timing("S", "non_unate", None, flat(0.5e-9))]
+    mux = CellModel("sg13g2_mux2_1", 18.1440, [pin("A0"), pin("A1"), pin("S"),
+                                                Pin("X", "output", "(A0&!S)|(A1&S)", max_capacitance=301e-15,
+                                                    timings=timings)], *grid)
+    library = tmp_path / "lone.lib"
+    corner = Corner("tt_1p20V_25C", "mos_tt", 1.2, 25.0, "nominal", "new")
+    library.write_text(library_text("lone", read_header(find_kit().typ_liberty), corner, [inverter, mux], "test case"))
+
+    timing = sta.sta_timing(library, spice_stand_in(library), tmp_path)
+    stages = build_paths(library_arcs(library))[0].stages
+    delays = np.diff(timing.results["fanout1"].arrivals[("max", "rise")]) * 1e9
+    expected = {"A0": 0.031, "A1": 0.032}
+    found = [stage.pin for stage in stages if stage.cell == "sg13g2_mux2_1"]
+    assert set(found) == {"A0", "A1", "S"}
+    for stage, delay in zip(stages, delays):
+        if stage.cell == "sg13g2_mux2_1" and stage.pin in expected:
+            assert delay == pytest.approx(expected[stage.pin], abs=1e-6)

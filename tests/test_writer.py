@@ -7,6 +7,7 @@ from liberty.parser import parse_liberty
 from isochron.corners import Corner
 from isochron.kit import find_kit
 from isochron.liberty import writer
+from isochron.liberty.reader import text
 from isochron.liberty.header import read_header
 from isochron.liberty.writer import CellModel, Pin, Timing, library_text, write_atomic
 
@@ -41,8 +42,10 @@ def test_table_reads_back_in_library_units(library):
     cell = group.get_group("cell", "sg13g2_inv_1")
     timing = cell.get_group("pin", "Y").get_groups("timing")[0]
     table = timing.get_group("cell_rise")
-    assert table.get_array("index_1")[0] == pytest.approx([0.01, 0.1, 1.0])
-    assert table.get_array("index_2")[0] == pytest.approx([0.001, 0.01, 0.1])
+    template = group.get_group("lu_table_template", text(table.args[0]))
+    assert template.get_array("index_1")[0] == pytest.approx([0.01, 0.1, 1.0])
+    assert template.get_array("index_2")[0] == pytest.approx([0.001, 0.01, 0.1])
+    assert table.get("index_1") is None
     assert table.get_array("values")[1][2] == pytest.approx(0.06)
     assert cell.get_group("pin", "A")["rise_capacitance"] == pytest.approx(0.0021)
 
@@ -81,3 +84,19 @@ def test_write_leaves_no_temporary_file(tmp_path):
     write_atomic(path, "library (new) {\n}\n")
     assert os.listdir(tmp_path) == ["new.lib"]
     assert path.read_text() == "library (new) {\n}\n"
+
+
+def test_each_index_pair_gets_its_own_template(tmp_path):
+    header = read_header(find_kit().typ_liberty)
+    corner = Corner("tt_1p20V_25C", "mos_tt", 1.2, 25.0, "nominal", "new")
+    wide = _inverter()
+    wide.name, wide.loads = "sg13g2_inv_wide", (1e-15, 100e-15, 2.4e-12)
+    path = tmp_path / "two.lib"
+    write_atomic(path, library_text("two", header, corner, [_inverter(), wide], "written by a test"))
+
+    group = parse_liberty(path.read_text())
+    tables = {text(cell.args[0]): text(cell.get_group("pin", "Y").get_groups("timing")[0].get_group("cell_rise").args[0])
+              for cell in group.get_groups("cell")}
+    assert tables == {"sg13g2_inv_1": "delay_template_3x3", "sg13g2_inv_wide": "delay_template_3x3_2"}
+    second = group.get_group("lu_table_template", "delay_template_3x3_2")
+    assert second.get_array("index_2")[0] == pytest.approx([0.001, 0.1, 2.4])

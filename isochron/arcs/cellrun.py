@@ -83,13 +83,17 @@ def _commands(task, edge, load):
     return lines
 
 
-def _point(bench, task, edge, load, window, guess_slew):
-    """Delay, slew and pin charge at one point; the window doubles until the output completes its edge."""
+def _point(bench, task, edge, load, window, guess_slew, whole_edge=True):
+    """Delay, slew and pin charge at one point; the window doubles until the output completes its edge.
+
+    With `whole_edge` the run lasts until the input has finished its edge, so the charge into the pin
+    is complete. Otherwise it ends with the window and the charge is not reported.
+    """
     header, vdd = task.header, task.corner.vdd
     commands = _commands(task, edge, load)
     input_time = edge.middle(START, header.input_fraction(task.input_edge))
     output_rising = task.output_edge == "rise"
-    stop = max(input_time + window, START + edge.duration)
+    stop = max(input_time + window, START + edge.duration) if whole_edge else input_time + window
     key = bench.key(commands + [f"window {stop:.6e}"])
     if bench.cache is not None:
         found = bench.cache.get(key)
@@ -121,45 +125,127 @@ def _point(bench, task, edge, load, window, guess_slew):
                     f"after {WINDOW_DOUBLINGS} doublings of the window")
 
 
-def run_arc(bench, kit, task):
-    clock = time.perf_counter()
-    result = ArcResult(task)
+@dataclass
+class ProbeResult:
+    """The first load of every slew row and the whole middle row of one side state and input edge."""
+
+    task: ArcTask
+    column: list = None
+    middle_row: list = None
+    charge: float = None
+    runs: int = 0
+    hits: int = 0
+    seconds: float = 0.0
+    error: str = None
+
+    @property
+    def middle(self):
+        return len(self.task.slews) // 2
+
+    def values(self, quantity):
+        """Probe values in a fixed order: the first column, then the middle row after its first load."""
+        return [point[quantity] for point in self.column + self.middle_row]
+
+
+@dataclass
+class RowResult:
+    task: ArcTask
+    slew_index: int
+    points: list = None
+    runs: int = 0
+    hits: int = 0
+    seconds: float = 0.0
+    error: str = None
+
+
+def _use_cell(bench, kit, task):
     fields = cell_deck_fields(kit, task.corner, task.cell, task.ports, task.inputs, task.outputs)
     bench.use(f"{task.corner.name}_{task.cell}", "cell.sp", **fields)
+
+
+def _row(bench, task, slew_index, start, counter):
+    """The loads after the first of one slew row, each window and step guessed from the load before."""
+    edge = task.edges[task.slews[slew_index]]
+    points, previous = [], start
+    for load_index in range(1, len(task.loads)):
+        load = task.loads[load_index]
+        ratio = load / task.loads[load_index - 1]
+        window = ratio * (previous["delay"] + MARGIN_SLEWS * previous["slew"]) + 20e-12
+        found, hit = _point(bench, task, edge, load, window, previous["slew"], whole_edge=False)
+        counter.hits += hit
+        points.append(found)
+        previous = found
+    return points
+
+
+def run_probe(bench, kit, task):
+    """Probe points of one side state and input edge; every one of them is also a point of the full grid."""
+    clock = time.perf_counter()
+    result = ProbeResult(task)
+    _use_cell(bench, kit, task)
     start_runs = bench.runs
     try:
-        delays, slews = [], []
-        # The output slew at the first load only grows with the input slew, so each row starts
-        # from the row below it.
-        first_guess = FIRST_SLEW_GUESS
+        # The output slew at the first load only grows with the input slew, so each row's first
+        # point takes its step from the row below.
+        column, guess = [], FIRST_SLEW_GUESS
         for slew_index, target in enumerate(task.slews):
-            edge = task.edges[target]
-            row_delay, row_slew = [], []
-            previous = None
-            for load_index, load in enumerate(task.loads):
-                if previous is None:
-                    window, guess = FIRST_WINDOW, first_guess
-                else:
-                    ratio = load / task.loads[load_index - 1]
-                    window, guess = ratio * (previous["delay"] + MARGIN_SLEWS * previous["slew"]) + 20e-12, previous["slew"]
-                found, hit = _point(bench, task, edge, load, window, guess)
-                result.hits += hit
-                if (slew_index, load_index) == task.charge_point:
-                    result.charge = found["charge"]
-                row_delay.append(found["delay"])
-                row_slew.append(found["slew"])
-                if previous is None:
-                    first_guess = found["slew"]
-                previous = found
-            delays.append(row_delay)
-            slews.append(row_slew)
-        result.delay, result.slew = delays, slews
+            window = FIRST_WINDOW
+            if column:
+                below = column[-1]
+                window = max(FIRST_WINDOW, 2 * (below["delay"] + MARGIN_SLEWS * below["slew"]) + 0.5 * target)
+            found, hit = _point(bench, task, task.edges[target], task.loads[0], window, guess,
+                                whole_edge=slew_index == task.charge_point[0])
+            result.hits += hit
+            column.append(found)
+            guess = found["slew"]
+        result.column = column
+        result.middle_row = _row(bench, task, result.middle, column[result.middle], result)
+        result.charge = column[task.charge_point[0]]["charge"]
+    except RunFailed as error:
+        result.error = str(error)
+    result.runs = bench.runs - start_runs
+    result.seconds = time.perf_counter() - clock
+    return result
 
+
+def run_row(bench, kit, task, slew_index, start):
+    """One slew row of the full grid from its first point, which the probe ran."""
+    clock = time.perf_counter()
+    result = RowResult(task, slew_index)
+    _use_cell(bench, kit, task)
+    start_runs = bench.runs
+    try:
+        result.points = _row(bench, task, slew_index, start, result)
+    except RunFailed as error:
+        result.error = str(error)
+    result.runs = bench.runs - start_runs
+    result.seconds = time.perf_counter() - clock
+    return result
+
+
+def full_tables(probe, rows):
+    """(delay, slew) tables from a probe and the rows {slew index: points} that it did not run."""
+    delays, slews = [], []
+    for slew_index, first in enumerate(probe.column):
+        points = probe.middle_row if slew_index == probe.middle else rows[slew_index]
+        delays.append([first["delay"]] + [point["delay"] for point in points])
+        slews.append([first["slew"]] + [point["slew"] for point in points])
+    return delays, slews
+
+
+def run_unseen(bench, kit, task, delays, slews):
+    """[(slew, load, delay, transition)] at the task's unseen points, windows guessed from the given tables."""
+    clock = time.perf_counter()
+    result = ArcResult(task)
+    _use_cell(bench, kit, task)
+    start_runs = bench.runs
+    try:
         for target, load in task.unseen:
             edge = task.edges[target]
             delay = bilinear(task.slews, task.loads, delays, target, load)
             slew = bilinear(task.slews, task.loads, slews, target, load)
-            found, hit = _point(bench, task, edge, load, 1.5 * (delay + MARGIN_SLEWS * slew) + 20e-12, slew)
+            found, hit = _point(bench, task, edge, load, 1.5 * (delay + MARGIN_SLEWS * slew) + 20e-12, slew,
+                                whole_edge=False)
             result.hits += hit
             result.unseen.append((target, load, found["delay"], found["slew"]))
     except RunFailed as error:
@@ -167,3 +253,32 @@ def run_arc(bench, kit, task):
     result.runs = bench.runs - start_runs
     result.seconds = time.perf_counter() - clock
     return result
+
+
+def combine(task, probe, rows, unseen, delays=None, slews=None):
+    """One side state and input edge as an ArcResult. A state that shares another's grid passes its tables."""
+    parts = [probe, *rows, unseen]
+    result = ArcResult(task, delays, slews, list(unseen.unseen) if unseen is not None else [], probe.charge)
+    for part in parts:
+        if part is None:
+            continue
+        result.runs += part.runs
+        result.hits += part.hits
+        result.seconds += part.seconds
+        result.error = result.error or part.error
+    return result
+
+
+def run_arc(bench, kit, task):
+    """The whole sweep of one side state and input edge in this worker, with its own full grid."""
+    probe = run_probe(bench, kit, task)
+    if probe.error:
+        return combine(task, probe, [], None)
+    rows = {index: run_row(bench, kit, task, index, probe.column[index])
+            for index in range(len(task.slews)) if index != probe.middle}
+    failed = [row for row in rows.values() if row.error]
+    if failed:
+        return combine(task, probe, failed, None)
+    delays, slews = full_tables(probe, {index: row.points for index, row in rows.items()})
+    unseen = run_unseen(bench, kit, task, delays, slews)
+    return combine(task, probe, list(rows.values()), unseen, delays, slews)

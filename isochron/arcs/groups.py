@@ -184,13 +184,43 @@ class Written:
         return WHEN_NON_UNATE if self.pin_sense == "non_unate" else WHEN_UNATE
 
 
-def timing_groups(states):
-    """The timing groups of one pin and output, in the order that they are written."""
-    if not states:
-        raise GroupError("no sensitising side state")
+def merge_senses(states):
+    """Cube groups of each sense in turn, positive first."""
     groups = []
     for sense in SENSES:
         groups += merge([state for state in states if state.sense == sense])
+    return groups
+
+
+def representative(group):
+    """The state whose grid a merged group shares: the one with the greatest summed delay at the probes."""
+    def total(state):
+        return sum(float(np.sum(state.tables[delay_table(edge)])) for edge in OUTPUT_EDGES
+                   if delay_table(edge) in state.tables)
+    return max(group.states, key=total)
+
+
+def timing_groups(states, merged=None):
+    """The timing groups of one pin and output, in the order that they are written.
+
+    `merged` holds the side states of each group as the probe points grouped them; without it the
+    states are merged on their own tables.
+    """
+    if not states:
+        raise GroupError("no sensitising side state")
+    if merged is None:
+        groups = merge_senses(states)
+    else:
+        by_side = {state.side: state for state in states}
+        listed = [side for sides in merged for side in sides]
+        if sorted(listed) != sorted(by_side):
+            raise GroupError("the merged groups do not cover every sensitising state exactly once")
+        groups = []
+        for sides in merged:
+            members = [by_side[side] for side in sides]
+            fixed = [(pin, level) for pin, level in members[0].side
+                     if all(dict(member.side)[pin] == level for member in members)]
+            groups.append(Group(members[0].sense, tuple(fixed), members))
     sense = pin_sense(states)
     if len(groups) == 1:
         return [Written(groups[0].sense, None, group_tables(states), list(states), "single", sense)]
@@ -229,18 +259,34 @@ def check_when(function, inputs, pin, when, sense, where):
 
 
 def unseen_checks(table_label, grid, written, where):
-    """Check rows of one written group: each of its tables against the latest state at its unseen points."""
+    """Check rows of one written group at its unseen points.
+
+    A default group is compared with the latest state at each point. Any other group is compared with
+    every state that it covers, so a merge that hides a slower state fails, and the row names the worst.
+    """
     rows = []
     for edge in OUTPUT_EDGES:
         if delay_table(edge) not in written.tables:
             continue
-        direct = latest_direct(written.states, edge, where)
+        if written.kind == "default":
+            compared = [("latest state", latest_direct(written.states, edge, where))]
+        else:
+            missing = [state.label for state in written.states if edge not in state.unseen]
+            if missing:
+                raise GroupError(f"{where}: no unseen point was run for [{missing[0]}] on the {edge} edge")
+            compared = [(state.label, state.unseen[edge]) for state in written.states]
         for name, position in ((delay_table(edge), 2), (transition_table(edge), 3)):
-            points = [(point[0], point[1], point[position]) for point in direct]
-            try:
-                ratio, where_at, table, value = worst_unseen(grid, written.tables[name], points)
-            except ValueError:
-                raise GroupError(f"{where}: no unseen point was run for {name}") from None
-            rows.append({"table": f"{table_label}/{name}", "class": written.arc_class, "ratio": ratio, "slew": where_at[0], "load": where_at[1],
-                         "table_value": table, "direct": value, "error_pct": 100 * (table - value) / value})
+            worst = None
+            for label, direct in compared:
+                points = [(point[0], point[1], point[position]) for point in direct]
+                try:
+                    found = worst_unseen(grid, written.tables[name], points)
+                except ValueError:
+                    raise GroupError(f"{where}: no unseen point was run for {name}") from None
+                if worst is None or found[0] > worst[1][0]:
+                    worst = (label, found)
+            label, (ratio, where_at, table, value) = worst
+            rows.append({"table": f"{table_label}/{name}", "class": written.arc_class, "state": label, "ratio": ratio,
+                         "slew": where_at[0], "load": where_at[1], "table_value": table, "direct": value,
+                         "error_pct": 100 * (table - value) / value})
     return rows

@@ -47,19 +47,31 @@ def _index(values, scale):
     return ", ".join(number(value / scale) for value in values)
 
 
-def _table(name, model, values, indent):
+def _table(name, template, values, indent):
+    """A table whose index is its template's, so the index is written once a library."""
     pad = " " * indent
     rows = [f'{pad}    "{", ".join(number(value / 1e-9) for value in row)}"' for row in values]
-    return [f"{pad}{name} ({TEMPLATE.format(rows=len(model.slews), columns=len(model.loads))}) {{",
-            f'{pad}  index_1 ("{_index(model.slews, 1e-9)}");',
-            f'{pad}  index_2 ("{_index(model.loads, 1e-12)}");',
+    return [f"{pad}{name} ({template}) {{",
             f"{pad}  values ( \\",
             ", \\\n".join(rows) + " \\",
             f"{pad}  );",
             f"{pad}}}"]
 
 
-def _pin(pin, model):
+def templates(models):
+    """{(slews, loads): template name}, one template for each index pair of the models."""
+    found = {}
+    for model in models:
+        key = (tuple(model.slews), tuple(model.loads))
+        if key in found:
+            continue
+        name = TEMPLATE.format(rows=len(key[0]), columns=len(key[1]))
+        taken = sum(1 for other in found if (len(other[0]), len(other[1])) == (len(key[0]), len(key[1])))
+        found[key] = name if not taken else f"{name}_{taken + 1}"
+    return found
+
+
+def _pin(pin, model, template):
     lines = [f"    pin ({pin.name}) {{", f'      direction : {pin.direction};']
     if pin.function:
         lines.append(f'      function : "{pin.function}";')
@@ -82,7 +94,7 @@ def _pin(pin, model):
             lines.append(f'        sdf_cond : "{timing.when}";')
         for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             if name in timing.tables:
-                lines += _table(name, model, timing.tables[name], 8)
+                lines += _table(name, template, timing.tables[name], 8)
         lines.append("      }")
     lines.append("    }")
     return lines
@@ -91,7 +103,7 @@ def _pin(pin, model):
 def library_text(name, header, corner, models, comment):
     """The whole file. Group-naming defaults point only at groups written here."""
     condition = corner.name
-    shapes = sorted({(len(model.slews), len(model.loads)) for model in models})
+    names = templates(models)
     lines = [f"library ({name}) {{",
              f'  comment : "{comment}";',
              "  delay_model : table_lookup;",
@@ -114,15 +126,17 @@ def library_text(name, header, corner, models, comment):
               f"    voltage : {number(corner.vdd)};",
               "  }",
               f"  default_operating_conditions : {condition};"]
-    for rows, columns in shapes:
-        lines += [f"  lu_table_template ({TEMPLATE.format(rows=rows, columns=columns)}) {{",
+    for (slews, loads), template in names.items():
+        lines += [f"  lu_table_template ({template}) {{",
                   "    variable_1 : input_net_transition;",
                   "    variable_2 : total_output_net_capacitance;",
+                  f'    index_1 ("{_index(slews, 1e-9)}");',
+                  f'    index_2 ("{_index(loads, 1e-12)}");',
                   "  }"]
     for model in models:
         lines += [f"  cell ({model.name}) {{", f"    area : {number(model.area, 6)};"]
         for pin in model.pins:
-            lines += _pin(pin, model)
+            lines += _pin(pin, model, names[(tuple(model.slews), tuple(model.loads))])
         lines.append("  }")
     lines.append("}")
     return "\n".join(lines) + "\n"

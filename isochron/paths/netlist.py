@@ -163,11 +163,11 @@ def library_arcs(path):
                         continue
                     if kind not in TIMED_TYPES:
                         raise PathError(f"{where}: timing_type {kind} from {pin} is not timed on paths")
-                    # OpenSTA ignores a default group beside when groups of the same pin once
-                    # sta_cond_default_arcs_enabled is 0, so no stage can be timed by it.
+                    # time_path.tcl disables a default group beside when groups of the same pin,
+                    # so no stage can be timed by it.
                     if when_text is None and pin in conditioned:
-                        skipped.append((label, "default group beside when groups, which OpenSTA leaves out "
-                                               "with sta_cond_default_arcs_enabled 0"))
+                        skipped.append((label, "default group beside when groups, which the path script "
+                                               "disables"))
                         continue
                     try:
                         when = Function.parse(when_text) if when_text else None

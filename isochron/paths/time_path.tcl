@@ -23,13 +23,24 @@ foreach {cell pin output} $disabled {
 
 # The same holds for the other when groups of a stage's own pin. Case analysis leaves their delays
 # out of the arrivals, but a slew from any of them would still reach the next stage.
+# OpenSTA 3.1.0 also marks the only group of a pin as a conditional default when other pins of the
+# cell have when groups (sg13g2_mux4_1 A0 beside S0), and would drop it. So a default is disabled
+# here only where a when group joins the same pins, and the variable is then turned back on.
 foreach instance [get_cells *] {
-  foreach edge [concat {*}[get_timing_edges -of_objects $instance]] {
-    if {[$edge is_disabled_constant] || [$edge is_disabled_cond_default]} {
+  set edges [concat {*}[get_timing_edges -of_objects $instance]]
+  set groups [dict create]
+  foreach edge $edges {
+    dict incr groups "[get_full_name [$edge from_pin]] [get_full_name [$edge to_pin]]"
+  }
+  foreach edge $edges {
+    set pair "[get_full_name [$edge from_pin]] [get_full_name [$edge to_pin]]"
+    if {[$edge is_disabled_constant]
+        || ([$edge is_disabled_cond_default] && [dict get $groups $pair] > 1)} {
       set_disable_timing $edge
     }
   }
 }
+set sta_cond_default_arcs_enabled 1
 
 set_input_transition -rise $slew_rise [get_ports $input]
 set_input_transition -fall $slew_fall [get_ports $input]

@@ -4,7 +4,7 @@ import inspect
 from pathlib import Path
 
 from . import cache as cache_module
-from .decks import OPTIONS, node, render
+from .decks import OPTIONS, node, reached_files, render
 from .session import Session
 
 
@@ -27,6 +27,7 @@ class Bench:
         self.deck_text = None
         self.deck_path = None
         self.runs = 0
+        self.reached = None
 
     def use(self, name, template, **fields):
         text = render(template, **fields)
@@ -38,7 +39,11 @@ class Bench:
             self.deck_path = path
 
     def key(self, commands):
-        return cache_module.run_key(self.deck_text, self.folder, commands, self.version, self.kit.osdi, self.measurement)
+        # The files that a deck reaches are found once a deck; their digests still follow each file's stamp.
+        if self.reached is None or self.reached[0] != self.deck_text:
+            self.reached = (self.deck_text, reached_files(self.deck_text, self.folder))
+        return cache_module.run_key(self.deck_text, self.folder, commands, self.version, self.kit.osdi, self.measurement,
+                                    self.reached[1])
 
     def simulate(self, commands, stop, tmax, saves):
         for line in commands:

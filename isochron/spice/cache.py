@@ -12,9 +12,10 @@ def digest(parts):
     return hashlib.sha256(json.dumps(parts, sort_keys=True, default=str).encode()).hexdigest()
 
 
-def run_key(deck_text, deck_folder, commands, version, osdi, measurement):
+def run_key(deck_text, deck_folder, commands, version, osdi, measurement, reached=None):
     """Deck text, alter and analysis lines, ngspice version, every reached model file, OSDI modules and measurement code."""
-    models = {str(path): file_digest(path) for path in reached_files(deck_text, deck_folder)}
+    reached = reached_files(deck_text, deck_folder) if reached is None else reached
+    models = {str(path): file_digest(path) for path in reached}
     modules = {str(Path(path)): file_digest(path) for path in osdi}
     return digest({"deck": deck_text, "commands": list(commands), "version": version,
                    "models": models, "osdi": modules, "measurement": measurement})
@@ -25,6 +26,9 @@ class Cache:
         self.path = Path(path)
         self.path.parent.mkdir(parents=True, exist_ok=True)
         self.db = sqlite3.connect(self.path, timeout=60)
+        # Every worker writes after each run, so the journal is a write-ahead log to keep readers unblocked.
+        self.db.execute("pragma journal_mode=wal")
+        self.db.execute("pragma synchronous=normal")
         self.db.execute("create table if not exists result (key text primary key, value text not null)")
         self.db.commit()
         self.hits = 0

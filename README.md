@@ -21,7 +21,7 @@ Single steps:
 
 | command | what it does |
 |---|---|
-| `isochron characterise --corner NAME --cells ... --out FILE [-j N]` | one corner's Liberty |
+| `isochron characterise --corner NAME --cells ... --out FILE [-j N]` | one corner's Liberty, with progress on standard error |
 | `isochron waveform --corner NAME` | the driver edge that signoff replays (`signoff/waveform.toml`) |
 | `isochron stimulus --corners-list ... --cells ... --out FILE` | replayed edges against the driver chain and signoff's single shape |
 | `isochron report --corner NAME ...` | `reports/NAME.md` from a characterisation summary and signoff's report |
@@ -29,7 +29,7 @@ Single steps:
 | `isochron paths-report --json ...` | `reports/paths.md` from the results of `isochron paths` |
 | `isochron histograms --corner NAME ...` | `reports/histograms.md`, table errors per arc class against the kit and signoff's ngspice runs |
 | `isochron pending signoff/pending` | prints the open items and refuses an accuracy gate among them |
-| `make bench` | counts and times the runs per corner and cell (`reports/bench.md`) |
+| `make bench` | counts and times the runs, worker time and worker use per corner and cell (`reports/bench.md`, with the earlier `reports/bench_before.md` beside it) |
 | `make pincap-study` | times every candidate pin capacitance definition on the paths (`reports/pin_capacitance.md`) |
 
 ## What is built
@@ -39,11 +39,14 @@ Single steps:
 | tt_1p20V_25C | mos_tt | 1.20 | 25 | reference, judged against the kit | `lib/reference/tt_1p20V_25C.lib` |
 | ss_1p08V_150C | mos_ss | 1.08 | 150 | new, extrapolated | `lib/ss_1p08V_150C.lib` |
 
-The cells are `sg13g2_inv_1`, `sg13g2_nand2b_1`, `sg13g2_xnor2_1` and `sg13g2_a221oi_1`, with
-10 x 10 NLDM tables of delay and slew and rise and fall pin capacitance. Every sensitising side
-state of a pin is characterised on the full grid. States of one sense that agree within 1 % or
-0.5 ps merge into one cube `when`, and a pin with several groups also gets a default group, the
-latest state at each table point. A default group that misses its unseen points is left out and
+The cells are `sg13g2_inv_1`, `sg13g2_nand2b_1`, `sg13g2_xnor2_1`, `sg13g2_a221oi_1` and
+`sg13g2_mux4_1`, with 10 x 10 NLDM tables of delay and slew and rise and fall pin capacitance.
+Every sensitising side state of a pin is first run at its probe points (the first load of every
+slew and the whole middle slew row). States of one sense that agree there within 1 % or 0.5 ps
+merge into one cube `when` and share one full grid, taken from the state with the greatest delay
+at the probes, and every state is still checked at its own unseen points. A pin with several
+groups also gets a default group, the latest group at each table point. A default group that
+misses its unseen points is left out and
 listed in `signoff/pending`, because its `when` groups already cover every state (finding T4 of
 `doc/design_review.rst`). Pin capacitance is an effective capacitance, chosen on whole timed
 paths and checked by a second bench (`doc/pin_capacitance.rst`). `isochron paths` times a fanout-1
