@@ -120,7 +120,9 @@ so, and that part has a row in ``signoff/pending``.
      - Built in ``isochron/arcs/cellrun.py``, where the neighbouring smaller load gives the delay
        and slew and the window is scaled by the load ratio. ``tests/test_characterise.py`` checks
        that a point which does not complete fails with the cell, corner and load named and leaves
-       no cache row. At ss_1p08V_150C the 2.5 ns, 300 fF points of both cells completed.
+       no cache row. At ss_1p08V_150C the 2.5 ns, 300 fF points of both cells completed, and so
+       did the slowest point of ``sg13g2_buf_8`` (2.5074 ns and 2.4 pF), with delays of 1.794 ns
+       rising and 1.613 ns falling and slews of 1.862 ns and 1.528 ns.
    * - R9
      - medium
      - The CI sample (``sg13g2_nand2b_1``, ``sg13g2_xnor2_1``, ``sg13g2_ebufn_2``) had no pin with
@@ -132,9 +134,11 @@ so, and that part has a row in ``signoff/pending``.
        at both built corners, rebuilt into ``build/sample`` and compared with ``lib/sample`` by
        ``[[rebuilt]]``. The time-step limit now follows the output edge only (the input's knots
        are breakpoints), which cut ``sg13g2_a221oi_1`` at ss_1p08V_150C from 2439 s to 616 s of
-       worker time and moved no table by more than 0.25 %. On a clean clone of commit 822d3ee,
-       ``.ci/run`` on two cores (``taskset -c 0,1``) took 25.8 minutes, of which the sample took
-       16.5 (525 s at tt and 465 s at ss_1p08V_150C).
+       worker time and moved no table by more than 0.25 %. With the shared grids split by slew
+       row and the shorter runs of T7 and T8, ``.ci/run`` on a clean clone of commit b2f6886 on two
+       cores (``taskset -c 0,1``) took 30.9 minutes. The sample took 9.5 of them (303 s at tt and
+       270 s at ss_1p08V_150C, against 525 s and 465 s at commit 822d3ee), and the timed paths,
+       now 40 stages long with ``sg13g2_mux4_1``, took 16.5.
    * - R10
      - medium
      - A ``when`` group for each full side state of ``sg13g2_mux4_1`` gives 38 groups and about

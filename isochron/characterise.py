@@ -25,7 +25,14 @@ from .stimulus import driver, spline
 from .stimulus.driver import Edge, find_edge
 
 EDGES = ("rise", "fall")
+# Load index past the standard 300 fF, for cells that drive long wires
+LAST_LOAD = {"sg13g2_buf_8": 2.4e-12}
 _worker = {}
+
+
+def cell_grid(name, grid=None):
+    """The grid of one cell: the one given, else the standard grid to the cell's last load."""
+    return grid or tables.Grid.standard(LAST_LOAD.get(name, tables.LOAD_LAST))
 
 
 def measurement_digest(header):
@@ -408,7 +415,10 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
         raise SystemExit(f"{corners_file}: no corner named {corner_name}")
     corner = corners[corner_name]
     header = read_header(kit.typ_liberty)
+    grids = {name: cell_grid(name, grid) for name in cells}
     grid = grid or tables.Grid.standard()
+    if any(found.slews != grid.slews for found in grids.values()):
+        raise ValueError("every cell of a corner shares the slew index")
     unseen = tables.unseen_slews(grid, corner.name)
     for name in cells:
         kit_module.subckt_ports(kit, name)
@@ -462,7 +472,7 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
                 for condition in conditions:
                     pin_tasks.append(PinTask(corner, name, kit_module.subckt_ports(kit, name), inputs, outputs, pin,
                                              sides[name][pin], condition, driver_edges, header))
-        work = {name: _tasks(kit, corner, name, header, grid, edges, unseen) for name in cells}
+        work = {name: _tasks(kit, corner, name, header, grids[name], edges, unseen) for name in cells}
         flat = [task for name in cells for task in work[name]]
         progress = Progress(f"{corner.name} arcs")
         pin_pending = pool.map_async(_pin_job, pin_tasks, chunksize=1)
@@ -490,7 +500,7 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
             else:
                 chosen_values = {pin: values["definitions"][chosen.label]["values"] for pin, values in outcome.pins.items()}
                 try:
-                    outcome.model, outcome.checks, outcome.groups = _cell_model(kit, name, mine, grid, chosen_values,
+                    outcome.model, outcome.checks, outcome.groups = _cell_model(kit, name, mine, grids[name], chosen_values,
                                                                                 merged)
                 except groups.GroupError as error:
                     outcome.error = f"timing groups: {error}"

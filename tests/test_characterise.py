@@ -1,5 +1,6 @@
 import json
 
+import numpy as np
 import pytest
 
 from isochron.arcs import cellrun
@@ -153,3 +154,16 @@ def test_a_run_that_stops_after_the_output_edge_measures_the_same(tmp_path):
     assert edge.duration > 2e-9
     assert short["delay"] == pytest.approx(whole["delay"], rel=1e-6)
     assert short["slew"] == pytest.approx(whole["slew"], rel=1e-6)
+
+
+def test_buf_8_gets_the_load_index_to_2p4_pf():
+    from isochron.characterise import cell_grid
+
+    wide, standard = cell_grid("sg13g2_buf_8"), cell_grid("sg13g2_inv_1")
+
+    assert wide.loads[0] == pytest.approx(1e-15) and wide.loads[-1] == pytest.approx(2.4e-12)
+    assert len(wide.loads) == 10
+    assert np.allclose(np.diff(np.log(wide.loads)), np.log(2400) / 9, rtol=1e-4)
+    assert standard.loads[-1] == pytest.approx(300e-15)
+    assert wide.slews == standard.slews
+    assert cell_grid("sg13g2_buf_8", SMALL) == SMALL

@@ -371,3 +371,57 @@ def test_a_lone_group_beside_when_groups_of_other_pins_is_timed(tmp_path):
     for stage, delay in zip(stages, delays):
         if stage.cell == "sg13g2_mux2_1" and stage.pin in expected:
             assert delay == pytest.approx(expected[stage.pin], abs=1e-6)
+
+
+def _buffer_library(tmp_path, max_load):
+    """An inv_1 and a toy buffer whose delay is 50 ps + 0.1 ns/pF, exact on its 2 x 2 tables."""
+    from isochron.corners import Corner
+    from isochron.liberty.writer import CellModel, Pin, Timing, library_text
+
+    def tables(loads, base, slope):
+        values = [[base + slope * load / 1e-12 for load in loads]] * 2
+        return {"cell_rise": values, "rise_transition": values, "cell_fall": values, "fall_transition": values}
+
+    def pin(name):
+        return Pin(name, "input", rise_capacitance=2e-15, fall_capacitance=2e-15, rise_range=(2e-15, 2e-15),
+                   fall_range=(2e-15, 2e-15))
+
+    small = (1e-15, 300e-15)
+    large = (1e-15, max_load)
+    inverter = CellModel("sg13g2_inv_1", 5.4432, [pin("A"), Pin("Y", "output", "!(A)", max_capacitance=small[-1],
+                                                                timings=[Timing("A", "negative_unate", None,
+                                                                                tables(small, 0.011e-9, 0.0))])],
+                         (0.01e-9, 5e-9), small)
+    buffer = CellModel("sg13g2_buf_8", 23.5872, [pin("A"), Pin("X", "output", "A", max_capacitance=max_load,
+                                                               timings=[Timing("A", "positive_unate", None,
+                                                                               tables(large, 0.05e-9, 0.1e-9))])],
+                       (0.01e-9, 5e-9), large)
+    library = tmp_path / f"buffer_{max_load * 1e15:g}.lib"
+    corner = Corner("tt_1p20V_25C", "mos_tt", 1.2, 25.0, "nominal", "new")
+    library.write_text(library_text("buffer", read_header(find_kit().typ_liberty), corner, [inverter, buffer], "test case"))
+    return library
+
+
+@pytest.mark.parametrize("max_load, large", [(300.2e-15, False), (301e-15, True), (2.4e-12, True)])
+def test_a_cell_that_drives_past_300_ff_gets_the_large_load_path(tmp_path, max_load, large):
+    paths = build_paths(library_arcs(_buffer_library(tmp_path, max_load)))
+
+    names = [path.name for path in paths]
+    assert names == (["fanout1", "fanout4", "load", "large"] if large else ["fanout1", "fanout4", "load"])
+    if large:
+        path = paths[-1]
+        loaded = [(stage.cell, load) for stage, load in zip(path.stages, path.loads) if load > 0]
+        assert loaded == [("sg13g2_buf_8", pytest.approx(max_load, rel=1e-4))]
+        assert {edge for start in EDGES for stage, edge in zip(path.stages, path.edges(start))
+                if stage.cell == "sg13g2_buf_8"} == set(EDGES)
+
+
+def test_large_load_stage_delay_is_the_table_value_by_hand(tmp_path):
+    library = _buffer_library(tmp_path, 2.4e-12)
+    timing = sta.sta_timing(library, spice_stand_in(library), tmp_path)
+    path = [found for found in build_paths(library_arcs(library)) if found.name == "large"][0]
+    arrivals = timing.results["large"].arrivals[("max", "rise")]
+    index = [stage.cell for stage in path.stages].index("sg13g2_buf_8")
+
+    # 50 ps + 0.1 ns/pF x (2.4 pF + the next inverter's 2 fF)
+    assert arrivals[index + 1] - arrivals[index] == pytest.approx((0.05 + 0.1 * 2.402) * 1e-9, abs=1e-15)

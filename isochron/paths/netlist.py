@@ -19,6 +19,8 @@ LARGEST_LOAD = 300e-15
 # switches so fast that its input's Miller charge is far above that of any gate in a real netlist.
 OFF_PATH_LOAD = 3.552e-15
 TIMED_TYPES = ("combinational", "combinational_rise", "combinational_fall")
+LARGE = "large"
+LOAD_UNITS = {"ff": 1e-15, "pf": 1e-12}
 EDGES = ("rise", "fall")
 
 
@@ -42,6 +44,7 @@ class Arc:
     sense: str
     inputs: tuple
     outputs: tuple
+    max_load: float = None
 
     @property
     def label(self):
@@ -83,6 +86,10 @@ class TimedPath:
     def description(self):
         if self.fanout > 1:
             return f"fanout-{self.fanout} chain"
+        if self.name == LARGE:
+            loaded = sorted({stage.cell for stage, load in zip(self.stages, self.loads) if load > 0})
+            return (f"large-load path, {max(self.loads) * 1e12:.3g} pF on the output of "
+                    f"{', '.join(loaded)} between inverters")
         if any(self.loads):
             return (f"load path, {self.loads[0] * 1e15:.3g} fF to {self.loads[-1] * 1e15:.3g} fF "
                     "on every stage output")
@@ -117,6 +124,11 @@ def _side_state(function, three_state, arc_pin, inputs, when, wanted_sense, wher
 def library_arcs(path):
     """Every timing group of the library that a path can pass, and those it cannot, with the reason."""
     library = read_library(path, PathError)
+    unit = library.get("capacitive_load_unit")
+    try:
+        scale = float(unit[0]) * LOAD_UNITS[text(unit[1]).lower()] if unit else None
+    except (KeyError, TypeError, ValueError, IndexError):
+        raise PathError(f"{path}: capacitive_load_unit {unit} is not read") from None
 
     arcs, skipped, disabled = [], [], []
     for cell in library.get_groups("cell"):
@@ -175,12 +187,25 @@ def library_arcs(path):
                         raise PathError(f"{where}: {error}") from None
                     side, found_sense = _side_state(function, three_state, pin, inputs, when, sense,
                                                     f"{where} related_pin {pin}")
-                    arcs.append(Arc(name, pin, output, when_text, side, found_sense, inputs, outputs))
+                    arcs.append(Arc(name, pin, output, when_text, side, found_sense, inputs, outputs,
+                                    _max_load(group, scale, where)))
 
     if not arcs:
         raise PathError(f"{path}: no timing group that a path can pass")
     return LibraryArcs(text(library.args[0]) if library.args else Path(path).stem,
                        tuple(arcs), tuple(skipped), tuple(disabled))
+
+
+def _max_load(group, scale, where):
+    found = text(group.get("max_capacitance"))
+    if found is None:
+        return None
+    if scale is None:
+        raise PathError(f"{where}: max_capacitance without a capacitive_load_unit")
+    try:
+        return float(found) * scale
+    except ValueError:
+        raise PathError(f"{where}: max_capacitance '{found}' is not a number") from None
 
 
 # Path building
@@ -225,9 +250,22 @@ def build_paths(found):
     count = len(stages)
     ratio = (LARGEST_LOAD / SMALLEST_LOAD) ** (1 / (count - 1))
     loads = tuple(SMALLEST_LOAD * ratio ** index for index in range(count))
-    return [TimedPath("fanout1", stages, tail, 1, (0.0,) * count, True),
-            TimedPath("fanout4", stages, tail, FANOUT, (0.0,) * count, False),
-            TimedPath("load", stages, tail, 1, loads, False)]
+    paths = [TimedPath("fanout1", stages, tail, 1, (0.0,) * count, True),
+             TimedPath("fanout4", stages, tail, FANOUT, (0.0,) * count, False),
+             TimedPath("load", stages, tail, 1, loads, False)]
+
+    # Each arc of a cell that drives past the load path's last load gets its own largest load,
+    # between inverters.
+    large = [arc for arc in path_arcs(found.arcs) if arc.max_load is not None and arc.max_load > LARGEST_LOAD * 1.001]
+    if large:
+        stages = [inverter]
+        for arc in large:
+            stages += [arc, inverter]
+        if _inversions(stages) % 2 == 0:
+            stages.append(inverter)
+        loads = tuple(stage.max_load if stage in large else 0.0 for stage in stages)
+        paths.append(TimedPath(LARGE, tuple(stages), inverter, 1, loads, False))
+    return paths
 
 
 # Instances

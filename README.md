@@ -39,8 +39,9 @@ Single steps:
 | tt_1p20V_25C | mos_tt | 1.20 | 25 | reference, judged against the kit | `lib/reference/tt_1p20V_25C.lib` |
 | ss_1p08V_150C | mos_ss | 1.08 | 150 | new, extrapolated | `lib/ss_1p08V_150C.lib` |
 
-The cells are `sg13g2_inv_1`, `sg13g2_nand2b_1`, `sg13g2_xnor2_1`, `sg13g2_a221oi_1` and
-`sg13g2_mux4_1`, with 10 x 10 NLDM tables of delay and slew and rise and fall pin capacitance.
+The cells are `sg13g2_inv_1`, `sg13g2_nand2b_1`, `sg13g2_xnor2_1`, `sg13g2_a221oi_1`,
+`sg13g2_mux4_1` and `sg13g2_buf_8`, with 10 x 10 NLDM tables of delay and slew and rise and fall
+pin capacitance. The load index runs from 1 fF to 300 fF, and to 2.4 pF for `sg13g2_buf_8`.
 Every sensitising side state of a pin is first run at its probe points (the first load of every
 slew and the whole middle slew row). States of one sense that agree there within 1 % or 0.5 ps
 merge into one cube `when` and share one full grid, taken from the state with the greatest delay
@@ -51,7 +52,8 @@ listed in `signoff/pending`, because its `when` groups already cover every state
 `doc/design_review.rst`). Pin capacitance is an effective capacitance, chosen on whole timed
 paths and checked by a second bench (`doc/pin_capacitance.rst`). `isochron paths` times a fanout-1
 chain, a fanout-4 chain and a load path at every built corner through one `when` group of each
-pin and sense, and fails when OpenSTA and ngspice differ by more than 10 % on any of them.
+pin and sense, and a large-load path with `sg13g2_buf_8` into 2.4 pF. It fails when OpenSTA and
+ngspice differ by more than 10 % on any of them.
 Everything else in the plan stands in `signoff/pending` with its reason.
 The libraries, `lib/sample/` and `reports/` are generated and committed with the command that made them.
 
