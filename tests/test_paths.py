@@ -425,3 +425,16 @@ def test_large_load_stage_delay_is_the_table_value_by_hand(tmp_path):
 
     # 50 ps + 0.1 ns/pF x (2.4 pF + the next inverter's 2 fF)
     assert arrivals[index + 1] - arrivals[index] == pytest.approx((0.05 + 0.1 * 2.402) * 1e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("old, new, words", [("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, nanofarad);",
+                                              "capacitive_load_unit"),
+                                             ("max_capacitance : 2.4;", 'max_capacitance : "big";', "not a number")])
+def test_garbled_load_unit_or_max_capacitance_fails(tmp_path, old, new, words):
+    library = _buffer_library(tmp_path, 2.4e-12)
+    text = library.read_text()
+    assert old in text
+    library.write_text(text.replace(old, new))
+
+    with pytest.raises(PathError, match=words):
+        library_arcs(library)
