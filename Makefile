@@ -5,8 +5,8 @@ VENV := .venv
 BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 
-CELLS := sg13g2_inv_1 sg13g2_nand2b_1 sg13g2_xnor2_1 sg13g2_a221oi_1 sg13g2_mux4_1 sg13g2_buf_8
-SAMPLE := sg13g2_nand2b_1 sg13g2_xnor2_1 sg13g2_a221oi_1
+CELLS := sg13g2_inv_1 sg13g2_nand2b_1 sg13g2_xnor2_1 sg13g2_a221oi_1 sg13g2_mux4_1 sg13g2_buf_8 sg13g2_ebufn_2
+SAMPLE := sg13g2_nand2b_1 sg13g2_xnor2_1 sg13g2_a221oi_1 sg13g2_ebufn_2
 REFERENCE := tt_1p20V_25C
 NEW := ss_1p08V_150C
 CORNERS := $(REFERENCE) $(NEW)

@@ -6,7 +6,8 @@ architecture* (R1 to R10, R11 to R14 on pin capacitance and timed paths, and R15
 the wire-load flow) and from *Cases from a second review of the plan* (S1 to S3, its cases 1 to 3). T1
 is the trial of timed paths that started the pin capacitance repair, and T2 a weakness that we
 found while choosing the new definition. T3 to T6 came up when ``sg13g2_xnor2_1`` and
-``sg13g2_a221oi_1`` joined the library and the timed paths, and T7 to T10 with ``sg13g2_mux4_1``.
+``sg13g2_a221oi_1`` joined the library and the timed paths, T7 to T10 with ``sg13g2_mux4_1``, and
+T11 to T13 with ``sg13g2_ebufn_2``.
 The table holds every finding with the failing case, its
 severity, the fix and the test or run that covers it. A finding whose part is not built yet says
 so, and that part has a row in ``signoff/pending``.
@@ -31,8 +32,12 @@ so, and that part has a row in ``signoff/pending``.
        external capacitor plus ``rise_capacitance`` in rise tables and plus ``fall_capacitance`` in
        fall tables, and a negative external capacitor is refused (*isochron-wire architecture*,
        "Tables and the speed-up").
-     - Not built yet. ``sg13g2_ebufn_2`` has a row in ``signoff/pending``, and the rule in the fix
-       is kept for it.
+     - Built in ``isochron/liberty/writer.py``. Each table's index is the external capacitors plus
+       the output's offset for the table's edge, in a template of its own, and the writer refuses
+       a negative external capacitor with the cell, pin, arc and table named. Our ``Z`` is 5.13 fF
+       rise and 5.10 fF fall at tt (``doc/three_state.rst``). ``tests/test_threestate.py`` writes
+       4.5 fF and 7.4 fF and reads 5.5 fF and 8.4 fF back as the first index point of the rise and
+       fall tables.
    * - R2
      - high
      - A copy of the shipped header brings along ``default_operating_conditions``,
@@ -168,7 +173,13 @@ so, and that part has a row in ``signoff/pending``.
        Z low) falling to 10 %, with the resistor stated. The comparison with the second bench is
        made at the largest load. With a resistor this current fell to 10 % after 5 to 8 ps
        (Z high) and 40 to 41 ps (Z low) at both loads and both resistors.
-     - Not built yet. The fix is kept in the ``sg13g2_ebufn_2`` row of ``signoff/pending``.
+     - Built in ``isochron/arcs/cellrun.py`` and ``isochron/arcs/threestate.py``. The enabled
+       device is found in the netlist and its PSP channel current is read in every disable run.
+       The 10 kohm pull of the case did not hold when doubled, and the pull is now 50 ohm (T11).
+       A second bench of another kind, a DC sweep of the device's current and a transient of its
+       gate, is held against the table at the largest load (``doc/three_state.rst``).
+       ``tests/test_threestate.py`` covers the 10 % point on hand-made traces of both signs, a
+       missing current vector, and the table point against the second bench at one slew.
    * - S2
      - high
      - Used as the wire itself, the reduced pi leaves too little resistance ahead of the far
@@ -230,7 +241,9 @@ so, and that part has a row in ``signoff/pending``.
        analysis reads the table 1.8 to 2.9 fF off, 8 to 10 % of a 63 to 66 ps delay.
      - Z's capacitance is charge over swing with the driver off, and each range is one point
        equal to the value that the index adds. The spread is reported.
-     - Not built yet. ``sg13g2_ebufn_2`` has a row in ``signoff/pending``.
+     - Built. ``Z`` is written as the charge over swing with ``TE_B`` high behind the reference
+       driver, the mean over ``A`` low and high, and each range is that one value. The spread over
+       ``A``, drivers and slews is in the corner reports.
    * - R13
      - high
      - A chain through every arc kind would cross ``three_state_disable``. OpenSTA times the next
@@ -240,8 +253,8 @@ so, and that part has a row in ``signoff/pending``.
        The disable arc keeps its own bench.
      - Built in ``isochron/paths``, which leaves disable arcs off every path and disables them in
        ``time_path.tcl``. ``tests/test_paths.py`` builds paths from a library with enable and
-       disable arcs (``tests/cases/paths_when.lib``). The disable bench is not built yet and stands
-       in the ``sg13g2_ebufn_2`` row.
+       disable arcs (``tests/cases/paths_when.lib``). The disable tables keep their own benches
+       (S1, T11).
    * - R14
      - medium
      - A range over drivers and slews biases max paths long. ``sg13g2_inv_1`` A fitted behind
@@ -392,3 +405,37 @@ so, and that part has a row in ``signoff/pending``.
      - Built. ``tests/test_paths.py`` times a toy two-input mux whose A0 and A1 have one group
        each beside the ``when`` groups of S. The test fails without the change. The fanout-1
        chain at tt now passes every ``sg13g2_mux4_1`` pin (``reports/paths.md``).
+   * - T11
+     - high
+     - The 10 kohm pull of S1 leaves the enabled device in its linear region, where its current is
+       the supply over the pull and falls to 10 % when the device's resistance reaches nine times
+       the pull. With ramp inputs into 300 fF, doubling the pull moved the Z-high disable of
+       ``sg13g2_ebufn_2`` by 37 % to 43 % at tt and by 57 % to 68 % at ss_1p08V_150C.
+     - The disable bench pulls through 50 ohm, which holds the enabled device in saturation, and
+       every disable table is run again with 100 ohm. A point may move by 1 % or 0.5 ps, the rule
+       by which two of our tables agree, because the Z-high disable is under 1 ps at the fastest
+       slews. The enable bench pulls through 10 kohm and a switch that opens as the input edge
+       starts, so that pull never fights the driver.
+     - Built in ``isochron/spice/pull.py`` and ``isochron/characterise.py`` (``pull_checks``).
+       ``tests/test_threestate.py`` checks the bound just past 1 %, under the floor and with the
+       worst point at either corner of the table. The corner reports give the worst move of each
+       disable table.
+   * - T12
+     - high
+     - ``set_disable_timing -from TE_B -to Z`` on the library cell, which the path script used to
+       keep every path off the disable arc, also disables the enable arcs of the same pins, and
+       OpenSTA then found no path through an enable stage.
+     - The script disables only the timing edges whose role is ``tristate disable``, one by one,
+       and stops with an error on such an edge that the Python reading of the library did not list.
+     - Built in ``isochron/paths/time_path.tcl``. The enable path of ``tests/test_paths.py`` is
+       timed through both enable stages.
+   * - T13
+     - medium
+     - OpenSTA 3.1.0 does not use a case-analysis constant on ``A`` to choose the edge of an
+       enable arc, because both enable arcs leave the falling ``TE_B``. With ``A`` tied high,
+       ``report_checks -through`` the enable stage reported ``Z`` falling, the enable to 0.
+     - The path script names the expected edge at every through pin (``-rise_through`` and
+       ``-fall_through``). The figures of the existing paths did not move.
+     - Built in ``isochron/paths/sta.py`` and ``time_path.tcl``. ``tests/test_paths.py`` times the
+       enable path's Z-rise and Z-fall stages against hand figures from tables whose rise and fall
+       differ.

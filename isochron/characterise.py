@@ -11,14 +11,17 @@ from pathlib import Path
 import numpy as np
 
 from . import kit as kit_module
-from .arcs import capacitance, cellrun, groups, logic, measure, tables
+from .arcs import capacitance, cellrun, groups, logic, measure, tables, threestate
 from .arcs.capacitance import CapacitanceError
 from .arcs.cellrun import ArcTask
+from .arcs.logic import COMBINATIONAL, DISABLE, ENABLE
+from .arcs.threestate import ThreeStateError
 from .corners import load_corners
 from .liberty import writer
 from .reports import commit
 from .liberty.header import read_header
 from .progress import Progress
+from .spice import pull
 from .spice.bench import Bench, source_code_digest
 from .spice.cache import Cache
 from .stimulus import driver, spline
@@ -37,7 +40,7 @@ def cell_grid(name, grid=None):
 
 def measurement_digest(header):
     """Changes whenever the code or a parameter that turns vectors into numbers changes."""
-    return source_code_digest(measure, cellrun, capacitance, driver, spline, tables) + repr(header)
+    return source_code_digest(measure, cellrun, capacitance, driver, spline, tables, threestate, pull) + repr(header)
 
 
 def _start_worker(counter, kit_root, build, header, use_cache):
@@ -91,13 +94,18 @@ def _probe_state(probes):
     return state
 
 
+def group_key(task):
+    """Tasks that may share timing groups: one pin and output, one kind of arc and one bench."""
+    return task.cell, task.output, task.pin, task.kind, task.pull
+
+
 def sweep_arcs(pool, tasks, progress):
     """Every arc task through probes, shared full grids split by slew row, and unseen points.
 
     The side states of one pin and output are merged on their probe points as soon as the last of
     their probes is in. Each group then runs one full grid, from the state with the greatest delay
     at the probes, and every state runs its own unseen points against that grid. Returns the
-    results in the order of `tasks` and {(cell, output, pin): [[side] per group]}.
+    results in the order of `tasks` and {group_key: [[side] per group]}.
     """
     done = queue.SimpleQueue()
     outstanding = 0
@@ -113,7 +121,7 @@ def sweep_arcs(pool, tasks, progress):
     loads = len(tasks[0].loads) if tasks else 0
     by_pin = {}
     for index, task in enumerate(tasks):
-        by_pin.setdefault((task.cell, task.output, task.pin), []).append(index)
+        by_pin.setdefault(group_key(task), []).append(index)
     probes, rows, unseen, merged = {}, {}, {}, {}
     waiting = {pin: len(indices) for pin, indices in by_pin.items()}
     rows_waiting = {}
@@ -128,7 +136,7 @@ def sweep_arcs(pool, tasks, progress):
     def handle(kind, key, result):
         if kind == "probe":
             probes[key] = result
-            pin = (tasks[key].cell, tasks[key].output, tasks[key].pin)
+            pin = group_key(tasks[key])
             waiting[pin] -= 1
             if waiting[pin]:
                 return
@@ -140,7 +148,11 @@ def sweep_arcs(pool, tasks, progress):
             for index in indices:
                 by_side.setdefault(tasks[index].side, []).append(index)
             states = {side: _probe_state([probes[index] for index in found]) for side, found in by_side.items()}
-            found_groups = groups.merge_senses(list(states.values()))
+            if tasks[indices[0]].kind == COMBINATIONAL:
+                found_groups = groups.merge_senses(list(states.values()))
+            else:
+                # Each side state of a three-state arc gives its own output edge, so none merge.
+                found_groups = [groups.Group(state.sense, (), [state]) for state in states.values()]
             merged[pin] = [[state.side for state in group.states] for group in found_groups]
             for group in found_groups:
                 chosen = groups.representative(group).side
@@ -249,6 +261,130 @@ def _bench_job(job):
 
 
 @dataclass
+class OutputTask:
+    corner: object
+    cell: str
+    ports: list
+    inputs: list
+    output: str
+    states: list
+    condition: object
+    edges: dict
+
+
+def _output_job(task):
+    bench, kit = _worker["bench"], _worker["kit"]
+    clock, before = time.perf_counter(), bench.runs
+    try:
+        found, hits = threestate.output_runs(bench, kit, task.corner, task.edges, task.condition, task.cell,
+                                             task.ports, task.output, task.inputs, task.states)
+    except (ThreeStateError, kit_module.KitError) as error:
+        return {"error": str(error), "runs": bench.runs - before, "hits": 0, "seconds": time.perf_counter() - clock}
+    return {"found": found, "runs": bench.runs - before, "hits": hits, "seconds": time.perf_counter() - clock}
+
+
+@dataclass
+class DisableTask:
+    corner: object
+    cell: str
+    ports: list
+    inputs: list
+    pin: str
+    output: str
+    side: tuple
+    level: int
+    input_edge: str
+    slews: tuple
+    edges: dict
+    header: object
+
+
+def _disable_job(task):
+    bench, kit = _worker["bench"], _worker["kit"]
+    clock, before = time.perf_counter(), bench.runs
+    try:
+        device = threestate.enabled_device(kit, task.cell, task.ports, task.output, task.pin, task.level)
+        found = threestate.disable_check(bench, kit, task.corner, task.header, task.edges, task.cell, task.ports,
+                                         task.inputs, task.pin, task.output, task.side, task.level, device,
+                                         task.slews, task.input_edge)
+    except (ThreeStateError, kit_module.KitError) as error:
+        return {"error": str(error), "runs": bench.runs - before, "hits": 0, "seconds": time.perf_counter() - clock}
+    return found | {"device": device.instance, "runs": bench.runs - before, "seconds": time.perf_counter() - clock}
+
+
+def output_tasks(kit, corner, name, conditions, edges):
+    """One task a three-state output and driver condition, over every state that turns its driver off."""
+    pins = kit_module.cell_logic(kit, name)
+    ports = kit_module.subckt_ports(kit, name)
+    inputs = [pin for pin, info in pins.items() if info["direction"] == "input"]
+    found = []
+    for output, info in pins.items():
+        if info["direction"] != "output" or not info["three_state"]:
+            continue
+        states = logic.disabled_states(inputs, logic.Function.parse(info["three_state"]))
+        found += [OutputTask(corner, name, ports, inputs, output, states, condition, edges) for condition in conditions]
+    return found
+
+
+def disable_tasks(kit, corner, name, header, grid, edges):
+    pins = kit_module.cell_logic(kit, name)
+    ports = kit_module.subckt_ports(kit, name)
+    inputs = [pin for pin, info in pins.items() if info["direction"] == "input"]
+    found = []
+    for output, info in pins.items():
+        if info["direction"] != "output" or not info["three_state"]:
+            continue
+        for arc in output_arcs(inputs, output, info):
+            if arc.kind == DISABLE:
+                found.append(DisableTask(corner, name, ports, inputs, arc.pin, output, arc.side, arc.level,
+                                         arc.input_edges[0], grid.slews, edges, header))
+    return found
+
+
+def output_report(name, tasks, results, chosen):
+    """{output: written rise and fall, and every value by condition and state} of one cell's three-state outputs."""
+    report = {}
+    for task, result in zip(tasks, results):
+        if task.cell != name:
+            continue
+        entry = report.setdefault(task.output, {"values": []})
+        for (state, direction), value in result["found"].items():
+            entry["values"].append({"condition": task.condition.label, "state": " ".join(f"{pin}={level}"
+                                                                                        for pin, level in state),
+                                    "edge": direction, "value": value, "chosen": task.condition == chosen})
+    for output, entry in report.items():
+        for direction in EDGES:
+            every = [row["value"] for row in entry["values"] if row["edge"] == direction]
+            mine = [row["value"] for row in entry["values"] if row["edge"] == direction and row["chosen"]]
+            if not mine:
+                raise ThreeStateError(f"{name} {output}: no {direction} capacitance behind {chosen.label}")
+            entry[direction] = float(np.mean(mine))
+            entry[f"{direction}_spread"] = [min(every), max(every)]
+    return report
+
+
+def disable_rows(name, tasks, results, model):
+    """The written disable tables at the largest load against the second bench, every slew and edge."""
+    rows = []
+    for task, result in zip(tasks, results):
+        if task.cell != name:
+            continue
+        edge = "fall" if task.level else "rise"
+        pin_model = next(pin for pin in model.pins if pin.name == task.output)
+        timing = next((timing for timing in pin_model.timings
+                       if timing.timing_type == DISABLE and timing.related_pin == task.pin), None)
+        if timing is None or groups.delay_table(edge) not in timing.tables:
+            raise ThreeStateError(f"{name} {task.pin}->{task.output}: no written {DISABLE} {edge} table to check")
+        column = [row[-1] for row in timing.tables[groups.delay_table(edge)]]
+        found = threestate.check_rows(name, task.pin, task.output, edge, list(task.slews), model.loads[-1], column,
+                                      result["delays"])
+        for row in found:
+            row.update(device=result["device"], gate_level=result["gate_level"], on_level=result["on_level"])
+        rows += found
+    return rows
+
+
+@dataclass
 class CellOutcome:
     name: str
     model: object = None
@@ -260,6 +396,9 @@ class CellOutcome:
     pins: dict = None
     bench: list = field(default_factory=list)
     groups: list = field(default_factory=list)
+    outputs: dict = field(default_factory=dict)
+    disable_check: list = field(default_factory=list)
+    pull_check: list = field(default_factory=list)
 
 
 class NotBuilt(RuntimeError):
@@ -269,24 +408,52 @@ class NotBuilt(RuntimeError):
 def refuse_unbuilt(kit, name):
     """Cells whose arc kinds are not built yet are refused before any run."""
     pins = kit_module.cell_logic(kit, name)
+    inputs = [pin for pin, info in pins.items() if info["direction"] == "input"]
     for output, info in pins.items():
-        if info["direction"] == "output" and (info["three_state"] or not info["function"]):
-            raise NotBuilt(f"{name}: output {output} is three-state or has no function, and such arcs are not built yet "
-                           "(signoff/pending)")
+        if info["direction"] != "output":
+            continue
+        if not info["function"]:
+            raise NotBuilt(f"{name}: output {output} has no function, and such arcs are not built yet (signoff/pending)")
+        try:
+            output_arcs(inputs, output, info)
+        except logic.FunctionError as error:
+            raise NotBuilt(f"{name}: {error} (signoff/pending)") from None
+
+
+def output_arcs(inputs, output, info):
+    """Data arcs of one output, then its enable and disable arcs if it is three-state."""
+    condition = logic.Function.parse(info["three_state"]) if info["three_state"] else None
+    return logic.output_arcs(inputs, output, logic.Function.parse(info["function"]), condition)
 
 
 def pin_sides(kit, name):
-    """{input pin: [side states]} over every output that the pin sensitises."""
+    """{input pin: [side states]} over every output that the pin sensitises or enables."""
     pins = kit_module.cell_logic(kit, name)
     inputs = [pin for pin, info in pins.items() if info["direction"] == "input"]
     sides = {pin: [] for pin in inputs}
     for output, info in pins.items():
         if info["direction"] != "output":
             continue
-        for arc in logic.sensitised_arcs(inputs, output, logic.Function.parse(info["function"])):
+        for arc in output_arcs(inputs, output, info):
             if arc.side not in sides[arc.pin]:
                 sides[arc.pin].append(arc.side)
     return sides
+
+
+def enabled_devices(kit, name):
+    """{(output, pin, level): Device} for every disable arc of the cell."""
+    pins = kit_module.cell_logic(kit, name)
+    ports = kit_module.subckt_ports(kit, name)
+    inputs = [pin for pin, info in pins.items() if info["direction"] == "input"]
+    found = {}
+    for output, info in pins.items():
+        if info["direction"] != "output" or not info["three_state"]:
+            continue
+        for arc in output_arcs(inputs, output, info):
+            if arc.kind == DISABLE and (output, arc.pin, arc.level) not in found:
+                found[(output, arc.pin, arc.level)] = threestate.enabled_device(kit, name, ports, output, arc.pin,
+                                                                                arc.level)
+    return found
 
 
 def pin_fits(sweeps, found, definition, cell, pin, sides):
@@ -307,22 +474,52 @@ def pin_fits(sweeps, found, definition, cell, pin, sides):
 
 
 def pin_states(results, output):
-    """{pin: [State]} of one output from the arc sweeps, each state with both input edges."""
+    """{(pin, kind, pull): [State]} of one output from the arc sweeps, each state with its output edges.
+
+    A disable state's transition table holds the enabled device current's fall time, because the
+    output floats after it and OpenSTA warns on a disable group without transition tables.
+    """
     found = {}
     for result in results:
         task = result.task
         if task.output != output:
             continue
-        states = found.setdefault(task.pin, {})
+        states = found.setdefault((task.pin, task.kind, task.pull), {})
         state = states.setdefault(task.side, groups.State(task.side, task.sense, {}, {}))
         edge = task.output_edge
         state.tables[groups.delay_table(edge)] = result.delay
         state.tables[groups.transition_table(edge)] = result.slew
         state.unseen[edge] = list(result.unseen)
-    return {pin: list(states.values()) for pin, states in found.items()}
+    return {key: list(states.values()) for key, states in found.items()}
 
 
-def _cell_model(kit, name, results, grid, pin_values, merged=None):
+def pull_checks(name, results):
+    """Disable tables with the doubled pull against those of the stated pull, one row a table."""
+    main, doubled = {}, {}
+    for result in results:
+        task = result.task
+        if task.kind != DISABLE:
+            continue
+        target = main if task.pull == pull.DISABLE_PULL else doubled
+        target[(task.output, task.pin, task.side)] = result
+    if set(main) != set(doubled):
+        raise ThreeStateError(f"{name}: the disable arcs were not all run with both pulls")
+    rows = []
+    for key, first in main.items():
+        task = first.task
+        for table, quantity in ((groups.delay_table(task.output_edge), "delay"),
+                                (groups.transition_table(task.output_edge), "slew")):
+            ratio, row, column, value, other = threestate.pull_change(getattr(first, quantity),
+                                                                      getattr(doubled[key], quantity))
+            rows.append({"table": f"{name}/{task.pin}->{task.output}/{DISABLE}/{table}",
+                         "state": " ".join(f"{pin}={level}" for pin, level in task.side), "ratio": ratio,
+                         "slew": task.slews[row], "load": task.loads[column], "value": value, "doubled": other,
+                         "change_pct": 100 * (other - value) / value if value else None,
+                         "pull": pull.DISABLE_PULL, "doubled_pull": doubled[key].task.pull})
+    return rows
+
+
+def _cell_model(kit, name, results, grid, pin_values, merged=None, output_values=None):
     """Timing groups, pin capacitance and the unseen-point check of every written table of one cell."""
     pins = kit_module.cell_logic(kit, name)
     inputs = [pin for pin, info in pins.items() if info["direction"] == "input"]
@@ -331,12 +528,20 @@ def _cell_model(kit, name, results, grid, pin_values, merged=None):
     timings = {output: [] for output in outputs}
     for output in outputs:
         function = logic.Function.parse(pins[output]["function"])
-        for pin, states in pin_states(results, output).items():
-            for written in groups.timing_groups(states, (merged or {}).get((name, output, pin))):
+        for (pin, kind, ohms), states in pin_states(results, output).items():
+            # The doubled pull only checks the disable tables (pull_checks).
+            if kind == DISABLE and ohms != pull.DISABLE_PULL:
+                continue
+            if kind == COMBINATIONAL:
+                found = groups.timing_groups(states, (merged or {}).get((name, output, pin, kind, ohms)))
+            else:
+                found = [groups.three_state_group(states, kind)]
+            for written in found:
                 where = f"{name} {pin}->{output}"
                 if written.when:
                     groups.check_when(function, inputs, pin, written.when, written.sense, where)
-                part = {"single": "", "when": f"/when {written.when}", "default": "/default"}[written.kind]
+                part = {"single": "", "when": f"/when {written.when}", "default": "/default",
+                        "three_state": f"/{kind}"}[written.kind]
                 rows = groups.unseen_checks(f"{name}/{pin}->{output}{part}", grid, written, where)
                 # The when groups cover every sensitising state, so a default group that misses is
                 # left out on its own and the cell is still written.
@@ -345,10 +550,12 @@ def _cell_model(kit, name, results, grid, pin_values, merged=None):
                     row["left_out"] = left_out
                 checks += rows
                 if not left_out:
-                    timings[output].append(writer.Timing(pin, written.sense, written.when, written.tables))
+                    timings[output].append(writer.Timing(pin, written.sense, written.when, written.tables,
+                                                         written.timing_type))
                 written_groups.append({"pin": pin, "output": output, "kind": written.kind, "sense": written.sense,
                                        "when": written.when, "states": [state.label for state in written.states],
-                                       "class": written.arc_class, "written": not left_out})
+                                       "class": written.arc_class, "timing_type": written.timing_type,
+                                       "written": not left_out})
 
     model_pins = []
     for pin, info in pins.items():
@@ -358,6 +565,12 @@ def _cell_model(kit, name, results, grid, pin_values, merged=None):
         else:
             entry.max_capacitance = grid.loads[-1]
             entry.timings = timings[pin]
+            if info["three_state"]:
+                # One point a range, equal to what the index adds, because STA adds the range's
+                # greatest or least value to the net and the index holds only one.
+                values = output_values[pin]
+                set_capacitance(entry, {"rise": [values["rise"]], "fall": [values["fall"]]})
+                entry.index_offset = {"rise": values["rise"], "fall": values["fall"]}
         model_pins.append(entry)
     model = writer.CellModel(name, kit_module.cell_area(kit, name), model_pins, grid.slews, grid.loads)
     return model, checks, written_groups
@@ -391,14 +604,45 @@ def _tasks(kit, corner, name, header, grid, edges, unseen):
     # Every side state and edge of a pin shares its unseen points, so a group is checked against the
     # latest of its states at each point.
     points = {pin: list(zip(unseen, tables.unseen_loads(grid, f"{corner.name} {name} {pin}"))) for pin in inputs}
+    three_state = tuple(output for output in outputs if pins[output]["three_state"])
+    devices = enabled_devices(kit, name)
+    currents = tuple(dict.fromkeys(device.current for device in devices.values()))
     for output in outputs:
-        function = logic.Function.parse(pins[output]["function"])
-        for arc in logic.sensitised_arcs(inputs, output, function):
-            for input_edge in EDGES:
-                jobs.append(ArcTask(corner, name, ports, inputs, outputs, arc.pin, output, arc.side, arc.sense,
-                                    input_edge, grid.slews, grid.loads, edges[input_edge], points[arc.pin], (middle, 0),
-                                    header))
+        for arc in output_arcs(inputs, output, pins[output]):
+            for input_edge in arc.input_edges:
+                task = ArcTask(corner, name, ports, inputs, outputs, arc.pin, output, arc.side, arc.sense,
+                               input_edge, grid.slews, grid.loads, edges[input_edge], points[arc.pin], (middle, 0),
+                               header, arc.kind, arc.level, three_state, currents=currents)
+                if arc.kind != DISABLE:
+                    jobs.append(task)
+                    continue
+                # A disable runs again with the pull doubled, which must move no point by more than 1 %.
+                device = devices[(output, arc.pin, arc.level)].current
+                jobs.append(replace(task, device=device, pull=pull.DISABLE_PULL))
+                jobs.append(replace(task, device=device, pull=2 * pull.DISABLE_PULL, unseen=[]))
     return jobs
+
+
+def _first_miss(outcome):
+    """The message of the worst miss among the unseen points, the doubled pull and the disable check."""
+    missed = [check for check in outcome.checks if check["ratio"] > 1 and not check["left_out"]]
+    if missed:
+        worst = max(missed, key=lambda check: check["ratio"])
+        return (f"unseen-point check: {worst['table']} is {worst['error_pct']:+.2f} % off ngspice "
+                f"at slew {worst['slew'] * 1e9:.4g} ns, load {worst['load'] * 1e12:.4g} pF")
+    moved = [row for row in outcome.pull_check if row["ratio"] > 1]
+    if moved:
+        worst = max(moved, key=lambda row: row["ratio"])
+        return (f"pull check: {worst['table']} [{worst['state']}] moves from {worst['value'] * 1e12:.4g} ps to "
+                f"{worst['doubled'] * 1e12:.4g} ps when the pull doubles to {worst['doubled_pull']:g} ohm, "
+                f"at slew {worst['slew'] * 1e9:.4g} ns, load {worst['load'] * 1e12:.4g} pF (bound 1 % or 0.5 ps)")
+    off = [row for row in outcome.disable_check if row["ratio"] > 1]
+    if off:
+        worst = max(off, key=lambda row: row["ratio"])
+        return (f"disable check: {worst['cell']} {worst['pin']}->{worst['output']} {worst['edge']} table "
+                f"{worst['table'] * 1e12:.4g} ps against {worst['check'] * 1e12:.4g} ps from the DC sweep and gate "
+                f"transient at slew {worst['slew'] * 1e9:.4g} ns, load {worst['load'] * 1e12:.4g} pF")
+    return None
 
 
 def _definition_slug(definition):
@@ -476,24 +720,39 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
         flat = [task for name in cells for task in work[name]]
         progress = Progress(f"{corner.name} arcs")
         pin_pending = pool.map_async(_pin_job, pin_tasks, chunksize=1)
+        out_tasks = [task for name in cells for task in output_tasks(kit, corner, name, conditions, driver_edges)]
+        out_pending = pool.map_async(_output_job, out_tasks, chunksize=1)
+        off_tasks = [task for name in cells for task in disable_tasks(kit, corner, name, header, grids[name], edges)]
+        off_pending = pool.map_async(_disable_job, off_tasks, chunksize=1)
         results, merged = sweep_arcs(pool, flat, progress)
         pin_results = pin_pending.get()
+        out_results = out_pending.get()
+        off_results = off_pending.get()
 
         outcomes = []
         for name in cells:
             mine = [result for result in results if result.task.cell == name]
             pin_mine = [(task, result) for task, result in zip(pin_tasks, pin_results) if task.cell == name]
+            side_jobs = [result for task, result in [*zip(out_tasks, out_results), *zip(off_tasks, off_results)]
+                         if task.cell == name]
             outcome = CellOutcome(name, runs=sum(r.runs for r in mine) + sum(r["runs"] for _, r in pin_mine),
                                   hits=sum(r.hits for r in mine) + sum(r["hits"] for _, r in pin_mine),
                                   seconds=sum(r.seconds for r in mine) + sum(r["seconds"] for _, r in pin_mine))
+            for result in side_jobs:
+                outcome.runs += result["runs"]
+                outcome.hits += result["hits"]
+                outcome.seconds += result["seconds"]
             errors = [result.error for result in mine if result.error]
             errors += [result["error"] for _, result in pin_mine if "error" in result]
+            errors += [result["error"] for result in side_jobs if "error" in result]
             if sweep_error:
                 errors.append(f"capacitor sweep: {sweep_error}")
             if not errors:
                 try:
                     outcome.pins = _pin_report(name, pin_mine, sweeps, sides[name], mine, definitions)
-                except CapacitanceError as error:
+                    outcome.outputs = output_report(name, out_tasks, out_results, chosen.condition)
+                    outcome.pull_check = pull_checks(name, mine)
+                except (CapacitanceError, ThreeStateError) as error:
                     errors.append(str(error))
             if errors:
                 outcome.error = errors[0]
@@ -501,16 +760,13 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
                 chosen_values = {pin: values["definitions"][chosen.label]["values"] for pin, values in outcome.pins.items()}
                 try:
                     outcome.model, outcome.checks, outcome.groups = _cell_model(kit, name, mine, grids[name], chosen_values,
-                                                                                merged)
-                except groups.GroupError as error:
+                                                                                merged, outcome.outputs)
+                    outcome.disable_check = disable_rows(name, off_tasks, off_results, outcome.model)
+                except (groups.GroupError, ThreeStateError) as error:
                     outcome.error = f"timing groups: {error}"
                     outcomes.append(outcome)
                     continue
-                missed = [check for check in outcome.checks if check["ratio"] > 1 and not check["left_out"]]
-                if missed:
-                    worst = max(missed, key=lambda check: check["ratio"])
-                    outcome.error = (f"unseen-point check: {worst['table']} is {worst['error_pct']:+.2f} % off ngspice "
-                                     f"at slew {worst['slew'] * 1e9:.4g} ns, load {worst['load'] * 1e12:.4g} pF")
+                outcome.error = _first_miss(outcome)
             outcomes.append(outcome)
 
         comment = (f"Generated by isochron characterise --corner {corner.name}; {corner.mos} {corner.vdd:g} V "
@@ -573,10 +829,12 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
                         "sweep": {f"{condition.label} {direction}": {"capacitors": values[0], "delays": values[1],
                                                                        "slews": values[2]}
                                   for (condition, direction), values in sweeps.items()}},
+        "pulls": {"enable": pull.ENABLE_PULL, "disable": pull.DISABLE_PULL, "disable_doubled": 2 * pull.DISABLE_PULL},
         "cells": [{"name": outcome.name, "written": outcome.error is None, "error": outcome.error,
                    "runs": outcome.runs, "cache_hits": outcome.hits, "worker_seconds": round(outcome.seconds, 2),
                    "checks": outcome.checks, "pins": _pins_summary(outcome.pins, conditions),
-                   "bench": outcome.bench, "groups": outcome.groups}
+                   "bench": outcome.bench, "groups": outcome.groups, "outputs": outcome.outputs,
+                   "disable_check": outcome.disable_check, "pull_check": outcome.pull_check}
                   for outcome in outcomes],
         "seconds": round(time.time() - started, 1),
         "library_bytes": len(text.encode()),

@@ -11,7 +11,7 @@ from .liberty.reader import read_library, text
 from .reports import commit
 
 # A class is added by naming it here and in classify().
-CLASSES = ("single state", "when, one sense", "when, non-unate pin", "default")
+CLASSES = ("single state", "when, one sense", "when, non-unate pin", "default", "three-state")
 EDGES_PCT = (-math.inf, -10, -5, -2, -1, -0.5, 0, 0.5, 1, 2, 5, 10, math.inf)
 HEADER = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 TABLES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition", "fall_transition": "transition"}
@@ -60,8 +60,11 @@ def library_classes(path):
                         arcs.setdefault(pin, []).append((when, sense, timing_type))
 
                 for pin, groups in arcs.items():
-                    classes = classify([(when, sense) for when, sense, _ in groups])
-                    for (when, _, timing_type), group_class in zip(groups, classes):
+                    timed = [group for group in groups if not group[2].startswith("three_state")]
+                    classes = iter(classify([(when, sense) for when, sense, _ in timed]))
+                    for when, _, timing_type in groups:
+                        three_state = timing_type.startswith("three_state")
+                        group_class = "three-state" if three_state else next(classes)
                         _, types = found.setdefault((name, pin, output, when), (group_class, set()))
                         types.add(timing_type)
 
@@ -257,7 +260,8 @@ def histograms_markdown(kit, ngspice, command, revision):
              "within that range, else relative to the nearer end.", "",
              "A group is *single state* when its pin has no `when` group. The `when` groups of a pin are *one sense* "
              "when they all have the same timing_sense and *non-unate pin* otherwise, and a group without `when` "
-             "beside them is the *default*.", ""]
+             "beside them is the *default*. The enable and disable groups of a three-state output are "
+             "*three-state*, and signoff simulates the enable groups only.", ""]
     for name in CLASSES:
         lines += class_section(name, kit[name], ngspice[name])
     return "\n".join(lines).rstrip("\n") + "\n"

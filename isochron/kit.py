@@ -178,7 +178,7 @@ def cell_logic(kit, cell):
 # SPICE ports
 
 @lru_cache(maxsize=4)
-def _subckts(path):
+def _netlist_lines(path):
     lines = []
     for line in _read(path).splitlines():
         stripped = line.strip()
@@ -188,19 +188,51 @@ def _subckts(path):
             lines[-1] += " " + stripped[1:]
         else:
             lines.append(stripped)
+    return tuple(lines)
 
+
+def _names_before_parameters(words):
+    found = []
+    for word in words:
+        if "=" in word or word.lower() == "params:":
+            break
+        found.append(word)
+    return found
+
+
+@lru_cache(maxsize=4)
+def _subckts(path):
     found = {}
-    for line in lines:
+    for line in _netlist_lines(path):
         words = line.split()
         if words[0].lower() != ".subckt" or len(words) < 2:
             continue
-        ports = []
-        for word in words[2:]:
-            if "=" in word or word.lower() == "params:":
-                break
-            ports.append(word)
-        found.setdefault(words[1].lower(), ports)
+        found.setdefault(words[1].lower(), _names_before_parameters(words[2:]))
     return found
+
+
+@lru_cache(maxsize=64)
+def _devices(path, cell):
+    found, inside = [], False
+    for line in _netlist_lines(path):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+        elif words[0].lower() == ".ends":
+            if inside:
+                return tuple(found)
+        elif inside:
+            names = _names_before_parameters(words)
+            found.append((names[0], tuple(names[1:-1]), names[-1]))
+    return None
+
+
+def subckt_devices(kit, cell):
+    """[(instance, nodes, model)] of one cell's subcircuit in the kit netlist."""
+    found = _devices(kit.netlist, cell)
+    if found is None:
+        raise KitError(f"{kit.netlist}: no .subckt {cell}")
+    return list(found)
 
 
 def subckt_ports(kit, cell):

@@ -111,8 +111,9 @@ def corner_report(summary, figures, command, kit_classes=None):
     lines += kit_class_section(kit_classes)
     if sweep:
         lines += pin_capacitance_section(summary)
-    lines += ["", "Not run at this corner: the other cells of the release, the separable fill, wires, wire-load models "
-              "and the ring. Each stands in `signoff/pending`."]
+    lines += three_state_section(summary)
+    lines += ["", "Not run at this corner: the separable fill, wires, wire-load models and the ring. Each stands in "
+              "`signoff/pending`."]
     left = [cell for cell in summary["cells"] if not cell["written"]]
     if left:
         lines += ["", "## Left out", ""] + [f"- {cell['name']}: {cell['error']}" for cell in left]
@@ -231,6 +232,59 @@ def pin_capacitance_section(summary):
             lines.append(f"| {cell['name']} | {row['pin']} | {row['edge']} | {row['written'] * 1e15:.3f} | "
                          f"{row['capacitor_delay'] * 1e12:.2f} | {row['pin_delay'] * 1e12:.2f} | "
                          f"{row['error_pct']:+.2f} % | {'pass' if row['ratio'] <= 1 else 'miss'} |")
+    return lines
+
+
+def three_state_section(summary):
+    """Output capacitance, pull and second bench of the three-state cells, or nothing without one."""
+    cells = [cell for cell in summary["cells"] if cell.get("outputs")]
+    if not cells:
+        return []
+    pulls = summary["pulls"]
+    lines = ["", "## Three-state outputs", "",
+             "A three-state output's capacitance is the charge over swing into it while its driver is off and the "
+             f"reference driver ({summary['capacitance']['definition'].split(' behind ')[-1]}) moves it, the mean "
+             "over the states that turn the driver off. Each range is that one value, and the tables' load index "
+             "is the external capacitor plus it, the rise value in rise tables and the fall value in fall tables. "
+             "The spread runs over every driver, slew and state that was run.", "",
+             "| cell | output | edge | written (fF) | spread (fF) |", "|---|---|---|---|---|"]
+    for cell in cells:
+        for output, entry in cell["outputs"].items():
+            for edge in ("rise", "fall"):
+                low, high = entry[f"{edge}_spread"]
+                lines.append(f"| {cell['name']} | {output} | {edge} | {entry[edge] * 1e15:.3f} | "
+                             f"{low * 1e15:.3f} to {high * 1e15:.3f} |")
+    lines += ["", "### Disable tables", "",
+              f"An enable run holds the output at the opposite rail through {pulls['enable'] / 1e3:g} kohm and a "
+              "switch that opens as the input edge starts. A disable run pulls the output to the opposite rail "
+              f"through {pulls['disable']:g} ohm for the whole run, and its delay ends when the enabled device's "
+              "current falls to 10 % of its value before the edge. Its transition is that current's fall time from 90 % "
+              "to 10 %. Every disable table is run again with "
+              f"{pulls['disable_doubled']:g} ohm and may move by 1 % or 0.5 ps at most.", "",
+              "| table | state | worst change | at slew (ns) | at load (pF) | stated pull (ps) | doubled pull (ps) | "
+              "result |", "|---|---|---|---|---|---|---|---|"]
+    for cell in cells:
+        for row in cell.get("pull_check", []):
+            change = f"{row['change_pct']:+.3f} %" if row["change_pct"] is not None else "-"
+            lines.append(f"| {row['table']} | {row['state']} | {change} | {row['slew'] * 1e9:.4g} | "
+                         f"{row['load'] * 1e12:.4g} | {row['value'] * 1e12:.3f} | {row['doubled'] * 1e12:.3f} | "
+                         f"{'pass' if row['ratio'] <= 1 else 'miss'} |")
+    lines += ["", "The second bench takes the gate voltage at which the enabled device's DC current is 10 % of its on "
+              "value from a DC sweep of the pin, and times the gate's crossing of it in a transient with the output "
+              "held at its on level (`doc/three_state.rst`). It is held against the table at the largest load, "
+              "within 5 % or 2 ps.", "",
+              "| cell | arc | edge | device | gate level (V) | worst slew (ns) | table (ps) | second bench (ps) | "
+              "worst ratio | result |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for cell in cells:
+        by_edge = {}
+        for row in cell.get("disable_check", []):
+            by_edge.setdefault((row["pin"], row["output"], row["edge"]), []).append(row)
+        for (pin, output, edge), rows in by_edge.items():
+            worst = max(rows, key=lambda row: row["ratio"])
+            lines.append(f"| {cell['name']} | {pin} -> {output} | {edge} | {worst['device']} | "
+                         f"{worst['gate_level']:.4f} | {worst['slew'] * 1e9:.4g} | {worst['table'] * 1e12:.3f} | "
+                         f"{worst['check'] * 1e12:.3f} | {worst['ratio']:.2f} | "
+                         f"{'pass' if all(row['ratio'] <= 1 for row in rows) else 'miss'} |")
     return lines
 
 

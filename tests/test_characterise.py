@@ -109,8 +109,9 @@ def test_report_names_cells_and_checks(tmp_path):
 
 
 def test_unbuilt_arc_kinds_are_refused_before_any_run(tmp_path):
-    with pytest.raises(NotBuilt, match="three-state"):
-        characterise("tt_1p20V_25C", ["sg13g2_ebufn_2"], tmp_path / "x.lib", 1, build=str(tmp_path / "build"))
+    # A flip-flop's function names its state, which these benches do not set.
+    with pytest.raises(NotBuilt, match="sg13g2_dfrbp_1: function 'IQ': no level for IQ"):
+        characterise("tt_1p20V_25C", ["sg13g2_dfrbp_1"], tmp_path / "x.lib", 1, build=str(tmp_path / "build"))
     assert not (tmp_path / "x.lib").exists()
 
 
@@ -167,3 +168,27 @@ def test_buf_8_gets_the_load_index_to_2p4_pf():
     assert standard.loads[-1] == pytest.approx(300e-15)
     assert wide.slews == standard.slews
     assert cell_grid("sg13g2_buf_8", SMALL) == SMALL
+
+
+def test_three_state_cell_gets_data_enable_and_disable_groups(tmp_path):
+    summary = characterise("tt_1p20V_25C", ["sg13g2_ebufn_2"], tmp_path / "x.lib", 4, build=str(tmp_path / "build"),
+                           grid=NARROW)
+    cell = summary["cells"][0]
+    text = (tmp_path / "x.lib").read_text()
+    disable = text[text.index("timing_type : three_state_disable;"):]
+    disable = disable[:disable.index("\n      }\n")]
+
+    assert cell["written"], cell["error"]
+    assert [(group["pin"], group["timing_type"], group["sense"]) for group in cell["groups"]] == [
+        ("A", "combinational", "positive_unate"), ("TE_B", "three_state_enable", "negative_unate"),
+        ("TE_B", "three_state_disable", "positive_unate")]
+    assert all(table in disable for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"))
+    # four tables a group, each checked at its unseen points
+    assert len(cell["checks"]) == 3 * 4
+    assert len(cell["pull_check"]) == 4
+    assert {row["edge"] for row in cell["disable_check"]} == {"rise", "fall"}
+    assert len(cell["disable_check"]) == 2 * len(NARROW.slews)
+    assert all(row["ratio"] <= 1 for row in cell["pull_check"] + cell["disable_check"])
+    rise, fall = cell["outputs"]["Z"]["rise"], cell["outputs"]["Z"]["fall"]
+    assert f"rise_capacitance_range ({rise / 1e-12:.5g}, {rise / 1e-12:.5g});" in text
+    assert f"fall_capacitance_range ({fall / 1e-12:.5g}, {fall / 1e-12:.5g});" in text

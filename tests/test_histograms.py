@@ -111,3 +111,11 @@ def test_command_failure_exits_2(tmp_path, capsys):
                  "--signoff", SIGNOFF, "--lib", LIB, "--out", str(out)]) == 2
     assert capsys.readouterr().err.startswith("isochron histograms: tests/cases/histogram_wrong_header.csv:1:")
     assert not out.exists()
+
+
+def test_enable_and_disable_groups_are_three_state():
+    classes = library_classes("tests/cases/paths_when.lib")
+
+    assert classes[("sg13g2_ebufn_2", "TE_B", "Z", None)] == ("three-state",
+                                                             {"three_state_enable", "three_state_disable"})
+    assert classes[("sg13g2_ebufn_2", "A", "Z", None)][0] == "single state"

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 
 import numpy as np
@@ -13,10 +14,12 @@ from isochron.paths.netlist import (EDGES, Arc, OFF_PATH_LOAD, PathError, build_
                                     spice_loads, verilog, path_arcs)
 from isochron.paths.simulate import SpicePath, SpiceTiming
 from isochron.spice.bench import Bench
+from isochron.spice.pull import ENABLE_PULL, SWITCH_MODEL
 from isochron.spice.session import SpiceError
 
 LINEAR = "tests/cases/paths_linear.lib"
 WHEN = "tests/cases/paths_when.lib"
+ENABLE = "tests/cases/paths_enable.lib"
 REFERENCE = "lib/reference/tt_1p20V_25C.lib"
 CORNER = "tt_1p20V_25C"
 RISE_SLEW = 50e-12
@@ -438,3 +441,236 @@ def test_garbled_load_unit_or_max_capacitance_fails(tmp_path, old, new, words):
 
     with pytest.raises(PathError, match=words):
         library_arcs(library)
+
+
+# Enable path
+
+def _enable_path(library):
+    return [path for path in build_paths(library_arcs(library)) if path.name == "enable"][0]
+
+
+def _ebufn_text():
+    """The hand-made ebufn_2 cell of paths_when.lib, and the text before and after it."""
+    text = open(WHEN).read()
+    start = text.index("  cell (sg13g2_ebufn_2)")
+    end = text.rindex("}")
+    return text[:start], text[start:end], text[end:]
+
+
+def _with_ebufn(tmp_path, change):
+    before, cell, after = _ebufn_text()
+    library = tmp_path / "enable_case.lib"
+    library.write_text(before + change(cell) + after)
+    return library
+
+
+def _group(cell, timing_type):
+    """Start and end of the timing group of a type in a cell's text."""
+    start = cell.rindex("      timing () {", 0, cell.index(f"timing_type : {timing_type};"))
+    end = cell.index("\n      }\n", start) + len("\n      }\n")
+    return start, end
+
+
+def test_enable_path_has_one_start_and_ties_for_both_output_edges():
+    found = library_arcs(WHEN)
+    path = _enable_path(WHEN)
+
+    assert [path.name for path in build_paths(found)] == ["fanout1", "fanout4", "load", "enable"]
+    assert path.starts == ("rise",)
+    assert [stage.label for stage in path.stages] == [
+        "sg13g2_inv_1 A->Y", "sg13g2_ebufn_2 TE_B->Z enable [A=1]", "sg13g2_inv_1 A->Y",
+        "sg13g2_ebufn_2 TE_B->Z enable [A=0]", "sg13g2_inv_1 A->Y"]
+    assert path.tail.cell == "sg13g2_inv_1" and path.fanout == 1 and not any(path.loads)
+    assert path.edges("rise") == ["rise", "fall", "rise", "fall", "fall", "rise"]
+    enables = [stage for stage in path.stages if stage.enables]
+    assert [(stage.enabling_edge, stage.enabled_edge) for stage in enables] == [("fall", "rise"), ("fall", "fall")]
+    with pytest.raises(PathError, match="path enable has no fall start"):
+        path.edges("fall")
+
+    assert not any("three_state_enable" in reason for _, reason in found.skipped)
+    assert [label for label, reason in found.skipped if "three_state_disable" in reason] == ["sg13g2_ebufn_2 TE_B->Z"]
+    assert found.disabled == (("sg13g2_ebufn_2", "TE_B", "Z"),)
+
+
+def test_library_without_enable_group_builds_no_enable_path():
+    assert "enable" not in [path.name for path in build_paths(library_arcs(LINEAR))]
+    assert all(path.starts == EDGES for path in build_paths(library_arcs(LINEAR)))
+
+
+def test_enable_edges_come_from_the_functions_not_the_name(tmp_path):
+    # An inverting buffer enabled by a high EN: EN rises to enable, Z rises with A low.
+    def change(cell):
+        cell = cell.replace("sg13g2_ebufn_2", "tbufi").replace("TE_B", "EN")
+        cell = cell.replace('function : "A";', 'function : "!A";').replace('three_state : "EN";', 'three_state : "!EN";')
+        for timing_type in ("combinational", "three_state_enable", "three_state_disable"):
+            start, end = _group(cell, timing_type)
+            flipped = cell[start:end].replace("positive_unate", "other").replace("negative_unate", "positive_unate")
+            cell = cell[:start] + flipped.replace("other", "negative_unate") + cell[end:]
+        return cell
+    path = _enable_path(_with_ebufn(tmp_path, change))
+
+    assert path.starts == ("fall",)
+    assert [stage.label for stage in path.stages] == [
+        "sg13g2_inv_1 A->Y", "tbufi EN->Z enable [A=0]", "tbufi EN->Z enable [A=1]", "sg13g2_inv_1 A->Y"]
+    assert path.edges("fall") == ["fall", "rise", "rise", "fall", "rise"]
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda cell: cell.replace('three_state : "TE_B";', 'three_state : "TE_B|!TE_B";'),
+     r"cell sg13g2_ebufn_2 pin Z related_pin TE_B: three_state 'TE_B\|!TE_B' is never false"),
+    (lambda cell: cell.replace('related_pin : "TE_B";\n        timing_sense : negative_unate;\n'
+                               '        timing_type : three_state_enable;',
+                               'related_pin : "A";\n        timing_sense : negative_unate;\n'
+                               '        timing_type : three_state_enable;'),
+     r"cell sg13g2_ebufn_2 pin Z related_pin A: three_state 'TE_B' does not read A"),
+    (lambda cell: cell.replace("timing_sense : negative_unate;\n        timing_type : three_state_enable;",
+                               "timing_sense : positive_unate;\n        timing_type : three_state_enable;"),
+     r"cell sg13g2_ebufn_2 pin Z related_pin TE_B: no side state lets TE_B enable the output on a rise edge")])
+def test_enable_group_that_cannot_enable_fails(tmp_path, change, words):
+    # The data group would fail first on a three_state that is never false, so it goes.
+    def without_data_group(cell):
+        start, end = _group(cell, "combinational")
+        changed = change(cell[:start] + cell[end:])
+        assert changed != cell[:start] + cell[end:]
+        return changed
+    library = _with_ebufn(tmp_path, without_data_group)
+
+    with pytest.raises(PathError, match=words):
+        library_arcs(library)
+
+
+@pytest.mark.parametrize("library, rise, fall", [
+    # Flat tables, cell_rise 0.905 and cell_fall 0.906
+    (WHEN, 0.905, 0.906),
+    # cell_rise = 0.9 + 0.2 slew + 1.0 C and cell_fall = 0.95 + 0.1 slew + 2.0 C. The slew is the inverter's
+    # 20 ps, and C is the next inverter's 3 fF and Z's own rise (4 fF) or fall (6 fF) capacitance.
+    (ENABLE, 0.9 + 0.2 * 0.020 + 1.0 * (0.003 + 0.004), 0.95 + 0.1 * 0.020 + 2.0 * (0.003 + 0.006))])
+def test_enable_stage_delay_is_the_table_value_by_hand(tmp_path, library, rise, fall):
+    timing = sta.sta_timing(library, spice_stand_in(library), tmp_path)
+    arrivals = timing.results["enable"].arrivals
+
+    assert set(arrivals) == {("max", "rise")}
+    delays = np.diff(arrivals[("max", "rise")])
+    assert delays[0] == pytest.approx(0.012e-9, abs=1e-15)
+    assert delays[1] == pytest.approx(rise * 1e-9, abs=1e-15)
+    assert delays[3] == pytest.approx(fall * 1e-9, abs=1e-15)
+
+
+def _fake_enable_output(monkeypatch, change):
+    real = sta.run_sta
+    monkeypatch.setattr(sta, "run_sta",
+                        lambda setup, where: change(real(setup, where)) if "path enable " in where else real(setup, where))
+
+
+def test_enable_report_with_a_start_that_was_not_asked_for_fails(tmp_path, monkeypatch):
+    def add_fall(text):
+        section = text[text.index("isochron report max rise"):text.index("isochron end")]
+        return text.replace("isochron end", section.replace("max rise", "max fall") + "isochron end")
+    _fake_enable_output(monkeypatch, add_fall)
+    with pytest.raises(PathError, match=r"path enable at tt_1p20V_25C .*reports that were not asked for: "
+                                        r"\[\('max', 'fall'\)\]"):
+        sta.sta_timing(WHEN, spice_stand_in(WHEN), tmp_path)
+
+
+def test_enable_report_without_its_one_start_fails(tmp_path, monkeypatch):
+    _fake_enable_output(monkeypatch, lambda text: text.replace("isochron report max rise", "isochron report max fall"))
+    with pytest.raises(PathError, match=r"path enable at tt_1p20V_25C .*no max delay report for the rise start"):
+        sta.sta_timing(WHEN, spice_stand_in(WHEN), tmp_path)
+
+
+def test_enable_output_edge_is_named_at_every_through_pin(tmp_path):
+    path = _enable_path(WHEN)
+    text = sta.setup_text(WHEN, path, tmp_path / "enable.v", {"rise": 50e-12})
+
+    assert "set routes {rise {s1/Y fall s2/Z rise s3/Y fall s4/Z fall s5/Y rise}}" in text
+    assert "set slews {rise 0.05}" in text
+    with pytest.raises(PathError, match="path enable: no input slew of the rise start"):
+        sta.setup_text(WHEN, path, tmp_path / "enable.v", {"fall": 50e-12})
+
+
+def test_disable_arc_missing_from_the_disabled_list_fails(tmp_path, monkeypatch):
+    real = sta.library_arcs
+    monkeypatch.setattr(sta, "library_arcs", lambda library: dataclasses.replace(real(library), disabled=()))
+    with pytest.raises(PathError, match="three-state disable arc sg13g2_ebufn_2 TE_B Z is not among the disabled"):
+        sta.sta_timing(WHEN, spice_stand_in(WHEN), tmp_path)
+
+
+def test_enable_path_end_to_end_in_ngspice(setting, tmp_path):
+    kit, corner, header, _, _ = setting
+    found = library_arcs(WHEN)
+    path = _enable_path(WHEN)
+    bench = Bench(kit, tmp_path / "run", None, "test")
+
+    with pytest.raises(PathError, match="path enable at tt_1p20V_25C: no fall start"):
+        simulate.run_path(bench, kit, corner, header, path, found.name, ("fall",))
+    measured = simulate.run_path(bench, kit, corner, header, path, found.name)
+    assert measured.runs == 1
+    assert set(measured.arrivals) == set(measured.input_slew) == {"rise"}
+
+    # Z rises at n2 and falls at n4, so they are held at 0 V and at VDD until the ramp starts.
+    deck = bench.deck_text
+    assert deck.count(SWITCH_MODEL) == 1
+    assert f"rpull_n2 n2 pullsw_n2 {ENABLE_PULL:.6e}" in deck and f"rpull_n4 n4 pullsw_n4 {ENABLE_PULL:.6e}" in deck
+    assert f"vpullrail_n2 pullrail_n2 0 {0.0:.6e}" in deck
+    assert f"vpullrail_n4 pullrail_n4 0 {corner.vdd:.6e}" in deck
+    assert deck.count(f"{simulate.START:.6e} 1.000000e+00") == 2
+    assert "pull" not in simulate.spice_pulls(build_paths(found)[0], corner.vdd)
+
+    times = bench.session.vector("time")
+    rising, falling = bench.session.vector("n2"), bench.session.vector("n4")
+    begin = times <= simulate.START
+    assert np.max(np.abs(rising[begin])) < 5e-3
+    assert np.max(np.abs(falling[begin] - corner.vdd)) < 5e-3
+    assert rising[-1] > 0.99 * corner.vdd and falling[-1] < 0.01 * corner.vdd
+
+
+def test_gate_compares_the_one_start_of_the_enable_path():
+    path = _enable_path(WHEN)
+    arrivals = [0.0, 30e-12, 75e-12, 110e-12, 170e-12, 200e-12]
+    slews = [20e-12] * len(arrivals)
+    spice = SpiceTiming(CORNER, 1.2, "paths_when", [path],
+                        {"enable": SpicePath("enable", {"rise": 20e-12}, {"rise": arrivals}, {"rise": slews}, 1e-9, 1,
+                                             1.0)})
+    timed = sta.StaTiming(CORNER, WHEN, {"enable": sta.StaPath("enable", {("max", "rise"): [1.05 * t for t in arrivals]},
+                                                                 {("max", "rise"): slews})})
+    result = summary(spice, timed)
+
+    assert [(timing["analysis"], timing["start"]) for timing in result["paths"][0]["timings"]] == [("max", "rise")]
+    assert result["worst"]["error"] == pytest.approx(0.05)
+
+
+def _enable_result():
+    stage = {"spice": 40e-12, "sta": 42e-12, "error": 0.05}
+    inverter = {"cell": "sg13g2_inv_1", "pin": "A", "output": "Y", "when": None, "side": {}, "sense": "negative_unate"}
+    enable = {"cell": "sg13g2_ebufn_2", "pin": "TE_B", "output": "Z", "when": None, "side": {"A": 1},
+              "sense": "negative_unate", "enable": {"input": "fall", "output": "rise"}}
+    row = {"name": "enable", "description": _enable_path(WHEN).description(), "fanout": 1, "loads": [0.0, 0.0],
+           "stages": [inverter, enable], "tail": inverter,
+           "timings": [{"analysis": "max", "start": "rise", "input_slew": 17e-12, "spice": 80e-12, "sta": 84e-12,
+                        "error": 0.05, "stages": [stage, stage]}]}
+    return {"corner": CORNER, "library": WHEN, "bound": 0.1, "command": "isochron paths", "commit": "x",
+            "ngspice": "ngspice-45", "opensta": "3.1.0", "seconds": 1.0, "passed": True,
+            "worst": {"path": "enable", "analysis": "max", "start": "rise", "error": 0.05}, "paths": [row],
+            "skipped": [["sg13g2_ebufn_2 TE_B->Z", "three_state_disable: the output floats in ngspice, so no path "
+                                                   "crosses it"]]}
+
+
+def test_report_shows_the_one_start_of_the_enable_path_and_why(tmp_path):
+    (tmp_path / "tt.json").write_text(json.dumps(_enable_result()))
+    assert main(["paths-report", "--json", str(tmp_path / "tt.json"), "--out", str(tmp_path / "paths.md")]) == 0
+    written = (tmp_path / "paths.md").read_text()
+
+    assert "| enable | max | rise | 17.00 | 84.00 | 80.00 | +5.00 % |" in written
+    assert "It has the rise start only. That start gives every enable stage a falling TE_B" in written
+    assert "| stage | cell | arc | side pins | load (fF) | rise start ngspice (ps) | error |\n" in written
+    assert "fall start ngspice" not in written
+    assert "| 2 | sg13g2_ebufn_2 | TE_B->Z enable, TE_B falling, Z rising | A=1 | - | 40.00 | +5.00 % |" in written
+    assert "- sg13g2_ebufn_2 TE_B->Z: three_state_disable" in written
+
+
+def test_report_refuses_a_path_without_a_max_figure(tmp_path):
+    result = _enable_result()
+    result["paths"][0]["timings"][0]["analysis"] = "min"
+    (tmp_path / "bad.json").write_text(json.dumps(result))
+    with pytest.raises(PathError, match="path enable has no max delay figure"):
+        report._load(tmp_path / "bad.json")

@@ -186,7 +186,7 @@ def test_states_that_agree_at_the_probes_share_one_grid(monkeypatch):
 
     results, merged = characterise.sweep_arcs(pool, tasks, Progress("toy", io.StringIO()))
 
-    assert merged[("toy", "X", "A")] == [[sides[0], sides[1]], [sides[2]], [sides[3]]]
+    assert merged[("toy", "X", "A", "combinational", None)] == [[sides[0], sides[1]], [sides[2]], [sides[3]]]
     # three grids of two edges with two rows each beside the probe's middle row
     assert pool.jobs.count("_row_job") == 3 * 2 * 2
     assert pool.jobs.count("_unseen_job") == 8

@@ -5,10 +5,12 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from ..spice import pull
 from ..spice.bench import cell_deck_fields, pwl_command
 from ..spice.decks import node
 from ..spice.session import SpiceError
-from .measure import NotCrossed, charge, output_edge
+from .logic import COMBINATIONAL, DISABLE, ENABLE, other_edge
+from .measure import NotCrossed, charge, current_off, output_edge
 from .tables import bilinear
 
 START = 20e-12
@@ -42,16 +44,29 @@ class ArcTask:
     unseen: list
     charge_point: tuple
     header: object
+    kind: str = COMBINATIONAL
+    level: int = None
+    three_state: tuple = ()
+    device: str = None
+    pull: float = None
+    currents: tuple = ()
 
     @property
     def output_edge(self):
+        if self.kind == ENABLE:
+            return "rise" if self.level else "fall"
+        if self.kind == DISABLE:
+            return "fall" if self.level else "rise"
         follows = self.sense == "positive_unate"
-        return self.input_edge if follows else ("fall" if self.input_edge == "rise" else "rise")
+        return self.input_edge if follows else other_edge(self.input_edge)
 
     @property
     def label(self):
         side = " ".join(f"{pin}={level}" for pin, level in self.side)
-        return f"{self.cell} {self.pin}({self.input_edge}) -> {self.output} [{side or 'no side pins'}] at {self.corner.name}"
+        kind = "" if self.kind == COMBINATIONAL else f" {self.kind.removeprefix('three_state_')}"
+        bench = f", pull {self.pull:g} ohm" if self.kind == DISABLE else ""
+        return (f"{self.cell} {self.pin}({self.input_edge}){kind} -> {self.output} [{side or 'no side pins'}]"
+                f"{bench} at {self.corner.name}")
 
 
 @dataclass
@@ -67,8 +82,24 @@ class ArcResult:
     error: str = None
 
 
+def pull_setting(task, output):
+    """(ohms, rail, release) of the pull on one three-state output for this task's runs.
+
+    An enable run holds the output at the rail opposite to its new level until the input edge
+    starts, and a disable run pulls it there for the whole run. Data arcs leave the pull open.
+    """
+    opposite = 0.0 if task.level else task.corner.vdd
+    if output == task.output and task.kind == ENABLE:
+        return pull.ENABLE_PULL, opposite, START
+    if output == task.output and task.kind == DISABLE:
+        return task.pull or pull.DISABLE_PULL, opposite, None
+    return pull.ENABLE_PULL, 0.0, 0.0
+
+
 def _commands(task, edge, load):
     vdd = task.corner.vdd
+    if load < 0:
+        raise RunFailed(f"{task.label}: a {load * 1e15:.4g} fF external capacitor is negative")
     lines = []
     for pin in task.inputs:
         source = f"v{node(pin)}"
@@ -80,19 +111,34 @@ def _commands(task, edge, load):
             lines.append(pwl_command(source, [0.0, 1.0], [level, level]))
     for output in task.outputs:
         lines.append(f"alter cload_{node(output)} = {load:.6e}")
+    for output in task.three_state:
+        lines += pull.pull_commands(node(output), *pull_setting(task, output))
     return lines
+
+
+def _measure(task, vectors, input_time):
+    """(delay, slew) of an ordinary or enable run, or the disable's current point and its fall time."""
+    if task.kind == DISABLE:
+        return current_off(vectors["time"], vectors[task.device], input_time, f"{task.device} of {task.cell}")
+    return output_edge(vectors["time"], vectors[node(task.output)], task.corner.vdd, task.output_edge == "rise",
+                       input_time, task.header)
+
+
+def saved_vectors(task):
+    found = [node(task.output), f"v{node(task.pin)}#branch"]
+    return found + [task.device] if task.kind == DISABLE else found
 
 
 def _point(bench, task, edge, load, window, guess_slew, whole_edge=True):
     """Delay, slew and pin charge at one point; the window doubles until the output completes its edge.
 
     With `whole_edge` the run lasts until the input has finished its edge, so the charge into the pin
-    is complete. Otherwise it ends with the window and the charge is not reported.
+    is complete. Otherwise it ends with the window and the charge is not reported. For a disable arc
+    the delay is the enabled device's current falling to 10 % and the slew is that current's fall time.
     """
-    header, vdd = task.header, task.corner.vdd
+    header = task.header
     commands = _commands(task, edge, load)
     input_time = edge.middle(START, header.input_fraction(task.input_edge))
-    output_rising = task.output_edge == "rise"
     stop = max(input_time + window, START + edge.duration) if whole_edge else input_time + window
     key = bench.key(commands + [f"window {stop:.6e}"])
     if bench.cache is not None:
@@ -104,15 +150,17 @@ def _point(bench, task, edge, load, window, guess_slew, whole_edge=True):
     problem = None
     for _ in range(WINDOW_DOUBLINGS + 1):
         try:
-            vectors = bench.simulate(commands, stop, tmax, [node(task.output), f"v{node(task.pin)}#branch"])
+            vectors = bench.simulate(commands, stop, tmax, saved_vectors(task))
         except SpiceError as error:
             raise RunFailed(f"{task.label}, slew {edge.target * 1e12:.4g} ps, load {load * 1e15:.4g} fF: {error}")
         try:
-            delay, slew = output_edge(vectors["time"], vectors[node(task.output)], vdd, output_rising, input_time, header)
+            delay, slew = _measure(task, vectors, input_time)
         except NotCrossed as error:
             problem = error
             stop *= 2
             continue
+        except ValueError as error:
+            raise RunFailed(f"{task.label}, slew {edge.target * 1e12:.4g} ps, load {load * 1e15:.4g} fF: {error}")
         inside = (vectors["time"] >= START) & (vectors["time"] <= START + edge.duration)
         current = vectors[f"v{node(task.pin)}#branch"]
         result = {"delay": delay, "slew": slew, "charge": charge(vectors["time"][inside], current[inside])}
@@ -159,7 +207,8 @@ class RowResult:
 
 
 def _use_cell(bench, kit, task):
-    fields = cell_deck_fields(kit, task.corner, task.cell, task.ports, task.inputs, task.outputs)
+    fields = cell_deck_fields(kit, task.corner, task.cell, task.ports, task.inputs, task.outputs, task.three_state,
+                              task.currents)
     bench.use(f"{task.corner.name}_{task.cell}", "cell.sp", **fields)
 
 

@@ -16,7 +16,8 @@ OUTPUT_EDGES = ("rise", "fall")
 
 # Arc classes of the reports and histograms
 SINGLE, WHEN_UNATE, WHEN_NON_UNATE, DEFAULT = ("single state", "when, one sense", "when, non-unate pin", "default")
-CLASSES = (SINGLE, WHEN_UNATE, WHEN_NON_UNATE, DEFAULT)
+THREE_STATE = "three-state"
+CLASSES = (SINGLE, WHEN_UNATE, WHEN_NON_UNATE, DEFAULT, THREE_STATE)
 SENSES = ("positive_unate", "negative_unate")
 
 
@@ -172,11 +173,14 @@ class Written:
     when: str
     tables: dict
     states: list
-    kind: str  # single, when, default
+    kind: str  # single, when, default, three_state
     pin_sense: str = None
+    timing_type: str = "combinational"
 
     @property
     def arc_class(self):
+        if self.kind == "three_state":
+            return THREE_STATE
         if self.kind == "single":
             return SINGLE
         if self.kind == "default":
@@ -230,6 +234,27 @@ def timing_groups(states, merged=None):
     return written
 
 
+def three_state_group(states, timing_type):
+    """One enable or disable group, each output edge taken from the one side state that gives it."""
+    if not states:
+        raise GroupError(f"no side state for the {timing_type} group")
+    senses = {state.sense for state in states}
+    if len(senses) != 1:
+        raise GroupError(f"{timing_type} states of senses {sorted(senses)} cannot share a group")
+    tables = {}
+    for edge in OUTPUT_EDGES:
+        having = [state for state in states if delay_table(edge) in state.tables]
+        if len(having) > 1:
+            labels = ", ".join(state.label for state in having)
+            raise GroupError(f"{timing_type}: the states [{labels}] all give the {edge} edge, and these benches "
+                             "write one state an edge")
+        if having:
+            for name in (delay_table(edge), transition_table(edge)):
+                if name in having[0].tables:
+                    tables[name] = np.asarray(having[0].tables[name], dtype=float).tolist()
+    return Written(senses.pop(), None, tables, list(states), "three_state", None, timing_type)
+
+
 def check_when(function, inputs, pin, when, sense, where):
     """Every input assignment that `when` allows toggles the output through `pin` with `sense`."""
     try:
@@ -271,11 +296,16 @@ def unseen_checks(table_label, grid, written, where):
         if written.kind == "default":
             compared = [("latest state", latest_direct(written.states, edge, where))]
         else:
-            missing = [state.label for state in written.states if edge not in state.unseen]
+            # A three-state group takes each edge from one state, so only that state is compared.
+            covering = [state for state in written.states
+                        if written.kind != "three_state" or delay_table(edge) in state.tables]
+            missing = [state.label for state in covering if edge not in state.unseen]
             if missing:
                 raise GroupError(f"{where}: no unseen point was run for [{missing[0]}] on the {edge} edge")
-            compared = [(state.label, state.unseen[edge]) for state in written.states]
+            compared = [(state.label, state.unseen[edge]) for state in covering]
         for name, position in ((delay_table(edge), 2), (transition_table(edge), 3)):
+            if name not in written.tables:
+                continue
             worst = None
             for label, direct in compared:
                 points = [(point[0], point[1], point[position]) for point in direct]

@@ -127,37 +127,117 @@ class Function:
         return _evaluate(self.tree, levels)
 
 
+COMBINATIONAL = "combinational"
+ENABLE = "three_state_enable"
+DISABLE = "three_state_disable"
+
+
+def other_edge(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
 @dataclass(frozen=True)
 class SideArc:
-    """One input pin toggling under one assignment of the other inputs."""
+    """One input pin toggling under one assignment of the other inputs.
+
+    A three-state arc has one input edge only, and its output edge follows the level that the
+    output is driven to (`level`) rather than the input edge. Liberty times Z to 1 and 0 to Z as
+    rise, so an enable to 1 and a disable from 0 are the rise tables.
+    """
 
     pin: str
     output: str
     side: tuple
     sense: str
+    kind: str = COMBINATIONAL
+    level: int = None
 
     @property
     def when(self):
         return "&".join(pin if level else f"!{pin}" for pin, level in self.side)
 
+    @property
+    def input_edges(self):
+        if self.kind == COMBINATIONAL:
+            return ("rise", "fall")
+        rising = self.sense == "positive_unate"
+        return ("rise",) if rising else ("fall",)
+
     def output_edge(self, input_edge):
+        if self.kind == ENABLE:
+            return "rise" if self.level else "fall"
+        if self.kind == DISABLE:
+            return "fall" if self.level else "rise"
         if self.sense == "positive_unate":
             return input_edge
-        return "fall" if input_edge == "rise" else "rise"
+        return other_edge(input_edge)
 
 
-def sensitised_arcs(inputs, output, function):
-    """Every (pin, side state) whose toggle moves the output, with its sense."""
+def _enabled(three_state, levels):
+    return three_state is None or not three_state(levels)
+
+
+def sensitised_arcs(inputs, output, function, three_state=None):
+    """Every (pin, side state) whose toggle moves the output, with its sense.
+
+    With a three-state condition only states that keep the output driven at both levels of the pin
+    count, so a data pin of ebufn_2 is timed with TE_B low.
+    """
     found = []
     for pin in inputs:
         others = [other for other in inputs if other != pin]
         for levels in itertools.product((0, 1), repeat=len(others)):
             side = dict(zip(others, levels))
-            low, high = function(side | {pin: 0}), function(side | {pin: 1})
-            if low != high:
-                sense = "positive_unate" if high else "negative_unate"
+            low, high = side | {pin: 0}, side | {pin: 1}
+            if not (_enabled(three_state, low) and _enabled(three_state, high)):
+                continue
+            if function(low) != function(high):
+                sense = "positive_unate" if function(high) else "negative_unate"
                 found.append(SideArc(pin, output, tuple(zip(others, levels)), sense))
     return found
+
+
+def three_state_arcs(inputs, output, function, three_state):
+    """Enable and disable arcs of every pin whose toggle turns the output's driver on or off.
+
+    The enable arc's sense names the edge that turns the driver on (negative_unate: the pin falls),
+    and the disable arc's the edge that turns it off, as Liberty writes them.
+    """
+    found = []
+    for pin in inputs:
+        others = [other for other in inputs if other != pin]
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, levels))
+            low, high = side | {pin: 0}, side | {pin: 1}
+            off_low, off_high = three_state(low), three_state(high)
+            if off_low == off_high:
+                continue
+            if pin in function.pins:
+                raise FunctionError(f"function '{function.text}': {pin} both drives and enables {output}, "
+                                    "which these benches do not time")
+            enabling = low if off_high else high
+            level = function(enabling)
+            state = tuple(zip(others, levels))
+            turns_on_rising = bool(off_low)
+            found.append(SideArc(pin, output, state, "positive_unate" if turns_on_rising else "negative_unate",
+                                 ENABLE, level))
+            found.append(SideArc(pin, output, state, "negative_unate" if turns_on_rising else "positive_unate",
+                                 DISABLE, level))
+    return found
+
+
+def output_arcs(inputs, output, function, three_state=None):
+    """Data arcs of an output, then its enable and disable arcs where it has a three-state condition."""
+    found = sensitised_arcs(inputs, output, function, three_state)
+    if three_state is not None:
+        found += three_state_arcs(inputs, output, function, three_state)
+    return found
+
+
+def disabled_states(inputs, three_state):
+    """Every input assignment under which the output's driver is off."""
+    return [tuple(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))
+            if three_state(dict(zip(inputs, levels)))]
 
 
 def pin_sense(arcs):

@@ -5,6 +5,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 TEMPLATE = "delay_template_{rows}x{columns}"
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+class WriterError(ValueError):
+    pass
 
 
 @dataclass
@@ -13,6 +18,7 @@ class Timing:
     sense: str
     when: str = None
     tables: dict = field(default_factory=dict)  # cell_rise, rise_transition, cell_fall, fall_transition: [[s]]
+    timing_type: str = "combinational"
 
 
 @dataclass
@@ -27,6 +33,9 @@ class Pin:
     fall_range: tuple = None
     max_capacitance: float = None
     timings: list = field(default_factory=list)
+    # A three-state output's own capacitance, which STA adds to its net, so its tables' load index is
+    # the external capacitor plus the rise value in rise tables and the fall value in fall tables.
+    index_offset: dict = None
 
 
 @dataclass
@@ -58,11 +67,35 @@ def _table(name, template, values, indent):
             f"{pad}}}"]
 
 
-def templates(models):
-    """{(slews, loads): template name}, one template for each index pair of the models."""
-    found = {}
+def table_edge(name):
+    return "rise" if "rise" in name else "fall"
+
+
+def table_loads(model, pin, timing, name):
+    """The load index of one table: the external capacitors plus the pin's offset for the table's edge."""
+    where = f"{model.name} pin {pin.name} {timing.related_pin} {timing.timing_type} {name}"
+    negative = [load for load in model.loads if load < 0]
+    if negative:
+        raise WriterError(f"{where}: external capacitor {negative[0] * 1e15:.4g} fF is negative")
+    offset = (pin.index_offset or {}).get(table_edge(name), 0.0)
+    if offset < 0:
+        raise WriterError(f"{where}: the pin's own {table_edge(name)} capacitance {offset * 1e15:.4g} fF is negative")
+    return tuple(load + offset for load in model.loads)
+
+
+def _indices(models):
     for model in models:
-        key = (tuple(model.slews), tuple(model.loads))
+        for pin in model.pins:
+            for timing in pin.timings:
+                for name in TABLES:
+                    if name in timing.tables:
+                        yield tuple(model.slews), table_loads(model, pin, timing, name)
+
+
+def templates(models):
+    """{(slews, loads): template name}, one template for each index pair of the models' tables."""
+    found = {}
+    for key in _indices(models):
         if key in found:
             continue
         name = TEMPLATE.format(rows=len(key[0]), columns=len(key[1]))
@@ -71,7 +104,7 @@ def templates(models):
     return found
 
 
-def _pin(pin, model, template):
+def _pin(pin, model, names):
     lines = [f"    pin ({pin.name}) {{", f'      direction : {pin.direction};']
     if pin.function:
         lines.append(f'      function : "{pin.function}";')
@@ -88,12 +121,13 @@ def _pin(pin, model, template):
         lines.append(f"      max_capacitance : {number(pin.max_capacitance / 1e-12)};")
     for timing in pin.timings:
         lines += ["      timing () {", f'        related_pin : "{timing.related_pin}";',
-                  f"        timing_sense : {timing.sense};", "        timing_type : combinational;"]
+                  f"        timing_sense : {timing.sense};", f"        timing_type : {timing.timing_type};"]
         if timing.when:
             lines.append(f'        when : "{timing.when}";')
             lines.append(f'        sdf_cond : "{timing.when}";')
-        for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        for name in TABLES:
             if name in timing.tables:
+                template = names[(tuple(model.slews), table_loads(model, pin, timing, name))]
                 lines += _table(name, template, timing.tables[name], 8)
         lines.append("      }")
     lines.append("    }")
@@ -136,7 +170,7 @@ def library_text(name, header, corner, models, comment):
     for model in models:
         lines += [f"  cell ({model.name}) {{", f"    area : {number(model.area, 6)};"]
         for pin in model.pins:
-            lines += _pin(pin, model, names[(tuple(model.slews), tuple(model.loads))])
+            lines += _pin(pin, model, names)
         lines.append("  }")
     lines.append("}")
     return "\n".join(lines) + "\n"

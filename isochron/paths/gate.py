@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..reports import commit
-from .netlist import EDGES, PathError
+from .netlist import PathError
 from .simulate import spice_timing
 from .sta import analyses, sta_timing
 
@@ -54,7 +54,7 @@ def compare(spice, sta):
         ours, theirs = spice.results[path.name], sta.results[path.name]
         timings = []
         for analysis in analyses(path):
-            for start in EDGES:
+            for start in path.starts:
                 measured = ours.arrivals[start]
                 timed = theirs.arrivals[(analysis, start)]
                 edges = path.edges(start)

@@ -19,9 +19,16 @@ LARGEST_LOAD = 300e-15
 # switches so fast that its input's Miller charge is far above that of any gate in a real netlist.
 OFF_PATH_LOAD = 3.552e-15
 TIMED_TYPES = ("combinational", "combinational_rise", "combinational_fall")
+ENABLE_TYPE = "three_state_enable"
+DISABLE_TYPE = "three_state_disable"
 LARGE = "large"
+ENABLE = "enable"
 LOAD_UNITS = {"ff": 1e-15, "pf": 1e-12}
 EDGES = ("rise", "fall")
+EDGE_WORDS = {"rise": "rising", "fall": "falling"}
+# Liberty names the edge that enables a three-state output by the enable group's timing_sense.
+UNATE_ENABLING = {"positive_unate": "rise", "negative_unate": "fall"}
+UNATE_OF_ENABLING = {edge: sense for sense, edge in UNATE_ENABLING.items()}
 
 
 class PathError(RuntimeError):
@@ -45,18 +52,33 @@ class Arc:
     inputs: tuple
     outputs: tuple
     max_load: float = None
+    enabling_edge: str = None
+    enabled_edge: str = None
+
+    @property
+    def enables(self):
+        return self.enabling_edge is not None
 
     @property
     def label(self):
         side = " ".join(f"{pin}={level}" for pin, level in self.side)
-        return f"{self.cell} {self.pin}->{self.output}" + (f" [{side}]" if side else "")
+        kind = " enable" if self.enables else ""
+        return f"{self.cell} {self.pin}->{self.output}{kind}" + (f" [{side}]" if side else "")
 
     def output_edge(self, input_edge):
+        if self.enables:
+            if input_edge != self.enabling_edge:
+                raise PathError(f"{self.label}: a {input_edge} edge of {self.pin} does not enable {self.output}, "
+                                f"only a {self.enabling_edge} edge does")
+            return self.enabled_edge
         return input_edge if self.sense == "positive_unate" else other_edge(input_edge)
 
     def as_dict(self):
-        return {"cell": self.cell, "pin": self.pin, "output": self.output, "when": self.when,
-                "side": dict(self.side), "sense": self.sense}
+        found = {"cell": self.cell, "pin": self.pin, "output": self.output, "when": self.when,
+                 "side": dict(self.side), "sense": self.sense}
+        if self.enables:
+            found["enable"] = {"input": self.enabling_edge, "output": self.enabled_edge}
+        return found
 
 
 @dataclass(frozen=True)
@@ -65,6 +87,7 @@ class LibraryArcs:
     arcs: tuple
     skipped: tuple
     disabled: tuple
+    enables: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -75,15 +98,29 @@ class TimedPath:
     fanout: int
     loads: tuple
     min_delay: bool
+    starts: tuple = EDGES
 
     def edges(self, start):
         """The edge at the path input and at every measured stage output."""
+        if start not in self.starts:
+            raise PathError(f"path {self.name} has no {start} start, only {' and '.join(self.starts)}")
         found = [start]
         for stage in self.stages:
             found.append(stage.output_edge(found[-1]))
         return found
 
+    def enable_stages(self):
+        return [(index, stage) for index, stage in enumerate(self.stages, 1) if stage.enables]
+
     def description(self):
+        enabled = self.enable_stages()
+        if enabled:
+            arcs = sorted({f"{stage.cell} {stage.pin}->{stage.output}" for _, stage in enabled})
+            pins = sorted({f"{EDGE_WORDS[stage.enabling_edge]} {stage.pin}" for _, stage in enabled})
+            return (f"enable path through {', '.join(arcs)} between inverters, with the side pins tied once for "
+                    f"each edge of the output. It has the {' and '.join(self.starts)} start only. That start gives "
+                    f"every enable stage a {' or '.join(pins)}, the one edge that turns its output on, and the "
+                    "other start would turn the outputs off, which no path crosses")
         if self.fanout > 1:
             return f"fanout-{self.fanout} chain"
         if self.name == LARGE:
@@ -121,6 +158,42 @@ def _side_state(function, three_state, arc_pin, inputs, when, wanted_sense, wher
     raise PathError(f"{where}: no side state sensitises the arc" + (f" under when {when.text}" if when else ""))
 
 
+def _enable_states(function, three_state, arc_pin, inputs, when, declared_sense, where):
+    """(side, enabling edge, output edge) of the first state that enables the output to each level."""
+    if three_state is None:
+        raise PathError(f"{where}: a three_state_enable group on an output without three_state")
+    if arc_pin not in three_state.pins:
+        raise PathError(f"{where}: three_state '{three_state.text}' does not read {arc_pin}, so no edge of it "
+                        "enables the output")
+    others = [pin for pin in inputs if pin != arc_pin]
+    states = [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
+    try:
+        if all(three_state(state) for state in states):
+            raise PathError(f"{where}: three_state '{three_state.text}' is never false, so the output is never "
+                            "enabled")
+        found = {}
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, levels))
+            for before in (0, 1):
+                off, on = side | {arc_pin: before}, side | {arc_pin: 1 - before}
+                if when is not None and not (when(off) and when(on)):
+                    continue
+                if not three_state(off) or three_state(on):
+                    continue
+                enabling = "rise" if before == 0 else "fall"
+                if declared_sense in UNATE_ENABLING and UNATE_ENABLING[declared_sense] != enabling:
+                    continue
+                found.setdefault("rise" if function(on) else "fall", (tuple(zip(others, levels)), enabling))
+    except FunctionError as error:
+        raise PathError(f"{where}: {error}") from None
+    if not found:
+        edge = f" on a {UNATE_ENABLING[declared_sense]} edge, as timing_sense {declared_sense} says" \
+            if declared_sense in UNATE_ENABLING else ""
+        raise PathError(f"{where}: no side state lets {arc_pin} enable the output{edge}"
+                        + (f" under when {when.text}" if when else ""))
+    return [(found[edge][0], found[edge][1], edge) for edge in EDGES if edge in found]
+
+
 def library_arcs(path):
     """Every timing group of the library that a path can pass, and those it cannot, with the reason."""
     library = read_library(path, PathError)
@@ -130,7 +203,7 @@ def library_arcs(path):
     except (KeyError, TypeError, ValueError, IndexError):
         raise PathError(f"{path}: capacitive_load_unit {unit} is not read") from None
 
-    arcs, skipped, disabled = [], [], []
+    arcs, skipped, disabled, enables = [], [], [], []
     for cell in library.get_groups("cell"):
         name = text(cell.args[0])
         pins = {}
@@ -151,7 +224,7 @@ def library_arcs(path):
                 raise PathError(f"{where}: {error}") from None
 
             timings = group.get_groups("timing")
-            conditioned = {pin for timing in timings if timing.get("when") is not None
+            conditioned = {(pin, _role(timing)) for timing in timings if timing.get("when") is not None
                            for pin in (text(timing.get("related_pin")) or "").split()}
             for timing in timings:
                 kind = text(timing.get("timing_type")) or "combinational"
@@ -164,20 +237,16 @@ def library_arcs(path):
                     label = f"{name} {pin}->{output}" + (f" when {when_text}" if when_text else "")
                     if pin not in inputs:
                         raise PathError(f"{where}: related_pin {pin} is no input of the cell")
-                    if kind == "three_state_disable":
+                    if kind == DISABLE_TYPE:
                         skipped.append((label, "three_state_disable: the output floats in ngspice, "
                                                 "so no path crosses it"))
                         disabled.append((name, pin, output))
                         continue
-                    if kind == "three_state_enable":
-                        skipped.append((label, "three_state_enable: the other edge of the same pin disables "
-                                               "the output, so a two-edge path cannot cross it"))
-                        continue
-                    if kind not in TIMED_TYPES:
+                    if kind not in TIMED_TYPES and kind != ENABLE_TYPE:
                         raise PathError(f"{where}: timing_type {kind} from {pin} is not timed on paths")
-                    # time_path.tcl disables a default group beside when groups of the same pin,
-                    # so no stage can be timed by it.
-                    if when_text is None and pin in conditioned:
+                    # time_path.tcl disables a default group beside when groups of the same pin and
+                    # role, so no stage can be timed by it.
+                    if when_text is None and (pin, _role(timing)) in conditioned:
                         skipped.append((label, "default group beside when groups, which the path script "
                                                "disables"))
                         continue
@@ -185,6 +254,12 @@ def library_arcs(path):
                         when = Function.parse(when_text) if when_text else None
                     except FunctionError as error:
                         raise PathError(f"{where}: {error}") from None
+                    if kind == ENABLE_TYPE:
+                        for side, enabling, edge in _enable_states(function, three_state, pin, inputs, when, sense,
+                                                                   f"{where} related_pin {pin}"):
+                            enables.append(Arc(name, pin, output, when_text, side, UNATE_OF_ENABLING[enabling],
+                                               inputs, outputs, _max_load(group, scale, where), enabling, edge))
+                        continue
                     side, found_sense = _side_state(function, three_state, pin, inputs, when, sense,
                                                     f"{where} related_pin {pin}")
                     arcs.append(Arc(name, pin, output, when_text, side, found_sense, inputs, outputs,
@@ -193,7 +268,12 @@ def library_arcs(path):
     if not arcs:
         raise PathError(f"{path}: no timing group that a path can pass")
     return LibraryArcs(text(library.args[0]) if library.args else Path(path).stem,
-                       tuple(arcs), tuple(skipped), tuple(disabled))
+                       tuple(arcs), tuple(skipped), tuple(disabled), tuple(enables))
+
+
+def _role(timing):
+    kind = text(timing.get("timing_type")) or "combinational"
+    return "combinational" if kind in TIMED_TYPES else kind
 
 
 def _max_load(group, scale, where):
@@ -215,10 +295,11 @@ def _inversions(stages):
 
 
 def path_arcs(arcs):
-    """The first timing group of each cell, pin, output and sense, in the library's order."""
+    """The first timing group of each cell, pin, output and sense, in the library's order.
+    An enable group counts once for each edge of its output."""
     chosen, seen = [], set()
     for arc in arcs:
-        key = (arc.cell, arc.pin, arc.output, arc.sense)
+        key = (arc.cell, arc.pin, arc.output, arc.sense, arc.enabled_edge)
         if key not in seen:
             seen.add(key)
             chosen.append(arc)
@@ -226,7 +307,8 @@ def path_arcs(arcs):
 
 
 def build_paths(found):
-    """The fanout-1 chain, the fanout-4 chain and the load path, through one group a pin and sense."""
+    """The fanout-1 chain, the fanout-4 chain and the load path, through one group a pin and sense,
+    and where the library needs them the large-load path and the enable path."""
     inverters = [arc for arc in found.arcs if arc.cell == INVERTER]
     if not inverters:
         raise PathError(f"library {found.name} has no {INVERTER}, which the chains put between the other stages")
@@ -265,6 +347,21 @@ def build_paths(found):
             stages.append(inverter)
         loads = tuple(stage.max_load if stage in large else 0.0 for stage in stages)
         paths.append(TimedPath(LARGE, tuple(stages), inverter, 1, loads, False))
+
+    # Each enable group, once to each output edge, between inverters that hand its pin the enabling edge.
+    # The other edge would disable the output, so the path has the one start that enables every stage.
+    enables = path_arcs(found.enables)
+    if enables:
+        start = other_edge(enables[0].enabling_edge)
+        stages, edge = [inverter], enables[0].enabling_edge
+        for arc in enables:
+            if edge != arc.enabling_edge:
+                stages.append(inverter)
+                edge = other_edge(edge)
+            stages.append(arc)
+            edge = arc.enabled_edge
+        stages.append(inverter)
+        paths.append(TimedPath(ENABLE, tuple(stages), inverter, 1, (0.0,) * len(stages), False, (start,)))
     return paths
 
 

@@ -10,9 +10,10 @@ from ..kit import KitError
 from ..liberty.header import HeaderError
 from ..liberty.writer import write_atomic
 from ..reports import commit
+from ..spice.pull import ENABLE_PULL
 from ..spice.session import SpiceError
 from .gate import PathFigure, judge, time_paths
-from .netlist import OFF_PATH_LOAD, PathError
+from .netlist import EDGE_WORDS, EDGES, ENABLE, OFF_PATH_LOAD, PathError
 
 
 def _ps(seconds):
@@ -74,12 +75,29 @@ def _load(path):
     worst, passed = judge(figures, result["bound"])
     if passed != result["passed"] or abs(worst.error - result["worst"]["error"]) > 1e-12:
         raise PathError(f"{path}: the worst figure does not follow from the paths it holds")
+    for row in result["paths"]:
+        if not _starts(row):
+            raise PathError(f"{path}: path {row['name']} has no max delay figure")
     return result
+
+
+def _starts(row):
+    found = {timing["start"] for timing in row["timings"] if timing["analysis"] == "max"}
+    return [start for start in EDGES if start in found]
 
 
 def _side(stage):
     side = " ".join(f"{pin}={level}" for pin, level in stage["side"].items()) or "-"
     return f"{side} (when {stage['when']})" if stage["when"] else side
+
+
+def _arc(stage):
+    arc = f"{stage['pin']}->{stage['output']}"
+    enable = stage.get("enable")
+    if enable:
+        return (f"{arc} enable, {stage['pin']} {EDGE_WORDS[enable['input']]}, "
+                f"{stage['output']} {EDGE_WORDS[enable['output']]}")
+    return arc
 
 
 def markdown(results, command):
@@ -97,7 +115,15 @@ def markdown(results, command):
              "inv_1 pin. Delays run from "
              "the path input's 50 % crossing to the last measured stage's 50 % crossing, and the error is OpenSTA "
              f"against ngspice, relative to ngspice. The worst error of a corner must be at most {100 * bound:g} %.",
-             "", "## Worst per corner", "",
+             ""]
+    if any(row["name"] == ENABLE for result in results for row in result["paths"]):
+        lines += ["The enable path passes each three-state enable group between inverters, once with the side pins "
+                  "tied so that the output rises and once so that it falls. Every enable stage must see the edge "
+                  "that turns its output on, and the other edge would turn it off, so the path has one start. "
+                  "An enable stage's output floats until it is enabled. In ngspice it is held at the rail opposite "
+                  f"to its edge through {ENABLE_PULL / 1e3:g} kohm, as on the characterisation bench, and released "
+                  "as the input ramp starts.", ""]
+    lines += ["## Worst per corner", "",
              "| corner | library | worst error | path | analysis | start | result |", "|---|---|---|---|---|---|---|"]
     for result in results:
         worst = result["worst"]
@@ -121,17 +147,19 @@ def markdown(results, command):
 
         for row in result["paths"]:
             maximum = {timing["start"]: timing for timing in row["timings"] if timing["analysis"] == "max"}
+            starts = _starts(row)
             lines += ["", f"### {result['corner']} {row['name']}", "",
                       f"The {row['description']}. Stage delays are 50 % to 50 % from the stage's input net, "
                       "in max analysis.", "",
-                      "| stage | cell | arc | side pins | load (fF) | rise start ngspice (ps) | error | "
-                      "fall start ngspice (ps) | error |", "|---|---|---|---|---|---|---|---|---|"]
+                      "| stage | cell | arc | side pins | load (fF) | "
+                      + " | ".join(f"{start} start ngspice (ps) | error" for start in starts) + " |",
+                      "|---|---|---|---|---|" + "---|---|" * len(starts)]
             for index, stage in enumerate(row["stages"]):
-                rise, fall = maximum["rise"]["stages"][index], maximum["fall"]["stages"][index]
                 load = row["loads"][index]
-                lines.append(f"| {index + 1} | {stage['cell']} | {stage['pin']}->{stage['output']} | {_side(stage)} | "
-                             f"{f'{load * 1e15:.3g}' if load else '-'} | {_ps(rise['spice'])} | {_pct(rise['error'])} | "
-                             f"{_ps(fall['spice'])} | {_pct(fall['error'])} |")
+                delays = [maximum[start]["stages"][index] for start in starts]
+                lines.append(f"| {index + 1} | {stage['cell']} | {_arc(stage)} | {_side(stage)} | "
+                             f"{f'{load * 1e15:.3g}' if load else '-'} | "
+                             + " | ".join(f"{_ps(delay['spice'])} | {_pct(delay['error'])}" for delay in delays) + " |")
     return "\n".join(lines) + "\n"
 
 

@@ -14,8 +14,9 @@ from ..kit import find_kit
 from ..liberty.header import read_header
 from ..spice.bench import Bench, pwl_command
 from ..spice.decks import OPTIONS
+from ..spice.pull import ENABLE_PULL, SWITCH_MODEL, pull_lines
 from ..spice.session import SpiceError
-from .netlist import EDGES, PathError, build_paths, library_arcs, spice_instances, spice_loads
+from .netlist import PathError, build_paths, library_arcs, spice_instances, spice_loads
 
 START = 50e-12
 RAMP = 50e-12
@@ -105,14 +106,29 @@ def first_window(path):
     return WINDOW_BASE + WINDOW_PER_STAGE * len(path.stages) + WINDOW_PER_FARAD * sum(path.loads)
 
 
-def run_path(bench, kit, corner, header, path, library, starts=EDGES):
-    """One run a start edge. The window doubles until every stage completes its edge."""
+def spice_pulls(path, vdd):
+    """Pull networks that hold each enable stage's floating output at the rail opposite to its edge
+    until the path's input ramp starts."""
+    lines = []
+    for index, stage in path.enable_stages():
+        rail = 0.0 if stage.enabled_edge == "rise" else vdd
+        lines += pull_lines(f"n{index}", ENABLE_PULL, rail, START)
+    return "\n".join([SWITCH_MODEL, *lines]) if lines else ""
+
+
+def run_path(bench, kit, corner, header, path, library, starts=None):
+    """One run a start edge, every start of the path unless told. The window doubles until every stage
+    completes its edge."""
     clock = time.perf_counter()
     where = _where(path, corner)
+    starts = path.starts if starts is None else tuple(starts)
+    for start in starts:
+        if start not in path.starts:
+            raise PathError(f"{where}: no {start} start, the path has {' and '.join(path.starts)} only")
     saves = ["in", *(f"n{index}" for index in range(1, len(path.stages) + 1))]
     fields = dict(path=path.name, library=library, corner=corner.name, corner_lib=kit.corner_lib, mos=corner.mos,
                   netlist=kit.netlist, temp=corner.temp, vdd=corner.vdd, options=OPTIONS,
-                  instances=spice_instances(kit, path), loads=spice_loads(path),
+                  instances=spice_instances(kit, path), loads=spice_loads(path), pulls=spice_pulls(path, corner.vdd),
                   saves=" ".join(f"v({name})" for name in saves))
     try:
         bench.use(f"{corner.name}_{path.name}", "path.sp", **fields)
@@ -189,7 +205,7 @@ def spice_timing(corner_name, library, build="build", corners_file="corners.toml
     # The fanout-4 chain runs longest, then the load path, so they go first.
     order = sorted(range(len(paths)), key=lambda index: (-paths[index].fanout, -sum(paths[index].loads)))
     wanted = [(corner_name, str(library), str(folder / f"{paths[index].name}_{start}"), corners_file, kit_root, index,
-               start) for index in order for start in EDGES]
+               start) for index in order for start in paths[index].starts]
     if jobs > 1:
         context = multiprocessing.get_context("spawn")
         with context.Pool(min(jobs, len(wanted))) as pool:

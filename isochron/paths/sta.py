@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..liberty.header import read_header
-from .netlist import EDGES, PathError, build_paths, library_arcs, tied_arcs, through_pins, verilog
+from .netlist import PathError, build_paths, library_arcs, tied_arcs, through_pins, verilog
 
 STA = "sta"
 SCRIPT = Path(__file__).with_name("time_path.tcl")
@@ -61,17 +61,26 @@ def _word(value):
     return "{" + text + "}"
 
 
+def routes(path):
+    """{start: [(through pin, edge)]}. OpenSTA 3.1.0 times an enable stage's output both ways from the one
+    enabling edge, whatever level the tied data pin drives, so every pin is named with its edge."""
+    return {start: list(zip(through_pins(path), path.edges(start)[1:])) for start in path.starts}
+
+
 def setup_text(library, path, netlist_file, slews, disabled=()):
     loads = [(f"n{index}", load / CAPACITANCE_UNIT) for index, load in enumerate(path.loads, 1) if load > 0]
+    missing = [start for start in path.starts if start not in slews]
+    if missing:
+        raise PathError(f"path {path.name}: no input slew of the {' and '.join(missing)} start")
     lines = [f"set library {_word(Path(library).resolve())}",
              f"set netlist {_word(Path(netlist_file).resolve())}",
              f"set top {path.name}",
              "set input in",
              "set ties {tie0 0 tie1 1}",
-             f"set slew_rise {slews['rise'] / TIME_UNIT:.9g}",
-             f"set slew_fall {slews['fall'] / TIME_UNIT:.9g}",
+             "set slews {" + " ".join(f"{start} {slews[start] / TIME_UNIT:.9g}" for start in path.starts) + "}",
              "set loads {" + " ".join(f"{net} {load:.9g}" for net, load in loads) + "}",
-             "set through {" + " ".join(through_pins(path)) + "}",
+             "set routes {" + " ".join(f"{start} {{" + " ".join(f"{pin} {edge}" for pin, edge in route) + "}"
+                                       for start, route in routes(path).items()) + "}",
              "set tied_arcs {" + " ".join(" ".join(arc) for arc in tied_arcs(path)) + "}",
              "set disabled {" + " ".join(" ".join(arc) for arc in disabled) + "}",
              "set analyses {" + " ".join(analyses(path)) + "}"]
@@ -187,7 +196,7 @@ def parse_reports(text, path, where):
 
     result = StaPath(path.name)
     for analysis in analyses(path):
-        for start in EDGES:
+        for start in path.starts:
             if (analysis, start) not in sections:
                 raise PathError(f"{where}: OpenSTA gave no {analysis} delay report for the {start} start")
             arrivals, slews = _section(sections.pop((analysis, start)), path, analysis, start, where)
@@ -200,7 +209,8 @@ def parse_reports(text, path, where):
 
 def _same_paths(ours, theirs):
     def shape(path):
-        return (path.name, [stage.label for stage in path.stages], path.tail.label, path.fanout, path.loads)
+        return (path.name, [stage.label for stage in path.stages], path.tail.label, path.fanout, path.loads,
+                path.starts)
     return [shape(path) for path in ours] == [shape(path) for path in theirs]
 
 

@@ -17,9 +17,6 @@ foreach {port level} $ties {
 foreach {instance pin output} $tied_arcs {
   set_disable_timing -from $pin -to $output [get_cells $instance]
 }
-foreach {cell pin output} $disabled {
-  set_disable_timing -from $pin -to $output [get_lib_cells "*/$cell"]
-}
 
 # The same holds for the other when groups of a stage's own pin. Case analysis leaves their delays
 # out of the arrivals, but a slew from any of them would still reach the next stage.
@@ -30,10 +27,10 @@ foreach instance [get_cells *] {
   set edges [concat {*}[get_timing_edges -of_objects $instance]]
   set groups [dict create]
   foreach edge $edges {
-    dict incr groups "[get_full_name [$edge from_pin]] [get_full_name [$edge to_pin]]"
+    dict incr groups "[get_full_name [$edge from_pin]] [get_full_name [$edge to_pin]] [$edge role]"
   }
   foreach edge $edges {
-    set pair "[get_full_name [$edge from_pin]] [get_full_name [$edge to_pin]]"
+    set pair "[get_full_name [$edge from_pin]] [get_full_name [$edge to_pin]] [$edge role]"
     if {[$edge is_disabled_constant]
         || ([$edge is_disabled_cond_default] && [dict get $groups $pair] > 1)} {
       set_disable_timing $edge
@@ -42,21 +39,43 @@ foreach instance [get_cells *] {
 }
 set sta_cond_default_arcs_enabled 1
 
-set_input_transition -rise $slew_rise [get_ports $input]
-set_input_transition -fall $slew_fall [get_ports $input]
+# Three-state disable arcs
+# A disable group joins the same pins as the enable group, and set_disable_timing -from -to on the
+# cell would take both, so the disable edges are found by their role.
+set disabled_arcs [dict create]
+foreach {cell pin output} $disabled {
+  dict set disabled_arcs "$cell $pin $output" 1
+}
+foreach instance [get_cells *] {
+  set cell [get_property $instance ref_name]
+  foreach edge [concat {*}[get_timing_edges -of_objects $instance]] {
+    if {[$edge role] ne "tristate disable"} {
+      continue
+    }
+    set arc "$cell [get_property [$edge from_pin] lib_pin_name] [get_property [$edge to_pin] lib_pin_name]"
+    if {![dict exists $disabled_arcs $arc]} {
+      puts "Error: three-state disable arc $arc is not among the disabled arcs"
+      exit 1
+    }
+    set_disable_timing $edge
+  }
+}
+
+foreach {edge slew} $slews {
+  set_input_transition -$edge $slew [get_ports $input]
+}
 foreach {net load} $loads {
   set_load $load [get_nets $net]
 }
 
-set route {}
-foreach pin $through {
-  lappend route -through [get_pins $pin]
-}
-
 foreach analysis $analyses {
-  foreach edge {rise fall} {
+  foreach {edge route} $routes {
+    set through {}
+    foreach {pin pin_edge} $route {
+      lappend through -${pin_edge}_through [get_pins $pin]
+    }
     puts "isochron report $analysis $edge"
-    report_checks -unconstrained -path_delay $analysis -${edge}_from [get_ports $input] {*}$route \
+    report_checks -unconstrained -path_delay $analysis -${edge}_from [get_ports $input] {*}$through \
       -fields {slew} -digits 6
   }
 }

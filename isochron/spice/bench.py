@@ -4,13 +4,9 @@ import inspect
 from pathlib import Path
 
 from . import cache as cache_module
-from .decks import OPTIONS, node, reached_files, render
+from .decks import OPTIONS, node, pwl_command, reached_files, render
+from .pull import SWITCH_MODEL, pull_lines
 from .session import Session
-
-
-def pwl_command(source, times, volts):
-    points = " ".join(f"{t:.6e} {v:.6e}" for t, v in zip(times, volts))
-    return f"alter @{source}[pwl] = [ {points} ]"
 
 
 class Bench:
@@ -51,11 +47,24 @@ class Bench:
         self.runs += 1
         return self.session.transient(min(tmax, stop / 200), stop, tmax, saves)
 
+    def sweep(self, commands, line, saves):
+        for command in commands:
+            self.session.checked(command)
+        self.runs += 1
+        return self.session.dc(line, saves)
 
-def cell_deck_fields(kit, corner, cell, ports, inputs, outputs):
+
+def cell_deck_fields(kit, corner, cell, ports, inputs, outputs, three_state=(), currents=()):
+    """Fields of cell.sp. A three-state output also gets a pull network, and `currents` are device
+    currents that the disable runs read."""
     sources = "\n".join(f"v{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in inputs)
-    loads = "\n".join(f"cload_{node(pin)} {node(pin)} 0 1f" for pin in outputs)
-    saves = " ".join([*(f"v({node(pin)})" for pin in outputs), *(f"i(v{node(pin)})" for pin in inputs)])
+    loads = [f"cload_{node(pin)} {node(pin)} 0 1f" for pin in outputs]
+    for pin in three_state:
+        loads += pull_lines(node(pin))
+    if three_state:
+        loads.append(SWITCH_MODEL)
+    loads = "\n".join(loads)
+    saves = " ".join([*(f"v({node(pin)})" for pin in outputs), *(f"i(v{node(pin)})" for pin in inputs), *currents])
     port_nodes = " ".join("vdd" if p.upper() == "VDD" else "vss" if p.upper() == "VSS" else node(p) for p in ports)
     return dict(cell=cell, corner=corner.name, corner_lib=kit.corner_lib, mos=corner.mos, netlist=kit.netlist,
                 temp=corner.temp, vdd=corner.vdd, options=OPTIONS, sources=sources, ports=port_nodes,

@@ -15,6 +15,11 @@ def render(template, **fields):
     return (TEMPLATES / template).read_text().format(**fields)
 
 
+def pwl_command(source, times, volts):
+    points = " ".join(f"{t:.6e} {v:.6e}" for t, v in zip(times, volts))
+    return f"alter @{source}[pwl] = [ {points} ]"
+
+
 def node(pin):
     return re.sub(r"\W", "_", pin.lower())
 

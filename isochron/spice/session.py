@@ -143,3 +143,15 @@ class Session:
             if not np.all(np.isfinite(values)):
                 raise SpiceError(f"ngspice vector {name} holds a non-finite value")
         return found
+
+    def dc(self, line, names):
+        """One DC sweep; returns {name: array} with the swept value as 'sweep'."""
+        self.command("destroy all")
+        self.checked(line)
+        found = {"sweep": self.vector("v-sweep")}
+        for name in names:
+            found[name] = self.vector(name)
+        for name, values in found.items():
+            if len(values) != len(found["sweep"]) or not np.all(np.isfinite(values)):
+                raise SpiceError(f"ngspice vector {name} of '{line}' is short or holds a non-finite value")
+        return found

@@ -64,7 +64,9 @@ def stimulus_rows(kit, corner, cells, header, grid, folder, reference_edge):
         for output in outputs:
             # The replay is a property of the input edge, so one side state a pin and sense is enough.
             arcs, seen = [], set()
-            for arc in logic.sensitised_arcs(inputs, output, logic.Function.parse(pins[output]["function"])):
+            three_state = pins[output]["three_state"]
+            condition = logic.Function.parse(three_state) if three_state else None
+            for arc in logic.sensitised_arcs(inputs, output, logic.Function.parse(pins[output]["function"]), condition):
                 if (arc.pin, arc.sense) not in seen:
                     seen.add((arc.pin, arc.sense))
                     arcs.append(arc)

@@ -9,5 +9,6 @@ vvss vss 0 0
 vramp ramp 0 pwl(0 0 1 0)
 {instances}
 {loads}
+{pulls}
 .save {saves}
 .end

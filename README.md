@@ -40,8 +40,13 @@ Single steps:
 | ss_1p08V_150C | mos_ss | 1.08 | 150 | new, extrapolated | `lib/ss_1p08V_150C.lib` |
 
 The cells are `sg13g2_inv_1`, `sg13g2_nand2b_1`, `sg13g2_xnor2_1`, `sg13g2_a221oi_1`,
-`sg13g2_mux4_1` and `sg13g2_buf_8`, with 10 x 10 NLDM tables of delay and slew and rise and fall
-pin capacitance. The load index runs from 1 fF to 300 fF, and to 2.4 pF for `sg13g2_buf_8`.
+`sg13g2_mux4_1`, `sg13g2_buf_8` and `sg13g2_ebufn_2`, with 10 x 10 NLDM tables of delay and slew and
+rise and fall pin capacitance. The load index runs from 1 fF to 300 fF of external capacitor, and to
+2.4 pF for `sg13g2_buf_8`. `sg13g2_ebufn_2` also has `three_state_enable` and `three_state_disable`
+groups on `Z`. A disable is timed by the enabled output device's current falling to 10 %, and its
+tables are checked against a second bench of another kind. `Z` carries its own charge-over-swing
+capacitance with the driver off, which the index of its tables adds to the external capacitor
+(`doc/three_state.rst`).
 Every sensitising side state of a pin is first run at its probe points (the first load of every
 slew and the whole middle slew row). States of one sense that agree there within 1 % or 0.5 ps
 merge into one cube `when` and share one full grid, taken from the state with the greatest delay
@@ -52,8 +57,9 @@ listed in `signoff/pending`, because its `when` groups already cover every state
 `doc/design_review.rst`). Pin capacitance is an effective capacitance, chosen on whole timed
 paths and checked by a second bench (`doc/pin_capacitance.rst`). `isochron paths` times a fanout-1
 chain, a fanout-4 chain and a load path at every built corner through one `when` group of each
-pin and sense, and a large-load path with `sg13g2_buf_8` into 2.4 pF. It fails when OpenSTA and
-ngspice differ by more than 10 % on any of them.
+pin and sense, a large-load path with `sg13g2_buf_8` into 2.4 pF and an enable path through
+`sg13g2_ebufn_2` `TE_B` to `Z`. It fails when OpenSTA and ngspice differ by more than 10 % on any
+of them.
 Everything else in the plan stands in `signoff/pending` with its reason.
 The libraries, `lib/sample/` and `reports/` are generated and committed with the command that made them.
 
@@ -62,11 +68,11 @@ The libraries, `lib/sample/` and `reports/` are generated and committed with the
 | path | contents |
 |---|---|
 | `corners.toml` | corners and their RC scaling |
-| `isochron/spice/` | libngspice session, result cache, deck templates (`decks/*.sp`) |
+| `isochron/spice/` | libngspice session, result cache, deck templates (`decks/*.sp`), pull networks of three-state outputs |
 | `isochron/stimulus/` | driver stage, spline edges, replay checks |
-| `isochron/arcs/` | arc enumeration, side-state groups, measurement, tables, the unseen-point check, pin capacitance |
+| `isochron/arcs/` | arc enumeration, side-state groups, measurement, tables, the unseen-point check, pin capacitance, three-state benches |
 | `isochron/liberty/` | header reader and Liberty writer |
 | `isochron/paths/` | timed-path netlists, the OpenSTA script and the path gate |
 | `signoff/` | `sg13g2.toml`, the generated `waveform.toml`, `pending` |
 | `tests/` | pytest; `cases/` holds inputs we write |
-| `doc/` | `design_review.rst`, `pin_capacitance.rst` |
+| `doc/` | `design_review.rst`, `pin_capacitance.rst`, `three_state.rst` |
