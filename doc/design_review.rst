@@ -7,7 +7,7 @@ the wire-load flow) and from *Cases from a second review of the plan* (S1 to S3,
 is the trial of timed paths that started the pin capacitance repair, and T2 a weakness that we
 found while choosing the new definition. T3 to T6 came up when ``sg13g2_xnor2_1`` and
 ``sg13g2_a221oi_1`` joined the library and the timed paths, T7 to T10 with ``sg13g2_mux4_1``, and
-T11 to T13 with ``sg13g2_ebufn_2``.
+T11 to T14 with ``sg13g2_ebufn_2``.
 The table holds every finding with the failing case, its
 severity, the fix and the test or run that covers it. A finding whose part is not built yet says
 so, and that part has a row in ``signoff/pending``.
@@ -439,3 +439,21 @@ so, and that part has a row in ``signoff/pending``.
      - Built in ``isochron/paths/sta.py`` and ``time_path.tcl``. ``tests/test_paths.py`` times the
        enable path's Z-rise and Z-fall stages against hand figures from tables whose rise and fall
        differ.
+   * - T14
+     - high
+     - signoff's ``arcs`` check failed 13 of the 16 delay and slew items of ``sg13g2_ebufn_2`` at
+       tt and 14 of 16 at ss_1p08V_150C, with tables 5.8 % to 41 % fast against its ngspice runs
+       (A to Z fall at 489 ps and 6.98 fF: 178.9 ps against 195.9 ps). Its decks put the whole
+       load index on Z as an external capacitor (``alter cload_z = 6.1277e-15`` for the first
+       index point, 1 fF plus the declared 5.13 fF), so it simulates Z about 5.1 fF too heavy.
+       OpenSTA adds the declared capacitance to the net (its ``report_net`` shows it) and the
+       kit's own index adds it too, so the tables are right and signoff's load is not.
+     - None in the design, which R1 and R12 set. The items stand in ``signoff/pending`` as
+       ``tool:`` rows, so signoff ends in SIGNOFF OPEN, and ``isochron pending`` accepts an arcs
+       row only with such a reason. The unseen-point runs of every Z table and the data and
+       enable paths through OpenSTA stand in.
+     - A probe read each of the 32 delay and slew items of ``sg13g2_ebufn_2`` in signoff's
+       ``report.json`` and looked our table up at signoff's load plus the declared capacitance of
+       the item's edge. Every item then met signoff's own ngspice figure within 0.48 of the 5 %
+       or 2 ps bound. The probe script is not kept. ``tests/test_pending.py`` refuses an arcs row
+       whose reason does not start with ``tool:``.

@@ -129,6 +129,15 @@ We also tried the current into a held ``Z`` as the second bench. At the fastest 
 through the series device after the enabled one has turned off, so it does not time the same
 instant.
 
+signoff
+-------
+
+signoff simulates the data and enable groups again, each from the other rail, but it puts the whole
+load index on ``Z`` as an external capacitor and leaves out the declared capacitance that the index
+adds. It therefore runs ``Z`` about 5.1 fF heavier than the table point, and its ``arcs`` check
+fails the ebufn tables at the small loads. Those items stand open as ``tool:`` rows in
+``signoff/pending`` (design review T14). The unseen-point check and the timed paths stand in.
+
 Paths
 -----
 

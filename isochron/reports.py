@@ -33,7 +33,10 @@ def pending_rows(path):
         reason = reason.strip()
         if len(reason.split()) < 3:
             problems.append(f"{path}:{number}: {key} needs a reason of three words or more")
-        if key.startswith(GATE_KEYS) or key.startswith("sg13g2:arcs:") and any(part in key for part in GATE_ITEMS):
+        # A signoff arcs item may stand open only where signoff itself is wrong, and then our own
+        # unseen-point runs and paths stand in for it.
+        arcs_item = key.startswith("sg13g2:arcs:") and any(part in key for part in GATE_ITEMS)
+        if key.startswith(GATE_KEYS) or arcs_item and not reason.startswith("tool:"):
             problems.append(f"{path}:{number}: {key} is an accuracy gate, which never stands on the pending list")
         rows.append((key, reason))
     return rows, problems
@@ -272,7 +275,9 @@ def three_state_section(summary):
     lines += ["", "The second bench takes the gate voltage at which the enabled device's DC current is 10 % of its on "
               "value from a DC sweep of the pin, and times the gate's crossing of it in a transient with the output "
               "held at its on level (`doc/three_state.rst`). It is held against the table at the largest load, "
-              "within 5 % or 2 ps.", "",
+              "within 5 % or 2 ps. signoff does not simulate the disable groups, and its runs of the other groups "
+              "of Z stand open in `signoff/pending` because it loads Z without the declared capacitance that the "
+              "index adds (design review T14).", "",
               "| cell | arc | edge | device | gate level (V) | worst slew (ns) | table (ps) | second bench (ps) | "
               "worst ratio | result |", "|---|---|---|---|---|---|---|---|---|---|"]
     for cell in cells:

@@ -17,7 +17,7 @@ def test_project_list_has_no_gate_and_every_reason():
     rows, problems = pending_rows(Path("signoff/pending"))
 
     assert problems == []
-    assert any(key == "isochron:cell:sg13g2_ebufn_2" for key, _ in rows)
+    assert any(key == "isochron:corner:ss_1p14V_125C" for key, _ in rows)
 
 
 def test_reference_gate_is_refused(tmp_path):
@@ -28,6 +28,22 @@ def test_reference_gate_is_refused(tmp_path):
 
 def test_delay_item_is_refused(tmp_path):
     _, problems = pending_rows(write(tmp_path, "sg13g2:arcs:sg13g2_inv_1/tt_1p20V_25C/delay/A-Y/rise  off by six percent\n"))
+
+    assert len(problems) == 1
+
+
+def test_delay_item_may_stand_only_as_a_fault_of_signoff(tmp_path):
+    rows, problems = pending_rows(write(tmp_path, "sg13g2:arcs:sg13g2_ebufn_2/*/delay/*  tool: signoff loads Z with "
+                                                  "the whole index\n"
+                                                  "sg13g2:arcs:sg13g2_ebufn_2/*/slew/*  signoff loads Z with the "
+                                                  "whole index, tool: wrong\n"))
+
+    assert len(rows) == 2
+    assert len(problems) == 1 and "/slew/" in problems[0]
+
+
+def test_own_gate_key_is_refused_even_as_a_fault_of_signoff(tmp_path):
+    _, problems = pending_rows(write(tmp_path, "isochron:gate:unseen  tool: a table missed by seven percent\n"))
 
     assert len(problems) == 1
 
