@@ -74,10 +74,15 @@ def library_classes(path):
 
 
 def split_arc(arc):
-    """(pin, output, when or None) of an arc written PIN-OUTPUT or PIN-OUTPUT@WHEN."""
+    """(pin, output, when or None) of an arc written PIN-OUTPUT or PIN-OUTPUT@WHEN.
+
+    signoff adds ~neg or ~pos to the output where a pin has groups of both senses to it, as the enable
+    and disable groups of a three-state output have.
+    """
     head, at, when = arc.partition("@")
+    head, tilde, sense = head.partition("~")
     parts = head.split("-")
-    if len(parts) != 2 or not all(parts) or (at and not when):
+    if len(parts) != 2 or not all(parts) or (at and not when) or (tilde and sense not in ("neg", "pos")):
         return None
     return parts[0], parts[1], when if at else None
 

@@ -2,7 +2,7 @@ import pytest
 
 from isochron.cli import main
 from isochron.histograms import (HistogramError, bin_counts, kit_errors, library_classes, median, ngspice_error,
-                                 ngspice_errors)
+                                 ngspice_errors, split_arc)
 
 LIB = "tests/cases/histogram_classes.lib"
 SIGNOFF = "tests/cases/histogram_signoff.json"
@@ -119,3 +119,10 @@ def test_enable_and_disable_groups_are_three_state():
     assert classes[("sg13g2_ebufn_2", "TE_B", "Z", None)] == ("three-state",
                                                              {"three_state_enable", "three_state_disable"})
     assert classes[("sg13g2_ebufn_2", "A", "Z", None)][0] == "single state"
+
+
+def test_arc_names_with_a_sense_mark():
+    assert split_arc("TE_B-Z~neg") == ("TE_B", "Z", None)
+    assert split_arc("TE_B-Z~pos@A") == ("TE_B", "Z", "A")
+    assert split_arc("TE_B-Z~up") is None
+    assert split_arc("TE_B-Z~") is None

@@ -177,6 +177,15 @@ def _enabled(three_state, levels):
     return three_state is None or not three_state(levels)
 
 
+def _toggles(inputs):
+    """(pin, side state, all levels with the pin low, all levels with it high) over every pin and state."""
+    for pin in inputs:
+        others = [other for other in inputs if other != pin]
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, levels))
+            yield pin, tuple(zip(others, levels)), side | {pin: 0}, side | {pin: 1}
+
+
 def sensitised_arcs(inputs, output, function, three_state=None):
     """Every (pin, side state) whose toggle moves the output, with its sense.
 
@@ -184,16 +193,12 @@ def sensitised_arcs(inputs, output, function, three_state=None):
     count, so a data pin of ebufn_2 is timed with TE_B low.
     """
     found = []
-    for pin in inputs:
-        others = [other for other in inputs if other != pin]
-        for levels in itertools.product((0, 1), repeat=len(others)):
-            side = dict(zip(others, levels))
-            low, high = side | {pin: 0}, side | {pin: 1}
-            if not (_enabled(three_state, low) and _enabled(three_state, high)):
-                continue
-            if function(low) != function(high):
-                sense = "positive_unate" if function(high) else "negative_unate"
-                found.append(SideArc(pin, output, tuple(zip(others, levels)), sense))
+    for pin, state, low, high in _toggles(inputs):
+        if not (_enabled(three_state, low) and _enabled(three_state, high)):
+            continue
+        if function(low) != function(high):
+            sense = "positive_unate" if function(high) else "negative_unate"
+            found.append(SideArc(pin, output, state, sense))
     return found
 
 
@@ -204,25 +209,19 @@ def three_state_arcs(inputs, output, function, three_state):
     and the disable arc's the edge that turns it off, as Liberty writes them.
     """
     found = []
-    for pin in inputs:
-        others = [other for other in inputs if other != pin]
-        for levels in itertools.product((0, 1), repeat=len(others)):
-            side = dict(zip(others, levels))
-            low, high = side | {pin: 0}, side | {pin: 1}
-            off_low, off_high = three_state(low), three_state(high)
-            if off_low == off_high:
-                continue
-            if pin in function.pins:
-                raise FunctionError(f"function '{function.text}': {pin} both drives and enables {output}, "
-                                    "which these benches do not time")
-            enabling = low if off_high else high
-            level = function(enabling)
-            state = tuple(zip(others, levels))
-            turns_on_rising = bool(off_low)
-            found.append(SideArc(pin, output, state, "positive_unate" if turns_on_rising else "negative_unate",
-                                 ENABLE, level))
-            found.append(SideArc(pin, output, state, "negative_unate" if turns_on_rising else "positive_unate",
-                                 DISABLE, level))
+    for pin, state, low, high in _toggles(inputs):
+        off_low, off_high = three_state(low), three_state(high)
+        if off_low == off_high:
+            continue
+        if pin in function.pins:
+            raise FunctionError(f"function '{function.text}': {pin} both drives and enables {output}, "
+                                "which these benches do not time")
+        level = function(low if off_high else high)
+        turns_on_rising = bool(off_low)
+        found.append(SideArc(pin, output, state, "positive_unate" if turns_on_rising else "negative_unate",
+                             ENABLE, level))
+        found.append(SideArc(pin, output, state, "negative_unate" if turns_on_rising else "positive_unate",
+                             DISABLE, level))
     return found
 
 
