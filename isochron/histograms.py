@@ -266,7 +266,10 @@ def histograms_markdown(kit, ngspice, command, revision):
              "A group is *single state* when its pin has no `when` group. The `when` groups of a pin are *one sense* "
              "when they all have the same timing_sense and *non-unate pin* otherwise, and a group without `when` "
              "beside them is the *default*. The enable and disable groups of a three-state output are "
-             "*three-state*, and signoff simulates the enable groups only.", ""]
+             "*three-state*, and signoff simulates the enable groups only. signoff loads a three-state output "
+             "without the declared capacitance that our index adds (design review T14), so its checks of those "
+             "outputs, here in the three-state and single state classes, compare our tables with a heavier load "
+             "than the table point.", ""]
     for name in CLASSES:
         lines += class_section(name, kit[name], ngspice[name])
     return "\n".join(lines).rstrip("\n") + "\n"
