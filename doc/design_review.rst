@@ -143,7 +143,10 @@ so, and that part has a row in ``signoff/pending``.
        row and the shorter runs of T7 and T8, ``.ci/run`` on a clean clone of commit b2f6886 on two
        cores (``taskset -c 0,1``) took 30.9 minutes. The sample took 9.5 of them (303 s at tt and
        270 s at ss_1p08V_150C, against 525 s and 465 s at commit 822d3ee), and the timed paths,
-       now 40 stages long with ``sg13g2_mux4_1``, took 16.5.
+       now 40 stages long with ``sg13g2_mux4_1``, took 16.5. ``sg13g2_ebufn_2`` joined the sample
+       at commit d41c2c2, and ``.ci/run`` on a clean clone of that commit took 45.0 minutes on
+       cores 0 and 1 while other characterisation and path runs used cores 2 to 7. The sample
+       took 410 s at tt and 432 s at ss_1p08V_150C, and the paths 600 s and 812 s.
    * - R10
      - medium
      - A ``when`` group for each full side state of ``sg13g2_mux4_1`` gives 38 groups and about

@@ -15,7 +15,10 @@ On a new machine these two commands are the whole set-up:
 
 The project needs these tools on `PATH`: ngspice with libngspice, OpenSTA (`sta`), Yosys, OpenROAD and
 `signoff`, the sign-off command of this workplace. Only a last line of `SIGNOFF PASS` from `signoff run`
-is signed off. The kit is found at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`).
+is signed off. Today it ends in `SIGNOFF OPEN`, because its `arcs` check loads the three-state output of
+`sg13g2_ebufn_2` without the declared capacitance that our load index adds, and those items stand
+open as `tool:` rows in `signoff/pending` (finding T14 of `doc/design_review.rst`). The kit is found
+at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`).
 
 Single steps:
 
