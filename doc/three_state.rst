@@ -125,16 +125,16 @@ analysis and a held output instead of a loaded transient. It is held against the
 largest load, for both edges and every slew, within 5 % or 2 ps.
 
 We also tried the current into a held ``Z`` as the second bench. At the fastest slew it fell to
-10 % 15 to 20 ps after the device current did, because the internal nodes of the stack discharge
-through the series device after the enabled one has turned off, so it does not time the same
-instant.
+10 % 15 to 20 ps after the device current did at tt and 22 to 28 ps after it at ss_1p08V_150C,
+because the internal nodes of the stack discharge through the series device after the enabled one
+has turned off, so it does not time the same instant.
 
 signoff
 -------
 
-signoff simulates the data and enable groups again, each from the other rail, but it puts the whole
-load index on ``Z`` as an external capacitor and leaves out the declared capacitance that the index
-adds. It therefore runs ``Z`` about 5.1 fF heavier than the table point, and its ``arcs`` check
+signoff simulates the data and enable groups again, the enable from the other rail, but it puts
+the whole load index on ``Z`` as an external capacitor and leaves out the declared capacitance that
+the index adds. It therefore runs ``Z`` about 5.1 fF heavier than the table point, and its ``arcs`` check
 fails the ebufn tables at the small loads. Those items stand open as ``tool:`` rows in
 ``signoff/pending`` (design review T14). The unseen-point check and the timed paths stand in.
 
