@@ -7,19 +7,23 @@ JOBS ?= $(shell nproc)
 
 CELLS := sg13g2_inv_1 sg13g2_nand2b_1 sg13g2_xnor2_1 sg13g2_a221oi_1 sg13g2_mux4_1 sg13g2_buf_8 sg13g2_ebufn_2
 SAMPLE := sg13g2_nand2b_1 sg13g2_xnor2_1 sg13g2_a221oi_1 sg13g2_ebufn_2
+# tt gives the driver edge that signoff replays. The other reference corners are the kit's slow and
+# fast combinations; CI does not rebuild them, and signoff judges their committed libraries.
 REFERENCE := tt_1p20V_25C
-NEW := ss_1p08V_150C
-CORNERS := $(REFERENCE) $(NEW)
+KIT_CORNERS := ss_1p08V_125C ff_1p32V_m40C
+NEW := ss_1p08V_150C ss_1p14V_125C ff_1p26V_m40C
+SAMPLED := $(REFERENCE) $(NEW)
+CORNERS := $(SAMPLED) $(KIT_CORNERS)
+# A reference corner's library goes to lib/reference/, a new corner's to lib/.
+library = $(if $(filter $(1),$(REFERENCE) $(KIT_CORNERS)),lib/reference/$(1).lib,lib/$(1).lib)
 
 .PHONY: all test unit sample signoff pending bench reports clean
 
 all: $(BIN)/isochron
 	$(BIN)/isochron waveform --corner $(REFERENCE)
-	$(BIN)/isochron characterise --corner $(REFERENCE) --cells $(CELLS) -j $(JOBS) \
-		--out lib/reference/$(REFERENCE).lib --report build/reports/$(REFERENCE).json
-	$(foreach corner,$(NEW),$(BIN)/isochron characterise --corner $(corner) --cells $(CELLS) -j $(JOBS) \
-		--out lib/$(corner).lib --report build/reports/$(corner).json &&) true
-	$(MAKE) sample signoff reports
+	$(foreach corner,$(CORNERS),$(BIN)/isochron characterise --corner $(corner) --cells $(CELLS) -j $(JOBS) \
+		--out $(call library,$(corner)) --report build/reports/$(corner).json &&) true
+	$(MAKE) sample signoff paths paths-report reports
 
 $(BIN)/isochron: pyproject.toml
 	$(PYTHON) -c 'import sys; assert sys.version_info >= (3, 11), "isochron needs Python 3.11 or newer"'
@@ -35,7 +39,7 @@ unit: $(BIN)/isochron
 	$(BIN)/python -m pytest -q
 
 sample: $(BIN)/isochron
-	$(foreach corner,$(CORNERS),$(BIN)/isochron characterise --corner $(corner) --cells $(SAMPLE) -j $(JOBS) \
+	$(foreach corner,$(SAMPLED),$(BIN)/isochron characterise --corner $(corner) --cells $(SAMPLE) -j $(JOBS) \
 		--out build/sample/$(corner).lib --report build/sample/$(corner).json &&) true
 
 signoff:
@@ -44,14 +48,15 @@ signoff:
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 pending: $(BIN)/isochron
-	$(BIN)/isochron pending signoff/pending --summaries $(foreach corner,$(CORNERS),build/sample/$(corner).json)
+	$(BIN)/isochron pending signoff/pending --summaries $(foreach corner,$(SAMPLED),build/sample/$(corner).json)
 
 reports: $(BIN)/isochron
 	$(BIN)/isochron stimulus --corners-list $(CORNERS) --cells $(CELLS) --out reports/stimulus.md
 	$(foreach corner,$(CORNERS),$(BIN)/isochron report --corner $(corner) --summary build/reports/$(corner).json \
 		--signoff build/signoff/sg13g2/report.json --out reports/$(corner).md &&) true
-	$(BIN)/isochron histograms --corner $(REFERENCE) --csv build/signoff/sg13g2/models/reference.$(REFERENCE).csv \
-		--signoff build/signoff/sg13g2/report.json --lib lib/reference/$(REFERENCE).lib --out reports/histograms.md
+	$(foreach corner,$(REFERENCE) $(KIT_CORNERS),$(BIN)/isochron histograms --corner $(corner) \
+		--csv build/signoff/sg13g2/models/reference.$(corner).csv --signoff build/signoff/sg13g2/report.json \
+		--lib $(call library,$(corner)) --out reports/histograms_$(corner).md &&) true
 
 .PHONY: paths paths-report pincap-study
 
@@ -59,9 +64,7 @@ reports: $(BIN)/isochron
 paths: $(BIN)/isochron
 	mkdir -p build/paths
 	status=0; \
-	$(BIN)/isochron paths -j $(JOBS) --corner $(REFERENCE) --lib lib/reference/$(REFERENCE).lib \
-		--json build/paths/$(REFERENCE).json || status=1; \
-	$(foreach corner,$(NEW),$(BIN)/isochron paths -j $(JOBS) --corner $(corner) --lib lib/$(corner).lib \
+	$(foreach corner,$(CORNERS),$(BIN)/isochron paths -j $(JOBS) --corner $(corner) --lib $(call library,$(corner)) \
 		--json build/paths/$(corner).json || status=1;) \
 	exit $$status
 
@@ -70,9 +73,9 @@ paths-report: $(BIN)/isochron
 
 # Every candidate pin capacitance definition timed on the paths; the winner must be the one in the code.
 pincap-study: $(BIN)/isochron
-	$(foreach corner,$(CORNERS),$(BIN)/isochron characterise --corner $(corner) --cells $(CELLS) -j $(JOBS) \
+	$(foreach corner,$(REFERENCE) ss_1p08V_150C,$(BIN)/isochron characterise --corner $(corner) --cells $(CELLS) -j $(JOBS) \
 		--out build/study/$(corner).lib --report build/study/$(corner).json --candidates build/study/$(corner) &&) true
-	$(BIN)/isochron pincap-study --corners-list $(CORNERS) --study build/study --out reports/pin_capacitance.md
+	$(BIN)/isochron pincap-study --corners-list $(REFERENCE) ss_1p08V_150C --study build/study --out reports/pin_capacitance.md
 
 bench: $(BIN)/isochron
 	$(BIN)/isochron bench --corners $(CORNERS) --cells $(CELLS) -j $(JOBS) --out reports/bench.md --before reports/bench_before.md

@@ -7,7 +7,8 @@ the wire-load flow) and from *Cases from a second review of the plan* (S1 to S3,
 is the trial of timed paths that started the pin capacitance repair, and T2 a weakness that we
 found while choosing the new definition. T3 to T6 came up when ``sg13g2_xnor2_1`` and
 ``sg13g2_a221oi_1`` joined the library and the timed paths, T7 to T10 with ``sg13g2_mux4_1``, and
-T11 to T14 with ``sg13g2_ebufn_2``.
+T11 to T14 with ``sg13g2_ebufn_2``, and T15 with the corners ss_1p14V_125C, ff_1p26V_m40C,
+ss_1p08V_125C and ff_1p32V_m40C.
 The table holds every finding with the failing case, its
 severity, the fix and the test or run that covers it. A finding whose part is not built yet says
 so, and that part has a row in ``signoff/pending``.
@@ -460,3 +461,23 @@ so, and that part has a row in ``signoff/pending``.
        the item's edge. Every item then met signoff's own ngspice figure within 0.48 of the 5 %
        or 2 ps bound. The probe script is not kept. ``tests/test_pending.py`` refuses an arcs row
        whose reason does not start with ``tool:``.
+   * - T15
+     - medium
+     - Six corners in CI did not fit 60 minutes on two cores. At two corners CI took 41.8 min,
+       of which the CI sample took 12.6 min and the timed paths 21.6 min. Paths ran with the cell
+       bench's time-step control (trtol 0.15, steps of at most 2 ps) and doubled a window that
+       was short, so a fanout-4 chain at tt cost 4 runs and 823 s of ngspice time. The cell runs
+       took steps of at most a 25th of the guessed output slew.
+     - Cheaper runs, with the sample kept whole. Path runs use trtol 1 and steps of at most
+       20 ps, and each first window comes from a first OpenSTA pass on the library. The window
+       only sets how long a run lasts, and a short window still doubles. Cell runs take steps
+       of at most a tenth of the guessed output slew.
+     - Measured at tt_1p20V_25C against the old settings. The fanout-4 chain's rise start read
+       5492.6 ps against 5486.6 ps (+0.11 %) in 118 s against 266 s. The load path read
+       11723.9 ps against 11714.9 ps (+0.08 %) in 29 s against 125 s, and the fanout-1 chain
+       2871.0 ps against 2867.4 ps (+0.13 %) in 18 s against 37 s. At ss_1p08V_150C the
+       fanout-4 fall start read 9076.5 ps against 9066.6 ps (+0.11 %) in 123 s against 433 s.
+       In the cell runs, the tables of ``sg13g2_xnor2_1`` and ``sg13g2_a221oi_1`` moved by
+       0.05 % at the median and by at most 0.55 % (a transition of ``sg13g2_xnor2_1``). That is
+       0.11 of the 5 % or 2 ps bound, and the two cells took 100 s against 149 s and 156 s
+       against 210 s. The probe scripts are not kept.

@@ -1,5 +1,6 @@
 """One corner's characterisation: driver edges, arc sweeps, checks and the Liberty file."""
 
+import functools
 import json
 import multiprocessing
 import os
@@ -53,6 +54,25 @@ def _start_worker(counter, kit_root, build, header, use_cache):
     _worker.update(kit=kit, bench=Bench(kit, folder, cache, measurement_digest(header)))
 
 
+def _counted(job):
+    """A worker's job that also reports the seconds spent inside ngspice's analyses during the call: a
+    result dict gets 'spice_seconds', a tuple one more element and any other result an attribute."""
+    @functools.wraps(job)
+    def counted(argument):
+        session = _worker["bench"].session
+        before = session.seconds
+        result = job(argument)
+        spent = session.seconds - before
+        if isinstance(result, dict):
+            return result | {"spice_seconds": spent}
+        if isinstance(result, tuple):
+            return (*result, spent)
+        result.spice_seconds = spent
+        return result
+    return counted
+
+
+@_counted
 def _driver_job(job):
     corner, direction, target = job
     bench, kit = _worker["bench"], _worker["kit"]
@@ -69,15 +89,18 @@ def _driver_job(job):
     return edge, 0, bench.runs - before, time.perf_counter() - clock
 
 
+@_counted
 def _probe_job(task):
     return cellrun.run_probe(_worker["bench"], _worker["kit"], task)
 
 
+@_counted
 def _row_job(job):
     task, slew_index, start = job
     return cellrun.run_row(_worker["bench"], _worker["kit"], task, slew_index, start)
 
 
+@_counted
 def _unseen_job(job):
     task, delays, slews = job
     return cellrun.run_unseen(_worker["bench"], _worker["kit"], task, delays, slews)
@@ -197,17 +220,24 @@ def sweep_arcs(pool, tasks, progress):
         owner = next((chosen for chosen, covered in shares.items() if index in covered), None)
         own_rows = list(rows.get(index, {}).values())
         if probe.error or owner is None:
-            results.append(cellrun.combine(task, probe, own_rows, None))
+            results.append(_spent(cellrun.combine(task, probe, own_rows, None), [probe, *own_rows]))
             continue
         failed = [row.error for row in rows[owner].values() if row.error]
         if failed:
-            result = cellrun.combine(task, probe, own_rows, None)
+            result = _spent(cellrun.combine(task, probe, own_rows, None), [probe, *own_rows])
             result.error = result.error or f"{task.label} shares the grid of {tasks[owner].label}: {failed[0]}"
             results.append(result)
             continue
         delays, slews = cellrun.full_tables(probes[owner], {number: row.points for number, row in rows[owner].items()})
-        results.append(cellrun.combine(task, probe, own_rows, unseen[index], delays, slews))
+        results.append(_spent(cellrun.combine(task, probe, own_rows, unseen[index], delays, slews),
+                              [probe, *own_rows, unseen[index]]))
     return results, merged
+
+
+def _spent(result, parts):
+    """The combined result of one side state and input edge, with its parts' ngspice seconds summed."""
+    result.spice_seconds = sum(part.spice_seconds for part in parts)
+    return result
 
 
 @dataclass
@@ -224,6 +254,7 @@ class PinTask:
     header: object
 
 
+@_counted
 def _sweep_job(job):
     corner, condition, direction, edges, header = job
     bench, kit = _worker["bench"], _worker["kit"]
@@ -237,6 +268,7 @@ def _sweep_job(job):
             "seconds": time.perf_counter() - clock}
 
 
+@_counted
 def _pin_job(task):
     bench, kit = _worker["bench"], _worker["kit"]
     clock = time.perf_counter()
@@ -248,6 +280,7 @@ def _pin_job(task):
     return {"found": found, "runs": runs, "hits": hits, "seconds": time.perf_counter() - clock}
 
 
+@_counted
 def _bench_job(job):
     corner, condition, direction, value, edges, header = job
     bench, kit = _worker["bench"], _worker["kit"]
@@ -272,6 +305,7 @@ class OutputTask:
     edges: dict
 
 
+@_counted
 def _output_job(task):
     bench, kit = _worker["bench"], _worker["kit"]
     clock, before = time.perf_counter(), bench.runs
@@ -299,6 +333,7 @@ class DisableTask:
     header: object
 
 
+@_counted
 def _disable_job(task):
     bench, kit = _worker["bench"], _worker["kit"]
     clock, before = time.perf_counter(), bench.runs
@@ -393,6 +428,7 @@ class CellOutcome:
     runs: int = 0
     hits: int = 0
     seconds: float = 0.0
+    spice_seconds: float = 0.0
     pins: dict = None
     bench: list = field(default_factory=list)
     groups: list = field(default_factory=list)
@@ -682,12 +718,13 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
         found = pool.map(_driver_job, wanted, chunksize=1)
         edges = {direction: {} for direction in EDGES}
         driver_runs = driver_hits = 0
-        driver_seconds = 0.0
-        for (_, direction, target), (edge, hits, runs, seconds) in zip(wanted, found):
+        driver_seconds = driver_spice = 0.0
+        for (_, direction, target), (edge, hits, runs, seconds, spent) in zip(wanted, found):
             edges[direction][target] = edge
             driver_runs += runs
             driver_hits += hits
             driver_seconds += seconds
+            driver_spice += spent
         driver_edges = {direction: {slew: edges[direction][slew] for slew in slews} for direction in EDGES}
 
         # capacitor sweeps, shared by every pin
@@ -704,6 +741,7 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
             sweep_runs += result["runs"]
             sweep_hits += result["hits"]
             driver_seconds += result["seconds"]
+            driver_spice += result["spice_seconds"]
 
         # real pins and arc sweeps
         sides = {name: pin_sides(kit, name) for name in cells}
@@ -737,11 +775,14 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
                          if task.cell == name]
             outcome = CellOutcome(name, runs=sum(r.runs for r in mine) + sum(r["runs"] for _, r in pin_mine),
                                   hits=sum(r.hits for r in mine) + sum(r["hits"] for _, r in pin_mine),
-                                  seconds=sum(r.seconds for r in mine) + sum(r["seconds"] for _, r in pin_mine))
+                                  seconds=sum(r.seconds for r in mine) + sum(r["seconds"] for _, r in pin_mine),
+                                  spice_seconds=sum(r.spice_seconds for r in mine)
+                                  + sum(r["spice_seconds"] for _, r in pin_mine))
             for result in side_jobs:
                 outcome.runs += result["runs"]
                 outcome.hits += result["hits"]
                 outcome.seconds += result["seconds"]
+                outcome.spice_seconds += result["spice_seconds"]
             errors = [result.error for result in mine if result.error]
             errors += [result["error"] for _, result in pin_mine if "error" in result]
             errors += [result["error"] for result in side_jobs if "error" in result]
@@ -791,6 +832,7 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
             outcome.runs += result["runs"]
             outcome.hits += result.get("hits", 0)
             outcome.seconds += result["seconds"]
+            outcome.spice_seconds += result["spice_seconds"]
             if "error" in result:
                 outcome.error = outcome.error or f"second bench: {result['error']}"
                 continue
@@ -821,7 +863,7 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
         "command": f"isochron characterise --corner {corner.name} --cells {' '.join(cells)} -j {jobs} --out {out}",
         "commit": commit(),
         "driver": {"runs": driver_runs, "cache_hits": driver_hits, "edges": len(wanted),
-                   "worker_seconds": round(driver_seconds, 2),
+                   "worker_seconds": round(driver_seconds, 2), "spice_seconds": round(driver_spice, 2),
                    "slews": {direction: {f"{target:.6e}": {"ck": edge.ck, "slew": edge.slew, "knots": len(edge.spline.knots)}
                                          for target, edge in edges[direction].items()} for direction in EDGES}},
         "capacitance": {"definition": chosen.label, "sweep_runs": sweep_runs, "sweep_cache_hits": sweep_hits,
@@ -832,6 +874,7 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
         "pulls": {"enable": pull.ENABLE_PULL, "disable": pull.DISABLE_PULL, "disable_doubled": 2 * pull.DISABLE_PULL},
         "cells": [{"name": outcome.name, "written": outcome.error is None, "error": outcome.error,
                    "runs": outcome.runs, "cache_hits": outcome.hits, "worker_seconds": round(outcome.seconds, 2),
+                   "spice_seconds": round(outcome.spice_seconds, 2),
                    "checks": outcome.checks, "pins": _pins_summary(outcome.pins, conditions),
                    "bench": outcome.bench, "groups": outcome.groups, "outputs": outcome.outputs,
                    "disable_check": outcome.disable_check, "pull_check": outcome.pull_check}

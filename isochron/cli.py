@@ -165,7 +165,7 @@ def main(argv=None):
     histogram.add_argument("--csv", required=True, help="signoff's reference CSV of the corner")
     histogram.add_argument("--signoff", required=True, help="signoff's report.json")
     histogram.add_argument("--lib", required=True, help="our Liberty file of the corner")
-    histogram.add_argument("--out", default="reports/histograms.md")
+    histogram.add_argument("--out", required=True, help="markdown to write, reports/histograms_CORNER.md by make reports")
 
     arguments = parser.parse_args(argv)
     try:

@@ -16,9 +16,13 @@ def kit():
 
 def test_repo_corners_load(kit):
     corners = load_corners(REPO / "corners.toml", kit)
-    assert list(corners) == ["tt_1p20V_25C", "ss_1p08V_150C", "ss_1p14V_125C", "ff_1p26V_m40C"]
+    assert list(corners) == ["tt_1p20V_25C", "ss_1p08V_150C", "ss_1p14V_125C", "ff_1p26V_m40C", "ss_1p08V_125C",
+                             "ff_1p32V_m40C"]
     assert {name: c.extrapolated for name, c in corners.items()} == {
-        "tt_1p20V_25C": False, "ss_1p08V_150C": True, "ss_1p14V_125C": False, "ff_1p26V_m40C": False}
+        "tt_1p20V_25C": False, "ss_1p08V_150C": True, "ss_1p14V_125C": False, "ff_1p26V_m40C": False,
+        "ss_1p08V_125C": False, "ff_1p32V_m40C": False}
+    assert [name for name, c in corners.items() if c.role == "reference"] == [
+        "tt_1p20V_25C", "ss_1p08V_125C", "ff_1p32V_m40C"]
 
 
 def test_shipped_combinations_read_from_headers(kit):

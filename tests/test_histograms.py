@@ -98,6 +98,7 @@ def test_empty_classes_are_reported(tmp_path, capsys):
     assert main(["histograms", "--corner", CORNER, "--csv", "tests/cases/histogram_inv.csv", "--signoff", SIGNOFF,
                  "--lib", LIB, "--out", str(out)]) == 0
     text = out.read_text()
+    assert text.startswith(f"# Table error by timing group class at {CORNER}\n")
     assert "| kit tables | 2 | +0.50 % | 1 | +2.00 % | 1 | -1.00 % |" in text
     assert "| ngspice | 2 | -1.00 % | 1 | +3.00 % | 1 | -5.00 % |" in text
     for title in ("When, one sense", "When, non-unate pin", "Default"):

@@ -241,9 +241,40 @@ def test_edge_that_does_not_cross_names_path_and_corner(setting, tmp_path, monke
     kit, corner, header, found, paths = setting
     bench = Bench(kit, tmp_path, None, "test")
     monkeypatch.setattr(simulate, "WINDOW_DOUBLINGS", 1)
-    monkeypatch.setattr(simulate, "first_window", lambda path: 20e-12)
+    monkeypatch.setattr(simulate, "first_window", lambda path, arrival=None: 20e-12)
     with pytest.raises(PathError, match=r"path fanout1 at tt_1p20V_25C, rise start: .*has not completed .* after 1 doublings"):
         simulate.run_path(bench, kit, corner, header, paths[0], found.name)
+
+
+def test_first_window_follows_the_opensta_arrival_and_else_the_path_size():
+    path = build_paths(library_arcs(LINEAR))[0]
+    assert simulate.first_window(path, 3e-9) == pytest.approx(200e-12 + 1.3 * 3e-9, rel=1e-12)
+    assert simulate.first_window(path) == pytest.approx(200e-12 + 100e-12 * len(path.stages), rel=1e-12)
+
+
+@pytest.mark.parametrize("arrival", [0.0, -1e-12, float("nan"), float("inf")])
+def test_window_from_an_arrival_that_is_not_a_positive_time_fails(arrival):
+    path = build_paths(library_arcs(LINEAR))[0]
+    with pytest.raises(PathError, match="path fanout1: an arrival of .* gives no window"):
+        simulate.first_window(path, arrival)
+
+
+@pytest.mark.parametrize("rise_last", [True, False])
+def test_window_arrival_is_the_latest_last_stage_arrival(monkeypatch, rise_last):
+    from isochron.paths import gate
+    late, early = [0.0, 1e-9, 3e-9], [0.0, 2e-9, 2.5e-9]
+    given = {}
+
+    def stand_in_sta(library, spice, build):
+        given.update({path.name: spice.results[path.name].input_slew for path in spice.paths})
+        rise, fall = (late, early) if rise_last else (early, late)
+        return sta.StaTiming(spice.corner, library, {path.name: sta.StaPath(
+            path.name, {("max", "rise"): rise, ("max", "fall"): fall, ("min", "rise"): [0.0, 0.5e-9, 1e-9]})
+            for path in spice.paths})
+    monkeypatch.setattr(gate, "sta_timing", stand_in_sta)
+    found = gate.window_arrivals(CORNER, LINEAR)
+    assert found == {name: 3e-9 for name in given}
+    assert all(slews == {start: gate.WINDOW_SLEW for start in slews} for slews in given.values())
 
 
 def _direct_slew(times, volts, vdd, begin, end):

@@ -1,4 +1,5 @@
 import io
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -150,13 +151,19 @@ class InlinePool:
 
 
 def fake_jobs(monkeypatch, scales, failing_row=None):
+    """Stand-in jobs. Each adds its own share of ngspice time: a probe 1 s, a row 0.25 s and the
+    unseen points 0.125 s."""
+    session = SimpleNamespace(seconds=0.0)
+
     def run_probe(bench, kit, found_task):
+        session.seconds += 1.0
         result = probe(found_task, scale=scales[found_task.side])
         result.runs = len(SLEWS) + len(LOADS) - 1
         result.charge = 1e-15
         return result
 
     def run_row(bench, kit, found_task, slew_index, start):
+        session.seconds += 0.25
         result = RowResult(found_task, slew_index, runs=len(LOADS) - 1)
         if failing_row == (found_task.side, slew_index):
             result.error = "no convergence"
@@ -166,6 +173,7 @@ def fake_jobs(monkeypatch, scales, failing_row=None):
         return result
 
     def run_unseen(bench, kit, found_task, delays, slews):
+        session.seconds += 0.125
         result = cellrun.ArcResult(found_task, runs=1)
         result.unseen = [(5e-11, 5e-15, 1.0, 1.0)]
         return result
@@ -173,14 +181,15 @@ def fake_jobs(monkeypatch, scales, failing_row=None):
     monkeypatch.setattr(cellrun, "run_probe", run_probe)
     monkeypatch.setattr(cellrun, "run_row", run_row)
     monkeypatch.setattr(cellrun, "run_unseen", run_unseen)
-    monkeypatch.setitem(characterise._worker, "bench", None)
+    monkeypatch.setitem(characterise._worker, "bench", SimpleNamespace(session=session))
     monkeypatch.setitem(characterise._worker, "kit", None)
+    return session
 
 
 def test_states_that_agree_at_the_probes_share_one_grid(monkeypatch):
     sides = FOUR
     scales = {sides[0]: 1.0, sides[1]: 1.004, sides[2]: 1.5, sides[3]: 2.0}
-    fake_jobs(monkeypatch, scales)
+    session = fake_jobs(monkeypatch, scales)
     tasks = [task(side, edge) for side in sides for edge in ("rise", "fall")]
     pool = InlinePool()
 
@@ -195,6 +204,11 @@ def test_states_that_agree_at_the_probes_share_one_grid(monkeypatch):
     assert results[0].delay[2][2] == pytest.approx(1.004 * (100 * PS + SLEWS[2] + LOADS[2] * 1e3))
     assert results[4].delay[2][2] == pytest.approx(1.5 * (100 * PS + SLEWS[2] + LOADS[2] * 1e3))
     assert [result.unseen for result in results] == [[(5e-11, 5e-15, 1.0, 1.0)]] * 8
+    # Every job's ngspice time lands in one result: 8 probes, 12 rows and 8 unseen sets. A state that
+    # runs its group's grid carries its two rows, and a state that shares it carries none.
+    assert session.seconds == 8 * 1.0 + 12 * 0.25 + 8 * 0.125
+    assert sum(result.spice_seconds for result in results) == session.seconds
+    assert sorted({result.spice_seconds for result in results}) == [1.125, 1.625]
 
 
 def test_a_failed_row_fails_every_state_that_shares_the_grid(monkeypatch):

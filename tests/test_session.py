@@ -47,3 +47,20 @@ def test_missing_vector_raises(session, tmp_path):
     session.transient(1e-12, 50e-12, 1e-12, [])
     with pytest.raises(SpiceError, match="no vector nosuch"):
         session.vector("nosuch")
+
+
+def test_analysis_seconds_grow_by_no_more_than_the_call_took(session, tmp_path):
+    import time
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC_DECK)
+    session.load(deck)
+    before = session.seconds
+    clock = time.perf_counter()
+    session.transient(0.1e-12, 1e-9, 0.1e-12, ["out"])
+    took = time.perf_counter() - clock
+    assert 0 < session.seconds - before <= took
+    # a failed analysis still counts the time it spent
+    before = session.seconds
+    with pytest.raises(SpiceError):
+        session.dc("dc vnosuch 0 1 0.1", [])
+    assert session.seconds >= before

@@ -17,7 +17,10 @@ START = 20e-12
 WINDOW_DOUBLINGS = 4
 FIRST_WINDOW = 200e-12
 MARGIN_SLEWS = 3
-STEPS_PER_SLEW = 25
+# Steps of at most a tenth of the guessed output slew. Against a 25th, the tables of sg13g2_xnor2_1
+# and sg13g2_a221oi_1 at tt_1p20V_25C move by 0.05 % at the median and 0.55 % at most (a transition),
+# a ninth of the 5 % or 2 ps bound, for a quarter to a third less time (design review T15).
+STEPS_PER_SLEW = 10
 SMALLEST_STEP = 0.2e-12
 FIRST_SLEW_GUESS = 10e-12
 

@@ -6,12 +6,15 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..reports import commit
-from .netlist import PathError
-from .simulate import spice_timing
+from .netlist import PathError, build_paths, library_arcs
+from .simulate import SpicePath, SpiceTiming, spice_timing
 from .sta import analyses, sta_timing
 
 # Worst path-delay error of a corner, STA against ngspice, relative to ngspice
 PATH_DELAY_BOUND = 0.10
+# Input slew of OpenSTA's first pass, which only sets the ngspice windows: about what the path
+# input's sg13g2_buf_2 gives
+WINDOW_SLEW = 20e-12
 
 
 @dataclass(frozen=True)
@@ -92,12 +95,27 @@ def summary(spice, sta, bound=PATH_DELAY_BOUND):
             "passed": passed, "spice_seconds": spice.seconds, "sta_seconds": sta.seconds}
 
 
+def window_arrivals(corner_name, library, build="build"):
+    """{path name: OpenSTA's latest arrival at its last measured stage}, from a first pass with
+    WINDOW_SLEW at the path input. It sets each ngspice run's first window and nothing else."""
+    found = library_arcs(library)
+    paths = build_paths(found)
+    stand_in = SpiceTiming(corner_name, 0.0, found.name, paths, skipped=found.skipped)
+    for path in paths:
+        stand_in.results[path.name] = SpicePath(path.name, {start: WINDOW_SLEW for start in path.starts}, {}, {},
+                                                0.0, 0, 0.0)
+    timed = sta_timing(library, stand_in, Path(build) / "window")
+    return {name: max(arrivals[-1] for arrivals in result.arrivals.values())
+            for name, result in timed.results.items()}
+
+
 def time_paths(corner_name, library, build="build", corners_file="corners.toml", kit_root=None, jobs=1):
     """ngspice and OpenSTA on the paths of one corner and library, judged against the bound."""
     clock = time.perf_counter()
     if not Path(library).is_file():
         raise PathError(f"{library}: no such Liberty file")
-    spice = spice_timing(corner_name, library, build, corners_file, kit_root, jobs)
+    arrivals = window_arrivals(corner_name, library, build)
+    spice = spice_timing(corner_name, library, build, corners_file, kit_root, jobs, arrivals)
     sta = sta_timing(library, spice, build)
     result = summary(spice, sta)
     result["seconds"] = time.perf_counter() - clock

@@ -1,5 +1,6 @@
 """ngspice runs of the timed paths on the kit's transistor netlists."""
 
+import math
 import multiprocessing
 import re
 import time
@@ -13,21 +14,25 @@ from ..corners import load_corners
 from ..kit import find_kit
 from ..liberty.header import read_header
 from ..spice.bench import Bench, pwl_command
-from ..spice.decks import OPTIONS
 from ..spice.pull import ENABLE_PULL, SWITCH_MODEL, pull_lines
 from ..spice.session import SpiceError
 from .netlist import PathError, build_paths, library_arcs, spice_instances, spice_loads
 
 START = 50e-12
 RAMP = 50e-12
-# A 2 ps step keeps every stage delay within 0.1 % of a 0.25 ps run at tt.
-TIME_STEP = 2e-12
+# A whole path is one circuit of up to 180 cells, so its runs take a looser time-step control than
+# a cell bench. With trtol 1 and steps of at most 20 ps, the paths at tt_1p20V_25C arrive within
+# 0.13 % of trtol 0.15 and 2 ps steps, in a half to a quarter of the time (design review T15).
+OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=1"
+TIME_STEP = 20e-12
 WINDOW_DOUBLINGS = 3
 
-# First guess of the time that one edge needs to cross a path
+# First guess of the time that one edge needs to cross a path, when OpenSTA gives none
 WINDOW_BASE = 200e-12
 WINDOW_PER_STAGE = 100e-12
 WINDOW_PER_FARAD = 10e-12 / 1e-15
+# A window from OpenSTA's arrival at the last measured stage: this share more, and the base on top
+WINDOW_MARGIN = 1.3
 
 
 @dataclass
@@ -102,7 +107,14 @@ def _measure(vectors, path, corner, header, start):
     return [middle - middles[0] for middle in middles], widths
 
 
-def first_window(path):
+def first_window(path, arrival=None):
+    """The first run's window: from OpenSTA's latest arrival at the path's last measured stage where
+    it is given, else from the path's size. A window that is short doubles, so the guess moves only
+    the run time, never the delays."""
+    if arrival is not None:
+        if not (math.isfinite(arrival) and arrival > 0):
+            raise PathError(f"path {path.name}: an arrival of {arrival!r} s gives no window")
+        return WINDOW_BASE + WINDOW_MARGIN * arrival
     return WINDOW_BASE + WINDOW_PER_STAGE * len(path.stages) + WINDOW_PER_FARAD * sum(path.loads)
 
 
@@ -116,9 +128,9 @@ def spice_pulls(path, vdd):
     return "\n".join([SWITCH_MODEL, *lines]) if lines else ""
 
 
-def run_path(bench, kit, corner, header, path, library, starts=None):
-    """One run a start edge, every start of the path unless told. The window doubles until every stage
-    completes its edge."""
+def run_path(bench, kit, corner, header, path, library, starts=None, arrival=None):
+    """One run a start edge, every start of the path unless told. The first window follows `arrival`
+    (see first_window) and doubles until every stage completes its edge."""
     clock = time.perf_counter()
     where = _where(path, corner)
     starts = path.starts if starts is None else tuple(starts)
@@ -141,7 +153,7 @@ def run_path(bench, kit, corner, header, path, library, starts=None):
     arrivals, slews, windows = {}, {}, []
     runs = 0
     for start in starts:
-        window = first_window(path)
+        window = first_window(path, arrival)
         low, high = (0.0, corner.vdd) if start == "rise" else (corner.vdd, 0.0)
         for _ in range(WINDOW_DOUBLINGS + 1):
             stop = START + window
@@ -175,11 +187,11 @@ def _setting(corner_name, library, corners_file, kit_root):
 
 
 def _path_job(job):
-    corner_name, library, folder, corners_file, kit_root, index, start = job
+    corner_name, library, folder, corners_file, kit_root, index, start, arrival = job
     kit, corner, header, found, paths = _setting(corner_name, library, corners_file, kit_root)
     bench = Bench(kit, folder, None, "paths")
     try:
-        return run_path(bench, kit, corner, header, paths[index], found.name, (start,)), bench.version
+        return run_path(bench, kit, corner, header, paths[index], found.name, (start,), arrival), bench.version
     except PathError as error:
         return str(error), bench.version
 
@@ -196,16 +208,19 @@ def _joined(parts):
     return first
 
 
-def spice_timing(corner_name, library, build="build", corners_file="corners.toml", kit_root=None, jobs=1):
+def spice_timing(corner_name, library, build="build", corners_file="corners.toml", kit_root=None, jobs=1,
+                 arrivals=None):
     """One ngspice run a path and start edge at one corner, spread over jobs workers.
-    The paths come from the library's cells and arcs, the delays do not."""
+    The paths come from the library's cells and arcs, the delays do not. `arrivals`, {path name:
+    seconds}, only sets each path's first window."""
+    arrivals = arrivals or {}
     clock = time.perf_counter()
     kit, corner, header, found, paths = _setting(corner_name, library, corners_file, kit_root)
     folder = Path(build) / "run" / "paths" / corner.name
     # The fanout-4 chain runs longest, then the load path, so they go first.
     order = sorted(range(len(paths)), key=lambda index: (-paths[index].fanout, -sum(paths[index].loads)))
     wanted = [(corner_name, str(library), str(folder / f"{paths[index].name}_{start}"), corners_file, kit_root, index,
-               start) for index in order for start in paths[index].starts]
+               start, arrivals.get(paths[index].name)) for index in order for start in paths[index].starts]
     if jobs > 1:
         context = multiprocessing.get_context("spawn")
         with context.Pool(min(jobs, len(wanted))) as pool:

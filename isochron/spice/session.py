@@ -3,6 +3,7 @@
 import ctypes
 import ctypes.util
 import os
+import time
 from pathlib import Path
 
 import numpy as np
@@ -71,6 +72,8 @@ class Session:
         self.lib.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None, None, None)
         self.osdi = []
         self.circuit = None
+        # Time spent inside tran and dc analyses, summed over the process's life
+        self.seconds = 0.0
         self._ready = True
         self.command("set num_threads=1")
         for path in osdi:
@@ -104,6 +107,13 @@ class Session:
             raise SpiceError(f"ngspice failed on '{text[:80]}': " + " | ".join(line.removeprefix("stderr ").strip() for line in bad[:6]))
         return said
 
+    def _timed(self, line):
+        clock = time.perf_counter()
+        try:
+            return self.checked(line)
+        finally:
+            self.seconds += time.perf_counter() - clock
+
     def load_osdi(self, path):
         path = str(Path(path).resolve())
         if path not in self.osdi:
@@ -132,7 +142,7 @@ class Session:
         """One tran; returns {name: array} with 'time' first. Old plots are dropped to hold memory flat."""
         self.command("destroy all")
         line = f"tran {step:.6g} {stop:.6g} 0 {tmax:.6g}"
-        self.checked(line)
+        self._timed(line)
         found = {"time": self.vector("time")}
         stop = float(line.split()[2])
         if found["time"][-1] < stop * (1 - 1e-6):
@@ -147,7 +157,7 @@ class Session:
     def dc(self, line, names):
         """One DC sweep; returns {name: array} with the swept value as 'sweep'."""
         self.command("destroy all")
-        self.checked(line)
+        self._timed(line)
         found = {"sweep": self.vector("v-sweep")}
         for name in names:
             found[name] = self.vector(name)

@@ -30,17 +30,26 @@ Single steps:
 | `isochron report --corner NAME ...` | `reports/NAME.md` from a characterisation summary and signoff's report |
 | `isochron paths --corner NAME --lib FILE [-j N]` | times whole paths in OpenSTA and ngspice and fails past 10 % |
 | `isochron paths-report --json ...` | `reports/paths.md` from the results of `isochron paths` |
-| `isochron histograms --corner NAME ...` | `reports/histograms.md`, table errors per arc class against the kit and signoff's ngspice runs |
+| `isochron histograms --corner NAME ... --out FILE` | `reports/histograms_NAME.md` at each reference corner, table errors per arc class against the kit and signoff's ngspice runs |
 | `isochron pending signoff/pending` | prints the open items and refuses an accuracy gate among them |
-| `make bench` | counts and times the runs, worker time and worker use per corner and cell (`reports/bench.md`, with the earlier `reports/bench_before.md` beside it) |
+| `make bench` | counts and times the runs, worker time and ngspice time per corner and cell at every corner (`reports/bench.md`, with the earlier `reports/bench_before.md` beside it) |
 | `make pincap-study` | times every candidate pin capacitance definition on the paths (`reports/pin_capacitance.md`) |
 
 ## What is built
 
 | corner | MOS | VDD (V) | T (C) | role | library |
 |---|---|---|---|---|---|
-| tt_1p20V_25C | mos_tt | 1.20 | 25 | reference, judged against the kit | `lib/reference/tt_1p20V_25C.lib` |
+| tt_1p20V_25C | mos_tt | 1.20 | 25 | reference, judged against the kit's typical tables; gives the driver edge | `lib/reference/tt_1p20V_25C.lib` |
+| ss_1p08V_125C | mos_ss | 1.08 | 125 | reference, judged against the kit's slow tables | `lib/reference/ss_1p08V_125C.lib` |
+| ff_1p32V_m40C | mos_ff | 1.32 | -40 | reference, judged against the kit's fast tables | `lib/reference/ff_1p32V_m40C.lib` |
 | ss_1p08V_150C | mos_ss | 1.08 | 150 | new, extrapolated | `lib/ss_1p08V_150C.lib` |
+| ss_1p14V_125C | mos_ss | 1.14 | 125 | new, hot slow | `lib/ss_1p14V_125C.lib` |
+| ff_1p26V_m40C | mos_ff | 1.26 | -40 | new, cold fast | `lib/ff_1p26V_m40C.lib` |
+
+The reference corners are never deliverables: they measure our method against the kit's own
+tables. CI rebuilds the sample (`sg13g2_nand2b_1`, `sg13g2_xnor2_1`, `sg13g2_a221oi_1`,
+`sg13g2_ebufn_2`) at tt_1p20V_25C and at the three new corners and compares it with `lib/sample/`;
+signoff judges the committed libraries of every corner, and the timed paths run at every corner.
 
 The cells are `sg13g2_inv_1`, `sg13g2_nand2b_1`, `sg13g2_xnor2_1`, `sg13g2_a221oi_1`,
 `sg13g2_mux4_1`, `sg13g2_buf_8` and `sg13g2_ebufn_2`, with 10 x 10 NLDM tables of delay and slew and
