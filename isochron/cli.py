@@ -194,7 +194,7 @@ def main(argv=None):
                 table = Path(arguments.signoff).parent / "models" / f"reference.{corner.name}.csv"
                 kit_classes = kit_errors(table, library_classes(summary["library"]))
             reports.write(arguments.out, reports.corner_report(summary, figures, summary.get("command", "isochron characterise"),
-                                                               kit_classes))
+                                                               kit_classes, corner.role))
         elif arguments.command == "pending":
             rows, problems = reports.pending_rows(arguments.path)
             try:

@@ -100,3 +100,15 @@ def test_each_index_pair_gets_its_own_template(tmp_path):
     assert tables == {"sg13g2_inv_1": "delay_template_3x3", "sg13g2_inv_wide": "delay_template_3x3_2"}
     second = group.get_group("lu_table_template", "delay_template_3x3_2")
     assert second.get_array("index_2")[0] == pytest.approx([0.001, 0.1, 2.4])
+
+
+def test_table_values_keep_four_significant_digits_and_round_by_at_most_half_a_unit():
+    import re
+    values = [[1.23456789e-11, 9.87654e-10], [2.5e-12, 1.99995e-9]]
+    text = "\n".join(writer._table("cell_rise", "delay_template_2x2", values, 0))
+    assert '"0.01235, 0.9877"' in text
+    assert '"0.0025, 2"' in text
+    written = [float(number) for row in re.findall(r'"([^"]*)"', text) for number in row.split(", ")]
+    assert len(written) == 4
+    for value, back in zip([value for row in values for value in row], written):
+        assert abs(back * 1e-9 - value) <= 0.0005 * value

@@ -56,10 +56,15 @@ def _index(values, scale):
     return ", ".join(number(value / scale) for value in values)
 
 
+# Table values keep four significant digits: a rounding of at most 0.05 %, a hundredth of the
+# 5 % bound, which keeps every corner's library under 300 kB.
+TABLE_DIGITS = 4
+
+
 def _table(name, template, values, indent):
     """A table whose index is its template's, so the index is written once a library."""
     pad = " " * indent
-    rows = [f'{pad}    "{", ".join(number(value / 1e-9) for value in row)}"' for row in values]
+    rows = [f'{pad}    "{", ".join(number(value / 1e-9, TABLE_DIGITS) for value in row)}"' for row in values]
     return [f"{pad}{name} ({template}) {{",
             f"{pad}  values ( \\",
             ", \\\n".join(rows) + " \\",
