@@ -7,8 +7,8 @@ the wire-load flow) and from *Cases from a second review of the plan* (S1 to S3,
 is the trial of timed paths that started the pin capacitance repair, and T2 a weakness that we
 found while choosing the new definition. T3 to T6 came up when ``sg13g2_xnor2_1`` and
 ``sg13g2_a221oi_1`` joined the library and the timed paths, T7 to T10 with ``sg13g2_mux4_1``, and
-T11 to T14 with ``sg13g2_ebufn_2``, and T15 with the corners ss_1p14V_125C, ff_1p26V_m40C,
-ss_1p08V_125C and ff_1p32V_m40C.
+T11 to T14 with ``sg13g2_ebufn_2``, and T15 and T16 with the corners ss_1p14V_125C,
+ff_1p26V_m40C, ss_1p08V_125C and ff_1p32V_m40C.
 The table holds every finding with the failing case, its
 severity, the fix and the test or run that covers it. A finding whose part is not built yet says
 so, and that part has a row in ``signoff/pending``.
@@ -481,3 +481,21 @@ so, and that part has a row in ``signoff/pending``.
        0.05 % at the median and by at most 0.55 % (a transition of ``sg13g2_xnor2_1``). That is
        0.11 of the 5 % or 2 ps bound, and the two cells took 100 s against 149 s and 156 s
        against 210 s. The probe scripts are not kept.
+   * - T16
+     - medium
+     - At the kit's fast corner (ff_1p32V_m40C) the ``three_state_enable`` cell_rise table of
+       ``sg13g2_ebufn_2`` (TE_B to Z with A high) misses its unseen point at 1108 ps and
+       9.93 fF by -19.74 %: 21.30 ps against 26.54 ps in ngspice. With a slow TE_B the
+       output's pull-up turns on early in the edge, so the delay falls steeply with the slew,
+       and bilinear lookup between the slew points 843 ps and 1454 ps misses it. signoff's
+       enable items show the same region: read at its load plus the declared Z capacitance
+       (T14), one item at ss_1p14V_125C (1454 ps) and two at ff_1p26V_m40C (666 ps) lie 1.45,
+       1.23 and 1.22 of the bound from its ngspice figures, while every other such item at the
+       five corners that have the cell lies within 0.93.
+     - Not built. The enable groups need more slew points above about 500 ps, in a slew index
+       of their own, which the writer's per-table templates allow but the characteriser's
+       one slew index a corner does not yet.
+     - ``sg13g2_ebufn_2`` is left out of the ff_1p32V_m40C library and stands in
+       ``signoff/pending`` as ``sg13g2:liberty:sg13g2_ebufn_2/ff_1p32V_m40C/present``, so that
+       corner has no enable path. The probe of signoff's items that gave the other figures
+       is not kept; the ``tool:`` rows of T14 give them.

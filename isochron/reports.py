@@ -111,6 +111,11 @@ def corner_report(summary, figures, command, kit_classes=None, role=None):
         lines.append(f"| {cell['name']} | {cell['runs']} | {cell['cache_hits']} | {cell.get('worker_seconds', 0):.1f} | "
                      f"{'yes' if cell['written'] else 'no'} |")
     lines += ["", f"Wall time of the whole corner was {summary['seconds']:g} s.", ""]
+    runs = summary["driver"]["runs"] + (sweep["sweep_runs"] if sweep else 0) + sum(cell["runs"] for cell in summary["cells"])
+    if runs == 0:
+        lines += ["Every point of this run came from the result cache, so these times are those of reading it. The "
+                  "run that filled the cache spent the ngspice runs, and `reports/bench.md` gives them where `make "
+                  "bench` filled it.", ""]
     if "library_bytes" in summary:
         count = sum(1 for cell in summary["cells"] for group in cell.get("groups", []) if group["written"])
         lines += [f"The library holds {count} timing groups in {summary['library_bytes'] / 1000:.1f} kB "
@@ -207,8 +212,8 @@ def unseen_section(summary):
                          f"{worst['slew'] * 1e9:.4g} | {worst['load'] * 1e12:.4g} | {worst['table_value'] * 1e12:.2f} | "
                          f"{worst['direct'] * 1e12:.2f} |")
     if written:
-        name, worst = max(written, key=lambda found: found[1]["ratio"])
-        lines += ["", f"The worst unseen point of the written library is {name} {worst['table']} at "
+        _, worst = max(written, key=lambda found: found[1]["ratio"])
+        lines += ["", f"The worst unseen point of the written library is {worst['table']} at "
                   f"{worst['error_pct']:+.2f} %, {worst['ratio']:.2f} of the bound."]
     if left:
         lines += ["", "These default groups miss and are left out of the library. Their cells keep the `when` groups, "
