@@ -346,8 +346,11 @@ so, and that part has a row in ``signoff/pending``.
        shapes, each scaled to its own 20 to 80 % time, and read -0.56 %. Any new shape must be
        checked on every row of both edges before it replaces the falling shape in
        ``signoff/waveform.toml``.
-     - The miss stands in ``signoff/pending`` as ``isochron:stimulus:ss_1p08V_150C``.
-       ``isochron stimulus`` fails when a corner misses and is not listed, or is listed and no
+     - The miss stands in ``signoff/pending`` as ``isochron:stimulus:ss_1p08V_150C``. At the
+       four corners added later the same shape misses too: ``sg13g2_a221oi_1`` A1 rising reads
+       -1.19 % at ss_1p14V_125C and -1.32 % at ss_1p08V_125C, and ``sg13g2_buf_8`` A rising
+       reads +1.24 % at ff_1p26V_m40C and +1.40 % at ff_1p32V_m40C. Each stands in the list
+       under its corner. ``isochron stimulus`` fails when a corner misses and is not listed, or is listed and no
        longer misses (``tests/test_stimulus_bounds.py``). The rows are in ``reports/stimulus.md``.
    * - T7
      - high
@@ -480,7 +483,11 @@ so, and that part has a row in ``signoff/pending``.
        In the cell runs, the tables of ``sg13g2_xnor2_1`` and ``sg13g2_a221oi_1`` moved by
        0.05 % at the median and by at most 0.55 % (a transition of ``sg13g2_xnor2_1``). That is
        0.11 of the 5 % or 2 ps bound, and the two cells took 100 s against 149 s and 156 s
-       against 210 s. The probe scripts are not kept.
+       against 210 s. The probe scripts are not kept. ``.ci/run`` on a clean clone of commit
+       90716e7 on cores 0 and 1 (``taskset -c 0,1``), with the sample at four corners and
+       signoff and the paths at six, took 43.8 minutes: 3.5 for the unit tests, 21.2 for the
+       sample (308 s to 335 s a corner), 8.8 for signoff and 13.6 for the paths (115 s to
+       148 s a corner), while other runs used cores 2 to 7 (``reports/bench.md``).
    * - T16
      - medium
      - At the kit's fast corner (ff_1p32V_m40C) the ``three_state_enable`` cell_rise table of
