@@ -31,12 +31,25 @@ from .stimulus.driver import Edge, find_edge
 EDGES = ("rise", "fall")
 # Load index past the standard 300 fF, for cells that drive long wires
 LAST_LOAD = {"sg13g2_buf_8": 2.4e-12}
+# Cells whose slew index gains the geometric midpoints of its last intervals. The enable delay of
+# sg13g2_ebufn_2 falls steeply with a slow TE_B, and between the standard points 843 ps and 1454 ps
+# it missed an unseen point by -19.74 % at ff_1p32V_m40C (design review T16).
+DENSE_SLEWS = {"sg13g2_ebufn_2": 3}
 _worker = {}
 
 
 def cell_grid(name, grid=None):
-    """The grid of one cell: the one given, else the standard grid to the cell's last load."""
-    return grid or tables.Grid.standard(LAST_LOAD.get(name, tables.LOAD_LAST))
+    """The grid of one cell: the one given, else the standard grid to the cell's last load, with the
+    midpoints of its last slew intervals where DENSE_SLEWS names the cell."""
+    if grid is not None:
+        return grid
+    found = tables.Grid.standard(LAST_LOAD.get(name, tables.LOAD_LAST))
+    dense = DENSE_SLEWS.get(name, 0)
+    if not dense:
+        return found
+    slews = list(found.slews)
+    middles = [float(f"{(low * high) ** 0.5:.5g}") for low, high in zip(slews[-dense - 1:-1], slews[-dense:])]
+    return tables.Grid(tuple(sorted(slews + middles)), found.loads)
 
 
 def measurement_digest(header):
@@ -140,8 +153,10 @@ def sweep_arcs(pool, tasks, progress):
         pool.apply_async(function, (argument,), callback=lambda result: done.put((kind, key, points, result)),
                          error_callback=lambda error: done.put(("crash", key, points, error)))
 
-    rows_per_task = len(tasks[0].slews) - 1 if tasks else 0
-    loads = len(tasks[0].loads) if tasks else 0
+    def rest(task):
+        """Points of a task's full grid beyond its probes."""
+        return (len(task.slews) - 1) * (len(task.loads) - 1)
+
     by_pin = {}
     for index, task in enumerate(tasks):
         by_pin.setdefault(group_key(task), []).append(index)
@@ -149,8 +164,8 @@ def sweep_arcs(pool, tasks, progress):
     waiting = {pin: len(indices) for pin, indices in by_pin.items()}
     rows_waiting = {}
     for index, task in enumerate(tasks):
-        probe_points = len(task.slews) + loads - 1
-        grid_points = len(task.slews) * loads
+        probe_points = len(task.slews) + len(task.loads) - 1
+        grid_points = len(task.slews) * len(task.loads)
         # Until its pin is merged a task is expected to run its whole grid and its unseen points.
         progress.expect(0, grid_points + len(task.unseen))
         submit("probe", index, _probe_job, task, probe_points)
@@ -165,7 +180,7 @@ def sweep_arcs(pool, tasks, progress):
                 return
             indices = by_pin[pin]
             if any(probes[index].error for index in indices):
-                progress.unexpect(0, sum(rows_per_task * (loads - 1) + len(tasks[index].unseen) for index in indices))
+                progress.unexpect(0, sum(rest(tasks[index]) + len(tasks[index].unseen) for index in indices))
                 return
             by_side = {}
             for index in indices:
@@ -187,8 +202,9 @@ def sweep_arcs(pool, tasks, progress):
                             continue
                         rows_waiting[index] = rows_waiting.get(index, 0) + 1
                         submit("row", (index, slew_index), _row_job,
-                               (tasks[index], slew_index, probes[index].column[slew_index]), loads - 1)
-            progress.unexpect(0, sum(rows_per_task * (loads - 1) for index in indices if index not in shares))
+                               (tasks[index], slew_index, probes[index].column[slew_index]),
+                               len(tasks[index].loads) - 1)
+            progress.unexpect(0, sum(rest(tasks[index]) for index in indices if index not in shares))
         elif kind == "row":
             index, slew_index = key
             rows.setdefault(index, {})[slew_index] = result
@@ -696,10 +712,8 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
     corner = corners[corner_name]
     header = read_header(kit.typ_liberty)
     grids = {name: cell_grid(name, grid) for name in cells}
-    grid = grid or tables.Grid.standard()
-    if any(found.slews != grid.slews for found in grids.values()):
-        raise ValueError("every cell of a corner shares the slew index")
-    unseen = tables.unseen_slews(grid, corner.name)
+    # A cell's unseen slews follow its own slew index, so cells on the standard index share them.
+    unseen = {name: tables.unseen_slews(found, corner.name) for name, found in grids.items()}
     for name in cells:
         kit_module.subckt_ports(kit, name)
         refuse_unbuilt(kit, name)
@@ -713,7 +727,8 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
     counter = context.Value("i", 0)
     with context.Pool(jobs, _start_worker, (counter, str(kit.root), build, header, use_cache)) as pool:
         # driver edges
-        targets = sorted({*grid.slews, *unseen, *slews})
+        targets = sorted({*(slew for found in grids.values() for slew in found.slews),
+                          *(slew for found in unseen.values() for slew in found), *slews})
         wanted = [(corner, direction, target) for direction in EDGES for target in targets]
         found = pool.map(_driver_job, wanted, chunksize=1)
         edges = {direction: {} for direction in EDGES}
@@ -754,7 +769,7 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
                 for condition in conditions:
                     pin_tasks.append(PinTask(corner, name, kit_module.subckt_ports(kit, name), inputs, outputs, pin,
                                              sides[name][pin], condition, driver_edges, header))
-        work = {name: _tasks(kit, corner, name, header, grids[name], edges, unseen) for name in cells}
+        work = {name: _tasks(kit, corner, name, header, grids[name], edges, unseen[name]) for name in cells}
         flat = [task for name in cells for task in work[name]]
         progress = Progress(f"{corner.name} arcs")
         pin_pending = pool.map_async(_pin_job, pin_tasks, chunksize=1)

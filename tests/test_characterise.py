@@ -192,3 +192,21 @@ def test_three_state_cell_gets_data_enable_and_disable_groups(tmp_path):
     rise, fall = cell["outputs"]["Z"]["rise"], cell["outputs"]["Z"]["fall"]
     assert f"rise_capacitance_range ({rise / 1e-12:.5g}, {rise / 1e-12:.5g});" in text
     assert f"fall_capacitance_range ({fall / 1e-12:.5g}, {fall / 1e-12:.5g});" in text
+
+
+def test_dense_cell_gains_the_geometric_midpoints_of_its_last_slew_intervals():
+    from isochron.arcs import tables
+    from isochron.characterise import DENSE_SLEWS, cell_grid
+    standard = tables.Grid.standard()
+    found = cell_grid("sg13g2_ebufn_2")
+    dense = DENSE_SLEWS["sg13g2_ebufn_2"]
+    assert len(found.slews) == len(standard.slews) + dense
+    assert found.loads == standard.loads
+    assert set(standard.slews) <= set(found.slews)
+    # each added point halves one of the last intervals in ratio: 843.25 ps and 1454.1 ps give 1107.3 ps
+    added = sorted(set(found.slews) - set(standard.slews))
+    assert added[1] == pytest.approx((0.84325e-9 * 1.4541e-9) ** 0.5, rel=1e-4)
+    assert all(low < middle < high for middle, low, high in zip(added, standard.slews[-dense - 1:], standard.slews[-dense:]))
+    # other cells keep the standard index, and a given grid wins over both
+    assert cell_grid("sg13g2_inv_1") == standard
+    assert cell_grid("sg13g2_ebufn_2", standard) == standard
