@@ -491,18 +491,21 @@ so, and that part has a row in ``signoff/pending``.
    * - T16
      - medium
      - At the kit's fast corner (ff_1p32V_m40C) the ``three_state_enable`` cell_rise table of
-       ``sg13g2_ebufn_2`` (TE_B to Z with A high) misses its unseen point at 1108 ps and
+       ``sg13g2_ebufn_2`` (TE_B to Z with A high) missed its unseen point at 1108 ps and
        9.93 fF by -19.74 %: 21.30 ps against 26.54 ps in ngspice. With a slow TE_B the
        output's pull-up turns on early in the edge, so the delay falls steeply with the slew,
-       and bilinear lookup between the slew points 843 ps and 1454 ps misses it. signoff's
-       enable items show the same region: read at its load plus the declared Z capacitance
-       (T14), one item at ss_1p14V_125C (1454 ps) and two at ff_1p26V_m40C (666 ps) lie 1.45,
-       1.23 and 1.22 of the bound from its ngspice figures, while every other such item at the
-       five corners that have the cell lies within 0.93.
-     - Not built. The enable groups need more slew points above about 500 ps, in a slew index
-       of their own, which the writer's per-table templates allow but the characteriser's
-       one slew index a corner does not yet.
-     - ``sg13g2_ebufn_2`` is left out of the ff_1p32V_m40C library and stands in
-       ``signoff/pending`` as ``sg13g2:liberty:sg13g2_ebufn_2/ff_1p32V_m40C/present``, so that
-       corner has no enable path. The probe of signoff's items that gave the other figures
-       is not kept; the ``tool:`` rows of T14 give them.
+       and bilinear lookup between the slew points 843 ps and 1454 ps missed it. The cell was
+       left out of that library at commit 5141fa3.
+     - ``sg13g2_ebufn_2`` takes a slew index of its own: the standard ten points and the
+       geometric midpoints of the last three intervals (642 ps, 1107 ps and 1909 ps), in
+       templates of its own (``DENSE_SLEWS`` in ``isochron/characterise.py``). Its unseen slews
+       are drawn from its own index.
+     - Built at commit ff33877. The cell is written at all six corners. The worst unseen
+       point of its enable tables is 0.71 of the 5 % or 2 ps bound at ff_1p32V_m40C (769 ps,
+       9.93 fF) and at most 0.55 elsewhere. ``tests/test_characterise.py`` checks the
+       index. The tables are not yet probed at 1108 ps, the old miss, because the unseen
+       slews of the new index fall elsewhere. A probe read signoff's enable items at its load
+       plus the declared Z capacitance (T14). One item at ff_1p26V_m40C (566 ps, 6.6 fF) still
+       reads 1.39 of the bound for the delay and 1.10 for the slew. There the reading falls
+       between our two lightest load points, so the load index may need a point there too.
+       Every other item lies within 0.91. The probe is not kept.

@@ -17,8 +17,7 @@ The project needs these tools on `PATH`: ngspice with libngspice, OpenSTA (`sta`
 `signoff`, the sign-off command of this workplace. Only a last line of `SIGNOFF PASS` from `signoff run`
 is signed off. Today it ends in `SIGNOFF OPEN`, because its `arcs` check loads the three-state output of
 `sg13g2_ebufn_2` without the declared capacitance that our load index adds, and those items stand
-open as `tool:` rows in `signoff/pending` (finding T14 of `doc/design_review.rst`). Its `liberty`
-check also lists `sg13g2_ebufn_2` as missing at ff_1p32V_m40C, which stands in the same file. The kit is found
+open as `tool:` rows in `signoff/pending` (finding T14 of `doc/design_review.rst`). The kit is found
 at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`).
 
 Single steps:
@@ -48,14 +47,15 @@ Single steps:
 | ff_1p26V_m40C | mos_ff | 1.26 | -40 | new, cold fast | `lib/ff_1p26V_m40C.lib` |
 
 The reference corners are never deliverables: they measure our method against the kit's own
-tables. `sg13g2_ebufn_2` is left out at ff_1p32V_m40C, where its enable table misses an unseen point
-(finding T16 of `doc/design_review.rst`, and a row in `signoff/pending`). CI rebuilds the sample (`sg13g2_nand2b_1`, `sg13g2_xnor2_1`, `sg13g2_a221oi_1`,
+tables. CI rebuilds the sample (`sg13g2_nand2b_1`, `sg13g2_xnor2_1`, `sg13g2_a221oi_1`,
 `sg13g2_ebufn_2`) at tt_1p20V_25C and at the three new corners and compares it with `lib/sample/`;
 signoff judges the committed libraries of every corner, and the timed paths run at every corner.
 
 The cells are `sg13g2_inv_1`, `sg13g2_nand2b_1`, `sg13g2_xnor2_1`, `sg13g2_a221oi_1`,
 `sg13g2_mux4_1`, `sg13g2_buf_8` and `sg13g2_ebufn_2`, with 10 x 10 NLDM tables of delay and slew and
-rise and fall pin capacitance. The load index runs from 1 fF to 300 fF of external capacitor, and to
+rise and fall pin capacitance. `sg13g2_ebufn_2` has 13 slew points, the standard ten and the
+midpoints of the last three intervals, because its enable delay falls steeply with a slow `TE_B`
+(finding T16). The load index runs from 1 fF to 300 fF of external capacitor, and to
 2.4 pF for `sg13g2_buf_8`. `sg13g2_ebufn_2` also has `three_state_enable` and `three_state_disable`
 groups on `Z`. A disable is timed by the enabled output device's current falling to 10 %, and its
 tables are checked against a second bench of another kind. `Z` carries its own charge-over-swing
