@@ -487,7 +487,8 @@ so, and that part has a row in ``signoff/pending``.
        90716e7 on cores 0 and 1 (``taskset -c 0,1``), with the sample at four corners and
        signoff and the paths at six, took 43.8 minutes: 3.5 for the unit tests, 21.2 for the
        sample (308 s to 335 s a corner), 8.8 for signoff and 13.6 for the paths (115 s to
-       148 s a corner), while other runs used cores 2 to 7 (``reports/bench.md``).
+       148 s a corner), while other runs used cores 2 to 7 (``reports/bench.md``). With the
+       denser slew index of ``sg13g2_ebufn_2`` (T16) it took 47.2 minutes at commit b99dd20.
    * - T16
      - medium
      - At the kit's fast corner (ff_1p32V_m40C) the ``three_state_enable`` cell_rise table of
