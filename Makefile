@@ -78,7 +78,8 @@ pincap-study: $(BIN)/isochron
 	$(BIN)/isochron pincap-study --corners-list $(REFERENCE) ss_1p08V_150C --study build/study --out reports/pin_capacitance.md
 
 bench: $(BIN)/isochron
-	$(BIN)/isochron bench --corners $(CORNERS) --cells $(CELLS) -j $(JOBS) --out reports/bench.md --before reports/bench_before.md
+	$(BIN)/isochron bench --corners $(CORNERS) --cells $(CELLS) -j $(JOBS) --full-grid-corners $(REFERENCE) \
+		--out reports/bench.md --before reports/bench_before.md
 
 clean:
 	rm -rf build

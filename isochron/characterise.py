@@ -108,9 +108,15 @@ def _probe_job(task):
 
 
 @_counted
+def _check_job(job):
+    task, probe = job
+    return cellrun.run_fill_check(_worker["bench"], _worker["kit"], task, probe, task.fill_points)
+
+
+@_counted
 def _row_job(job):
-    task, slew_index, start = job
-    return cellrun.run_row(_worker["bench"], _worker["kit"], task, slew_index, start)
+    task, slew_index, known = job
+    return cellrun.run_row(_worker["bench"], _worker["kit"], task, slew_index, known)
 
 
 @_counted
@@ -119,8 +125,14 @@ def _unseen_job(job):
     return cellrun.run_unseen(_worker["bench"], _worker["kit"], task, delays, slews)
 
 
+@_counted
+def _points_job(job):
+    task, points, delays, slews = job
+    return cellrun.run_points(_worker["bench"], _worker["kit"], task, points, delays, slews)
+
+
 def _probe_state(probes):
-    """A side state with its probe values as tables, so that states merge as their full grids would."""
+    """A side state with its cross values as tables, so that states merge as their full grids would."""
     first = probes[0].task
     state = groups.State(first.side, first.sense, {})
     for probe in probes:
@@ -135,41 +147,96 @@ def group_key(task):
     return task.cell, task.output, task.pin, task.kind, task.pull
 
 
-def sweep_arcs(pool, tasks, progress):
-    """Every arc task through probes, shared full grids split by slew row, and unseen points.
+def _grid_size(task):
+    return len(task.slews) * len(task.loads)
 
-    The side states of one pin and output are merged on their probe points as soon as the last of
-    their probes is in. Each group then runs one full grid, from the state with the greatest delay
-    at the probes, and every state runs its own unseen points against that grid. Returns the
-    results in the order of `tasks` and {group_key: [[side] per group]}.
+
+def _cross_size(task):
+    return len(task.slews) + len(task.loads) - 1
+
+
+def fill_record(task, check, full=None, off_grid=None):
+    """What the fill of one shared grid did: its worst error per table at the check points and, once
+    fallen back, the full grid's error at the check's off-grid points."""
+    record = {"arc": f"{task.pin}->{task.output}", "kind": task.kind, "input_edge": task.input_edge,
+              "output_edge": task.output_edge, "state": " ".join(f"{pin}={level}" for pin, level in task.side)
+              or "no side pins", "pull": task.pull, "filled": check.filled, "checked": len(check.points),
+              "tables": {}}
+    for name, quantity in ((groups.delay_table(task.output_edge), "delay"),
+                           (groups.transition_table(task.output_edge), "slew")):
+        ratio, point, fill, direct = check.worst(quantity)
+        record["tables"][name] = {"ratio": ratio, "kind": point.kind, "slew": point.slew, "load": point.load,
+                                  "fill": fill, "direct": direct, "missed": ratio > 1}
+    if full is not None and off_grid:
+        grid = tables.Grid(tuple(task.slews), tuple(task.loads))
+        record["full_grid_off_grid"] = {}
+        for name, values, position in ((groups.delay_table(task.output_edge), full[0], 2),
+                                       (groups.transition_table(task.output_edge), full[1], 3)):
+            ratio, where, table, direct = tables.worst_unseen(grid, values, [(point[0], point[1], point[position])
+                                                                             for point in off_grid])
+            record["full_grid_off_grid"][name] = {"ratio": ratio, "slew": where[0], "load": where[1],
+                                                  "table_value": table, "direct": direct}
+    return record
+
+
+def sweep_arcs(pool, tasks, progress, full_grid=False):
+    """Every arc task through its cross, a fill or a shared full grid, and unseen points.
+
+    The side states of one pin and output are merged on their crosses as soon as the last of them is
+    in. Each group's tables then come from the state with the greatest delay on the cross: filled
+    from its cross where the fill holds at its check points, else from its full grid, split into
+    one job a slew row. Every state runs its own unseen points against the group's tables. Returns
+    the results in the order of `tasks` and {group_key: [[side] per group]}.
     """
     done = queue.SimpleQueue()
     outstanding = 0
+    remaining = {}
 
-    def submit(kind, key, function, argument, points):
+    def submit(kind, key, function, argument):
         nonlocal outstanding
         outstanding += 1
         progress.expect(1, 0)
-        pool.apply_async(function, (argument,), callback=lambda result: done.put((kind, key, points, result)),
-                         error_callback=lambda error: done.put(("crash", key, points, error)))
+        pool.apply_async(function, (argument,), callback=lambda result: done.put((kind, key, result)),
+                         error_callback=lambda error: done.put(("crash", key, error)))
 
-    def rest(task):
-        """Points of a task's full grid beyond its probes."""
-        return (len(task.slews) - 1) * (len(task.loads) - 1)
+    def settle(index, left):
+        """Expect `left` more points from one task, correcting the estimate."""
+        progress.unexpect(0, remaining[index] - left)
+        remaining[index] = left
 
     by_pin = {}
     for index, task in enumerate(tasks):
         by_pin.setdefault(group_key(task), []).append(index)
-    probes, rows, unseen, merged = {}, {}, {}, {}
+    probes, checks, rows, unseen, off_grid, merged, tables_of = {}, {}, {}, {}, {}, {}, {}
     waiting = {pin: len(indices) for pin, indices in by_pin.items()}
     rows_waiting = {}
     for index, task in enumerate(tasks):
-        probe_points = len(task.slews) + len(task.loads) - 1
-        grid_points = len(task.slews) * len(task.loads)
-        # Until its pin is merged a task is expected to run its whole grid and its unseen points.
-        progress.expect(0, grid_points + len(task.unseen))
-        submit("probe", index, _probe_job, task, probe_points)
-    shares = {}  # task index of a representative: [task indices that share its grid]
+        # Until its pin is merged a task is expected to run its whole grid, its checks and its unseen points.
+        remaining[index] = _grid_size(task) + len(task.unseen) + (0 if full_grid else len(task.fill_points))
+        progress.expect(0, remaining[index])
+        submit("probe", index, _probe_job, task)
+    shares = {}  # task index of a representative: [task indices that share its tables]
+
+    def give_tables(index, found):
+        tables_of[index] = found
+        for other in shares[index]:
+            submit("unseen", other, _unseen_job, (tasks[other], *found))
+
+    def fail_shares(index):
+        for other in shares[index]:
+            settle(other, 0)
+
+    def run_rows(index, check=None):
+        task = tasks[index]
+        starts = cellrun.row_starts(probes[index], check)
+        rows_waiting[index] = len(starts)
+        off = sum(point.cell is None for point in task.fill_points) if check is not None else 0
+        settle(index, sum(len(task.loads) - len(known) for known in starts.values()) + off + len(task.unseen))
+        if not starts:
+            rows_waiting[index] = 1
+            handle("row", (index, None), None)
+        for slew_index, known in starts.items():
+            submit("row", (index, slew_index), _row_job, (task, slew_index, known))
 
     def handle(kind, key, result):
         if kind == "probe":
@@ -180,7 +247,8 @@ def sweep_arcs(pool, tasks, progress):
                 return
             indices = by_pin[pin]
             if any(probes[index].error for index in indices):
-                progress.unexpect(0, sum(rest(tasks[index]) + len(tasks[index].unseen) for index in indices))
+                for index in indices:
+                    settle(index, 0)
                 return
             by_side = {}
             for index in indices:
@@ -197,36 +265,60 @@ def sweep_arcs(pool, tasks, progress):
                 for index in by_side[chosen]:
                     shares[index] = [other for state in group.states for other in by_side[state.side]
                                      if tasks[other].input_edge == tasks[index].input_edge]
-                    for slew_index in range(len(tasks[index].slews)):
-                        if slew_index == probes[index].middle:
-                            continue
-                        rows_waiting[index] = rows_waiting.get(index, 0) + 1
-                        submit("row", (index, slew_index), _row_job,
-                               (tasks[index], slew_index, probes[index].column[slew_index]),
-                               len(tasks[index].loads) - 1)
-            progress.unexpect(0, sum(rest(tasks[index]) for index in indices if index not in shares))
+            for index in indices:
+                if index not in shares:
+                    settle(index, len(tasks[index].unseen))
+                elif full_grid or not tasks[index].fill_points:
+                    run_rows(index)
+                else:
+                    submit("check", index, _check_job, (tasks[index], probes[index]))
+        elif kind == "check":
+            checks[key] = result
+            if result.error:
+                settle(key, 0)
+                fail_shares(key)
+            elif result.filled:
+                settle(key, len(tasks[key].unseen))
+                give_tables(key, probes[key].fill())
+            else:
+                run_rows(key, result)
         elif kind == "row":
             index, slew_index = key
-            rows.setdefault(index, {})[slew_index] = result
+            if result is not None:
+                rows.setdefault(index, {})[slew_index] = result
             rows_waiting[index] -= 1
             if rows_waiting[index]:
                 return
-            mine = rows[index]
+            mine = rows.get(index, {})
             if any(row.error for row in mine.values()):
-                progress.unexpect(0, sum(len(tasks[other].unseen) for other in shares[index]))
+                settle(index, 0)
+                fail_shares(index)
                 return
-            delays, slews = cellrun.full_tables(probes[index], {number: row.points for number, row in mine.items()})
-            for other in shares[index]:
-                submit("unseen", other, _unseen_job, (tasks[other], delays, slews), len(tasks[other].unseen))
+            found = cellrun.full_tables(probes[index], {number: row.points for number, row in mine.items()})
+            give_tables(index, found)
+            # After a fall-back the fill's off-grid check points are run against the full grid too.
+            if index in checks:
+                points = [(point.slew, point.load) for point in tasks[index].fill_points if point.cell is None]
+                submit("off-grid", index, _points_job, (tasks[index], points, *found))
+        elif kind == "off-grid":
+            off_grid[key] = result
         else:
             unseen[key] = result
 
     # Follow-up tasks are submitted before a task counts as done, so the count only reaches the total at the end.
     while outstanding:
-        kind, key, points, result = done.get()
+        kind, key, result = done.get()
         outstanding -= 1
         if kind == "crash":
             raise result
+        index = key[0] if kind == "row" else key
+        if kind == "probe":
+            points = len(result.column or []) + len(result.row or []) - (1 if result.column and result.row else 0)
+        elif kind == "row":
+            points = result.ran
+        else:
+            points = len(result.points if kind == "check" else result.unseen)
+        remaining[index] -= points
         handle(kind, key, result)
         progress.finished(points, result.runs, result.hits)
 
@@ -234,19 +326,32 @@ def sweep_arcs(pool, tasks, progress):
     for index, task in enumerate(tasks):
         probe = probes[index]
         owner = next((chosen for chosen, covered in shares.items() if index in covered), None)
-        own_rows = list(rows.get(index, {}).values())
+        own = [*rows.get(index, {}).values(), *(part for part in (checks.get(index), off_grid.get(index)) if part)]
         if probe.error or owner is None:
-            results.append(_spent(cellrun.combine(task, probe, own_rows, None), [probe, *own_rows]))
+            results.append(_spent(cellrun.combine(task, probe, own, None), [probe, *own]))
             continue
-        failed = [row.error for row in rows[owner].values() if row.error]
-        if failed:
-            result = _spent(cellrun.combine(task, probe, own_rows, None), [probe, *own_rows])
-            result.error = result.error or f"{task.label} shares the grid of {tasks[owner].label}: {failed[0]}"
+        failed = [part.error for part in (checks.get(owner), *rows.get(owner, {}).values()) if part and part.error]
+        if failed or owner not in tables_of:
+            result = _spent(cellrun.combine(task, probe, own, None), [probe, *own])
+            if owner != index:
+                result.error = result.error or f"{task.label} shares the grid of {tasks[owner].label}: {failed[0]}"
             results.append(result)
             continue
-        delays, slews = cellrun.full_tables(probes[owner], {number: row.points for number, row in rows[owner].items()})
-        results.append(_spent(cellrun.combine(task, probe, own_rows, unseen[index], delays, slews),
-                              [probe, *own_rows, unseen[index]]))
+        result = _spent(cellrun.combine(task, probe, own, unseen[index], *tables_of[owner]),
+                        [probe, *own, unseen[index]])
+        if index in shares:
+            check = checks.get(index)
+            result.points = _cross_size(task) + sum(part.ran for part in rows.get(index, {}).values()) \
+                + (len(check.points) if check else 0) + (len(off_grid[index].unseen) if index in off_grid else 0)
+            result.full_points = _grid_size(task)
+            if check is not None:
+                result.fill = fill_record(task, check, None if check.filled else tables_of[index],
+                                          off_grid[index].unseen if index in off_grid else None)
+        else:
+            result.points = result.full_points = _cross_size(task)
+        if index in off_grid and off_grid[index].error:
+            result.error = result.error or off_grid[index].error
+        results.append(result)
     return results, merged
 
 
@@ -451,6 +556,9 @@ class CellOutcome:
     outputs: dict = field(default_factory=dict)
     disable_check: list = field(default_factory=list)
     pull_check: list = field(default_factory=list)
+    fill: list = field(default_factory=list)
+    table_points: int = 0
+    full_points: int = 0
 
 
 class NotBuilt(RuntimeError):
@@ -666,12 +774,13 @@ def _tasks(kit, corner, name, header, grid, edges, unseen):
                                input_edge, grid.slews, grid.loads, edges[input_edge], points[arc.pin], (middle, 0),
                                header, arc.kind, arc.level, three_state, currents=currents)
                 if arc.kind != DISABLE:
-                    jobs.append(task)
+                    jobs.append(replace(task, fill_points=tuple(tables.fill_check_points(grid, unseen, task.label))))
                     continue
                 # A disable runs again with the pull doubled, which must move no point by more than 1 %.
                 device = devices[(output, arc.pin, arc.level)].current
-                jobs.append(replace(task, device=device, pull=pull.DISABLE_PULL))
-                jobs.append(replace(task, device=device, pull=2 * pull.DISABLE_PULL, unseen=[]))
+                for ohms, checked in ((pull.DISABLE_PULL, task.unseen), (2 * pull.DISABLE_PULL, [])):
+                    found = replace(task, device=device, pull=ohms, unseen=checked)
+                    jobs.append(replace(found, fill_points=tuple(tables.fill_check_points(grid, unseen, found.label))))
     return jobs
 
 
@@ -702,7 +811,8 @@ def _definition_slug(definition):
 
 
 def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml", build="build",
-                 kit_root=None, grid=None, use_cache=True, report=None, library_name=None, candidates=None):
+                 kit_root=None, grid=None, use_cache=True, report=None, library_name=None, candidates=None,
+                 full_grid=False):
     """Characterise cells at one corner and write their Liberty. Returns the report as a dict."""
     started = time.time()
     kit = kit_module.find_kit(kit_root)
@@ -777,7 +887,7 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
         out_pending = pool.map_async(_output_job, out_tasks, chunksize=1)
         off_tasks = [task for name in cells for task in disable_tasks(kit, corner, name, header, grids[name], edges)]
         off_pending = pool.map_async(_disable_job, off_tasks, chunksize=1)
-        results, merged = sweep_arcs(pool, flat, progress)
+        results, merged = sweep_arcs(pool, flat, progress, full_grid)
         pin_results = pin_pending.get()
         out_results = out_pending.get()
         off_results = off_pending.get()
@@ -792,7 +902,10 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
                                   hits=sum(r.hits for r in mine) + sum(r["hits"] for _, r in pin_mine),
                                   seconds=sum(r.seconds for r in mine) + sum(r["seconds"] for _, r in pin_mine),
                                   spice_seconds=sum(r.spice_seconds for r in mine)
-                                  + sum(r["spice_seconds"] for _, r in pin_mine))
+                                  + sum(r["spice_seconds"] for _, r in pin_mine),
+                                  fill=[result.fill | {"corner": corner.name} for result in mine if result.fill],
+                                  table_points=sum(result.points for result in mine),
+                                  full_points=sum(result.full_points for result in mine))
             for result in side_jobs:
                 outcome.runs += result["runs"]
                 outcome.hits += result["hits"]
@@ -875,7 +988,9 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
     summary = {
         "corner": corner.name, "mos": corner.mos, "vdd": corner.vdd, "temp": corner.temp,
         "extrapolated": corner.extrapolated, "jobs": jobs, "library": str(out),
-        "command": f"isochron characterise --corner {corner.name} --cells {' '.join(cells)} -j {jobs} --out {out}",
+        "command": f"isochron characterise --corner {corner.name} --cells {' '.join(cells)} -j {jobs} --out {out}"
+                   + (" --full-grid" if full_grid else ""),
+        "full_grid": full_grid,
         "commit": commit(),
         "driver": {"runs": driver_runs, "cache_hits": driver_hits, "edges": len(wanted),
                    "worker_seconds": round(driver_seconds, 2), "spice_seconds": round(driver_spice, 2),
@@ -892,7 +1007,8 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
                    "spice_seconds": round(outcome.spice_seconds, 2),
                    "checks": outcome.checks, "pins": _pins_summary(outcome.pins, conditions),
                    "bench": outcome.bench, "groups": outcome.groups, "outputs": outcome.outputs,
-                   "disable_check": outcome.disable_check, "pull_check": outcome.pull_check}
+                   "disable_check": outcome.disable_check, "pull_check": outcome.pull_check,
+                   "fill": outcome.fill, "table_points": outcome.table_points, "full_points": outcome.full_points}
                   for outcome in outcomes],
         "seconds": round(time.time() - started, 1),
         "library_bytes": len(text.encode()),

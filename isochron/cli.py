@@ -106,6 +106,7 @@ def main(argv=None):
     run.add_argument("--build", default="build")
     run.add_argument("--no-cache", action="store_true")
     run.add_argument("--candidates", help="folder for one library a candidate pin capacitance definition")
+    run.add_argument("--full-grid", action="store_true", help="fill every table from its full grid, never from its cross")
 
     shape = commands.add_parser("waveform", help="write the driver edge that signoff replays")
     shape.add_argument("--corner", required=True)
@@ -140,6 +141,8 @@ def main(argv=None):
     bench.add_argument("--out", required=True)
     bench.add_argument("--build", default="build")
     bench.add_argument("--before", help="an earlier bench report, printed after this one for comparison")
+    bench.add_argument("--full-grid-corners", nargs="*", default=[], dest="full_grid",
+                       help="corners run again with --full-grid from an empty cache, to compare with the fill")
 
     timed = commands.add_parser("paths", help="time whole paths in OpenSTA and ngspice and judge the path gate")
     timed.add_argument("--corner", required=True)
@@ -172,7 +175,8 @@ def main(argv=None):
         if arguments.command == "characterise":
             summary = characterise(arguments.corner, arguments.cells, arguments.out, arguments.jobs,
                                    arguments.corners, arguments.build, use_cache=not arguments.no_cache,
-                                   report=arguments.report, candidates=arguments.candidates)
+                                   report=arguments.report, candidates=arguments.candidates,
+                                   full_grid=arguments.full_grid)
             for cell in summary["cells"]:
                 state = "written" if cell["written"] else f"left out: {cell['error']}"
                 print(f"{summary['corner']} {cell['name']}: {cell['runs']} runs, {cell['cache_hits']} cache hits, {state}")
@@ -210,7 +214,10 @@ def main(argv=None):
         elif arguments.command == "bench":
             jobs = arguments.jobs or os.cpu_count()
             rows = reports.benchmark(arguments.names, arguments.cells, jobs, arguments.build, characterise)
+            rows += reports.benchmark(arguments.full_grid, arguments.cells, jobs, arguments.build, characterise, True)
             command = f"isochron bench --corners {' '.join(arguments.names)} --cells {' '.join(arguments.cells)} -j {jobs}"
+            if arguments.full_grid:
+                command += f" --full-grid-corners {' '.join(arguments.full_grid)}"
             text = reports.bench_markdown(rows, jobs, command)
             if arguments.before:
                 text += reports.earlier_bench(arguments.before)

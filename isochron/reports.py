@@ -122,16 +122,67 @@ def corner_report(summary, figures, command, kit_classes=None, role=None):
                   "(budget 300 kB a corner).", ""]
     lines += groups_section(summary)
     lines += unseen_section(summary)
+    lines += fill_section(summary["cells"], summary.get("full_grid", False))
     lines += kit_class_section(kit_classes, corner)
     if sweep:
         lines += pin_capacitance_section(summary)
     lines += three_state_section(summary)
-    lines += ["", "Not run at this corner: the separable fill, wires, wire-load models and the ring. Each stands in "
-              "`signoff/pending`."]
+    lines += ["", "Not run at this corner: wires, wire-load models and the ring. Each stands in `signoff/pending`."]
     left = [cell for cell in summary["cells"] if not cell["written"]]
     if left:
         lines += ["", "## Left out", ""] + [f"- {cell['name']}: {cell['error']}" for cell in left]
     return "\n".join(lines) + "\n"
+
+
+def _fill_error(entry):
+    return f"{100 * (entry['fill'] - entry['direct']) / entry['direct']:+.2f} % ({entry['ratio']:.2f})"
+
+
+def fill_section(cells, full_grid=False):
+    """Tables filled from their cross and tables fallen back to the full grid, per cell and then one by one."""
+    lines = ["", "## Separable fill", ""]
+    if full_grid:
+        return lines + ["This corner was run with `--full-grid`, so every table comes from its full grid."]
+    lines += ["Each shared grid is first filled from its cross, D(S, C) = D(S, C0) + D(S0, C) - D(S0, C0), and "
+              "checked by direct runs at the four table corners, two grid points off the cross and two off-grid "
+              "points. A table that misses any of them by more than 5 % or 2 ps comes from its full grid, and so "
+              "does the other table of its runs. Points are table points run, without the unseen points; the full "
+              "grid column is what `--full-grid` runs for the same tables. An error is the fill against ngspice, "
+              "with its share of the bound in parentheses.", "",
+              "| cell | tables filled | tables fallen back | worst fill error of a fallen-back table | points run | "
+              "points of the full grid |", "|---|---|---|---|---|---|"]
+    for cell in cells:
+        records = cell.get("fill", [])
+        filled = 2 * sum(record["filled"] for record in records)
+        back = [(name, entry) for record in records if not record["filled"] for name, entry in record["tables"].items()]
+        worst = "-"
+        if back:
+            name, entry = max(back, key=lambda pair: pair[1]["ratio"])
+            worst = f"{name} {_fill_error(entry)}"
+        lines.append(f"| {cell['name']} | {filled} | {len(back)} | {worst} | {cell.get('table_points', 0)} | "
+                     f"{cell.get('full_points', 0)} |")
+    rows = []
+    for cell in cells:
+        for record in cell.get("fill", []):
+            if record["filled"]:
+                continue
+            for name, entry in record["tables"].items():
+                full = record.get("full_grid_off_grid", {}).get(name)
+                rows.append(((cell["name"], record["arc"], record["input_edge"], record["state"], record["pull"] or 0,
+                              name),
+                             f"| {cell['name']} | {record['arc']} {record['input_edge']} | {record['state']}"
+                             + (f", pull {record['pull']:g} ohm" if record["pull"] else "")
+                             + f" | {record['corner']} | {name} | {_fill_error(entry)} | {entry['kind']} at "
+                             f"{entry['slew'] * 1e9:.4g} ns, {entry['load'] * 1e12:.4g} pF | "
+                             f"{'yes' if entry['missed'] else 'no'} | "
+                             + (f"{full['ratio']:.2f} |" if full else "not run |")))
+    if rows:
+        lines += ["", "Fallen-back tables, each with its worst fill error where it was checked, and the full grid's "
+                  "worst share of the bound at the off-grid check points:", "",
+                  "| cell | arc | side state | corner | table | worst fill error | at | fill missed | full grid at "
+                  "the off-grid points |", "|---|---|---|---|---|---|---|---|---|"]
+        lines += [line for _, line in sorted(rows, key=lambda row: row[0])]
+    return lines
 
 
 def kit_class_section(kit_classes, corner):
@@ -310,27 +361,56 @@ def three_state_section(summary):
     return lines
 
 
-def benchmark(corners, cells, jobs, build, characterise):
-    """Runs, wall time, summed worker time and summed ngspice time per corner and cell from an empty cache."""
+FULL_GRID = " with --full-grid"
+
+
+def benchmark(corners, cells, jobs, build, characterise, full_grid=False):
+    """Runs, wall time, summed worker time and summed ngspice time per corner and cell from an empty cache.
+
+    With `full_grid` every table comes from its full grid, in a folder and under a corner label of its own.
+    """
     rows = []
     for corner in corners:
-        folder = Path(build) / "bench" / corner
+        label = corner + (FULL_GRID if full_grid else "")
+        folder = Path(build) / "bench" / (corner + ("-full-grid" if full_grid else ""))
         cache = folder / "cache" / "results.sqlite"
         if cache.exists():
             cache.unlink()
         start = time.perf_counter()
-        summary = characterise(corner, [], folder / "empty.lib", jobs, build=str(folder))
+        summary = characterise(corner, [], folder / "empty.lib", jobs, build=str(folder), full_grid=full_grid)
         runs = summary["driver"]["runs"] + summary["capacitance"]["sweep_runs"]
-        rows.append((corner, "driver edges and capacitor sweeps", runs, time.perf_counter() - start,
+        rows.append((label, "driver edges and capacitor sweeps", runs, time.perf_counter() - start,
                      summary["driver"]["worker_seconds"], summary["driver"]["spice_seconds"]))
         for cell in cells:
             start = time.perf_counter()
             summary = characterise(corner, [cell], folder / f"{cell}.lib", jobs, build=str(folder),
-                                   report=folder / f"{cell}.json")
+                                   report=folder / f"{cell}.json", full_grid=full_grid)
             found = summary["cells"][0]
-            rows.append((corner, cell, found["runs"], time.perf_counter() - start, found["worker_seconds"],
+            rows.append((label, cell, found["runs"], time.perf_counter() - start, found["worker_seconds"],
                          found["spice_seconds"]))
     return rows
+
+
+def fill_comparison(rows):
+    """Lines comparing each corner run with the fill against the same corner run with --full-grid."""
+    totals = {}
+    for corner, _, runs, seconds, *_ in rows:
+        entry = totals.setdefault(corner, [0, 0.0])
+        entry[0] += runs
+        entry[1] += seconds
+    pairs = [corner for corner in totals if not corner.endswith(FULL_GRID) and corner + FULL_GRID in totals]
+    if not pairs:
+        return []
+    lines = ["", "## Fill against the full grid", "",
+             "Each pair is one corner from an empty cache, once with the separable fill and its fall-back and once "
+             "with `--full-grid`.", "",
+             "| corner | ngspice runs with the fill | with the full grid | runs saved | wall time with the fill (s) | "
+             "with the full grid (s) |", "|---|---|---|---|---|---|"]
+    for corner in pairs:
+        (runs, seconds), (full_runs, full_seconds) = totals[corner], totals[corner + FULL_GRID]
+        lines.append(f"| {corner} | {runs} | {full_runs} | {100 * (full_runs - runs) / full_runs:+.1f} % | "
+                     f"{seconds:.1f} | {full_seconds:.1f} |")
+    return lines
 
 
 def bench_markdown(rows, jobs, command):
@@ -354,6 +434,7 @@ def bench_markdown(rows, jobs, command):
         mine = [row for row in rows if row[0] == corner]
         lines += [line(*row) for row in mine]
         lines.append(line(corner, "**corner**", *(sum(row[index] for row in mine) for index in range(2, 6))))
+    lines += fill_comparison(rows)
     return "\n".join(lines) + "\n"
 
 

@@ -48,3 +48,18 @@ def test_bench_table_sums_each_corner_and_divides_ngspice_time_by_wall_time():
     assert "| ff_1p26V_m40C | **corner** | 200 | 20.0 | 50.0 | 40.0 | 200 | 2.00 |" in lines
     assert lines.index("| tt_1p20V_25C | **corner** | 400 | 40.0 | 130.0 | 110.0 | 275 | 2.75 |") < \
         lines.index("| ff_1p26V_m40C | sg13g2_inv_1 | 200 | 20.0 | 50.0 | 40.0 | 200 | 2.00 |")
+
+
+def test_fill_comparison_pairs_a_corner_with_its_full_grid_run():
+    rows = [("tt_1p20V_25C", "sg13g2_inv_1", 300, 30.0, 0.0, 0.0),
+            ("tt_1p20V_25C", "sg13g2_buf_8", 100, 10.0, 0.0, 0.0),
+            ("ff_1p26V_m40C", "sg13g2_inv_1", 250, 20.0, 0.0, 0.0),
+            ("tt_1p20V_25C with --full-grid", "sg13g2_inv_1", 320, 31.0, 0.0, 0.0),
+            ("tt_1p20V_25C with --full-grid", "sg13g2_buf_8", 180, 19.0, 0.0, 0.0)]
+
+    lines = reports.fill_comparison(rows)
+
+    # 400 runs against 500 saves 20 %; ff_1p26V_m40C has no full-grid run and no row
+    assert lines[-1] == "| tt_1p20V_25C | 400 | 500 | +20.0 % | 40.0 | 50.0 |"
+    assert not any(line.startswith("| ff_1p26V_m40C") for line in lines)
+    assert reports.fill_comparison(rows[:3]) == []

@@ -38,7 +38,8 @@ def test_cache_returns_the_same_library(tmp_path):
 
     assert (tmp_path / "a.lib").read_text() == (tmp_path / "b.lib").read_text()
     assert second["cells"][0]["runs"] == 0
-    assert second["cells"][0]["cache_hits"] == first["cells"][0]["runs"]
+    # A point run again with a finer step is stored once, so there can be fewer hits than runs.
+    assert 0 < second["cells"][0]["cache_hits"] <= first["cells"][0]["runs"]
 
 
 def failing_task(kit, corner, bench):
@@ -155,6 +156,28 @@ def test_a_run_that_stops_after_the_output_edge_measures_the_same(tmp_path):
     assert edge.duration > 2e-9
     assert short["delay"] == pytest.approx(whole["delay"], rel=1e-6)
     assert short["slew"] == pytest.approx(whole["slew"], rel=1e-6)
+
+
+def test_a_step_guessed_from_a_much_slower_neighbour_is_run_again(tmp_path):
+    kit = find_kit()
+    corner = load_corners("corners.toml", kit)["tt_1p20V_25C"]
+    bench = Bench(kit, tmp_path / "run", None, "test")
+    bench.use(f"driver_{corner.name}", "driver.sp", **driver_fields(kit, corner))
+    edge, _ = find_edge(bench, corner, "rise", 18.6e-12)
+    task = ArcTask(corner, "sg13g2_inv_1", subckt_ports(kit, "sg13g2_inv_1"), ["A"], ["Y"], "A", "Y", (),
+                   "negative_unate", "rise", (18.6e-12,), (1e-15,), {18.6e-12: edge}, [], (0, 0),
+                   read_header(kit.typ_liberty))
+    bench.use("cell", "cell.sp", **cellrun.cell_deck_fields(kit, corner, task.cell, task.ports, task.inputs, task.outputs))
+
+    before = bench.runs
+    close, _ = cellrun._point(bench, task, edge, 1e-15, 200e-12, 5e-12, whole_edge=False)
+    once = bench.runs - before
+    coarse, _ = cellrun._point(bench, task, edge, 1e-15, 200e-12, 200e-12, whole_edge=False)
+
+    # A 5 ps guess is within 1.5 x of the light load's own slew, a 200 ps guess is not.
+    assert once == 1 and bench.runs - before == 3
+    assert coarse["slew"] == pytest.approx(close["slew"], rel=0.01)
+    assert 5e-12 / 1.5 < close["slew"] < 200e-12 / 1.5
 
 
 def test_buf_8_gets_the_load_index_to_2p4_pf():

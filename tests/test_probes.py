@@ -33,15 +33,16 @@ def point(delay, slew=None):
 
 
 def probe(found_task, scale=1.0, bump=None):
-    """A probe of a made-up cell whose delay is 100 ps + slew + 1 ps/fF, times scale."""
+    """A cross of a made-up cell whose delay is 100 ps + slew + 1 ps/fF, times scale."""
     def value(slew, load):
         return scale * (100 * PS + slew + load * 1e3)
     result = ProbeResult(found_task)
-    result.column = [point(value(slew, LOADS[0])) for slew in SLEWS]
-    result.middle_row = [point(value(SLEWS[1], load)) for load in LOADS[1:]]
+    result.column = [point(value(slew, LOADS[1])) for slew in SLEWS]
+    result.row = [point(value(SLEWS[1], load)) for load in LOADS]
+    result.row[1] = result.column[1]
     if bump is not None:
         index, factor = bump
-        entry = (result.column + result.middle_row)[index]
+        entry = (result.column + result.row[:1] + result.row[2:])[index]
         entry["delay"] *= factor
     return result
 
@@ -162,14 +163,14 @@ def fake_jobs(monkeypatch, scales, failing_row=None):
         result.charge = 1e-15
         return result
 
-    def run_row(bench, kit, found_task, slew_index, start):
+    def run_row(bench, kit, found_task, slew_index, known):
         session.seconds += 0.25
-        result = RowResult(found_task, slew_index, runs=len(LOADS) - 1)
+        result = RowResult(found_task, slew_index, runs=len(LOADS) - 1, ran=len(LOADS) - len(known))
         if failing_row == (found_task.side, slew_index):
             result.error = "no convergence"
             return result
         scale = scales[found_task.side]
-        result.points = [point(scale * (100 * PS + SLEWS[slew_index] + load * 1e3)) for load in LOADS[1:]]
+        result.points = [point(scale * (100 * PS + SLEWS[slew_index] + load * 1e3)) for load in LOADS]
         return result
 
     def run_unseen(bench, kit, found_task, delays, slews):

@@ -11,7 +11,7 @@ from ..spice.decks import node
 from ..spice.session import SpiceError
 from .logic import COMBINATIONAL, DISABLE, ENABLE, other_edge
 from .measure import NotCrossed, charge, current_off, output_edge
-from .tables import bilinear
+from . import tables
 
 START = 20e-12
 WINDOW_DOUBLINGS = 4
@@ -22,7 +22,9 @@ MARGIN_SLEWS = 3
 # a ninth of the 5 % or 2 ps bound, for a quarter to a third less time (design review T15).
 STEPS_PER_SLEW = 10
 SMALLEST_STEP = 0.2e-12
+STEP_SLACK = 1.5
 FIRST_SLEW_GUESS = 10e-12
+DOWN_SLEW_SHARE = 0.75
 
 
 class RunFailed(RuntimeError):
@@ -53,6 +55,7 @@ class ArcTask:
     device: str = None
     pull: float = None
     currents: tuple = ()
+    fill_points: tuple = ()
 
     @property
     def output_edge(self):
@@ -83,6 +86,9 @@ class ArcResult:
     hits: int = 0
     seconds: float = 0.0
     error: str = None
+    fill: dict = None
+    points: int = 0
+    full_points: int = 0
 
 
 def pull_setting(task, output):
@@ -148,10 +154,11 @@ def _point(bench, task, edge, load, window, guess_slew, whole_edge=True):
         found = bench.cache.get(key)
         if found is not None:
             return found, True
-    # The input edge's knots are breakpoints, so the step limit only has to follow the output edge.
-    tmax = max(SMALLEST_STEP, guess_slew / STEPS_PER_SLEW)
-    problem = None
-    for _ in range(WINDOW_DOUBLINGS + 1):
+    problem, rerun = None, False
+    doublings = 0
+    while doublings <= WINDOW_DOUBLINGS:
+        # The input edge's knots are breakpoints, so the step limit only has to follow the output edge.
+        tmax = max(SMALLEST_STEP, guess_slew / STEPS_PER_SLEW)
         try:
             vectors = bench.simulate(commands, stop, tmax, saved_vectors(task))
         except SpiceError as error:
@@ -161,9 +168,15 @@ def _point(bench, task, edge, load, window, guess_slew, whole_edge=True):
         except NotCrossed as error:
             problem = error
             stop *= 2
+            doublings += 1
             continue
         except ValueError as error:
             raise RunFailed(f"{task.label}, slew {edge.target * 1e12:.4g} ps, load {load * 1e15:.4g} fF: {error}")
+        # A guess from a neighbour with a slower output can leave too few steps on this edge, so
+        # such a run is repeated once with its own slew.
+        if not rerun and tmax > STEP_SLACK * max(SMALLEST_STEP, slew / STEPS_PER_SLEW):
+            guess_slew, rerun = slew, True
+            continue
         inside = (vectors["time"] >= START) & (vectors["time"] <= START + edge.duration)
         current = vectors[f"v{node(task.pin)}#branch"]
         result = {"delay": delay, "slew": slew, "charge": charge(vectors["time"][inside], current[inside])}
@@ -178,11 +191,12 @@ def _point(bench, task, edge, load, window, guess_slew, whole_edge=True):
 
 @dataclass
 class ProbeResult:
-    """The first load of every slew row and the whole middle row of one side state and input edge."""
+    """The cross of one side state and input edge: the middle load at every slew and the middle slew
+    at every load. Both lists hold the middle point itself."""
 
     task: ArcTask
     column: list = None
-    middle_row: list = None
+    row: list = None
     charge: float = None
     runs: int = 0
     hits: int = 0
@@ -191,11 +205,20 @@ class ProbeResult:
 
     @property
     def middle(self):
-        return len(self.task.slews) // 2
+        return len(self.task.slews) // 2, len(self.task.loads) // 2
 
     def values(self, quantity):
-        """Probe values in a fixed order: the first column, then the middle row after its first load."""
-        return [point[quantity] for point in self.column + self.middle_row]
+        """Cross values in a fixed order: the column, then the row without its middle point."""
+        middle_load = self.middle[1]
+        row = self.row[:middle_load] + self.row[middle_load + 1:]
+        return [point[quantity] for point in self.column + row]
+
+    def fill(self):
+        """(delay, slew) tables filled from the cross."""
+        middle_slew, middle_load = self.middle
+        return tuple(tables.separable_fill([point[quantity] for point in self.column],
+                                           [point[quantity] for point in self.row], middle_slew, middle_load)
+                     for quantity in ("delay", "slew"))
 
 
 @dataclass
@@ -203,10 +226,40 @@ class RowResult:
     task: ArcTask
     slew_index: int
     points: list = None
+    ran: int = 0
     runs: int = 0
     hits: int = 0
     seconds: float = 0.0
     error: str = None
+
+
+@dataclass
+class FillCheck:
+    """Direct runs at the fill's check points and the fill's error at each, as a share of the bound.
+
+    `points` holds (CheckPoint, direct point, delay ratio, slew ratio, fill delay, fill slew) in the
+    order run. The table corners run first and a miss among them ends the check.
+    """
+
+    task: ArcTask
+    points: list = field(default_factory=list)
+    filled: bool = False
+    runs: int = 0
+    hits: int = 0
+    seconds: float = 0.0
+    error: str = None
+
+    def grid_points(self):
+        """{(slew index, load index): point} of the check points that lie on the grid."""
+        return {check.cell: found for check, found, *_ in self.points if check.cell is not None}
+
+    def worst(self, quantity):
+        """(ratio, CheckPoint, fill value, direct value) of the greatest error of one quantity."""
+        position = {"delay": 2, "slew": 3}[quantity]
+        if not self.points:
+            raise ValueError(f"{self.task.label}: the fill was checked at no point")
+        check, found, *ratios = max(self.points, key=lambda entry: entry[position])
+        return ratios[position - 2], check, ratios[position], found[quantity]
 
 
 def _use_cell(bench, kit, task):
@@ -215,44 +268,88 @@ def _use_cell(bench, kit, task):
     bench.use(f"{task.corner.name}_{task.cell}", "cell.sp", **fields)
 
 
-def _row(bench, task, slew_index, start, counter):
-    """The loads after the first of one slew row, each window and step guessed from the load before."""
+def _up_window(previous, ratio):
+    return ratio * (previous["delay"] + MARGIN_SLEWS * previous["slew"]) + 20e-12
+
+
+def _down_window(previous):
+    return previous["delay"] + MARGIN_SLEWS * previous["slew"] + 20e-12
+
+
+def _row(bench, task, slew_index, known, counter):
+    """Every load of one slew row, outward from the middle load; points in `known` are not run again.
+
+    Going up, each window and step come from the lighter load before. Going down, the heavier load
+    before bounds the window and its slew, scaled by the load ratio, guesses the step.
+    """
     edge = task.edges[task.slews[slew_index]]
-    points, previous = [], start
-    for load_index in range(1, len(task.loads)):
-        load = task.loads[load_index]
-        ratio = load / task.loads[load_index - 1]
-        window = ratio * (previous["delay"] + MARGIN_SLEWS * previous["slew"]) + 20e-12
-        found, hit = _point(bench, task, edge, load, window, previous["slew"], whole_edge=False)
-        counter.hits += hit
-        points.append(found)
-        previous = found
-    return points
+    middle = len(task.loads) // 2
+    points = {middle: known[middle]}
+    for load_index in range(middle + 1, len(task.loads)):
+        previous = points[load_index - 1]
+        if load_index not in known:
+            ratio = task.loads[load_index] / task.loads[load_index - 1]
+            found, hit = _point(bench, task, edge, task.loads[load_index], _up_window(previous, ratio),
+                                previous["slew"], whole_edge=False)
+            counter.hits += hit
+            counter.ran += 1
+            known = known | {load_index: found}
+        points[load_index] = known[load_index]
+    for load_index in range(middle - 1, -1, -1):
+        previous = points[load_index + 1]
+        if load_index not in known:
+            ratio = task.loads[load_index] / task.loads[load_index + 1]
+            whole = (slew_index, load_index) == tuple(task.charge_point)
+            found, hit = _point(bench, task, edge, task.loads[load_index], _down_window(previous),
+                                ratio * previous["slew"], whole_edge=whole)
+            counter.hits += hit
+            counter.ran += 1
+            known = known | {load_index: found}
+        points[load_index] = known[load_index]
+    return [points[index] for index in range(len(task.loads))]
 
 
 def run_probe(bench, kit, task):
-    """Probe points of one side state and input edge; every one of them is also a point of the full grid."""
+    """The cross of one side state and input edge; every point of it is also a point of the full grid.
+
+    The middle row runs first, from the first load up, so that its first point can carry the pin
+    charge. The middle column then runs outward from the middle point.
+    """
     clock = time.perf_counter()
     result = ProbeResult(task)
     _use_cell(bench, kit, task)
     start_runs = bench.runs
+    middle_slew, middle_load = result.middle
     try:
-        # The output slew at the first load only grows with the input slew, so each row's first
-        # point takes its step from the row below.
-        column, guess = [], FIRST_SLEW_GUESS
-        for slew_index, target in enumerate(task.slews):
-            window = FIRST_WINDOW
-            if column:
-                below = column[-1]
-                window = max(FIRST_WINDOW, 2 * (below["delay"] + MARGIN_SLEWS * below["slew"]) + 0.5 * target)
-            found, hit = _point(bench, task, task.edges[target], task.loads[0], window, guess,
-                                whole_edge=slew_index == task.charge_point[0])
+        edge = task.edges[task.slews[middle_slew]]
+        first, hit = _point(bench, task, edge, task.loads[0], FIRST_WINDOW, FIRST_SLEW_GUESS,
+                            whole_edge=tuple(task.charge_point) == (middle_slew, 0))
+        result.hits += hit
+        row = [first]
+        for load_index in range(1, len(task.loads)):
+            previous = row[-1]
+            ratio = task.loads[load_index] / task.loads[load_index - 1]
+            found, hit = _point(bench, task, edge, task.loads[load_index], _up_window(previous, ratio),
+                                previous["slew"], whole_edge=False)
             result.hits += hit
-            column.append(found)
-            guess = found["slew"]
-        result.column = column
-        result.middle_row = _row(bench, task, result.middle, column[result.middle], result)
-        result.charge = column[task.charge_point[0]]["charge"]
+            row.append(found)
+        column = {middle_slew: row[middle_load]}
+        for slew_index in range(middle_slew + 1, len(task.slews)):
+            previous, target = column[slew_index - 1], task.slews[slew_index]
+            window = max(FIRST_WINDOW, 2 * (previous["delay"] + MARGIN_SLEWS * previous["slew"]) + 0.5 * target)
+            found, hit = _point(bench, task, task.edges[target], task.loads[middle_load], window, previous["slew"],
+                                whole_edge=False)
+            result.hits += hit
+            column[slew_index] = found
+        for slew_index in range(middle_slew - 1, -1, -1):
+            previous = column[slew_index + 1]
+            found, hit = _point(bench, task, task.edges[task.slews[slew_index]], task.loads[middle_load],
+                                _down_window(previous), DOWN_SLEW_SHARE * previous["slew"], whole_edge=False)
+            result.hits += hit
+            column[slew_index] = found
+        result.row = row
+        result.column = [column[index] for index in range(len(task.slews))]
+        result.charge = row[task.charge_point[1]]["charge"] if task.charge_point[0] == middle_slew else None
     except RunFailed as error:
         result.error = str(error)
     result.runs = bench.runs - start_runs
@@ -260,14 +357,51 @@ def run_probe(bench, kit, task):
     return result
 
 
-def run_row(bench, kit, task, slew_index, start):
-    """One slew row of the full grid from its first point, which the probe ran."""
+def _guessed_point(bench, task, target, load, delays, slews, smallest):
+    """A direct run at one point, its window and step guessed from tables of the same arc."""
+    delay = tables.bilinear(task.slews, task.loads, delays, target, load)
+    slew = max(tables.bilinear(task.slews, task.loads, slews, target, load), smallest)
+    return _point(bench, task, task.edges[target], load, max(FIRST_WINDOW, 1.5 * (delay + MARGIN_SLEWS * slew)
+                                                                   + 20e-12), slew, whole_edge=False)
+
+
+def run_fill_check(bench, kit, task, probe, points):
+    """The fill from `probe` against direct runs at `points`, which start with the four table corners.
+
+    A miss among the corners ends the check, because the table falls back to the full grid anyway.
+    """
+    clock = time.perf_counter()
+    result = FillCheck(task)
+    _use_cell(bench, kit, task)
+    start_runs = bench.runs
+    delays, slews = probe.fill()
+    smallest = min(point["slew"] for point in probe.column + probe.row)
+    grid = tables.Grid(tuple(task.slews), tuple(task.loads))
+    try:
+        for number, check in enumerate(points):
+            if number == 4 and any(max(entry[2:4]) > 1 for entry in result.points):
+                break
+            found, hit = _guessed_point(bench, task, check.slew, check.load, delays, slews, smallest)
+            result.hits += hit
+            (delay_ratio, delay_fill), = tables.fill_errors(grid, delays, [(check.slew, check.load, found["delay"])])
+            (slew_ratio, slew_fill), = tables.fill_errors(grid, slews, [(check.slew, check.load, found["slew"])])
+            result.points.append((check, found, delay_ratio, slew_ratio, delay_fill, slew_fill))
+        result.filled = all(max(entry[2:4]) <= 1 for entry in result.points) and len(result.points) == len(points)
+    except RunFailed as error:
+        result.error = str(error)
+    result.runs = bench.runs - start_runs
+    result.seconds = time.perf_counter() - clock
+    return result
+
+
+def run_row(bench, kit, task, slew_index, known):
+    """One slew row of the full grid from the points {load index: point} that are already run."""
     clock = time.perf_counter()
     result = RowResult(task, slew_index)
     _use_cell(bench, kit, task)
     start_runs = bench.runs
     try:
-        result.points = _row(bench, task, slew_index, start, result)
+        result.points = _row(bench, task, slew_index, known, result)
     except RunFailed as error:
         result.error = str(error)
     result.runs = bench.runs - start_runs
@@ -275,29 +409,39 @@ def run_row(bench, kit, task, slew_index, start):
     return result
 
 
+def row_starts(probe, check=None):
+    """{slew index: {load index: point}} already run in each row off the middle one: the cross's
+    middle column and, after a fill check, its grid points."""
+    middle_slew, middle_load = probe.middle
+    starts = {index: {middle_load: point} for index, point in enumerate(probe.column) if index != middle_slew}
+    if check is not None:
+        for (slew_index, load_index), point in check.grid_points().items():
+            if slew_index != middle_slew:
+                starts[slew_index][load_index] = point
+    return starts
+
+
 def full_tables(probe, rows):
-    """(delay, slew) tables from a probe and the rows {slew index: points} that it did not run."""
+    """(delay, slew) tables from a probe's middle row and the other rows {slew index: points}."""
+    middle_slew = probe.middle[0]
     delays, slews = [], []
-    for slew_index, first in enumerate(probe.column):
-        points = probe.middle_row if slew_index == probe.middle else rows[slew_index]
-        delays.append([first["delay"]] + [point["delay"] for point in points])
-        slews.append([first["slew"]] + [point["slew"] for point in points])
+    for slew_index in range(len(probe.task.slews)):
+        points = probe.row if slew_index == middle_slew else rows[slew_index]
+        delays.append([point["delay"] for point in points])
+        slews.append([point["slew"] for point in points])
     return delays, slews
 
 
-def run_unseen(bench, kit, task, delays, slews):
-    """[(slew, load, delay, transition)] at the task's unseen points, windows guessed from the given tables."""
+def run_points(bench, kit, task, points, delays, slews):
+    """[(slew, load, delay, transition)] at [(slew, load)], each window and step guessed from the tables."""
     clock = time.perf_counter()
     result = ArcResult(task)
     _use_cell(bench, kit, task)
     start_runs = bench.runs
+    smallest = min(min(row) for row in slews)
     try:
-        for target, load in task.unseen:
-            edge = task.edges[target]
-            delay = bilinear(task.slews, task.loads, delays, target, load)
-            slew = bilinear(task.slews, task.loads, slews, target, load)
-            found, hit = _point(bench, task, edge, load, 1.5 * (delay + MARGIN_SLEWS * slew) + 20e-12, slew,
-                                whole_edge=False)
+        for target, load in points:
+            found, hit = _guessed_point(bench, task, target, load, delays, slews, max(smallest, SMALLEST_STEP))
             result.hits += hit
             result.unseen.append((target, load, found["delay"], found["slew"]))
     except RunFailed as error:
@@ -307,11 +451,15 @@ def run_unseen(bench, kit, task, delays, slews):
     return result
 
 
-def combine(task, probe, rows, unseen, delays=None, slews=None):
+def run_unseen(bench, kit, task, delays, slews):
+    """The task's unseen points against the given tables."""
+    return run_points(bench, kit, task, task.unseen, delays, slews)
+
+
+def combine(task, probe, parts, unseen, delays=None, slews=None):
     """One side state and input edge as an ArcResult. A state that shares another's grid passes its tables."""
-    parts = [probe, *rows, unseen]
     result = ArcResult(task, delays, slews, list(unseen.unseen) if unseen is not None else [], probe.charge)
-    for part in parts:
+    for part in [probe, *parts, unseen]:
         if part is None:
             continue
         result.runs += part.runs
@@ -326,8 +474,7 @@ def run_arc(bench, kit, task):
     probe = run_probe(bench, kit, task)
     if probe.error:
         return combine(task, probe, [], None)
-    rows = {index: run_row(bench, kit, task, index, probe.column[index])
-            for index in range(len(task.slews)) if index != probe.middle}
+    rows = {index: run_row(bench, kit, task, index, known) for index, known in row_starts(probe).items()}
     failed = [row for row in rows.values() if row.error]
     if failed:
         return combine(task, probe, failed, None)

@@ -9,6 +9,8 @@ SLEW_FIRST, SLEW_LAST = 0.0186e-9, 2.5074e-9
 LOAD_FIRST, LOAD_LAST = 1e-15, 300e-15
 POINTS = 10
 UNSEEN_PER_TABLE = 4
+FILL_GRID_CHECKS = 2
+FILL_INTERIOR_CHECKS = 4
 ERROR_FRACTION = 0.05
 ERROR_FLOOR = 2e-12
 
@@ -77,3 +79,66 @@ def worst_unseen(grid, values, points):
     if worst is None:
         raise ValueError("no unseen point was run")
     return worst
+
+
+def separable_fill(column, row, middle_slew, middle_load):
+    """D(S, C) = D(S, C0) + D(S0, C) - D(S0, C0) from the cross through the middle point (S0, C0).
+
+    `column` holds the values at C0 for every slew and `row` those at S0 for every load.
+    """
+    column, row = np.asarray(column, dtype=float), np.asarray(row, dtype=float)
+    if not np.all(np.isfinite(column)) or not np.all(np.isfinite(row)):
+        raise ValueError("the cross has a value that is not finite")
+    centre = column[middle_slew]
+    if row[middle_load] != centre:
+        raise ValueError(f"the cross meets at two values, {centre!r} and {row[middle_load]!r}")
+    return (column[:, None] + row[None, :] - centre).tolist()
+
+
+@dataclass(frozen=True)
+class CheckPoint:
+    """A point where a fill is checked by a direct run; `cell` is its grid index, None off the grid."""
+
+    kind: str  # corner, grid or off-grid
+    slew: float
+    load: float
+    cell: tuple = None
+
+
+def fill_check_points(grid, off_grid_slews, label):
+    """The four table corners, then interior points off the cross drawn with a seed from `label`.
+
+    Interior points are grid points off the cross and off-grid points in both axes, the first of
+    them in the last interval of both. Off-grid slews come from `off_grid_slews`, which must hold
+    one in the last slew interval first, because a driver edge is made for each of them in advance.
+    """
+    draw = random.Random(f"fill check {label}")
+    last_slew, last_load = len(grid.slews) - 1, len(grid.loads) - 1
+    middle_slew, middle_load = grid.middle
+    corners = [(0, 0), (0, last_load), (last_slew, 0), (last_slew, last_load)]
+    points = [CheckPoint("corner", grid.slews[i], grid.loads[j], (i, j)) for i, j in corners]
+    off_cross = [(i, j) for i in range(len(grid.slews)) for j in range(len(grid.loads))
+                 if i != middle_slew and j != middle_load and (i, j) not in corners]
+    chosen = draw.sample(off_cross, min(FILL_GRID_CHECKS, len(off_cross)))
+    points += [CheckPoint("grid", grid.slews[i], grid.loads[j], (i, j)) for i, j in chosen]
+
+    slews = list(off_grid_slews)
+    if not slews or not grid.slews[-2] < slews[0] < grid.slews[-1]:
+        raise ValueError(f"{label}: the first off-grid slew must lie in the last slew interval")
+    for number in range(FILL_INTERIOR_CHECKS - len(chosen)):
+        if number == 0:
+            slew, interval = slews[0], last_load - 1
+        else:
+            slew, interval = draw.choice(slews), draw.randrange(last_load)
+        low, high = grid.loads[interval], grid.loads[interval + 1]
+        points.append(CheckPoint("off-grid", slew, low + draw.uniform(0.3, 0.7) * (high - low)))
+    return points
+
+
+def fill_errors(grid, values, points):
+    """[(ratio of the error to the allowed error, fill value)] at each of [(slew, load, direct)]."""
+    found = []
+    for slew, load, direct in points:
+        table = bilinear(grid.slews, grid.loads, values, slew, load)
+        found.append((abs(table - direct) / allowed_error(direct), table))
+    return found
