@@ -151,8 +151,10 @@ def _grid_size(task):
     return len(task.slews) * len(task.loads)
 
 
-def _cross_size(task):
-    return len(task.slews) + len(task.loads) - 1
+def _probe_size(task):
+    """The first load at every slew and the cross: 28 points of a 10 x 10 grid."""
+    middle_load = len(task.loads) // 2
+    return len(task.slews) + len(task.loads) - 1 + (len(task.slews) - 1 if middle_load else 0)
 
 
 def fill_record(task, check, full=None, off_grid=None):
@@ -313,11 +315,13 @@ def sweep_arcs(pool, tasks, progress, full_grid=False):
             raise result
         index = key[0] if kind == "row" else key
         if kind == "probe":
-            points = len(result.column or []) + len(result.row or []) - (1 if result.column and result.row else 0)
+            points = _probe_size(tasks[index]) if result.error is None else 0
         elif kind == "row":
             points = result.ran
+        elif kind == "check":
+            points = result.ran
         else:
-            points = len(result.points if kind == "check" else result.unseen)
+            points = len(result.unseen)
         remaining[index] -= points
         handle(kind, key, result)
         progress.finished(points, result.runs, result.hits)
@@ -341,14 +345,14 @@ def sweep_arcs(pool, tasks, progress, full_grid=False):
                         [probe, *own, unseen[index]])
         if index in shares:
             check = checks.get(index)
-            result.points = _cross_size(task) + sum(part.ran for part in rows.get(index, {}).values()) \
-                + (len(check.points) if check else 0) + (len(off_grid[index].unseen) if index in off_grid else 0)
+            result.points = _probe_size(task) + sum(part.ran for part in rows.get(index, {}).values()) \
+                + (check.ran if check else 0) + (len(off_grid[index].unseen) if index in off_grid else 0)
             result.full_points = _grid_size(task)
             if check is not None:
                 result.fill = fill_record(task, check, None if check.filled else tables_of[index],
                                           off_grid[index].unseen if index in off_grid else None)
         else:
-            result.points = result.full_points = _cross_size(task)
+            result.points = result.full_points = _probe_size(task)
         if index in off_grid and off_grid[index].error:
             result.error = result.error or off_grid[index].error
         results.append(result)

@@ -146,7 +146,7 @@ def test_the_fill_falls_back_just_past_5_percent_and_not_just_inside(monkeypatch
     check, _ = checked(monkeypatch, separable, {(chosen.slew, chosen.load): lambda value: value / (1 - error)})
 
     assert check.filled is filled
-    assert len(check.points) == 8
+    assert {entry[0] for entry in check.points} >= set(points)
     assert check.worst("delay")[1] == chosen
 
 
@@ -178,7 +178,9 @@ def test_the_separable_table_fills_and_every_point_is_run_once(monkeypatch):
     check, points = checked(monkeypatch, separable)
 
     assert check.filled
-    assert [entry[0] for entry in check.points] == points
+    checked_points = [entry[0] for entry in check.points]
+    assert checked_points[:4] == points[:4] and set(checked_points) >= set(points)
+    assert {point.kind for point in checked_points} == {"corner", "grid", "off-grid", "first load"}
     # exact on the grid; off it only bilinear interpolation's own error is left
     assert max(max(entry[2:4]) for entry in check.points if entry[0].cell is not None) < 1e-9
     assert max(max(entry[2:4]) for entry in check.points) < 0.1
@@ -224,9 +226,11 @@ def test_a_group_that_fills_runs_no_row(monkeypatch):
     assert "_row_job" not in pool.jobs and pool.jobs.count("_check_job") == 1
     np.testing.assert_allclose(results[0].delay, grid_table(separable), rtol=1e-12)
     assert results[0].fill["filled"] and results[1].fill is None
-    # two crosses of 9, 8 check points and one unseen point each
-    assert bench.runs == 2 * 9 + 8 + 2
-    assert results[0].points == 9 + 8 and results[0].full_points == 25
+    # two probes of 13 (the first load and the cross), the check points off the first load and one
+    # unseen point each
+    ran = sum(point.cell is None or point.cell[1] != 0 for point in fill_check_points(GRID, OFF_SLEWS, "toy"))
+    assert bench.runs == 2 * 13 + ran + 2
+    assert results[0].points == 13 + ran and results[0].full_points == 25
 
 
 def test_a_group_that_falls_back_runs_its_full_grid_and_the_off_grid_points(monkeypatch):
@@ -238,9 +242,9 @@ def test_a_group_that_falls_back_runs_its_full_grid_and_the_off_grid_points(monk
     assert not record["filled"] and record["checked"] == 4
     assert record["tables"]["cell_rise"]["missed"]
     assert set(record["full_grid_off_grid"]) == {"cell_rise", "rise_transition"}
-    # 25 grid points, 2 off-grid points and one unseen point for the group's state, a cross and one
+    # 25 grid points, 2 off-grid points and one unseen point for the group's state, a probe and one
     # unseen point for the other
-    assert bench.runs == 25 + 2 + 1 + 9 + 1
+    assert bench.runs == 25 + 2 + 1 + 13 + 1
 
 
 def test_full_grid_runs_no_check(monkeypatch):
@@ -248,7 +252,7 @@ def test_full_grid_runs_no_check(monkeypatch):
 
     assert "_check_job" not in pool.jobs and pool.jobs.count("_row_job") == 4
     assert results[0].fill is None and results[0].points == results[0].full_points == 25
-    assert bench.runs == 25 + 9 + 2
+    assert bench.runs == 25 + 13 + 2
 
 
 def test_a_failed_cross_run_fails_the_arc_and_is_never_filled(monkeypatch):

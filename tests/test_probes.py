@@ -33,16 +33,17 @@ def point(delay, slew=None):
 
 
 def probe(found_task, scale=1.0, bump=None):
-    """A cross of a made-up cell whose delay is 100 ps + slew + 1 ps/fF, times scale."""
+    """A probe of a made-up cell whose delay is 100 ps + slew + 1 ps/fF, times scale."""
     def value(slew, load):
         return scale * (100 * PS + slew + load * 1e3)
     result = ProbeResult(found_task)
+    result.first = [point(value(slew, LOADS[0])) for slew in SLEWS]
+    result.row = [result.first[1]] + [point(value(SLEWS[1], load)) for load in LOADS[1:]]
     result.column = [point(value(slew, LOADS[1])) for slew in SLEWS]
-    result.row = [point(value(SLEWS[1], load)) for load in LOADS]
-    result.row[1] = result.column[1]
+    result.column[1] = result.row[1]
     if bump is not None:
         index, factor = bump
-        entry = (result.column + result.row[:1] + result.row[2:])[index]
+        entry = (result.first + result.row[1:])[index]
         entry["delay"] *= factor
     return result
 

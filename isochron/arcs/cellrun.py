@@ -191,12 +191,14 @@ def _point(bench, task, edge, load, window, guess_slew, whole_edge=True):
 
 @dataclass
 class ProbeResult:
-    """The cross of one side state and input edge: the middle load at every slew and the middle slew
-    at every load. Both lists hold the middle point itself."""
+    """The first load at every slew (`first`) and the cross of one side state and input edge: the
+    middle load at every slew (`column`) and the middle slew at every load (`row`). The lists share
+    the points where they meet."""
 
     task: ArcTask
     column: list = None
     row: list = None
+    first: list = None
     charge: float = None
     runs: int = 0
     hits: int = 0
@@ -208,10 +210,9 @@ class ProbeResult:
         return len(self.task.slews) // 2, len(self.task.loads) // 2
 
     def values(self, quantity):
-        """Cross values in a fixed order: the column, then the row without its middle point."""
-        middle_load = self.middle[1]
-        row = self.row[:middle_load] + self.row[middle_load + 1:]
-        return [point[quantity] for point in self.column + row]
+        """The values that states merge on, in a fixed order: the first load at every slew, then the
+        middle row after its first load. The light loads tell apart states whose inner nodes differ."""
+        return [point[quantity] for point in self.first + self.row[1:]]
 
     def fill(self):
         """(delay, slew) tables filled from the cross."""
@@ -244,6 +245,7 @@ class FillCheck:
     task: ArcTask
     points: list = field(default_factory=list)
     filled: bool = False
+    ran: int = 0
     runs: int = 0
     hits: int = 0
     seconds: float = 0.0
@@ -310,10 +312,12 @@ def _row(bench, task, slew_index, known, counter):
 
 
 def run_probe(bench, kit, task):
-    """The cross of one side state and input edge; every point of it is also a point of the full grid.
+    """The first load of every slew and the cross of one side state and input edge, all of them
+    points of the full grid.
 
-    The middle row runs first, from the first load up, so that its first point can carry the pin
-    charge. The middle column then runs outward from the middle point.
+    The first load runs upward from the fastest slew, each window and step from the slew below, and
+    its middle slew carries the pin charge. The middle row then runs up from its first load, and the
+    middle column outward from the middle point.
     """
     clock = time.perf_counter()
     result = ProbeResult(task)
@@ -321,11 +325,20 @@ def run_probe(bench, kit, task):
     start_runs = bench.runs
     middle_slew, middle_load = result.middle
     try:
+        first, guess = [], FIRST_SLEW_GUESS
+        for slew_index, target in enumerate(task.slews):
+            window = FIRST_WINDOW
+            if first:
+                below = first[-1]
+                window = max(FIRST_WINDOW, 2 * (below["delay"] + MARGIN_SLEWS * below["slew"]) + 0.5 * target)
+            found, hit = _point(bench, task, task.edges[target], task.loads[0], window, guess,
+                                whole_edge=(slew_index, 0) == tuple(task.charge_point))
+            result.hits += hit
+            first.append(found)
+            guess = found["slew"]
+
         edge = task.edges[task.slews[middle_slew]]
-        first, hit = _point(bench, task, edge, task.loads[0], FIRST_WINDOW, FIRST_SLEW_GUESS,
-                            whole_edge=tuple(task.charge_point) == (middle_slew, 0))
-        result.hits += hit
-        row = [first]
+        row = [first[middle_slew]]
         for load_index in range(1, len(task.loads)):
             previous = row[-1]
             ratio = task.loads[load_index] / task.loads[load_index - 1]
@@ -333,23 +346,29 @@ def run_probe(bench, kit, task):
                                 previous["slew"], whole_edge=False)
             result.hits += hit
             row.append(found)
+
         column = {middle_slew: row[middle_load]}
         for slew_index in range(middle_slew + 1, len(task.slews)):
             previous, target = column[slew_index - 1], task.slews[slew_index]
-            window = max(FIRST_WINDOW, 2 * (previous["delay"] + MARGIN_SLEWS * previous["slew"]) + 0.5 * target)
-            found, hit = _point(bench, task, task.edges[target], task.loads[middle_load], window, previous["slew"],
-                                whole_edge=False)
-            result.hits += hit
-            column[slew_index] = found
+            known = first[slew_index] if middle_load == 0 else None
+            if known is None:
+                window = max(FIRST_WINDOW, 2 * (previous["delay"] + MARGIN_SLEWS * previous["slew"]) + 0.5 * target)
+                known, hit = _point(bench, task, task.edges[target], task.loads[middle_load], window,
+                                    previous["slew"], whole_edge=False)
+                result.hits += hit
+            column[slew_index] = known
         for slew_index in range(middle_slew - 1, -1, -1):
             previous = column[slew_index + 1]
-            found, hit = _point(bench, task, task.edges[task.slews[slew_index]], task.loads[middle_load],
-                                _down_window(previous), DOWN_SLEW_SHARE * previous["slew"], whole_edge=False)
-            result.hits += hit
-            column[slew_index] = found
-        result.row = row
+            known = first[slew_index] if middle_load == 0 else None
+            if known is None:
+                known, hit = _point(bench, task, task.edges[task.slews[slew_index]], task.loads[middle_load],
+                                    _down_window(previous), DOWN_SLEW_SHARE * previous["slew"], whole_edge=False)
+                result.hits += hit
+            column[slew_index] = known
+        result.first, result.row = first, row
         result.column = [column[index] for index in range(len(task.slews))]
-        result.charge = row[task.charge_point[1]]["charge"] if task.charge_point[0] == middle_slew else None
+        charge_slew, charge_load = task.charge_point
+        result.charge = first[charge_slew]["charge"] if charge_load == 0 else None
     except RunFailed as error:
         result.error = str(error)
     result.runs = bench.runs - start_runs
@@ -366,27 +385,42 @@ def _guessed_point(bench, task, target, load, delays, slews, smallest):
 
 
 def run_fill_check(bench, kit, task, probe, points):
-    """The fill from `probe` against direct runs at `points`, which start with the four table corners.
+    """The fill from `probe` against direct runs at `points`, which start with the four table corners,
+    and against the probe's first load at every slew, which the fill does not use either.
 
-    A miss among the corners ends the check, because the table falls back to the full grid anyway.
+    Points that the probe ran are not run again. A miss among the corners ends the check, and so does
+    one at the first load before any interior point is run, because the table falls back anyway.
     """
     clock = time.perf_counter()
     result = FillCheck(task)
     _use_cell(bench, kit, task)
     start_runs = bench.runs
     delays, slews = probe.fill()
-    smallest = min(point["slew"] for point in probe.column + probe.row)
+    smallest = min(point["slew"] for point in probe.column + probe.row + probe.first)
     grid = tables.Grid(tuple(task.slews), tuple(task.loads))
+    known = {(index, 0): point for index, point in enumerate(probe.first)}
+    middle_slew, middle_load = probe.middle
+    light = [tables.CheckPoint("first load", task.slews[index], task.loads[0], (index, 0))
+             for index in range(len(task.slews))
+             if index != middle_slew and middle_load != 0 and (index, 0) not in {point.cell for point in points}]
+    order = [*points[:4], *light, *points[4:]]
+
+    def missed():
+        return any(max(entry[2:4]) > 1 for entry in result.points)
+
     try:
-        for number, check in enumerate(points):
-            if number == 4 and any(max(entry[2:4]) > 1 for entry in result.points):
+        for number, check in enumerate(order):
+            if number in (4, 4 + len(light)) and missed():
                 break
-            found, hit = _guessed_point(bench, task, check.slew, check.load, delays, slews, smallest)
-            result.hits += hit
+            found = known.get(check.cell)
+            if found is None:
+                found, hit = _guessed_point(bench, task, check.slew, check.load, delays, slews, smallest)
+                result.hits += hit
+                result.ran += 1
             (delay_ratio, delay_fill), = tables.fill_errors(grid, delays, [(check.slew, check.load, found["delay"])])
             (slew_ratio, slew_fill), = tables.fill_errors(grid, slews, [(check.slew, check.load, found["slew"])])
             result.points.append((check, found, delay_ratio, slew_ratio, delay_fill, slew_fill))
-        result.filled = all(max(entry[2:4]) <= 1 for entry in result.points) and len(result.points) == len(points)
+        result.filled = not missed() and len(result.points) == len(order)
     except RunFailed as error:
         result.error = str(error)
     result.runs = bench.runs - start_runs
@@ -410,10 +444,11 @@ def run_row(bench, kit, task, slew_index, known):
 
 
 def row_starts(probe, check=None):
-    """{slew index: {load index: point}} already run in each row off the middle one: the cross's
-    middle column and, after a fill check, its grid points."""
+    """{slew index: {load index: point}} already run in each row off the middle one: the probe's first
+    load and middle column and, after a fill check, its grid points."""
     middle_slew, middle_load = probe.middle
-    starts = {index: {middle_load: point} for index, point in enumerate(probe.column) if index != middle_slew}
+    starts = {index: {0: probe.first[index], middle_load: point} for index, point in enumerate(probe.column)
+              if index != middle_slew}
     if check is not None:
         for (slew_index, load_index), point in check.grid_points().items():
             if slew_index != middle_slew:
