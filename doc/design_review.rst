@@ -113,8 +113,25 @@ so, and that part has a row in ``signoff/pending``.
      - Every arc is budgeted at full-grid cost. The table corners are run first, so a miss falls
        back at once, and the sign fault is caught on an analytic separable table
        (*isochron-wire architecture*, "Tables and the speed-up" and "Budgets").
-     - Not built yet. The fill has a row in ``signoff/pending``. Until it is built, every table is
-       filled from the full 10 x 10 grid and the budgets count full-grid cost.
+     - Built in ``isochron/arcs/tables.py`` and ``isochron/characterise.py`` (``sweep_arcs``).
+       Each group's tables are filled from the cross of the state that gives them. The fill is
+       checked at the four table corners, two grid points off the cross, two off-grid points
+       and the first load of every slew, which the probe runs anyway for the merge. A miss at
+       any of them sends both tables of those runs to the full grid, whose rows reuse every
+       point already run, and the off-grid points are then checked on the full grid too.
+       ``characterise --full-grid`` skips the fill. At 2db1989 the fill held for 19 to 23 of the
+       106 to 112 shared grids of a corner: the select pins of ``sg13g2_mux4_1`` and the disable
+       tables of ``sg13g2_ebufn_2``. Every other table missed at one of its four corners,
+       ``sg13g2_inv_1`` by 34 to 67 times the bound. The fill saved 8.7 % to 10.9 % of the table points. At
+       tt the bench ran 14,114 runs in 352 s with the fill against 15,289 runs in 423 s with
+       the full grid (*Benchmark*, "Fill against the full grid"). The filled tables lie within
+       0.89 of the bound of the previous full-grid tables, but the error is one-sided at slow
+       inputs and light loads. The kit median moved from 1.52 % to 1.51 % at tt, from 1.44 %
+       to 1.45 % at ss_1p08V_125C and from 1.73 % to 1.76 % at ff_1p32V_m40C. With the
+       previous full-grid values put back in the filled ``sg13g2_mux4_1`` tables, the fast
+       corner reads 1.72 %, so the fill accounts for its rise. ``tests/test_fill.py`` fills an
+       analytic separable table exactly without the fall-back, which catches the sign fault
+       (``tests/faults/fill_sign.patch``).
    * - R8
      - medium
      - A 4 ns window was assumed for every run. ``sg13g2_a221oi_1`` A1 rise at 2.5074 ns and 300 fF
@@ -359,12 +376,13 @@ so, and that part has a row in ``signoff/pending``.
        ss_1p08V_150C. That is more than the other four cells together, and a corner would not
        fit the plan's 10 minutes.
      - Each state and input edge first runs its probe points, the first load of every slew and
-       the whole middle slew row, which are points of its full grid. When every probe of a pin
-       is in, the states merge on their probe values by the rule of R10, and each group runs the
-       rest of one full grid from the state with the greatest summed delay at the probes, split
-       into one task a slew row. Every state still runs its own unseen points, and a group's
-       tables are checked against every state that it covers, so a merge that hides a slower
-       state fails the cell.
+       its cross (the middle load at every slew and the middle slew at every load), which are
+       points of its full grid. When every probe of a pin is in, the states merge on their first
+       loads and middle rows by the rule of R10, and each group takes its tables from the state
+       with the greatest summed delay there: filled from its cross where the fill holds (R7),
+       else from the rest of its full grid, split into one task a slew row. Every state still runs its own unseen points, and a group's tables are
+       checked against every state that it covers, so a merge that hides a slower state fails
+       the cell.
      - Built in ``isochron/characterise.py`` (``sweep_arcs``) and ``isochron/arcs/cellrun.py``.
        ``sg13g2_mux4_1`` took 6,876 runs and 3,051 s of worker time at tt and 6,965 runs and
        2,941 s at ss_1p08V_150C, and the whole corner 482 s and 468 s on 8 workers
@@ -381,9 +399,11 @@ so, and that part has a row in ``signoff/pending``.
        over the whole edge. For slow inputs the output has settled long before, and the rest of
        the run kept the output edge's fine time step. Only one point a state and edge needs the
        charge.
-     - A run now ends with its window, except at the charge point. The first load of each slew
-       row takes its window from the row below. The waveform up to the stop does not depend on
-       the stop, so the measured values do not change.
+     - A run now ends with its window, except at the charge point. Each slew row runs outward
+       from its middle load, and each point takes its window and time step from the point
+       before it. A step guessed from a neighbour whose output is more than 1.5 times slower is
+       run again with the point's own slew. The waveform up to the stop does not depend on the
+       stop, so the measured values do not change.
      - Built in ``isochron/arcs/cellrun.py``. ``tests/test_characterise.py`` measures one point
        both ways and gets the same delay and slew. A probe and two rows of ``sg13g2_mux4_1`` S0
        took 19.9 s instead of 29.6 s with the same values. A loose step limit outside the output

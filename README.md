@@ -61,17 +61,19 @@ groups on `Z`. A disable is timed by the enabled output device's current falling
 tables are checked against a second bench of another kind. `Z` carries its own charge-over-swing
 capacitance with the driver off, which the index of its tables adds to the external capacitor
 (`doc/three_state.rst`).
-Every sensitising side state of a pin is first run on its cross (the middle load at every slew and
-the middle slew at every load). States of one sense that agree there within 1 % or 0.5 ps merge
-into one cube `when` and share one set of tables, taken from the state with the greatest delay on
-the cross, and every state is still checked at its own unseen points.
+Every sensitising side state of a pin is first run at the first load of every slew and on its
+cross (the middle load at every slew and the middle slew at every load). States of one sense whose
+first loads and middle rows agree within 1 % or 0.5 ps merge into one cube `when` and share one
+set of tables, taken from the state with the greatest delay there, and every state is still
+checked at its own unseen points.
 
 The shared tables are first filled from the cross by the course's separable fill,
 D(S, C) = D(S, C0) + D(S0, C) - D(S0, C0), with S0 and C0 the middle points. The fill is checked
-by direct runs at the four table corners and at four interior points (grid points off the cross
-and off-grid points), and a table that misses any of them by more than 5 % or 2 ps comes from its
-full grid instead. `--full-grid` skips the fill. Each corner report lists the tables that were
-filled and those that fell back, with the points run against a full grid. A pin with several
+by direct runs at the four table corners, at four interior points (grid points off the cross and
+off-grid points) and at the first loads that the probe ran. A table that misses any of them by
+more than 5 % or 2 ps comes from its full grid instead, and so does the other table of its runs.
+`characterise --full-grid` skips the fill. Each corner report lists the tables that were filled
+and those that fell back, with the points run against a full grid. A pin with several
 groups also gets a default group, the latest group at each table point. A default group that
 misses its unseen points is left out and
 listed in `signoff/pending`, because its `when` groups already cover every state (finding T4 of
