@@ -3,6 +3,7 @@
 import csv
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +19,7 @@ TABLES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transi
 CHECKS = {"delay": "delay", "slew": "transition"}
 KINDS = ("delay", "transition")
 EDGES = ("rise", "fall")
+REFERENCE = re.compile(r"reference\.(.+)\.csv")
 
 
 class HistogramError(ValueError):
@@ -101,6 +103,14 @@ def _number(written, name, where):
 
 def empty_errors():
     return {name: {kind: [] for kind in KINDS} for name in CLASSES}
+
+
+def reference_corner(path):
+    """The corner of signoff's reference CSV. Only the file name gives it, as reference.CORNER.csv."""
+    found = REFERENCE.fullmatch(Path(path).name)
+    if found is None:
+        raise HistogramError(f"{path}: is not named reference.CORNER.csv, so its corner is unknown")
+    return found[1]
 
 
 def kit_errors(path, classes):
@@ -276,6 +286,10 @@ def histograms_markdown(kit, ngspice, command, revision, corner):
 
 
 def histograms(corner, csv_path, signoff, lib):
+    found = reference_corner(csv_path)
+    if found != corner:
+        raise HistogramError(f"{csv_path}: holds the reference of corner {found}, but {corner} was asked for")
+
     classes = library_classes(lib)
     kit = kit_errors(csv_path, classes)
     ngspice = ngspice_errors(signoff, corner, classes)

@@ -1,8 +1,11 @@
+import re
+import shutil
+
 import pytest
 
 from isochron.cli import main
-from isochron.histograms import (HistogramError, bin_counts, kit_errors, library_classes, median, ngspice_error,
-                                 ngspice_errors, split_arc)
+from isochron.histograms import (HistogramError, bin_counts, histograms, kit_errors, library_classes, median,
+                                 ngspice_error, ngspice_errors, split_arc)
 
 LIB = "tests/cases/histogram_classes.lib"
 SIGNOFF = "tests/cases/histogram_signoff.json"
@@ -12,6 +15,13 @@ CORNER = "tt_1p20V_25C"
 @pytest.fixture(scope="module")
 def classes():
     return library_classes(LIB)
+
+
+def reference_csv(folder, case, name=f"reference.{CORNER}.csv"):
+    """A case CSV under the name that signoff gives the reference CSV."""
+    path = folder / name
+    shutil.copyfile(f"tests/cases/{case}", path)
+    return path
 
 
 # Classes
@@ -95,7 +105,8 @@ def test_missing_csv_fails(classes, tmp_path):
 
 def test_empty_classes_are_reported(tmp_path, capsys):
     out = tmp_path / "histograms.md"
-    assert main(["histograms", "--corner", CORNER, "--csv", "tests/cases/histogram_inv.csv", "--signoff", SIGNOFF,
+    csv = reference_csv(tmp_path, "histogram_inv.csv")
+    assert main(["histograms", "--corner", CORNER, "--csv", str(csv), "--signoff", SIGNOFF,
                  "--lib", LIB, "--out", str(out)]) == 0
     text = out.read_text()
     assert text.startswith(f"# Table error by timing group class at {CORNER}\n")
@@ -108,9 +119,10 @@ def test_empty_classes_are_reported(tmp_path, capsys):
 
 def test_command_failure_exits_2(tmp_path, capsys):
     out = tmp_path / "histograms.md"
-    assert main(["histograms", "--corner", CORNER, "--csv", "tests/cases/histogram_wrong_header.csv",
-                 "--signoff", SIGNOFF, "--lib", LIB, "--out", str(out)]) == 2
-    assert capsys.readouterr().err.startswith("isochron histograms: tests/cases/histogram_wrong_header.csv:1:")
+    csv = reference_csv(tmp_path, "histogram_wrong_header.csv")
+    assert main(["histograms", "--corner", CORNER, "--csv", str(csv), "--signoff", SIGNOFF, "--lib", LIB,
+                 "--out", str(out)]) == 2
+    assert capsys.readouterr().err.startswith(f"isochron histograms: {csv}:1:")
     assert not out.exists()
 
 
@@ -127,3 +139,20 @@ def test_arc_names_with_a_sense_mark():
     assert split_arc("TE_B-Z~pos@A") == ("TE_B", "Z", "A")
     assert split_arc("TE_B-Z~up") is None
     assert split_arc("TE_B-Z~") is None
+
+
+# Corner of the reference CSV
+
+@pytest.mark.parametrize("other", ["ss_1p08V_150C", "tt_1p20V_25"])
+def test_csv_of_another_corner_fails(tmp_path, other):
+    csv = reference_csv(tmp_path, "histogram_inv.csv", f"reference.{other}.csv")
+    with pytest.raises(HistogramError, match=re.escape(f"{csv}: holds the reference of corner {other}, "
+                                                       f"but {CORNER} was asked for")):
+        histograms(CORNER, csv, SIGNOFF, LIB)
+
+
+@pytest.mark.parametrize("name", ["histogram_inv.csv", "reference.csv", f"reference.{CORNER}.csv.old"])
+def test_csv_not_named_for_a_corner_fails(tmp_path, name):
+    csv = reference_csv(tmp_path, "histogram_inv.csv", name)
+    with pytest.raises(HistogramError, match=re.escape(f"{csv}: is not named reference.CORNER.csv")):
+        histograms(CORNER, csv, SIGNOFF, LIB)
