@@ -2,9 +2,10 @@ Design review findings
 ======================
 
 The findings on the plan (*isochron-wire architecture*) come from *Design review of the
-architecture* (R1 to R10, R11 to R14 on pin capacitance and timed paths, and R15 from a trial of
-the wire-load flow) and from *Cases from a second review of the plan* (S1 to S3, its cases 1 to 3). T1
-is the trial of timed paths that started the pin capacitance repair, and T2 a weakness that we
+architecture* (R1 to R10, R11 to R14 on pin capacitance and timed paths, R15 from a trial of
+the wire-load flow, and R16 to R20 on wires, wire-load models and the ring) and from *Cases from a
+second review of the plan* (S1 to S3, its cases 1 to 3). T1 is the trial of timed paths that
+started the pin capacitance repair, and T2 a weakness that we
 found while choosing the new definition. T3 to T6 came up when ``sg13g2_xnor2_1`` and
 ``sg13g2_a221oi_1`` joined the library and the timed paths, T7 to T10 with ``sg13g2_mux4_1``, and
 T11 to T14 with ``sg13g2_ebufn_2``, and T15 and T16 with the corners ss_1p14V_125C,
@@ -296,6 +297,74 @@ so, and that part has a row in ``signoff/pending``.
        ``place_pin`` in an order drawn with a fixed seed. The check that the two sets of
        half-perimeters differ stays.
      - Not built yet. The rule is kept in the wire-load row of ``signoff/pending``.
+   * - R16
+     - high
+     - Wire capacitance taken for a lone wire over substrate is far too low for a routed wire.
+       The area and fringe terms of the kit's extraction rules give 73 aF/um for Metal2 and
+       65 aF/um for Metal3, where the OpenROAD flow's correlated values are 169 aF/um and
+       183 aF/um, and one neighbour at the 0.48 um pitch adds 166 aF/um by the rules' own
+       sidewall term. The wire-load groups and the ring wires would inherit the low value, and no
+       gate would see it, because OpenSTA and ngspice would take the same value.
+     - The written capacitance per micron is that of a wire with one neighbour at the routing
+       pitch, 239 aF/um for Metal2. The report gives the bounds, the wire alone and with both
+       neighbours, and sets the flow's correlated values beside them as a reference
+       (*isochron-wire architecture*, "Wires").
+     - Not built yet. It belongs to the layer RC step, which stands in ``signoff/pending`` as
+       ``layer_rc``.
+   * - R17
+     - high
+     - CI at four or more corners would not fit in 60 minutes. Two corners took 30.9 minutes on
+       two cores, 16.5 of them on the timed paths (320 s and 533 s a corner on 8 workers), while
+       the budget had counted a few runs of one second.
+     - The budget gives the measured path cost and allows the timed paths about 3 minutes a
+       corner on two cores in CI, to be reached by shorter windows and chains and not by fewer
+       corners (*isochron-wire architecture*, "Budgets").
+     - Measured. T15 made the path runs cheaper, with trtol 1, steps of at most 20 ps and each
+       first window from an OpenSTA pass, and CI kept every corner. At commit b99dd20
+       ``.ci/run`` on two cores, with the sample at four corners and signoff and the timed paths
+       at six, took 47 min 14 s, within the 60 minutes, and the timed paths took 140 s to 154 s
+       a corner (*Benchmark*, "CI on two cores").
+   * - R18
+     - high
+     - A second placement at another density moves every length at once. The counter's total
+       half-perimeter was 1269 um at 0.6 and 1146 um at 0.75 (-9.7 %), so the 10 % wire-load
+       gate would measure the density setting rather than the model. Nets to ports run to the
+       die edge, and in the counter they are most of the nets of fanout 3 to 5.
+     - The second placement keeps the floorplan and the density of the first and changes only
+       the pin order drawn with a fixed seed. The model is fitted and judged on internal nets,
+       port nets are reported apart, and the sensitivity to density is reported as a figure
+       (*isochron-wire architecture*, "Wires"). This replaces the other target density of R6
+       and R15.
+     - Not built yet. It belongs to the wire-load step, which stands in ``signoff/pending`` as
+       ``wire_load``.
+   * - R19
+     - high
+     - The plan's "Arcs" section still timed the three-state disable to a 10 % move of the
+       output through a pull resistor, which S1 had rejected (326 ps with 10 kohm and 662 ps
+       with 20 kohm, against 5 ps to 41 ps for the device current). Built as written, every
+       disable table would fail its own second bench.
+     - The disable delay ends when the enabled device's current falls to 10 %. The pull
+       resistor is stated, doubling it must move no table by more than 1 %, and a second
+       simulation of another kind is held against the table at the largest load.
+     - Built with S1 and T11. Every disable point is timed by the enabled device's current, and
+       every disable table is run at a 50 ohm pull and again at 100 ohm, within 1 % or 0.5 ps.
+       The second simulation is a DC sweep of the device's current against its gate and a
+       transient of the gate with ``Z`` held, and it is held against each disable table at the
+       largest load for both edges and every slew, within 5 % or 2 ps (*Three-state outputs*,
+       "Second bench of the disable tables"). ``tests/test_threestate.py`` checks the comparison
+       just past its bound, the off level between sweep points and a current that never falls,
+       and the table point of ``sg13g2_ebufn_2`` against the second bench at one slew.
+   * - R20
+     - high
+     - Nothing would check our Elmore pi. OpenSTA reduces SPEF on its own and ngspice runs
+       segments, so a pi with ``C_near`` and ``C_far`` swapped, or with ``R_pi = 25 R / 12``,
+       would pass CI.
+     - OpenSTA takes our pi and Elmore delays through ``sta::set_pi_model`` and
+       ``sta::set_elmore``. A cell drives about 1 mm of Metal2 in ngspice once into the pi and
+       once into the segments, and the two must agree at the driver output within 5 % or 2 ps.
+       A planted fault swaps ``C_near`` and ``C_far`` (*isochron-wire architecture*, "Wires").
+     - Not built yet. It belongs to the pi and SPEF step, which stands in ``signoff/pending`` as
+       ``pi_spef``. The planted fault has no row there yet.
    * - T2
      - low
      - The joint fit trades the pin's 50 % time against its slew, so on a strongly nonlinear or
