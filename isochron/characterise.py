@@ -765,8 +765,8 @@ def _tasks(kit, corner, name, header, grid, edges, unseen):
     outputs = [pin for pin, info in pins.items() if info["direction"] == "output"]
     jobs = []
     middle = grid.middle[0]
-    # Every side state and edge of a pin shares its unseen points, so a group is checked against the
-    # latest of its states at each point.
+    # Every side state and edge of a pin shares its unseen points, so a default group is checked
+    # against the greatest of its states at each point.
     points = {pin: list(zip(unseen, tables.unseen_loads(grid, f"{corner.name} {name} {pin}"))) for pin in inputs}
     three_state = tuple(output for output in outputs if pins[output]["three_state"])
     devices = enabled_devices(kit, name)

@@ -208,10 +208,11 @@ def kit_class_section(kit_classes, corner):
 def groups_section(summary):
     lines = ["## Timing groups", "",
              "Every sensitising side state of a pin is first run at its probe points, the first load of every slew "
-             "and the whole middle slew row. States of one sense merge into a cube `when` where they agree there "
-             "within 1 % or 0.5 ps, whichever is larger, and each group runs one full grid, from the state with "
-             "the greatest delay at the probes. A pin with more than one group also gets a default group, the "
-             "latest group at each table point with that group's transition.", "",
+             "and the cross through the middle slew and load. States of one sense merge into a cube `when` where "
+             "their first loads and middle rows agree within 1 % or 0.5 ps, whichever is larger, and each group "
+             "takes its tables from the state with the greatest delay there. A pin with more than one group also "
+             "gets a default group that bounds every state: at each table point the greatest delay and, on its "
+             "own, the greatest transition.", "",
              "| cell | pin | side states | groups | when groups | merged states | default group |",
              "|---|---|---|---|---|---|---|"]
     for cell in summary["cells"]:
@@ -239,7 +240,8 @@ def unseen_section(summary):
     lines = ["## Unseen points", "",
              "Each written table is checked by direct runs at four off-grid points, one of them in the last interval "
              "of both indices. Every side state of a pin is run at the same points. A group's table is compared "
-             "with every state that it covers, and a default table with the latest state at each point. The limit "
+             "with every state that it covers, and a default table with the greatest of its states at each point. "
+             "The limit "
              "is 5 % or 2 ps, whichever is larger. Below is the worst table of each cell and arc class among the "
              "written tables, with the state that sets it.", "",
              "| cell | class | tables | worst table | state | error | at slew (ns) | at load (pF) | table (ps) | "

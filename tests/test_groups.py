@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from isochron.arcs.groups import (GroupError, State, check_when, latest, latest_direct, merge, timing_groups,
+from isochron.arcs.groups import (GroupError, State, check_when, greatest, greatest_direct, merge, timing_groups,
                                   unseen_checks)
 from isochron.arcs.logic import Function
 from isochron.arcs.tables import Grid
@@ -70,18 +70,28 @@ def test_states_of_two_senses_are_refused_in_one_merge():
         merge([state((0, 1), BASE), state((1, 1), BASE, sense="positive_unate")])
 
 
-# latest of states
+# defaults that bound their states
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_default_takes_the_latest_state_with_its_own_transition(order):
-    first = state((0, 1), [[100 * PS, 300 * PS], [500 * PS, 700 * PS]], [[1 * PS, 3 * PS], [5 * PS, 7 * PS]])
+def test_default_takes_the_greatest_delay_and_on_its_own_the_greatest_transition(order):
+    # The second state is later at the first column, but the first state has the slower transition there.
+    first = state((0, 1), [[100 * PS, 300 * PS], [500 * PS, 700 * PS]], [[4 * PS, 3 * PS], [8 * PS, 7 * PS]])
     second = state((1, 1), [[200 * PS, 250 * PS], [600 * PS, 650 * PS]], [[2 * PS, 2.5 * PS], [6 * PS, 6.5 * PS]])
     states = [(first, second)[index] for index in order]
 
-    delay, transition, _ = latest(states, "rise")
+    delay, transition = greatest(states, "rise")
 
     np.testing.assert_array_equal(delay, [[200 * PS, 300 * PS], [600 * PS, 700 * PS]])
-    np.testing.assert_array_equal(transition, [[2 * PS, 3 * PS], [6 * PS, 7 * PS]])
+    np.testing.assert_array_equal(transition, [[4 * PS, 3 * PS], [8 * PS, 7 * PS]])
+
+
+def test_a_default_with_a_missing_state_table_fails():
+    whole = state((0, 1), BASE)
+    part = state((1, 1), BASE)
+    del part.tables["rise_transition"]
+
+    with pytest.raises(GroupError, match=r"\[S=1 T=1\] has no rise_transition"):
+        greatest([whole, part], "rise")
 
 
 def test_non_unate_default_joins_output_edges_of_both_senses():
@@ -138,22 +148,48 @@ def with_unseen(found, points):
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_group_check_uses_the_latest_state_at_each_point(order):
+def test_default_check_uses_the_greatest_of_the_states_at_each_point(order):
     flat = np.full((2, 2), 100 * PS)
-    early = with_unseen(state((0, 1), flat), [(5e-11, 5e-15, 100 * PS, 50 * PS)])
+    early = with_unseen(state((0, 1), flat), [(5e-11, 5e-15, 100 * PS, 70 * PS)])
     late = with_unseen(state((1, 1), flat), [(5e-11, 5e-15, 120 * PS, 60 * PS)])
     states = [(early, late)[index] for index in order]
 
-    assert latest_direct(states, "rise", "toy") == [(5e-11, 5e-15, 120 * PS, 60 * PS)]
+    assert greatest_direct(states, "rise", "toy") == [(5e-11, 5e-15, 120 * PS, 70 * PS)]
     written = timing_groups(states)[-1]
     rows = {row["table"].split("/")[-1]: row for row in unseen_checks("toy", GRID, written, "toy")}
     # 100 ps in the table against 120 ps direct is past 5 %
     assert rows["cell_rise"]["direct"] == pytest.approx(120 * PS, rel=0, abs=0)
     assert rows["cell_rise"]["ratio"] > 1
+    assert rows["rise_transition"]["direct"] == pytest.approx(70 * PS, rel=0, abs=0)
+
+
+# Two states whose delays cross halfway along the slew index of one grid cell. Their greatest has a
+# kink there, which bilinear lookup of the greatest table cuts off by the crossing's depth.
+# The bound is 5 % of the direct value 200 ps - depth, so its edge is at a depth of 10 / 1.05 ps.
+@pytest.mark.parametrize("depth, passes", [(9.50 * PS, True), (9.55 * PS, False)])
+def test_a_kink_inside_a_grid_cell_is_judged_against_the_bound(depth, passes):
+    grid = Grid((1e-11, 1e-10), (1e-15, 1e-14))
+    rising = np.array([[100 * PS, 100 * PS], [200 * PS, 200 * PS]])
+    falling = np.array([[200 * PS, 200 * PS], [100 * PS, 100 * PS]])
+    middle = 5.5e-11
+    # At the middle both tables read 150 ps, so the greatest table reads 200 ps there by bilinear
+    # lookup, and a direct value of 200 ps less the depth is what the states give at the crossing.
+    direct = 200 * PS - depth
+    states = [with_unseen(state((0, 1), rising, rising / 2), [(middle, 5e-15, direct, direct / 2)]),
+              with_unseen(state((1, 1), falling, falling / 2), [(middle, 5e-15, direct - 1 * PS, direct / 2)])]
+
+    written = timing_groups(states)[-1]
+    rows = {row["table"].split("/")[-1]: row for row in unseen_checks("toy", grid, written, "toy")}
+
+    assert written.kind == "default"
+    assert written.tables["cell_rise"] == [[200 * PS, 200 * PS], [200 * PS, 200 * PS]]
+    # 5 % of about 190 ps is well over the 2 ps floor
+    assert rows["cell_rise"]["ratio"] == pytest.approx(depth / (0.05 * direct))
+    assert (rows["cell_rise"]["ratio"] <= 1) is passes
 
 
 def test_states_checked_at_different_points_fail():
     one = with_unseen(state((0, 1), BASE), [(5e-11, 5e-15, 1e-10, 5e-11)])
     two = with_unseen(state((1, 1), BASE), [(5e-11, 6e-15, 1e-10, 5e-11)])
     with pytest.raises(GroupError, match="different unseen points"):
-        latest_direct([one, two], "rise", "toy")
+        greatest_direct([one, two], "rise", "toy")

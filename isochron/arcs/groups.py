@@ -1,4 +1,4 @@
-"""Side states of one pin grouped into Liberty timing groups: cube `when` merges and latest-of-states tables."""
+"""Side states of one pin grouped into Liberty timing groups: cube `when` merges and default groups that bound them."""
 
 import itertools
 from dataclasses import dataclass, field
@@ -120,43 +120,50 @@ def merge(states):
     return groups
 
 
-def latest(states, edge):
-    """(delay, transition, index of the state) for one output edge: the latest state at each point."""
-    name = delay_table(edge)
-    having = [state for state in states if name in state.tables]
+def greatest(states, edge):
+    """(delay, transition) of one output edge that bound every state: at each point the greatest
+    delay and, on its own, the greatest transition over the states. Both stay continuous where two
+    states cross in delay, which the transition of the latest state does not."""
+    name, slope = delay_table(edge), transition_table(edge)
+    having = [state for state in states if name in state.tables or slope in state.tables]
     if not having:
         raise GroupError(f"no state has a {name} table")
-    delays = np.array([state.tables[name] for state in having], dtype=float)
-    transitions = np.array([state.tables[transition_table(edge)] for state in having], dtype=float)
-    which = np.argmax(delays, axis=0)
-    delay = np.take_along_axis(delays, which[None], axis=0)[0]
-    transition = np.take_along_axis(transitions, which[None], axis=0)[0]
-    return delay, transition, which
+    missing = [f"[{state.label}] has no {table}" for state in states for table in (name, slope)
+               if table not in state.tables]
+    if missing:
+        raise GroupError(f"a bound over the states needs every state's tables, but {missing[0]}")
+    delays = [np.asarray(state.tables[name], dtype=float) for state in states]
+    transitions = [np.asarray(state.tables[slope], dtype=float) for state in states]
+    if len({table.shape for table in delays + transitions}) != 1:
+        raise GroupError(f"the states' {name} and {slope} tables differ in shape")
+    return np.max(delays, axis=0), np.max(transitions, axis=0)
 
 
 def group_tables(states):
     tables = {}
     for edge in OUTPUT_EDGES:
-        if any(delay_table(edge) in state.tables for state in states):
-            delay, transition, _ = latest(states, edge)
+        if any(delay_table(edge) in state.tables or transition_table(edge) in state.tables for state in states):
+            delay, transition = greatest(states, edge)
             tables[delay_table(edge)] = delay.tolist()
             tables[transition_table(edge)] = transition.tolist()
     return tables
 
 
-def latest_direct(states, edge, where):
-    """[(slew, load, delay, transition)] of the latest state at each unseen point of one output edge."""
-    having = [state for state in states if edge in state.unseen]
-    if not having:
-        raise GroupError(f"{where}: no state has unseen points for the {edge} edge")
-    points = [[(slew, load) for slew, load, _, _ in state.unseen[edge]] for state in having]
+def greatest_direct(states, edge, where):
+    """[(slew, load, delay, transition)] at each unseen point of one output edge: the greatest delay
+    and, on its own, the greatest transition of the states' direct runs."""
+    missing = [state.label for state in states if edge not in state.unseen]
+    if missing:
+        raise GroupError(f"{where}: no unseen point was run for [{missing[0]}] on the {edge} edge")
+    points = [[(slew, load) for slew, load, _, _ in state.unseen[edge]] for state in states]
     if any(found != points[0] for found in points):
         raise GroupError(f"{where}: the states were checked at different unseen points")
+    if not points[0]:
+        raise GroupError(f"{where}: no unseen point was run on the {edge} edge")
     found = []
     for index, (slew, load) in enumerate(points[0]):
-        delay, transition = max(((state.unseen[edge][index][2], state.unseen[edge][index][3]) for state in having),
-                                key=lambda pair: pair[0])
-        found.append((slew, load, delay, transition))
+        found.append((slew, load, max(state.unseen[edge][index][2] for state in states),
+                      max(state.unseen[edge][index][3] for state in states)))
     return found
 
 
@@ -286,15 +293,16 @@ def check_when(function, inputs, pin, when, sense, where):
 def unseen_checks(table_label, grid, written, where):
     """Check rows of one written group at its unseen points.
 
-    A default group is compared with the latest state at each point. Any other group is compared with
-    every state that it covers, so a merge that hides a slower state fails, and the row names the worst.
+    A default group is compared with the greatest delay and the greatest transition of its states at
+    each point. Any other group is compared with every state that it covers, so a merge that hides a
+    slower state fails, and the row names the worst.
     """
     rows = []
     for edge in OUTPUT_EDGES:
         if delay_table(edge) not in written.tables:
             continue
         if written.kind == "default":
-            compared = [("latest state", latest_direct(written.states, edge, where))]
+            compared = [("greatest of the states", greatest_direct(written.states, edge, where))]
         else:
             # A three-state group takes each edge from one state, so only that state is compared.
             covering = [state for state in written.states
