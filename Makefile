@@ -15,12 +15,14 @@ NEW := ss_1p08V_150C ss_1p14V_125C ff_1p26V_m40C
 SAMPLED := $(REFERENCE) $(NEW)
 CORNERS := $(SAMPLED) $(KIT_CORNERS)
 # A reference corner's library goes to lib/reference/, a new corner's to lib/.
+# The edge shape given to signoff, the one whose worst row isochron stimulus finds least
+SHAPE := falling
 library = $(if $(filter $(1),$(REFERENCE) $(KIT_CORNERS)),lib/reference/$(1).lib,lib/$(1).lib)
 
 .PHONY: all test unit sample signoff pending bench reports clean
 
 all: $(BIN)/isochron
-	$(BIN)/isochron waveform --corner $(REFERENCE)
+	$(BIN)/isochron waveform --corner $(REFERENCE) --shape $(SHAPE)
 	$(foreach corner,$(CORNERS),$(BIN)/isochron characterise --corner $(corner) --cells $(CELLS) -j $(JOBS) \
 		--out $(call library,$(corner)) --report build/reports/$(corner).json &&) true
 	$(MAKE) sample signoff paths paths-report reports
@@ -51,7 +53,7 @@ pending: $(BIN)/isochron
 	$(BIN)/isochron pending signoff/pending --summaries $(foreach corner,$(SAMPLED),build/sample/$(corner).json)
 
 reports: $(BIN)/isochron
-	$(BIN)/isochron stimulus --corners-list $(CORNERS) --cells $(CELLS) --out reports/stimulus.md
+	$(BIN)/isochron stimulus --corners-list $(CORNERS) --cells $(CELLS) --shape $(SHAPE) -j $(JOBS) --out reports/stimulus.md
 	$(foreach corner,$(CORNERS),$(BIN)/isochron report --corner $(corner) --summary build/reports/$(corner).json \
 		--signoff build/signoff/sg13g2/report.json --out reports/$(corner).md &&) true
 	$(foreach corner,$(REFERENCE) $(KIT_CORNERS),$(BIN)/isochron histograms --corner $(corner) \

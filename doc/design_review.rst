@@ -400,12 +400,20 @@ so, and that part has a row in ``signoff/pending``.
        rise_transition at ss_1p08V_150C. Its two states are close in delay and far apart in
        slew (252.5 ps and 158.6 ps against 258.8 ps and 79.7 ps at the tt point), so the latest
        state and its transition change inside one grid cell and no interpolation follows them.
-     - A default group that misses is left out on its own and stands in ``signoff/pending`` by
-       name with its error. The ``when`` groups cover every sensitising state, so OpenSTA and
-       Yosys still time every arc.
-     - Built in ``isochron/characterise.py``. ``tests/test_characterise.py`` checks that a default
-       group is written exactly when all four of its tables pass. The corner reports list the
-       groups left out.
+     - A default group bounds every state of its pin (*isochron-wire architecture*, "Arcs"): at
+       each table point its delay table holds the greatest delay and its transition table, on
+       its own, the greatest transition of the states. Both tables are continuous where two
+       states cross. It is checked against the greatest of the states' direct runs at each
+       unseen point, and a default that still misses is left out by name with its error.
+     - Built in ``isochron/arcs/groups.py``. Every default group of every cell is written at
+       every built corner, the worst at 0.62 of the bound (``sg13g2_xnor2_1`` A cell_rise at
+       ss_1p08V_125C, +3.10 % at 26.8 ps and 8.65 fF). At the point where the old B default
+       read +137.7 %, the new one reads 228.1 ps against 229.3 ps, the greater of the two
+       states' transitions (``tests/test_default_bound.py``, which also finds the old
+       definition 18 % off there). ``tests/test_groups.py`` takes the transition from the state
+       that is not the latest, in both orders, judges a kink inside a grid cell just inside and
+       just past the bound, and refuses a state without its table. A default that misses does
+       not gain index points yet (``signoff/pending``).
    * - T5
      - high
      - OpenSTA 3.1.0 leaves a ``when`` group that the case analysis disables out of the arrivals,
@@ -449,9 +457,9 @@ so, and that part has a row in ``signoff/pending``.
        points of its full grid. When every probe of a pin is in, the states merge on their first
        loads and middle rows by the rule of R10, and each group takes its tables from the state
        with the greatest summed delay there: filled from its cross where the fill holds (R7),
-       else from the rest of its full grid, split into one task a slew row. Every state still runs its own unseen points, and a group's tables are
-       checked against every state that it covers, so a merge that hides a slower state fails
-       the cell.
+       else from the rest of its full grid, split into one task a slew row. Every state still
+       runs its own unseen points, and a group's tables are checked against every state that it
+       covers, so a merge that hides a slower state fails the cell.
      - Built in ``isochron/characterise.py`` (``sweep_arcs``) and ``isochron/arcs/cellrun.py``.
        ``sg13g2_mux4_1`` took 6,876 runs and 3,051 s of worker time at tt and 6,965 runs and
        2,941 s at ss_1p08V_150C, and the whole corner 482 s and 468 s on 8 workers

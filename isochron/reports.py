@@ -122,6 +122,7 @@ def corner_report(summary, figures, command, kit_classes=None, role=None):
                   "(budget 300 kB a corner).", ""]
     lines += groups_section(summary)
     lines += unseen_section(summary)
+    lines += default_section(summary)
     lines += fill_section(summary["cells"], summary.get("full_grid", False))
     lines += kit_class_section(kit_classes, corner)
     if sweep:
@@ -275,6 +276,30 @@ def unseen_section(summary):
                   f"{check['load'] * 1e12:.4g} pF (table {check['table_value'] * 1e12:.2f} ps, ngspice "
                   f"{check['direct'] * 1e12:.2f} ps)" for _, check in left]
     return lines
+
+
+def default_section(summary):
+    """Each default group's worst unseen point against the greatest of its states."""
+    rows = []
+    for cell in summary["cells"]:
+        by_group = {}
+        for check in cell["checks"]:
+            if check["class"] == "default":
+                by_group.setdefault(check["table"].rsplit("/", 1)[0], []).append(check)
+        for group, checks in by_group.items():
+            worst = max(checks, key=lambda check: check["ratio"])
+            rows.append(f"| {group} | {worst['table'].rsplit('/', 1)[1]} | {worst['ratio']:.2f} | "
+                        f"{worst['error_pct']:+.2f} % | {worst['slew'] * 1e9:.4g} | {worst['load'] * 1e12:.4g} | "
+                        f"{'no' if any(check['left_out'] for check in checks) else 'yes'} |")
+    if not rows:
+        return []
+    return ["", "## Default groups", "",
+            "A default group bounds every state of its pin: at each table point its delay table holds the greatest "
+            "delay and its transition table the greatest transition of the states. It is checked against the "
+            "greatest of the states' direct runs at each unseen point. Every default keeps the standard index; a "
+            "default that misses would be left out, and none gains index points yet (`signoff/pending`).", "",
+            "| group | worst table | share of the bound | error | at slew (ns) | at load (pF) | written |",
+            "|---|---|---|---|---|---|---|", *rows]
 
 
 def pin_capacitance_section(summary):

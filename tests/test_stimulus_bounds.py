@@ -1,6 +1,6 @@
 import pytest
 
-from isochron.stimulus.check import stimulus_misses, unlisted_misses
+from isochron.stimulus.check import choose_shape, shape_worst, stimulus_misses, unlisted_misses
 
 
 def row(chain, replay, single):
@@ -53,3 +53,23 @@ def test_corner_with_a_miss_off_the_list_fails():
 def test_listed_corner_without_a_miss_fails():
     problems = unlisted_misses([corner_row("tt_1p20V_25C", 99.5)], {"isochron:stimulus:tt_1p20V_25C"})
     assert len(problems) == 1 and "within 1 %" in problems[0]
+
+
+# the shape given to signoff
+
+def shaped(falling, rising, mean):
+    return {"replay": 100.0, "shapes": {"falling": falling, "rising": rising, "mean": mean}}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_shape_with_the_least_worst_row_is_chosen(order):
+    # falling is worst at 1.5 %, rising at 1.2 %, mean at 0.8 %
+    rows = [shaped(101.5, 99.0, 100.8), shaped(100.2, 101.2, 99.4)]
+
+    assert choose_shape([rows[index] for index in order]) == "mean"
+    assert shape_worst(rows, "rising") == pytest.approx(0.012)
+
+
+def test_choosing_a_shape_needs_rows():
+    with pytest.raises(ValueError):
+        choose_shape([])

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from isochron.arcs import logic
@@ -6,7 +7,7 @@ from isochron.corners import load_corners
 from isochron.kit import cell_logic, find_kit, subckt_ports
 from isochron.liberty.header import read_header
 from isochron.spice.bench import Bench
-from isochron.stimulus.check import as_shape, chain_delay, replay_delay
+from isochron.stimulus.check import as_shape, chain_delay, mean_shape, replay_delay
 from isochron.stimulus.driver import driver_fields, find_edge
 
 SLEW = 0.28359e-9
@@ -61,3 +62,21 @@ def test_scaled_shape_keeps_slew(setting):
 
     assert high - low == pytest.approx(2 * SLEW, rel=0.003, abs=0)
     assert scaled.direction == "rise"
+
+
+def test_the_mean_shape_lies_between_the_falling_and_rising_shapes(setting):
+    kit, corner, bench, _ = setting
+    bench.use(f"driver_{corner.name}", "driver.sp", **driver_fields(kit, corner))
+    falling, _ = find_edge(bench, corner, "fall", SLEW)
+    rising, _ = find_edge(bench, corner, "rise", SLEW)
+
+    mean = mean_shape(falling, rising)
+    same = mean_shape(falling, falling)
+
+    scaled = as_shape(rising, "fall", falling.slew)
+    for share in (0.1, 0.5, 0.9):
+        times = [float(np.interp(share, edge.shares()[1], edge.shares()[0])) for edge in (falling, scaled, mean)]
+        assert min(times[:2]) - 1e-12 <= times[2] <= max(times[:2]) + 1e-12
+    # the mean of a shape with itself keeps it, 20-80 time within the fit's tolerance
+    assert same.slew == pytest.approx(falling.slew, rel=0.01)
+    assert mean.direction == "fall"

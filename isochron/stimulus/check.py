@@ -10,8 +10,8 @@ from ..arcs.measure import last_crossing, output_edge
 from ..kit import cell_logic, subckt_ports
 from ..spice.bench import Bench
 from ..spice.decks import OPTIONS, node
-from .driver import DRIVER, Edge, _ramp_command, driver_fields, find_edge
-from .spline import Spline
+from .driver import DRIVER, SHAPE_TOLERANCE, Edge, _ramp_command, driver_fields, find_edge
+from .spline import Spline, fit_edge
 
 
 def chain_delay(bench, kit, task, edge, load, stop):
@@ -48,12 +48,50 @@ def as_shape(edge, direction, slew):
     return Edge(direction, slew, slew, edge.ck, Spline.fit(knots, edge.spline.values))
 
 
+def mean_shape(first, second):
+    """The mean of two edges' shares at each time, both scaled to the first edge's 20-80 time."""
+    times, shares = [], []
+    for edge in (first, as_shape(second, first.direction, first.slew)):
+        found = edge.shares()
+        times.append(found[0] * 1e12)
+        shares.append(found[1])
+    dense = np.linspace(0.0, max(found[-1] for found in times), 2001)
+    mean = (np.interp(dense, times[0], shares[0]) + np.interp(dense, times[1], shares[1])) / 2
+    low, high = np.interp([0.2, 0.8], mean, dense)
+    return Edge(first.direction, first.target, (high - low) * 1e-12, first.ck, fit_edge(dense, mean, SHAPE_TOLERANCE))
+
+
+SHAPES = ("falling", "rising", "mean")
+
+
+def reference_shapes(kit, corner, target, folder):
+    """{name: edge} of the shapes that signoff could replay, from the driver stage at `corner`."""
+    bench = Bench(kit, folder, None, "reference shapes")
+    bench.use(f"driver_{corner.name}", "driver.sp", **driver_fields(kit, corner))
+    falling, _ = find_edge(bench, corner, "fall", target)
+    rising, _ = find_edge(bench, corner, "rise", target)
+    return {"falling": falling, "rising": rising, "mean": mean_shape(falling, rising)}
+
+
 REPLAY_BOUND = 0.01
 SHAPE_BOUND = 0.01
 
 
-def stimulus_rows(kit, corner, cells, header, grid, folder, reference_edge):
-    """Per pin, sense and input edge at one grid point: the chain, our replay and signoff's single shape."""
+def shape_worst(rows, name):
+    """The greatest |shape / replay - 1| of one candidate shape over the rows."""
+    if not rows:
+        raise ValueError("no stimulus row to judge a shape on")
+    return max(abs(row["shapes"][name] / row["replay"] - 1) for row in rows)
+
+
+def choose_shape(rows, names=SHAPES):
+    """The candidate whose worst row is least; the first named wins a tie."""
+    return min(names, key=lambda name: shape_worst(rows, name))
+
+
+def stimulus_rows(kit, corner, cells, header, grid, folder, shapes, chosen):
+    """Per pin, sense and input edge at one grid point: the chain, our replay and each candidate shape,
+    with `single` the chosen one."""
     bench = Bench(kit, folder, None, "stimulus check")
     slew, load = grid.slews[7], grid.loads[5]
     rows = []
@@ -79,9 +117,11 @@ def stimulus_rows(kit, corner, cells, header, grid, folder, reference_edge):
                     window = 4 * edge.duration + 4e-9
                     chain = chain_delay(bench, kit, task, edge, load, edge.duration + window)[0]
                     replay = replay_delay(bench, kit, task, edge, load, window)[0]
-                    single = replay_delay(bench, kit, task, as_shape(reference_edge, direction, edge.slew), load, window)[0]
+                    delays = {name: replay_delay(bench, kit, task, as_shape(shape, direction, edge.slew), load, window)[0]
+                              for name, shape in shapes.items()}
                     rows.append({"cell": cell, "pin": arc.pin, "when": arc.when, "edge": direction,
-                                 "slew": slew, "load": load, "chain": chain, "replay": replay, "single": single})
+                                 "slew": slew, "load": load, "chain": chain, "replay": replay, "shapes": delays,
+                                 "single": delays[chosen]})
     return rows
 
 

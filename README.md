@@ -74,10 +74,10 @@ off-grid points) and at the first loads that the probe ran. A table that misses 
 more than 5 % or 2 ps comes from its full grid instead, and so does the other table of its runs.
 `characterise --full-grid` skips the fill. Each corner report lists the tables that were filled
 and those that fell back, with the points run against a full grid. A pin with several
-groups also gets a default group, the latest group at each table point. A default group that
-misses its unseen points is left out and
-listed in `signoff/pending`, because its `when` groups already cover every state (finding T4 of
-`doc/design_review.rst`). Pin capacitance is an effective capacitance, chosen on whole timed
+groups also gets a default group that bounds every state: at each table point its delay table
+holds the greatest delay and its transition table, on its own, the greatest transition of the
+pin's states (finding T4 of `doc/design_review.rst`). A default is checked against the greatest of
+the states' direct runs at each unseen point. Pin capacitance is an effective capacitance, chosen on whole timed
 paths and checked by a second bench (`doc/pin_capacitance.rst`). `isochron paths` times a fanout-1
 chain, a fanout-4 chain and a load path at every built corner through one `when` group of each
 pin and sense, a large-load path with `sg13g2_buf_8` into 2.4 pF and an enable path through
