@@ -16,7 +16,7 @@ SAMPLED := $(REFERENCE) $(NEW)
 CORNERS := $(SAMPLED) $(KIT_CORNERS)
 # A reference corner's library goes to lib/reference/, a new corner's to lib/.
 # The edge shape given to signoff, the one whose worst row isochron stimulus finds least
-SHAPE := falling
+SHAPE := mean
 library = $(if $(filter $(1),$(REFERENCE) $(KIT_CORNERS)),lib/reference/$(1).lib,lib/$(1).lib)
 
 .PHONY: all test unit sample signoff pending bench reports clean
