@@ -436,16 +436,18 @@ so, and that part has a row in ``signoff/pending``.
        within 1 %, the closest being ``sg13g2_xnor2_1`` A rising at ss_1p08V_150C (-0.99 %). The
        rising edge's upper tail differs from the falling one, and at 1.08 V the NMOS stack turns
        on late in the edge.
-     - Not fixed yet. A probe replayed the worst row with the mean of the rising and falling
-       shapes, each scaled to its own 20 to 80 % time, and read -0.56 %. Any new shape must be
-       checked on every row of both edges before it replaces the falling shape in
-       ``signoff/waveform.toml``.
-     - The miss stands in ``signoff/pending`` as ``isochron:stimulus:ss_1p08V_150C``. At the
-       four corners added later the same shape misses too: ``sg13g2_a221oi_1`` A1 rising reads
-       -1.19 % at ss_1p14V_125C and -1.32 % at ss_1p08V_125C, and ``sg13g2_buf_8`` A rising
-       reads +1.24 % at ff_1p26V_m40C and +1.40 % at ff_1p32V_m40C. Each stands in the list
-       under its corner. ``isochron stimulus`` fails when a corner misses and is not listed, or is listed and no
-       longer misses (``tests/test_stimulus_bounds.py``). The rows are in ``reports/stimulus.md``.
+     - ``isochron stimulus`` replays three candidate shapes on every row of both edges at every
+       built corner: the falling edge, the rising edge and their mean share at each time, each
+       scaled to the row's slew. The one whose worst row is least is given to signoff, and the
+       command fails when ``signoff/waveform.toml`` holds another.
+     - Built in ``isochron/stimulus/check.py``. Over 264 rows the falling shape's worst row reads
+       1.40 % (17 rows past 1 %), the rising shape's 1.68 % (20 rows) and the mean's 1.02 %
+       (1 row), so signoff gets the mean (``SHAPE`` in the ``Makefile``). The one row past 1 % is
+       ``sg13g2_xnor2_1`` B falling at ss_1p08V_125C (+1.02 %), which stands in
+       ``signoff/pending`` as ``isochron:stimulus:ss_1p08V_125C``; every other corner's row has
+       left the list. ``tests/test_stimulus_bounds.py`` chooses the shape in both orders of the
+       rows, and ``tests/test_stimulus_replay.py`` keeps the mean between the two shapes. The
+       rows are in ``reports/stimulus.md``.
    * - T7
      - high
      - A full grid for every one of the 64 sensitising states of ``sg13g2_mux4_1`` took 13,866
@@ -606,4 +608,6 @@ so, and that part has a row in ``signoff/pending``.
        plus the declared Z capacitance (T14). One item at ff_1p26V_m40C (566 ps, 6.6 fF) still
        reads 1.39 of the bound for the delay and 1.10 for the slew. There the reading falls
        between our two lightest load points, so the load index may need a point there too.
-       Every other item lies within 0.91. The probe is not kept.
+       Every other item lies within 0.91. The probe is not kept. Read again on the libraries
+       of issue 16, with the mean shape given to signoff, the same item reads 1.14 for the
+       delay and 0.84 for the slew, and every other item lies within 0.85.

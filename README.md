@@ -25,12 +25,12 @@ Single steps:
 | command | what it does |
 |---|---|
 | `isochron characterise --corner NAME --cells ... --out FILE [-j N]` | one corner's Liberty, with progress on standard error |
-| `isochron waveform --corner NAME` | the driver edge that signoff replays (`signoff/waveform.toml`) |
-| `isochron stimulus --corners-list ... --cells ... --out FILE` | replayed edges against the driver chain and signoff's single shape |
+| `isochron waveform --corner NAME --shape NAME` | the edge shape that signoff replays (`signoff/waveform.toml`): the driver's falling or rising edge, or their mean |
+| `isochron stimulus --corners-list ... --cells ... --shape NAME --out FILE` | replayed edges against the driver chain, and the three candidate shapes against the replay; fails unless the shape given to signoff has the least worst row |
 | `isochron report --corner NAME ...` | `reports/NAME.md` from a characterisation summary and signoff's report |
 | `isochron paths --corner NAME --lib FILE [-j N]` | times whole paths in OpenSTA and ngspice and fails past 10 % |
 | `isochron paths-report --json ...` | `reports/paths.md` from the results of `isochron paths` |
-| `isochron histograms --corner NAME ... --out FILE` | `reports/histograms_NAME.md` at each reference corner, table errors per arc class against the kit and signoff's ngspice runs |
+| `isochron histograms --corner NAME ... --out FILE` | `reports/histograms_NAME.md` at each reference corner, table errors per arc class against the kit and signoff's ngspice runs; refuses a reference CSV of another corner |
 | `isochron pending signoff/pending` | prints the open items and refuses an accuracy gate among them |
 | `make bench` | counts and times the runs, worker time and ngspice time per corner and cell at every corner (`reports/bench.md`, with the earlier `reports/bench_before.md` beside it) |
 | `make pincap-study` | times every candidate pin capacitance definition on the paths (`reports/pin_capacitance.md`) |
@@ -77,8 +77,8 @@ and those that fell back, with the points run against a full grid. A pin with se
 groups also gets a default group that bounds every state: at each table point its delay table
 holds the greatest delay and its transition table, on its own, the greatest transition of the
 pin's states (finding T4 of `doc/design_review.rst`). A default is checked against the greatest of
-the states' direct runs at each unseen point. Pin capacitance is an effective capacitance, chosen on whole timed
-paths and checked by a second bench (`doc/pin_capacitance.rst`). `isochron paths` times a fanout-1
+the states' direct runs at each unseen point. Pin capacitance is an effective capacitance, chosen
+on whole timed paths and checked by a second bench (`doc/pin_capacitance.rst`). `isochron paths` times a fanout-1
 chain, a fanout-4 chain and a load path at every built corner through one `when` group of each
 pin and sense, a large-load path with `sg13g2_buf_8` into 2.4 pF and an enable path through
 `sg13g2_ebufn_2` `TE_B` to `Z`. It fails when OpenSTA and ngspice differ by more than 10 % on any
