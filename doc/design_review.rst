@@ -366,7 +366,7 @@ so, and that part has a row in ``signoff/pending``.
        once into the segments, and the two must agree at the driver output within 5 % or 2 ps.
        A planted fault swaps ``C_near`` and ``C_far`` (*isochron-wire architecture*, "Wires").
      - Not built yet. It belongs to the pi and SPEF step, which stands in ``signoff/pending`` as
-       ``pi_spef``. The planted fault has no row there yet.
+       ``pi_spef``, and its planted fault as ``pi_swap``.
    * - T2
      - low
      - The joint fit trades the pin's 50 % time against its slew, so on a strongly nonlinear or
