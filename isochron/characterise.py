@@ -132,7 +132,7 @@ def _points_job(job):
 
 
 def _probe_state(probes):
-    """A side state with its cross values as tables, so that states merge as their full grids would."""
+    """A side state with its probe values as tables, so that states merge as their full grids would."""
     first = probes[0].task
     state = groups.State(first.side, first.sense, {})
     for probe in probes:
@@ -184,11 +184,11 @@ def fill_record(task, check, full=None, off_grid=None):
 def sweep_arcs(pool, tasks, progress, full_grid=False):
     """Every arc task through its cross, a fill or a shared full grid, and unseen points.
 
-    The side states of one pin and output are merged on their crosses as soon as the last of them is
-    in. Each group's tables then come from the state with the greatest delay on the cross: filled
-    from its cross where the fill holds at its check points, else from its full grid, split into
-    one job a slew row. Every state runs its own unseen points against the group's tables. Returns
-    the results in the order of `tasks` and {group_key: [[side] per group]}.
+    The side states of one pin and output are merged on their first loads and middle rows as soon as
+    the last probe of the pin is in. Each group's tables then come from the state with the greatest
+    delay there: filled from its cross where the fill holds at its check points, else from its full
+    grid, split into one job a slew row. Every state runs its own unseen points against the group's
+    tables. Returns the results in the order of `tasks` and {group_key: [[side] per group]}.
     """
     done = queue.SimpleQueue()
     outstanding = 0
@@ -316,9 +316,7 @@ def sweep_arcs(pool, tasks, progress, full_grid=False):
         index = key[0] if kind == "row" else key
         if kind == "probe":
             points = _probe_size(tasks[index]) if result.error is None else 0
-        elif kind == "row":
-            points = result.ran
-        elif kind == "check":
+        elif kind in ("row", "check"):
             points = result.ran
         else:
             points = len(result.unseen)

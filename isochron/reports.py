@@ -147,9 +147,9 @@ def fill_section(cells, full_grid=False):
     lines += ["Each shared grid is first filled from its cross, D(S, C) = D(S, C0) + D(S0, C) - D(S0, C0), and "
               "checked by direct runs at the four table corners, two grid points off the cross, two off-grid "
               "points and the first load of every slew. A table that misses any of them by more than 5 % or 2 ps "
-              "comes from its full grid, and so does the other table of its runs. Points are table points run, without the unseen points; the full "
-              "grid column is what `--full-grid` runs for the same tables. An error is the fill against ngspice, "
-              "with its share of the bound in parentheses.", "",
+              "comes from its full grid, and so does the other table of its runs. Points are table points run, "
+              "without the unseen points; the full grid column is what `--full-grid` runs for the same tables. An "
+              "error is the fill against ngspice, with its share of the bound in parentheses.", "",
               "| cell | tables filled | tables fallen back | worst fill error of a fallen-back table | points run | "
               "points of the full grid |", "|---|---|---|---|---|---|"]
     for cell in cells:

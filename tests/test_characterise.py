@@ -138,16 +138,22 @@ def test_non_unate_cell_gets_a_when_group_per_sense_and_a_default(tmp_path):
         assert group["written"] == all(row["ratio"] <= 1 for row in rows)
 
 
-def test_a_run_that_stops_after_the_output_edge_measures_the_same(tmp_path):
+def inverter_point(tmp_path, slew, load):
+    """A bench and a one-point task of sg13g2_inv_1 A rising at tt, with its driver edge."""
     kit = find_kit()
     corner = load_corners("corners.toml", kit)["tt_1p20V_25C"]
     bench = Bench(kit, tmp_path / "run", None, "test")
     bench.use(f"driver_{corner.name}", "driver.sp", **driver_fields(kit, corner))
-    edge, _ = find_edge(bench, corner, "rise", 1.4541e-9)
+    edge, _ = find_edge(bench, corner, "rise", slew)
     task = ArcTask(corner, "sg13g2_inv_1", subckt_ports(kit, "sg13g2_inv_1"), ["A"], ["Y"], "A", "Y", (),
-                   "negative_unate", "rise", (1.4541e-9,), (12.617e-15,), {1.4541e-9: edge}, [], (0, 0),
+                   "negative_unate", "rise", (slew,), (load,), {slew: edge}, [], (0, 0),
                    read_header(kit.typ_liberty))
     bench.use("cell", "cell.sp", **cellrun.cell_deck_fields(kit, corner, task.cell, task.ports, task.inputs, task.outputs))
+    return bench, task, edge
+
+
+def test_a_run_that_stops_after_the_output_edge_measures_the_same(tmp_path):
+    bench, task, edge = inverter_point(tmp_path, 1.4541e-9, 12.617e-15)
 
     whole, _ = cellrun._point(bench, task, edge, 12.617e-15, 200e-12, 20e-12)
     short, _ = cellrun._point(bench, task, edge, 12.617e-15, 200e-12, 20e-12, whole_edge=False)
@@ -159,15 +165,7 @@ def test_a_run_that_stops_after_the_output_edge_measures_the_same(tmp_path):
 
 
 def test_a_step_guessed_from_a_much_slower_neighbour_is_run_again(tmp_path):
-    kit = find_kit()
-    corner = load_corners("corners.toml", kit)["tt_1p20V_25C"]
-    bench = Bench(kit, tmp_path / "run", None, "test")
-    bench.use(f"driver_{corner.name}", "driver.sp", **driver_fields(kit, corner))
-    edge, _ = find_edge(bench, corner, "rise", 18.6e-12)
-    task = ArcTask(corner, "sg13g2_inv_1", subckt_ports(kit, "sg13g2_inv_1"), ["A"], ["Y"], "A", "Y", (),
-                   "negative_unate", "rise", (18.6e-12,), (1e-15,), {18.6e-12: edge}, [], (0, 0),
-                   read_header(kit.typ_liberty))
-    bench.use("cell", "cell.sp", **cellrun.cell_deck_fields(kit, corner, task.cell, task.ports, task.inputs, task.outputs))
+    bench, task, edge = inverter_point(tmp_path, 18.6e-12, 1e-15)
 
     before = bench.runs
     close, _ = cellrun._point(bench, task, edge, 1e-15, 200e-12, 5e-12, whole_edge=False)

@@ -9,6 +9,7 @@ from isochron.arcs import cellrun, tables
 from isochron.arcs.cellrun import ArcTask, ProbeResult
 from isochron.arcs.tables import CheckPoint, Grid, fill_check_points, separable_fill
 from isochron.progress import Progress
+from test_probes import InlinePool
 
 PS, FF = 1e-12, 1e-15
 GRID = Grid(tuple(tables.geometric(18.6e-12, 2.5074e-9, 5)), tuple(tables.geometric(1e-15, 300e-15, 5)))
@@ -66,9 +67,9 @@ def test_the_fill_of_a_table_that_is_not_separable_misses_at_its_corners():
     filled = separable_fill(*cross(product), *GRID.middle)
     corners = [(GRID.slews[i], GRID.loads[j], product(GRID.slews[i], GRID.loads[j])) for i in (0, -1) for j in (0, -1)]
 
-    ratios = [ratio for ratio, _ in tables.fill_errors(GRID, filled, corners)]
+    worst = tables.worst_unseen(GRID, filled, corners)
 
-    assert max(ratios) > 1
+    assert worst[0] > 1
 
 
 @pytest.mark.parametrize("column, row", [([1.0, 2.0, np.nan], [0.5, 2.0, 3.0]), ([1.0, 2.0, 3.0], [0.5, 2.5, 3.0])])
@@ -187,20 +188,6 @@ def test_the_separable_table_fills_and_every_point_is_run_once(monkeypatch):
 
 
 # the sweep
-
-class InlinePool:
-    def __init__(self):
-        self.jobs = []
-
-    def apply_async(self, function, arguments, callback, error_callback):
-        self.jobs.append(function.__name__)
-        try:
-            found = function(*arguments)
-        except Exception as error:
-            error_callback(error)
-            return
-        callback(found)
-
 
 def sweep(monkeypatch, truth, full_grid=False, failing=None):
     points = fill_check_points(GRID, OFF_SLEWS, "toy")

@@ -301,9 +301,8 @@ def _row(bench, task, slew_index, known, counter):
         previous = points[load_index + 1]
         if load_index not in known:
             ratio = task.loads[load_index] / task.loads[load_index + 1]
-            whole = (slew_index, load_index) == tuple(task.charge_point)
             found, hit = _point(bench, task, edge, task.loads[load_index], _down_window(previous),
-                                ratio * previous["slew"], whole_edge=whole)
+                                ratio * previous["slew"], whole_edge=False)
             counter.hits += hit
             counter.ran += 1
             known = known | {load_index: found}
@@ -417,8 +416,8 @@ def run_fill_check(bench, kit, task, probe, points):
                 found, hit = _guessed_point(bench, task, check.slew, check.load, delays, slews, smallest)
                 result.hits += hit
                 result.ran += 1
-            (delay_ratio, delay_fill), = tables.fill_errors(grid, delays, [(check.slew, check.load, found["delay"])])
-            (slew_ratio, slew_fill), = tables.fill_errors(grid, slews, [(check.slew, check.load, found["slew"])])
+            delay_ratio, _, delay_fill, _ = tables.worst_unseen(grid, delays, [(check.slew, check.load, found["delay"])])
+            slew_ratio, _, slew_fill, _ = tables.worst_unseen(grid, slews, [(check.slew, check.load, found["slew"])])
             result.points.append((check, found, delay_ratio, slew_ratio, delay_fill, slew_fill))
         result.filled = not missed() and len(result.points) == len(order)
     except RunFailed as error:

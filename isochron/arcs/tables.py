@@ -134,11 +134,3 @@ def fill_check_points(grid, off_grid_slews, label):
         points.append(CheckPoint("off-grid", slew, low + draw.uniform(0.3, 0.7) * (high - low)))
     return points
 
-
-def fill_errors(grid, values, points):
-    """[(ratio of the error to the allowed error, fill value)] at each of [(slew, load, direct)]."""
-    found = []
-    for slew, load, direct in points:
-        table = bilinear(grid.slews, grid.loads, values, slew, load)
-        found.append((abs(table - direct) / allowed_error(direct), table))
-    return found
