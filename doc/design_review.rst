@@ -105,7 +105,9 @@ so, and that part has a row in ``signoff/pending``.
      - The second placement uses another target density and another pin arrangement, and a check
        asserts that the two sets of half-perimeters differ (*isochron-wire architecture*,
        "Wires"). R15 changed how the pins are placed.
-     - Not built yet. Wire-load models have a row in ``signoff/pending`` that carries this rule.
+     - Built with R18 in ``isochron/wires/``. The two sets of half-perimeters must differ, or
+       ``isochron wires`` fails (``check_distinct``, tested on two equal placements in
+       ``tests/test_wireload.py``).
    * - R7
      - medium
      - The separable fill was budgeted as a fourfold saving. With the kit tables as a stand-in and
@@ -213,7 +215,11 @@ so, and that part has a row in ``signoff/pending``.
        Elmore figure of the pi.
      - The pi serves only as the driver's load, and the wire is built from symmetric C/2n, R/n,
        C/2n segments. With n = 2 these came within 1 % of the line.
-     - Not built yet. The fix is kept in the pi and SPEF row of ``signoff/pending``.
+     - Built in ``isochron/wires/`` and ``isochron/paths/``. OpenSTA gets the pi as the driver's
+       load and the Elmore delay to each load pin. ngspice and SPEF get eight symmetric segments,
+       and at every corner doubling from four moves the far end's delay of the 1000 um check wire
+       by less than 0.5 % (``isochron wires``). ``tests/test_wires.py`` holds the Elmore delay of a
+       two-segment line by hand and the segment rule just past its 0.5 %.
    * - S3
      - medium
      - Wire resistance is taken at 27 C for every corner. The case held. The kit's Magic extraction
@@ -223,7 +229,9 @@ so, and that part has a row in ``signoff/pending``.
        and 0.77 times at -40 C.
      - Each layer's resistance is scaled by 1 + TC1 (T - 27 C), and the result is checked against
        a hand calculation at one hot and one cold corner.
-     - Not built yet. The fix is kept in the layer RC row of ``signoff/pending``.
+     - Built in ``isochron/wires/layers.py``, with the coefficients kept in one table that cites
+       the specification. ``tests/test_wires.py`` checks the factor by hand at 150 C and -40 C
+       for Metal1, Metal2 and TopMetal2, and that temperature leaves capacitance alone.
    * - T1
      - high
      - A fanout-1 chain of nine ``sg13g2_inv_1`` started by a kit ``sg13g2_buf_2`` timed 14.0 %
@@ -298,7 +306,10 @@ so, and that part has a row in ``signoff/pending``.
      - The second placement uses another target density and places the pins one by one with
        ``place_pin`` in an order drawn with a fixed seed. The check that the two sets of
        half-perimeters differ stays.
-     - Not built yet. The rule is kept in the wire-load row of ``signoff/pending``.
+     - Built in ``flow/place.tcl``. The first placement runs ``place_pins`` and writes the slots it
+       chose. The second puts the ports into the same slots one by one with ``place_pin``, in an
+       order shuffled with seed 1, and ``tests/test_flow.py`` runs both and checks that their
+       half-perimeters differ.
    * - R16
      - high
      - Wire capacitance taken for a lone wire over substrate is far too low for a routed wire.
@@ -311,8 +322,15 @@ so, and that part has a row in ``signoff/pending``.
        pitch, 239 aF/um for Metal2. The report gives the bounds, the wire alone and with both
        neighbours, and sets the flow's correlated values beside them as a reference
        (*isochron-wire architecture*, "Wires").
-     - Not built yet. It belongs to the layer RC step, which stands in ``signoff/pending`` as
-       ``layer_rc``.
+     - Built in ``isochron/wires/layers.py``. ``isochron wires`` writes each corner's layer RC
+       for OpenROAD with one neighbour at the routing pitch (Metal2 239.1 aF/um at nominal), and
+       the corner report gives the wire alone, with both neighbours and the flow's values
+       beside it. ``tests/test_wires.py`` holds Metal2 against the hand figure
+       ``18.18 * 0.2 + 2 * 34.798 + 40.981 / (0.28 - 0.033)``, its area term against a parallel
+       plate and the wire alone against Sakurai and Tamaru's line over a plane, both from the
+       ITF's dielectric stack, and reads the written script back through OpenROAD's
+       ``report_layer_rc``. The planted fault ``layer_capacitance_unit`` takes the rules' aF for
+       fF and fails the hand figure.
    * - R17
      - high
      - CI at four or more corners would not fit in 60 minutes. Two corners took 30.9 minutes on
@@ -337,8 +355,12 @@ so, and that part has a row in ``signoff/pending``.
        port nets are reported apart, and the sensitivity to density is reported as a figure
        (*isochron-wire architecture*, "Wires"). This replaces the other target density of R6
        and R15.
-     - Not built yet. It belongs to the wire-load step, which stands in ``signoff/pending`` as
-       ``wire_load``.
+     - Built in ``isochron/wires/``. The second placement keeps the first one's floorplan,
+       density and port slots, and only the order of the ports in those slots changes (R15).
+       The model is fitted on the 45 internal nets of the 61-cell counter, the 19 port nets are
+       reported apart, and ``reports/wire_load.md`` gives the density figure (1243 um of total
+       half-perimeter at 0.6 against 1113 um at 0.75). The median error on the second
+       placement is 0.7 %. How much that figure owes to the draw of the order is T17.
    * - R19
      - high
      - The plan's "Arcs" section still timed the three-state disable to a 10 % move of the
@@ -365,8 +387,66 @@ so, and that part has a row in ``signoff/pending``.
        ``sta::set_elmore``. A cell drives about 1 mm of Metal2 in ngspice once into the pi and
        once into the segments, and the two must agree at the driver output within 5 % or 2 ps.
        A planted fault swaps ``C_near`` and ``C_far`` (*isochron-wire architecture*, "Wires").
-     - Not built yet. It belongs to the pi and SPEF step, which stands in ``signoff/pending`` as
-       ``pi_spef``, and its planted fault as ``pi_swap``.
+     - Built in ``isochron/wires/``. ``isochron wires`` runs ``sg13g2_buf_8`` into 1000 um of
+       Metal2 at every corner, once into the pi and once into eight segments, and fails past the
+       bound. The pi reads at most 0.10 of the bound (ss_1p14V_125C) and the pi with its
+       capacitors swapped at least 3.86 bounds (ff_1p26V_m40C), from ``make wires-lib``. The
+       planted fault ``pi_swap`` fails ``tests/test_wire_check.py`` through that ngspice check.
+       ``tests/test_wires.py`` also holds the pi of a bare line against the closed form and the
+       moments of a loaded line against 2000 segments. The wired path of ``isochron paths``
+       gives OpenSTA the pi and Elmore delays through ``sta::set_pi_model`` and
+       ``sta::set_elmore``, and the same wires again as SPEF.
+   * - R21
+     - high
+     - A cell or group left out at one corner undoes a shared grouping. A copy of the
+       ss_1p14V_125C library without the ``sg13g2_xnor2_1`` A default brings back OpenSTA warning
+       1111 in a session with several corners, and one without ``sg13g2_a221oi_1`` stops
+       ``link_design`` (error 1112).
+     - A cell or group that misses at any corner is left out at every corner, and its pending
+       row names the corner and the error (*isochron-wire architecture*, "Arcs").
+     - Built in ``isochron/characterise.py``. With ``--pending``, a row
+       ``isochron:arc:CELL/CORNER/PIN->OUT/default`` leaves that default group out at every
+       corner, and a row ``sg13g2:liberty:CELL/*/present`` leaves the cell out, which
+       ``tests/test_every_corner.py`` checks at a corner other than the row's.
+       ``tests/test_together.py`` loads a copy of a library that lacks one timing group
+       (warning 1111) and one that lacks a cell (error 1112), and both fail. No cell or group
+       misses at any corner today.
+   * - R22
+     - high
+     - "Every built corner" depended on the local cache. On a clean clone a characterisation of
+       ``sg13g2_mux4_1`` grouped S0 over its own corner alone, and the committed libraries had 13
+       to 16 groups of S0, so OpenSTA warned 1111 twelve times with three of them loaded together.
+     - The grouping is a committed file generated over every corner of ``corners.toml``, read by
+       every characterisation, the CI sample and a sharded build, and ``make test`` loads all six
+       libraries into one OpenSTA session and fails on any warning.
+     - Built in ``isochron/arcs/grouping.py``. ``make groups`` (``isochron groups``) writes
+       ``cells/groups.toml`` from every corner's probe points, where two states merge only if
+       they agree at every corner: 18 pins in 53 groups, 15 of them for ``sg13g2_mux4_1`` S0.
+       A characterisation whose merged states no longer agree stops and names the group and
+       corner. ``make together`` loads the six libraries with ``define_corners`` and a netlist
+       of every cell. ``tests/test_grouping.py`` takes two corners that allow different merges,
+       in both orders, and refuses a file that names a state the cell lacks or is garbled.
+   * - R23
+     - high
+     - The pi check behind a weak driver cannot catch its planted fault. 1 mm of Metal2 (440 ohm,
+       239 fF) behind a linear 3 kohm driver moves the driver's 50 % time by 2.4 % when
+       ``C_near`` and ``C_far`` swap (0.8 % at 8 kohm), inside the 5 % bound, and our
+       ``sg13g2_inv_1`` tables put that cell at 3.2 to 4.0 kohm at tt.
+     - The check's driver is ``sg13g2_buf_8`` (about 0.5 kohm), and at every corner the swapped
+       pi must move the driver's 50 % time by at least twice the bound.
+     - Built in ``isochron/wires/check.py``. ``isochron wires`` fails a corner where the swapped
+       pi moves the 50 % time by less than two bounds. The least at any corner was 3.86 bounds
+       (ff_1p26V_m40C), from ``make wires-lib``, and ``tests/test_wire_check.py`` asserts it at tt.
+   * - R24
+     - medium
+     - The fast corners' libraries were 294,965 and 295,772 bytes. Design rules add about 0.65 kB
+       and a refined table a few kB, so the 300 kB budget would go without anything checking it.
+     - ``make test`` checks every committed library's size, and value rows lose their
+       indentation before any table gains points.
+     - Built. ``tests/test_library_size.py`` fails on a committed library past 300,000 bytes
+       and checks the bound a byte either side. The writer puts value rows at the start of the
+       line. With the wire-load group, design rules and the refined enable tables of T18 the
+       libraries are under 285 kB.
    * - T2
      - low
      - The joint fit trades the pin's 50 % time against its slew, so on a strongly nonlinear or
@@ -613,3 +693,47 @@ so, and that part has a row in ``signoff/pending``.
        Every other item lies within 0.91. The probe is not kept. Read again on the libraries
        of issue 16, with the mean shape given to signoff, the same item reads 1.14 for the
        delay and 0.84 for the slew, and every other item lies within 0.85.
+   * - T17
+     - medium
+     - The wire-load gate on the 16-bit counter measures the draw of the pin order about as much as
+       the model. The counter has 4 internal nets of fanout 2 and 6 of fanout 4, so one pin order
+       moves those medians by 10 % to 40 %. With the ports shuffled over the first placement's
+       slots, seed 1 reads 0.7 % and seeds 2 to 12 read 6.9 % to 22.3 %, and 3 of those 11
+       are within the 10 % bound. With the ports spread over all four die edges instead of
+       ``place_pins``'s slots, seed 1 read 20.2 %.
+     - The gate stays as specified, on seed 1, fixed before any of these figures were read.
+       ``isochron wires`` places the counter with seeds 2 to 12 as well and
+       ``reports/wire_load.md`` gives their figures as a score, not a gate. A design with more
+       nets of each fanout would make the gate measure the model.
+     - Reported in ``reports/wire_load.md``, section "Other pin orders".
+   * - T18
+     - high
+     - The enable tables of ``sg13g2_ebufn_2`` miss between their points where the delay falls
+       through zero with a slow ``TE_B``. Run at the centre of every grid cell on the libraries of
+       issue 16, the ``three_state_enable`` cell_rise table read up to 3.37 times the 5 % or
+       2 ps bound at ff_1p32V_m40C (2208 ps, 18.2 fF), 3.35 at ff_1p26V_m40C, 1.70 at
+       tt_1p20V_25C, 1.51 at ss_1p08V_150C and 1.43 at ss_1p14V_125C, with 19 cells past the
+       bound at slews from 975 ps and loads from 1.4 fF to 34 fF. Halving those intervals left
+       one cell at 1.01 (2348 ps, 20.6 fF at ff_1p32V_m40C), which the new curvature point of
+       that table found first.
+     - The enable group has an index of its own (``KIND_GRIDS`` in ``isochron/characterise.py``):
+       the cell's 13 slews and 10 loads with the last four slew intervals and the first six load
+       intervals cut in three, 21 by 22 points in templates of their own. Every table also gets
+       an unseen point at the centre of the cell where its second differences predict the largest
+       bilinear error (``isochron/arcs/curvature.py``), and the two points of the issue's probe at
+       ff_1p26V_m40C are fixed unseen points of that group.
+     - Built. ``isochron centres`` (``reports/enable_centres.md``) runs every cell centre of the
+       enable tables of the written libraries at all six corners. ``tests/test_curvature.py``
+       checks the picker on known peaks along either axis, ties in either order, a flat table
+       and a garbled value, and holds its prediction against the exact bilinear error of a
+       quadratic.
+   * - T19
+     - medium
+     - In the ring every stage toggles all the time, so the inner nodes of a stack do not start
+       where the operating point puts them (T3 in full). ``sg13g2_a221oi_1`` A1 with Y rising reads
+       +15.5 % to +15.8 % in OpenSTA against the ngspice ring at tt_1p20V_25C and both fast
+       corners, +11.9 % at ss_1p08V_150C, while the inverter stages read -0.8 % to +6.2 %.
+     - None to the tables, which start from the operating point as signoff and every table point
+       do. The ring's period is judged whole, and its stage table shows each stage's part.
+     - Measured by ``isochron ring`` (``reports/ring_period.md``, one stage table a corner).
+

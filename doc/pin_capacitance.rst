@@ -9,13 +9,13 @@ Miller charge that flows after the driver has crossed 50 %, and with it a fanout
 The definition
 --------------
 
-We write an effective capacitance. A kit ``sg13g2_inv_4`` is driven by our own driver-stage edge of
+We write an effective capacitance. A kit ``sg13g2_inv_1`` is driven by our own driver-stage edge of
 1454.1 ps (20 to 80 %) and drives the real pin, with the cell held in one sensitising side state
 and its output loaded by 3.55 fF, about one pin. The same driver also drives a sweep of 24 linear
 capacitors from 0.25 fF to 50 fF, which every pin of the corner shares. The written capacitance is
-the capacitor that reproduces both the pin's 50 % delay and its 20 to 80 % slew, in the sense of
-least squares of the two relative errors. Rise and fall are fitted apart, and the driver is an
-inverter, so a rising pin is measured with a falling edge at the driver's input.
+the capacitor that gives the same 50 % delay through the driver as the pin does. Rise and fall are
+fitted apart, and the driver is an inverter, so a rising pin is measured with a falling edge at the
+driver's input.
 
 A pin with several side states gets one fit per state. The range spans those states and the
 written value is their mean. The spread over drivers and slews is a property of the fit, not of
@@ -28,79 +28,69 @@ How it was chosen
 -----------------
 
 We tried 42 definitions on the paths of ``isochron paths``: the delay fit, the slew fit and the
-joint fit, behind ``sg13g2_inv_1`` and ``sg13g2_inv_4``, each at seven slews of the grid from 18.6 ps
-to 2507.4 ps. Each candidate library holds the same tables and differs only in its pin values.
-OpenSTA times the fanout-1 chain, the fanout-4 chain and the load path with each of them, against
-one ngspice run a path. ``make pincap-study`` repeats the whole study and writes
-``reports/pin_capacitance.md``, and it fails if the winner is not the definition in the code.
+joint fit of delay and slew, behind ``sg13g2_inv_1`` and ``sg13g2_inv_4``, each at seven slews of
+the grid from 18.6 ps to 2507.4 ps. Each candidate library holds the same tables and differs only
+in its pin values. OpenSTA times every path with each of them, against one ngspice run a path.
+``make pincap-study`` repeats the whole study at the six corners of ``corners.toml``, writes
+``reports/pin_capacitance.md``, and fails if the winner is not the definition in the code.
 
-A definition was kept if every path came within 10 %, the fanout-1 chain within 3 % and the second
-bench (below) within its bound at both built corners. The kept definition with the least worst
-path error won. Some rows of that run (``make pincap-study``, ``reports/pin_capacitance.md``) are:
+A definition is kept if every path comes within 10 %, the fanout-1 chain within 3 % and the second
+bench (below) within its bound at every corner. The kept definition with the least worst path error
+over the six corners wins, and if none were kept, the least worst of those that meet the other two
+would win and each corner where its fanout-1 chain misses would stand in ``signoff/pending``. Some
+rows of the run that chose it (``reports/pin_capacitance.md``) are:
 
 .. list-table::
    :header-rows: 1
 
    * - definition
-     - tt fanout-1
-     - tt fanout-4
-     - ss fanout-1
-     - ss fanout-4
-     - worst
+     - fanout-1, worst corner
+     - fanout-4, worst corner
+     - worst path
      - kept
-   * - joint, ``sg13g2_inv_4`` at 1454.1 ps (chosen)
-     - +2.85 %
-     - -3.08 %
-     - +1.38 %
-     - -5.13 %
-     - 5.13 %
+   * - delay, ``sg13g2_inv_1`` at 1454.1 ps (chosen)
+     - +2.31 % (ff_1p32V_m40C)
+     - -7.41 % (ss_1p08V_125C)
+     - 7.41 %
+     - yes
+   * - delay, ``sg13g2_inv_4`` at 1454.1 ps
+     - +2.22 % (ff_1p32V_m40C)
+     - -7.92 % (ss_1p08V_125C)
+     - 7.92 %
+     - yes
+   * - joint, ``sg13g2_inv_4`` at 164.46 ps
+     - -1.51 % (ss_1p08V_125C)
+     - -8.30 % (ss_1p08V_125C)
+     - 8.30 %
      - yes
    * - joint, ``sg13g2_inv_4`` at 843.25 ps
-     - +1.53 %
-     - -5.34 %
-     - +0.26 %
-     - -7.05 %
-     - 7.05 %
-     - yes
-   * - delay, ``sg13g2_inv_1`` at 2507.4 ps
-     - -0.26 %
-     - -7.80 %
-     - -1.19 %
-     - -8.94 %
-     - 8.94 %
-     - yes
-   * - joint, ``sg13g2_inv_4`` at 2507.4 ps
-     - +3.84 %
-     - -1.42 %
-     - +2.74 %
-     - -2.75 %
-     - 3.84 %
+     - +3.88 % (ff_1p32V_m40C)
+     - -4.88 % (ss_1p08V_125C)
+     - 5.20 %
      - no, fanout-1 over 3 %
-   * - joint, ``sg13g2_inv_1`` at 18.6 ps
-     - -2.07 %
-     - -10.88 %
-     - -2.82 %
-     - -11.73 %
-     - 11.73 %
-     - no
+   * - joint, ``sg13g2_inv_4`` at 1454.1 ps (chosen before)
+     - +4.84 % (ff_1p32V_m40C)
+     - -3.44 % (ss_1p08V_125C)
+     - 6.33 %
+     - no, fanout-1 over 3 %
    * - delay, ``sg13g2_inv_1`` at 18.6 ps
-     - -5.13 %
-     - -16.04 %
-     - -5.09 %
-     - -15.63 %
-     - 16.04 %
+     - -3.32 % (tt_1p20V_25C)
+     - -12.08 % (ff_1p26V_m40C)
+     - 12.08 %
      - no
 
-The chosen definition beat the next kept one by 1.9 points of worst error. For comparison,
-``isochron paths`` on the libraries of commit e1c3707, which carried the charge over the whole edge,
-timed the fanout-1 chain +11.3 % long at tt and +11.0 % at ss_1p08V_150C.
+The definition chosen before was picked at tt_1p20V_25C and ss_1p08V_150C only. At the fast
+corners its fanout-1 chain reads +4.48 % and +4.84 %, so at six corners it is no longer kept. The
+definitions that keep the fanout-1 chain within 3 % everywhere are all smaller values, and they
+leave the fanout-4 chain 6 to 8 % short. For comparison, ``isochron paths`` on the libraries of
+commit e1c3707, which carried the charge over the whole edge, timed the fanout-1 chain +11.3 %
+long at tt and +11.0 % at ss_1p08V_150C.
 
 The fanout-1 and fanout-4 chains pull in opposite directions, so no single value serves both
 exactly. A pin on a slow, heavily loaded net takes more of its Miller charge before the net's 50 %
 point, and it also stretches the net's tail, which OpenSTA sees only through the driver's output
-slew. Delay fits match the 50 % time exactly but leave the fanout-4 chain 8 to 17 % short, while
-slew fits behind a slow driver overshoot both chains. The joint fit behind a slow driver lands in
-between. Every path errs by less than 5.2 % with it, and the fanout-1 chain stays within 3 %.
+slew. Delay fits match the 50 % time of a lightly loaded net and leave the fanout-4 chain short,
+while slew fits behind a slow driver overshoot both chains.
 
 Note that the paths load every output that is off the path (the last stage and the fanout-4
 copies) with 3.55 fF. An open output switches so fast that its input's Miller charge far exceeds
@@ -117,15 +107,14 @@ must agree within 5 % or 2 ps, whichever is larger, and a cell whose pin misses 
 library. The written value is the mean over side states, so it is held against the mean of their
 delays. The spread of the states is reported with the range.
 
-The joint fit does not match the 50 % time exactly, so the bench sees a small error even on a
-right value. At tt the pins of this release read +1.9 % to +2.9 % (``reports/tt_1p20V_25C.md``). A
-doubled value reads at least five times the bound on each of the 54 pins of the probe below. A
-swapped rise and
-fall value is caught only where the two edges differ enough, as on an NMOS gate used as a pin
-(9.53 fF rise, 10.72 fF fall), which ``tests/test_pin_capacitance.py`` uses.
+The delay fit matches the driver's 50 % time by construction, so on a right value the bench reads
+only the mean over side states and the step of the capacitor sweep (a ratio of at most 0.02 in the
+study). A doubled value reads far past the bound, and a swapped rise and fall value is caught
+where the two edges differ enough, as on an NMOS gate used as a pin (9.53 fF rise, 10.72 fF fall),
+which ``tests/test_pin_capacitance.py`` uses.
 
 A probe at tt read the bench off the capacitor sweep for 58 inputs of 23 kit cells behind the
-chosen driver. Two miss the bound with values fitted correctly, ``sg13g2_inv_2`` A (ratio 1.11)
+definition chosen before (the joint fit behind ``sg13g2_inv_4`` at 1454.1 ps). Two miss the bound with values fitted correctly, ``sg13g2_inv_2`` A (ratio 1.11)
 and ``sg13g2_einvn_8`` TE_B (1.17). Neither cell is in this release. The closest pins of the
 release are ``sg13g2_buf_8`` A and ``sg13g2_ebufn_2`` TE_B (0.83 each), and ``sg13g2_mux4_1`` S0
 (0.71). A later cell whose pin misses will be left out and listed until the fit or the bench is

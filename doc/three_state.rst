@@ -37,6 +37,21 @@ disable's transition tables hold the fall time of the enabled device's current, 
 of its on value. OpenSTA warns on a disable group without transition tables, and no timed path
 reads them, because the paths disable every disable arc.
 
+Enable index
+------------
+
+With a slow ``TE_B`` the output stage turns on while ``TE_B`` is still ramping, so the enable delay
+falls through zero as the slew grows and rises steeply with load. Between the points of the cell's
+13-point slew index the enable cell_rise table missed the centres of its grid cells by up to 3.37
+times the 5 % or 2 ps bound (design review T18). The enable group therefore has an index of its
+own, 21 slews by 22 loads: the cell's points with the last four slew intervals (843 ps to
+2507 ps) and the first six load intervals (1 fF to 44.8 fF) cut in three. Its tables run on the
+full grid, and ``isochron centres`` (``reports/enable_centres.md``) reads every cell centre of the
+written tables against our own bench at every corner. Two points of an earlier probe at
+ff_1p26V_m40C, 1200 ps with 8 fF and 1650 ps with 6 fF of external capacitor, are fixed unseen
+points of the enable group at that corner, and its corner report gives their table and direct
+values.
+
 Benches
 -------
 

@@ -5,6 +5,7 @@ import json
 import multiprocessing
 import os
 import queue
+import signal
 import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -14,12 +15,16 @@ import numpy as np
 from . import kit as kit_module
 from .arcs import capacitance, cellrun, groups, logic, measure, tables, threestate
 from .arcs.capacitance import CapacitanceError
+from .arcs.chosen import CHOSEN, run_slews
+from .arcs.curvature import curvature_point
+from .arcs.grouping import GroupingError, check_agreement, check_pin, read_grouping
 from .arcs.cellrun import ArcTask
 from .arcs.logic import COMBINATIONAL, DISABLE, ENABLE
 from .arcs.threestate import ThreeStateError
-from .corners import load_corners
+from .corners import load_corner
+from .interrupt import Interrupted, leave_to_parent
 from .liberty import writer
-from .reports import commit
+from .reports import commit, pending_rows
 from .liberty.header import read_header
 from .progress import Progress
 from .spice import pull
@@ -27,6 +32,8 @@ from .spice.bench import Bench, source_code_digest
 from .spice.cache import Cache
 from .stimulus import driver, spline
 from .stimulus.driver import Edge, find_edge
+from .wires import wireload
+from .wires.layers import corner_layers
 
 EDGES = ("rise", "fall")
 # Load index past the standard 300 fF, for cells that drive long wires
@@ -35,7 +42,45 @@ LAST_LOAD = {"sg13g2_buf_8": 2.4e-12}
 # sg13g2_ebufn_2 falls steeply with a slow TE_B, and between the standard points 843 ps and 1454 ps
 # it missed an unseen point by -19.74 % at ff_1p32V_m40C (design review T16).
 DENSE_SLEWS = {"sg13g2_ebufn_2": 3}
+# Points that a probe found between the grid points of a table, run at their corner as unseen points
+# of every group of that kind: (slew, external load) of the enable delay of sg13g2_ebufn_2 at a slow
+# TE_B, where the four drawn unseen points and signoff's between-points had passed.
+FIXED_POINTS = {("sg13g2_ebufn_2", "ff_1p26V_m40C", ENABLE): ((1200e-12, 8e-15), (1650e-12, 6e-15))}
+CURVATURE = "curvature"
 _worker = {}
+
+
+# Arcs whose tables gain points inside some index intervals, in templates of their own:
+# {(cell, kind): (slew intervals from the end, load intervals from the start, parts an interval)}.
+# The enable delay of sg13g2_ebufn_2 falls through zero as TE_B slows and rises steeply with load,
+# and between the points of its own slew index its rise table missed the centres of cells by up to
+# 3.37 times the bound at slews from 975 ps and loads from 1.4 fF to 34 fF. Halving those intervals
+# still left 1.01 at 2348 ps and 20.6 fF at ff_1p32V_m40C, so the last four slew intervals and the
+# first six load intervals are cut in three (reports/enable_centres.md).
+KIND_GRIDS = {("sg13g2_ebufn_2", ENABLE): (4, 6, 3)}
+
+
+def _inner(values, intervals, parts):
+    """Points that cut each chosen interval into `parts` geometric steps."""
+    found = []
+    for low, high in list(zip(values[:-1], values[1:]))[intervals]:
+        found += [float(f"{low * (high / low) ** (step / parts):.5g}") for step in range(1, parts)]
+    return found
+
+
+def kind_grid(name, kind, grid):
+    """The grid of one kind of arc of a cell: its cell's grid, refined where KIND_GRIDS says."""
+    if (name, kind) not in KIND_GRIDS:
+        return grid
+    slew_count, load_count, parts = KIND_GRIDS[(name, kind)]
+    slews = list(grid.slews) + _inner(grid.slews, slice(len(grid.slews) - 1 - slew_count, None), parts)
+    loads = list(grid.loads) + _inner(grid.loads, slice(0, load_count), parts)
+    return tables.Grid(tuple(sorted(slews)), tuple(sorted(loads)))
+
+
+def all_slews(name, grid):
+    """Every slew index point that the cell's arcs run at."""
+    return {slew for kind in (COMBINATIONAL, ENABLE, DISABLE) for slew in kind_grid(name, kind, grid).slews}
 
 
 def cell_grid(name, grid=None):
@@ -65,6 +110,8 @@ def _start_worker(counter, kit_root, build, header, use_cache):
     folder = Path(build) / "run" / f"w{number}"
     cache = Cache(Path(build) / "cache" / "results.sqlite") if use_cache else None
     _worker.update(kit=kit, bench=Bench(kit, folder, cache, measurement_digest(header)))
+    # After ngspice has started, so that no handler of its own takes the signal.
+    leave_to_parent()
 
 
 def _counted(job):
@@ -181,7 +228,7 @@ def fill_record(task, check, full=None, off_grid=None):
     return record
 
 
-def sweep_arcs(pool, tasks, progress, full_grid=False):
+def sweep_arcs(pool, tasks, progress, full_grid=False, grouping=None):
     """Every arc task through its cross, a fill or a shared full grid, and unseen points.
 
     The side states of one pin and output are merged on their first loads and middle rows as soon as
@@ -189,6 +236,9 @@ def sweep_arcs(pool, tasks, progress, full_grid=False):
     delay there: filled from its cross where the fill holds at its check points, else from its full
     grid, split into one job a slew row. Every state runs its own unseen points against the group's
     tables. Returns the results in the order of `tasks` and {group_key: [[side] per group]}.
+
+    `grouping`, read from the committed file, gives the groups of every combinational pin instead,
+    and a group whose states no longer agree at this corner stops the run.
     """
     done = queue.SimpleQueue()
     outstanding = 0
@@ -256,7 +306,17 @@ def sweep_arcs(pool, tasks, progress, full_grid=False):
             for index in indices:
                 by_side.setdefault(tasks[index].side, []).append(index)
             states = {side: _probe_state([probes[index] for index in found]) for side, found in by_side.items()}
-            if tasks[indices[0]].kind == COMBINATIONAL:
+            first = tasks[indices[0]]
+            if first.kind == COMBINATIONAL and grouping is not None:
+                where = f"{first.cell} {first.pin}->{first.output}"
+                if (first.cell, first.output, first.pin) not in grouping:
+                    raise GroupingError(f"the grouping file has no groups of {where}; run isochron groups again")
+                chosen = grouping[(first.cell, first.output, first.pin)]
+                check_pin(chosen, states.values(), where)
+                check_agreement(chosen, states.values(), first.corner.name, where)
+                found_groups = [groups.Group(states[sides[0]].sense, (), [states[side] for side in sides])
+                                for sides in chosen]
+            elif first.kind == COMBINATIONAL:
                 found_groups = groups.merge_senses(list(states.values()))
             else:
                 # Each side state of a three-state arc gives its own output edge, so none merge.
@@ -355,6 +415,51 @@ def sweep_arcs(pool, tasks, progress, full_grid=False):
             result.error = result.error or off_grid[index].error
         results.append(result)
     return results, merged
+
+
+def _driver_edges(pool, corner, targets):
+    """{direction: {slew: Edge}} of the driver stage, with the jobs and their runs, hits and seconds."""
+    wanted = [(corner, direction, target) for direction in EDGES for target in targets]
+    found = pool.map(_driver_job, wanted, chunksize=1)
+    edges = {direction: {} for direction in EDGES}
+    runs = hits = 0
+    seconds = spice = 0.0
+    for (_, direction, target), (edge, edge_hits, edge_runs, edge_seconds, spent) in zip(wanted, found):
+        edges[direction][target] = edge
+        runs += edge_runs
+        hits += edge_hits
+        seconds += edge_seconds
+        spice += spent
+    return edges, wanted, runs, hits, seconds, spice
+
+
+def probe_states(corner_name, cells, jobs=None, corners_file="corners.toml", build="build", kit_root=None,
+                 use_cache=True):
+    """{(cell, output, pin): [State]} of every combinational pin at one corner, from its probe points
+    alone, which the characterisation runs too and so finds in the cache."""
+    kit = kit_module.find_kit(kit_root)
+    corner = load_corner(corners_file, kit, corner_name)
+    header = read_header(kit.typ_liberty)
+    grids = {name: cell_grid(name) for name in cells}
+    unseen = {name: tables.unseen_slews(found, corner.name) for name, found in grids.items()}
+    for name in cells:
+        refuse_unbuilt(kit, name)
+    context = multiprocessing.get_context("spawn")
+    counter = context.Value("i", 0)
+    with context.Pool(jobs or os.cpu_count(), _start_worker, (counter, str(kit.root), build, header, use_cache)) as pool:
+        targets = sorted({*(slew for name, found in grids.items() for slew in all_slews(name, found)),
+                          *(slew for found in unseen.values() for slew in found)})
+        edges = _driver_edges(pool, corner, targets)[0]
+        tasks = [task for name in cells for task in _tasks(kit, corner, name, header, grids[name], edges, unseen[name])
+                 if task.kind == COMBINATIONAL]
+        probes = pool.map(_probe_job, tasks, chunksize=1)
+    failed = [probe for probe in probes if probe.error]
+    if failed:
+        raise GroupingError(f"{corner.name}: probe of {failed[0].task.label} failed: {failed[0].error}")
+    found = {}
+    for task, probe in zip(tasks, probes):
+        found.setdefault((task.cell, task.output, task.pin), {}).setdefault(task.side, []).append(probe)
+    return {key: [_probe_state(parts) for parts in by_side.values()] for key, by_side in found.items()}
 
 
 def _spent(result, parts):
@@ -559,6 +664,7 @@ class CellOutcome:
     disable_check: list = field(default_factory=list)
     pull_check: list = field(default_factory=list)
     fill: list = field(default_factory=list)
+    fixed: list = field(default_factory=list)
     table_points: int = 0
     full_points: int = 0
 
@@ -568,18 +674,28 @@ class NotBuilt(RuntimeError):
 
 
 def refuse_unbuilt(kit, name):
-    """Cells whose arc kinds are not built yet are refused before any run."""
+    """Cells whose arc kinds are not built yet are refused before any run. This release builds
+    combinational and three-state cells."""
     pins = kit_module.cell_logic(kit, name)
     inputs = [pin for pin, info in pins.items() if info["direction"] == "input"]
     for output, info in pins.items():
         if info["direction"] != "output":
             continue
         if not info["function"]:
-            raise NotBuilt(f"{name}: output {output} has no function, and such arcs are not built yet (signoff/pending)")
+            raise NotBuilt(f"{name}: output {output} has no function; this release characterises combinational "
+                           "and three-state cells only")
+        try:
+            state = logic.Function.parse(info["function"]).pins - set(inputs)
+        except logic.FunctionError as error:
+            raise NotBuilt(f"{name}: {error}") from None
+        if state:
+            raise NotBuilt(f"{name} is sequential: output {output} follows its internal state "
+                           f"{', '.join(sorted(state))}, and this release characterises combinational and "
+                           "three-state cells only")
         try:
             output_arcs(inputs, output, info)
         except logic.FunctionError as error:
-            raise NotBuilt(f"{name}: {error} (signoff/pending)") from None
+            raise NotBuilt(f"{name}: {error}") from None
 
 
 def output_arcs(inputs, output, info):
@@ -681,7 +797,134 @@ def pull_checks(name, results):
     return rows
 
 
-def _cell_model(kit, name, results, grid, pin_values, merged=None, output_values=None):
+def group_label(cell, pin, output, kind, written):
+    part = {"single": "", "when": f"/when {written.when}", "default": "/default",
+            "three_state": f"/{kind}"}[written.kind]
+    return f"{cell}/{pin}->{output}{part}"
+
+
+def written_groups(results, merged, name):
+    """{label: (Written, {(side, edge): ArcResult})} of one cell, as _cell_model writes them."""
+    found = {}
+    mine = [result for result in results if result.task.cell == name]
+    for output in dict.fromkeys(result.task.output for result in mine):
+        of_output = [result for result in mine if result.task.output == output]
+        for (pin, kind, ohms), states in pin_states(of_output, output).items():
+            if kind == DISABLE and ohms != pull.DISABLE_PULL:
+                continue
+            if kind == COMBINATIONAL:
+                written = groups.timing_groups(states, (merged or {}).get((name, output, pin, kind, ohms)))
+            else:
+                written = [groups.three_state_group(states, kind)]
+            runs = {(result.task.side, result.task.output_edge): result for result in of_output
+                    if result.task.pin == pin and result.task.kind == kind and result.task.pull == ohms}
+            for group in written:
+                found[group_label(name, pin, output, kind, group)] = (group, runs)
+    return found
+
+
+def curvature_points(label, group, runs, corner):
+    """{output edge: [(slew, load)]}: the curvature point of each table of a written group, then any
+    fixed point of its cell, corner and kind."""
+    points = {}
+    for edge in groups.OUTPUT_EDGES:
+        if groups.delay_table(edge) not in group.tables:
+            continue
+        task = next(result.task for (side, found_edge), result in runs.items() if found_edge == edge)
+        for name in (groups.delay_table(edge), groups.transition_table(edge)):
+            if name in group.tables:
+                row, column, slew, load, _ = curvature_point(task.slews, task.loads, group.tables[name],
+                                                             f"{label}/{name} at {corner.name}")
+                points.setdefault(edge, [])
+                if (slew, load) not in points[edge]:
+                    points[edge].append((slew, load))
+        for point in FIXED_POINTS.get((task.cell, corner.name, task.kind), ()):
+            if point not in points[edge]:
+                points[edge].append(point)
+    return points
+
+
+def curvature_phase(pool, results, merged, edges, corner, cells):
+    """Every written table's curvature point, run on every state that the table covers.
+
+    Returns {cell: {"rows": {label: [check row]}, "fixed": [row], "runs", "hits", "seconds",
+    "spice_seconds", "error"}} and the runs, hits and seconds of the driver edges at the new slews.
+    A cell whose sweep already failed is skipped.
+    """
+    plans, wanted = {}, {}
+    for name in cells:
+        if any(result.error for result in results if result.task.cell == name):
+            continue
+        plans[name] = []
+        for label, (group, runs) in written_groups(results, merged, name).items():
+            points = curvature_points(label, group, runs, corner)
+            plans[name].append((label, group, runs, points))
+            for state in group.states:
+                for edge, found in points.items():
+                    result = runs.get((state.side, edge))
+                    if result is None:
+                        continue
+                    wanted.setdefault(id(result), (result, []))
+                    wanted[id(result)][1].extend(point for point in found if point not in wanted[id(result)][1])
+
+    # driver edges at the new slews
+    targets = sorted({slew for _, points in wanted.values() for slew, _ in points} - set(edges["rise"]))
+    driver = {"runs": 0, "hits": 0, "seconds": 0.0, "spice_seconds": 0.0}
+    if targets:
+        found_edges, _, driver["runs"], driver["hits"], driver["seconds"], driver["spice_seconds"] = \
+            _driver_edges(pool, corner, targets)
+        for direction in EDGES:
+            edges[direction].update(found_edges[direction])
+    jobs = [(replace(result.task, edges=edges[result.task.input_edge]), points, result.delay, result.slew)
+            for result, points in wanted.values()]
+    done = pool.map(_points_job, jobs, chunksize=1)
+    direct = {}
+    outcome = {name: {"rows": {}, "fixed": [], "runs": 0, "hits": 0, "seconds": 0.0, "spice_seconds": 0.0,
+                      "error": None} for name in plans}
+    for (result, _), found in zip(wanted.values(), done):
+        entry = outcome[result.task.cell]
+        entry["runs"] += found.runs
+        entry["hits"] += found.hits
+        entry["seconds"] += found.seconds
+        entry["spice_seconds"] += found.spice_seconds
+        if found.error:
+            entry["error"] = entry["error"] or f"curvature point: {found.error}"
+        direct[id(result)] = {(slew, load): (delay, slew_value) for slew, load, delay, slew_value in found.unseen}
+
+    for name, plan in plans.items():
+        if outcome[name]["error"]:
+            continue
+        for label, group, runs, points in plan:
+            views = []
+            for state in group.states:
+                view = groups.State(state.side, state.sense, state.tables, {})
+                for edge, found in points.items():
+                    result = runs.get((state.side, edge))
+                    if result is not None:
+                        view.unseen[edge] = [(slew, load, *direct[id(result)][(slew, load)]) for slew, load in found]
+                views.append(view)
+            task = next(iter(runs.values())).task
+            grid = tables.Grid(tuple(task.slews), tuple(task.loads))
+            rows = groups.unseen_checks(label, grid, replace(group, states=views), f"{label} at {corner.name}")
+            for row in rows:
+                row["check"] = CURVATURE
+            outcome[name]["rows"][label] = rows
+            for edge, found in points.items():
+                for slew, load in found:
+                    if (slew, load) not in FIXED_POINTS.get((name, corner.name, task.kind), ()):
+                        continue
+                    for table_name, position in ((groups.delay_table(edge), 0), (groups.transition_table(edge), 1)):
+                        value = tables.bilinear(grid.slews, grid.loads, group.tables[table_name], slew, load)
+                        measured = max(direct[id(runs[(view.side, edge)])][(slew, load)][position]
+                                       for view in views if (view.side, edge) in runs)
+                        outcome[name]["fixed"].append({"table": f"{label}/{table_name}", "slew": slew, "load": load,
+                                                       "table_value": value, "direct": measured,
+                                                       "ratio": abs(value - measured) / tables.allowed_error(measured)})
+    return outcome, driver
+
+
+def _cell_model(kit, name, results, grid, pin_values, merged=None, output_values=None, curvature=None,
+                leave_out=None):
     """Timing groups, pin capacitance and the unseen-point check of every written table of one cell."""
     pins = kit_module.cell_logic(kit, name)
     inputs = [pin for pin, info in pins.items() if info["direction"] == "input"]
@@ -691,6 +934,9 @@ def _cell_model(kit, name, results, grid, pin_values, merged=None, output_values
     for output in outputs:
         function = logic.Function.parse(pins[output]["function"])
         for (pin, kind, ohms), states in pin_states(results, output).items():
+            task = next(result.task for result in results if result.task.output == output and result.task.pin == pin
+                        and result.task.kind == kind and result.task.pull == ohms)
+            own = tables.Grid(tuple(task.slews), tuple(task.loads))
             # The doubled pull only checks the disable tables (pull_checks).
             if kind == DISABLE and ohms != pull.DISABLE_PULL:
                 continue
@@ -702,29 +948,35 @@ def _cell_model(kit, name, results, grid, pin_values, merged=None, output_values
                 where = f"{name} {pin}->{output}"
                 if written.when:
                     groups.check_when(function, inputs, pin, written.when, written.sense, where)
-                part = {"single": "", "when": f"/when {written.when}", "default": "/default",
-                        "three_state": f"/{kind}"}[written.kind]
-                rows = groups.unseen_checks(f"{name}/{pin}->{output}{part}", grid, written, where)
+                label = group_label(name, pin, output, kind, written)
+                rows = groups.unseen_checks(label, own, written, where)
+                rows += [row for row in (curvature or {}).get(label, [])]
                 # The when groups cover every sensitising state, so a default group that misses is
-                # left out on its own and the cell is still written.
-                left_out = written.kind == "default" and any(row["ratio"] > 1 for row in rows)
+                # left out on its own and the cell is still written. One that missed at another
+                # corner is left out here too, so every corner's library holds the same groups.
+                elsewhere = (leave_out or {}).get((name, pin, output, written.kind))
+                left_out = written.kind == "default" and (any(row["ratio"] > 1 for row in rows) or bool(elsewhere))
                 for row in rows:
                     row["left_out"] = left_out
                 checks += rows
                 if not left_out:
+                    refined = own != grid
                     timings[output].append(writer.Timing(pin, written.sense, written.when, written.tables,
-                                                         written.timing_type))
+                                                         written.timing_type, own.slews if refined else None,
+                                                         own.loads if refined else None))
                 written_groups.append({"pin": pin, "output": output, "kind": written.kind, "sense": written.sense,
                                        "when": written.when, "states": [state.label for state in written.states],
                                        "class": written.arc_class, "timing_type": written.timing_type,
-                                       "written": not left_out})
+                                       "written": not left_out, "left_out_by": elsewhere if left_out else None})
 
     model_pins = []
     for pin, info in pins.items():
         entry = writer.Pin(pin, info["direction"], info["function"], info["three_state"])
         if info["direction"] == "input":
             set_capacitance(entry, pin_values[pin])
+            entry.max_transition = grid.slews[-1]
         else:
+            # For a three-state output this is the last index value less the declared capacitance.
             entry.max_capacitance = grid.loads[-1]
             entry.timings = timings[pin]
             if info["three_state"]:
@@ -762,7 +1014,6 @@ def _tasks(kit, corner, name, header, grid, edges, unseen):
     inputs = [pin for pin, info in pins.items() if info["direction"] == "input"]
     outputs = [pin for pin, info in pins.items() if info["direction"] == "output"]
     jobs = []
-    middle = grid.middle[0]
     # Every side state and edge of a pin shares its unseen points, so a default group is checked
     # against the greatest of its states at each point.
     points = {pin: list(zip(unseen, tables.unseen_loads(grid, f"{corner.name} {name} {pin}"))) for pin in inputs}
@@ -771,10 +1022,16 @@ def _tasks(kit, corner, name, header, grid, edges, unseen):
     currents = tuple(dict.fromkeys(device.current for device in devices.values()))
     for output in outputs:
         for arc in output_arcs(inputs, output, pins[output]):
+            own = kind_grid(name, arc.kind, grid)
             for input_edge in arc.input_edges:
                 task = ArcTask(corner, name, ports, inputs, outputs, arc.pin, output, arc.side, arc.sense,
-                               input_edge, grid.slews, grid.loads, edges[input_edge], points[arc.pin], (middle, 0),
-                               header, arc.kind, arc.level, three_state, currents=currents)
+                               input_edge, own.slews, own.loads, edges[input_edge], points[arc.pin],
+                               (own.middle[0], 0), header, arc.kind, arc.level, three_state, currents=currents)
+                # A refined grid runs in full, because its fill check would need an unseen slew in its
+                # own last interval.
+                if own != grid:
+                    jobs.append(task)
+                    continue
                 if arc.kind != DISABLE:
                     jobs.append(replace(task, fill_points=tuple(tables.fill_check_points(grid, unseen, task.label))))
                     continue
@@ -784,6 +1041,21 @@ def _tasks(kit, corner, name, header, grid, edges, unseen):
                     found = replace(task, device=device, pull=ohms, unseen=checked)
                     jobs.append(replace(found, fill_points=tuple(tables.fill_check_points(grid, unseen, found.label))))
     return jobs
+
+
+def every_corner(pending):
+    """({(cell, pin, output, kind): row key} of groups and {cell: row key} of cells that a row of the
+    pending list names as left out at some corner."""
+    groups_out, cells_out = {}, {}
+    for key, _ in pending_rows(pending)[0]:
+        if key.startswith("isochron:arc:"):
+            parts = key[len("isochron:arc:"):].split("/")
+            if len(parts) == 4 and "->" in parts[2]:
+                pin, output = parts[2].split("->")
+                groups_out[(parts[0], pin, output, parts[3])] = key
+        elif key.startswith("sg13g2:liberty:") and key.endswith("/present"):
+            cells_out[key[len("sg13g2:liberty:"):].split("/")[0]] = key
+    return groups_out, cells_out
 
 
 def _first_miss(outcome):
@@ -814,15 +1086,21 @@ def _definition_slug(definition):
 
 def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml", build="build",
                  kit_root=None, grid=None, use_cache=True, report=None, library_name=None, candidates=None,
-                 full_grid=False):
-    """Characterise cells at one corner and write their Liberty. Returns the report as a dict."""
+                 full_grid=False, wire_load=None, grouping=None, pending=None):
+    """Characterise cells at one corner and write their Liberty. Returns the report as a dict.
+    grouping names the committed file of isochron groups, which every combinational pin follows.
+    pending names the list whose rows of groups or cells left out at one corner leave them out here too.
+    wire_load names a model file of isochron wires, whose group the library then carries."""
     started = time.time()
     kit = kit_module.find_kit(kit_root)
-    corners = load_corners(corners_file, kit)
-    if corner_name not in corners:
-        raise SystemExit(f"{corners_file}: no corner named {corner_name}")
-    corner = corners[corner_name]
+    corner = load_corner(corners_file, kit, corner_name)
     header = read_header(kit.typ_liberty)
+    # The wire-load group is read before any run, so a bad model file costs nothing.
+    group = wireload.corner_group(wire_load, corner_layers(kit, corner)) if wire_load else None
+    chosen_groups = read_grouping(grouping) if grouping else None
+    leave_out, cells_out = every_corner(pending) if pending else ({}, {})
+    skipped = {name: cells_out[name] for name in cells if name in cells_out}
+    cells = [name for name in cells if name not in skipped]
     grids = {name: cell_grid(name, grid) for name in cells}
     # A cell's unseen slews follow its own slew index, so cells on the standard index share them.
     unseen = {name: tables.unseen_slews(found, corner.name) for name, found in grids.items()}
@@ -830,28 +1108,32 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
         kit_module.subckt_ports(kit, name)
         refuse_unbuilt(kit, name)
     jobs = jobs or os.cpu_count()
-    chosen = capacitance.CHOSEN
+    chosen = CHOSEN
     # A definition study tries more driver slews and writes one library a candidate definition.
-    slews = capacitance.STUDY_SLEWS if candidates else capacitance.DRIVER_SLEWS
+    slews = capacitance.STUDY_SLEWS if candidates else run_slews()
     conditions, definitions = capacitance.conditions(slews), capacitance.definitions(slews)
 
     context = multiprocessing.get_context("spawn")
     counter = context.Value("i", 0)
+    try:
+        summary = _characterise_in_pool(context, counter, jobs, kit, build, header, use_cache, corner, cells, grids,
+                                        unseen, slews, conditions, definitions, chosen, full_grid, chosen_groups,
+                                        group, library_name, candidates, out, report, started, grouping, wire_load,
+                                        leave_out, skipped)
+    except Interrupted as error:
+        raise Interrupted(error.number, f"{corner.name}: stopped by {signal.Signals(error.number).name}; no library "
+                          "was written, and the cache keeps every run that finished, so the next run goes on from "
+                          "there") from None
+    return summary
+
+
+def _characterise_in_pool(context, counter, jobs, kit, build, header, use_cache, corner, cells, grids, unseen, slews,
+                          conditions, definitions, chosen, full_grid, chosen_groups, group, library_name, candidates,
+                          out, report, started, grouping, wire_load, leave_out, skipped):
     with context.Pool(jobs, _start_worker, (counter, str(kit.root), build, header, use_cache)) as pool:
-        # driver edges
-        targets = sorted({*(slew for found in grids.values() for slew in found.slews),
+        targets = sorted({*(slew for name, found in grids.items() for slew in all_slews(name, found)),
                           *(slew for found in unseen.values() for slew in found), *slews})
-        wanted = [(corner, direction, target) for direction in EDGES for target in targets]
-        found = pool.map(_driver_job, wanted, chunksize=1)
-        edges = {direction: {} for direction in EDGES}
-        driver_runs = driver_hits = 0
-        driver_seconds = driver_spice = 0.0
-        for (_, direction, target), (edge, hits, runs, seconds, spent) in zip(wanted, found):
-            edges[direction][target] = edge
-            driver_runs += runs
-            driver_hits += hits
-            driver_seconds += seconds
-            driver_spice += spent
+        edges, wanted, driver_runs, driver_hits, driver_seconds, driver_spice = _driver_edges(pool, corner, targets)
         driver_edges = {direction: {slew: edges[direction][slew] for slew in slews} for direction in EDGES}
 
         # capacitor sweeps, shared by every pin
@@ -889,7 +1171,12 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
         out_pending = pool.map_async(_output_job, out_tasks, chunksize=1)
         off_tasks = [task for name in cells for task in disable_tasks(kit, corner, name, header, grids[name], edges)]
         off_pending = pool.map_async(_disable_job, off_tasks, chunksize=1)
-        results, merged = sweep_arcs(pool, flat, progress, full_grid)
+        results, merged = sweep_arcs(pool, flat, progress, full_grid, chosen_groups)
+        curved, driver = curvature_phase(pool, results, merged, edges, corner, cells)
+        driver_runs += driver["runs"]
+        driver_hits += driver["hits"]
+        driver_seconds += driver["seconds"]
+        driver_spice += driver["spice_seconds"]
         pin_results = pin_pending.get()
         out_results = out_pending.get()
         off_results = off_pending.get()
@@ -913,7 +1200,12 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
                 outcome.hits += result["hits"]
                 outcome.seconds += result["seconds"]
                 outcome.spice_seconds += result["spice_seconds"]
+            if name in curved:
+                for key in ("runs", "hits", "seconds", "spice_seconds"):
+                    setattr(outcome, key, getattr(outcome, key) + curved[name][key])
             errors = [result.error for result in mine if result.error]
+            if name in curved and curved[name]["error"]:
+                errors.append(curved[name]["error"])
             errors += [result["error"] for _, result in pin_mine if "error" in result]
             errors += [result["error"] for result in side_jobs if "error" in result]
             if sweep_error:
@@ -931,7 +1223,9 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
                 chosen_values = {pin: values["definitions"][chosen.label]["values"] for pin, values in outcome.pins.items()}
                 try:
                     outcome.model, outcome.checks, outcome.groups = _cell_model(kit, name, mine, grids[name], chosen_values,
-                                                                                merged, outcome.outputs)
+                                                                                merged, outcome.outputs,
+                                                                                curved[name]["rows"], leave_out)
+                    outcome.fixed = curved[name]["fixed"]
                     outcome.disable_check = disable_rows(name, off_tasks, off_results, outcome.model)
                 except (groups.GroupError, ThreeStateError) as error:
                     outcome.error = f"timing groups: {error}"
@@ -944,7 +1238,7 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
                    f"{corner.temp:g} C" + (", temperature outside -40 to 125 C, extrapolated" if corner.extrapolated else ""))
         name = library_name or f"isochron_sg13g2_{corner.name}"
         kept = [outcome.model for outcome in outcomes if outcome.error is None]
-        text = writer.library_text(name, header, corner, kept, comment)
+        text = writer.library_text(name, header, corner, kept, comment, group)
 
         # second bench on the values as written
         written = capacitance.written_values(text)
@@ -976,7 +1270,7 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
                              f"the pin ({worst['error_pct']:+.2f} %)")
 
     kept_outcomes = [outcome for outcome in outcomes if outcome.error is None]
-    text = writer.library_text(name, header, corner, [outcome.model for outcome in kept_outcomes], comment)
+    text = writer.library_text(name, header, corner, [outcome.model for outcome in kept_outcomes], comment, group)
     writer.write_atomic(out, text)
     if candidates:
         for definition in definitions:
@@ -985,14 +1279,15 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
                       for outcome in kept_outcomes]
             note = f"{comment}; pin capacitance by the {definition.label}, a candidate definition"
             writer.write_atomic(Path(candidates) / f"{_definition_slug(definition)}.lib",
-                                writer.library_text(name, header, corner, models, note))
+                                writer.library_text(name, header, corner, models, note, group))
 
     summary = {
         "corner": corner.name, "mos": corner.mos, "vdd": corner.vdd, "temp": corner.temp,
         "extrapolated": corner.extrapolated, "jobs": jobs, "library": str(out),
         "command": f"isochron characterise --corner {corner.name} --cells {' '.join(cells)} -j {jobs} --out {out}"
-                   + (" --full-grid" if full_grid else ""),
-        "full_grid": full_grid,
+                   + (" --full-grid" if full_grid else "") + (f" --wire-load {wire_load}" if wire_load else "")
+                   + (f" --groups {grouping}" if grouping else ""),
+        "full_grid": full_grid, "wire_load": group[0] if group else None, "left_out_everywhere": skipped,
         "commit": commit(),
         "driver": {"runs": driver_runs, "cache_hits": driver_hits, "edges": len(wanted),
                    "worker_seconds": round(driver_seconds, 2), "spice_seconds": round(driver_spice, 2),
@@ -1010,7 +1305,8 @@ def characterise(corner_name, cells, out, jobs=None, corners_file="corners.toml"
                    "checks": outcome.checks, "pins": _pins_summary(outcome.pins, conditions),
                    "bench": outcome.bench, "groups": outcome.groups, "outputs": outcome.outputs,
                    "disable_check": outcome.disable_check, "pull_check": outcome.pull_check,
-                   "fill": outcome.fill, "table_points": outcome.table_points, "full_points": outcome.full_points}
+                   "fill": outcome.fill, "fixed": outcome.fixed, "table_points": outcome.table_points,
+                   "full_points": outcome.full_points}
                   for outcome in outcomes],
         "seconds": round(time.time() - started, 1),
         "library_bytes": len(text.encode()),
@@ -1058,8 +1354,8 @@ def _pins_summary(pins, conditions):
     rows = []
     for pin, values in pins.items():
         for direction in EDGES:
-            chosen = values["definitions"][capacitance.CHOSEN.label]["values"][direction]
-            spread = [float(np.mean(values["definitions"][capacitance.Definition(condition, capacitance.CHOSEN.fit).label]
+            chosen = values["definitions"][CHOSEN.label]["values"][direction]
+            spread = [float(np.mean(values["definitions"][capacitance.Definition(condition, CHOSEN.fit).label]
                                     ["values"][direction])) for condition in conditions]
             rows.append({"pin": pin, "edge": direction, "written": float(np.mean(chosen)),
                          "range": [min(chosen), max(chosen)], "side_states": len(chosen),

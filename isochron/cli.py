@@ -7,16 +7,20 @@ import os
 import sys
 from pathlib import Path
 
-from . import reports
+from . import centres, reports
 from .arcs.measure import NotCrossed
 from .arcs.tables import Grid
-from .characterise import NotBuilt, characterise
-from .corners import CornerError, load_corners
+from .arcs.grouping import GroupingError, grouping_text, merge_corners
+from .characterise import NotBuilt, characterise, probe_states
+from .corners import CornerError, load_corner, load_corners
 from .histograms import HistogramError, histograms, kit_errors, library_classes
+from .interrupt import Interrupted, interruptible
 from .kit import KitError, find_kit
 from .liberty.header import HeaderError, read_header
+from .liberty.together import TogetherError, load_together
 from .liberty.writer import write_atomic
-from .arcs.capacitance import CHOSEN, CapacitanceError
+from .arcs.capacitance import CapacitanceError
+from .arcs.chosen import CHOSEN
 from .paths import study
 from .paths.netlist import PathError
 from .paths.report import paths_command, paths_report_command
@@ -24,12 +28,16 @@ from .spice.session import SpiceError
 from .stimulus.check import SHAPES, choose_shape, reference_shapes, shape_worst, stimulus_rows, unlisted_misses
 from .stimulus.driver import DriverError
 from .stimulus.waveform import write_waveform
+from .ring.run import ring_command, ring_report_command
+from .wires.layers import LayerError
+from .wires.run import wires_command
+from .wires.wireload import WireLoadError
 
 
 def _stimulus_corner(job):
     names, cells, folder, shapes, chosen, corners_file = job
     kit = find_kit()
-    corner = load_corners(corners_file, kit)[names]
+    corner = load_corner(corners_file, kit, names)
     rows = stimulus_rows(kit, corner, cells, read_header(kit.typ_liberty), Grid.standard(), folder, shapes, chosen)
     return [row | {"corner": corner.name} for row in rows]
 
@@ -86,9 +94,9 @@ def stimulus_markdown(rows, shapes, given, best):
 
 def pincap_study_command(arguments):
     try:
-        studies = {name: study.corner_study(name, arguments.study, arguments.build, arguments.corners)
-                   for name in arguments.names}
-        chosen, table = study.choose(studies)
+        studies = {name: study.corner_study(name, arguments.study, arguments.build, arguments.corners,
+                                            arguments.jobs or os.cpu_count()) for name in arguments.names}
+        chosen, table = study.choose(studies, arguments.names)
     except PathError as error:
         print(f"isochron pincap-study: {error}", file=sys.stderr)
         return 2
@@ -96,7 +104,57 @@ def pincap_study_command(arguments):
     text = study.markdown(studies, table, chosen, command)
     write_atomic(arguments.out, text)
     print(text)
-    return 0 if chosen == CHOSEN.label else 1
+    problems = [] if chosen == CHOSEN.label else [f"the study chose the {chosen}, but the code uses the {CHOSEN.label}"]
+    if chosen:
+        listed = {key for key, _ in reports.pending_rows(arguments.pending)[0]}
+        misses = study.fanout1_misses(studies, chosen)
+        wanted = {f"isochron:pincap:fanout1/{corner}" for corner in misses}
+        for corner, error in misses.items():
+            if f"isochron:pincap:fanout1/{corner}" not in listed:
+                problems.append(f"the fanout-1 chain reads {100 * error:+.2f} % at {corner}, past "
+                                f"{100 * study.FANOUT1_BOUND:g} %, and isochron:pincap:fanout1/{corner} does not "
+                                f"stand in {arguments.pending}")
+        for key in sorted(key for key in listed if key.startswith("isochron:pincap:fanout1/") and key not in wanted):
+            problems.append(f"{key} stands in {arguments.pending}, but the chain meets its bound there")
+    for problem in problems:
+        print(f"isochron pincap-study: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+def centres_command(arguments):
+    if len(arguments.libs) != len(arguments.names):
+        print("isochron centres: give one library a corner, in the order of --corners-list", file=sys.stderr)
+        return 2
+    try:
+        rows = [row for name, library in zip(arguments.names, arguments.libs)
+                for row in centres.corner_centres(name, library, arguments.jobs, arguments.corners, arguments.build)]
+    except centres.CentreError as error:
+        print(f"isochron centres: {error}", file=sys.stderr)
+        return 2
+    command = (f"isochron centres --corners-list {' '.join(arguments.names)} --libs {' '.join(arguments.libs)}")
+    text = centres.markdown(rows, command, reports.commit())
+    write_atomic(arguments.out, text)
+    print(text)
+    past = [row for row in rows if row["ratio"] > 1]
+    for row in past:
+        print(f"isochron centres: {row['table']} at {row['corner']} is {row['ratio']:.2f} of the bound at "
+              f"{row['slew'] * 1e12:.4g} ps, {row['load'] * 1e15:.4g} fF", file=sys.stderr)
+    return 1 if past else 0
+
+
+def groups_command(arguments):
+    names = list(load_corners(arguments.corners, find_kit()))
+    by_corner = {}
+    for name in names:
+        for key, states in probe_states(name, arguments.cells, arguments.jobs, arguments.corners,
+                                        arguments.build).items():
+            by_corner.setdefault(key, {})[name] = states
+    found = {key: merge_corners(states) for key, states in by_corner.items()}
+    command = f"make groups (isochron groups) over {', '.join(names)}"
+    write_atomic(arguments.out, grouping_text(found, command))
+    merged = sum(len(groups) for groups in found.values())
+    print(f"wrote {arguments.out}: {len(found)} pins in {merged} groups over {len(names)} corners")
+    return 0
 
 
 def histograms_command(arguments):
@@ -125,6 +183,42 @@ def main(argv=None):
     run.add_argument("--no-cache", action="store_true")
     run.add_argument("--candidates", help="folder for one library a candidate pin capacitance definition")
     run.add_argument("--full-grid", action="store_true", help="fill every table from its full grid, never from its cross")
+    run.add_argument("--wire-load", help="wire-load model of isochron wires to write into the library")
+    run.add_argument("--groups", help="grouping of side states from isochron groups, shared by every corner")
+    run.add_argument("--pending", help="list whose left-out groups and cells are left out at this corner too")
+
+    centre = commands.add_parser("centres", help="run the centre of every grid cell of the enable tables")
+    centre.add_argument("--corners-list", nargs="+", required=True, dest="names")
+    centre.add_argument("--libs", nargs="+", required=True, help="the library of each corner, in the same order")
+    centre.add_argument("--out", required=True, help="markdown to write (reports/enable_centres.md)")
+    centre.add_argument("-j", "--jobs", type=int, default=None)
+    centre.add_argument("--corners", default="corners.toml")
+    centre.add_argument("--build", default="build")
+
+    together = commands.add_parser("together", help="load every corner's library into one OpenSTA session")
+    together.add_argument("--corners-list", nargs="+", required=True, dest="names")
+    together.add_argument("--libs", nargs="+", required=True, help="the library of each corner, in the same order")
+    together.add_argument("--build", default="build")
+
+    ring = commands.add_parser("ring", help="predict the ring period at a corner and judge it against ngspice")
+    ring.add_argument("--corner", required=True)
+    ring.add_argument("--lib", required=True, help="Liberty file of the corner")
+    ring.add_argument("--wire-load", default="lib/wire_load.toml", help="wire-load model, for the fanout-1 wire")
+    ring.add_argument("--json", help="result to write, for ring-report")
+    ring.add_argument("--corners", default="corners.toml")
+    ring.add_argument("--build", default="build")
+
+    ring_report = commands.add_parser("ring-report", help="write the period table from ring results")
+    ring_report.add_argument("--json", nargs="+", required=True)
+    ring_report.add_argument("--out", default="reports/ring_period.md")
+    ring_report.add_argument("--csv", default="reports/ring_period.csv")
+
+    grouped = commands.add_parser("groups", help="group the side states of every pin over every corner's probes")
+    grouped.add_argument("--cells", nargs="+", required=True)
+    grouped.add_argument("--out", required=True, help="grouping file to write (cells/groups.toml)")
+    grouped.add_argument("-j", "--jobs", type=int, default=None)
+    grouped.add_argument("--corners", default="corners.toml")
+    grouped.add_argument("--build", default="build")
 
     shape = commands.add_parser("waveform", help="write the driver edge that signoff replays")
     shape.add_argument("--corner", required=True)
@@ -149,6 +243,7 @@ def main(argv=None):
     report.add_argument("--signoff", required=True)
     report.add_argument("--out", required=True)
     report.add_argument("--corners", default="corners.toml")
+    report.add_argument("--wires", help="summary of isochron wires at the corner")
 
     pending = commands.add_parser("pending", help="print the pending list and refuse accuracy gates on it")
     pending.add_argument("path")
@@ -181,8 +276,19 @@ def main(argv=None):
     study.add_argument("--corners-list", nargs="+", required=True, dest="names")
     study.add_argument("--study", default="build/study", help="folder of the candidate libraries and summaries")
     study.add_argument("--out", default="reports/pin_capacitance.md")
+    study.add_argument("--pending", default="signoff/pending", help="list where each corner that misses 3 % must stand")
+    study.add_argument("-j", "--jobs", type=int, default=None, help="path runs at once (default: every core)")
     study.add_argument("--corners", default="corners.toml")
     study.add_argument("--build", default="build")
+
+    wires = commands.add_parser("wires", help="layer RC of a corner for OpenROAD, and the pi against the segments")
+    wires.add_argument("--corner", required=True)
+    wires.add_argument("--tcl", required=True, help="set_layer_rc script to write")
+    wires.add_argument("--json", help="summary to write, for the corner report")
+    wires.add_argument("--model", help="wire-load model to write, which characterise reads")
+    wires.add_argument("--report", help="wire-load report to write (reports/wire_load.md)")
+    wires.add_argument("--corners", default="corners.toml")
+    wires.add_argument("--build", default="build")
 
     histogram = commands.add_parser("histograms", help="histogram the table errors per class of timing group")
     histogram.add_argument("--corner", required=True)
@@ -193,18 +299,31 @@ def main(argv=None):
 
     arguments = parser.parse_args(argv)
     try:
+        with interruptible():
+            return _run(arguments)
+    except Interrupted as error:
+        print(f"isochron: {error}", file=sys.stderr)
+        return error.status
+
+
+def _run(arguments):
+    try:
         if arguments.command == "characterise":
             summary = characterise(arguments.corner, arguments.cells, arguments.out, arguments.jobs,
                                    arguments.corners, arguments.build, use_cache=not arguments.no_cache,
                                    report=arguments.report, candidates=arguments.candidates,
-                                   full_grid=arguments.full_grid)
+                                   full_grid=arguments.full_grid, wire_load=arguments.wire_load,
+                                   grouping=arguments.groups, pending=arguments.pending)
+            if summary["extrapolated"]:
+                print(f"{summary['corner']}: {summary['temp']:g} C lies outside -40 to 125 C, so the models are "
+                      "extrapolated")
             for cell in summary["cells"]:
                 state = "written" if cell["written"] else f"left out: {cell['error']}"
                 print(f"{summary['corner']} {cell['name']}: {cell['runs']} runs, {cell['cache_hits']} cache hits, {state}")
             print(f"{summary['corner']}: driver {summary['driver']['runs']} runs; {summary['seconds']} s; wrote {summary['library']}")
         elif arguments.command == "waveform":
             kit = find_kit()
-            corner = load_corners(arguments.corners, kit)[arguments.corner]
+            corner = load_corner(arguments.corners, kit, arguments.corner)
             target = Grid.standard().slews[Grid.standard().middle[0]]
             edge = write_waveform(corner, target, arguments.out, arguments.build, arguments.shape)
             print(f"wrote {arguments.out}: the {arguments.shape} shape, {edge.slew * 1e12:.4g} ps at {corner.name}")
@@ -213,13 +332,16 @@ def main(argv=None):
             figures = reports.signoff_figures(arguments.signoff)
             if summary["corner"] != arguments.corner:
                 raise SystemExit(f"{arguments.summary} is for corner {summary['corner']}, not {arguments.corner}")
-            corner = load_corners(arguments.corners, find_kit())[arguments.corner]
+            corner = load_corner(arguments.corners, find_kit(), arguments.corner)
             kit_classes = None
             if corner.role == "reference":
                 table = Path(arguments.signoff).parent / "models" / f"reference.{corner.name}.csv"
                 kit_classes = kit_errors(table, library_classes(summary["library"]))
+            wires = json.loads(Path(arguments.wires).read_text()) if arguments.wires else None
+            if wires is not None and wires["corner"] != arguments.corner:
+                raise SystemExit(f"{arguments.wires} is for corner {wires['corner']}, not {arguments.corner}")
             reports.write(arguments.out, reports.corner_report(summary, figures, summary.get("command", "isochron characterise"),
-                                                               kit_classes, corner.role))
+                                                               kit_classes, corner.role, wires))
         elif arguments.command == "pending":
             rows, problems = reports.pending_rows(arguments.path)
             try:
@@ -254,8 +376,24 @@ def main(argv=None):
             return pincap_study_command(arguments)
         elif arguments.command == "histograms":
             return histograms_command(arguments)
+        elif arguments.command == "wires":
+            return wires_command(arguments)
+        elif arguments.command == "groups":
+            return groups_command(arguments)
+        elif arguments.command == "centres":
+            return centres_command(arguments)
+        elif arguments.command == "ring":
+            return ring_command(arguments)
+        elif arguments.command == "ring-report":
+            return ring_report_command(arguments)
+        elif arguments.command == "together":
+            if len(arguments.libs) != len(arguments.names):
+                raise TogetherError("give one library a corner, in the order of --corners-list")
+            load_together(dict(zip(arguments.names, arguments.libs)), Path(arguments.build) / "together")
+            print(f"OpenSTA read {len(arguments.libs)} libraries together and timed every cell at every corner "
+                  "without a warning")
     except (CornerError, KitError, HeaderError, DriverError, SpiceError, NotCrossed, NotBuilt,
-            CapacitanceError, HistogramError) as error:
+            CapacitanceError, HistogramError, WireLoadError, LayerError, GroupingError, TogetherError) as error:
         print(f"isochron: {error}", file=sys.stderr)
         return 2
     return 0

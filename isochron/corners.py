@@ -157,6 +157,14 @@ def _corner(file, index, row, kit, shipped):
     return corner
 
 
+def load_corner(path, kit, name):
+    """One corner of the file by name; an unknown name is refused with the known ones."""
+    corners = load_corners(path, kit)
+    if name not in corners:
+        raise CornerError(f"{os.fspath(path)}: no corner named {name} (known: {', '.join(corners)})")
+    return corners[name]
+
+
 def load_corners(path, kit):
     file = os.fspath(path)
     try:

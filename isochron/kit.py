@@ -53,6 +53,14 @@ class Kit:
     def magic_tech(self):
         return self.root / "libs.tech" / "magic" / f"{KIT_NAME}-extract.tech"
 
+    @property
+    def tech_lef(self):
+        return self.root / "libs.ref" / LIBRARY / "lef" / "sg13g2_tech.lef"
+
+    @property
+    def itf(self):
+        return self.root / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf"
+
 
 def find_kit(root=None):
     if root is None:
@@ -136,7 +144,8 @@ def _block_end(text, start):
 
 
 @lru_cache(maxsize=256)
-def _cell_pins(path, cell):
+def cell_group(path, cell):
+    """The parsed cell group of one cell of a Liberty file, without parsing the rest of it."""
     text = _read(path)
     found = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, re.M)
     if not found:
@@ -149,8 +158,12 @@ def _cell_pins(path, cell):
         library = parse_liberty("library (x) {\n" + text[found.start():end] + "\n}\n")
     except (ParserError, AssertionError, ValueError) as error:
         raise KitError(f"{path}: cell ({cell}) does not parse as Liberty ({error})") from None
-    group = library.get_groups("cell")[0]
+    return library.get_groups("cell")[0]
 
+
+@lru_cache(maxsize=256)
+def _cell_pins(path, cell):
+    group = cell_group(path, cell)
     pins = []
     for pin in group.get_groups("pin"):
         direction = _unquote(pin.get("direction"))

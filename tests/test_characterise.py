@@ -7,6 +7,7 @@ from isochron.arcs import cellrun
 from isochron.arcs.cellrun import ArcTask, RunFailed
 from isochron.arcs.tables import Grid, geometric
 from isochron.characterise import NotBuilt, characterise
+from isochron.cli import main
 from isochron.corners import CornerError, load_corners
 from isochron.kit import KitError, find_kit, subckt_ports
 from isochron.liberty.header import read_header
@@ -105,15 +106,38 @@ def test_report_names_cells_and_checks(tmp_path):
     stored = json.loads((tmp_path / "x.json").read_text())
 
     assert stored["cells"][0]["name"] == "sg13g2_inv_1"
-    assert len(summary["cells"][0]["checks"]) == 4
-    assert all(check["ratio"] >= 0 for check in summary["cells"][0]["checks"])
+    checks = summary["cells"][0]["checks"]
+    assert len([check for check in checks if check.get("check") != "curvature"]) == 4
+    # one curvature point a table, each at the centre of a grid cell
+    curved = [check for check in checks if check.get("check") == "curvature"]
+    assert len({check["table"] for check in curved}) == 4
+    assert all(check["slew"] not in SMALL.slews and check["load"] not in SMALL.loads for check in curved)
+    assert all(check["ratio"] >= 0 for check in checks)
 
 
-def test_unbuilt_arc_kinds_are_refused_before_any_run(tmp_path):
+def test_sequential_cell_is_refused_before_any_run(tmp_path):
     # A flip-flop's function names its state, which these benches do not set.
-    with pytest.raises(NotBuilt, match="sg13g2_dfrbp_1: function 'IQ': no level for IQ"):
+    with pytest.raises(NotBuilt, match="sg13g2_dfrbp_1 is sequential: output Q follows its internal state IQ") as found:
         characterise("tt_1p20V_25C", ["sg13g2_dfrbp_1"], tmp_path / "x.lib", 1, build=str(tmp_path / "build"))
+    assert "signoff/pending" not in str(found.value)
     assert not (tmp_path / "x.lib").exists()
+
+
+@pytest.mark.parametrize("command", [["characterise", "--cells", "sg13g2_inv_1", "--out", "x.lib"],
+                                     ["waveform", "--shape", "mean"], ["paths", "--lib", "x.lib"],
+                                     ["wires", "--tcl", "x.tcl"]])
+def test_every_command_refuses_an_unknown_corner_alike(command, capsys):
+    assert main([command[0], "--corner", "nokit_corner", *command[1:]]) == 2
+    said = capsys.readouterr().err
+    assert said.startswith("isochron: corners.toml: no corner named nokit_corner (known: tt_1p20V_25C, ")
+
+
+def test_extrapolated_corner_says_so_once_on_the_console(tmp_path, capsys):
+    assert main(["characterise", "--corner", "ss_1p08V_150C", "--cells", "sg13g2_inv_1", "-j", "2", "--out",
+                 str(tmp_path / "x.lib"), "--build", str(tmp_path / "build"), "--no-cache"]) == 0
+    said = [line for line in capsys.readouterr().out.splitlines() if "wrote" not in line]
+    assert sum("extrapolated" in line for line in said) == 1
+    assert "ss_1p08V_150C: 150 C lies outside -40 to 125 C, so the models are extrapolated" in said
 
 
 def test_non_unate_cell_gets_a_when_group_per_sense_and_a_default(tmp_path):
@@ -127,14 +151,15 @@ def test_non_unate_cell_gets_a_when_group_per_sense_and_a_default(tmp_path):
         ("A", "positive_unate", "B"), ("A", "negative_unate", "!B"), ("A", "non_unate", None),
         ("B", "positive_unate", "A"), ("B", "negative_unate", "!A"), ("B", "non_unate", None)]
     assert 'when : "!B";' in text and 'when : "A";' in text
-    # four tables a group, each checked at its unseen points
-    assert len(cell["checks"]) == 6 * 4
+    # four tables a group, each checked at its unseen points and again at its curvature point
+    assert len([check for check in cell["checks"] if check.get("check") != "curvature"]) == 6 * 4
+    assert len([check for check in cell["checks"] if check.get("check") == "curvature"]) == 6 * 4
     # a default group that misses is left out alone, and only then
     defaults = [group for group in cell["groups"] if group["kind"] == "default"]
     assert text.count("timing_sense : non_unate;") == sum(group["written"] for group in defaults)
     for group in defaults:
         rows = [check for check in cell["checks"] if check["table"].startswith(f"sg13g2_xnor2_1/{group['pin']}->Y/default/")]
-        assert len(rows) == 4
+        assert len(rows) == 2 * 4
         assert group["written"] == all(row["ratio"] <= 1 for row in rows)
 
 
@@ -160,8 +185,8 @@ def test_a_run_that_stops_after_the_output_edge_measures_the_same(tmp_path):
 
     # The input edge lasts several ns past its threshold, so the short run ends well before it.
     assert edge.duration > 2e-9
-    assert short["delay"] == pytest.approx(whole["delay"], rel=1e-6)
-    assert short["slew"] == pytest.approx(whole["slew"], rel=1e-6)
+    assert short["delay"] == pytest.approx(whole["delay"], rel=1e-6, abs=0)
+    assert short["slew"] == pytest.approx(whole["slew"], rel=1e-6, abs=0)
 
 
 def test_a_step_guessed_from_a_much_slower_neighbour_is_run_again(tmp_path):
@@ -174,7 +199,7 @@ def test_a_step_guessed_from_a_much_slower_neighbour_is_run_again(tmp_path):
 
     # A 5 ps guess is within 1.5 x of the light load's own slew, a 200 ps guess is not.
     assert once == 1 and bench.runs - before == 3
-    assert coarse["slew"] == pytest.approx(close["slew"], rel=0.01)
+    assert coarse["slew"] == pytest.approx(close["slew"], rel=0.01, abs=0)
     assert 5e-12 / 1.5 < close["slew"] < 200e-12 / 1.5
 
 
@@ -183,10 +208,10 @@ def test_buf_8_gets_the_load_index_to_2p4_pf():
 
     wide, standard = cell_grid("sg13g2_buf_8"), cell_grid("sg13g2_inv_1")
 
-    assert wide.loads[0] == pytest.approx(1e-15) and wide.loads[-1] == pytest.approx(2.4e-12)
+    assert wide.loads[0] == pytest.approx(1e-15, rel=1e-9, abs=0) and wide.loads[-1] == pytest.approx(2.4e-12, rel=1e-9, abs=0)
     assert len(wide.loads) == 10
     assert np.allclose(np.diff(np.log(wide.loads)), np.log(2400) / 9, rtol=1e-4)
-    assert standard.loads[-1] == pytest.approx(300e-15)
+    assert standard.loads[-1] == pytest.approx(300e-15, rel=1e-9, abs=0)
     assert wide.slews == standard.slews
     assert cell_grid("sg13g2_buf_8", SMALL) == SMALL
 
@@ -204,8 +229,9 @@ def test_three_state_cell_gets_data_enable_and_disable_groups(tmp_path):
         ("A", "combinational", "positive_unate"), ("TE_B", "three_state_enable", "negative_unate"),
         ("TE_B", "three_state_disable", "positive_unate")]
     assert all(table in disable for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"))
-    # four tables a group, each checked at its unseen points
-    assert len(cell["checks"]) == 3 * 4
+    # four tables a group, each checked at its unseen points and again at its curvature point
+    assert len([check for check in cell["checks"] if check.get("check") != "curvature"]) == 3 * 4
+    assert len([check for check in cell["checks"] if check.get("check") == "curvature"]) == 3 * 4
     assert len(cell["pull_check"]) == 4
     assert {row["edge"] for row in cell["disable_check"]} == {"rise", "fall"}
     assert len(cell["disable_check"]) == 2 * len(NARROW.slews)
@@ -226,7 +252,7 @@ def test_dense_cell_gains_the_geometric_midpoints_of_its_last_slew_intervals():
     assert set(standard.slews) <= set(found.slews)
     # each added point halves one of the last intervals in ratio: 843.25 ps and 1454.1 ps give 1107.3 ps
     added = sorted(set(found.slews) - set(standard.slews))
-    assert added[1] == pytest.approx((0.84325e-9 * 1.4541e-9) ** 0.5, rel=1e-4)
+    assert added[1] == pytest.approx((0.84325e-9 * 1.4541e-9) ** 0.5, rel=1e-4, abs=0)
     assert all(low < middle < high for middle, low, high in zip(added, standard.slews[-dense - 1:], standard.slews[-dense:]))
     # other cells keep the standard index, and a given grid wins over both
     assert cell_grid("sg13g2_inv_1") == standard

@@ -248,8 +248,8 @@ def test_edge_that_does_not_cross_names_path_and_corner(setting, tmp_path, monke
 
 def test_first_window_follows_the_opensta_arrival_and_else_the_path_size():
     path = build_paths(library_arcs(LINEAR))[0]
-    assert simulate.first_window(path, 3e-9) == pytest.approx(200e-12 + 1.3 * 3e-9, rel=1e-12)
-    assert simulate.first_window(path) == pytest.approx(200e-12 + 100e-12 * len(path.stages), rel=1e-12)
+    assert simulate.first_window(path, 3e-9) == pytest.approx(200e-12 + 1.3 * 3e-9, rel=1e-12, abs=0)
+    assert simulate.first_window(path) == pytest.approx(200e-12 + 100e-12 * len(path.stages), rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("arrival", [0.0, -1e-12, float("nan"), float("inf")])
@@ -445,7 +445,7 @@ def test_a_cell_that_drives_past_300_ff_gets_the_large_load_path(tmp_path, max_l
     if large:
         path = paths[-1]
         loaded = [(stage.cell, load) for stage, load in zip(path.stages, path.loads) if load > 0]
-        assert loaded == [("sg13g2_buf_8", pytest.approx(max_load, rel=1e-4))]
+        assert loaded == [("sg13g2_buf_8", pytest.approx(max_load, rel=1e-4, abs=0))]
         assert {edge for start in EDGES for stage, edge in zip(path.stages, path.edges(start))
                 if stage.cell == "sg13g2_buf_8"} == set(EDGES)
 

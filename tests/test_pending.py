@@ -17,8 +17,11 @@ def test_project_list_has_no_gate_and_every_reason():
     rows, problems = pending_rows(Path("signoff/pending"))
 
     assert problems == []
-    assert any(key == "isochron:step:layer_rc" for key, _ in rows)
-    assert not any(key in ("isochron:step:separable_fill", "isochron:fault:fill_sign") for key, _ in rows)
+    assert any(key == "isochron:step:default_points" for key, _ in rows)
+    built = ("isochron:step:separable_fill", "isochron:fault:fill_sign", "isochron:step:layer_rc",
+             "isochron:step:pi_spef", "isochron:fault:layer_capacitance_unit", "isochron:fault:pi_swap",
+             "isochron:step:wire_load", "isochron:step:ring", "isochron:fault:ring_period")
+    assert not any(key in built for key, _ in rows)
     # every corner of corners.toml is built, so none stands in the list
     assert not any(key.startswith("isochron:corner:") for key, _ in rows)
 

@@ -5,6 +5,7 @@ import pytest
 
 from isochron.arcs import capacitance as cap
 from isochron.arcs.capacitance import CapacitanceError
+from isochron.arcs.chosen import CHOSEN, run_slews
 from isochron.characterise import _pin_report, pin_fits
 from isochron.corners import load_corners
 from isochron.kit import find_kit
@@ -27,7 +28,7 @@ def setup(tmp_path_factory):
     header = read_header(kit.typ_liberty)
     bench = Bench(kit, tmp_path_factory.mktemp("pincap"), None, "test")
     bench.use("driver", "driver.sp", **driver_fields(kit, corner))
-    condition = cap.CHOSEN.condition
+    condition = CHOSEN.condition
     edges = {direction: {condition.slew: find_edge(bench, corner, direction, condition.slew)[0]}
              for direction in EDGES}
     return SimpleNamespace(kit=kit, corner=corner, header=header, bench=bench, condition=condition, edges=edges)
@@ -295,21 +296,22 @@ def test_unknown_cell_fails_as_a_capacitance_error(setup):
 # pin report in characterise
 
 def test_pin_report_carries_the_chosen_definition(sweeps, gate):
-    condition = cap.CHOSEN.condition
+    condition = CHOSEN.condition
     task = SimpleNamespace(pin="A", condition=condition)
     table = {(condition, direction): sweeps[direction] for direction in EDGES}
-    report = _pin_report("isochron_nmos_gate", [(task, {"found": gate})], table, {"A": [()]}, [], [cap.CHOSEN])
-    values = report["A"]["definitions"][cap.CHOSEN.label]["values"]
-    fitted = _fitted(sweeps, gate)
+    report = _pin_report("isochron_nmos_gate", [(task, {"found": gate})], table, {"A": [()]}, [], [CHOSEN])
+    values = report["A"]["definitions"][CHOSEN.label]["values"]
+    fitted = _fitted(sweeps, gate, CHOSEN.fit)
     assert values["rise"] == pytest.approx([fitted["rise"]], rel=1e-9, abs=0)
     assert values["fall"] == pytest.approx([fitted["fall"]], rel=1e-9, abs=0)
 
 
 def test_chosen_definition_is_run_at_every_corner():
-    assert cap.CHOSEN in cap.DEFINITIONS
-    assert cap.CHOSEN in cap.definitions(cap.STUDY_SLEWS)
+    assert CHOSEN in cap.definitions(run_slews())
+    assert CHOSEN in cap.definitions(cap.STUDY_SLEWS)
+    assert set(cap.DRIVER_SLEWS) <= set(run_slews())
 
 
 def test_pin_without_a_side_state_fails():
     with pytest.raises(CapacitanceError, match="sg13g2_inv_1 A: no side state"):
-        pin_fits({}, {}, cap.CHOSEN, "sg13g2_inv_1", "A", [])
+        pin_fits({}, {}, CHOSEN, "sg13g2_inv_1", "A", [])

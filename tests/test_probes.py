@@ -203,8 +203,8 @@ def test_states_that_agree_at_the_probes_share_one_grid(monkeypatch):
     assert pool.jobs.count("_unseen_job") == 8
     assert all(result.error is None for result in results)
     assert results[0].delay == results[2].delay
-    assert results[0].delay[2][2] == pytest.approx(1.004 * (100 * PS + SLEWS[2] + LOADS[2] * 1e3))
-    assert results[4].delay[2][2] == pytest.approx(1.5 * (100 * PS + SLEWS[2] + LOADS[2] * 1e3))
+    assert results[0].delay[2][2] == pytest.approx(1.004 * (100 * PS + SLEWS[2] + LOADS[2] * 1e3), rel=1e-6, abs=0)
+    assert results[4].delay[2][2] == pytest.approx(1.5 * (100 * PS + SLEWS[2] + LOADS[2] * 1e3), rel=1e-6, abs=0)
     assert [result.unseen for result in results] == [[(5e-11, 5e-15, 1.0, 1.0)]] * 8
     # Every job's ngspice time lands in one result: 8 probes, 12 rows and 8 unseen sets. A state that
     # runs its group's grid carries its two rows, and a state that shares it carries none.

@@ -78,5 +78,5 @@ def test_the_mean_shape_lies_between_the_falling_and_rising_shapes(setting):
         times = [float(np.interp(share, edge.shares()[1], edge.shares()[0])) for edge in (falling, scaled, mean)]
         assert min(times[:2]) - 1e-12 <= times[2] <= max(times[:2]) + 1e-12
     # the mean of a shape with itself keeps it, 20-80 time within the fit's tolerance
-    assert same.slew == pytest.approx(falling.slew, rel=0.01)
+    assert same.slew == pytest.approx(falling.slew, rel=0.01, abs=0)
     assert mean.direction == "fall"

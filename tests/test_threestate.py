@@ -7,7 +7,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from isochron.arcs import cellrun, threestate
-from isochron.arcs.capacitance import CHOSEN
+from isochron.arcs.chosen import CHOSEN
 from isochron.arcs.cellrun import ArcTask, RunFailed
 from isochron.arcs.logic import DISABLE, ENABLE, Function, FunctionError, output_arcs, three_state_arcs
 from isochron.arcs.measure import NotCrossed, current_off

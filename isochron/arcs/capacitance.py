@@ -68,8 +68,6 @@ def definitions(slews=DRIVER_SLEWS):
 
 CONDITIONS = conditions()
 DEFINITIONS = definitions()
-# Chosen on the timed paths of the two built corners (doc/pin_capacitance.rst)
-CHOSEN = Definition(Condition("sg13g2_inv_4", 1454.1e-12), "joint")
 
 
 def driver_edge(edges, direction, slew):

@@ -19,6 +19,9 @@ class Timing:
     when: str = None
     tables: dict = field(default_factory=dict)  # cell_rise, rise_transition, cell_fall, fall_transition: [[s]]
     timing_type: str = "combinational"
+    # An index of the group's own in place of the cell's, for arcs on a refined grid
+    slews: tuple = None
+    loads: tuple = None
 
 
 @dataclass
@@ -36,6 +39,7 @@ class Pin:
     # A three-state output's own capacitance, which STA adds to its net, so its tables' load index is
     # the external capacitor plus the rise value in rise tables and the fall value in fall tables.
     index_offset: dict = None
+    max_transition: float = None
 
 
 @dataclass
@@ -62,9 +66,10 @@ TABLE_DIGITS = 4
 
 
 def _table(name, template, values, indent):
-    """A table whose index is its template's, so the index is written once a library."""
+    """A table whose index is its template's, so the index is written once a library. Value rows go
+    without indentation, which keeps the fast corners' libraries well under 300 kB."""
     pad = " " * indent
-    rows = [f'{pad}    "{", ".join(number(value / 1e-9, TABLE_DIGITS) for value in row)}"' for row in values]
+    rows = [f'"{", ".join(number(value / 1e-9, TABLE_DIGITS) for value in row)}"' for row in values]
     return [f"{pad}{name} ({template}) {{",
             f"{pad}  values ( \\",
             ", \\\n".join(rows) + " \\",
@@ -79,13 +84,18 @@ def table_edge(name):
 def table_loads(model, pin, timing, name):
     """The load index of one table: the external capacitors plus the pin's offset for the table's edge."""
     where = f"{model.name} pin {pin.name} {timing.related_pin} {timing.timing_type} {name}"
-    negative = [load for load in model.loads if load < 0]
+    loads = timing.loads or model.loads
+    negative = [load for load in loads if load < 0]
     if negative:
         raise WriterError(f"{where}: external capacitor {negative[0] * 1e15:.4g} fF is negative")
     offset = (pin.index_offset or {}).get(table_edge(name), 0.0)
     if offset < 0:
         raise WriterError(f"{where}: the pin's own {table_edge(name)} capacitance {offset * 1e15:.4g} fF is negative")
-    return tuple(load + offset for load in model.loads)
+    return tuple(load + offset for load in loads)
+
+
+def table_slews(model, timing):
+    return tuple(timing.slews or model.slews)
 
 
 def _indices(models):
@@ -94,7 +104,7 @@ def _indices(models):
             for timing in pin.timings:
                 for name in TABLES:
                     if name in timing.tables:
-                        yield tuple(model.slews), table_loads(model, pin, timing, name)
+                        yield table_slews(model, timing), table_loads(model, pin, timing, name)
 
 
 def templates(models):
@@ -122,6 +132,8 @@ def _pin(pin, model, names):
                   f"      rise_capacitance_range ({number(pin.rise_range[0] / 1e-12)}, {number(pin.rise_range[1] / 1e-12)});",
                   f"      fall_capacitance : {number(pin.fall_capacitance / 1e-12)};",
                   f"      fall_capacitance_range ({number(pin.fall_range[0] / 1e-12)}, {number(pin.fall_range[1] / 1e-12)});"]
+    if pin.max_transition is not None:
+        lines.append(f"      max_transition : {number(pin.max_transition / 1e-9)};")
     if pin.max_capacitance is not None:
         lines.append(f"      max_capacitance : {number(pin.max_capacitance / 1e-12)};")
     for timing in pin.timings:
@@ -132,15 +144,16 @@ def _pin(pin, model, names):
             lines.append(f'        sdf_cond : "{timing.when}";')
         for name in TABLES:
             if name in timing.tables:
-                template = names[(tuple(model.slews), table_loads(model, pin, timing, name))]
+                template = names[(table_slews(model, timing), table_loads(model, pin, timing, name))]
                 lines += _table(name, template, timing.tables[name], 8)
         lines.append("      }")
     lines.append("    }")
     return lines
 
 
-def library_text(name, header, corner, models, comment):
-    """The whole file. Group-naming defaults point only at groups written here."""
+def library_text(name, header, corner, models, comment, wire_load=None):
+    """The whole file. Group-naming defaults point only at groups written here. wire_load is the
+    (name, text) of one wire_load group, or None."""
     condition = corner.name
     names = templates(models)
     lines = [f"library ({name}) {{",
@@ -165,6 +178,17 @@ def library_text(name, header, corner, models, comment):
               f"    voltage : {number(corner.vdd)};",
               "  }",
               f"  default_operating_conditions : {condition};"]
+    # Design rules from our own indices, so that synthesis and placement never ask a table for a
+    # point that it does not hold
+    transitions = [pin.max_transition for model in models for pin in model.pins if pin.max_transition is not None]
+    capacitances = [pin.max_capacitance for model in models for pin in model.pins if pin.max_capacitance is not None]
+    if transitions:
+        lines.append(f"  default_max_transition : {number(min(transitions) / 1e-9)};")
+    if capacitances:
+        lines.append(f"  default_max_capacitance : {number(min(capacitances) / 1e-12)};")
+    if wire_load is not None:
+        group, text = wire_load
+        lines += [f'  default_wire_load : "{group}";', *(f"  {line}" for line in text.rstrip("\n").splitlines())]
     for (slews, loads), template in names.items():
         lines += [f"  lu_table_template ({template}) {{",
                   "    variable_1 : input_net_transition;",

@@ -6,8 +6,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..reports import commit
-from .netlist import PathError, build_paths, library_arcs
-from .simulate import SpicePath, SpiceTiming, spice_timing
+from ..corners import load_corner
+from ..kit import find_kit
+from ..wires.flow import FlowError
+from ..wires.mapped import mapped_timing
+from .netlist import PathError, library_arcs
+from .simulate import SpicePath, SpiceTiming, corner_paths, spice_timing
 from .sta import analyses, sta_timing
 
 # Worst path-delay error of a corner, STA against ngspice, relative to ngspice
@@ -74,7 +78,10 @@ def compare(spice, sta):
                                 "stages": stages})
         rows.append({"name": path.name, "description": path.description(), "fanout": path.fanout,
                      "loads": list(path.loads), "stages": [stage.as_dict() for stage in path.stages],
-                     "tail": path.tail.as_dict(), "window": ours.window, "spice_runs": ours.runs,
+                     "tail": path.tail.as_dict(), "window": ours.window, "route": path.route,
+                     "wires": [{"stage": index, "layer": wire.layer, "length_um": wire.length,
+                                "resistance": wire.resistance, "capacitance": wire.capacitance}
+                               for index, wire in path.wires], "spice_runs": ours.runs,
                      "spice_seconds": ours.seconds, "sta_seconds": theirs.seconds, "timings": timings})
     return rows
 
@@ -95,11 +102,12 @@ def summary(spice, sta, bound=PATH_DELAY_BOUND):
             "passed": passed, "spice_seconds": spice.seconds, "sta_seconds": sta.seconds}
 
 
-def window_arrivals(corner_name, library, build="build"):
+def window_arrivals(corner_name, library, build="build", corners_file="corners.toml", kit_root=None):
     """{path name: OpenSTA's latest arrival at its last measured stage}, from a first pass with
     WINDOW_SLEW at the path input. It sets each ngspice run's first window and nothing else."""
+    kit = find_kit(kit_root)
     found = library_arcs(library)
-    paths = build_paths(found)
+    paths = corner_paths(kit, load_corner(corners_file, kit, corner_name), found)
     stand_in = SpiceTiming(corner_name, 0.0, found.name, paths, skipped=found.skipped)
     for path in paths:
         stand_in.results[path.name] = SpicePath(path.name, {start: WINDOW_SLEW for start in path.starts}, {}, {},
@@ -112,11 +120,16 @@ def window_arrivals(corner_name, library, build="build"):
 def time_paths(corner_name, library, build="build", corners_file="corners.toml", kit_root=None, jobs=1):
     """ngspice and OpenSTA on the paths of one corner and library, judged against the bound."""
     clock = time.perf_counter()
+    load_corner(corners_file, find_kit(kit_root), corner_name)
     if not Path(library).is_file():
         raise PathError(f"{library}: no such Liberty file")
-    arrivals = window_arrivals(corner_name, library, build)
+    arrivals = window_arrivals(corner_name, library, build, corners_file, kit_root)
     spice = spice_timing(corner_name, library, build, corners_file, kit_root, jobs, arrivals)
     sta = sta_timing(library, spice, build)
     result = summary(spice, sta)
+    try:
+        result["mapped"] = mapped_timing(library, Path(build) / "mapped" / corner_name)
+    except FlowError as error:
+        raise PathError(f"mapped design at {corner_name}: {error}") from None
     result["seconds"] = time.perf_counter() - clock
     return result

@@ -8,6 +8,9 @@ from ..arcs.logic import Function, FunctionError
 from ..kit import subckt_ports
 from ..liberty.reader import read_library, text
 from ..spice.decks import node
+from ..wires.check import SEGMENTS
+from ..wires.detail import segment_lines
+from ..wires.pi import make_wire
 
 INVERTER = "sg13g2_inv_1"
 DRIVER = "sg13g2_buf_2"
@@ -23,6 +26,13 @@ ENABLE_TYPE = "three_state_enable"
 DISABLE_TYPE = "three_state_disable"
 LARGE = "large"
 ENABLE = "enable"
+# The wired path: (stage, layer, length in um) of each wire, on a chain of inverters whose fourth
+# stage is the strongest cell of the library, which drives the longest wire.
+WIRED = "wired"
+WIRED_ROUTES = ("pi", "spef")
+WIRES = ((1, "Metal2", 10.0), (2, "Metal2", 100.0), (3, "Metal1", 100.0), (4, "Metal2", 1000.0))
+WIRED_STAGES = 6
+STRONG = "sg13g2_buf_8"
 LOAD_UNITS = {"ff": 1e-15, "pf": 1e-12}
 EDGES = ("rise", "fall")
 EDGE_WORDS = {"rise": "rising", "fall": "falling"}
@@ -88,6 +98,7 @@ class LibraryArcs:
     skipped: tuple
     disabled: tuple
     enables: tuple = ()
+    capacitance: dict = None  # {(cell, input pin): (rise, fall) in F}
 
 
 @dataclass(frozen=True)
@@ -99,6 +110,14 @@ class TimedPath:
     loads: tuple
     min_delay: bool
     starts: tuple = EDGES
+    # {stage index: Wire} on the stage's output, and how OpenSTA reads them: our pi and Elmore
+    # delay, or SPEF that OpenSTA reduces itself
+    wires: tuple = ()
+    route: str = None
+
+    @property
+    def wired(self):
+        return dict(self.wires)
 
     def edges(self, start):
         """The edge at the path input and at every measured stage output."""
@@ -121,6 +140,10 @@ class TimedPath:
                     f"each edge of the output. It has the {' and '.join(self.starts)} start only. That start gives "
                     f"every enable stage a {' or '.join(pins)}, the one edge that turns its output on, and the "
                     "other start would turn the outputs off, which no path crosses")
+        if self.wires:
+            placed = ", ".join(f"{wire.length:g} um of {wire.layer} after stage {index}" for index, wire in self.wires)
+            how = "our pi and Elmore delays" if self.route == "pi" else "SPEF, which OpenSTA reduces itself"
+            return f"wired path, {placed}, read by OpenSTA as {how} and run in ngspice as segments"
         if self.fanout > 1:
             return f"fanout-{self.fanout} chain"
         if self.name == LARGE:
@@ -204,6 +227,7 @@ def library_arcs(path):
         raise PathError(f"{path}: capacitive_load_unit {unit} is not read") from None
 
     arcs, skipped, disabled, enables = [], [], [], []
+    capacitance = {}
     for cell in library.get_groups("cell"):
         name = text(cell.args[0])
         pins = {}
@@ -212,6 +236,8 @@ def library_arcs(path):
                 pins[text(pin)] = group
         inputs = tuple(pin for pin, group in pins.items() if text(group.get("direction")) == "input")
         outputs = tuple(pin for pin, group in pins.items() if text(group.get("direction")) == "output")
+        for pin in inputs:
+            capacitance[(name, pin)] = _pin_capacitance(pins[pin], scale, f"{path}: cell {name} pin {pin}")
 
         for output in outputs:
             group = pins[output]
@@ -268,7 +294,23 @@ def library_arcs(path):
     if not arcs:
         raise PathError(f"{path}: no timing group that a path can pass")
     return LibraryArcs(text(library.args[0]) if library.args else Path(path).stem,
-                       tuple(arcs), tuple(skipped), tuple(disabled), tuple(enables))
+                       tuple(arcs), tuple(skipped), tuple(disabled), tuple(enables), capacitance)
+
+
+def _pin_capacitance(group, scale, where):
+    """(rise, fall) of an input pin, from rise_capacitance and fall_capacitance, else capacitance."""
+    found = []
+    for name in ("rise_capacitance", "fall_capacitance"):
+        value = text(group.get(name)) or text(group.get("capacitance"))
+        if value is None:
+            return None
+        if scale is None:
+            raise PathError(f"{where}: {name} without a capacitive_load_unit")
+        try:
+            found.append(float(value) * scale)
+        except ValueError:
+            raise PathError(f"{where}: {name} '{value}' is not a number") from None
+    return tuple(found)
 
 
 def _role(timing):
@@ -306,9 +348,10 @@ def path_arcs(arcs):
     return chosen
 
 
-def build_paths(found):
+def build_paths(found, layers=None):
     """The fanout-1 chain, the fanout-4 chain and the load path, through one group a pin and sense,
-    and where the library needs them the large-load path and the enable path."""
+    and where the library needs them the large-load path and the enable path. Given the corner's
+    layer RC, the wired path follows, once for each way that OpenSTA reads its wires."""
     inverters = [arc for arc in found.arcs if arc.cell == INVERTER]
     if not inverters:
         raise PathError(f"library {found.name} has no {INVERTER}, which the chains put between the other stages")
@@ -362,7 +405,26 @@ def build_paths(found):
             edge = arc.enabled_edge
         stages.append(inverter)
         paths.append(TimedPath(ENABLE, tuple(stages), inverter, 1, (0.0,) * len(stages), False, (start,)))
+    if layers is not None:
+        paths += wired_paths(found, inverter, layers)
     return paths
+
+
+def wired_paths(found, inverter, layers):
+    """Inverters with wires on the outputs of the first stages, and the longest wire behind the
+    library's strongest cell where it has one."""
+    strong = [arc for arc in path_arcs(found.arcs) if arc.cell == STRONG]
+    stages = [inverter] * WIRED_STAGES
+    longest = max(WIRES, key=lambda entry: entry[2])[0]
+    if strong:
+        stages[longest - 1] = strong[0]
+    wires = []
+    for index, layer, length in WIRES:
+        if layer not in layers:
+            raise PathError(f"wired path: no RC of layer {layer} at this corner")
+        wires.append((index, make_wire(layers[layer], length)))
+    return [TimedPath(f"{WIRED}_{route}", tuple(stages), inverter, 1, (0.0,) * len(stages), False, EDGES,
+                      tuple(wires), route) for route in WIRED_ROUTES]
 
 
 # Instances
@@ -408,9 +470,27 @@ def verilog(path):
     return "\n".join(lines + ["endmodule", ""])
 
 
+def far_net(index):
+    return f"n{index}_far"
+
+
+def wire_loads(path):
+    """{stage index: (instance, input pin)} of the pin at the far end of each wire."""
+    found = {}
+    for index, _ in path.wires:
+        net = f"n{index}"
+        for name, arc, nets in instances(path):
+            if nets.get(arc.pin) == net:
+                found[index] = (name, arc.pin)
+    return found
+
+
 def spice_instances(kit, path):
     cells = [("buf", DRIVER, {"A": "ramp", "X": "in"}, ())]
-    cells += [(name, arc.cell, nets, arc.outputs) for name, arc, nets in instances(path)]
+    far = {f"n{index}": far_net(index) for index, _ in path.wires}
+    for name, arc, nets in instances(path):
+        nets = {pin: far.get(net, net) if pin != arc.output else net for pin, net in nets.items()}
+        cells.append((name, arc.cell, nets, arc.outputs))
     lines = []
     for name, cell, nets, outputs in cells:
         wired = {pin.upper(): net for pin, net in nets.items()}
@@ -444,4 +524,6 @@ def off_path_outputs(path):
 def spice_loads(path):
     lines = [f"cload{index} n{index} 0 {load:.6e}" for index, load in enumerate(path.loads, 1) if load > 0]
     lines += [f"coff_{net} {net} 0 {OFF_PATH_LOAD:.6e}" for net in off_path_outputs(path)]
+    for index, wire in path.wires:
+        lines += segment_lines(f"wire{index}", f"n{index}", far_net(index), wire, SEGMENTS)
     return "\n".join(lines)

@@ -5,7 +5,6 @@ import os
 import sys
 from pathlib import Path
 
-from ..corners import CornerError
 from ..kit import KitError
 from ..liberty.header import HeaderError
 from ..liberty.writer import write_atomic
@@ -33,6 +32,11 @@ def printed(result):
                          f"{_ps(timing['sta']):>13} {_ps(timing['spice']):>13} {_pct(timing['error']):>10}")
     for label, reason in result["skipped"]:
         lines.append(f"not on a path: {label} ({reason})")
+    if result.get("mapped"):
+        found = result["mapped"]
+        lines.append(f"mapped next-state logic: worst path {found['with']['startpoint']} to {found['with']['endpoint']}, "
+                     f"{found['without']['arrival'] * 1e3:.1f} ps without and {found['with']['arrival'] * 1e3:.1f} ps "
+                     f"with wire load {found['wire_load']}")
     worst = result["worst"]
     lines.append(f"{result['corner']}: worst {worst['path']} {worst['analysis']} delay, {worst['start']} start, "
                  f"{_pct(worst['error'])} against a bound of {100 * result['bound']:g} %: "
@@ -50,7 +54,7 @@ def paths_command(arguments):
     try:
         result = time_paths(arguments.corner, arguments.lib, arguments.build, arguments.corners,
                             jobs=arguments.jobs or os.cpu_count())
-    except (PathError, CornerError, KitError, HeaderError, SpiceError) as error:
+    except (PathError, KitError, HeaderError, SpiceError) as error:
         print(f"isochron paths: {error}", file=sys.stderr)
         return 2
     result["command"] = command + (f" --json {arguments.json}" if arguments.json else "")
@@ -123,6 +127,13 @@ def markdown(results, command):
                   "An enable stage's output floats until it is enabled. In ngspice it is held at the rail opposite "
                   f"to its edge through {ENABLE_PULL / 1e3:g} kohm, as on the characterisation bench, and released "
                   "as the input ramp starts.", ""]
+    if any(row.get("wires") for result in results for row in result["paths"]):
+        lines += ["The wired path is a chain of inverters whose first stages drive Metal2 wires of 10 um, 100 um and "
+                  "1000 um and a Metal1 wire of 100 um, the longest behind `sg13g2_buf_8`, at the corner's layer RC "
+                  "(`isochron wires`). ngspice runs each wire as symmetric segments. OpenSTA times the path twice: "
+                  "`wired_pi` gives each driver our pi of the wire and its load pin (`sta::set_pi_model`) and each "
+                  "load pin its Elmore delay (`sta::set_elmore`), and `wired_spef` reads the same segments as SPEF "
+                  "and reduces them itself. A stage's delay includes the wire in front of it.", ""]
     lines += ["## Worst per corner", "",
              "| corner | library | worst error | path | analysis | start | result |", "|---|---|---|---|---|---|---|"]
     for result in results:
@@ -130,6 +141,23 @@ def markdown(results, command):
         lines.append(f"| {result['corner']} | `{result['library']}` | {_pct(worst['error'])} | {worst['path']} | "
                      f"{worst['analysis']} | {worst['start']} | {'pass' if result['passed'] else 'fail'} |")
 
+    mapped = [result for result in results if result.get("mapped")]
+    if mapped:
+        first = mapped[0]["mapped"]
+        lines += ["", "## Mapped design", "",
+                  "Yosys maps the next-state logic of the wire-load counter (`flow/next_state.v`) with each corner's "
+                  "library, and OpenSTA times it with that library, once without a wire-load model and once with "
+                  f"its `default_wire_load` (`set_wire_load_model`, `set_wire_load_mode top`), every input at "
+                  f"{first['input_slew_ns'] * 1e3:g} ps and every output loaded with {first['output_load_pf'] * 1e3:g} fF. "
+                  "Any warning fails the run. These are OpenSTA's figures alone; no ngspice run stands behind them.", "",
+                  "| corner | cells | worst path | without wire load (ps) | with wire load (ps) | wire share |",
+                  "|---|---|---|---|---|---|"]
+        for result in mapped:
+            found = result["mapped"]
+            without, with_model = found["without"]["arrival"], found["with"]["arrival"]
+            cells = ", ".join(f"{count} {name}" for name, count in sorted(found["cells"].items()))
+            lines.append(f"| {result['corner']} | {cells} | {found['with']['startpoint']} to {found['with']['endpoint']} "
+                         f"| {without * 1e3:.1f} | {with_model * 1e3:.1f} | {100 * (with_model / without - 1):+.1f} % |")
     for result in results:
         lines += ["", f"## {result['corner']}", "",
                   f"Run by `{result['command']}` at commit {result['commit']}, with {result['ngspice']} and "
@@ -154,11 +182,16 @@ def markdown(results, command):
                       "| stage | cell | arc | side pins | load (fF) | "
                       + " | ".join(f"{start} start ngspice (ps) | error" for start in starts) + " |",
                       "|---|---|---|---|---|" + "---|---|" * len(starts)]
+            wires = {wire["stage"]: wire for wire in row.get("wires", [])}
             for index, stage in enumerate(row["stages"]):
                 load = row["loads"][index]
+                wire = wires.get(index + 1)
+                if wire:
+                    load_text = f"{wire['length_um']:g} um {wire['layer']}, {wire['capacitance'] * 1e15:.3g} fF"
+                else:
+                    load_text = f"{load * 1e15:.3g}" if load else "-"
                 delays = [maximum[start]["stages"][index] for start in starts]
-                lines.append(f"| {index + 1} | {stage['cell']} | {_arc(stage)} | {_side(stage)} | "
-                             f"{f'{load * 1e15:.3g}' if load else '-'} | "
+                lines.append(f"| {index + 1} | {stage['cell']} | {_arc(stage)} | {_side(stage)} | {load_text} | "
                              + " | ".join(f"{_ps(delay['spice'])} | {_pct(delay['error'])}" for delay in delays) + " |")
     return "\n".join(lines) + "\n"
 

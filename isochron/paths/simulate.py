@@ -4,18 +4,17 @@ import math
 import multiprocessing
 import re
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-import numpy as np
-
 from ..arcs.measure import crossings
-from ..corners import load_corners
+from ..corners import load_corner
 from ..kit import find_kit
 from ..liberty.header import read_header
 from ..spice.bench import Bench, pwl_command
 from ..spice.pull import ENABLE_PULL, SWITCH_MODEL, pull_lines
 from ..spice.session import SpiceError
+from ..wires.layers import LayerError, corner_layers
 from .netlist import PathError, build_paths, library_arcs, spice_instances, spice_loads
 
 START = 50e-12
@@ -177,13 +176,24 @@ def run_path(bench, kit, corner, header, path, library, starts=None, arrival=Non
                      time.perf_counter() - clock)
 
 
+def corner_paths(kit, corner, found):
+    """The library's paths with the wired path at the corner's layer RC."""
+    try:
+        layers = corner_layers(kit, corner)
+    except LayerError as error:
+        raise PathError(f"wired path at {corner.name}: {error}") from None
+    return build_paths(found, layers)
+
+
+def circuit(path):
+    return path.stages, path.tail, path.fanout, path.loads, path.min_delay, path.starts, path.wires
+
+
 def _setting(corner_name, library, corners_file, kit_root):
     kit = find_kit(kit_root)
-    corners = load_corners(corners_file, kit)
-    if corner_name not in corners:
-        raise PathError(f"{corners_file}: no corner named {corner_name}")
+    corner = load_corner(corners_file, kit, corner_name)
     found = library_arcs(library)
-    return kit, corners[corner_name], read_header(kit.typ_liberty), found, build_paths(found)
+    return kit, corner, read_header(kit.typ_liberty), found, corner_paths(kit, corner, found)
 
 
 def _path_job(job):
@@ -217,8 +227,12 @@ def spice_timing(corner_name, library, build="build", corners_file="corners.toml
     clock = time.perf_counter()
     kit, corner, header, found, paths = _setting(corner_name, library, corners_file, kit_root)
     folder = Path(build) / "run" / "paths" / corner.name
+    # Paths that differ only in how OpenSTA reads their wires are one circuit, run once.
+    first = {}
+    for index, path in enumerate(paths):
+        first.setdefault(circuit(path), index)
     # The fanout-4 chain runs longest, then the load path, so they go first.
-    order = sorted(range(len(paths)), key=lambda index: (-paths[index].fanout, -sum(paths[index].loads)))
+    order = sorted(set(first.values()), key=lambda index: (-paths[index].fanout, -sum(paths[index].loads)))
     wanted = [(corner_name, str(library), str(folder / f"{paths[index].name}_{start}"), corners_file, kit_root, index,
                start, arrivals.get(paths[index].name)) for index in order for start in paths[index].starts]
     if jobs > 1:
@@ -232,11 +246,14 @@ def spice_timing(corner_name, library, build="build", corners_file="corners.toml
     version = re.search(r"ngspice-\S+", banner)
     timing = SpiceTiming(corner.name, corner.vdd, found.name, paths, skipped=found.skipped,
                          version=version.group(0) if version else banner)
-    for index, path in enumerate(paths):
+    joined = {}
+    for index in order:
         parts = [result for job, (result, _) in zip(wanted, done) if job[5] == index]
         for result in parts:
             if isinstance(result, str):
                 raise PathError(result)
-        timing.results[path.name] = _joined(parts)
+        joined[index] = _joined(parts)
+    for path in paths:
+        timing.results[path.name] = replace(joined[first[circuit(path)]], name=path.name)
     timing.seconds = time.perf_counter() - clock
     return timing

@@ -5,11 +5,14 @@ import os
 import re
 import subprocess
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from ..liberty.header import read_header
-from .netlist import PathError, build_paths, library_arcs, tied_arcs, through_pins, verilog
+from ..wires.check import SEGMENTS
+from ..wires.detail import spef_header, spef_net
+from ..wires.pi import elmore, pi_model
+from .netlist import PathError, build_paths, instances, library_arcs, tied_arcs, through_pins, verilog, wire_loads
 
 STA = "sta"
 SCRIPT = Path(__file__).with_name("time_path.tcl")
@@ -17,9 +20,10 @@ SETUP_VARIABLE = "ISOCHRON_PATH_SETUP"
 # A safety net only. A run that needs it has hung.
 TIMEOUT = 300
 
-# Library units, which read_header holds to 1 ns and 1 pF
+# Library units, which read_header holds to 1 ns and 1 pF, and the kit's 1 kohm
 TIME_UNIT = 1e-9
 CAPACITANCE_UNIT = 1e-12
+RESISTANCE_UNIT = 1e3
 
 _NUMBER = r"-?\d+\.\d+"
 _ROW = re.compile(rf"^\s*({_NUMBER})\s+({_NUMBER})\s+({_NUMBER})\s+([v^])\s+(\S+)\s+\((\S+)\)$")
@@ -39,6 +43,8 @@ class StaPath:
     arrivals: dict = field(default_factory=dict)
     slews: dict = field(default_factory=dict)
     seconds: float = 0.0
+    # (arrival, slew) at the endpoint pin where the path names one, by (analysis, start)
+    ends: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -67,7 +73,42 @@ def routes(path):
     return {start: list(zip(through_pins(path), path.edges(start)[1:])) for start in path.starts}
 
 
-def setup_text(library, path, netlist_file, slews, disabled=()):
+def pi_models(path, found):
+    """(driver pin, near, resistance, far, load pin, Elmore delay) of each wire of the path, in library
+    units. OpenSTA takes a pi in place of the pin capacitances of its net, so the pi holds the load pin
+    (the mean of its rise and fall capacitance, because set_pi_model gives both edges one pi)."""
+    cells = {name: arc for name, arc, _ in instances(path)}
+    loads = wire_loads(path)
+    rows = []
+    for index, wire in path.wires:
+        if wire.length == 0:
+            continue
+        name, pin = loads[index]
+        capacitance = found.capacitance.get((cells[name].cell, pin)) if found.capacitance else None
+        if capacitance is None:
+            raise PathError(f"path {path.name}: {cells[name].cell} pin {pin} has no capacitance for the pi of "
+                            f"the wire after stage {index}")
+        loaded = replace(wire, loads=(sum(capacitance) / 2,))
+        pi = pi_model(loaded)
+        stage = path.stages[index - 1]
+        rows.append((f"s{index}/{stage.output}", pi.near / CAPACITANCE_UNIT, pi.resistance / RESISTANCE_UNIT,
+                     pi.far / CAPACITANCE_UNIT, f"{name}/{pin}", elmore(loaded) / TIME_UNIT))
+    return rows
+
+
+def spef_text(path):
+    """Every wire of the path as a detailed net in SEGMENTS symmetric segments."""
+    loads = wire_loads(path)
+    lines = spef_header(path.name)
+    for index, wire in path.wires:
+        if wire.length == 0:
+            continue
+        name, pin = loads[index]
+        lines += spef_net(f"n{index}", f"s{index}:{path.stages[index - 1].output}", f"{name}:{pin}", wire, SEGMENTS)
+    return "\n".join(lines) + "\n"
+
+
+def setup_text(library, path, netlist_file, slews, disabled=(), pis=(), spef=None, endpoint=None):
     loads = [(f"n{index}", load / CAPACITANCE_UNIT) for index, load in enumerate(path.loads, 1) if load > 0]
     missing = [start for start in path.starts if start not in slews]
     if missing:
@@ -83,7 +124,11 @@ def setup_text(library, path, netlist_file, slews, disabled=()):
                                        for start, route in routes(path).items()) + "}",
              "set tied_arcs {" + " ".join(" ".join(arc) for arc in tied_arcs(path)) + "}",
              "set disabled {" + " ".join(" ".join(arc) for arc in disabled) + "}",
-             "set analyses {" + " ".join(analyses(path)) + "}"]
+             "set analyses {" + " ".join(analyses(path)) + "}",
+             "set pi_models {" + " ".join(" ".join(f"{value:.9g}" if isinstance(value, float) else value
+                                                   for value in row) for row in pis) + "}",
+             f"set spef {_word(Path(spef).resolve()) if spef else '{}'}",
+             f"set endpoint {_word(endpoint) if endpoint else '{}'}"]
     return "\n".join(lines) + "\n"
 
 
@@ -112,7 +157,7 @@ def sta_version():
 
 # Report reading
 
-def _section(lines, path, analysis, start, where):
+def _section(lines, path, analysis, start, where, endpoint=None):
     """{pin: (edge sign, arrival, slew)} of one report_checks path, every line accounted for."""
     where = f"{where}, {analysis} delay, {start} start"
     rows, fields, arrival, rules = {}, {}, None, 0
@@ -165,10 +210,15 @@ def _section(lines, path, analysis, start, where):
             raise PathError(f"{where}: OpenSTA times pin {pin} with edge {sign}, the path has {_EDGE_SIGN[edge]}")
         arrivals.append(arrival_time * TIME_UNIT)
         slews.append(slew * TIME_UNIT)
-    return [value - arrivals[0] for value in arrivals], slews
+    end = None
+    if endpoint:
+        if endpoint not in rows:
+            raise PathError(f"{where}: OpenSTA report has no row for the endpoint {endpoint}")
+        end = (rows[endpoint][1] * TIME_UNIT - arrivals[0], rows[endpoint][2] * TIME_UNIT)
+    return [value - arrivals[0] for value in arrivals], slews, end
 
 
-def parse_reports(text, path, where):
+def parse_reports(text, path, where, endpoint=None):
     """Arrivals and slews a (analysis, start edge). Any warning, error or unread line fails."""
     for line in text.splitlines():
         if "Warning" in line or "Error" in line:
@@ -199,9 +249,11 @@ def parse_reports(text, path, where):
         for start in path.starts:
             if (analysis, start) not in sections:
                 raise PathError(f"{where}: OpenSTA gave no {analysis} delay report for the {start} start")
-            arrivals, slews = _section(sections.pop((analysis, start)), path, analysis, start, where)
+            arrivals, slews, end = _section(sections.pop((analysis, start)), path, analysis, start, where, endpoint)
             result.arrivals[(analysis, start)] = arrivals
             result.slews[(analysis, start)] = slews
+            if end is not None:
+                result.ends[(analysis, start)] = end
     if sections:
         raise PathError(f"{where}: OpenSTA gave reports that were not asked for: {sorted(sections)}")
     return result
@@ -211,7 +263,7 @@ def _same_paths(ours, theirs):
     def shape(path):
         return (path.name, [stage.label for stage in path.stages], path.tail.label, path.fanout, path.loads,
                 path.starts)
-    return [shape(path) for path in ours] == [shape(path) for path in theirs]
+    return [shape(path) for path in ours] == [shape(path) for path in theirs if not path.wires]
 
 
 def sta_timing(library, spice, build="build"):
@@ -219,10 +271,11 @@ def sta_timing(library, spice, build="build"):
     clock = time.perf_counter()
     read_header(library)
     found = library_arcs(library)
-    paths = build_paths(found)
-    if not _same_paths(paths, spice.paths):
+    if not _same_paths(build_paths(found), spice.paths):
         raise PathError(f"{library}: its cells and arcs build other paths than the ngspice run at {spice.corner} "
                         f"(made from {spice.library})")
+    # The wired paths carry the corner's wires, which the ngspice run resolved.
+    paths = spice.paths
 
     tag = hashlib.sha256(str(Path(library).resolve()).encode()).hexdigest()[:8]
     folder = Path(build) / "paths" / spice.corner / f"{Path(library).stem}_{tag}"
@@ -235,8 +288,13 @@ def sta_timing(library, spice, build="build"):
         netlist_file = folder / f"{path.name}.v"
         netlist_file.write_text(verilog(path))
         setup = folder / f"{path.name}.tcl"
+        spef = None
+        if path.route == "spef":
+            spef = folder / f"{path.name}.spef"
+            spef.write_text(spef_text(path))
+        pis = pi_models(path, found) if path.route == "pi" else ()
         setup.write_text(setup_text(library, path, netlist_file, spice.results[path.name].input_slew,
-                                    found.disabled))
+                                    found.disabled, pis, spef))
         started = time.perf_counter()
         timing.results[path.name] = parse_reports(run_sta(setup, where), path, where)
         timing.results[path.name].seconds = time.perf_counter() - started

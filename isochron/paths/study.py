@@ -5,6 +5,7 @@ import re
 from pathlib import Path
 
 from ..arcs import capacitance
+from ..arcs.chosen import CHOSEN
 from ..reports import commit
 from .gate import PATH_DELAY_BOUND, compare, figures
 from .netlist import PathError
@@ -43,14 +44,14 @@ def _bench_estimates(summary_path):
     return worst
 
 
-def corner_study(corner, study, build="build", corners_file="corners.toml"):
+def corner_study(corner, study, build="build", corners_file="corners.toml", jobs=1):
     """Per candidate library of one corner: the worst error of each path kind and the bench estimate."""
     folder = Path(study) / corner
     libraries = sorted(folder.glob("*.lib"))
     if not libraries:
         raise PathError(f"{folder}: holds no candidate library")
     bench = _bench_estimates(Path(study) / f"{corner}.json")
-    spice = spice_timing(corner, libraries[0], build=build, corners_file=corners_file)
+    spice = spice_timing(corner, libraries[0], build=build, corners_file=corners_file, jobs=jobs)
     rows = {}
     for library in libraries:
         label = _label(library.stem)
@@ -64,8 +65,14 @@ def corner_study(corner, study, build="build", corners_file="corners.toml"):
     return rows
 
 
-def choose(studies):
-    """The definition with the least worst path error among those that meet every bound at every corner."""
+def choose(studies, corners=None):
+    """(winner, table): the definition with the least worst path error over every corner among those
+    that keep every path within the gate, the fanout-1 chain within FANOUT1_BOUND and the second bench
+    within its bound at every corner. Where none keeps the fanout-1 chain, the least worst of those
+    that meet the other two wins, and its fanout-1 misses stand in the pending list."""
+    missing = [corner for corner in corners or () if corner not in studies]
+    if missing:
+        raise PathError(f"the study holds no results of {', '.join(missing)}")
     labels = set.intersection(*(set(rows) for rows in studies.values()))
     if not labels:
         raise PathError("no candidate definition was timed at every corner")
@@ -74,11 +81,18 @@ def choose(studies):
         worst = max(abs(error) for corner in studies for error in studies[corner][label]["paths"].values())
         fanout1 = max(abs(studies[corner][label]["paths"]["fanout1"]) for corner in studies)
         bench = max(studies[corner][label]["bench"] for corner in studies)
-        meets = worst <= PATH_DELAY_BOUND and fanout1 <= FANOUT1_BOUND and bench <= 1
-        table.append({"definition": label, "worst": worst, "fanout1": fanout1, "bench": bench, "meets": meets})
+        bounded = worst <= PATH_DELAY_BOUND and bench <= 1
+        table.append({"definition": label, "worst": worst, "fanout1": fanout1, "bench": bench, "bounded": bounded,
+                      "meets": bounded and fanout1 <= FANOUT1_BOUND})
     table.sort(key=lambda row: (row["worst"], row["definition"]))
-    kept = [row for row in table if row["meets"]]
+    kept = [row for row in table if row["meets"]] or [row for row in table if row["bounded"]]
     return (kept[0]["definition"] if kept else None), table
+
+
+def fanout1_misses(studies, label):
+    """{corner: fanout-1 error} of the corners where the definition misses FANOUT1_BOUND."""
+    return {corner: rows[label]["paths"]["fanout1"] for corner, rows in studies.items()
+            if abs(rows[label]["paths"]["fanout1"]) > FANOUT1_BOUND}
 
 
 def markdown(studies, table, chosen, command):
@@ -90,9 +104,11 @@ def markdown(studies, table, chosen, command):
              "OpenSTA times the paths of `isochron paths` with each, against one ngspice run a path. "
              f"A definition is kept if every path is within {100 * PATH_DELAY_BOUND:g} %, the fanout-1 chain within "
              f"{100 * FANOUT1_BOUND:g} % and the second bench within its bound (ratio at most 1, read off the "
-             "capacitor sweep) at every corner. The kept definition with the least worst error wins.", "",
-             f"Chosen: **{chosen or 'none'}**" + ("" if chosen == capacitance.CHOSEN.label else
-                                                 f" (the code uses the {capacitance.CHOSEN.label})") + ".", "",
+             "capacitor sweep) at every corner. The kept definition with the least worst error over every corner "
+             "wins. Where none keeps the fanout-1 chain, the least worst of those that meet the other two wins, "
+             "and each corner where its fanout-1 chain misses stands in `signoff/pending`.", "",
+             f"Chosen: **{chosen or 'none'}**" + ("" if chosen == CHOSEN.label else
+                                                 f" (the code uses the {CHOSEN.label})") + ".", "",
              "| definition | " + " | ".join(f"{corner} fanout-1 | {corner} fanout-4 | {corner} load"
                                              for corner in corners) + " | worst | bench ratio | kept |",
              "|---|" + "---|---|---|" * len(corners) + "---|---|---|"]

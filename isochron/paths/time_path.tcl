@@ -61,6 +61,15 @@ foreach instance [get_cells *] {
   }
 }
 
+# Wires, as our pi and Elmore delays or as SPEF that OpenSTA reduces itself
+foreach {driver near resistance far load delay} $pi_models {
+  sta::set_pi_model $driver $near $resistance $far
+  sta::set_elmore $driver $load $delay
+}
+if {$spef ne ""} {
+  read_spef $spef
+}
+
 foreach {edge slew} $slews {
   set_input_transition -$edge $slew [get_ports $input]
 }
@@ -74,9 +83,17 @@ foreach analysis $analyses {
     foreach {pin pin_edge} $route {
       lappend through -${pin_edge}_through [get_pins $pin]
     }
+    # A path through an input pin that it must report, the ring's cut, names it and reports input
+    # pins too. Such a pin is no endpoint, so the path passes it on its way to the output port.
+    set ending {}
+    set fields {slew}
+    if {$endpoint ne ""} {
+      set ending [list -through [get_pins $endpoint]]
+      set fields {slew input_pins}
+    }
     puts "isochron report $analysis $edge"
-    report_checks -unconstrained -path_delay $analysis -${edge}_from [get_ports $input] {*}$through \
-      -fields {slew} -digits 6
+    report_checks -unconstrained -path_delay $analysis -${edge}_from [get_ports $input] {*}$through {*}$ending \
+      -fields $fields -digits 6
   }
 }
 puts "isochron end"

@@ -41,11 +41,11 @@ class Bench:
         return cache_module.run_key(self.deck_text, self.folder, commands, self.version, self.kit.osdi, self.measurement,
                                     self.reached[1])
 
-    def simulate(self, commands, stop, tmax, saves):
+    def simulate(self, commands, stop, tmax, saves, uic=False):
         for line in commands:
             self.session.checked(line)
         self.runs += 1
-        return self.session.transient(min(tmax, stop / 200), stop, tmax, saves)
+        return self.session.transient(min(tmax, stop / 200), stop, tmax, saves, uic)
 
     def sweep(self, commands, line, saves):
         for command in commands:

@@ -138,10 +138,11 @@ class Session:
             raise SpiceError(f"ngspice vector {name} is empty")
         return np.ctypeslib.as_array(info.contents.v_realdata, shape=(length,)).copy()
 
-    def transient(self, step, stop, tmax, names):
-        """One tran; returns {name: array} with 'time' first. Old plots are dropped to hold memory flat."""
+    def transient(self, step, stop, tmax, names, uic=False):
+        """One tran; returns {name: array} with 'time' first. Old plots are dropped to hold memory flat.
+        With uic the run starts from the deck's .ic values instead of an operating point."""
         self.command("destroy all")
-        line = f"tran {step:.6g} {stop:.6g} 0 {tmax:.6g}"
+        line = f"tran {step:.6g} {stop:.6g} 0 {tmax:.6g}" + (" uic" if uic else "")
         self._timed(line)
         found = {"time": self.vector("time")}
         stop = float(line.split()[2])

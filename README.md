@@ -11,7 +11,7 @@ characterization) and section 9 (IP blocks characterization speed-up).
 On a new machine these two commands are the whole set-up:
 
     make          # builds .venv, characterises every built corner, writes lib/, signs off and writes reports/
-    make test     # unit tests, the CI sample, `signoff run signoff/sg13g2.toml`, the timed-path gate, then signoff/pending
+    make test     # unit tests, wires, the CI sample, the six libraries together, `signoff run signoff/sg13g2.toml`, the timed paths, the ring, then signoff/pending
 
 The project needs these tools on `PATH`: ngspice with libngspice, OpenSTA (`sta`), Yosys, OpenROAD and
 `signoff`, the sign-off command of this workplace. Only a last line of `SIGNOFF PASS` from `signoff run`
@@ -24,16 +24,59 @@ Single steps:
 
 | command | what it does |
 |---|---|
-| `isochron characterise --corner NAME --cells ... --out FILE [-j N]` | one corner's Liberty, with progress on standard error |
+| `isochron characterise --corner NAME --cells ... --out FILE [--wire-load FILE] [-j N]` | one corner's Liberty, with progress on standard error; `--wire-load lib/wire_load.toml` adds the wire-load group |
 | `isochron waveform --corner NAME --shape NAME` | the edge shape that signoff replays (`signoff/waveform.toml`): the driver's falling or rising edge, or their mean |
 | `isochron stimulus --corners-list ... --cells ... --shape NAME --out FILE` | replayed edges against the driver chain, and the three candidate shapes against the replay; fails unless the shape given to signoff has the least worst row |
 | `isochron report --corner NAME ...` | `reports/NAME.md` from a characterisation summary and signoff's report |
 | `isochron paths --corner NAME --lib FILE [-j N]` | times whole paths in OpenSTA and ngspice and fails past 10 % |
 | `isochron paths-report --json ...` | `reports/paths.md` from the results of `isochron paths` |
 | `isochron histograms --corner NAME ... --out FILE` | `reports/histograms_NAME.md` at each reference corner, table errors per arc class against the kit and signoff's ngspice runs; refuses a reference CSV of another corner |
+| `isochron wires --corner NAME --tcl FILE [--json FILE] [--model FILE] [--report FILE]` | the corner's layer RC as `set_layer_rc` lines for OpenROAD; `sg13g2_buf_8` into 1 mm of Metal2 through the pi and through segments in ngspice, which must agree within 5 % or 2 ps; and the counter's placements, the wire-load model and its 10 % gate |
+| `isochron ring --corner NAME --lib FILE [--json FILE]` | the ring period by OpenSTA and ngspice, and each stage's delay; fails past 10 % |
+| `isochron ring-report --json ...` | `reports/ring_period.md` and `reports/ring_period.csv` from the results of `isochron ring` |
+| `isochron groups --cells ... --out cells/groups.toml` | groups the side states of every pin over every corner's probe points (`make groups`) |
+| `isochron together --corners-list ... --libs ...` | loads every corner's library into one OpenSTA session and fails on any warning (`make together`) |
+| `isochron centres --corners-list ... --libs ... --out FILE` | runs the centre of every grid cell of the enable tables against each library (`reports/enable_centres.md`) |
 | `isochron pending signoff/pending` | prints the open items and refuses an accuracy gate among them |
 | `make bench` | counts and times the runs, worker time and ngspice time per corner and cell at every corner (`reports/bench.md`, with the earlier `reports/bench_before.md` beside it) |
-| `make pincap-study` | times every candidate pin capacitance definition on the paths (`reports/pin_capacitance.md`) |
+| `make pincap-study` | times every candidate pin capacitance definition on the paths at every corner (`reports/pin_capacitance.md`) |
+
+## Using the libraries
+
+Each new corner has its own library, and the library name inside a file is `isochron_sg13g2_CORNER`,
+not the file's name. OpenSTA's `report_lib_cell` and `get_lib_cells` want that name (for example
+`isochron_sg13g2_ss_1p08V_150C/sg13g2_inv_1`); the file name gives warning 118.
+
+| corner | Liberty | layer RC for OpenROAD |
+|---|---|---|
+| ss_1p08V_150C | `lib/ss_1p08V_150C.lib` (`isochron_sg13g2_ss_1p08V_150C`) | `lib/ss_1p08V_150C.rc.tcl` |
+| ss_1p14V_125C | `lib/ss_1p14V_125C.lib` (`isochron_sg13g2_ss_1p14V_125C`) | `lib/ss_1p14V_125C.rc.tcl` |
+| ff_1p26V_m40C | `lib/ff_1p26V_m40C.lib` (`isochron_sg13g2_ff_1p26V_m40C`) | `lib/ff_1p26V_m40C.rc.tcl` |
+
+The reference corners' files under `lib/reference/` are written the same way, but they only measure
+our method against the kit and are no deliverable. A library holds NLDM delay and transition tables,
+rise and fall pin capacitance with ranges over the side states, design rules taken from its own
+indices (`default_max_transition`, each input's `max_transition`, each output's `max_capacitance` and
+`default_max_capacitance`), and one wire-load group as its `default_wire_load`. It holds no power or
+leakage tables, no sequential cells and no CCS or LVF data.
+
+The corners of one design are loaded into one OpenSTA session like this, and every library carries
+the same timing groups, so OpenSTA reads them without a warning:
+
+    define_corners ss_1p08V_150C ff_1p26V_m40C
+    read_liberty -corner ss_1p08V_150C lib/ss_1p08V_150C.lib
+    read_liberty -corner ff_1p26V_m40C lib/ff_1p26V_m40C.lib
+    read_verilog design.v
+    link_design top
+    set_wire_load_model -name isochron_counter
+    report_checks -corner ss_1p08V_150C
+
+`isochron/liberty/together.tcl` does the same for all six libraries with a netlist that holds every
+cell, and `make test` runs it (`isochron together`). In OpenROAD, `source lib/CORNER.rc.tcl` sets the
+layer RC of that corner for `estimate_parasitics`. The predicted ring period of every corner is in
+`reports/ring_period.md`, with a column left for the shuttle's measured frequencies.
+
+`make` and `make test` run one worker a core; `make JOBS=4` limits them.
 
 ## What is built
 
@@ -55,7 +98,8 @@ The cells are `sg13g2_inv_1`, `sg13g2_nand2b_1`, `sg13g2_xnor2_1`, `sg13g2_a221o
 `sg13g2_mux4_1`, `sg13g2_buf_8` and `sg13g2_ebufn_2`, with 10 x 10 NLDM tables of delay and slew and
 rise and fall pin capacitance. `sg13g2_ebufn_2` has 13 slew points, the standard ten and the
 midpoints of the last three intervals, because its enable delay falls steeply with a slow `TE_B`
-(finding T16). The load index runs from 1 fF to 300 fF of external capacitor, and to
+(finding T16), and its enable group has an index of its own, 21 slews by 22 loads, which cuts the
+slow and light part of that index in three (finding T18). The load index runs from 1 fF to 300 fF of external capacitor, and to
 2.4 pF for `sg13g2_buf_8`. `sg13g2_ebufn_2` also has `three_state_enable` and `three_state_disable`
 groups on `Z`. A disable is timed by the enabled output device's current falling to 10 %, and its
 tables are checked against a second bench of another kind. `Z` carries its own charge-over-swing
@@ -63,9 +107,12 @@ capacitance with the driver off, which the index of its tables adds to the exter
 (`doc/three_state.rst`).
 Every sensitising side state of a pin is first run at the first load of every slew and on its
 cross (the middle load at every slew and the middle slew at every load). States of one sense whose
-first loads and middle rows agree within 1 % or 0.5 ps merge into one cube `when` and share one
-set of tables, taken from the state with the greatest delay there, and every state is still
-checked at its own unseen points.
+first loads and middle rows agree within 1 % or 0.5 ps at every corner of `corners.toml` merge into
+one cube `when` and share one set of tables, taken from the state with the greatest delay there,
+and every state is still checked at its own unseen points. That grouping is the committed file
+`cells/groups.toml`, which `make groups` writes over every corner's probes and every
+characterisation reads, so every corner's library holds the same timing groups. A group or cell
+that misses at one corner is left out at every corner once its row stands in `signoff/pending`.
 
 The shared tables are first filled from the cross by the course's separable fill,
 D(S, C) = D(S, C0) + D(S0, C) - D(S0, C0), with S0 and C0 the middle points. The fill is checked
@@ -77,12 +124,41 @@ and those that fell back, with the points run against a full grid. A pin with se
 groups also gets a default group that bounds every state: at each table point its delay table
 holds the greatest delay and its transition table, on its own, the greatest transition of the
 pin's states (finding T4 of `doc/design_review.rst`). A default is checked against the greatest of
-the states' direct runs at each unseen point. Pin capacitance is an effective capacitance, chosen
-on whole timed paths and checked by a second bench (`doc/pin_capacitance.rst`). `isochron paths` times a fanout-1
+the states' direct runs at each unseen point. Every table also gets one more unseen point, at the
+centre of the grid cell where the second differences of its own values predict the largest
+bilinear error, and the corner reports give the worst of those per cell. Pin capacitance is an
+effective capacitance, the delay fit behind `sg13g2_inv_1` at 1454 ps, chosen on whole timed paths
+at all six corners and checked by a second bench (`doc/pin_capacitance.rst`). `isochron paths` times a fanout-1
 chain, a fanout-4 chain and a load path at every built corner through one `when` group of each
 pin and sense, a large-load path with `sg13g2_buf_8` into 2.4 pF and an enable path through
-`sg13g2_ebufn_2` `TE_B` to `Z`. It fails when OpenSTA and ngspice differ by more than 10 % on any
+`sg13g2_ebufn_2` `TE_B` to `Z`, and a wired path whose stages drive 10 um, 100 um and 1000 um of
+Metal2 and 100 um of Metal1. OpenSTA reads those wires once as our pi and Elmore delays and once as
+SPEF. It fails when OpenSTA and ngspice differ by more than 10 % on any
 of them.
+
+Each corner also has its layer RC, `lib/CORNER.rc.tcl` (`lib/reference/` for the reference
+corners), with `set_layer_rc` lines in OpenROAD's units (kohm/um and pF/um). A layer's value is a
+minimum-width wire of the kit's Magic extraction rules in the variant that `corners.toml` names
+(`nominal`, `high` or `low`), with one neighbour at the routing pitch, and its resistance is scaled
+from 27 C by the TC1 of the SG13G2 process specification, section 2.13. Each wire reaches OpenSTA
+as the O'Brien-Savarino pi of its admittance, which includes the load pins, and the Elmore delay to
+each load pin. ngspice and SPEF get the wire as eight symmetric segments.
+
+Every library carries one `wire_load` group, `isochron_counter`, as its `default_wire_load`. Its
+fanout lengths are the median half-perimeters of the internal nets of a 16-bit counter (`flow/`)
+that Yosys maps and OpenROAD places, kept in `lib/wire_load.toml`, and its resistance and
+capacitance a micron are the mean of Metal2 and Metal3 at the corner. The model is judged on a
+second placement whose ports sit in the same slots in a shuffled order, where the median error over
+fanouts must stay within 10 % (`reports/wire_load.md`). `isochron paths` also maps the counter's
+next-state logic with each library and times it in OpenSTA with that wire-load model.
+
+`isochron ring` predicts the period of an 11-stage ring of eight `sg13g2_inv_1`, `sg13g2_nand2b_1`,
+`sg13g2_xnor2_1` and `sg13g2_a221oi_1` stages, each driving a Metal2 wire of the wire-load model's
+fanout-1 length. OpenSTA times the ring cut at its first stage, once with our pi and Elmore delays
+and once with SPEF, and ngspice runs the closed ring from the kit's transistor netlists. The
+prediction must stay within 10 % of ngspice at every corner (`reports/ring_period.md` and `.csv`,
+with each stage's delay).
+
 Everything else in the plan stands in `signoff/pending` with its reason.
 The libraries, `lib/sample/` and `reports/` are generated and committed with the command that made them.
 
@@ -96,6 +172,9 @@ The libraries, `lib/sample/` and `reports/` are generated and committed with the
 | `isochron/arcs/` | arc enumeration, side-state groups, measurement, tables, the unseen-point check, pin capacitance, three-state benches |
 | `isochron/liberty/` | header reader and Liberty writer |
 | `isochron/paths/` | timed-path netlists, the OpenSTA script and the path gate |
+| `isochron/ring/` | the ring's stages, OpenSTA's period of the cut ring and ngspice's of the closed one, the period table |
+| `isochron/wires/` | layer RC from the extraction rules and technology LEF, the pi and Elmore delay, segments and SPEF, the pi check, the counter flow, the wire-load fit and the mapped design |
+| `flow/` | the counter, its next-state logic, and the Yosys, OpenROAD and OpenSTA scripts |
 | `signoff/` | `sg13g2.toml`, the generated `waveform.toml`, `pending` |
 | `tests/` | pytest; `cases/` holds inputs we write |
 | `doc/` | `design_review.rst`, `pin_capacitance.rst`, `three_state.rst` |
