@@ -803,11 +803,12 @@ def group_label(cell, pin, output, kind, written):
     return f"{cell}/{pin}->{output}{part}"
 
 
-def written_groups(results, merged, name):
-    """{label: (Written, {(side, edge): ArcResult})} of one cell, as _cell_model writes them."""
-    found = {}
+def cell_groups(results, merged, name):
+    """[(pin, output, kind, Written, {(side, edge): ArcResult})] of one cell, in the order that they are
+    written. The doubled pull only checks the disable tables (pull_checks), so it writes no group."""
+    found = []
     mine = [result for result in results if result.task.cell == name]
-    for output in dict.fromkeys(result.task.output for result in mine):
+    for output in (mine[0].task.outputs if mine else ()):
         of_output = [result for result in mine if result.task.output == output]
         for (pin, kind, ohms), states in pin_states(of_output, output).items():
             if kind == DISABLE and ohms != pull.DISABLE_PULL:
@@ -818,8 +819,7 @@ def written_groups(results, merged, name):
                 written = [groups.three_state_group(states, kind)]
             runs = {(result.task.side, result.task.output_edge): result for result in of_output
                     if result.task.pin == pin and result.task.kind == kind and result.task.pull == ohms}
-            for group in written:
-                found[group_label(name, pin, output, kind, group)] = (group, runs)
+            found += [(pin, output, kind, group, runs) for group in written]
     return found
 
 
@@ -856,7 +856,8 @@ def curvature_phase(pool, results, merged, edges, corner, cells):
         if any(result.error for result in results if result.task.cell == name):
             continue
         plans[name] = []
-        for label, (group, runs) in written_groups(results, merged, name).items():
+        for pin, output, kind, group, runs in cell_groups(results, merged, name):
+            label = group_label(name, pin, output, kind, group)
             points = curvature_points(label, group, runs, corner)
             plans[name].append((label, group, runs, points))
             for state in group.states:
@@ -931,43 +932,33 @@ def _cell_model(kit, name, results, grid, pin_values, merged=None, output_values
     outputs = [pin for pin, info in pins.items() if info["direction"] == "output"]
     checks, written_groups = [], []
     timings = {output: [] for output in outputs}
-    for output in outputs:
-        function = logic.Function.parse(pins[output]["function"])
-        for (pin, kind, ohms), states in pin_states(results, output).items():
-            task = next(result.task for result in results if result.task.output == output and result.task.pin == pin
-                        and result.task.kind == kind and result.task.pull == ohms)
-            own = tables.Grid(tuple(task.slews), tuple(task.loads))
-            # The doubled pull only checks the disable tables (pull_checks).
-            if kind == DISABLE and ohms != pull.DISABLE_PULL:
-                continue
-            if kind == COMBINATIONAL:
-                found = groups.timing_groups(states, (merged or {}).get((name, output, pin, kind, ohms)))
-            else:
-                found = [groups.three_state_group(states, kind)]
-            for written in found:
-                where = f"{name} {pin}->{output}"
-                if written.when:
-                    groups.check_when(function, inputs, pin, written.when, written.sense, where)
-                label = group_label(name, pin, output, kind, written)
-                rows = groups.unseen_checks(label, own, written, where)
-                rows += [row for row in (curvature or {}).get(label, [])]
-                # The when groups cover every sensitising state, so a default group that misses is
-                # left out on its own and the cell is still written. One that missed at another
-                # corner is left out here too, so every corner's library holds the same groups.
-                elsewhere = (leave_out or {}).get((name, pin, output, written.kind))
-                left_out = written.kind == "default" and (any(row["ratio"] > 1 for row in rows) or bool(elsewhere))
-                for row in rows:
-                    row["left_out"] = left_out
-                checks += rows
-                if not left_out:
-                    refined = own != grid
-                    timings[output].append(writer.Timing(pin, written.sense, written.when, written.tables,
-                                                         written.timing_type, own.slews if refined else None,
-                                                         own.loads if refined else None))
-                written_groups.append({"pin": pin, "output": output, "kind": written.kind, "sense": written.sense,
-                                       "when": written.when, "states": [state.label for state in written.states],
-                                       "class": written.arc_class, "timing_type": written.timing_type,
-                                       "written": not left_out, "left_out_by": elsewhere if left_out else None})
+    functions = {output: logic.Function.parse(pins[output]["function"]) for output in outputs}
+    for pin, output, kind, written, runs in cell_groups(results, merged, name):
+        task = next(iter(runs.values())).task
+        own = tables.Grid(tuple(task.slews), tuple(task.loads))
+        where = f"{name} {pin}->{output}"
+        if written.when:
+            groups.check_when(functions[output], inputs, pin, written.when, written.sense, where)
+        label = group_label(name, pin, output, kind, written)
+        rows = groups.unseen_checks(label, own, written, where)
+        rows += [row for row in (curvature or {}).get(label, [])]
+        # The when groups cover every sensitising state, so a default group that misses is left out
+        # on its own and the cell is still written. One that missed at another corner is left out
+        # here too, so every corner's library holds the same groups.
+        elsewhere = (leave_out or {}).get((name, pin, output, written.kind))
+        left_out = written.kind == "default" and (any(row["ratio"] > 1 for row in rows) or bool(elsewhere))
+        for row in rows:
+            row["left_out"] = left_out
+        checks += rows
+        if not left_out:
+            refined = own != grid
+            timings[output].append(writer.Timing(pin, written.sense, written.when, written.tables,
+                                                 written.timing_type, own.slews if refined else None,
+                                                 own.loads if refined else None))
+        written_groups.append({"pin": pin, "output": output, "kind": written.kind, "sense": written.sense,
+                               "when": written.when, "states": [state.label for state in written.states],
+                               "class": written.arc_class, "timing_type": written.timing_type,
+                               "written": not left_out, "left_out_by": elsewhere if left_out else None})
 
     model_pins = []
     for pin, info in pins.items():
