@@ -3,13 +3,15 @@ Design review findings
 
 The findings on the plan (*isochron-wire architecture*) come from *Design review of the
 architecture* (R1 to R10, R11 to R14 on pin capacitance and timed paths, R15 from a trial of
-the wire-load flow, and R16 to R20 on wires, wire-load models and the ring) and from *Cases from a
-second review of the plan* (S1 to S3, its cases 1 to 3). T1 is the trial of timed paths that
+the wire-load flow, R16 to R20 on wires, wire-load models and the ring, and R21 to R24 on grouping
+for every corner, the driver of the pi check and the library size) and from *Cases from a second
+review of the plan* (S1 to S3, its cases 1 to 3). T1 is the trial of timed paths that
 started the pin capacitance repair, and T2 a weakness that we
 found while choosing the new definition. T3 to T6 came up when ``sg13g2_xnor2_1`` and
 ``sg13g2_a221oi_1`` joined the library and the timed paths, T7 to T10 with ``sg13g2_mux4_1``, and
-T11 to T14 with ``sg13g2_ebufn_2``, and T15 and T16 with the corners ss_1p14V_125C,
-ff_1p26V_m40C, ss_1p08V_125C and ff_1p32V_m40C.
+T11 to T14 with ``sg13g2_ebufn_2``, T15 and T16 with the corners ss_1p14V_125C,
+ff_1p26V_m40C, ss_1p08V_125C and ff_1p32V_m40C, and T17 to T19 with the wire-load models, the
+enable tables' own index and the ring.
 The table holds every finding with the failing case, its
 severity, the fix and the test or run that covers it. A finding whose part is not built yet says
 so, and that part has a row in ``signoff/pending``.
@@ -445,8 +447,8 @@ so, and that part has a row in ``signoff/pending``.
        indentation before any table gains points.
      - Built. ``tests/test_library_size.py`` fails on a committed library past 300,000 bytes
        and checks the bound a byte either side. The writer puts value rows at the start of the
-       line. With the wire-load group, design rules and the refined enable tables of T18 the
-       libraries are under 285 kB.
+       line. With the wire-load group, design rules and the refined enable tables of T18 the six
+       libraries hold 269,194 to 278,075 bytes.
    * - T2
      - low
      - The joint fit trades the pin's 50 % time against its slew, so on a strongly nonlinear or
@@ -644,7 +646,15 @@ so, and that part has a row in ``signoff/pending``.
        ``report.json`` and looked our table up at signoff's load plus the declared capacitance of
        the item's edge. Every item then met signoff's own ngspice figure within 0.48 of the 5 %
        or 2 ps bound. The probe script is not kept. ``tests/test_pending.py`` refuses an arcs row
-       whose reason does not start with ``tool:``.
+       whose reason does not start with ``tool:``. Read the same way on the libraries with the
+       enable group's own index (T18), 93 of the 96 items lie within 0.90 of the bound. Three
+       enable-rise items at a slow ``TE_B`` at the fast corners do not: signoff's ngspice reads
+       5 ps to 9 ps below our table there, while our own bench at the same external loads reads
+       within 0.7 ps of the table with our driver edge and within 2.1 ps with signoff's mean
+       shape. signoff's deck of the first of them holds Z at 0 V only until 1.96 ns and starts
+       the ``TE_B`` edge at 6.46 ns, so Z floats for 4.5 ns first. Its outputs of that run are
+       not kept, so Z's level at the edge was not read. The figures stand in the delay row of
+       ``signoff/pending``.
    * - T15
      - medium
      - Six corners in CI did not fit 60 minutes on two cores. At two corners CI took 41.8 min,
@@ -723,7 +733,10 @@ so, and that part has a row in ``signoff/pending``.
        bilinear error (``isochron/arcs/curvature.py``), and the two points of the issue's probe at
        ff_1p26V_m40C are fixed unseen points of that group.
      - Built. ``isochron centres`` (``reports/enable_centres.md``) runs every cell centre of the
-       enable tables of the written libraries at all six corners. ``tests/test_curvature.py``
+       enable tables of the written libraries at all six corners, and every one of the 10,080
+       centres is within the bound, the worst at 0.71 (ff_1p32V_m40C, 386 ps, 3.2 fF). At the two
+       fixed points of ff_1p26V_m40C the enable cell_rise table reads 31.08 ps against 31.21 ps
+       (1200 ps, 8 fF) and -50.15 ps against -49.86 ps (1650 ps, 6 fF). ``tests/test_curvature.py``
        checks the picker on known peaks along either axis, ties in either order, a flat table
        and a garbled value, and holds its prediction against the exact bilinear error of a
        quadratic.
@@ -731,9 +744,11 @@ so, and that part has a row in ``signoff/pending``.
      - medium
      - In the ring every stage toggles all the time, so the inner nodes of a stack do not start
        where the operating point puts them (T3 in full). ``sg13g2_a221oi_1`` A1 with Y rising reads
-       +15.5 % to +15.8 % in OpenSTA against the ngspice ring at tt_1p20V_25C and both fast
-       corners, +11.9 % at ss_1p08V_150C, while the inverter stages read -0.8 % to +6.2 %.
+       +9.8 % to +13.1 % in OpenSTA against the ngspice ring over the six corners, while its falling
+       edge reads +0.6 % to +2.5 % and the inverter stages -5.1 % to +6.0 %. Stage errors of both
+       signs partly cancel, and the period errs by +0.30 % to +3.48 %.
      - None to the tables, which start from the operating point as signoff and every table point
-       do. The ring's period is judged whole, and its stage table shows each stage's part.
-     - Measured by ``isochron ring`` (``reports/ring_period.md``, one stage table a corner).
-
+       do. The period is judged whole, and the stage table of each corner shows every stage's part.
+     - Measured by ``isochron ring`` at every corner (``reports/ring_period.md``). The kit's own
+       libraries time the same ring -5.23 % (typical), -5.01 % (slow) and -3.51 % (fast) against
+       the same ngspice rings.

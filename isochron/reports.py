@@ -147,8 +147,9 @@ def corner_report(summary, figures, command, kit_classes=None, role=None, wires=
         lines += pin_capacitance_section(summary)
     lines += three_state_section(summary)
     lines += wires_section(wires)
-    lines += ["", "Not run at this corner: " + ("" if wires else "wires, wire-load models and ") + "the ring, "
-              "which stands in `signoff/pending`."]
+    if not wires:
+        lines += ["", "Not read for this report: the wires and the wire-load model of `isochron wires`."]
+    lines += ["", "The ring's period at this corner, by OpenSTA and ngspice, is in `reports/ring_period.md`."]
     left = [cell for cell in summary["cells"] if not cell["written"]]
     if left:
         lines += ["", "## Left out", ""] + [f"- {cell['name']}: {cell['error']}" for cell in left]
