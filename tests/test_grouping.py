@@ -52,16 +52,17 @@ def test_file_that_leaves_a_state_out_fails():
         check_pin([[SIDES[0], SIDES[1]], [SIDES[2]]], FIRST, "x")
 
 
-@pytest.mark.parametrize("old, new, words", [('"B=0 C=0 | B=0 C=1",', '"B=0 C=zero",', r"groups.toml:4: 'C=zero'"),
-                                             ('pin = "A"', 'pin = 3', r"groups.toml:4: cell, output and pin"),
-                                             ('groups = [', 'groupz = [', r"groups.toml:4: a \[\[pin\]\] holds"),
+@pytest.mark.parametrize("old, new, words", [('"B=0 C=0 | B=0 C=1",', '"B=0 C=zero",', r"groups.toml:{}: 'C=zero'"),
+                                             ('pin = "A"', 'pin = 3', r"groups.toml:{}: cell, output and pin"),
+                                             ('groups = [', 'groupz = [', r"groups.toml:{}: a \[\[pin\]\] holds"),
                                              ('"B=0 C=0 | B=0 C=1",', '"B=0 C=0 | B=0 C=1"', "not valid TOML")])
 def test_garbled_file_fails_with_its_line(tmp_path, old, new, words):
     path = tmp_path / "groups.toml"
     text = grouping_text({("sg13g2_x", "Y", "A"): [[SIDES[0], SIDES[1]], [SIDES[2]], [SIDES[3]]]}, "a test")
     assert old in text
     path.write_text(text.replace(old, new))
-    with pytest.raises(GroupingError, match=words):
+    # The line of the pin's [[pin]] header
+    with pytest.raises(GroupingError, match=words.format(text.splitlines().index("[[pin]]") + 1)):
         read_grouping(path)
 
 

@@ -69,7 +69,7 @@ the same timing groups, so OpenSTA reads them without a warning:
     read_verilog design.v
     link_design top
     set_wire_load_model -name isochron_counter
-    report_checks -corner ss_1p08V_150C
+    report_checks -unconstrained -corner ss_1p08V_150C
 
 `isochron/liberty/together.tcl` does the same for all six libraries with a netlist that holds every
 cell, and `make test` runs it (`isochron together`). In OpenROAD, `source lib/CORNER.rc.tcl` sets the
