@@ -285,18 +285,23 @@ def sta_timing(library, spice, build="build"):
         where = f"path {path.name} at {spice.corner} ({Path(library).name})"
         if path.name not in spice.results:
             raise PathError(f"{where}: the ngspice run holds no such path")
-        netlist_file = folder / f"{path.name}.v"
-        netlist_file.write_text(verilog(path))
-        setup = folder / f"{path.name}.tcl"
-        spef = None
-        if path.route == "spef":
-            spef = folder / f"{path.name}.spef"
-            spef.write_text(spef_text(path))
-        pis = pi_models(path, found) if path.route == "pi" else ()
-        setup.write_text(setup_text(library, path, netlist_file, spice.results[path.name].input_slew,
-                                    found.disabled, pis, spef))
         started = time.perf_counter()
-        timing.results[path.name] = parse_reports(run_sta(setup, where), path, where)
+        timing.results[path.name] = time_one(library, path, found, folder, spice.results[path.name].input_slew,
+                                             where, found.disabled)
         timing.results[path.name].seconds = time.perf_counter() - started
     timing.seconds = time.perf_counter() - clock
     return timing
+
+
+def time_one(library, path, found, folder, slews, where, disabled=(), endpoint=None):
+    """One path in OpenSTA, its wires as our pi or as SPEF where it has a route, read back as a StaPath."""
+    netlist_file = Path(folder) / f"{path.name}.v"
+    netlist_file.write_text(verilog(path))
+    spef = None
+    if path.route == "spef":
+        spef = Path(folder) / f"{path.name}.spef"
+        spef.write_text(spef_text(path))
+    pis = pi_models(path, found) if path.route == "pi" else ()
+    setup = Path(folder) / f"{path.name}.tcl"
+    setup.write_text(setup_text(library, path, netlist_file, slews, disabled, pis, spef, endpoint))
+    return parse_reports(run_sta(setup, where), path, where, endpoint)

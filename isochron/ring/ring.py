@@ -11,8 +11,8 @@ from ..arcs.logic import Function
 from ..arcs.measure import crossings
 from ..kit import KitError, cell_group, cell_logic, subckt_ports
 from ..liberty.reader import text
-from ..paths.netlist import EDGES, Arc, TimedPath, other_edge, verilog
-from ..paths.sta import parse_reports, pi_models, run_sta, setup_text, spef_text
+from ..paths.netlist import EDGES, Arc, TimedPath, other_edge
+from ..paths.sta import time_one
 from ..spice.decks import node
 from ..spice.session import SpiceError
 from ..wires.check import SEGMENTS
@@ -141,18 +141,8 @@ def ring_path(arcs, layers, length, route):
 
 def _sta_pass(library, path, found, folder, slews):
     folder.mkdir(parents=True, exist_ok=True)
-    netlist_file = folder / f"{path.name}.v"
-    netlist_file.write_text(verilog(path))
-    spef = None
-    if path.route == "spef":
-        spef = folder / f"{path.name}.spef"
-        spef.write_text(spef_text(path))
-    pis = pi_models(path, found) if path.route == "pi" else ()
-    endpoint = f"{CUT}/{path.tail.pin}"
-    setup = folder / f"{path.name}.tcl"
-    setup.write_text(setup_text(library, path, netlist_file, slews, (), pis, spef, endpoint))
-    where = f"ring {path.name} ({Path(library).name})"
-    return parse_reports(run_sta(setup, where), path, where, endpoint)
+    return time_one(library, path, found, folder, slews, f"ring {path.name} ({Path(library).name})",
+                    endpoint=f"{CUT}/{path.tail.pin}")
 
 
 def stage_delays(path, timed):
