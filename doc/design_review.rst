@@ -118,7 +118,7 @@ so, and that part has a row in ``signoff/pending``.
      - Every arc is budgeted at full-grid cost. The table corners are run first, so a miss falls
        back at once, and the sign fault is caught on an analytic separable table
        (*isochron-wire architecture*, "Tables and the speed-up" and "Budgets").
-     - Built in ``isochron/arcs/tables.py`` and ``isochron/characterise.py`` (``sweep_arcs``).
+     - Built in ``isochron/arcs/tables.py`` and ``isochron/arcs/sweep.py`` (``TableSweep``).
        Each group's tables are filled from the cross of the state that gives them. The fill is
        checked at the four table corners, two grid points off the cross, two off-grid points
        and the first load of every slew, which the probe runs anyway for the merge. A miss at
@@ -406,9 +406,10 @@ so, and that part has a row in ``signoff/pending``.
        ``link_design`` (error 1112).
      - A cell or group that misses at any corner is left out at every corner, and its pending
        row names the corner and the error (*isochron-wire architecture*, "Arcs").
-     - Built in ``isochron/characterise.py``. With ``--pending``, a row
-       ``isochron:arc:CELL/CORNER/PIN->OUT/default`` leaves that default group out at every
-       corner, and a row ``sg13g2:liberty:CELL/*/present`` leaves the cell out, which
+     - Built in ``isochron/characterise.py`` (``every_corner``) and ``isochron/arcs/model.py``.
+       With ``--pending``, a row ``isochron:arc:CELL/CORNER/PIN->OUT/default`` leaves that
+       default group out at every corner, and a row ``sg13g2:liberty:CELL/*/present`` leaves
+       the cell out, which
        ``tests/test_every_corner.py`` checks at a corner other than the row's.
        ``tests/test_together.py`` loads a copy of a library that lacks one timing group
        (warning 1111) and one that lacks a cell (error 1112), and both fail. No cell or group
@@ -546,7 +547,7 @@ so, and that part has a row in ``signoff/pending``.
        else from the rest of its full grid, split into one task a slew row. Every state still
        runs its own unseen points, and a group's tables are checked against every state that it
        covers, so a merge that hides a slower state fails the cell.
-     - Built in ``isochron/characterise.py`` (``sweep_arcs``) and ``isochron/arcs/cellrun.py``.
+     - Built in ``isochron/arcs/sweep.py`` (``TableSweep``) and ``isochron/arcs/cellrun.py``.
        ``sg13g2_mux4_1`` took 6,876 runs and 3,051 s of worker time at tt and 6,965 runs and
        2,941 s at ss_1p08V_150C, and the whole corner 482 s and 468 s on 8 workers
        (``reports/bench.md`` gives the bench). The groups are the same cubes as those of the
@@ -606,7 +607,7 @@ so, and that part has a row in ``signoff/pending``.
        by which two of our tables agree, because the Z-high disable is under 1 ps at the fastest
        slews. The enable bench pulls through 10 kohm and a switch that opens as the input edge
        starts, so that pull never fights the driver.
-     - Built in ``isochron/spice/pull.py`` and ``isochron/characterise.py`` (``pull_checks``).
+     - Built in ``isochron/spice/pull.py`` and ``isochron/arcs/outcome.py`` (``pull_checks``).
        ``tests/test_threestate.py`` checks the bound just past 1 %, under the floor and with the
        worst point at either corner of the table. The corner reports give the worst move of each
        disable table.
@@ -690,7 +691,7 @@ so, and that part has a row in ``signoff/pending``.
        left out of that library at commit 5141fa3.
      - ``sg13g2_ebufn_2`` takes a slew index of its own: the standard ten points and the
        geometric midpoints of the last three intervals (642 ps, 1107 ps and 1909 ps), in
-       templates of its own (``DENSE_SLEWS`` in ``isochron/characterise.py``). Its unseen slews
+       templates of its own (``DENSE_SLEWS`` in ``isochron/arcs/grids.py``). Its unseen slews
        are drawn from its own index.
      - Built at commit ff33877. The cell is written at all six corners. The worst unseen
        point of its enable tables is 0.71 of the 5 % or 2 ps bound at ff_1p32V_m40C (769 ps,
@@ -726,7 +727,7 @@ so, and that part has a row in ``signoff/pending``.
        bound at slews from 975 ps and loads from 1.4 fF to 34 fF. Halving those intervals left
        one cell at 1.01 (2348 ps, 20.6 fF at ff_1p32V_m40C), which the new curvature point of
        that table found first.
-     - The enable group has an index of its own (``KIND_GRIDS`` in ``isochron/characterise.py``):
+     - The enable group has an index of its own (``KIND_GRIDS`` in ``isochron/arcs/grids.py``):
        the cell's 13 slews and 10 loads with the last four slew intervals and the first six load
        intervals cut in three, 21 by 22 points in templates of their own. Every table also gets
        an unseen point at the centre of the cell where its second differences predict the largest

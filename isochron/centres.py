@@ -1,6 +1,5 @@
 """The centre of every grid cell of the three_state_enable tables, run with our own edges and bench."""
 
-import multiprocessing
 import os
 import statistics
 from dataclasses import replace
@@ -8,10 +7,12 @@ from dataclasses import replace
 import numpy as np
 
 from . import kit as kit_module
+from . import pool as workers
 from .arcs import tables
+from .arcs.grids import all_slews, cell_grid
 from .arcs.groups import delay_table, transition_table
 from .arcs.logic import ENABLE
-from .characterise import _driver_edges, _points_job, _start_worker, _tasks, all_slews, cell_grid
+from .arcs.tasks import arc_tasks
 from .corners import load_corner
 from .liberty.header import read_header
 from .liberty.reader import read_library, text
@@ -78,16 +79,14 @@ def corner_centres(corner_name, library, jobs=None, corners_file="corners.toml",
     header = read_header(kit.typ_liberty)
     written = enable_tables(library)
     grid = cell_grid(CELL)
-    context = multiprocessing.get_context("spawn")
-    counter = context.Value("i", 0)
-    with context.Pool(jobs or os.cpu_count(), _start_worker, (counter, str(kit.root), build, header, True)) as pool:
+    with workers.open_pool(jobs or os.cpu_count(), kit, build, header, True) as pool:
         wanted = {}
         for slews, loads, _, _ in written.values():
             for _, _, slew, _ in centres(slews, loads):
                 wanted[slew] = True
         unseen = tables.unseen_slews(grid, corner.name)
-        edges = _driver_edges(pool, corner, sorted(all_slews(CELL, grid) | set(wanted) | set(unseen)))[0]
-        tasks = [task for task in _tasks(kit, corner, CELL, header, grid, edges, unseen) if task.kind == ENABLE]
+        edges = workers.driver_edges(pool, corner, sorted(all_slews(CELL, grid) | set(wanted) | set(unseen)))[0]
+        tasks = [task for task in arc_tasks(kit, corner, CELL, header, grid, edges, unseen) if task.kind == ENABLE]
         jobs_list, keys = [], []
         for task in tasks:
             key = (task.pin, task.output, task.output_edge)
@@ -101,7 +100,7 @@ def corner_centres(corner_name, library, jobs=None, corners_file="corners.toml",
             points = [(slew, load - offset) for _, _, slew, load in centres(slews, loads)]
             jobs_list.append((replace(task, edges=edges[task.input_edge]), points, delays.tolist(), transitions.tolist()))
             keys.append((key, offset))
-        done = pool.map(_points_job, jobs_list, chunksize=1)
+        done = pool.map(workers.points_job, jobs_list, chunksize=1)
     rows = []
     for (key, offset), job, result in zip(keys, jobs_list, done):
         if result.error:

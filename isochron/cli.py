@@ -7,11 +7,12 @@ import os
 import sys
 from pathlib import Path
 
-from . import centres, reports
+from . import bench_report, centres, corner_report, reports
 from .arcs.measure import NotCrossed
 from .arcs.tables import Grid
 from .arcs.grouping import GroupingError, grouping_text, merge_corners
-from .characterise import NotBuilt, characterise, probe_states
+from .arcs.tasks import NotBuilt
+from .characterise import characterise, probe_states
 from .corners import CornerError, load_corner, load_corners
 from .histograms import HistogramError, histograms, kit_errors, library_classes
 from .interrupt import Interrupted, interruptible
@@ -22,7 +23,7 @@ from .liberty.writer import write_atomic
 from .arcs.capacitance import CapacitanceError
 from .arcs.chosen import CHOSEN
 from .paths import study
-from .paths.netlist import PathError
+from .paths.library import PathError
 from .paths.report import paths_command, paths_report_command
 from .spice.session import SpiceError
 from .stimulus.check import SHAPES, choose_shape, reference_shapes, shape_worst, stimulus_rows, unlisted_misses
@@ -168,10 +169,91 @@ def histograms_command(arguments):
     return 0
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="isochron")
-    commands = parser.add_subparsers(dest="command", required=True)
+def characterise_command(arguments):
+    summary = characterise(arguments.corner, arguments.cells, arguments.out, arguments.jobs,
+                           arguments.corners, arguments.build, use_cache=not arguments.no_cache,
+                           report=arguments.report, candidates=arguments.candidates,
+                           full_grid=arguments.full_grid, wire_load=arguments.wire_load,
+                           grouping=arguments.groups, pending=arguments.pending)
+    if summary["extrapolated"]:
+        print(f"{summary['corner']}: {summary['temp']:g} C lies outside -40 to 125 C, so the models are "
+              "extrapolated")
+    for cell in summary["cells"]:
+        state = "written" if cell["written"] else f"left out: {cell['error']}"
+        print(f"{summary['corner']} {cell['name']}: {cell['runs']} runs, {cell['cache_hits']} cache hits, {state}")
+    print(f"{summary['corner']}: driver {summary['driver']['runs']} runs; {summary['seconds']} s; wrote {summary['library']}")
+    return 0
 
+
+def waveform_command(arguments):
+    kit = find_kit()
+    corner = load_corner(arguments.corners, kit, arguments.corner)
+    target = Grid.standard().slews[Grid.standard().middle[0]]
+    edge = write_waveform(corner, target, arguments.out, arguments.build, arguments.shape)
+    print(f"wrote {arguments.out}: the {arguments.shape} shape, {edge.slew * 1e12:.4g} ps at {corner.name}")
+    return 0
+
+
+def report_command(arguments):
+    summary = json.loads(Path(arguments.summary).read_text())
+    figures = reports.signoff_figures(arguments.signoff)
+    if summary["corner"] != arguments.corner:
+        raise SystemExit(f"{arguments.summary} is for corner {summary['corner']}, not {arguments.corner}")
+    corner = load_corner(arguments.corners, find_kit(), arguments.corner)
+    kit_classes = None
+    if corner.role == "reference":
+        table = Path(arguments.signoff).parent / "models" / f"reference.{corner.name}.csv"
+        kit_classes = kit_errors(table, library_classes(summary["library"]))
+    wires = json.loads(Path(arguments.wires).read_text()) if arguments.wires else None
+    if wires is not None and wires["corner"] != arguments.corner:
+        raise SystemExit(f"{arguments.wires} is for corner {wires['corner']}, not {arguments.corner}")
+    text = corner_report.corner_report(summary, figures, summary.get("command", "isochron characterise"), kit_classes,
+                                       corner.role, wires)
+    reports.write(arguments.out, text)
+    return 0
+
+
+def pending_command(arguments):
+    rows, problems = reports.pending_rows(arguments.path)
+    try:
+        problems += reports.left_out_problems(rows, arguments.summaries)
+    except ValueError as error:
+        problems.append(str(error))
+    print(f"{arguments.path}: {len(rows)} open rows")
+    for key, reason in rows:
+        print(f"  {key}  {reason}")
+    for problem in problems:
+        print(problem, file=sys.stderr)
+    return 1 if problems else 0
+
+
+def bench_command(arguments):
+    jobs = arguments.jobs or os.cpu_count()
+    rows = bench_report.benchmark(arguments.names, arguments.cells, jobs, arguments.build, characterise)
+    rows += bench_report.benchmark(arguments.full_grid, arguments.cells, jobs, arguments.build, characterise, True)
+    command = f"isochron bench --corners {' '.join(arguments.names)} --cells {' '.join(arguments.cells)} -j {jobs}"
+    if arguments.full_grid:
+        command += f" --full-grid-corners {' '.join(arguments.full_grid)}"
+    text = bench_report.bench_markdown(rows, jobs, command)
+    if arguments.before:
+        text += bench_report.earlier_bench(arguments.before)
+    reports.write(arguments.out, text)
+    print(text)
+    return 0
+
+
+def together_command(arguments):
+    if len(arguments.libs) != len(arguments.names):
+        raise TogetherError("give one library a corner, in the order of --corners-list")
+    load_together(dict(zip(arguments.names, arguments.libs)), Path(arguments.build) / "together")
+    print(f"OpenSTA read {len(arguments.libs)} libraries together and timed every cell at every corner "
+          "without a warning")
+    return 0
+
+
+# Argument parser
+
+def _add_characterise_commands(commands):
     run = commands.add_parser("characterise", help="characterise cells at one corner")
     run.add_argument("--corner", required=True)
     run.add_argument("--cells", nargs="+", required=True)
@@ -200,6 +282,8 @@ def main(argv=None):
     together.add_argument("--libs", nargs="+", required=True, help="the library of each corner, in the same order")
     together.add_argument("--build", default="build")
 
+
+def _add_ring_commands(commands):
     ring = commands.add_parser("ring", help="predict the ring period at a corner and judge it against ngspice")
     ring.add_argument("--corner", required=True)
     ring.add_argument("--lib", required=True, help="Liberty file of the corner")
@@ -213,6 +297,8 @@ def main(argv=None):
     ring_report.add_argument("--out", default="reports/ring_period.md")
     ring_report.add_argument("--csv", default="reports/ring_period.csv")
 
+
+def _add_grouping_and_stimulus_commands(commands):
     grouped = commands.add_parser("groups", help="group the side states of every pin over every corner's probes")
     grouped.add_argument("--cells", nargs="+", required=True)
     grouped.add_argument("--out", required=True, help="grouping file to write (cells/groups.toml)")
@@ -237,6 +323,8 @@ def main(argv=None):
     stimulus.add_argument("--shape", choices=SHAPES, required=True, help="the shape given to signoff by isochron waveform")
     stimulus.add_argument("-j", "--jobs", type=int, default=None, help="corners run at once (default: every core)")
 
+
+def _add_report_commands(commands):
     report = commands.add_parser("report", help="write a corner's markdown report")
     report.add_argument("--corner", required=True)
     report.add_argument("--summary", required=True)
@@ -260,6 +348,8 @@ def main(argv=None):
     bench.add_argument("--full-grid-corners", nargs="*", default=[], dest="full_grid",
                        help="corners run again with --full-grid from an empty cache, to compare with the fill")
 
+
+def _add_path_commands(commands):
     timed = commands.add_parser("paths", help="time whole paths in OpenSTA and ngspice and judge the path gate")
     timed.add_argument("--corner", required=True)
     timed.add_argument("--lib", required=True, help="Liberty file to time")
@@ -281,6 +371,8 @@ def main(argv=None):
     study.add_argument("--corners", default="corners.toml")
     study.add_argument("--build", default="build")
 
+
+def _add_wire_and_histogram_commands(commands):
     wires = commands.add_parser("wires", help="layer RC of a corner for OpenROAD, and the pi against the segments")
     wires.add_argument("--corner", required=True)
     wires.add_argument("--tcl", required=True, help="set_layer_rc script to write")
@@ -297,7 +389,43 @@ def main(argv=None):
     histogram.add_argument("--lib", required=True, help="our Liberty file of the corner")
     histogram.add_argument("--out", required=True, help="markdown to write, reports/histograms_CORNER.md by make reports")
 
-    arguments = parser.parse_args(argv)
+
+def build_parser():
+    parser = argparse.ArgumentParser(prog="isochron")
+    commands = parser.add_subparsers(dest="command", required=True)
+    _add_characterise_commands(commands)
+    _add_ring_commands(commands)
+    _add_grouping_and_stimulus_commands(commands)
+    _add_report_commands(commands)
+    _add_path_commands(commands)
+    _add_wire_and_histogram_commands(commands)
+    return parser
+
+
+# Dispatch
+
+COMMANDS = {
+    "characterise": characterise_command,
+    "waveform": waveform_command,
+    "report": report_command,
+    "pending": pending_command,
+    "bench": bench_command,
+    "stimulus": stimulus_command,
+    "paths": paths_command,
+    "paths-report": paths_report_command,
+    "pincap-study": pincap_study_command,
+    "histograms": histograms_command,
+    "wires": wires_command,
+    "groups": groups_command,
+    "centres": centres_command,
+    "ring": ring_command,
+    "ring-report": ring_report_command,
+    "together": together_command,
+}
+
+
+def main(argv=None):
+    arguments = build_parser().parse_args(argv)
     try:
         with interruptible():
             return _run(arguments)
@@ -308,95 +436,11 @@ def main(argv=None):
 
 def _run(arguments):
     try:
-        if arguments.command == "characterise":
-            summary = characterise(arguments.corner, arguments.cells, arguments.out, arguments.jobs,
-                                   arguments.corners, arguments.build, use_cache=not arguments.no_cache,
-                                   report=arguments.report, candidates=arguments.candidates,
-                                   full_grid=arguments.full_grid, wire_load=arguments.wire_load,
-                                   grouping=arguments.groups, pending=arguments.pending)
-            if summary["extrapolated"]:
-                print(f"{summary['corner']}: {summary['temp']:g} C lies outside -40 to 125 C, so the models are "
-                      "extrapolated")
-            for cell in summary["cells"]:
-                state = "written" if cell["written"] else f"left out: {cell['error']}"
-                print(f"{summary['corner']} {cell['name']}: {cell['runs']} runs, {cell['cache_hits']} cache hits, {state}")
-            print(f"{summary['corner']}: driver {summary['driver']['runs']} runs; {summary['seconds']} s; wrote {summary['library']}")
-        elif arguments.command == "waveform":
-            kit = find_kit()
-            corner = load_corner(arguments.corners, kit, arguments.corner)
-            target = Grid.standard().slews[Grid.standard().middle[0]]
-            edge = write_waveform(corner, target, arguments.out, arguments.build, arguments.shape)
-            print(f"wrote {arguments.out}: the {arguments.shape} shape, {edge.slew * 1e12:.4g} ps at {corner.name}")
-        elif arguments.command == "report":
-            summary = json.loads(Path(arguments.summary).read_text())
-            figures = reports.signoff_figures(arguments.signoff)
-            if summary["corner"] != arguments.corner:
-                raise SystemExit(f"{arguments.summary} is for corner {summary['corner']}, not {arguments.corner}")
-            corner = load_corner(arguments.corners, find_kit(), arguments.corner)
-            kit_classes = None
-            if corner.role == "reference":
-                table = Path(arguments.signoff).parent / "models" / f"reference.{corner.name}.csv"
-                kit_classes = kit_errors(table, library_classes(summary["library"]))
-            wires = json.loads(Path(arguments.wires).read_text()) if arguments.wires else None
-            if wires is not None and wires["corner"] != arguments.corner:
-                raise SystemExit(f"{arguments.wires} is for corner {wires['corner']}, not {arguments.corner}")
-            reports.write(arguments.out, reports.corner_report(summary, figures, summary.get("command", "isochron characterise"),
-                                                               kit_classes, corner.role, wires))
-        elif arguments.command == "pending":
-            rows, problems = reports.pending_rows(arguments.path)
-            try:
-                problems += reports.left_out_problems(rows, arguments.summaries)
-            except ValueError as error:
-                problems.append(str(error))
-            print(f"{arguments.path}: {len(rows)} open rows")
-            for key, reason in rows:
-                print(f"  {key}  {reason}")
-            for problem in problems:
-                print(problem, file=sys.stderr)
-            return 1 if problems else 0
-        elif arguments.command == "bench":
-            jobs = arguments.jobs or os.cpu_count()
-            rows = reports.benchmark(arguments.names, arguments.cells, jobs, arguments.build, characterise)
-            rows += reports.benchmark(arguments.full_grid, arguments.cells, jobs, arguments.build, characterise, True)
-            command = f"isochron bench --corners {' '.join(arguments.names)} --cells {' '.join(arguments.cells)} -j {jobs}"
-            if arguments.full_grid:
-                command += f" --full-grid-corners {' '.join(arguments.full_grid)}"
-            text = reports.bench_markdown(rows, jobs, command)
-            if arguments.before:
-                text += reports.earlier_bench(arguments.before)
-            reports.write(arguments.out, text)
-            print(text)
-        elif arguments.command == "stimulus":
-            return stimulus_command(arguments)
-        elif arguments.command == "paths":
-            return paths_command(arguments)
-        elif arguments.command == "paths-report":
-            return paths_report_command(arguments)
-        elif arguments.command == "pincap-study":
-            return pincap_study_command(arguments)
-        elif arguments.command == "histograms":
-            return histograms_command(arguments)
-        elif arguments.command == "wires":
-            return wires_command(arguments)
-        elif arguments.command == "groups":
-            return groups_command(arguments)
-        elif arguments.command == "centres":
-            return centres_command(arguments)
-        elif arguments.command == "ring":
-            return ring_command(arguments)
-        elif arguments.command == "ring-report":
-            return ring_report_command(arguments)
-        elif arguments.command == "together":
-            if len(arguments.libs) != len(arguments.names):
-                raise TogetherError("give one library a corner, in the order of --corners-list")
-            load_together(dict(zip(arguments.names, arguments.libs)), Path(arguments.build) / "together")
-            print(f"OpenSTA read {len(arguments.libs)} libraries together and timed every cell at every corner "
-                  "without a warning")
+        return COMMANDS[arguments.command](arguments)
     except (CornerError, KitError, HeaderError, DriverError, SpiceError, NotCrossed, NotBuilt,
             CapacitanceError, HistogramError, WireLoadError, LayerError, GroupingError, TogetherError) as error:
         print(f"isochron: {error}", file=sys.stderr)
         return 2
-    return 0
 
 
 if __name__ == "__main__":

@@ -4,7 +4,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from isochron import characterise, reports
+from isochron import bench_report
+from isochron import pool as workers
 
 
 class _Session:
@@ -15,7 +16,7 @@ class _Session:
 @pytest.fixture
 def worker(monkeypatch):
     session = _Session()
-    monkeypatch.setitem(characterise._worker, "bench", SimpleNamespace(session=session))
+    monkeypatch.setitem(workers._worker, "bench", SimpleNamespace(session=session))
     return session
 
 
@@ -23,7 +24,7 @@ def _job_spending(session, seconds, result):
     def job(argument):
         session.seconds += seconds
         return result
-    return characterise._counted(job)
+    return workers.counted(job)
 
 
 def test_counted_job_reports_the_ngspice_seconds_of_its_call_for_each_kind_of_result(worker):
@@ -39,7 +40,7 @@ def test_bench_table_sums_each_corner_and_divides_ngspice_time_by_wall_time():
     rows = [("tt_1p20V_25C", "driver edges and capacitor sweeps", 100, 10.0, 30.0, 20.0),
             ("tt_1p20V_25C", "sg13g2_inv_1", 300, 30.0, 100.0, 90.0),
             ("ff_1p26V_m40C", "sg13g2_inv_1", 200, 20.0, 50.0, 40.0)]
-    text = reports.bench_markdown(rows, 8, "isochron bench")
+    text = bench_report.bench_markdown(rows, 8, "isochron bench")
     lines = text.splitlines()
     # 20 s of ngspice over 10 s of wall time, 200 ms per run
     assert "| tt_1p20V_25C | driver edges and capacitor sweeps | 100 | 10.0 | 30.0 | 20.0 | 200 | 2.00 |" in lines
@@ -57,9 +58,9 @@ def test_fill_comparison_pairs_a_corner_with_its_full_grid_run():
             ("tt_1p20V_25C with --full-grid", "sg13g2_inv_1", 320, 31.0, 0.0, 0.0),
             ("tt_1p20V_25C with --full-grid", "sg13g2_buf_8", 180, 19.0, 0.0, 0.0)]
 
-    lines = reports.fill_comparison(rows)
+    lines = bench_report.fill_comparison(rows)
 
     # 400 runs against 500 saves 20 %; ff_1p26V_m40C has no full-grid run and no row
     assert lines[-1] == "| tt_1p20V_25C | 400 | 500 | +20.0 % | 40.0 | 50.0 |"
     assert not any(line.startswith("| ff_1p26V_m40C") for line in lines)
-    assert reports.fill_comparison(rows[:3]) == []
+    assert bench_report.fill_comparison(rows[:3]) == []

@@ -6,7 +6,8 @@ import pytest
 from isochron.arcs import cellrun
 from isochron.arcs.cellrun import ArcTask, RunFailed
 from isochron.arcs.tables import Grid, geometric
-from isochron.characterise import NotBuilt, characterise
+from isochron.arcs.tasks import NotBuilt
+from isochron.characterise import characterise
 from isochron.cli import main
 from isochron.corners import CornerError, load_corners
 from isochron.kit import KitError, find_kit, subckt_ports
@@ -204,7 +205,7 @@ def test_a_step_guessed_from_a_much_slower_neighbour_is_run_again(tmp_path):
 
 
 def test_buf_8_gets_the_load_index_to_2p4_pf():
-    from isochron.characterise import cell_grid
+    from isochron.arcs.grids import cell_grid
 
     wide, standard = cell_grid("sg13g2_buf_8"), cell_grid("sg13g2_inv_1")
 
@@ -243,7 +244,7 @@ def test_three_state_cell_gets_data_enable_and_disable_groups(tmp_path):
 
 def test_dense_cell_gains_the_geometric_midpoints_of_its_last_slew_intervals():
     from isochron.arcs import tables
-    from isochron.characterise import DENSE_SLEWS, cell_grid
+    from isochron.arcs.grids import DENSE_SLEWS, cell_grid
     standard = tables.Grid.standard()
     found = cell_grid("sg13g2_ebufn_2")
     dense = DENSE_SLEWS["sg13g2_ebufn_2"]

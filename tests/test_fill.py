@@ -4,9 +4,11 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from isochron import characterise, reports
+from isochron import corner_report
+from isochron import pool as workers
 from isochron.arcs import cellrun, tables
 from isochron.arcs.cellrun import ArcTask, ProbeResult
+from isochron.arcs.sweep import sweep_arcs
 from isochron.arcs.tables import CheckPoint, Grid, fill_check_points, separable_fill
 from isochron.progress import Progress
 from test_probes import InlinePool
@@ -121,8 +123,8 @@ def fake_points(monkeypatch, truth, changed=None):
 
     monkeypatch.setattr(cellrun, "_point", point)
     monkeypatch.setattr(cellrun, "_use_cell", lambda *arguments: None)
-    monkeypatch.setitem(characterise._worker, "bench", bench)
-    monkeypatch.setitem(characterise._worker, "kit", None)
+    monkeypatch.setitem(workers._worker, "bench", bench)
+    monkeypatch.setitem(workers._worker, "kit", None)
     return bench
 
 
@@ -203,14 +205,14 @@ def sweep(monkeypatch, truth, full_grid=False, failing=None):
 
         monkeypatch.setattr(cellrun, "_point", point)
     pool = InlinePool()
-    results, _ = characterise.sweep_arcs(pool, tasks, Progress("toy", io.StringIO()), full_grid)
+    results, _ = sweep_arcs(pool, workers.TABLE_JOBS, tasks, Progress("toy", io.StringIO()), full_grid)
     return results, pool, bench
 
 
 def test_a_group_that_fills_runs_no_row(monkeypatch):
     results, pool, bench = sweep(monkeypatch, separable)
 
-    assert "_row_job" not in pool.jobs and pool.jobs.count("_check_job") == 1
+    assert "row_job" not in pool.jobs and pool.jobs.count("check_job") == 1
     np.testing.assert_allclose(results[0].delay, grid_table(separable), rtol=1e-12)
     assert results[0].fill["filled"] and results[1].fill is None
     # two probes of 13 (the first load and the cross), the check points off the first load and one
@@ -223,7 +225,7 @@ def test_a_group_that_fills_runs_no_row(monkeypatch):
 def test_a_group_that_falls_back_runs_its_full_grid_and_the_off_grid_points(monkeypatch):
     results, pool, bench = sweep(monkeypatch, product)
 
-    assert pool.jobs.count("_row_job") == 4 and pool.jobs.count("_points_job") == 1
+    assert pool.jobs.count("row_job") == 4 and pool.jobs.count("points_job") == 1
     np.testing.assert_allclose(results[0].delay, grid_table(product), rtol=1e-12)
     record = results[0].fill
     assert not record["filled"] and record["checked"] == 4
@@ -237,7 +239,7 @@ def test_a_group_that_falls_back_runs_its_full_grid_and_the_off_grid_points(monk
 def test_full_grid_runs_no_check(monkeypatch):
     results, pool, bench = sweep(monkeypatch, separable, full_grid=True)
 
-    assert "_check_job" not in pool.jobs and pool.jobs.count("_row_job") == 4
+    assert "check_job" not in pool.jobs and pool.jobs.count("row_job") == 4
     assert results[0].fill is None and results[0].points == results[0].full_points == 25
     assert bench.runs == 25 + 13 + 2
 
@@ -245,7 +247,7 @@ def test_full_grid_runs_no_check(monkeypatch):
 def test_a_failed_cross_run_fails_the_arc_and_is_never_filled(monkeypatch):
     results, pool, _ = sweep(monkeypatch, separable, failing=(("B", 1),))
 
-    assert "_check_job" not in pool.jobs and "_row_job" not in pool.jobs
+    assert "check_job" not in pool.jobs and "row_job" not in pool.jobs
     assert all(result.delay is None for result in results)
     assert "no convergence at load 300 fF" in results[1].error
 
@@ -267,7 +269,7 @@ def test_fallen_back_tables_are_listed_alike_in_either_order(order):
     found = [record("A->Y", 3.5), record("B->Y", 12.25, "rise_transition")]
     cells = [{"name": "toy", "fill": [found[index] for index in order], "table_points": 120, "full_points": 200}]
 
-    lines = reports.fill_section(cells)
+    lines = corner_report.fill_section(cells)
 
     listed = [line.split(" | ")[1:5] for line in lines if line.startswith("| toy | ") and "->" in line]
     assert listed == [["A->Y rise", "B=1", "toy", "cell_rise"], ["A->Y rise", "B=1", "toy", "rise_transition"],

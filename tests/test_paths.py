@@ -10,8 +10,8 @@ from isochron.kit import find_kit
 from isochron.liberty.header import read_header
 from isochron.paths import report, simulate, sta
 from isochron.paths.gate import PATH_DELAY_BOUND, PathFigure, judge, summary
-from isochron.paths.netlist import (EDGES, Arc, OFF_PATH_LOAD, PathError, build_paths, library_arcs, off_path_outputs,
-                                    spice_loads, verilog, path_arcs)
+from isochron.paths.library import EDGES, Arc, PathError, library_arcs
+from isochron.paths.netlist import OFF_PATH_LOAD, build_paths, off_path_outputs, spice_loads, verilog, path_arcs
 from isochron.paths.simulate import SpicePath, SpiceTiming
 from isochron.spice.bench import Bench
 from isochron.spice.pull import ENABLE_PULL, SWITCH_MODEL

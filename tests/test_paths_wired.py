@@ -3,7 +3,8 @@ import pytest
 from isochron.corners import load_corners
 from isochron.kit import find_kit
 from isochron.paths import sta
-from isochron.paths.netlist import WIRES, build_paths, far_net, library_arcs, spice_instances, spice_loads, verilog
+from isochron.paths.library import library_arcs
+from isochron.paths.netlist import WIRES, build_paths, far_net, spice_instances, spice_loads, verilog
 from isochron.paths.simulate import SpicePath, SpiceTiming, circuit
 from isochron.wires.check import SEGMENTS
 from isochron.wires.layers import corner_layers

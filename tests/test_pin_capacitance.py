@@ -6,7 +6,7 @@ import pytest
 from isochron.arcs import capacitance as cap
 from isochron.arcs.capacitance import CapacitanceError
 from isochron.arcs.chosen import CHOSEN, run_slews
-from isochron.characterise import _pin_report, pin_fits
+from isochron.arcs.pins import pin_fits, pin_report
 from isochron.corners import load_corners
 from isochron.kit import find_kit
 from isochron.liberty.header import read_header
@@ -299,7 +299,7 @@ def test_pin_report_carries_the_chosen_definition(sweeps, gate):
     condition = CHOSEN.condition
     task = SimpleNamespace(pin="A", condition=condition)
     table = {(condition, direction): sweeps[direction] for direction in EDGES}
-    report = _pin_report("isochron_nmos_gate", [(task, {"found": gate})], table, {"A": [()]}, [], [CHOSEN])
+    report = pin_report("isochron_nmos_gate", [(task, {"found": gate})], table, {"A": [()]}, [], [CHOSEN])
     values = report["A"]["definitions"][CHOSEN.label]["values"]
     fitted = _fitted(sweeps, gate, CHOSEN.fit)
     assert values["rise"] == pytest.approx([fitted["rise"]], rel=1e-9, abs=0)

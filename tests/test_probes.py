@@ -4,11 +4,12 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from isochron import characterise
+from isochron import pool as workers
 from isochron.arcs import cellrun, groups
 from isochron.arcs.cellrun import ArcTask, ProbeResult, RowResult
 from isochron.arcs.groups import State, merge, timing_groups, unseen_checks
 from isochron.arcs.logic import Function, sensitised_arcs
+from isochron.arcs.sweep import probe_state, sweep_arcs
 from isochron.arcs.tables import Grid
 from isochron.progress import Progress
 
@@ -78,7 +79,7 @@ def test_probe_points_merge_just_inside_the_bound_and_not_just_past_it(factor, m
     for number, side in enumerate(sides):
         bump = (4, factor) if number else None
         probes = [probe(task(side, edge), bump=bump) for edge in ("rise", "fall")]
-        states.append(characterise._probe_state(probes))
+        states.append(probe_state(probes))
 
     found = groups.merge_senses(states)
 
@@ -88,7 +89,7 @@ def test_probe_points_merge_just_inside_the_bound_and_not_just_past_it(factor, m
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_the_greatest_delay_at_the_probes_gives_the_shared_grid(order):
     sides = [(("B", 0),), (("B", 1),)]
-    states = [characterise._probe_state([probe(task(side, edge), scale=1 + 0.005 * number)
+    states = [probe_state([probe(task(side, edge), scale=1 + 0.005 * number)
                                          for edge in ("rise", "fall")])
               for number, side in enumerate(sides)]
     states = [states[index] for index in order]
@@ -183,8 +184,8 @@ def fake_jobs(monkeypatch, scales, failing_row=None):
     monkeypatch.setattr(cellrun, "run_probe", run_probe)
     monkeypatch.setattr(cellrun, "run_row", run_row)
     monkeypatch.setattr(cellrun, "run_unseen", run_unseen)
-    monkeypatch.setitem(characterise._worker, "bench", SimpleNamespace(session=session))
-    monkeypatch.setitem(characterise._worker, "kit", None)
+    monkeypatch.setitem(workers._worker, "bench", SimpleNamespace(session=session))
+    monkeypatch.setitem(workers._worker, "kit", None)
     return session
 
 
@@ -195,12 +196,12 @@ def test_states_that_agree_at_the_probes_share_one_grid(monkeypatch):
     tasks = [task(side, edge) for side in sides for edge in ("rise", "fall")]
     pool = InlinePool()
 
-    results, merged = characterise.sweep_arcs(pool, tasks, Progress("toy", io.StringIO()))
+    results, merged = sweep_arcs(pool, workers.TABLE_JOBS, tasks, Progress("toy", io.StringIO()))
 
     assert merged[("toy", "X", "A", "combinational", None)] == [[sides[0], sides[1]], [sides[2]], [sides[3]]]
     # three grids of two edges with two rows each beside the probe's middle row
-    assert pool.jobs.count("_row_job") == 3 * 2 * 2
-    assert pool.jobs.count("_unseen_job") == 8
+    assert pool.jobs.count("row_job") == 3 * 2 * 2
+    assert pool.jobs.count("unseen_job") == 8
     assert all(result.error is None for result in results)
     assert results[0].delay == results[2].delay
     assert results[0].delay[2][2] == pytest.approx(1.004 * (100 * PS + SLEWS[2] + LOADS[2] * 1e3), rel=1e-6, abs=0)
@@ -218,7 +219,7 @@ def test_a_failed_row_fails_every_state_that_shares_the_grid(monkeypatch):
     fake_jobs(monkeypatch, {sides[0]: 1.0, sides[1]: 1.0}, failing_row=(sides[0], 2))
     tasks = [task(side, edge) for side in sides for edge in ("rise", "fall")]
 
-    results, _ = characterise.sweep_arcs(InlinePool(), tasks, Progress("toy", io.StringIO()))
+    results, _ = sweep_arcs(InlinePool(), workers.TABLE_JOBS, tasks, Progress("toy", io.StringIO()))
 
     assert results[0].error == "no convergence"
     assert "shares the grid" in results[2].error and "no convergence" in results[2].error

@@ -2,7 +2,7 @@
 
 import pytest
 
-from isochron.reports import unseen_section
+from isochron.corner_report import unseen_section
 
 
 def check(table, ratio, left_out=False):

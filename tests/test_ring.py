@@ -3,7 +3,7 @@ import pytest
 
 from isochron.corners import load_corners
 from isochron.kit import find_kit
-from isochron.paths.netlist import EDGES, PathError, other_edge
+from isochron.paths.library import EDGES, PathError, other_edge
 from isochron.paths.sta import StaPath, parse_reports
 from isochron.ring import ring
 from isochron.ring.ring import (AVERAGED, PERIODS, RingError, period_error, period_of, ring_arcs, ring_path,

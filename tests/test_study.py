@@ -1,6 +1,6 @@
 import pytest
 
-from isochron.paths.netlist import PathError
+from isochron.paths.library import PathError
 from isochron.paths.study import FANOUT1_BOUND, choose, fanout1_misses
 
 

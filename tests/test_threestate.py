@@ -12,7 +12,7 @@ from isochron.arcs.cellrun import ArcTask, RunFailed
 from isochron.arcs.logic import DISABLE, ENABLE, Function, FunctionError, output_arcs, three_state_arcs
 from isochron.arcs.measure import NotCrossed, current_off
 from isochron.arcs.threestate import ThreeStateError
-from isochron.characterise import output_report
+from isochron.arcs.outcome import output_report
 from isochron.corners import load_corners
 from isochron.kit import Kit, KitError, find_kit, subckt_ports
 from isochron.liberty.header import read_header

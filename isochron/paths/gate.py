@@ -10,7 +10,7 @@ from ..corners import load_corner
 from ..kit import find_kit
 from ..wires.flow import FlowError
 from ..wires.mapped import mapped_timing
-from .netlist import PathError, library_arcs
+from .library import PathError, library_arcs
 from .simulate import SpicePath, SpiceTiming, corner_paths, spice_timing
 from .sta import analyses, sta_timing
 

@@ -15,7 +15,8 @@ from ..spice.bench import Bench, pwl_command
 from ..spice.pull import ENABLE_PULL, SWITCH_MODEL, pull_lines
 from ..spice.session import SpiceError
 from ..wires.layers import LayerError, corner_layers
-from .netlist import PathError, build_paths, library_arcs, spice_instances, spice_loads
+from .library import PathError, library_arcs
+from .netlist import build_paths, spice_instances, spice_loads
 
 START = 50e-12
 RAMP = 50e-12

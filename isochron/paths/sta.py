@@ -12,7 +12,8 @@ from ..liberty.header import read_header
 from ..wires.check import SEGMENTS
 from ..wires.detail import spef_header, spef_net
 from ..wires.pi import elmore, pi_model
-from .netlist import PathError, build_paths, instances, library_arcs, tied_arcs, through_pins, verilog, wire_loads
+from .library import PathError, library_arcs
+from .netlist import build_paths, instances, tied_arcs, through_pins, verilog, wire_loads
 
 STA = "sta"
 SCRIPT = Path(__file__).with_name("time_path.tcl")

@@ -8,7 +8,7 @@ from ..arcs import capacitance
 from ..arcs.chosen import CHOSEN
 from ..reports import commit
 from .gate import PATH_DELAY_BOUND, compare, figures
-from .netlist import PathError
+from .library import PathError
 from .simulate import spice_timing
 from .sta import sta_timing
 

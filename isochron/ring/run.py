@@ -10,7 +10,7 @@ from ..corners import load_corner, shipped_combinations
 from ..kit import KitError, find_kit
 from ..liberty.header import HeaderError, read_header
 from ..liberty.writer import write_atomic
-from ..paths.netlist import LibraryArcs, PathError
+from ..paths.library import LibraryArcs, PathError
 from ..reports import commit
 from ..spice.bench import Bench
 from ..wires.layers import LayerError, corner_layers, variant_of

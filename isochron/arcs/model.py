@@ -1,0 +1,137 @@
+"""A cell's timing groups and pins as the Liberty writer takes them."""
+
+from dataclasses import replace
+
+import numpy as np
+
+from .. import kit as kit_module
+from ..liberty import writer
+from ..spice import pull
+from . import groups, logic, tables
+from .logic import COMBINATIONAL, DISABLE
+
+
+def pin_states(results, output):
+    """{(pin, kind, pull): [State]} of one output from the arc sweeps, each state with its output edges.
+
+    A disable state's transition table holds the enabled device current's fall time, because the
+    output floats after it and OpenSTA warns on a disable group without transition tables.
+    """
+    found = {}
+    for result in results:
+        task = result.task
+        if task.output != output:
+            continue
+        states = found.setdefault((task.pin, task.kind, task.pull), {})
+        state = states.setdefault(task.side, groups.State(task.side, task.sense, {}, {}))
+        edge = task.output_edge
+        state.tables[groups.delay_table(edge)] = result.delay
+        state.tables[groups.transition_table(edge)] = result.slew
+        state.unseen[edge] = list(result.unseen)
+    return {key: list(states.values()) for key, states in found.items()}
+
+
+def group_label(cell, pin, output, kind, written):
+    part = {"single": "", "when": f"/when {written.when}", "default": "/default",
+            "three_state": f"/{kind}"}[written.kind]
+    return f"{cell}/{pin}->{output}{part}"
+
+
+def cell_groups(results, merged, name):
+    """[(pin, output, kind, Written, {(side, edge): ArcResult})] of one cell, in the order that they are
+    written. The doubled pull only checks the disable tables (pull_checks), so it writes no group."""
+    found = []
+    mine = [result for result in results if result.task.cell == name]
+    for output in (mine[0].task.outputs if mine else ()):
+        of_output = [result for result in mine if result.task.output == output]
+        for (pin, kind, ohms), states in pin_states(of_output, output).items():
+            if kind == DISABLE and ohms != pull.DISABLE_PULL:
+                continue
+            if kind == COMBINATIONAL:
+                written = groups.timing_groups(states, (merged or {}).get((name, output, pin, kind, ohms)))
+            else:
+                written = [groups.three_state_group(states, kind)]
+            runs = {(result.task.side, result.task.output_edge): result for result in of_output
+                    if result.task.pin == pin and result.task.kind == kind and result.task.pull == ohms}
+            found += [(pin, output, kind, group, runs) for group in written]
+    return found
+
+
+def set_capacitance(entry, values):
+    """The written value is the mean over side states, and the range spans the side states."""
+    rise, fall = values["rise"], values["fall"]
+    entry.rise_capacitance, entry.fall_capacitance = float(np.mean(rise)), float(np.mean(fall))
+    entry.rise_range, entry.fall_range = (min(rise), max(rise)), (min(fall), max(fall))
+
+
+def with_definition(model, values):
+    """A copy of a cell model whose input pins carry other capacitance values."""
+    pins = []
+    for entry in model.pins:
+        entry = replace(entry)
+        if entry.name in values:
+            set_capacitance(entry, values[entry.name])
+        pins.append(entry)
+    return replace(model, pins=pins)
+
+
+def model_pins(pins, grid, timings, pin_values, output_values):
+    """Every pin of one cell with its capacitance, design rules and timing groups."""
+    found = []
+    for pin, info in pins.items():
+        entry = writer.Pin(pin, info["direction"], info["function"], info["three_state"])
+        if info["direction"] == "input":
+            set_capacitance(entry, pin_values[pin])
+            entry.max_transition = grid.slews[-1]
+        else:
+            # For a three-state output this is the last index value less the declared capacitance.
+            entry.max_capacitance = grid.loads[-1]
+            entry.timings = timings[pin]
+            if info["three_state"]:
+                # One point a range, equal to what the index adds, because STA adds the range's
+                # greatest or least value to the net and the index holds only one.
+                values = output_values[pin]
+                set_capacitance(entry, {"rise": [values["rise"]], "fall": [values["fall"]]})
+                entry.index_offset = {"rise": values["rise"], "fall": values["fall"]}
+        found.append(entry)
+    return found
+
+
+def cell_model(kit, name, results, grid, pin_values, merged=None, output_values=None, curvature=None,
+               leave_out=None):
+    """Timing groups, pin capacitance and the unseen-point check of every written table of one cell."""
+    pins = kit_module.cell_logic(kit, name)
+    inputs = [pin for pin, info in pins.items() if info["direction"] == "input"]
+    outputs = [pin for pin, info in pins.items() if info["direction"] == "output"]
+    checks, written_groups = [], []
+    timings = {output: [] for output in outputs}
+    functions = {output: logic.Function.parse(pins[output]["function"]) for output in outputs}
+    for pin, output, kind, written, runs in cell_groups(results, merged, name):
+        task = next(iter(runs.values())).task
+        own = tables.Grid(tuple(task.slews), tuple(task.loads))
+        where = f"{name} {pin}->{output}"
+        if written.when:
+            groups.check_when(functions[output], inputs, pin, written.when, written.sense, where)
+        label = group_label(name, pin, output, kind, written)
+        rows = groups.unseen_checks(label, own, written, where)
+        rows += [row for row in (curvature or {}).get(label, [])]
+        # The when groups cover every sensitising state, so a default group that misses is left out
+        # on its own and the cell is still written. One that missed at another corner is left out
+        # here too, so every corner's library holds the same groups.
+        elsewhere = (leave_out or {}).get((name, pin, output, written.kind))
+        left_out = written.kind == "default" and (any(row["ratio"] > 1 for row in rows) or bool(elsewhere))
+        for row in rows:
+            row["left_out"] = left_out
+        checks += rows
+        if not left_out:
+            refined = own != grid
+            timings[output].append(writer.Timing(pin, written.sense, written.when, written.tables,
+                                                 written.timing_type, own.slews if refined else None,
+                                                 own.loads if refined else None))
+        written_groups.append({"pin": pin, "output": output, "kind": written.kind, "sense": written.sense,
+                               "when": written.when, "states": [state.label for state in written.states],
+                               "class": written.arc_class, "timing_type": written.timing_type,
+                               "written": not left_out, "left_out_by": elsewhere if left_out else None})
+    found_pins = model_pins(pins, grid, timings, pin_values, output_values)
+    model = writer.CellModel(name, kit_module.cell_area(kit, name), found_pins, grid.slews, grid.loads)
+    return model, checks, written_groups
