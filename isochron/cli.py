@@ -366,7 +366,7 @@ def _add_path_commands(commands):
     study.add_argument("--corners-list", nargs="+", required=True, dest="names")
     study.add_argument("--study", default="build/study", help="folder of the candidate libraries and summaries")
     study.add_argument("--out", default="reports/pin_capacitance.md")
-    study.add_argument("--pending", default="signoff/pending", help="list where each corner that misses 3 % must stand")
+    study.add_argument("--pending", default="signoff/pending", help="list where each corner that misses 3 %% must stand")
     study.add_argument("-j", "--jobs", type=int, default=None, help="path runs at once (default: every core)")
     study.add_argument("--corners", default="corners.toml")
     study.add_argument("--build", default="build")

@@ -1,5 +1,6 @@
 """Ctrl-C and SIGTERM as an exception in the main process, so a pool and its runs stop cleanly."""
 
+import os
 import signal
 from contextlib import contextmanager
 
@@ -34,5 +35,9 @@ def interruptible():
 
 
 def leave_to_parent():
-    """In a worker: Ctrl-C reaches the whole process group, and the parent decides."""
+    """In a worker: the worker leaves the run's process group, so Ctrl-C or SIGTERM sent to the group
+    reaches the parent alone, and the parent stops the pool. A worker killed by the group's SIGTERM
+    could die holding the pool's task queue lock, and the pool's shutdown would then wait for it
+    for ever."""
+    os.setpgid(0, 0)
     signal.signal(signal.SIGINT, signal.SIG_IGN)

@@ -13,9 +13,13 @@ GATE_ITEMS = ("/delay/", "/slew/")
 
 
 def commit():
+    """HEAD, marked when a tracked file differs from it. The reports folder is left out of that test,
+    because the reports of one run are written one after another, and the first one written would
+    otherwise mark every later one."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ":(top)",
+                                ":(top,exclude)reports"], capture_output=True, text=True, check=True).stdout
     except (OSError, subprocess.CalledProcessError):
         return "no git commit"
     return head + (" with local changes" if dirty.strip() else "")

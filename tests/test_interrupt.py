@@ -14,9 +14,9 @@ POLLS = 600
 PROGRESS = re.compile(r"(\d+) runs, (\d+) cache hits")
 
 
-def _start(tmp_path):
+def _start(tmp_path, jobs=2):
     return subprocess.Popen([sys.executable, "-m", "isochron", "characterise", "--corner", "tt_1p20V_25C", "--cells",
-                             "sg13g2_nand2b_1", "-j", "2", "--out", str(tmp_path / "out.lib"), "--build",
+                             "sg13g2_nand2b_1", "-j", str(jobs), "--out", str(tmp_path / "out.lib"), "--build",
                              str(tmp_path / "build")], stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                             start_new_session=True)
 
@@ -61,7 +61,9 @@ def test_interrupt_stops_the_run_and_the_cache_carries_on(tmp_path):
     assert "stopped by SIGINT; no library was written" in said
     assert not (tmp_path / "out.lib").exists()
 
-    second = _start(tmp_path)
+    # Many workers reading cached points: a worker killed by the group's signal while it held the
+    # pool's task queue lock used to leave the pool's shutdown waiting, in 6 of 8 trials.
+    second = _start(tmp_path, jobs=8)
     _until(second, lambda runs, hits: hits >= 40)
     status, said = _stopped(second, signal.SIGTERM)
     assert status == 143 and "stopped by SIGTERM" in said

@@ -1,8 +1,11 @@
-"""The corner report's worst unseen point."""
+"""The corner report's worst unseen point, and the commit that reports name."""
+
+import subprocess
 
 import pytest
 
 from isochron.corner_report import unseen_section
+from isochron.reports import commit
 
 
 def check(table, ratio, left_out=False):
@@ -29,3 +32,33 @@ def test_worst_unseen_point_leaves_out_groups_and_cells_that_are_not_written():
     text = "\n".join(unseen_section(summary(cells)))
     assert "The worst unseen point of the written library is sg13g2_inv_1/A->Y/cell_rise at +2.00 %, 0.40 of " \
            "the bound." in text
+
+
+# commit label
+
+def _git(folder, *arguments):
+    subprocess.run(["git", "-c", "user.name=isochron", "-c", "user.email=isochron@localhost", *arguments],
+                   cwd=folder, check=True, capture_output=True)
+
+
+def test_the_commit_label_marks_a_changed_source_and_not_a_changed_report(tmp_path, monkeypatch):
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "source.py").write_text("first\n")
+    (tmp_path / "reports" / "corner.md").write_text("first\n")
+    _git(tmp_path, "init", "-q")
+    _git(tmp_path, "add", ".")
+    _git(tmp_path, "commit", "-q", "-m", "first")
+    monkeypatch.chdir(tmp_path)
+    head = commit()
+    assert len(head) >= 7 and " " not in head
+
+    (tmp_path / "reports" / "corner.md").write_text("second\n")
+    assert commit() == head
+    (tmp_path / "source.py").write_text("second\n")
+    assert commit() == f"{head} with local changes"
+
+
+def test_the_commit_label_outside_a_repository(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
+    assert commit() == "no git commit"

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from isochron.spice.session import Session, SpiceError
@@ -64,3 +66,19 @@ def test_analysis_seconds_grow_by_no_more_than_the_call_took(session, tmp_path):
     with pytest.raises(SpiceError):
         session.dc("dc vnosuch 0 1 0.1", [])
     assert session.seconds >= before
+
+
+def test_reports_name_the_release_and_keep_a_banner_that_names_none():
+    banner = ("** ngspice-45 ** Please get your ngspice manual from https://ngspice.sourceforge.io/docs.html "
+              "** Please file your bug-reports at http://ngspice.sourceforge.net/bugrep.html")
+    assert Session.version_name(banner) == "ngspice-45"
+    assert Session.version_name("no release here") == "no release here"
+
+
+def test_a_session_opened_without_the_kit_models_loads_them_for_a_later_caller():
+    from isochron.kit import find_kit
+
+    kit = find_kit()
+    Session()
+    session = Session(osdi=kit.osdi)
+    assert {str(Path(path).resolve()) for path in kit.osdi} <= set(session.osdi)

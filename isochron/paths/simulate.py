@@ -2,7 +2,6 @@
 
 import math
 import multiprocessing
-import re
 import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -13,7 +12,7 @@ from ..kit import find_kit
 from ..liberty.header import read_header
 from ..spice.bench import Bench, pwl_command
 from ..spice.pull import ENABLE_PULL, SWITCH_MODEL, pull_lines
-from ..spice.session import SpiceError
+from ..spice.session import Session, SpiceError
 from ..wires.layers import LayerError, corner_layers
 from .library import PathError, library_arcs
 from .netlist import build_paths, spice_instances, spice_loads
@@ -243,10 +242,8 @@ def spice_timing(corner_name, library, build="build", corners_file="corners.toml
     else:
         done = [_path_job(job) for job in wanted]
 
-    banner = done[0][1]
-    version = re.search(r"ngspice-\S+", banner)
     timing = SpiceTiming(corner.name, corner.vdd, found.name, paths, skipped=found.skipped,
-                         version=version.group(0) if version else banner)
+                         version=Session.version_name(done[0][1]))
     joined = {}
     for index in order:
         parts = [result for job, (result, _) in zip(wanted, done) if job[5] == index]

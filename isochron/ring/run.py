@@ -13,6 +13,7 @@ from ..liberty.writer import write_atomic
 from ..paths.library import LibraryArcs, PathError
 from ..reports import commit
 from ..spice.bench import Bench
+from ..spice.session import Session
 from ..wires.layers import LayerError, corner_layers, variant_of
 from ..wires.wireload import WireLoadError
 from .ring import (LAYER, RING_BOUND, ROUTES, STAGES, RingError, pin_capacitances, period_error, ring_arcs, ring_path,
@@ -56,7 +57,7 @@ def ring_summary(corner_name, library, model, build="build", corners_file="corne
     return {
         "corner": corner.name, "mos": corner.mos, "vdd": corner.vdd, "temp": corner.temp, "role": corner.role,
         "extrapolated": corner.extrapolated, "rc": corner.rc, "variant": variant_of(corner), "library": str(library),
-        "commit": commit(), "ngspice": bench.version, "layer": LAYER, "wire_um": length,
+        "commit": commit(), "ngspice": Session.version_name(bench.version), "layer": LAYER, "wire_um": length,
         "stages": [f"{cell} {pin}" + (f" ({' '.join(f'{name}={level}' for name, level in tied.items())})" if tied else "")
                    for cell, pin, tied in STAGES],
         "sta": {route: {"period": found.period, "loops": found.loops, "slews": found.slews, "passes": found.passes}

@@ -3,6 +3,7 @@
 import ctypes
 import ctypes.util
 import os
+import re
 import time
 from pathlib import Path
 
@@ -56,8 +57,13 @@ class Session:
         return cls._instance
 
     def __init__(self, osdi=()):
-        if self._ready:
-            return
+        if not self._ready:
+            self._start()
+        # A session that an earlier caller opened without these modules loads them now.
+        for path in osdi:
+            self.load_osdi(path)
+
+    def _start(self):
         # One thread a run. OpenMP reads this when the library loads.
         os.environ["OMP_NUM_THREADS"] = "1"
         self.lib = ctypes.CDLL(library_path())
@@ -76,8 +82,6 @@ class Session:
         self.seconds = 0.0
         self._ready = True
         self.command("set num_threads=1")
-        for path in osdi:
-            self.load_osdi(path)
 
     def _on_char(self, text, ident, user):
         self.output.append(text.decode(errors="replace"))
@@ -88,9 +92,16 @@ class Session:
         return 0
 
     def version(self):
+        """The banner lines that name ngspice, as the cache keys hold them."""
         self.output.clear()
         self.command("version -s")
         return " ".join(line.removeprefix("stdout ").strip() for line in self.output if "ngspice" in line.lower())
+
+    @staticmethod
+    def version_name(banner):
+        """The release named in a banner, such as ngspice-45, for reports; the banner if none is named."""
+        found = re.search(r"ngspice-\S+", banner)
+        return found.group(0) if found else banner
 
     def command(self, text):
         if self.exited is not None:
