@@ -3,9 +3,10 @@ Design review findings
 
 The findings on the plan (*isochron-wire architecture*) come from *Design review of the
 architecture* (R1 to R10, R11 to R14 on pin capacitance and timed paths, R15 from a trial of
-the wire-load flow, R16 to R20 on wires, wire-load models and the ring, and R21 to R24 on grouping
-for every corner, the driver of the pi check and the library size) and from *Cases from a second
-review of the plan* (S1 to S3, its cases 1 to 3). T1 is the trial of timed paths that
+the wire-load flow, R16 to R20 on wires, wire-load models and the ring, R21 to R24 on grouping
+for every corner, the driver of the pi check and the library size, and R25 to R29 on bounding
+capacitance ranges, NAND-stage rings, sequential cells and RC corners) and from *Cases from a
+second review of the plan* (S1 to S3, its cases 1 to 3). T1 is the trial of timed paths that
 started the pin capacitance repair, and T2 a weakness that we
 found while choosing the new definition. T3 to T6 came up when ``sg13g2_xnor2_1`` and
 ``sg13g2_a221oi_1`` joined the library and the timed paths, T7 to T10 with ``sg13g2_mux4_1``, and
@@ -450,6 +451,54 @@ so, and that part has a row in ``signoff/pending``.
        and checks the bound a byte either side. The writer puts value rows at the start of the
        line. With the wire-load group, design rules and the refined enable tables of T18 the six
        libraries hold 269,194 to 278,075 bytes.
+   * - R25
+     - high
+     - A hold or removal search that begins after the clock edge does not find the point where
+       the flop fails. At tt, with a 516 ps ``D`` slew and an 18.6 ps clock, ``sg13g2_dfrbp_1``
+       still keeps its value when ``D`` moves back 200 ps before the edge and loses it only at
+       300 ps, and ``RESET_B`` released 200 ps before the edge still holds ``Q`` in reset. In
+       the kit's typical tables 26 of the 32 hold entries and 15 of the 16 removal entries are
+       negative, so the cell would fail at every corner.
+     - Constraint offsets are signed. Each search starts from a bracket that spans both sides of
+       the related edge (the two slews plus the clock-to-output delay either way), runs both
+       ends, and bisects only when one end passes and the other fails. A search that finds no
+       such bracket, or does not converge within its count of runs, fails the table
+       (*isochron-wire architecture*, "Sequential cells").
+     - Not built yet. ``sg13g2_dfrbp_1`` stands in ``signoff/pending`` as
+       ``isochron:cell:sg13g2_dfrbp_1``. The signed offsets and the bracketed search are built
+       with the setup and hold tables of that cell, and its recovery and removal tables use the
+       same search.
+   * - R28
+     - medium
+     - The register path of the wire-load counter cannot be run in ngspice on the whole counter.
+       Its worst path, the carry into the top bit, switches only from state 0x7FFE, which the
+       counter reaches 32,766 cycles after reset. The mapping also ties ``RESET_B`` high through
+       ``sg13g2_tiehi``, a cell that our libraries do not hold, so OpenSTA cannot link the
+       mapped counter on one of our libraries alone.
+     - The register path is a path netlist of its own, like those of ``isochron paths``. It
+       holds the launching and the capturing ``sg13g2_dfrbp_1`` and the mapped cone between
+       them. The other count bits and the enable are tied to the state that sensitises the
+       path, and OpenSTA is given the same ties under ``set_case_analysis``. The counter is
+       mapped without ``hilomap``, and ``RESET_B`` then stays a constant that OpenSTA reads
+       (*isochron-wire architecture*, "Sequential cells").
+     - Not built yet. The path stands in ``signoff/pending`` as ``isochron:paths:register`` and
+       is built with the register path of ``sg13g2_dfrbp_1``, after that cell
+       (``isochron:cell:sg13g2_dfrbp_1``).
+   * - R29
+     - medium
+     - The budgets had no row for the flop or for the new ring rows. A flop run with a short
+       preamble took 0.43 s, against 0.06 s for a 4 ns run of ``sg13g2_a221oi_1``. A corner
+       holds about 4,000 sequential runs, which would add 280 s to 380 s and take five corners
+       past their 10-minute budget. Ninety ring rows at 12.5 s to 20 s each would add 9 to 14
+       minutes to a CI run of about 40 minutes.
+     - The preamble's edges are fast whatever slew is measured. Sequential runs and ring runs
+       have budget rows of their own, measured by ``make bench``. CI runs every ring at each
+       MOS corner's default RC corner and every RC corner at ss_1p08V_150C (30 rows), and
+       ``make`` runs every pair (*isochron-wire architecture*, "Budgets").
+     - Not built yet. The budget rows are measured when the parts that they time are built,
+       with the NAND-stage rings (``isochron:ring:nand2_a`` and ``isochron:ring:nand2_b`` in
+       ``signoff/pending``) and with the sequential cells (``isochron:cell:sg13g2_dfrbp_1``
+       first, and a row for each other sequential cell of the kit).
    * - T2
      - low
      - The joint fit trades the pin's 50 % time against its slew, so on a strongly nonlinear or

@@ -10,7 +10,7 @@ from pathlib import Path
 from . import kit as kit_module
 from . import pool as workers
 from .arcs import capacitance, tables
-from .arcs.chosen import CHOSEN, run_slews
+from .arcs.chosen import CHOSEN, RANGE_ENDS, run_slews
 from .arcs.curvature import CurvedCell, curvature_plan, curvature_rows
 from .arcs.grids import all_slews, cell_grid
 from .arcs.grouping import GroupingError, read_grouping
@@ -47,6 +47,7 @@ class Plan:
     conditions: list
     definitions: list
     chosen: object = CHOSEN
+    ends: tuple = RANGE_ENDS
 
     def driver_targets(self, extra=()):
         return sorted({*(slew for name, found in self.grids.items() for slew in all_slews(name, found)),
@@ -227,7 +228,8 @@ def run_corner(plan, settings, build, use_cache, started):
         curved = curvature_stage(pool, plan, results, merged, edges, driver)
         found = side_runs()
         outcomes = [cell_outcome(kit, corner, cell, results, found, (sweeps, sweep_error, sides[cell], plan.definitions),
-                                 plan.grids[cell], merged, curved.get(cell), settings.leave_out, plan.chosen)
+                                 plan.grids[cell], merged, curved.get(cell), settings.leave_out, plan.chosen,
+                                 plan.ends)
                     for cell in plan.cells]
         bench = run_second_bench(pool, plan, outcomes, settings.name, settings.comment, settings.group, driver_edges)
 
@@ -264,7 +266,8 @@ def corner_summary(plan, settings, outcomes, counts):
         "driver": {"runs": driver.runs, "cache_hits": driver.hits, "edges": counts["edge_count"],
                    "worker_seconds": round(driver.seconds + sweep.seconds, 2),
                    "spice_seconds": round(driver.spice_seconds + sweep.spice_seconds, 2), "slews": slews},
-        "capacitance": {"definition": plan.chosen.label, "sweep_runs": sweep.runs, "sweep_cache_hits": sweep.hits,
+        "capacitance": {"definition": plan.chosen.label, "bottom": plan.ends[0].label, "top": plan.ends[1].label,
+                        "sweep_runs": sweep.runs, "sweep_cache_hits": sweep.hits,
                         "output_load": capacitance.OUTPUT_LOAD,
                         "sweep": {f"{condition.label} {direction}": {"capacitors": values[0], "delays": values[1],
                                                                        "slews": values[2]}
@@ -272,7 +275,7 @@ def corner_summary(plan, settings, outcomes, counts):
         "pulls": {"enable": pull.ENABLE_PULL, "disable": pull.DISABLE_PULL, "disable_doubled": 2 * pull.DISABLE_PULL},
         "cells": [{"name": outcome.name, "written": outcome.error is None, "error": outcome.error,
                    **outcome.tally.rounded(),
-                   "checks": outcome.checks, "pins": pins_summary(outcome.pins, plan.conditions),
+                   "checks": outcome.checks, "pins": pins_summary(outcome.pins, plan.conditions, plan.ends),
                    "bench": outcome.bench, "groups": outcome.groups, "outputs": outcome.outputs,
                    "disable_check": outcome.disable_check, "pull_check": outcome.pull_check,
                    "fill": outcome.fill, "fixed": outcome.fixed, "table_points": outcome.table_points,

@@ -21,7 +21,6 @@ from .liberty.header import HeaderError, read_header
 from .liberty.together import TogetherError, load_together
 from .liberty.writer import write_atomic
 from .arcs.capacitance import CapacitanceError
-from .arcs.chosen import CHOSEN
 from .paths import study
 from .paths.library import PathError
 from .paths.report import paths_command, paths_report_command
@@ -98,25 +97,28 @@ def pincap_study_command(arguments):
         studies = {name: study.corner_study(name, arguments.study, arguments.build, arguments.corners,
                                             arguments.jobs or os.cpu_count()) for name in arguments.names}
         chosen, table = study.choose(studies, arguments.names)
+        if chosen is None:
+            raise PathError("no candidate definition keeps every path within the gate and the second bench within "
+                            "its bound, so there is no written value")
+        ends, tables = study.choose_ends(studies, chosen, arguments.names)
     except PathError as error:
         print(f"isochron pincap-study: {error}", file=sys.stderr)
         return 2
     command = f"isochron pincap-study --corners-list {' '.join(arguments.names)} --study {arguments.study}"
-    text = study.markdown(studies, table, chosen, command)
+    text = study.markdown(studies, table, chosen, tables, ends, command)
     write_atomic(arguments.out, text)
     print(text)
-    problems = [] if chosen == CHOSEN.label else [f"the study chose the {chosen}, but the code uses the {CHOSEN.label}"]
-    if chosen:
-        listed = {key for key, _ in reports.pending_rows(arguments.pending)[0]}
-        misses = study.fanout1_misses(studies, chosen)
-        wanted = {f"isochron:pincap:fanout1/{corner}" for corner in misses}
-        for corner, error in misses.items():
-            if f"isochron:pincap:fanout1/{corner}" not in listed:
-                problems.append(f"the fanout-1 chain reads {100 * error:+.2f} % at {corner}, past "
-                                f"{100 * study.FANOUT1_BOUND:g} %, and isochron:pincap:fanout1/{corner} does not "
-                                f"stand in {arguments.pending}")
-        for key in sorted(key for key in listed if key.startswith("isochron:pincap:fanout1/") and key not in wanted):
-            problems.append(f"{key} stands in {arguments.pending}, but the chain meets its bound there")
+    problems = study.code_problems(chosen, ends)
+    listed = {key for key, _ in reports.pending_rows(arguments.pending)[0]}
+    misses = study.fanout1_misses(studies, chosen)
+    wanted = {f"isochron:pincap:fanout1/{corner}" for corner in misses}
+    for corner, error in misses.items():
+        if f"isochron:pincap:fanout1/{corner}" not in listed:
+            problems.append(f"the fanout-1 chain reads {100 * error:+.2f} % at {corner}, past "
+                            f"{100 * study.FANOUT1_BOUND:g} %, and isochron:pincap:fanout1/{corner} does not "
+                            f"stand in {arguments.pending}")
+    for key in sorted(key for key in listed if key.startswith("isochron:pincap:fanout1/") and key not in wanted):
+        problems.append(f"{key} stands in {arguments.pending}, but the chain meets its bound there")
     for problem in problems:
         print(f"isochron pincap-study: {problem}", file=sys.stderr)
     return 1 if problems else 0
@@ -289,6 +291,8 @@ def _add_ring_commands(commands):
     ring.add_argument("--lib", required=True, help="Liberty file of the corner")
     ring.add_argument("--wire-load", default="lib/wire_load.toml", help="wire-load model, for the fanout-1 wire")
     ring.add_argument("--json", help="result to write, for ring-report")
+    ring.add_argument("--pending", default="signoff/pending",
+                      help="list where a corner whose ngspice period lies outside the bracket must stand")
     ring.add_argument("--corners", default="corners.toml")
     ring.add_argument("--build", default="build")
 
@@ -355,6 +359,8 @@ def _add_path_commands(commands):
     timed.add_argument("--lib", required=True, help="Liberty file to time")
     timed.add_argument("--json", help="result to write, for paths-report")
     timed.add_argument("-j", "--jobs", type=int, default=None, help="paths run at once (default: every core)")
+    timed.add_argument("--pending", default="signoff/pending",
+                       help="list where each path past the 2 %% allowance of its analysis must stand")
     timed.add_argument("--corners", default="corners.toml")
     timed.add_argument("--build", default="build")
 

@@ -292,17 +292,20 @@ def pin_capacitance_section(summary):
     lines = ["", "## Pin capacitance", "",
              f"Each input pin is written as the {sweep['definition']}: the capacitor that, in the pin's place, "
              "reproduces the edge at the pin, with the cell's output loaded by "
-             f"{sweep['output_load'] * 1e15:.3g} fF. The range spans the sensitising side states and the written "
-             "value is their mean. The spread is that of the same fit behind `sg13g2_inv_1` and `sg13g2_inv_4` at "
-             "each driver slew run, and the charge is taken over the whole input edge at the table's middle slew "
-             "and first load. Neither goes into the library.", "",
-             "| cell | pin | edge | written (fF) | side states | range (fF) | spread over drivers (fF) | "
-             "charge over the edge (fF) |", "|---|---|---|---|---|---|---|---|"]
+             f"{sweep['output_load'] * 1e15:.3g} fF. The written value is the mean over the sensitising side "
+             "states. The range, which OpenSTA reads in min and max analysis, runs from the least side state by "
+             f"the {sweep['bottom']} to the greatest by the {sweep['top']}. The states column gives the side "
+             "states' own spread by the written definition. The spread over drivers is that of the same fit "
+             "behind `sg13g2_inv_1` and `sg13g2_inv_4` at each driver slew run, and the charge is taken over the "
+             "whole input edge at the table's middle slew and first load. Neither goes into the library.", "",
+             "| cell | pin | edge | written (fF) | side states | states (fF) | range (fF) | spread over drivers (fF) | "
+             "charge over the edge (fF) |", "|---|---|---|---|---|---|---|---|---|"]
     for cell in summary["cells"]:
         for pin in cell.get("pins", []):
             charge = f"{pin['charge'] * 1e15:.3f}" if pin["charge"] is not None else "-"
             lines.append(f"| {cell['name']} | {pin['pin']} | {pin['edge']} | {pin['written'] * 1e15:.3f} | "
-                         f"{pin['side_states']} | {pin['range'][0] * 1e15:.3f} to {pin['range'][1] * 1e15:.3f} | "
+                         f"{pin['side_states']} | {pin['states'][0] * 1e15:.3f} to {pin['states'][1] * 1e15:.3f} | "
+                         f"{pin['range'][0] * 1e15:.3f} to {pin['range'][1] * 1e15:.3f} | "
                          f"{pin['spread'][0] * 1e15:.3f} to {pin['spread'][1] * 1e15:.3f} | {charge} |")
     lines += ["", "### Second bench", "",
               "The reference driver into a capacitor of the value read back from the written library, against the "

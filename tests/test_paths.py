@@ -326,7 +326,7 @@ def test_paths_command_fails_on_a_missing_library(tmp_path, capsys):
 
 def test_report_refuses_a_result_whose_worst_does_not_follow(tmp_path):
     result = {"corner": CORNER, "library": LINEAR, "bound": 0.1, "command": "isochron paths", "commit": "x",
-              "passed": True, "worst": {"error": 0.05},
+              "passed": True, "worst": {"error": 0.05}, "allowance": [],
               "paths": [{"name": "fanout1", "timings": [{"analysis": "max", "start": "rise", "sta": 1.2, "spice": 1.0}]}]}
     (tmp_path / "bad.json").write_text(json.dumps(result))
     with pytest.raises(PathError, match="does not follow"):
@@ -580,7 +580,9 @@ def test_enable_stage_delay_is_the_table_value_by_hand(tmp_path, library, rise, 
     timing = sta.sta_timing(library, spice_stand_in(library), tmp_path)
     arrivals = timing.results["enable"].arrivals
 
-    assert set(arrivals) == {("max", "rise")}
+    # The cases' ranges are single points, so min analysis reads the same tables and loads.
+    assert set(arrivals) == {("max", "rise"), ("min", "rise")}
+    assert arrivals[("min", "rise")] == pytest.approx(arrivals[("max", "rise")], abs=1e-15)
     delays = np.diff(arrivals[("max", "rise")])
     assert delays[0] == pytest.approx(0.012e-9, abs=1e-15)
     assert delays[1] == pytest.approx(rise * 1e-9, abs=1e-15)
@@ -595,7 +597,7 @@ def _fake_enable_output(monkeypatch, change):
 
 def test_enable_report_with_a_start_that_was_not_asked_for_fails(tmp_path, monkeypatch):
     def add_fall(text):
-        section = text[text.index("isochron report max rise"):text.index("isochron end")]
+        section = text[text.index("isochron report max rise"):text.index("isochron report min rise")]
         return text.replace("isochron end", section.replace("max rise", "max fall") + "isochron end")
     _fake_enable_output(monkeypatch, add_fall)
     with pytest.raises(PathError, match=r"path enable at tt_1p20V_25C .*reports that were not asked for: "
@@ -677,10 +679,11 @@ def _enable_result():
               "sense": "negative_unate", "enable": {"input": "fall", "output": "rise"}}
     row = {"name": "enable", "description": _enable_path(WHEN).description(), "fanout": 1, "loads": [0.0, 0.0],
            "stages": [inverter, enable], "tail": inverter,
-           "timings": [{"analysis": "max", "start": "rise", "input_slew": 17e-12, "spice": 80e-12, "sta": 84e-12,
-                        "error": 0.05, "stages": [stage, stage]}]}
+           "timings": [{"analysis": analysis, "start": "rise", "input_slew": 17e-12, "spice": 80e-12, "sta": 84e-12,
+                        "error": 0.05, "stages": [stage, stage]} for analysis in ("max", "min")]}
     return {"corner": CORNER, "library": WHEN, "bound": 0.1, "command": "isochron paths", "commit": "x",
             "ngspice": "ngspice-45", "opensta": "3.1.0", "seconds": 1.0, "passed": True,
+            "allowance": [{"path": "enable", "analysis": "min", "start": "rise", "error": 0.05}],
             "worst": {"path": "enable", "analysis": "max", "start": "rise", "error": 0.05}, "paths": [row],
             "skipped": [["sg13g2_ebufn_2 TE_B->Z", "three_state_disable: the output floats in ngspice, so no path "
                                                    "crosses it"]]}
@@ -699,9 +702,27 @@ def test_report_shows_the_one_start_of_the_enable_path_and_why(tmp_path):
     assert "- sg13g2_ebufn_2 TE_B->Z: three_state_disable" in written
 
 
-def test_report_refuses_a_path_without_a_max_figure(tmp_path):
+@pytest.mark.parametrize("analysis", ["max", "min"])
+def test_report_refuses_a_path_without_a_figure_of_either_analysis(tmp_path, analysis):
     result = _enable_result()
-    result["paths"][0]["timings"][0]["analysis"] = "min"
+    result["paths"][0]["timings"] = [timing for timing in result["paths"][0]["timings"]
+                                     if timing["analysis"] != analysis]
+    result["allowance"] = [row for row in result["allowance"] if row["analysis"] != analysis]
     (tmp_path / "bad.json").write_text(json.dumps(result))
-    with pytest.raises(PathError, match="path enable has no max delay figure"):
+    with pytest.raises(PathError, match=f"path enable has no {analysis} delay figure"):
         report._load(tmp_path / "bad.json")
+
+
+def test_report_refuses_an_allowance_that_does_not_follow(tmp_path):
+    result = _enable_result()
+    result["allowance"] = []
+    (tmp_path / "bad.json").write_text(json.dumps(result))
+    with pytest.raises(PathError, match="past the allowance do not follow"):
+        report._load(tmp_path / "bad.json")
+
+
+def test_report_gives_both_analyses_and_marks_a_path_past_the_allowance(tmp_path):
+    (tmp_path / "tt.json").write_text(json.dumps(_enable_result()))
+    assert main(["paths-report", "--json", str(tmp_path / "tt.json"), "--out", str(tmp_path / "paths.md")]) == 0
+    written = (tmp_path / "paths.md").read_text()
+    assert f"| {CORNER} | enable | +5.00 %, rise | +5.00 %, rise (past) |" in written

@@ -64,18 +64,37 @@ def test_next_stage_sits_at_the_far_end_in_ngspice_only(layers):
 def test_pi_of_each_wire_holds_its_load_pin_by_hand(layers):
     found = library_arcs(REFERENCE)
     path = wired(REFERENCE, layers)[0]
-    rows = sta.pi_models(path, found)
-    assert [row[0] for row in rows] == [f"s{index}/{path.stages[index - 1].output}" for index, _ in path.wires]
+    rows = sta.pi_models(path, found, ("max",))
+    assert [row[1] for row in rows] == [f"s{index}/{path.stages[index - 1].output}" for index, _ in path.wires]
     index, wire = path.wires[3]
-    rise, fall = found.capacitance[("sg13g2_inv_1", "A")]
+    rise, fall = found.pin_load("sg13g2_inv_1", "A", "max")
     load = (rise + fall) / 2
     by_hand = pi_model(type(wire)(wire.layer, wire.length, wire.resistance, wire.capacitance, (load,)))
-    driver, near, resistance, far, pin, delay = rows[3]
-    assert (driver, pin) == (f"s{index}/X", f"s{index + 1}/A")
+    analysis, driver, near, resistance, far, pin, delay = rows[3]
+    assert (analysis, driver, pin) == ("max", f"s{index}/X", f"s{index + 1}/A")
     assert (near, resistance, far) == pytest.approx((by_hand.near * 1e12, by_hand.resistance / 1e3,
                                                      by_hand.far * 1e12), rel=1e-12, abs=0)
     assert near + far == pytest.approx((wire.capacitance + load) * 1e12, rel=1e-9, abs=0)
     assert delay == pytest.approx(wire.resistance * (wire.capacitance / 2 + load) * 1e9, rel=1e-12, abs=0)
+
+
+def test_pi_of_each_analysis_holds_its_end_of_the_range(layers):
+    # inv_1 A written at 2.5 fF with a range of 2 to 3.4 fF (rise) and 2.2 to 3 fF (fall): the min pi holds
+    # the mean of the bottoms, 2.1 fF, and the max pi the mean of the tops, 3.2 fF.
+    found = library_arcs(REFERENCE)
+    ranges = dict(found.ranges)
+    ranges[("sg13g2_inv_1", "A")] = {"min": (2.0e-15, 2.2e-15), "max": (3.4e-15, 3.0e-15)}
+    capacitance = dict(found.capacitance)
+    capacitance[("sg13g2_inv_1", "A")] = (2.5e-15, 2.5e-15)
+    found = type(found)(found.name, found.arcs, found.skipped, found.disabled, found.enables, capacitance, ranges)
+    path = wired(REFERENCE, layers)[0]
+    rows = sta.pi_models(path, found)
+    index, wire = path.wires[0]
+    for analysis, load in (("max", 3.2e-15), ("min", 2.1e-15)):
+        row = next(row for row in rows if row[0] == analysis and row[1] == f"s{index}/Y")
+        assert row[2] + row[4] == pytest.approx((wire.capacitance + load) * 1e12, rel=1e-9, abs=0)
+        assert row[6] == pytest.approx(wire.resistance * (wire.capacitance / 2 + load) * 1e9, rel=1e-12, abs=0)
+    assert len(rows) == 2 * len(path.wires)
 
 
 def test_spef_nets_are_the_netlist_nets(layers):

@@ -5,7 +5,7 @@ import pytest
 
 from isochron.arcs import capacitance as cap
 from isochron.arcs.capacitance import CapacitanceError
-from isochron.arcs.chosen import CHOSEN, run_slews
+from isochron.arcs.chosen import CHOSEN, RANGE_ENDS, run_slews
 from isochron.arcs.pins import pin_fits, pin_report
 from isochron.corners import load_corners
 from isochron.kit import find_kit
@@ -306,9 +306,10 @@ def test_pin_report_carries_the_chosen_definition(sweeps, gate):
     assert values["fall"] == pytest.approx([fitted["fall"]], rel=1e-9, abs=0)
 
 
-def test_chosen_definition_is_run_at_every_corner():
-    assert CHOSEN in cap.definitions(run_slews())
-    assert CHOSEN in cap.definitions(cap.STUDY_SLEWS)
+def test_chosen_definitions_are_run_at_every_corner():
+    for definition in (CHOSEN, *RANGE_ENDS):
+        assert definition in cap.definitions(run_slews())
+        assert definition in cap.definitions(cap.STUDY_SLEWS)
     assert set(cap.DRIVER_SLEWS) <= set(run_slews())
 
 

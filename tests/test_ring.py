@@ -20,21 +20,21 @@ def path():
     return ring_path(ring_arcs(kit), corner_layers(kit, corner), 2.8, "pi")
 
 
-def _pass(path, loop, came):
+def _pass(path, loop, came, analysis="max"):
     """A stand-in OpenSTA pass: even stage delays summing to each loop, and the slews that come round."""
     found = StaPath(path.name)
     for start in EDGES:
         steps = len(path.stages)
         arrivals = [loop[start] * index / (steps + 1) for index in range(steps + 1)]
-        found.arrivals[("max", start)] = arrivals
-        found.slews[("max", start)] = [20 * PS] * (steps + 1)
-        found.ends[("max", start)] = (loop[start], came[start])
+        found.arrivals[(analysis, start)] = arrivals
+        found.slews[(analysis, start)] = [20 * PS] * (steps + 1)
+        found.ends[(analysis, start)] = (loop[start], came[start])
     return found
 
 
 def test_period_is_both_loop_delays_by_hand(path, monkeypatch, tmp_path):
     loops = {"rise": 480 * PS, "fall": 520 * PS}
-    monkeypatch.setattr(ring, "_sta_pass", lambda library, path, found, folder, slews: _pass(path, loops, {
+    monkeypatch.setattr(ring, "_sta_pass", lambda library, path, found, folder, slews, analysis: _pass(path, loops, {
         "rise": ring.SLEW_GUESS, "fall": ring.SLEW_GUESS}))
     timed = sta_ring("x.lib", path, None, tmp_path)
     assert timed.period == pytest.approx(1000 * PS, rel=1e-12, abs=0)
@@ -46,7 +46,7 @@ def test_period_is_both_loop_delays_by_hand(path, monkeypatch, tmp_path):
 def test_slews_that_settle_take_more_passes(path, monkeypatch, tmp_path):
     given = []
 
-    def settling(library, path, found, folder, slews):
+    def settling(library, path, found, folder, slews, analysis):
         given.append(dict(slews))
         # The slew that comes round moves to within a two-hundredth of 40 ps in one pass.
         came = {start: 40 * PS + (slews[other_edge(start)] - 40 * PS) / 200 for start in EDGES}
@@ -61,7 +61,7 @@ def test_slews_that_settle_take_more_passes(path, monkeypatch, tmp_path):
 def test_slews_that_do_not_settle_in_three_passes_fail(path, monkeypatch, tmp_path):
     counter = iter(range(1, 10))
 
-    def drifting(library, path, found, folder, slews):
+    def drifting(library, path, found, folder, slews, analysis):
         step = next(counter)
         return _pass(path, {"rise": 500 * PS, "fall": 500 * PS}, {start: (30 + 5 * step) * PS for start in EDGES})
 

@@ -106,9 +106,28 @@ def test_table_values_keep_four_significant_digits_and_round_by_at_most_half_a_u
     import re
     values = [[1.23456789e-11, 9.87654e-10], [2.5e-12, 1.99995e-9]]
     text = "\n".join(writer._table("cell_rise", "delay_template_2x2", values, 0))
-    assert '"0.01235, 0.9877"' in text
-    assert '"0.0025, 2"' in text
-    written = [float(number) for row in re.findall(r'"([^"]*)"', text) for number in row.split(", ")]
+    # Value rows carry no space after a comma, which OpenSTA and Yosys read alike.
+    assert '"0.01235,0.9877"' in text
+    assert '"0.0025,2"' in text
+    written = [float(number) for row in re.findall(r'"([^"]*)"', text) for number in row.split(",")]
     assert len(written) == 4
     for value, back in zip([value for row in values for value in row], written):
         assert abs(back * 1e-9 - value) <= 0.0005 * value
+
+
+@pytest.mark.parametrize("edge, low, high, ok", [
+    ("rise", 2.1e-15, 2.2e-15, True),    # the value at the range's bottom
+    ("rise", 2.0e-15, 2.1e-15, True),    # and at its top
+    ("rise", 2.1001e-15, 2.2e-15, False),
+    ("fall", 1.8e-15, 1.8999e-15, False),
+])
+def test_a_written_value_outside_its_range_fails(edge, low, high, ok):
+    header = read_header(find_kit().typ_liberty)
+    corner = Corner("tt_1p20V_25C", "mos_tt", 1.2, 25.0, "nominal", "new")
+    model = _inverter()
+    setattr(model.pins[0], f"{edge}_range", (low, high))
+    if ok:
+        library_text("probe", header, corner, [model], "written by a test")
+        return
+    with pytest.raises(writer.WriterError, match=f"sg13g2_inv_1 pin A: {edge}_capacitance .* lies outside its range"):
+        library_text("probe", header, corner, [model], "written by a test")

@@ -57,11 +57,15 @@ def cell_groups(results, merged, name):
     return found
 
 
-def set_capacitance(entry, values):
-    """The written value is the mean over side states, and the range spans the side states."""
-    rise, fall = values["rise"], values["fall"]
-    entry.rise_capacitance, entry.fall_capacitance = float(np.mean(rise)), float(np.mean(fall))
-    entry.rise_range, entry.fall_range = (min(rise), max(rise)), (min(fall), max(fall))
+def set_capacitance(entry, values, ends=None):
+    """The written value is the mean over side states. The range runs from the least bottom value to the
+    greatest top value over the side states, where ends gives {"bottom": values, "top": values} by the
+    two definitions of its ends, and else spans the side states of the values themselves."""
+    bottom, top = (ends["bottom"], ends["top"]) if ends else (values, values)
+    entry.rise_capacitance = float(np.mean(values["rise"]))
+    entry.fall_capacitance = float(np.mean(values["fall"]))
+    entry.rise_range = (min(bottom["rise"]), max(top["rise"]))
+    entry.fall_range = (min(bottom["fall"]), max(top["fall"]))
 
 
 def with_definition(model, values):
@@ -75,13 +79,13 @@ def with_definition(model, values):
     return replace(model, pins=pins)
 
 
-def model_pins(pins, grid, timings, pin_values, output_values):
+def model_pins(pins, grid, timings, pin_values, output_values, range_values=None):
     """Every pin of one cell with its capacitance, design rules and timing groups."""
     found = []
     for pin, info in pins.items():
         entry = writer.Pin(pin, info["direction"], info["function"], info["three_state"])
         if info["direction"] == "input":
-            set_capacitance(entry, pin_values[pin])
+            set_capacitance(entry, pin_values[pin], (range_values or {}).get(pin))
             entry.max_transition = grid.slews[-1]
         else:
             # For a three-state output this is the last index value less the declared capacitance.
@@ -98,8 +102,9 @@ def model_pins(pins, grid, timings, pin_values, output_values):
 
 
 def cell_model(kit, name, results, grid, pin_values, merged=None, output_values=None, curvature=None,
-               leave_out=None):
-    """Timing groups, pin capacitance and the unseen-point check of every written table of one cell."""
+               leave_out=None, range_values=None):
+    """Timing groups, pin capacitance and the unseen-point check of every written table of one cell.
+    range_values gives each input pin's {"bottom": values, "top": values}, the ends of its range."""
     pins = kit_module.cell_logic(kit, name)
     inputs = [pin for pin, info in pins.items() if info["direction"] == "input"]
     outputs = [pin for pin, info in pins.items() if info["direction"] == "output"]
@@ -132,6 +137,6 @@ def cell_model(kit, name, results, grid, pin_values, merged=None, output_values=
                                "when": written.when, "states": [state.label for state in written.states],
                                "class": written.arc_class, "timing_type": written.timing_type,
                                "written": not left_out, "left_out_by": elsewhere if left_out else None})
-    found_pins = model_pins(pins, grid, timings, pin_values, output_values)
+    found_pins = model_pins(pins, grid, timings, pin_values, output_values, range_values)
     model = writer.CellModel(name, kit_module.cell_area(kit, name), found_pins, grid.slews, grid.loads)
     return model, checks, written_groups

@@ -155,9 +155,12 @@ def _tallied(name, corner, results, pins, others, curved):
     return outcome
 
 
-def cell_outcome(kit, corner, name, results, side_runs, capacitance_runs, grid, merged, curved, leave_out, chosen):
+def cell_outcome(kit, corner, name, results, side_runs, capacitance_runs, grid, merged, curved, leave_out, chosen,
+                 ends=None):
     """One cell's model and checks from every run of the corner, or the first error that leaves it out.
-    `capacitance_runs` is (sweeps, sweep error, {pin: side states}, definitions)."""
+    `capacitance_runs` is (sweeps, sweep error, {pin: side states}, definitions). `ends` is the
+    (bottom, top) definitions of the capacitance ranges, or None for ranges over the side states of
+    the chosen values."""
     sweeps, sweep_error, sides, definitions = capacitance_runs
     mine = [result for result in results if result.task.cell == name]
     pins, others = side_runs.of_cell(name)
@@ -180,9 +183,15 @@ def cell_outcome(kit, corner, name, results, side_runs, capacitance_runs, grid, 
         outcome.error = errors[0]
         return outcome
     chosen_values = {pin: values["definitions"][chosen.label]["values"] for pin, values in outcome.pins.items()}
+    range_values = None
+    if ends is not None:
+        range_values = {pin: {"bottom": values["definitions"][ends[0].label]["values"],
+                              "top": values["definitions"][ends[1].label]["values"]}
+                        for pin, values in outcome.pins.items()}
     try:
         outcome.model, outcome.checks, outcome.groups = cell_model(kit, name, mine, grid, chosen_values, merged,
-                                                                   outcome.outputs, curved.rows, leave_out)
+                                                                   outcome.outputs, curved.rows, leave_out,
+                                                                   range_values)
         outcome.fixed = curved.fixed
         outcome.disable_check = disable_rows(name, side_runs.disable_tasks, side_runs.disable_results, outcome.model)
     except (groups.GroupError, ThreeStateError) as error:

@@ -67,9 +67,10 @@ TABLE_DIGITS = 4
 
 def _table(name, template, values, indent):
     """A table whose index is its template's, so the index is written once a library. Value rows go
-    without indentation, which keeps the fast corners' libraries well under 300 kB."""
+    without indentation and without a space after each comma, which keeps every corner's library
+    under 300 kB."""
     pad = " " * indent
-    rows = [f'"{", ".join(number(value / 1e-9, TABLE_DIGITS) for value in row)}"' for row in values]
+    rows = [f'"{",".join(number(value / 1e-9, TABLE_DIGITS) for value in row)}"' for row in values]
     return [f"{pad}{name} ({template}) {{",
             f"{pad}  values ( \\",
             ", \\\n".join(rows) + " \\",
@@ -119,6 +120,14 @@ def templates(models):
     return found
 
 
+def _check_ranges(pin, model):
+    for edge in ("rise", "fall"):
+        value, (low, high) = getattr(pin, f"{edge}_capacitance"), getattr(pin, f"{edge}_range")
+        if not low <= value <= high:
+            raise WriterError(f"{model.name} pin {pin.name}: {edge}_capacitance {value * 1e15:.4g} fF lies outside "
+                              f"its range, {low * 1e15:.4g} to {high * 1e15:.4g} fF")
+
+
 def _pin(pin, model, names):
     lines = [f"    pin ({pin.name}) {{", f'      direction : {pin.direction};']
     if pin.function:
@@ -126,6 +135,7 @@ def _pin(pin, model, names):
     if pin.three_state:
         lines.append(f'      three_state : "{pin.three_state}";')
     if pin.rise_capacitance is not None:
+        _check_ranges(pin, model)
         average = (pin.rise_capacitance + pin.fall_capacitance) / 2
         lines += [f"      capacitance : {number(average / 1e-12)};",
                   f"      rise_capacitance : {number(pin.rise_capacitance / 1e-12)};",

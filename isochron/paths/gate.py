@@ -12,10 +12,14 @@ from ..wires.flow import FlowError
 from ..wires.mapped import mapped_timing
 from .library import PathError, library_arcs
 from .simulate import SpicePath, SpiceTiming, corner_paths, spice_timing
-from .sta import analyses, sta_timing
+from .sta import ANALYSES, sta_timing
 
 # Worst path-delay error of a corner, STA against ngspice, relative to ngspice
 PATH_DELAY_BOUND = 0.10
+# Our own figure beside the gate: max analysis may read at most this short of ngspice and min
+# analysis at most this long. A path past it stands in the pending list and fails nothing.
+ANALYSIS_ALLOWANCE = 0.02
+PENDING_PREFIX = "isochron:paths:"
 # Input slew of OpenSTA's first pass, which only sets the ngspice windows: about what the path
 # input's sg13g2_buf_2 gives
 WINDOW_SLEW = 20e-12
@@ -50,6 +54,46 @@ def judge(figures, bound=PATH_DELAY_BOUND):
     return worst, abs(worst.error) <= bound
 
 
+def allowance_misses(figures, allowance=ANALYSIS_ALLOWANCE):
+    """{(path, analysis): figure} of each path and analysis that reads past the allowance on the wrong
+    side, max analysis short or min analysis long, with the start edge that reads furthest past it."""
+    found = {}
+    for figure in figures:
+        key = (figure.path, figure.analysis)
+        if _excess(figure) > allowance and (key not in found or _excess(figure) > _excess(found[key])):
+            found[key] = figure
+    return found
+
+
+def _excess(figure):
+    return -figure.error if figure.analysis == "max" else figure.error
+
+
+def pending_key(path, analysis, corner):
+    return f"{PENDING_PREFIX}{path}/{analysis}/{corner}"
+
+
+def allowance_problems(misses, corner, listed, pending="the pending list"):
+    """A path past the allowance must stand in the list with its figure, and a listed path of the
+    corner must still be past it. listed is {key: reason}."""
+    problems = []
+    wanted = {pending_key(path, analysis, corner): figure for (path, analysis), figure in misses.items()}
+    for key, figure in sorted(wanted.items()):
+        side = "short" if figure.analysis == "max" else "long"
+        figure_text = f"{100 * figure.error:+.2f} %"
+        if key not in listed:
+            problems.append(f"{figure.label} reads {figure_text} at {corner}, more than "
+                            f"{100 * ANALYSIS_ALLOWANCE:g} % {side}, and {key} does not stand in {pending}")
+        elif figure_text not in listed[key]:
+            problems.append(f"{key} in {pending} does not give the figure of this run, {figure_text}")
+    for key in sorted(listed):
+        parts = key[len(PENDING_PREFIX):].split("/") if key.startswith(PENDING_PREFIX) else []
+        if len(parts) == 3 and parts[2] == corner and key not in wanted:
+            problems.append(f"{key} stands in {pending}, but that path meets the {100 * ANALYSIS_ALLOWANCE:g} % "
+                            "allowance there")
+    return problems
+
+
 def _error(sta, spice):
     return (sta - spice) / spice
 
@@ -60,7 +104,8 @@ def compare(spice, sta):
     for path in spice.paths:
         ours, theirs = spice.results[path.name], sta.results[path.name]
         timings = []
-        for analysis in analyses(path):
+        timed_analyses = {analysis for analysis, _ in theirs.arrivals}
+        for analysis in [analysis for analysis in ANALYSES if analysis in timed_analyses]:
             for start in path.starts:
                 measured = ours.arrivals[start]
                 timed = theirs.arrivals[(analysis, start)]
@@ -99,6 +144,8 @@ def summary(spice, sta, bound=PATH_DELAY_BOUND):
             "paths": rows, "skipped": [list(entry) for entry in spice.skipped],
             "worst": {"path": worst.path, "analysis": worst.analysis, "start": worst.start,
                       "sta": worst.sta, "spice": worst.spice, "error": worst.error},
+            "allowance": [{"path": figure.path, "analysis": figure.analysis, "start": figure.start,
+                           "error": figure.error} for figure in allowance_misses(figures(rows)).values()],
             "passed": passed, "spice_seconds": spice.seconds, "sta_seconds": sta.seconds}
 
 

@@ -75,6 +75,15 @@ class LibraryArcs:
     disabled: tuple
     enables: tuple = ()
     capacitance: dict = None  # {(cell, input pin): (rise, fall) in F}
+    # {(cell, input pin): {"min": (rise, fall), "max": (rise, fall)}} of the pins that carry ranges
+    ranges: dict = None
+
+    def pin_load(self, cell, pin, analysis=None):
+        """(rise, fall) that OpenSTA puts on a net for the pin: the range's least value in min
+        analysis and its greatest in max analysis, else the pin's value. None where it has none."""
+        if analysis is not None and self.ranges and (cell, pin) in self.ranges:
+            return self.ranges[(cell, pin)][analysis]
+        return (self.capacitance or {}).get((cell, pin))
 
 
 def _side_state(function, three_state, arc_pin, inputs, when, wanted_sense, where):
@@ -146,7 +155,7 @@ def library_arcs(path):
         raise PathError(f"{path}: capacitive_load_unit {unit} is not read") from None
 
     arcs, skipped, disabled, enables = [], [], [], []
-    capacitance = {}
+    capacitance, ranges = {}, {}
     for cell in library.get_groups("cell"):
         name = text(cell.args[0])
         pins = {}
@@ -157,6 +166,9 @@ def library_arcs(path):
         outputs = tuple(pin for pin, group in pins.items() if text(group.get("direction")) == "output")
         for pin in inputs:
             capacitance[(name, pin)] = _pin_capacitance(pins[pin], scale, f"{path}: cell {name} pin {pin}")
+            found = pin_ranges(pins[pin], scale, f"{path}: cell {name} pin {pin}")
+            if found:
+                ranges[(name, pin)] = found
 
         for output in outputs:
             group = pins[output]
@@ -213,7 +225,7 @@ def library_arcs(path):
     if not arcs:
         raise PathError(f"{path}: no timing group that a path can pass")
     return LibraryArcs(text(library.args[0]) if library.args else Path(path).stem,
-                       tuple(arcs), tuple(skipped), tuple(disabled), tuple(enables), capacitance)
+                       tuple(arcs), tuple(skipped), tuple(disabled), tuple(enables), capacitance, ranges)
 
 
 def _pin_capacitance(group, scale, where):
@@ -230,6 +242,32 @@ def _pin_capacitance(group, scale, where):
         except ValueError:
             raise PathError(f"{where}: {name} '{value}' is not a number") from None
     return tuple(found)
+
+
+def pin_ranges(group, scale, where):
+    """{"min": (rise, fall), "max": (rise, fall)} of an input pin's capacitance ranges, or None where
+    it has neither. A pin with one range takes its value on the other edge, as OpenSTA does."""
+    if group.get("rise_capacitance_range") is None and group.get("fall_capacitance_range") is None:
+        return None
+    if scale is None:
+        raise PathError(f"{where}: a capacitance range without a capacitive_load_unit")
+    ends = {"min": [], "max": []}
+    for edge in EDGES:
+        found = group.get(f"{edge}_capacitance_range")
+        if found is None:
+            value = text(group.get(f"{edge}_capacitance")) or text(group.get("capacitance"))
+            if value is None:
+                raise PathError(f"{where}: no {edge}_capacitance beside the other edge's range")
+            found = [value, value]
+        try:
+            low, high = (float(text(end)) * scale for end in found)
+        except (TypeError, ValueError):
+            raise PathError(f"{where}: {edge}_capacitance_range {found} is not two numbers") from None
+        if low > high:
+            raise PathError(f"{where}: {edge}_capacitance_range {found} starts above its end")
+        ends["min"].append(low)
+        ends["max"].append(high)
+    return {analysis: tuple(values) for analysis, values in ends.items()}
 
 
 def _role(timing):

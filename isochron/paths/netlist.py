@@ -37,7 +37,6 @@ class TimedPath:
     tail: Arc
     fanout: int
     loads: tuple
-    min_delay: bool
     starts: tuple = EDGES
     # {stage index: Wire} on the stage's output, and how OpenSTA reads them: our pi and Elmore
     # delay, or SPEF that OpenSTA reduces itself
@@ -130,9 +129,9 @@ def build_paths(found, layers=None):
     count = len(stages)
     ratio = (LARGEST_LOAD / SMALLEST_LOAD) ** (1 / (count - 1))
     loads = tuple(SMALLEST_LOAD * ratio ** index for index in range(count))
-    paths = [TimedPath("fanout1", stages, tail, 1, (0.0,) * count, True),
-             TimedPath("fanout4", stages, tail, FANOUT, (0.0,) * count, False),
-             TimedPath("load", stages, tail, 1, loads, False)]
+    paths = [TimedPath("fanout1", stages, tail, 1, (0.0,) * count),
+             TimedPath("fanout4", stages, tail, FANOUT, (0.0,) * count),
+             TimedPath("load", stages, tail, 1, loads)]
 
     # Each arc of a cell that drives past the load path's last load gets its own largest load,
     # between inverters.
@@ -144,7 +143,7 @@ def build_paths(found, layers=None):
         if _inversions(stages) % 2 == 0:
             stages.append(inverter)
         loads = tuple(stage.max_load if stage in large else 0.0 for stage in stages)
-        paths.append(TimedPath(LARGE, tuple(stages), inverter, 1, loads, False))
+        paths.append(TimedPath(LARGE, tuple(stages), inverter, 1, loads))
 
     # Each enable group, once to each output edge, between inverters that hand its pin the enabling edge.
     # The other edge would disable the output, so the path has the one start that enables every stage.
@@ -159,7 +158,7 @@ def build_paths(found, layers=None):
             stages.append(arc)
             edge = arc.enabled_edge
         stages.append(inverter)
-        paths.append(TimedPath(ENABLE, tuple(stages), inverter, 1, (0.0,) * len(stages), False, (start,)))
+        paths.append(TimedPath(ENABLE, tuple(stages), inverter, 1, (0.0,) * len(stages), (start,)))
     if layers is not None:
         paths += wired_paths(found, inverter, layers)
     return paths
@@ -178,7 +177,7 @@ def wired_paths(found, inverter, layers):
         if layer not in layers:
             raise PathError(f"wired path: no RC of layer {layer} at this corner")
         wires.append((index, make_wire(layers[layer], length)))
-    return [TimedPath(f"{WIRED}_{route}", tuple(stages), inverter, 1, (0.0,) * len(stages), False, EDGES,
+    return [TimedPath(f"{WIRED}_{route}", tuple(stages), inverter, 1, (0.0,) * len(stages), EDGES,
                       tuple(wires), route) for route in WIRED_ROUTES]
 
 

@@ -8,10 +8,11 @@ from pathlib import Path
 from ..kit import KitError
 from ..liberty.header import HeaderError
 from ..liberty.writer import write_atomic
-from ..reports import commit
+from ..reports import commit, pending_rows
 from ..spice.pull import ENABLE_PULL
 from ..spice.session import SpiceError
-from .gate import PathFigure, judge, time_paths
+from .gate import ANALYSIS_ALLOWANCE, PathFigure, allowance_misses, allowance_problems, figures, judge, time_paths
+from .sta import ANALYSES
 from .netlist import EDGE_WORDS, EDGES, ENABLE, OFF_PATH_LOAD, PathError
 
 
@@ -37,6 +38,9 @@ def printed(result):
         lines.append(f"mapped next-state logic: worst path {found['with']['startpoint']} to {found['with']['endpoint']}, "
                      f"{found['without']['arrival'] * 1e3:.1f} ps without and {found['with']['arrival'] * 1e3:.1f} ps "
                      f"with wire load {found['wire_load']}")
+    for row in result["allowance"]:
+        lines.append(f"past the {100 * ANALYSIS_ALLOWANCE:g} % allowance: {row['path']} {row['analysis']} delay, "
+                     f"{row['start']} start, {_pct(row['error'])}")
     worst = result["worst"]
     lines.append(f"{result['corner']}: worst {worst['path']} {worst['analysis']} delay, {worst['start']} start, "
                  f"{_pct(worst['error'])} against a bound of {100 * result['bound']:g} %: "
@@ -52,16 +56,21 @@ def paths_command(arguments):
     if arguments.json:
         Path(arguments.json).unlink(missing_ok=True)
     try:
+        listed, problems = pending_rows(arguments.pending)
         result = time_paths(arguments.corner, arguments.lib, arguments.build, arguments.corners,
                             jobs=arguments.jobs or os.cpu_count())
-    except (PathError, KitError, HeaderError, SpiceError) as error:
+    except (PathError, KitError, HeaderError, SpiceError, OSError) as error:
         print(f"isochron paths: {error}", file=sys.stderr)
         return 2
+    misses = allowance_misses(figures(result["paths"]))
     result["command"] = command + (f" --json {arguments.json}" if arguments.json else "")
     if arguments.json:
         write_atomic(arguments.json, json.dumps(result, indent=1) + "\n")
     print(printed(result))
-    return 0 if result["passed"] else 1
+    problems += allowance_problems(misses, result["corner"], dict(listed), arguments.pending)
+    for problem in problems:
+        print(f"isochron paths: {problem}", file=sys.stderr)
+    return 0 if result["passed"] and not problems else 1
 
 
 # Report
@@ -71,22 +80,26 @@ def _load(path):
         result = json.loads(Path(path).read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise PathError(f"{path}: cannot be read as a paths result ({error})") from None
-    for key in ("corner", "library", "paths", "worst", "passed", "bound", "command", "commit"):
+    for key in ("corner", "library", "paths", "worst", "passed", "bound", "command", "commit", "allowance"):
         if key not in result:
             raise PathError(f"{path}: no '{key}' in the paths result")
-    figures = [PathFigure(row["name"], timing["analysis"], timing["start"], timing["sta"], timing["spice"])
-               for row in result["paths"] for timing in row["timings"]]
-    worst, passed = judge(figures, result["bound"])
+    found = [PathFigure(row["name"], timing["analysis"], timing["start"], timing["sta"], timing["spice"])
+             for row in result["paths"] for timing in row["timings"]]
+    worst, passed = judge(found, result["bound"])
     if passed != result["passed"] or abs(worst.error - result["worst"]["error"]) > 1e-12:
         raise PathError(f"{path}: the worst figure does not follow from the paths it holds")
+    misses = {(row["path"], row["analysis"]) for row in result["allowance"]}
+    if misses != set(allowance_misses(found)):
+        raise PathError(f"{path}: the paths past the allowance do not follow from the paths it holds")
     for row in result["paths"]:
-        if not _starts(row):
-            raise PathError(f"{path}: path {row['name']} has no max delay figure")
+        for analysis in ANALYSES:
+            if not _starts(row, analysis):
+                raise PathError(f"{path}: path {row['name']} has no {analysis} delay figure")
     return result
 
 
-def _starts(row):
-    found = {timing["start"] for timing in row["timings"] if timing["analysis"] == "max"}
+def _starts(row, analysis="max"):
+    found = {timing["start"] for timing in row["timings"] if timing["analysis"] == analysis}
     return [start for start in EDGES if start in found]
 
 
@@ -119,7 +132,13 @@ def _introduction(results, command):
              "inv_1 pin. Delays run from "
              "the path input's 50 % crossing to the last measured stage's 50 % crossing, and the error is OpenSTA "
              f"against ngspice, relative to ngspice. The worst error of a corner must be at most {100 * bound:g} %.",
-             ""]
+             "",
+             "Every path is timed in max and in min analysis. OpenSTA reads the greatest value of each input pin's "
+             "capacitance range in max analysis and the least in min analysis, so a setup check sees max analysis "
+             "and a hold check min analysis. Beside the gate we hold our own figure: max analysis should read no more "
+             f"than {100 * ANALYSIS_ALLOWANCE:g} % short of ngspice on any path and min analysis no more than "
+             f"{100 * ANALYSIS_ALLOWANCE:g} % long. A path that misses it stands in `signoff/pending` with its "
+             "figure and fails nothing.", ""]
     if any(row["name"] == ENABLE for result in results for row in result["paths"]):
         lines += ["The enable path passes each three-state enable group between inverters, once with the side pins "
                   "tied so that the output rises and once so that it falls. Every enable stage must see the edge "
@@ -144,6 +163,31 @@ def _worst_per_corner(results):
         worst = result["worst"]
         lines.append(f"| {result['corner']} | `{result['library']}` | {_pct(worst['error'])} | {worst['path']} | "
                      f"{worst['analysis']} | {worst['start']} | {'pass' if result['passed'] else 'fail'} |")
+    return lines
+
+
+def _analysis_figure(row, analysis):
+    """The start of a path that reads furthest toward the wrong side: the shortest in max analysis and
+    the longest in min analysis."""
+    timings = [timing for timing in row["timings"] if timing["analysis"] == analysis]
+    pick = min if analysis == "max" else max
+    return pick(timings, key=lambda timing: timing["error"])
+
+
+def _both_analyses(results):
+    lines = ["", "## Both analyses", "",
+             "Per path, the start edge that reads shortest in max analysis and the one that reads longest in min "
+             f"analysis. A figure past the {100 * ANALYSIS_ALLOWANCE:g} % allowance is marked.", "",
+             "| corner | path | max analysis, shortest | min analysis, longest |", "|---|---|---|---|"]
+    for result in results:
+        past = {(row["path"], row["analysis"]) for row in result["allowance"]}
+        for row in result["paths"]:
+            cells = []
+            for analysis in ANALYSES:
+                timing = _analysis_figure(row, analysis)
+                mark = " (past)" if (row["name"], analysis) in past else ""
+                cells.append(f"{_pct(timing['error'])}, {timing['start']}{mark}")
+            lines.append(f"| {result['corner']} | {row['name']} | {cells[0]} | {cells[1]} |")
     return lines
 
 
@@ -215,6 +259,7 @@ def _path_section(result, row):
 def markdown(results, command):
     lines = _introduction(results, command)
     lines += _worst_per_corner(results)
+    lines += _both_analyses(results)
     lines += _mapped_design(results)
     for result in results:
         lines += _corner_section(result)

@@ -186,7 +186,7 @@ def corner_paths(kit, corner, found):
 
 
 def circuit(path):
-    return path.stages, path.tail, path.fanout, path.loads, path.min_delay, path.starts, path.wires
+    return path.stages, path.tail, path.fanout, path.loads, path.starts, path.wires
 
 
 def _setting(corner_name, library, corners_file, kit_root):

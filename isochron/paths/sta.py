@@ -57,8 +57,9 @@ class StaTiming:
     seconds: float = 0.0
 
 
-def analyses(path):
-    return ("max", "min") if path.min_delay else ("max",)
+# Every path is timed for setup and for hold: max analysis reads each capacitance range's greatest
+# value and min analysis its least.
+ANALYSES = ("max", "min")
 
 
 def _word(value):
@@ -74,26 +75,29 @@ def routes(path):
     return {start: list(zip(through_pins(path), path.edges(start)[1:])) for start in path.starts}
 
 
-def pi_models(path, found):
-    """(driver pin, near, resistance, far, load pin, Elmore delay) of each wire of the path, in library
-    units. OpenSTA takes a pi in place of the pin capacitances of its net, so the pi holds the load pin
-    (the mean of its rise and fall capacitance, because set_pi_model gives both edges one pi)."""
+def pi_models(path, found, wanted=ANALYSES):
+    """(analysis, driver pin, near, resistance, far, load pin, Elmore delay) of each wire of the path and
+    analysis, in library units. OpenSTA takes a pi in place of the pin capacitances of its net, so the
+    pi holds the load pin as that analysis reads it: the mean of its rise and fall capacitance, because
+    set_pi_model gives both edges one pi, from the range's end where the pin has a range."""
     cells = {name: arc for name, arc, _ in instances(path)}
     loads = wire_loads(path)
     rows = []
-    for index, wire in path.wires:
-        if wire.length == 0:
-            continue
-        name, pin = loads[index]
-        capacitance = found.capacitance.get((cells[name].cell, pin)) if found.capacitance else None
-        if capacitance is None:
-            raise PathError(f"path {path.name}: {cells[name].cell} pin {pin} has no capacitance for the pi of "
-                            f"the wire after stage {index}")
-        loaded = replace(wire, loads=(sum(capacitance) / 2,))
-        pi = pi_model(loaded)
-        stage = path.stages[index - 1]
-        rows.append((f"s{index}/{stage.output}", pi.near / CAPACITANCE_UNIT, pi.resistance / RESISTANCE_UNIT,
-                     pi.far / CAPACITANCE_UNIT, f"{name}/{pin}", elmore(loaded) / TIME_UNIT))
+    for analysis in wanted:
+        for index, wire in path.wires:
+            if wire.length == 0:
+                continue
+            name, pin = loads[index]
+            capacitance = found.pin_load(cells[name].cell, pin, analysis)
+            if capacitance is None:
+                raise PathError(f"path {path.name}: {cells[name].cell} pin {pin} has no capacitance for the pi "
+                                f"of the wire after stage {index}")
+            loaded = replace(wire, loads=(sum(capacitance) / 2,))
+            pi = pi_model(loaded)
+            stage = path.stages[index - 1]
+            rows.append((analysis, f"s{index}/{stage.output}", pi.near / CAPACITANCE_UNIT,
+                         pi.resistance / RESISTANCE_UNIT, pi.far / CAPACITANCE_UNIT, f"{name}/{pin}",
+                         elmore(loaded) / TIME_UNIT))
     return rows
 
 
@@ -109,7 +113,7 @@ def spef_text(path):
     return "\n".join(lines) + "\n"
 
 
-def setup_text(library, path, netlist_file, slews, disabled=(), pis=(), spef=None, endpoint=None):
+def setup_text(library, path, netlist_file, slews, disabled=(), pis=(), spef=None, endpoint=None, wanted=ANALYSES):
     loads = [(f"n{index}", load / CAPACITANCE_UNIT) for index, load in enumerate(path.loads, 1) if load > 0]
     missing = [start for start in path.starts if start not in slews]
     if missing:
@@ -125,7 +129,7 @@ def setup_text(library, path, netlist_file, slews, disabled=(), pis=(), spef=Non
                                        for start, route in routes(path).items()) + "}",
              "set tied_arcs {" + " ".join(" ".join(arc) for arc in tied_arcs(path)) + "}",
              "set disabled {" + " ".join(" ".join(arc) for arc in disabled) + "}",
-             "set analyses {" + " ".join(analyses(path)) + "}",
+             "set analyses {" + " ".join(wanted) + "}",
              "set pi_models {" + " ".join(" ".join(f"{value:.9g}" if isinstance(value, float) else value
                                                    for value in row) for row in pis) + "}",
              f"set spef {_word(Path(spef).resolve()) if spef else '{}'}",
@@ -219,7 +223,7 @@ def _section(lines, path, analysis, start, where, endpoint=None):
     return [value - arrivals[0] for value in arrivals], slews, end
 
 
-def parse_reports(text, path, where, endpoint=None):
+def parse_reports(text, path, where, endpoint=None, wanted=ANALYSES):
     """Arrivals and slews a (analysis, start edge). Any warning, error or unread line fails."""
     for line in text.splitlines():
         if "Warning" in line or "Error" in line:
@@ -246,7 +250,7 @@ def parse_reports(text, path, where, endpoint=None):
         raise PathError(f"{where}: OpenSTA stopped before the end of the script")
 
     result = StaPath(path.name)
-    for analysis in analyses(path):
+    for analysis in wanted:
         for start in path.starts:
             if (analysis, start) not in sections:
                 raise PathError(f"{where}: OpenSTA gave no {analysis} delay report for the {start} start")
@@ -267,7 +271,7 @@ def _same_paths(ours, theirs):
     return [shape(path) for path in ours] == [shape(path) for path in theirs if not path.wires]
 
 
-def sta_timing(library, spice, build="build"):
+def sta_timing(library, spice, build="build", wanted=ANALYSES):
     """OpenSTA times the paths of an ngspice run on a library, with that run's slews at the path inputs."""
     clock = time.perf_counter()
     read_header(library)
@@ -288,13 +292,13 @@ def sta_timing(library, spice, build="build"):
             raise PathError(f"{where}: the ngspice run holds no such path")
         started = time.perf_counter()
         timing.results[path.name] = time_one(library, path, found, folder, spice.results[path.name].input_slew,
-                                             where, found.disabled)
+                                             where, found.disabled, wanted=wanted)
         timing.results[path.name].seconds = time.perf_counter() - started
     timing.seconds = time.perf_counter() - clock
     return timing
 
 
-def time_one(library, path, found, folder, slews, where, disabled=(), endpoint=None):
+def time_one(library, path, found, folder, slews, where, disabled=(), endpoint=None, wanted=ANALYSES):
     """One path in OpenSTA, its wires as our pi or as SPEF where it has a route, read back as a StaPath."""
     netlist_file = Path(folder) / f"{path.name}.v"
     netlist_file.write_text(verilog(path))
@@ -302,7 +306,7 @@ def time_one(library, path, found, folder, slews, where, disabled=(), endpoint=N
     if path.route == "spef":
         spef = Path(folder) / f"{path.name}.spef"
         spef.write_text(spef_text(path))
-    pis = pi_models(path, found) if path.route == "pi" else ()
+    pis = pi_models(path, found, wanted) if path.route == "pi" else ()
     setup = Path(folder) / f"{path.name}.tcl"
-    setup.write_text(setup_text(library, path, netlist_file, slews, disabled, pis, spef, endpoint))
-    return parse_reports(run_sta(setup, where), path, where, endpoint)
+    setup.write_text(setup_text(library, path, netlist_file, slews, disabled, pis, spef, endpoint, wanted))
+    return parse_reports(run_sta(setup, where), path, where, endpoint, wanted)

@@ -1,18 +1,23 @@
-"""Choosing the pin capacitance definition on the timed paths."""
+"""Choosing the pin capacitance definitions on the timed paths: the written value and the two ends of
+each range."""
 
 import json
+import math
+import multiprocessing
 import re
 from pathlib import Path
 
 from ..arcs import capacitance
-from ..arcs.chosen import CHOSEN
+from ..arcs.chosen import CHOSEN, RANGE_BOTTOM, RANGE_TOP
+from ..liberty.point import PointError, point_text
+from ..liberty.writer import write_atomic
 from ..reports import commit
-from .gate import PATH_DELAY_BOUND, compare, figures
-from .library import PathError
+from .gate import ANALYSIS_ALLOWANCE, PATH_DELAY_BOUND, compare, figures
+from .library import EDGES, PathError, library_arcs
 from .simulate import spice_timing
 from .sta import sta_timing
 
-# A definition is kept only if the fanout-1 chain comes within this at every corner.
+# A written value is kept only if the fanout-1 chain comes within this at every corner.
 FANOUT1_BOUND = 0.03
 
 _SLUG = re.compile(r"^(?P<driver>\w+?)_(?P<slew>[\d.]+)ps_(?P<fit>delay|slew|joint)$")
@@ -44,42 +49,95 @@ def _bench_estimates(summary_path):
     return worst
 
 
+def pin_values(library):
+    """{"value", "bottom", "top"}: {(cell, pin, edge): farads} of a candidate library's input pins. A
+    candidate's range spans the side states of its own definition."""
+    found = library_arcs(library)
+    values = {"value": {}, "bottom": {}, "top": {}}
+    for (cell, pin), written in found.capacitance.items():
+        if written is None:
+            raise PathError(f"{library}: {cell} pin {pin} has no capacitance")
+        ends = found.ranges.get((cell, pin), {"min": written, "max": written})
+        for index, edge in enumerate(EDGES):
+            values["value"][(cell, pin, edge)] = written[index]
+            values["bottom"][(cell, pin, edge)] = ends["min"][index]
+            values["top"][(cell, pin, edge)] = ends["max"][index]
+    return values
+
+
+def worst_by_path(found):
+    """{analysis: {path: error}}: per path, the start of largest error in size ("point"), the shortest in
+    max analysis and the longest in min analysis."""
+    worst = {"point": {}, "max": {}, "min": {}}
+    for figure in found:
+        if figure.analysis == "max" and abs(figure.error) >= abs(worst["point"].get(figure.path, 0.0)):
+            worst["point"][figure.path] = figure.error
+        pick = min if figure.analysis == "max" else max
+        previous = worst[figure.analysis].get(figure.path)
+        worst[figure.analysis][figure.path] = figure.error if previous is None else pick(previous, figure.error)
+    return worst
+
+
+def _time_candidate(job):
+    library, spice, build = job
+    try:
+        point = Path(build) / "points" / spice.corner / f"{Path(library).stem}.point.lib"
+        write_atomic(point, point_text(Path(library).read_text(), library))
+        written = worst_by_path(figures(compare(spice, sta_timing(library, spice, build=build))))
+        best = worst_by_path(figures(compare(spice, sta_timing(point, spice, build=build, wanted=("max",)))))
+    except (PathError, PointError, OSError) as error:
+        return str(error)
+    return {"point": best["point"], "max": written["max"], "min": written["min"]}
+
+
 def corner_study(corner, study, build="build", corners_file="corners.toml", jobs=1):
-    """Per candidate library of one corner: the worst error of each path kind and the bench estimate."""
+    """Per candidate library of one corner: its pin values, the bench estimate and the worst error of
+    each path on a copy whose ranges hold the written values (the best estimate), in max analysis
+    (the range's top) and in min analysis (its bottom)."""
     folder = Path(study) / corner
     libraries = sorted(folder.glob("*.lib"))
     if not libraries:
         raise PathError(f"{folder}: holds no candidate library")
     bench = _bench_estimates(Path(study) / f"{corner}.json")
     spice = spice_timing(corner, libraries[0], build=build, corners_file=corners_file, jobs=jobs)
-    rows = {}
-    for library in libraries:
-        label = _label(library.stem)
+    labels = [_label(library.stem) for library in libraries]
+    for library, label in zip(libraries, labels):
         if label not in bench:
             raise PathError(f"{library}: no pin figures for the {label} in the summary")
-        worst = {}
-        for figure in figures(compare(spice, sta_timing(library, spice, build=build))):
-            if abs(figure.error) >= abs(worst.get(figure.path, 0.0)):
-                worst[figure.path] = figure.error
-        rows[label] = {"library": str(library), "paths": worst, "bench": bench[label]}
+    wanted = [(str(library), spice, build) for library in libraries]
+    if jobs > 1:
+        with multiprocessing.get_context("spawn").Pool(min(jobs, len(wanted))) as pool:
+            timed = pool.map(_time_candidate, wanted, chunksize=1)
+    else:
+        timed = [_time_candidate(job) for job in wanted]
+    rows = {}
+    for library, label, paths in zip(libraries, labels, timed):
+        if isinstance(paths, str):
+            raise PathError(paths)
+        rows[label] = {"library": str(library), "paths": paths, "bench": bench[label], "values": pin_values(library)}
     return rows
 
 
-def choose(studies, corners=None):
-    """(winner, table): the definition with the least worst path error over every corner among those
-    that keep every path within the gate, the fanout-1 chain within FANOUT1_BOUND and the second bench
-    within its bound at every corner. Where none keeps the fanout-1 chain, the least worst of those
-    that meet the other two wins, and its fanout-1 misses stand in the pending list."""
+def _common(studies, corners):
     missing = [corner for corner in corners or () if corner not in studies]
     if missing:
         raise PathError(f"the study holds no results of {', '.join(missing)}")
     labels = set.intersection(*(set(rows) for rows in studies.values()))
     if not labels:
         raise PathError("no candidate definition was timed at every corner")
+    return sorted(labels)
+
+
+def choose(studies, corners=None):
+    """(winner, table): the written value. On the copies whose ranges hold the written values, the
+    definition with the least worst path error over every corner among those that keep every path
+    within the gate, the fanout-1 chain within FANOUT1_BOUND and the second bench within its bound at
+    every corner. Where none keeps the fanout-1 chain, the least worst of those that meet the other
+    two wins, and its fanout-1 misses stand in the pending list."""
     table = []
-    for label in labels:
-        worst = max(abs(error) for corner in studies for error in studies[corner][label]["paths"].values())
-        fanout1 = max(abs(studies[corner][label]["paths"]["fanout1"]) for corner in studies)
+    for label in _common(studies, corners):
+        worst = max(abs(error) for corner in studies for error in studies[corner][label]["paths"]["point"].values())
+        fanout1 = max(abs(studies[corner][label]["paths"]["point"]["fanout1"]) for corner in studies)
         bench = max(studies[corner][label]["bench"] for corner in studies)
         bounded = worst <= PATH_DELAY_BOUND and bench <= 1
         table.append({"definition": label, "worst": worst, "fanout1": fanout1, "bench": bench, "bounded": bounded,
@@ -89,36 +147,122 @@ def choose(studies, corners=None):
     return (kept[0]["definition"] if kept else None), table
 
 
+def _mean_value(studies, label, end):
+    """The geometric mean of one end's values over every pin, edge and corner, in farads."""
+    values = [value for corner in studies for value in studies[corner][label]["values"][end].values()]
+    return math.exp(sum(math.log(value) for value in values) / len(values))
+
+
+def _holds_written(studies, label, end, written):
+    """Whether the end lies on its side of the written definition's value at every pin, edge and corner."""
+    for corner in studies:
+        ends = studies[corner][label]["values"][end]
+        values = studies[corner][written]["values"]["value"]
+        for key, value in values.items():
+            if (end == "top" and ends[key] < value) or (end == "bottom" and ends[key] > value):
+                return False
+    return True
+
+
+def choose_ends(studies, written, corners=None):
+    """({"bottom": label, "top": label}, {end: table}). The top is the definition of least values with which
+    max analysis reads at most ANALYSIS_ALLOWANCE short on every path at every corner, and the bottom the one
+    of greatest values with which min analysis reads at most that long; each must keep its analysis within
+    the gate and lie on its side of the written value at every pin. Where no definition meets its
+    allowance, the one that misses it least among those that meet the rest is taken, and its paths stand
+    in the pending list."""
+    chosen, tables = {}, {}
+    for end, analysis in (("top", "max"), ("bottom", "min")):
+        table = []
+        for label in _common(studies, corners):
+            errors = [error for corner in studies for error in studies[corner][label]["paths"][analysis].values()]
+            past = max(-error if analysis == "max" else error for error in errors)
+            bounded = max(abs(error) for error in errors) <= PATH_DELAY_BOUND and _holds_written(studies, label, end,
+                                                                                                 written)
+            table.append({"definition": label, "past": past, "bounded": bounded, "mean": _mean_value(studies, label, end),
+                          "meets": bounded and past <= ANALYSIS_ALLOWANCE})
+        # Least values first for the top, greatest first for the bottom
+        table.sort(key=lambda row: ((row["mean"] if end == "top" else -row["mean"]), row["definition"]))
+        kept = [row for row in table if row["meets"]]
+        if not kept:
+            kept = sorted((row for row in table if row["bounded"]), key=lambda row: (row["past"], row["definition"]))
+        chosen[end] = kept[0]["definition"] if kept else None
+        tables[end] = table
+    return chosen, tables
+
+
 def fanout1_misses(studies, label):
-    """{corner: fanout-1 error} of the corners where the definition misses FANOUT1_BOUND."""
-    return {corner: rows[label]["paths"]["fanout1"] for corner, rows in studies.items()
-            if abs(rows[label]["paths"]["fanout1"]) > FANOUT1_BOUND}
+    """{corner: fanout-1 error} of the corners where the written value misses FANOUT1_BOUND."""
+    return {corner: rows[label]["paths"]["point"]["fanout1"] for corner, rows in studies.items()
+            if abs(rows[label]["paths"]["point"]["fanout1"]) > FANOUT1_BOUND}
 
 
-def markdown(studies, table, chosen, command):
+def code_problems(chosen, ends):
+    """The choices of the study that differ from those in the code."""
+    problems = []
+    for what, found, used in (("written value", chosen, CHOSEN), ("range bottom", ends["bottom"], RANGE_BOTTOM),
+                              ("range top", ends["top"], RANGE_TOP)):
+        if found != used.label:
+            problems.append(f"the study chose the {found} for the {what}, but the code uses the {used.label}")
+    return problems
+
+
+def _pct(value):
+    return f"{100 * value:+.2f} %"
+
+
+def markdown(studies, table, chosen, tables, ends, command):
     corners = list(studies)
-    lines = ["# Pin capacitance definition", "",
+    lines = ["# Pin capacitance definitions", "",
              f"Generated by `{command}` at commit {commit()}. Each candidate library holds the same tables and "
              "differs only in its input pin capacitance, which is the capacitor that reproduces the pin's edge "
-             "behind the named driver and input slew, fitted to the 50 % delay, the 20-80 % slew or both. "
-             "OpenSTA times the paths of `isochron paths` with each, against one ngspice run a path. "
-             f"A definition is kept if every path is within {100 * PATH_DELAY_BOUND:g} %, the fanout-1 chain within "
-             f"{100 * FANOUT1_BOUND:g} % and the second bench within its bound (ratio at most 1, read off the "
-             "capacitor sweep) at every corner. The kept definition with the least worst error over every corner "
-             "wins. Where none keeps the fanout-1 chain, the least worst of those that meet the other two wins, "
-             "and each corner where its fanout-1 chain misses stands in `signoff/pending`.", "",
-             f"Chosen: **{chosen or 'none'}**" + ("" if chosen == CHOSEN.label else
-                                                 f" (the code uses the {CHOSEN.label})") + ".", "",
-             "| definition | " + " | ".join(f"{corner} fanout-1 | {corner} fanout-4 | {corner} load"
-                                             for corner in corners) + " | worst | bench ratio | kept |",
-             "|---|" + "---|---|---|" * len(corners) + "---|---|---|"]
+             "behind the named driver and input slew, fitted to the 50 % delay, the 20-80 % slew or both. A "
+             "candidate's written value is the mean over the pin's sensitising side states and its range spans "
+             "them. OpenSTA times the paths of `isochron paths` with each, against one ngspice run a path. Three "
+             "definitions are chosen: the written value, which is our best estimate, and the bottom and top of "
+             "every input pin's range, which OpenSTA reads in min and in max analysis.", "",
+             "| part | chosen | in the code |", "|---|---|---|"]
+    for what, found, used in (("written value", chosen, CHOSEN), ("range bottom", ends["bottom"], RANGE_BOTTOM),
+                              ("range top", ends["top"], RANGE_TOP)):
+        lines.append(f"| {what} | {found or 'none'} | {'yes' if found == used.label else used.label} |")
+    lines += ["", "## Written value", "",
+              "Timed on a copy of each candidate whose ranges hold its written values, in max analysis. A definition "
+              f"is kept if every path is within {100 * PATH_DELAY_BOUND:g} %, the fanout-1 chain within "
+              f"{100 * FANOUT1_BOUND:g} % and the second bench within its bound (ratio at most 1, read off the "
+              "capacitor sweep) at every corner. The kept definition with the least worst error over every corner "
+              "wins. Where none keeps the fanout-1 chain, the least worst of those that meet the other two wins, "
+              "and each corner where its fanout-1 chain misses stands in `signoff/pending`. A path's figure is its "
+              "start of largest error in size, positive when OpenSTA is long.", "",
+              "| definition | " + " | ".join(f"{corner} fanout-1 | {corner} fanout-4 | {corner} load"
+                                              for corner in corners) + " | worst | bench ratio | kept |",
+              "|---|" + "---|---|---|" * len(corners) + "---|---|---|"]
     for row in table:
         cells = []
         for corner in corners:
-            paths = studies[corner][row["definition"]]["paths"]
-            cells += [f"{100 * paths.get(name, float('nan')):+.2f} %" for name in ("fanout1", "fanout4", "load")]
+            paths = studies[corner][row["definition"]]["paths"]["point"]
+            cells += [_pct(paths.get(name, float("nan"))) for name in ("fanout1", "fanout4", "load")]
         lines.append(f"| {row['definition']} | " + " | ".join(cells) +
                      f" | {100 * row['worst']:.2f} % | {row['bench']:.2f} | {'yes' if row['meets'] else 'no'} |")
-    lines += ["", "A path's figure is its error of largest size over both start edges and both analyses, OpenSTA "
-              "against ngspice (positive when OpenSTA is long). The worst is the largest size over all paths."]
+    for end, analysis, side in (("top", "max", "short"), ("bottom", "min", "long")):
+        order = "least" if end == "top" else "greatest"
+        lines += ["", f"## Range {end}", "",
+                  f"Each candidate as written, in {analysis} analysis, where OpenSTA reads the {order} side state "
+                  f"of each pin. A definition meets this end if {analysis} analysis reads at most "
+                  f"{100 * ANALYSIS_ALLOWANCE:g} % {side} on every path at every corner, every path stays within "
+                  f"the {100 * PATH_DELAY_BOUND:g} % gate, and its values lie on the {end}'s side of the written "
+                  f"value at every pin. Of those that meet it, the one of {order} values wins, measured by the "
+                  "geometric mean of its values over every pin, edge and corner. A path's figure is its start that "
+                  f"reads most {side}, and the worst is the furthest {side} over every path and corner.", "",
+                  "| definition | " + " | ".join(f"{corner} fanout-1 | {corner} fanout-4" for corner in corners)
+                  + f" | worst {side} | mean value (fF) | meets |",
+                  "|---|" + "---|---|" * len(corners) + "---|---|---|"]
+        for row in tables[end]:
+            cells = []
+            for corner in corners:
+                paths = studies[corner][row["definition"]]["paths"][analysis]
+                cells += [_pct(paths.get(name, float("nan"))) for name in ("fanout1", "fanout4")]
+            meets = "yes" if row["meets"] else ("no" if row["bounded"] else "no, out of the gate or the written value")
+            worst = -row["past"] if end == "top" else row["past"]
+            lines.append(f"| {row['definition']} | " + " | ".join(cells) +
+                         f" | {_pct(worst)} | {row['mean'] * 1e15:.3f} | {meets} |")
     return "\n".join(lines) + "\n"

@@ -61,10 +61,10 @@ foreach instance [get_cells *] {
   }
 }
 
-# Wires, as our pi and Elmore delays or as SPEF that OpenSTA reduces itself
-foreach {driver near resistance far load delay} $pi_models {
-  sta::set_pi_model $driver $near $resistance $far
-  sta::set_elmore $driver $load $delay
+# Wires, as our pi and Elmore delays of each analysis or as SPEF that OpenSTA reduces itself
+foreach {analysis driver near resistance far load delay} $pi_models {
+  sta::set_pi_model -$analysis $driver $near $resistance $far
+  sta::set_elmore -$analysis $driver $load $delay
 }
 if {$spef ne ""} {
   read_spef $spef

@@ -11,6 +11,7 @@ from ..arcs.logic import Function
 from ..arcs.measure import crossings
 from ..kit import KitError, cell_group, cell_logic, subckt_ports
 from ..liberty.reader import text
+from ..paths.library import PathError, pin_ranges
 from ..paths.netlist import EDGES, Arc, TimedPath, other_edge
 from ..paths.sta import time_one
 from ..spice.decks import node
@@ -100,8 +101,9 @@ def ring_arcs(kit, library=None):
 
 
 def pin_capacitances(library, arcs):
-    """{(cell, input pin): (rise, fall)} of the ring's driven pins, read from the library's cell groups."""
-    found = {}
+    """({(cell, input pin): (rise, fall)}, {(cell, input pin): {"min": (rise, fall), "max": (rise, fall)}})
+    of the ring's driven pins, read from the library's cell groups in pF."""
+    found, ranges = {}, {}
     for arc in arcs:
         if (arc.cell, arc.pin) in found:
             continue
@@ -118,7 +120,13 @@ def pin_capacitances(library, arcs):
                 raise RingError(f"{library}: {arc.cell} pin {arc.pin} has no {name}")
             values.append(float(value) * 1e-12)
         found[(arc.cell, arc.pin)] = tuple(values)
-    return found
+        try:
+            ends = pin_ranges(pins[arc.pin], 1e-12, f"{library}: {arc.cell} pin {arc.pin}")
+        except PathError as error:
+            raise RingError(str(error)) from None
+        if ends:
+            ranges[(arc.cell, arc.pin)] = ends
+    return found, ranges
 
 
 def wire_length(model):
@@ -134,48 +142,48 @@ def ring_path(arcs, layers, length, route):
     """The ring cut at the first stage's input as a timed path: every stage drives LENGTH of LAYER,
     and the last wire drives a copy of the first stage, which the path ends on."""
     wires = tuple((index, make_wire(layers[LAYER], length)) for index in range(1, len(arcs) + 1))
-    return TimedPath(f"ring_{route}", tuple(arcs), arcs[0], 1, (0.0,) * len(arcs), False, EDGES, wires, route)
+    return TimedPath(f"ring_{route}", tuple(arcs), arcs[0], 1, (0.0,) * len(arcs), EDGES, wires, route)
 
 
 # OpenSTA
 
-def _sta_pass(library, path, found, folder, slews):
+def _sta_pass(library, path, found, folder, slews, analysis):
     folder.mkdir(parents=True, exist_ok=True)
     return time_one(library, path, found, folder, slews, f"ring {path.name} ({Path(library).name})",
-                    endpoint=f"{CUT}/{path.tail.pin}")
+                    endpoint=f"{CUT}/{path.tail.pin}", wanted=(analysis,))
 
 
-def stage_delays(path, timed):
+def stage_delays(path, timed, analysis="max"):
     """{(stage index, output edge): delay} of the cut ring. A stage's delay runs from the previous
     stage's output, so it holds the wire in front of it; the first stage's holds the last wire, read
     in the run where that wire carries the edge opposite to the stage's output."""
     found = {}
     for start in path.starts:
         edges = path.edges(start)
-        arrivals = timed.arrivals[("max", start)]
+        arrivals = timed.arrivals[(analysis, start)]
         for index in range(1, len(path.stages) + 1):
             found[(index, edges[index])] = arrivals[index] - arrivals[index - 1]
     for start in path.starts:
         edges = path.edges(start)
-        last = timed.arrivals[("max", start)][-1]
-        wire = timed.ends[("max", start)][0] - last
+        last = timed.arrivals[(analysis, start)][-1]
+        wire = timed.ends[(analysis, start)][0] - last
         found[(1, other_edge(edges[-1]))] += wire
     return found
 
 
-def sta_ring(library, path, found, folder):
-    """The cut ring in OpenSTA with the input slews iterated to the slews that come round."""
+def sta_ring(library, path, found, folder, analysis="max"):
+    """The cut ring in OpenSTA in one analysis, with the input slews iterated to the slews that come round."""
     clock = time.perf_counter()
     slews = {edge: SLEW_GUESS for edge in EDGES}
     for number in range(1, SLEW_PASSES + 1):
-        timed = _sta_pass(library, path, found, Path(folder) / f"pass{number}", slews)
+        timed = _sta_pass(library, path, found, Path(folder) / f"pass{number}", slews, analysis)
         # 11 inversions: the cut's edge is the opposite of the start's, so each start edge takes its
         # slew from the other start's run.
-        came = {other_edge(start): timed.ends[("max", start)][1] for start in path.starts}
+        came = {other_edge(start): timed.ends[(analysis, start)][1] for start in path.starts}
         if all(abs(came[edge] - slews[edge]) <= SLEW_MATCH * slews[edge] for edge in EDGES):
-            loops = {start: timed.ends[("max", start)][0] for start in path.starts}
-            return StaRing(path.route, sum(loops.values()), loops, stage_delays(path, timed), slews, number,
-                           time.perf_counter() - clock)
+            loops = {start: timed.ends[(analysis, start)][0] for start in path.starts}
+            return StaRing(path.route, sum(loops.values()), loops, stage_delays(path, timed, analysis), slews,
+                           number, time.perf_counter() - clock)
         slews = came
     raise RingError(f"{path.name} at {Path(library).name}: the input slews did not settle within "
                     f"{100 * SLEW_MATCH:g} % in {SLEW_PASSES} passes (last {', '.join(f'{edge} {came[edge] * 1e12:.2f} ps' for edge in EDGES)})")
@@ -287,6 +295,17 @@ def period_error(sta, spice):
     if not (math.isfinite(sta) and math.isfinite(spice)) or spice <= 0:
         raise RingError(f"a period of {sta!r} s against {spice!r} s cannot be judged")
     return (sta - spice) / spice
+
+
+def bracket(minimum, maximum, spice):
+    """The ngspice period against the periods of min and max analysis of the library as written."""
+    for period in (minimum, maximum, spice):
+        if not math.isfinite(period) or period <= 0:
+            raise RingError(f"a period of {period!r} s cannot be bracketed")
+    if minimum > maximum:
+        raise RingError(f"min analysis reads a longer period ({minimum * 1e12:.2f} ps) than max analysis "
+                        f"({maximum * 1e12:.2f} ps)")
+    return {"min": minimum, "max": maximum, "inside": minimum <= spice <= maximum}
 
 
 def stage_rows(sta, spice):

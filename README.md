@@ -28,18 +28,18 @@ Single steps:
 | `isochron waveform --corner NAME --shape NAME` | the edge shape that signoff replays (`signoff/waveform.toml`): the driver's falling or rising edge, or their mean |
 | `isochron stimulus --corners-list ... --cells ... --shape NAME --out FILE` | replayed edges against the driver chain, and the three candidate shapes against the replay; fails unless the shape given to signoff has the least worst row |
 | `isochron report --corner NAME ...` | `reports/NAME.md` from a characterisation summary and signoff's report |
-| `isochron paths --corner NAME --lib FILE [-j N]` | times whole paths in OpenSTA and ngspice and fails past 10 % |
+| `isochron paths --corner NAME --lib FILE [-j N]` | times whole paths in OpenSTA, in max and in min analysis, and in ngspice; fails past 10 %, and where a path past the 2 % allowance of its analysis does not stand in `signoff/pending` |
 | `isochron paths-report --json ...` | `reports/paths.md` from the results of `isochron paths` |
 | `isochron histograms --corner NAME ... --out FILE` | `reports/histograms_NAME.md` at each reference corner, table errors per arc class against the kit and signoff's ngspice runs; refuses a reference CSV of another corner |
 | `isochron wires --corner NAME --tcl FILE [--json FILE] [--model FILE] [--report FILE]` | the corner's layer RC as `set_layer_rc` lines for OpenROAD; `sg13g2_buf_8` into 1 mm of Metal2 through the pi and through segments in ngspice, which must agree within 5 % or 2 ps; and the counter's placements, the wire-load model and its 10 % gate |
-| `isochron ring --corner NAME --lib FILE [--json FILE]` | the ring period by OpenSTA and ngspice, and each stage's delay; fails past 10 % |
+| `isochron ring --corner NAME --lib FILE [--json FILE]` | the ring period by OpenSTA and ngspice, each stage's delay, and the bracket of min and max analysis; fails past 10 %, and where a period outside its bracket does not stand in `signoff/pending` |
 | `isochron ring-report --json ...` | `reports/ring_period.md` and `reports/ring_period.csv` from the results of `isochron ring` |
 | `isochron groups --cells ... --out cells/groups.toml` | groups the side states of every pin over every corner's probe points (`make groups`) |
 | `isochron together --corners-list ... --libs ...` | loads every corner's library into one OpenSTA session and fails on any warning (`make together`) |
 | `isochron centres --corners-list ... --libs ... --out FILE` | runs the centre of every grid cell of the enable tables against each library (`reports/enable_centres.md`) |
 | `isochron pending signoff/pending` | prints the open items and refuses an accuracy gate among them |
 | `make bench` | counts and times the runs, worker time and ngspice time per corner and cell at every corner (`reports/bench.md`, with the earlier `reports/bench_before.md` beside it) |
-| `make pincap-study` | times every candidate pin capacitance definition on the paths at every corner (`reports/pin_capacitance.md`) |
+| `make pincap-study` | times every candidate pin capacitance definition on the paths at every corner and chooses the written value and the two ends of each range (`reports/pin_capacitance.md`) |
 
 ## Using the libraries
 
@@ -55,7 +55,7 @@ not the file's name. OpenSTA's `report_lib_cell` and `get_lib_cells` want that n
 
 The reference corners' files under `lib/reference/` are written the same way, but they only measure
 our method against the kit and are no deliverable. A library holds NLDM delay and transition tables,
-rise and fall pin capacitance with ranges over the side states, design rules taken from its own
+rise and fall pin capacitance with ranges that bound the timed paths, design rules taken from its own
 indices (`default_max_transition`, each input's `max_transition`, each output's `max_capacitance` and
 `default_max_capacitance`), and one wire-load group as its `default_wire_load`. It holds no power or
 leakage tables, no sequential cells and no CCS or LVF data.
@@ -126,15 +126,24 @@ holds the greatest delay and its transition table, on its own, the greatest tran
 pin's states (finding T4 of `doc/design_review.rst`). A default is checked against the greatest of
 the states' direct runs at each unseen point. Every table also gets one more unseen point, at the
 centre of the grid cell where the second differences of its own values predict the largest
-bilinear error, and the corner reports give the worst of those per cell. Pin capacitance is an
-effective capacitance, the delay fit behind `sg13g2_inv_1` at 1454 ps, chosen on whole timed paths
-at all six corners and checked by a second bench (`doc/pin_capacitance.rst`). `isochron paths` times a fanout-1
+bilinear error, and the corner reports give the worst of those per cell.
+
+Pin capacitance is an effective capacitance: the capacitor that, in the pin's place behind a kit
+driver, reproduces the edge at the pin. Three definitions of it are chosen on whole timed paths at
+all six corners (`make pincap-study`, `doc/pin_capacitance.rst`). The written value is our best
+estimate and is checked by a second bench. Each pin's `rise_capacitance_range` and
+`fall_capacitance_range` run from a bottom to a top definition over the pin's side states, so that
+max analysis, which reads the top, is not optimistic on a setup check and min analysis, which reads
+the bottom, is not pessimistic on a hold check.
+
+`isochron paths` times a fanout-1
 chain, a fanout-4 chain and a load path at every built corner through one `when` group of each
 pin and sense, a large-load path with `sg13g2_buf_8` into 2.4 pF and an enable path through
 `sg13g2_ebufn_2` `TE_B` to `Z`, and a wired path whose stages drive 10 um, 100 um and 1000 um of
 Metal2 and 100 um of Metal1. OpenSTA reads those wires once as our pi and Elmore delays and once as
-SPEF. It fails when OpenSTA and ngspice differ by more than 10 % on any
-of them.
+SPEF, and times every path in max and in min analysis. It fails when OpenSTA and ngspice differ by
+more than 10 % on any of them in either analysis. A path whose max analysis reads more than 2 %
+short, or whose min analysis reads more than 2 % long, stands in `signoff/pending` with its figure.
 
 Each corner also has its layer RC, `lib/CORNER.rc.tcl` (`lib/reference/` for the reference
 corners), with `set_layer_rc` lines in OpenROAD's units (kohm/um and pF/um). A layer's value is a
@@ -156,8 +165,10 @@ next-state logic with each library and times it in OpenSTA with that wire-load m
 `sg13g2_xnor2_1` and `sg13g2_a221oi_1` stages, each driving a Metal2 wire of the wire-load model's
 fanout-1 length. OpenSTA times the ring cut at its first stage, once with our pi and Elmore delays
 and once with SPEF, and ngspice runs the closed ring from the kit's transistor netlists. The
-prediction must stay within 10 % of ngspice at every corner (`reports/ring_period.md` and `.csv`,
-with each stage's delay).
+prediction is timed on a copy of the library in the build folder whose ranges hold the written
+values, and it must stay within 10 % of ngspice at every corner (`reports/ring_period.md` and
+`.csv`, with each stage's delay). The library as written, in min and in max analysis, gives the
+period's bracket, and a corner whose ngspice period lies outside it stands in `signoff/pending`.
 
 Everything else in the plan stands in `signoff/pending` with its reason.
 The libraries, `lib/sample/` and `reports/` are generated and committed with the command that made them.
