@@ -298,10 +298,12 @@ so, and that part has a row in ``signoff/pending``.
      - Ranges span side states only, fitted at one condition chosen on the timed paths, and the
        written value is their mean. The spread over drivers and slews goes in the corner report.
        One path per corner is also timed for min delay.
-     - Built. The spread over ``sg13g2_inv_1`` and ``sg13g2_inv_4`` at 18.6 ps and 1454.1 ps is
-       in ``reports/<corner>.md`` and not in the library. The fanout-1 chain is timed for min
-       delay at every corner (``reports/paths.md``). Each pin of this release has one side state,
-       so its range is a single point.
+     - Built, and changed by R26. Both ends of a range are now fitted behind one driver at one
+       slew, ``sg13g2_inv_1`` at 1454.1 ps: the bottom is the written definition's least side
+       state and the top the greatest side state of the joint fit there. The spread over
+       ``sg13g2_inv_1`` and ``sg13g2_inv_4`` at 18.6 ps and 1454.1 ps is in
+       ``reports/<corner>.md`` and not in the library. Every path is timed in min and in max
+       analysis at every corner (``reports/paths.md``).
    * - R15
      - high
      - In the installed OpenROAD ``place_pins -random -random_seed`` is obsolete. It warns, places
@@ -468,6 +470,40 @@ so, and that part has a row in ``signoff/pending``.
        ``isochron:cell:sg13g2_dfrbp_1``. The signed offsets and the bracketed search are built
        with the setup and hold tables of that cell, and its recovery and removal tables use the
        same search.
+   * - R26
+     - high
+     - A range whose top is the pin's delay fit at the slowest slew cannot make max analysis long.
+       Behind ``sg13g2_inv_1`` at 2507 ps that candidate times the fanout-4 chain -5.0 % to -6.5 %
+       short at four corners, 3 to 4.5 points past the 2 % allowance, and its bottom at 18.6 ps
+       reads -11.3 % to -13.2 %.
+     - The top and the bottom of each range are each a candidate definition chosen on the paths
+       at every corner: the top is the one of least values with which max analysis reads at most
+       2 % short on every path, and the bottom the one of greatest values with which min analysis
+       reads at most 2 % long, both inside the 10 % gate (*isochron-wire architecture*, "Arcs").
+     - Built in ``isochron/paths/study.py`` (``choose_ends``) and ``isochron/arcs/chosen.py``.
+       ``make pincap-study`` (``reports/pin_capacitance.md``) chose the joint fit behind
+       ``sg13g2_inv_1`` at 1454 ps for the top and the written definition, the delay fit behind
+       ``sg13g2_inv_1`` at 1454 ps, for the bottom. On the libraries of this choice no path reads
+       short in max analysis at any corner (fanout-4 chain +0.29 % to +2.73 %) and min analysis
+       reads at most +1.71 % long, from ``reports/paths.md``. ``tests/test_study.py`` picks each
+       end from two candidates in both orders, just inside and just past the allowance, and
+       refuses an end on the wrong side of the written value. ``tests/test_ranges.py`` lists a
+       path 2.1 % past the allowance and not one 1.9 % past it, in both analyses, and takes each
+       end of a written range from two side states in both orders.
+   * - R27
+     - medium
+     - The release did not fit the 300 kB budget. ``sg13g2_nand2_1`` adds about 8.6 kB,
+       ``sg13g2_dfrbp_1`` about 16.5 kB and four wire-load groups 0.9 kB, which would put
+       ff_1p32V_m40C at about 304 kB and tt at 300 kB before ``sg13g2_dlhq_1``, with the value
+       rows already in column 0.
+     - Value rows are written without the space after each comma, and each new cell is sized
+       from the writer before it lands (*isochron-wire architecture*, "Budgets").
+     - Built in ``isochron/liberty/writer.py``. The six libraries went from 269,194 to 278,075
+       bytes down to 244,535 to 253,414 bytes. ``tests/test_writer.py`` checks a packed value
+       row and loads a written library into OpenSTA, which must give no warning, and into Yosys.
+       ``tests/test_library_size.py`` still holds every committed library under 300,000 bytes.
+       Sizing ``sg13g2_nand2_1`` and ``sg13g2_dfrbp_1`` from the writer is left to the issues
+       that build them (``isochron:cell:sg13g2_nand2_1``, ``isochron:cell:sg13g2_dfrbp_1``).
    * - R28
      - medium
      - The register path of the wire-load counter cannot be run in ngspice on the whole counter.
