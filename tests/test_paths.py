@@ -8,6 +8,7 @@ from isochron.cli import main
 from isochron.corners import load_corners
 from isochron.kit import find_kit
 from isochron.liberty.header import read_header
+from isochron.liberty.point import point_text
 from isochron.paths import report, simulate, sta
 from isochron.paths.gate import PATH_DELAY_BOUND, PathFigure, judge, summary
 from isochron.paths.library import EDGES, Arc, PathError, library_arcs
@@ -304,12 +305,25 @@ def test_fanout1_chain_end_to_end(setting, tmp_path, monkeypatch):
     timed = sta.sta_timing(REFERENCE, spice, tmp_path)
     result = summary(spice, timed)
 
+    # Each stage of the best estimate, the library with its ranges at the written values, stays
+    # within 25 %. The ranges bound on purpose, so a stage of the library as written may not.
+    point = tmp_path / "point.lib"
+    point.write_text(point_text(open(REFERENCE).read(), REFERENCE))
+    best = summary(spice, sta.sta_timing(point, spice, tmp_path / "point"))
+    for timing in best["paths"][0]["timings"]:
+        for stage in timing["stages"]:
+            assert abs(stage["error"]) < 0.25, stage
+
     assert [(row["name"], len(row["timings"])) for row in result["paths"]] == [("fanout1", 4)]
+    estimate = {(timing["analysis"], timing["start"]): timing["sta"] for timing in best["paths"][0]["timings"]}
     for timing in result["paths"][0]["timings"]:
         assert timing["spice"] == pytest.approx(sum(stage["spice"] for stage in timing["stages"]), rel=1e-9, abs=0)
         assert abs(timing["error"]) < 0.25
-        for stage in timing["stages"]:
-            assert abs(stage["error"]) < 0.25, stage
+        # Max analysis reads no shorter than the best estimate, and min analysis no longer.
+        if timing["analysis"] == "max":
+            assert timing["sta"] >= estimate[("max", timing["start"])]
+        else:
+            assert timing["sta"] <= estimate[("max", timing["start"])]
 
     text = json.dumps(result | {"command": "isochron paths", "seconds": 1.0})
     (tmp_path / "tt.json").write_text(text)
