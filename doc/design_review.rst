@@ -836,5 +836,7 @@ so, and that part has a row in ``signoff/pending``.
      - None to the tables, which start from the operating point as signoff and every table point
        do. The period is judged whole, and the stage table of each corner shows every stage's part.
      - Measured by ``isochron ring`` at every corner (``reports/ring_period.md``). The kit's own
-       libraries time the same ring -5.23 % (typical), -5.01 % (slow) and -3.51 % (fast) against
-       the same ngspice rings.
+       libraries timed the same ring -5.23 % (typical), -5.01 % (slow) and -3.51 % (fast) against
+       the same ngspice rings while the pi of each wire held the kit's single pin values. Since
+       the pi carries the end of each range that its analysis reads (R26), they read -0.67 %,
+       -1.08 % and +1.80 % in max analysis, because the kit's ranges are wide.
