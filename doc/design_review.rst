@@ -12,7 +12,7 @@ found while choosing the new definition. T3 to T6 came up when ``sg13g2_xnor2_1`
 ``sg13g2_a221oi_1`` joined the library and the timed paths, T7 to T10 with ``sg13g2_mux4_1``, and
 T11 to T14 with ``sg13g2_ebufn_2``, T15 and T16 with the corners ss_1p14V_125C,
 ff_1p26V_m40C, ss_1p08V_125C and ff_1p32V_m40C, and T17 to T19 with the wire-load models, the
-enable tables' own index and the ring.
+enable tables' own index and the ring. T20 came up when the wire-load counter was widened.
 The table holds every finding with the failing case, its
 severity, the fix and the test or run that covers it. A finding whose part is not built yet says
 so, and that part has a row in ``signoff/pending``.
@@ -362,10 +362,10 @@ so, and that part has a row in ``signoff/pending``.
        and R15.
      - Built in ``isochron/wires/``. The second placement keeps the first one's floorplan,
        density and port slots, and only the order of the ports in those slots changes (R15).
-       The model is fitted on the 45 internal nets of the 61-cell counter, the 19 port nets are
-       reported apart, and ``reports/wire_load.md`` gives the density figure (1243 um of total
-       half-perimeter at 0.6 against 1113 um at 0.75). The median error on the second
-       placement is 0.7 %. How much that figure owes to the draw of the order is T17.
+       The model is fitted on the 88 internal nets of the 120-cell counter, the 35 port nets are
+       reported apart, and ``reports/wire_load.md`` gives the density figure (2666 um of total
+       half-perimeter at 0.6 against 2384 um at 0.75). The median error on the second
+       placement is 5.3 %. How much that figure owes to the draw of the order is T17.
    * - R19
      - high
      - The plan's "Arcs" section still timed the three-state disable to a 10 % move of the
@@ -797,11 +797,22 @@ so, and that part has a row in ``signoff/pending``.
        slots, seed 1 reads 0.7 % and seeds 2 to 12 read 6.9 % to 22.3 %, and 3 of those 11
        are within the 10 % bound. With the ports spread over all four die edges instead of
        ``place_pins``'s slots, seed 1 read 20.2 %.
-     - The gate stays as specified, on seed 1, fixed before any of these figures were read.
-       ``isochron wires`` places the counter with seeds 2 to 12 as well and
-       ``reports/wire_load.md`` gives their figures as a score, not a gate. A design with more
-       nets of each fanout would make the gate measure the model.
-     - Reported in ``reports/wire_load.md``, section "Other pin orders".
+     - The counter is 32 bits wide (120 kit cells, 88 internal nets). A fanout is fitted only
+       from 10 internal nets, which fanouts 1 and 4 reach with 65 and 17. The others are left out
+       of the fit and read from the written table as OpenSTA reads it, and the report sets each
+       reading beside its placed nets (fanout 2 reads +1.7 % against the first placement's two
+       nets). The gate stays on seed 1. Seeds 2 to 12 are a score whose median should be within
+       10 % and at least 9 of 11 orders, and a missed aim stands in ``signoff/pending``
+       (``isochron:wires:score/``). Before choosing 32 bits, which the plan names, we also placed
+       24 and 48 bits. They gave 10 and 6 of 11 orders within 10 %, and the width was not chosen
+       by those figures.
+     - ``tests/test_wireload.py`` fits a fanout of 10 nets and leaves out one of 9, reads the
+       table by hand between fanouts, past the last and below the first, and takes the score's
+       median of unequal figures in both orders. ``tests/test_flow.py`` holds the placed tables of
+       the wider counter and fails a counter that Yosys cannot read with the file named. Run by
+       ``isochron wires`` (``reports/wire_load.md``). The gate reads 5.3 %. The score's median is
+       4.3 %, and 8 of 11 orders are within 10 %, one short of the aim, so
+       ``isochron:wires:score/within`` stands in ``signoff/pending``.
    * - T18
      - high
      - The enable tables of ``sg13g2_ebufn_2`` miss between their points where the delay falls
@@ -840,3 +851,10 @@ so, and that part has a row in ``signoff/pending``.
        the same ngspice rings while the pi of each wire held the kit's single pin values. Since
        the pi carries the end of each range that its analysis reads (R26), they read -0.67 %,
        -1.08 % and +1.80 % in max analysis, because the kit's ranges are wide.
+   * - T20
+     - high
+     - ``isochron wires`` printed FAIL when the wire-load model missed its 10 % gate on the second
+       placement but exited with status 0, so ``make test`` and CI would have passed a missed
+       accuracy gate. It was found while the score of the wider counter was added.
+     - A gate past its bound is one of the run's problems, and the run exits with status 1.
+     - ``tests/test_flow.py`` fails a median of 10.01 % and passes 10.0 %.

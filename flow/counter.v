@@ -1,17 +1,17 @@
-// 16-bit counter for the wire-load placements, with a synchronous reset that overrides en
+// 32-bit counter for the wire-load placements, with a synchronous reset that overrides en
 
 module counter (
     input  wire        clk,
     input  wire        rst,
     input  wire        en,
-    output reg  [15:0] count
+    output reg  [31:0] count
 );
 
   always @(posedge clk) begin
     if (rst)
-      count <= 16'd0;
+      count <= 32'd0;
     else if (en)
-      count <= count + 16'd1;
+      count <= count + 32'd1;
   end
 
 endmodule

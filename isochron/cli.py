@@ -387,6 +387,7 @@ def _add_wire_and_histogram_commands(commands):
     wires.add_argument("--report", help="wire-load report to write (reports/wire_load.md)")
     wires.add_argument("--corners", default="corners.toml")
     wires.add_argument("--build", default="build")
+    wires.add_argument("--pending", default="signoff/pending", help="list where a missed wire-load score must stand")
 
     histogram = commands.add_parser("histograms", help="histogram the table errors per class of timing group")
     histogram.add_argument("--corner", required=True)

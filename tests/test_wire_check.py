@@ -59,5 +59,6 @@ def test_worst_row_of_two_unequal_misses_in_either_order(order):
 def test_pi_just_past_and_within_the_bound(shift, passed):
     worst, rows = compare(_figures(100e-12, 100e-12), _figures(100e-12 + shift, 100e-12))
     summary = {"corner": "c", "pi_check": {"passed": worst["ratio"] <= 1, "worst": worst, "swap_seen": True,
-                                           "swap_least": worst}}
+                                           "swap_least": worst},
+               "wire_load": {"passed": True, "median": 0.05, "bound": 0.10}}
     assert (problems(summary) == []) == passed

@@ -1,4 +1,6 @@
+import re
 import subprocess
+from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
@@ -10,7 +12,7 @@ from isochron.liberty.writer import library_text, write_atomic
 from isochron.wires import mapped
 from isochron.wires.flow import FlowError
 from isochron.wires.layers import corner_layers
-from isochron.wires.wireload import WireLoadError, WireLoadFit, corner_group, model_text, read_model
+from isochron.wires.wireload import WireLoadError, WireLoadFit, corner_group, model_text, read_length, read_model
 from test_writer import _inverter
 
 CORNER = "ss_1p08V_150C"
@@ -55,6 +57,44 @@ def test_opensta_reads_the_group_without_a_warning(library, tmp_path):
     run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60)
     said = run.stdout + run.stderr
     assert run.returncode == 0 and not [line for line in said.splitlines() if "Warning" in line], said
+
+
+# A fanout-3 net in the last interval of the table, and a fanout-6 net past it
+FANOUT_NETLIST = """module top (a, y1, y2, y3, z1, z2, z3, z4, z5, z6);
+  input a;
+  output y1, y2, y3, z1, z2, z3, z4, z5, z6;
+  wire three, six;
+  sg13g2_inv_1 d3 (.A(a), .Y(three));
+  sg13g2_inv_1 d6 (.A(a), .Y(six));
+""" + "".join(f"  sg13g2_inv_1 y{index} (.A(three), .Y(y{index}));\n" for index in range(1, 4)) + \
+    "".join(f"  sg13g2_inv_1 z{index} (.A(six), .Y(z{index}));\n" for index in range(1, 7)) + "endmodule\n"
+
+
+@pytest.mark.parametrize("net, fanout", [("three", 3), ("six", 6)])
+def test_opensta_reads_the_table_as_read_length_does(library, tmp_path, net, fanout):
+    (tmp_path / "top.v").write_text(FANOUT_NETLIST)
+    script = tmp_path / "net.tcl"
+    script.write_text(f"read_liberty {library}\nread_verilog {tmp_path / 'top.v'}\nlink_design top\n"
+                      "set_wire_load_model -name isochron_counter\nset_wire_load_mode top\n"
+                      f"report_net -digits 6 {net}\n")
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    found = re.search(r"Wire capacitance: ([\d.]+)-([\d.]+)", run.stdout)
+    assert run.returncode == 0 and found, run.stdout + run.stderr
+    capacitance = float(parse_liberty(library.read_text()).get_group("wire_load", "isochron_counter")["capacitance"])
+    length, _ = read_length({1: 2.5, 2: 6.0, 4: 17.0}, 4.75, fanout)
+    assert length == pytest.approx({3: 11.5, 6: 26.5}[fanout])
+    assert float(found.group(2)) == pytest.approx(length * capacitance, rel=2e-4, abs=0)
+
+
+@pytest.mark.parametrize("path", sorted(Path("lib").glob("*.lib")) + sorted(Path("lib/reference").glob("*.lib"))
+                         + sorted(Path("lib/sample").glob("*.lib")), ids=str)
+def test_every_committed_library_carries_the_committed_model(path):
+    kit = find_kit()
+    corner = load_corners("corners.toml", kit)[path.stem]
+    name, group = corner_group("lib/wire_load.toml", corner_layers(kit, corner))
+    text = path.read_text()
+    assert f'default_wire_load : "{name}";' in text
+    assert "".join(f"  {line}\n" for line in group.splitlines()) in text
 
 
 @pytest.mark.parametrize("change, words", [('"2" = 6', '"two" = 6'), ("slope = 4.75", "slope = -1"),

@@ -30,6 +30,7 @@ PIN_SEED = 1
 SCORE_SEEDS = tuple(range(2, 13))
 
 HEADER = "net fanout port pins half_perimeter_um"
+_WIDTH = re.compile(r"output\s+reg\s+\[(\d+):0\]\s+count\b")
 _END = re.compile(r"^end (\d+) nets (\d+) instances$")
 _TAIL = 20
 
@@ -52,6 +53,7 @@ class Placement:
     table: Path
     nets: list
     instances: int
+    seconds: float = 0.0
 
     @property
     def total(self):
@@ -67,6 +69,8 @@ class Flow:
     seconds: float = 0.0
     versions: dict = field(default_factory=dict)
     scores: dict = field(default_factory=dict)
+    width: int = 0
+    synthesis_seconds: float = 0.0
 
 
 def _tail(text):
@@ -107,16 +111,38 @@ def _version(command):
 
 # Synthesis
 
-def synthesise(folder, kit=None):
+def counter_width(source=None):
+    """Bits of the counter's count output."""
+    source = Path(source or SOURCE)
+    try:
+        found = _WIDTH.search(source.read_text())
+    except OSError as error:
+        raise FlowError(f"{source}: cannot be read ({error.strerror})") from None
+    if not found:
+        raise FlowError(f"{source}: no 'output reg [N:0] count' port, so the counter's width is not known")
+    return int(found.group(1)) + 1
+
+
+def synthesise(folder, kit=None, source=None):
     """Maps the counter to kit cells in folder and returns the netlist path."""
     kit = kit or find_kit()
     folder = Path(folder)
+    source = Path(source or SOURCE)
+    if not source.is_file():
+        raise FlowError(f"{source}: counter source is missing")
     netlist = folder / NETLIST
-    if netlist.exists():
-        netlist.unlink()
-    environment = {"ISOCHRON_SOURCE": str(SOURCE), "ISOCHRON_LIBERTY": str(kit.typ_liberty),
+    netlist.unlink(missing_ok=True)
+    (folder / "yosys.log").unlink(missing_ok=True)
+    environment = {"ISOCHRON_SOURCE": str(source.resolve()), "ISOCHRON_LIBERTY": str(kit.typ_liberty),
                    "ISOCHRON_NETLIST": str(netlist.resolve())}
-    output = _run([YOSYS, "-c", str(SYNTH_SCRIPT)], folder, environment, "yosys")
+    try:
+        output = _run([YOSYS, "-c", str(SYNTH_SCRIPT)], folder, environment, "yosys")
+    except FlowError as error:
+        log = folder / "yosys.log"
+        said = [line.strip() for line in log.read_text().splitlines() if "ERROR" in line] if log.is_file() else []
+        if not said:
+            raise
+        raise FlowError(f"{source}: Yosys cannot read or map the counter: '{said[0]}' ({log})") from error
 
     # abc's own notes are left alone. Anything Yosys warns about fails the run.
     for line in output.splitlines():
@@ -137,6 +163,7 @@ def place(netlist, folder, kit=None, density=DENSITY, pin_seed=None, slots=None)
     table = folder / TABLE
     if table.exists():
         table.unlink()
+    clock = time.perf_counter()
     tech_lef = kit.tech_lef
     if not tech_lef.is_file():
         raise FlowError(f"{tech_lef}: kit file is missing")
@@ -160,7 +187,7 @@ def place(netlist, folder, kit=None, density=DENSITY, pin_seed=None, slots=None)
     if not table.is_file():
         raise FlowError(f"{folder}: OpenROAD wrote no net table {table.name}. Last output:\n{_tail(output)}")
     nets, instances = read_table(table)
-    return Placement(table, nets, instances)
+    return Placement(table, nets, instances, time.perf_counter() - clock)
 
 
 # Net tables
@@ -234,10 +261,13 @@ def run_flow(build="build/wires", kit=None, pin_seed=PIN_SEED, score_seeds=SCORE
     clock = time.perf_counter()
     root = Path(build)
     versions = {"yosys": _version([YOSYS, "-V"]), "openroad": _version([OPENROAD, "-version"])}
+    width = counter_width()
     netlist = synthesise(root / "synth", kit)
+    synthesis_seconds = time.perf_counter() - clock
     first = place(netlist, root / "first", kit)
     slots = root / "first" / "slots.txt"
     second = place(netlist, root / "second", kit, pin_seed=pin_seed, slots=slots)
     dense = place(netlist, root / "dense", kit, density=DENSE)
     scores = {seed: place(netlist, root / f"seed{seed}", kit, pin_seed=seed, slots=slots) for seed in score_seeds}
-    return Flow(netlist, first, second, dense, time.perf_counter() - clock, versions, scores)
+    return Flow(netlist, first, second, dense, time.perf_counter() - clock, versions, scores, width,
+                synthesis_seconds)

@@ -10,7 +10,7 @@ from ..corners import load_corner, load_corners
 from ..kit import KitError, find_kit
 from ..liberty.header import HeaderError, read_header
 from ..liberty.writer import write_atomic
-from ..reports import commit
+from ..reports import commit, pending_rows
 from ..spice.bench import Bench
 from ..spice.session import SpiceError
 from .check import BOUND_FLOOR, BOUND_FRACTION, SWAP_MARGIN, WireCheckError, pi_check
@@ -20,7 +20,7 @@ from .loadreport import markdown as load_markdown
 from .loadreport import wire_load_summary
 from .pi import WireError
 from .wireload import LAYERS as LOAD_LAYERS
-from .wireload import model_text
+from .wireload import model_text, score, score_problems
 
 # The OpenROAD flow's correlated values for this kit, shown beside ours as a reference only
 FLOW_RC = Path("platforms") / "ihp-sg13g2" / "setRC.tcl"
@@ -88,6 +88,10 @@ def printed(summary):
                  + ", ".join(f"{fanout}: {entry['length']:.3f} um" for fanout, entry in load["model"].items())
                  + f"; median error on the second placement {100 * load['median']:.1f} % against "
                  f"{100 * load['bound']:g} %: " + ("pass" if load["passed"] else "FAIL"))
+    if load["score"]:
+        found = load["score"]
+        lines.append(f"wire load score: median {100 * found['median']:.1f} % over {len(load['scores'])} other pin "
+                     f"orders, {found['within']} within {100 * load['bound']:g} % (aim {found['goal']})")
     return "\n".join(lines)
 
 
@@ -104,6 +108,10 @@ def problems(summary):
         found.append(f"{summary['corner']}: a pi with its capacitors swapped moves the driver's 50 % time by only "
                      f"{least['ratio']:.2f} bounds ({least['edge']} edge), short of {SWAP_MARGIN:g}, so the check "
                      "could not catch that fault")
+    load = summary["wire_load"]
+    if not load["passed"]:
+        found.append(f"{summary['corner']}: the wire-load model misses the second placement by a median of "
+                     f"{100 * load['median']:.1f} % over fanouts, past the bound of {100 * load['bound']:g} %")
     return found
 
 
@@ -112,6 +120,7 @@ def wires_command(arguments):
     if arguments.json:
         Path(arguments.json).unlink(missing_ok=True)
     try:
+        listed, faults = pending_rows(arguments.pending)
         kit = find_kit()
         corners = load_corners(arguments.corners, kit)
         corner = load_corner(arguments.corners, kit, arguments.corner)
@@ -128,7 +137,7 @@ def wires_command(arguments):
             report = load_markdown(summary["wire_load"], rows, f"isochron wires --corner {corner.name}",
                                    summary["commit"], kit.typ_liberty)
     except (LayerError, WireError, WireCheckError, KitError, HeaderError, SpiceError,
-            *LOAD_ERRORS) as error:
+            OSError, *LOAD_ERRORS) as error:
         print(f"isochron wires: {error}", file=sys.stderr)
         return 2
     write_atomic(arguments.tcl, layer_tcl(corner, layers, command))
@@ -139,7 +148,10 @@ def wires_command(arguments):
     if arguments.json:
         write_atomic(arguments.json, json.dumps(summary, indent=1) + "\n")
     print(printed(summary))
-    found = problems(summary)
-    for problem in found:
+    faults += problems(summary)
+    scores = summary["wire_load"]["scores"]
+    if scores:
+        faults += score_problems(score(scores), dict(listed), arguments.pending)
+    for problem in faults:
         print(f"isochron wires: {problem}", file=sys.stderr)
-    return 1 if found else 0
+    return 1 if faults else 0

@@ -7,9 +7,13 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-# Fewest internal nets of one fanout that give it a fanout_length
-MIN_NETS = 3
+# Fewest internal nets of one fanout that give it a fanout_length. With fewer, one pin order moves
+# the median by tens of percent (design review T17).
+MIN_NETS = 10
 WIRE_LOAD_BOUND = 0.10
+# Other pin orders within the bound that the score aims at, out of the eleven placed
+SCORE_GOAL = 9
+SCORE_PREFIX = "isochron:wires:score/"
 NAME = "isochron_counter"
 # The group's resistance and capacitance a micron are the mean of these layers, where the counter's
 # nets are routed.
@@ -28,6 +32,8 @@ class WireLoadFit:
     slope: float = 0.0
     port_lengths: dict = field(default_factory=dict)
     port_counts: dict = field(default_factory=dict)
+    # Median of every internal fanout with a sink, fitted or not
+    medians: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -87,6 +93,7 @@ def fit(nets):
         raise WireLoadError("no internal nets to fit")
     lengths, counts, excluded = fanout_lengths(internal)
     result = WireLoadFit(lengths, counts, excluded, slope(lengths))
+    result.medians = {fanout: statistics.median(values) for fanout, values in _groups(internal).items() if fanout >= 1}
     for fanout, values in _groups(port).items():
         result.port_lengths[fanout] = statistics.median(values)
         result.port_counts[fanout] = len(values)
@@ -116,6 +123,91 @@ def judge(model, placed):
             raise WireLoadError(f"fanout {fanout}: the second placement's median length is zero")
         errors[fanout] = abs(model.lengths[fanout] - placed.lengths[fanout]) / placed.lengths[fanout]
     return Judgement(errors, statistics.median(errors.values()))
+
+
+# Reading the table
+
+def read_length(lengths, slope_value, fanout):
+    """(length, how) that OpenSTA reads from a wire_load group at fanout: linear between the fitted
+    fanouts, and along the slope below the first or past the last, never below zero."""
+    if not lengths:
+        raise WireLoadError("the table holds no fanout lengths")
+    fanouts = sorted(lengths)
+    first, last = fanouts[0], fanouts[-1]
+    if fanout in lengths:
+        return lengths[fanout], "fitted"
+    if fanout < first:
+        return max(0.0, lengths[first] - (first - fanout) * slope_value), f"below fanout {first}, by the slope"
+    if fanout > last:
+        return lengths[last] + (fanout - last) * slope_value, f"past fanout {last}, by the slope"
+    lower = max(value for value in fanouts if value < fanout)
+    upper = min(value for value in fanouts if value > fanout)
+    share = (fanout - lower) / (upper - lower)
+    return lengths[lower] + share * (lengths[upper] - lengths[lower]), f"between fanouts {lower} and {upper}"
+
+
+def unfitted(model, *placements):
+    """{fanout: (nets, read length, how, [placement medians])} of every fanout the fit left out with
+    too few internal nets, read from the table and set beside each placement's own median."""
+    rows = {}
+    for fanout, count in model.excluded.items():
+        if fanout < 1:
+            continue
+        length, how = read_length(model.lengths, model.slope, fanout)
+        rows[fanout] = (count, length, how, [placement.medians.get(fanout) for placement in placements])
+    return rows
+
+
+# The score of the other pin orders
+
+@dataclass
+class Score:
+    medians: dict
+    median: float
+    within: int
+    bound: float = WIRE_LOAD_BOUND
+    goal: int = SCORE_GOAL
+
+
+def score(medians, bound=WIRE_LOAD_BOUND, goal=SCORE_GOAL):
+    """The median over other pin orders of their gate figures, and how many are within the bound."""
+    if not medians:
+        raise WireLoadError("the score has no other pin order")
+    for seed, value in medians.items():
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value < 0:
+            raise WireLoadError(f"pin order {seed}: median error {value!r} is not a figure")
+    return Score(dict(medians), statistics.median(medians.values()),
+                 sum(value <= bound for value in medians.values()), bound, goal)
+
+
+def score_misses(found):
+    """{pending key: figure text} of the score's missed figures."""
+    values = sorted(found.medians.values())
+    spread = (f"{len(values)} other pin orders read {100 * values[0]:.1f} % to {100 * values[-1]:.1f} %, "
+              f"median {100 * found.median:.1f} %, and {found.within} of {len(values)} are within "
+              f"{100 * found.bound:g} %")
+    misses = {}
+    if found.median > found.bound:
+        misses[f"{SCORE_PREFIX}median"] = spread
+    if found.within < found.goal:
+        misses[f"{SCORE_PREFIX}within"] = spread
+    return misses
+
+
+def score_problems(found, listed, pending="the pending list"):
+    """A missed figure of the score must stand in the list with this run's figures, and a listed one must
+    still be missed. listed is {key: reason}."""
+    misses = score_misses(found)
+    problems = []
+    for key, figure in misses.items():
+        if key not in listed:
+            problems.append(f"the wire-load score misses ({figure}), and {key} does not stand in {pending}")
+        elif figure not in listed[key]:
+            problems.append(f"{key} in {pending} does not give this run's figures: {figure}")
+    for key in listed:
+        if key.startswith(SCORE_PREFIX) and key not in misses:
+            problems.append(f"{key} stands in {pending}, but the wire-load score meets it")
+    return problems
 
 
 # Liberty text

@@ -31,7 +31,7 @@ Single steps:
 | `isochron paths --corner NAME --lib FILE [-j N]` | times whole paths in OpenSTA, in max and in min analysis, and in ngspice; fails past 10 %, and where a path past the 2 % allowance of its analysis does not stand in `signoff/pending` |
 | `isochron paths-report --json ...` | `reports/paths.md` from the results of `isochron paths` |
 | `isochron histograms --corner NAME ... --out FILE` | `reports/histograms_NAME.md` at each reference corner, table errors per arc class against the kit and signoff's ngspice runs; refuses a reference CSV of another corner |
-| `isochron wires --corner NAME --tcl FILE [--json FILE] [--model FILE] [--report FILE]` | the corner's layer RC as `set_layer_rc` lines for OpenROAD; `sg13g2_buf_8` into 1 mm of Metal2 through the pi and through segments in ngspice, which must agree within 5 % or 2 ps; and the counter's placements, the wire-load model and its 10 % gate |
+| `isochron wires --corner NAME --tcl FILE [--json FILE] [--model FILE] [--report FILE]` | the corner's layer RC as `set_layer_rc` lines for OpenROAD; `sg13g2_buf_8` into 1 mm of Metal2 through the pi and through segments in ngspice, which must agree within 5 % or 2 ps; and the counter's placements, the wire-load model, its 10 % gate and the score of eleven other pin orders, whose missed aims must stand in `signoff/pending` |
 | `isochron ring --corner NAME --lib FILE [--json FILE]` | the ring period by OpenSTA and ngspice, each stage's delay, and the bracket of min and max analysis; fails past 10 %, and where a period outside its bracket does not stand in `signoff/pending` |
 | `isochron ring-report --json ...` | `reports/ring_period.md` and `reports/ring_period.csv` from the results of `isochron ring` |
 | `isochron groups --cells ... --out cells/groups.toml` | groups the side states of every pin over every corner's probe points (`make groups`) |
@@ -154,11 +154,15 @@ as the O'Brien-Savarino pi of its admittance, which includes the load pins, and 
 each load pin. ngspice and SPEF get the wire as eight symmetric segments.
 
 Every library carries one `wire_load` group, `isochron_counter`, as its `default_wire_load`. Its
-fanout lengths are the median half-perimeters of the internal nets of a 16-bit counter (`flow/`)
+fanout lengths are the median half-perimeters of the internal nets of a 32-bit counter (`flow/`)
 that Yosys maps and OpenROAD places, kept in `lib/wire_load.toml`, and its resistance and
-capacitance a micron are the mean of Metal2 and Metal3 at the corner. The model is judged on a
-second placement whose ports sit in the same slots in a shuffled order, where the median error over
-fanouts must stay within 10 % (`reports/wire_load.md`). `isochron paths` also maps the counter's
+capacitance a micron are the mean of Metal2 and Metal3 at the corner. Only a fanout with at least
+10 internal nets is fitted (fanouts 1 and 4 today), and OpenSTA reads the others from the table
+between them or along its slope. The model is judged on a second placement whose ports sit in the
+same slots in an order shuffled with seed 1, where the median error over fanouts must stay within
+10 %, and `isochron wires` fails past it. Eleven more orders are placed as a score, whose median
+should be within 10 % and at least 9 of them, and a missed aim stands in `signoff/pending`
+(`reports/wire_load.md`). `isochron paths` also maps the counter's
 next-state logic with each library and times it in OpenSTA with that wire-load model.
 
 `isochron ring` predicts the period of an 11-stage ring of eight `sg13g2_inv_1`, `sg13g2_nand2b_1`,
