@@ -519,7 +519,8 @@ so, and that part has a row in ``signoff/pending``.
        (*isochron-wire architecture*, "Sequential cells").
      - Not built yet. The path stands in ``signoff/pending`` as ``isochron:paths:register`` and
        is built with the register path of ``sg13g2_dfrbp_1``, after that cell
-       (``isochron:cell:sg13g2_dfrbp_1``).
+       (``isochron:cell:sg13g2_dfrbp_1``). The counter is now 32 bits wide (T17), so its worst
+       path runs from ``count[0]`` to ``next[31]`` and switches only from state 0x7FFFFFFE.
    * - R29
      - medium
      - The budgets had no row for the flop or for the new ring rows. A flop run with a short
@@ -810,7 +811,7 @@ so, and that part has a row in ``signoff/pending``.
        table by hand between fanouts, past the last and below the first, and takes the score's
        median of unequal figures in both orders. ``tests/test_flow.py`` holds the placed tables of
        the wider counter and fails a counter that Yosys cannot read with the file named. Run by
-       ``isochron wires`` (``reports/wire_load.md``). The gate reads 5.3 %. The score's median is
+       ``isochron wires`` at b07a144 (``reports/wire_load.md``). The gate reads 5.3 %. The score's median is
        4.3 %, and 8 of 11 orders are within 10 %, one short of the aim, so
        ``isochron:wires:score/within`` stands in ``signoff/pending``.
    * - T18
@@ -849,8 +850,8 @@ so, and that part has a row in ``signoff/pending``.
      - Measured by ``isochron ring`` at every corner (``reports/ring_period.md``). The kit's own
        libraries timed the same ring -5.23 % (typical), -5.01 % (slow) and -3.51 % (fast) against
        the same ngspice rings while the pi of each wire held the kit's single pin values. Since
-       the pi carries the end of each range that its analysis reads (R26), they read -0.67 %,
-       -1.08 % and +1.80 % in max analysis, because the kit's ranges are wide.
+       the pi carries the end of each range that its analysis reads (R26), they read -0.66 %,
+       -1.07 % and +1.83 % in max analysis at b07a144, because the kit's ranges are wide.
    * - T20
      - high
      - ``isochron wires`` printed FAIL when the wire-load model missed its 10 % gate on the second
