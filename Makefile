@@ -5,7 +5,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 
-CELLS := sg13g2_inv_1 sg13g2_nand2b_1 sg13g2_xnor2_1 sg13g2_a221oi_1 sg13g2_mux4_1 sg13g2_buf_8 sg13g2_ebufn_2
+CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nand2b_1 sg13g2_xnor2_1 sg13g2_a221oi_1 sg13g2_mux4_1 sg13g2_buf_8 sg13g2_ebufn_2
 SAMPLE := sg13g2_nand2b_1 sg13g2_xnor2_1 sg13g2_a221oi_1 sg13g2_ebufn_2
 # tt gives the driver edge that signoff replays. The other reference corners are the kit's slow and
 # fast combinations; CI does not rebuild them, and signoff judges their committed libraries.

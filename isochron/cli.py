@@ -295,6 +295,8 @@ def _add_ring_commands(commands):
                       help="list where a corner whose ngspice period lies outside the bracket must stand")
     ring.add_argument("--corners", default="corners.toml")
     ring.add_argument("--build", default="build")
+    ring.add_argument("--rings", default="rings.toml", help="the rings and their stages")
+    ring.add_argument("--ring", action="append", help="a ring of the rings file to run; every ring when not given")
 
     ring_report = commands.add_parser("ring-report", help="write the period table from ring results")
     ring_report.add_argument("--json", nargs="+", required=True)

@@ -138,9 +138,10 @@ def test_bracket_holds_the_ngspice_period_between_min_and_max():
 
 
 def test_a_period_outside_the_bracket_stands_in_the_list_with_its_figure():
-    result = {"corner": "tt", "spice": {"period": 1000e-12},
+    result = {"ring": "nand2_b", "corner": "tt", "spice": {"period": 1000e-12},
               "bracket": {"pi": {"inside": False}, "spef": {"inside": True}}}
-    key = "isochron:ring:bracket/tt"
+    key = "isochron:ring:bracket/nand2_b/tt"
+    assert bracket_problems(result, {"isochron:ring:bracket/tt": "unmet: 1000.00 ps"})
     assert "does not stand in" in bracket_problems(result, {})[0]
     assert bracket_problems(result, {key: "unmet: ngspice 1000.00 ps lies above max analysis"}) == []
     assert "does not give the ngspice period" in bracket_problems(result, {key: "unmet: 999 ps"})[0]

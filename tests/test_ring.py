@@ -8,6 +8,7 @@ from isochron.paths.sta import StaPath, parse_reports
 from isochron.ring import ring
 from isochron.ring.ring import (AVERAGED, PERIODS, RingError, period_error, period_of, ring_arcs, ring_path,
                                 sta_ring, stage_rows, worst_stage)
+from isochron.ring.rings import read_rings
 from isochron.wires.layers import corner_layers
 
 PS = 1e-12
@@ -17,7 +18,7 @@ PS = 1e-12
 def path():
     kit = find_kit()
     corner = load_corners("corners.toml", kit)["tt_1p20V_25C"]
-    return ring_path(ring_arcs(kit), corner_layers(kit, corner), 2.8, "pi")
+    return ring_path(ring_arcs(kit, read_rings("rings.toml")["inverting"]), corner_layers(kit, corner), 2.8, "pi")
 
 
 def _pass(path, loop, came, analysis="max"):

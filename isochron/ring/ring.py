@@ -20,11 +20,6 @@ from ..wires.check import SEGMENTS
 from ..wires.detail import segment_lines
 from ..wires.pi import make_wire
 
-# (cell, pin, side pins tied) of each stage, every one inverting
-INVERTER = ("sg13g2_inv_1", "A", {})
-STAGES = (INVERTER, INVERTER, ("sg13g2_nand2b_1", "B", {"A_N": 0}), INVERTER, INVERTER,
-          ("sg13g2_xnor2_1", "A", {"B": 0}), INVERTER, INVERTER,
-          ("sg13g2_a221oi_1", "A1", {"A2": 1, "B1": 0, "B2": 0, "C1": 0}), INVERTER, INVERTER)
 LAYER = "Metal2"
 ROUTES = ("pi", "spef")
 CUT = "sload"
@@ -59,6 +54,7 @@ class SpiceRing:
     window: float
     runs: int
     seconds: float
+    vectors: dict = None   # the last run's waveforms, which the stages from the operating point replay
 
 
 @dataclass
@@ -74,30 +70,36 @@ class StaRing:
 
 # Stages
 
-def ring_arcs(kit, library=None):
-    """One Arc a stage, each checked to invert under its tied pins by the library's function."""
+def ring_arcs(kit, ring, library=None):
+    """One Arc a stage of the ring, each checked to invert under its tied pins by the library's function."""
     source = library or kit.typ_liberty
     found = []
-    for cell, pin, tied in STAGES:
+    for index, (cell, pin, tied) in enumerate(ring.stages, 1):
+        where = f"ring {ring.name}, stage {index} ({cell})"
         try:
             logic = cell_logic(kit, cell)
             group = cell_group(source, cell)
         except KitError as error:
-            raise RingError(f"ring stage {cell}: {error}") from None
+            raise RingError(f"{where}: {error}") from None
         inputs = tuple(name for name, info in logic.items() if info["direction"] == "input")
         outputs = tuple(name for name, info in logic.items() if info["direction"] == "output")
         if set(tied) | {pin} != set(inputs) or len(outputs) != 1:
-            raise RingError(f"ring stage {cell}: pin {pin} with {', '.join(tied) or 'no'} tied does not cover the "
+            raise RingError(f"{where}: pin {pin} with {', '.join(tied) or 'no pin'} tied does not cover the "
                             f"inputs {', '.join(inputs)}")
         functions = {text(entry.args[0]): text(entry.get("function")) for entry in group.get_groups("pin")}
         function = Function.parse(functions.get(outputs[0]) or "")
         side = tuple((name, tied[name]) for name in inputs if name != pin)
         low, high = function(dict(side) | {pin: 0}), function(dict(side) | {pin: 1})
         if not (low == 1 and high == 0):
-            raise RingError(f"{source}: {cell} {pin}->{outputs[0]} does not invert with "
-                            f"{' '.join(f'{name}={level}' for name, level in side)}")
+            raise RingError(f"{where}: {pin}->{outputs[0]} does not invert with "
+                            f"{' '.join(f'{name}={level}' for name, level in side)} in {Path(source).name}")
         found.append(Arc(cell, pin, outputs[0], None, side, "negative_unate", inputs, outputs))
     return found
+
+
+def stage_names(ring):
+    return [f"{cell} {pin}" + (f" ({' '.join(f'{name}={level}' for name, level in tied.items())})" if tied else "")
+            for cell, pin, tied in ring.stages]
 
 
 def pin_capacitances(library, arcs):
@@ -286,7 +288,7 @@ def spice_ring(bench, kit, corner, header, path, period_guess):
             window *= 2
             continue
         stages = spice_stage_delays(vectors["time"], vectors, count, corner.vdd, threshold, period)
-        return SpiceRing(period, periods, stages, window, runs, time.perf_counter() - clock)
+        return SpiceRing(period, periods, stages, window, runs, time.perf_counter() - clock, vectors)
     raise RingError(f"ring at {corner.name}: {shortfall} periods after {WINDOW_DOUBLINGS} doublings of the window, "
                     f"fewer than {PERIODS}")
 

@@ -18,8 +18,10 @@ from ..wires.layers import LayerError, corner_layers, variant_of
 from ..wires.wireload import WireLoadError
 from ..liberty.point import PointError, point_text
 from ..paths.sta import ANALYSES
-from .ring import (LAYER, RING_BOUND, ROUTES, STAGES, RingError, bracket, pin_capacitances, period_error, ring_arcs,
-                   ring_path, spice_ring, sta_ring, stage_rows, wire_length, worst_stage)
+from .history import HistoryError, history_run, worst_history
+from .ring import (AVERAGED, LAYER, OPTIONS, PERIODS, RING_BOUND, ROUTES, RingError, bracket, pin_capacitances, period_error, ring_arcs,
+                   ring_path, spice_ring, sta_ring, stage_names, stage_rows, wire_length, worst_stage)
+from .rings import RINGS_FILE, RingFileError, pick, read_rings
 
 BRACKET_PREFIX = "isochron:ring:bracket/"
 
@@ -51,48 +53,48 @@ def kit_library(kit, corner):
     return None
 
 
-def ring_summary(corner_name, library, model, build="build", corners_file="corners.toml"):
+def ring_summary(corner_name, library, model, ring, build="build", corners_file="corners.toml"):
     kit = find_kit()
     corner = load_corner(corners_file, kit, corner_name)
     header = read_header(kit.typ_liberty)
     layers = corner_layers(kit, corner)
     length = wire_length(model)
-    arcs = ring_arcs(kit, library)
-    folder = Path(build) / "ring" / corner.name
+    arcs = ring_arcs(kit, ring, library)
+    folder = Path(build) / "ring" / corner.name / ring.name
     timed = _timed(point_library(library, folder), arcs, layers, length, folder / "sta")
     written = {analysis: _timed(library, arcs, layers, length, folder / f"sta_{analysis}", analysis)
                for analysis in ANALYSES}
     bench = Bench(kit, folder / "spice", None, "ring")
     path = ring_path(arcs, layers, length, "pi")
     spice = spice_ring(bench, kit, corner, header, path, timed["pi"].period)
+    history = history_run(bench, kit, corner, header, path, spice, OPTIONS)
     brackets = {route: bracket(written["min"][route].period, written["max"][route].period, spice.period)
                 for route in ROUTES}
     shipped = kit_library(kit, corner)
     reference = None
     if shipped is not None:
-        theirs = _timed(shipped, ring_arcs(kit, shipped), layers, length, folder / "kit")
+        theirs = _timed(shipped, ring_arcs(kit, ring, shipped), layers, length, folder / "kit")
         reference = {"library": shipped.name, **{route: theirs[route].period for route in ROUTES},
                      "error": period_error(theirs["pi"].period, spice.period)}
     rows = stage_rows(timed["pi"].stages, spice.stages)
     errors = {route: period_error(timed[route].period, spice.period) for route in ROUTES}
     return {
-        "corner": corner.name, "mos": corner.mos, "vdd": corner.vdd, "temp": corner.temp, "role": corner.role,
+        "ring": ring.name, "corner": corner.name, "mos": corner.mos, "vdd": corner.vdd, "temp": corner.temp, "role": corner.role,
         "extrapolated": corner.extrapolated, "rc": corner.rc, "variant": variant_of(corner), "library": str(library),
         "commit": commit(), "ngspice": Session.version_name(bench.version), "layer": LAYER, "wire_um": length,
-        "stages": [f"{cell} {pin}" + (f" ({' '.join(f'{name}={level}' for name, level in tied.items())})" if tied else "")
-                   for cell, pin, tied in STAGES],
+        "stages": stage_names(ring),
         "sta": {route: {"period": found.period, "loops": found.loops, "slews": found.slews, "passes": found.passes}
                 for route, found in timed.items()},
         "spice": {"period": spice.period, "periods": spice.periods, "window": spice.window, "runs": spice.runs,
                   "seconds": spice.seconds},
         "bracket": brackets,
         "errors": errors, "bound": RING_BOUND, "passed": all(abs(error) <= RING_BOUND for error in errors.values()),
-        "stage_rows": rows, "worst_stage": worst_stage(rows), "kit": reference,
+        "stage_rows": rows, "worst_stage": worst_stage(rows), "kit": reference, "history": history,
     }
 
 
 def printed(result):
-    lines = [f"{result['corner']}: ring of {len(result['stages'])} stages, {result['wire_um']:.3g} um of "
+    lines = [f"{result['corner']}: ring {result['ring']} of {len(result['stages'])} stages, {result['wire_um']:.3g} um of "
              f"{result['layer']} a stage"]
     for route in ROUTES:
         lines.append(f"  OpenSTA by {route}: {result['sta'][route]['period'] * 1e12:.2f} ps "
@@ -107,7 +109,11 @@ def printed(result):
                      f"{found['max'] * 1e12:.2f} ps, ngspice " + ("inside" if found["inside"] else "OUTSIDE"))
     worst = result["worst_stage"]
     lines.append(f"  worst stage {worst['stage']} {worst['edge']}: {100 * worst['error']:+.2f} %")
-    lines.append(f"{result['corner']}: " + ("pass" if result["passed"] else "FAIL") +
+    lines.append(f"  the ring's stage delays against the same stages from the operating point: "
+                 f"{100 * result['history']['figure']:+.2f} %")
+    lines.append(f"  ngspice: the ring {result['spice']['seconds']:.1f} s in {result['spice']['runs']} run(s), the stages "
+                 f"alone {result['history']['seconds']:.1f} s")
+    lines.append(f"{result['corner']}: ring {result['ring']} " + ("pass" if result["passed"] else "FAIL") +
                  f" against a bound of {100 * result['bound']:g} %")
     return "\n".join(lines)
 
@@ -115,12 +121,12 @@ def printed(result):
 def bracket_problems(result, listed, pending="the pending list"):
     """A corner whose ngspice period lies outside a route's bracket must stand in the list with that period,
     and a listed corner must still lie outside. listed is {key: reason}."""
-    key = f"{BRACKET_PREFIX}{result['corner']}"
+    key = f"{BRACKET_PREFIX}{result['ring']}/{result['corner']}"
     outside = [route for route in ROUTES if not result["bracket"][route]["inside"]]
     period = f"{result['spice']['period'] * 1e12:.2f} ps"
     if outside and key not in listed:
-        return [f"the ngspice period {period} lies outside the bracket by {' and '.join(outside)} at "
-                f"{result['corner']}, and {key} does not stand in {pending}"]
+        return [f"the ngspice period {period} of ring {result['ring']} lies outside the bracket by "
+                f"{' and '.join(outside)} at {result['corner']}, and {key} does not stand in {pending}"]
     if outside and period not in listed[key]:
         return [f"{key} in {pending} does not give the ngspice period of this run, {period}"]
     if not outside and key in listed:
@@ -133,46 +139,67 @@ def ring_command(arguments):
         Path(arguments.json).unlink(missing_ok=True)
     try:
         listed, problems = pending_rows(arguments.pending)
-        result = ring_summary(arguments.corner, arguments.lib, arguments.wire_load, arguments.build, arguments.corners)
-    except (RingError, PathError, KitError, HeaderError, LayerError, WireLoadError, OSError) as error:
+        declared = read_rings(arguments.rings)
+        rings = pick(declared, arguments.ring or [], arguments.rings)
+        for ring in rings:
+            ring_arcs(find_kit(), ring, arguments.lib)
+        results = [ring_summary(arguments.corner, arguments.lib, arguments.wire_load, ring, arguments.build,
+                                arguments.corners) for ring in rings]
+    except (RingError, RingFileError, HistoryError, PathError, KitError, HeaderError, LayerError, WireLoadError,
+            OSError) as error:
         print(f"isochron ring: {error}", file=sys.stderr)
         return 2
-    result["command"] = f"isochron ring --corner {arguments.corner} --lib {arguments.lib}"
+    for result in results:
+        result["command"] = (f"isochron ring --corner {arguments.corner} --lib {arguments.lib}"
+                             + "".join(f" --ring {name}" for name in arguments.ring or []))
     if arguments.json:
-        write_atomic(arguments.json, json.dumps(result, indent=1) + "\n")
-    print(printed(result))
-    problems += bracket_problems(result, dict(listed), arguments.pending)
+        write_atomic(arguments.json, json.dumps(results, indent=1) + "\n")
+    for result in results:
+        print(printed(result))
+        problems += bracket_problems(result, dict(listed), arguments.pending)
+    for key, _ in listed:
+        ring, _, corner = key.removeprefix(BRACKET_PREFIX).partition("/")
+        if key.startswith(BRACKET_PREFIX) and (ring not in declared or not corner):
+            problems.append(f"{key} in {arguments.pending} names no ring of {arguments.rings} and corner")
     for problem in problems:
         print(f"isochron ring: {problem}", file=sys.stderr)
-    return 0 if result["passed"] and not problems else 1
+    return 0 if all(result["passed"] for result in results) and not problems else 1
 
 
 # Period table
 
-COLUMNS = ("corner", "mos", "vdd_v", "temp_c", "extrapolated", "rc", "sta_pi_ps", "sta_spef_ps", "ngspice_ps",
+COLUMNS = ("ring", "corner", "mos", "vdd_v", "temp_c", "extrapolated", "rc", "sta_pi_ps", "sta_spef_ps", "ngspice_ps",
            "error_pi_pct", "error_spef_pct", "frequency_mhz", "kit_sta_ps", "kit_error_pct", "measured_mhz",
-           "min_pi_ps", "max_pi_ps", "inside_pi", "min_spef_ps", "max_spef_ps", "inside_spef")
-# The table in reports/ring_period.md; the bracket has a table of its own there
-TABLE_COLUMNS = COLUMNS[:15]
-BRACKET_COLUMNS = ("corner", "ngspice_ps") + COLUMNS[15:]
+           "min_pi_ps", "max_pi_ps", "inside_pi", "min_spef_ps", "max_spef_ps", "inside_spef", "history_pct")
+# The table in reports/ring_period.md; the bracket and the history have tables of their own there
+TABLE_COLUMNS = COLUMNS[:16]
+BRACKET_COLUMNS = ("ring", "corner", "ngspice_ps") + COLUMNS[16:22]
+RESULT_KEYS = ("ring", "corner", "stages", "sta", "spice", "errors", "stage_rows", "passed", "command", "commit",
+               "bracket", "history")
 
 
 def _load(path):
+    """The results of one isochron ring run, a ring each."""
     try:
-        result = json.loads(Path(path).read_text())
+        results = json.loads(Path(path).read_text())
     except (OSError, json.JSONDecodeError) as error:
-        raise RingError(f"{path}: cannot be read as a ring result ({error})") from None
-    for key in ("corner", "sta", "spice", "errors", "stage_rows", "passed", "command", "commit", "bracket"):
-        if key not in result:
-            raise RingError(f"{path}: no '{key}' in the ring result")
-    return result
+        raise RingError(f"{path}: cannot be read as ring results ({error})") from None
+    if not isinstance(results, list) or not results:
+        raise RingError(f"{path}: holds no list of ring results")
+    for result in results:
+        if not isinstance(result, dict):
+            raise RingError(f"{path}: a ring result is not a table")
+        for key in RESULT_KEYS:
+            if key not in result:
+                raise RingError(f"{path}: no '{key}' in the result of ring {result.get('ring', '?')}")
+    return results
 
 
 def table_rows(results):
     rows = []
     for result in results:
         kit = result.get("kit")
-        rows.append({"corner": result["corner"], "mos": result["mos"], "vdd_v": f"{result['vdd']:.2f}",
+        rows.append({"ring": result["ring"], "corner": result["corner"], "mos": result["mos"], "vdd_v": f"{result['vdd']:.2f}",
                      "temp_c": f"{result['temp']:g}", "extrapolated": "yes" if result["extrapolated"] else "no",
                      "rc": result["rc"], "sta_pi_ps": f"{result['sta']['pi']['period'] * 1e12:.2f}",
                      "sta_spef_ps": f"{result['sta']['spef']['period'] * 1e12:.2f}",
@@ -184,7 +211,8 @@ def table_rows(results):
                      "kit_error_pct": f"{100 * kit['error']:+.2f}" if kit else "", "measured_mhz": "",
                      **{f"{end}_{route}_ps": f"{result['bracket'][route][end] * 1e12:.2f}"
                         for route in ROUTES for end in ANALYSES},
-                     **{f"inside_{route}": "yes" if result["bracket"][route]["inside"] else "no" for route in ROUTES}})
+                     **{f"inside_{route}": "yes" if result["bracket"][route]["inside"] else "no" for route in ROUTES},
+                     "history_pct": f"{100 * result['history']['figure']:+.2f}"})
     return rows
 
 
@@ -196,26 +224,39 @@ def csv_text(results):
     return out.getvalue()
 
 
+def _rings(results):
+    """{ring: its stage names} in the order the results first give them."""
+    found = {}
+    for result in results:
+        found.setdefault(result["ring"], result["stages"])
+    return found
+
+
 def markdown(results, command):
     first = results[0]
     lines = ["# Ring period", "",
              f"Generated by `{command}` at commit {commit()} from the JSON results of `isochron ring`, whose own "
-             "commits are given per corner below.", "",
-             f"The ring has {len(first['stages'])} inverting stages: " + ", ".join(f"`{stage}`" for stage in first["stages"])
-             + f". Every stage drives a {first['layer']} wire of the wire-load model's fanout-1 length "
-             f"({first['wire_um']:.3g} um) at the corner's RC. OpenSTA times the ring cut at the first stage's input, "
-             "with the cut net driving a copy of the first stage, the tied pins under case analysis and the input "
-             "slews iterated until they equal the slews that come round; the period is the rising-start loop delay "
-             "plus the falling-start one. It reads the wires once as our pi and Elmore delays and once as SPEF. "
-             f"ngspice runs the closed ring from the kit's transistor netlists for {15} periods after a kick from "
-             "alternating rails, with each wire as segments, and takes the mean of the last 10. The error is "
-             f"OpenSTA against ngspice and must stay within {100 * first['bound']:g} % at every corner. The kit's column "
-             "times the same ring with the kit's own library in max analysis where the kit ships the corner.", "",
-             "The predicted period is timed on a copy of our library in the build folder whose capacitance ranges "
-             "are set to the written values, because the ranges bound and the prediction is our best estimate.", "",
-             "| corner | MOS | VDD (V) | T (C) | extrapolated | RC | STA by pi (ps) | STA by SPEF (ps) | ngspice (ps) | "
-             "error by pi | error by SPEF | frequency (MHz) | kit's STA (ps) | kit's error | measured (MHz) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "commits are given per ring and corner below.", "",
+             f"Every ring of `rings.toml` is a chain of inverting stages. Every stage drives a {first['layer']} wire "
+             f"of the wire-load model's fanout-1 length ({first['wire_um']:.3g} um) at the corner's RC.", "",
+             "| ring | stages |", "|---|---|"]
+    lines += [f"| {ring} | " + ", ".join(f"`{stage}`" for stage in stages) + " |" for ring, stages in _rings(results).items()]
+    lines += ["",
+              "OpenSTA times each ring cut at the first stage's input, "
+              "with the cut net driving a copy of the first stage, the tied pins under case analysis and the input "
+              "slews iterated until they equal the slews that come round. The period is the rising-start loop delay "
+              "plus the falling-start one. It reads the wires once as our pi and Elmore delays and once as SPEF. "
+              f"ngspice runs the closed ring from the kit's transistor netlists for {PERIODS} periods after a kick from "
+              f"alternating rails, with each wire as segments, and takes the mean of the last {AVERAGED}. The error is "
+              f"OpenSTA against ngspice and must stay within {100 * first['bound']:g} % for every ring at every corner. "
+              "The kit's column times the same ring with the kit's own library in max analysis where the kit ships "
+              "the corner.", "",
+              "The predicted period is timed on a copy of our library in the build folder whose capacitance ranges "
+              "are set to the written values, because the ranges bound and the prediction is our best estimate.", "",
+              "| ring | corner | MOS | VDD (V) | T (C) | extrapolated | RC | STA by pi (ps) | STA by SPEF (ps) | "
+              "ngspice (ps) | error by pi | error by SPEF | frequency (MHz) | kit's STA (ps) | kit's error | "
+              "measured (MHz) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in table_rows(results):
         lines.append("| " + " | ".join(row[column] + (" %" if column.endswith("pct") and row[column] else "")
                                          for column in TABLE_COLUMNS) + " |")
@@ -223,19 +264,37 @@ def markdown(results, command):
               "## Bracket", "",
               "The library as written times the same ring in min and in max analysis, which read the least and the "
               "greatest value of each capacitance range. The two periods bracket what a setup and a hold check "
-              "assume, and the ngspice period should lie between them. A corner where it does not stands in "
+              "assume, and the ngspice period should lie between them. A ring and corner where it does not stands in "
               "`signoff/pending` with the figures.", "",
-              "| corner | ngspice (ps) | min analysis by pi (ps) | max analysis by pi (ps) | inside by pi | "
+              "| ring | corner | ngspice (ps) | min analysis by pi (ps) | max analysis by pi (ps) | inside by pi | "
               "min analysis by SPEF (ps) | max analysis by SPEF (ps) | inside by SPEF |",
-              "|---|---|---|---|---|---|---|---|"]
+              "|---|---|---|---|---|---|---|---|---|"]
     for row in table_rows(results):
         lines.append("| " + " | ".join(row[column] for column in BRACKET_COLUMNS) + " |")
+    lines += ["", "## Stages from the operating point", "",
+              "Every table point starts from the operating point, but a ring stage switches all the time, so the "
+              "inner nodes of its stacks start where the last edge left them. Each stage is therefore run once more "
+              "for each output edge, alone and from the operating point. A source replays the ring's own waveform at "
+              "the node that drives the stage, through that wire, and the stage drives its own wire and the next "
+              "stage, as in the ring. The figure is the sum of the ring's stage delays over the sum of the same "
+              "delays from the operating point, less one, so a negative figure means that the ring runs faster than "
+              "its stages from the operating point. The worst stage is the one whose two delays differ most.", "",
+              "| ring | corner | ring against its stages alone | worst stage | its edge | in the ring (ps) | alone (ps) | "
+              "difference |", "|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        history = result["history"]
+        worst = worst_history(history["rows"])
+        lines.append(f"| {result['ring']} | {result['corner']} | {100 * history['figure']:+.2f} % | {worst['stage']} | "
+                     f"{worst['edge']} | {worst['ring'] * 1e12:.2f} | {worst['operating_point'] * 1e12:.2f} | "
+                     f"{100 * worst['error']:+.2f} % |")
     for result in results:
         worst = result["worst_stage"]
-        lines += ["", f"## {result['corner']}", "",
-                  f"Run by `{result['command']}` at commit {result['commit']}, with {result['ngspice']}. OpenSTA's input "
+        lines += ["", f"## {result['ring']} at {result['corner']}", "",
+                  f"Run by `{result['command']}` at commit {result['commit']}, with {result['ngspice']}. The ring took "
+                  f"{result['spice']['seconds']:.1f} s in ngspice in {result['spice']['runs']} run(s), and its stages "
+                  f"from the operating point {result['history']['seconds']:.1f} s. OpenSTA's input "
                   f"slews settled in {result['sta']['pi']['passes']} passes. Each stage's delay runs from the 50 % "
-                  "crossing of the previous stage's output to its own, so it holds the wire in front of it; ngspice's "
+                  "crossing of the previous stage's output to its own, so it holds the wire in front of it. ngspice's "
                   "is read over one settled period. The worst stage is "
                   f"{worst['stage']} ({worst['edge']}), {100 * worst['error']:+.2f} %.", "",
                   "| stage | cell | output edge | OpenSTA (ps) | ngspice (ps) | error |", "|---|---|---|---|---|---|"]
@@ -247,7 +306,7 @@ def markdown(results, command):
 
 def ring_report_command(arguments):
     try:
-        results = [_load(path) for path in arguments.json]
+        results = [result for path in arguments.json for result in _load(path)]
     except RingError as error:
         print(f"isochron ring-report: {error}", file=sys.stderr)
         return 2
