@@ -502,8 +502,9 @@ so, and that part has a row in ``signoff/pending``.
        bytes down to 244,535 to 253,414 bytes. ``tests/test_writer.py`` checks a packed value
        row and loads a written library into OpenSTA, which must give no warning, and into Yosys.
        ``tests/test_library_size.py`` still holds every committed library under 300,000 bytes.
-       Sizing ``sg13g2_nand2_1`` and ``sg13g2_dfrbp_1`` from the writer is left to the issues
-       that build them (``isochron:cell:sg13g2_nand2_1``, ``isochron:cell:sg13g2_dfrbp_1``).
+       ``sg13g2_nand2_1`` was sized from the writer at tt before it landed (7.7 kB). With it
+       the six libraries hold 252,104 to 261,216 bytes (written at bbc0c04). Sizing
+       ``sg13g2_dfrbp_1`` is left to the issue that builds it (``isochron:cell:sg13g2_dfrbp_1``).
    * - R28
      - medium
      - The register path of the wire-load counter cannot be run in ngspice on the whole counter.
@@ -532,9 +533,10 @@ so, and that part has a row in ``signoff/pending``.
        have budget rows of their own, measured by ``make bench``. CI runs every ring at each
        MOS corner's default RC corner and every RC corner at ss_1p08V_150C (30 rows), and
        ``make`` runs every pair (*isochron-wire architecture*, "Budgets").
-     - Not built yet. The budget rows are measured when the parts that they time are built,
-       with the NAND-stage rings (``isochron:ring:nand2_a`` and ``isochron:ring:nand2_b`` in
-       ``signoff/pending``) and with the sequential cells (``isochron:cell:sg13g2_dfrbp_1``
+     - The rings are built. ``isochron ring`` times each of its ngspice runs, and
+       ``reports/ring_period.md`` gives the seconds of every ring and corner, with those of its
+       stages from the operating point, so CI's log measures them too. The rings are not rows of
+       ``make bench``. The sequential rows are not built yet (``isochron:cell:sg13g2_dfrbp_1``
        first, and a row for each other sequential cell of the kit).
    * - T2
      - low

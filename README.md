@@ -11,7 +11,7 @@ characterization) and section 9 (IP blocks characterization speed-up).
 On a new machine these two commands are the whole set-up:
 
     make          # builds .venv, characterises every built corner, writes lib/, signs off and writes reports/
-    make test     # unit tests, wires, the CI sample, the six libraries together, `signoff run signoff/sg13g2.toml`, the timed paths, the ring, then signoff/pending
+    make test     # unit tests, wires, the CI sample, the six libraries together, `signoff run signoff/sg13g2.toml`, the timed paths, the rings, then signoff/pending
 
 The project needs these tools on `PATH`: ngspice with libngspice, OpenSTA (`sta`), Yosys, OpenROAD and
 `signoff`, the sign-off command of this workplace. Only a last line of `SIGNOFF PASS` from `signoff run`
@@ -32,7 +32,7 @@ Single steps:
 | `isochron paths-report --json ...` | `reports/paths.md` from the results of `isochron paths` |
 | `isochron histograms --corner NAME ... --out FILE` | `reports/histograms_NAME.md` at each reference corner, table errors per arc class against the kit and signoff's ngspice runs; refuses a reference CSV of another corner |
 | `isochron wires --corner NAME --tcl FILE [--json FILE] [--model FILE] [--report FILE]` | the corner's layer RC as `set_layer_rc` lines for OpenROAD; `sg13g2_buf_8` into 1 mm of Metal2 through the pi and through segments in ngspice, which must agree within 5 % or 2 ps; and the counter's placements, the wire-load model, its 10 % gate and the score of eleven other pin orders, whose missed aims must stand in `signoff/pending` |
-| `isochron ring --corner NAME --lib FILE [--json FILE]` | the ring period by OpenSTA and ngspice, each stage's delay, and the bracket of min and max analysis; fails past 10 %, and where a period outside its bracket does not stand in `signoff/pending` |
+| `isochron ring --corner NAME --lib FILE [--ring NAME] [--json FILE]` | the period of every ring of `rings.toml` (or of the one named) by OpenSTA and ngspice, each stage's delay, the same stages run alone from the operating point, and the bracket of min and max analysis; fails past 10 %, and where a period outside its bracket does not stand in `signoff/pending` |
 | `isochron ring-report --json ...` | `reports/ring_period.md` and `reports/ring_period.csv` from the results of `isochron ring` |
 | `isochron groups --cells ... --out cells/groups.toml` | groups the side states of every pin over every corner's probe points (`make groups`) |
 | `isochron together --corners-list ... --libs ...` | loads every corner's library into one OpenSTA session and fails on any warning (`make together`) |
@@ -94,7 +94,7 @@ tables. CI rebuilds the sample (`sg13g2_nand2b_1`, `sg13g2_xnor2_1`, `sg13g2_a22
 `sg13g2_ebufn_2`) at tt_1p20V_25C and at the three new corners and compares it with `lib/sample/`;
 signoff judges the committed libraries of every corner, and the timed paths run at every corner.
 
-The cells are `sg13g2_inv_1`, `sg13g2_nand2b_1`, `sg13g2_xnor2_1`, `sg13g2_a221oi_1`,
+The cells are `sg13g2_inv_1`, `sg13g2_nand2_1`, `sg13g2_nand2b_1`, `sg13g2_xnor2_1`, `sg13g2_a221oi_1`,
 `sg13g2_mux4_1`, `sg13g2_buf_8` and `sg13g2_ebufn_2`, with 10 x 10 NLDM tables of delay and slew and
 rise and fall pin capacitance. `sg13g2_ebufn_2` has 13 slew points, the standard ten and the
 midpoints of the last three intervals, because its enable delay falls steeply with a slow `TE_B`
@@ -165,14 +165,20 @@ should be within 10 % and at least 9 of them, and a missed aim stands in `signof
 (`reports/wire_load.md`). `isochron paths` also maps the counter's
 next-state logic with each library and times it in OpenSTA with that wire-load model.
 
-`isochron ring` predicts the period of an 11-stage ring of eight `sg13g2_inv_1`, `sg13g2_nand2b_1`,
-`sg13g2_xnor2_1` and `sg13g2_a221oi_1` stages, each driving a Metal2 wire of the wire-load model's
-fanout-1 length. OpenSTA times the ring cut at its first stage, once with our pi and Elmore delays
-and once with SPEF, and ngspice runs the closed ring from the kit's transistor netlists. The
-prediction is timed on a copy of the library in the build folder whose ranges hold the written
-values, and it must stay within 10 % of ngspice at every corner (`reports/ring_period.md` and
-`.csv`, with each stage's delay). The library as written, in min and in max analysis, gives the
-period's bracket, and a corner whose ngspice period lies outside it stands in `signoff/pending`.
+`isochron ring` predicts the period of every ring in `rings.toml`, each a list of stages (cell,
+switching pin, tied pins). The `inverting` ring has eleven stages of eight `sg13g2_inv_1`,
+`sg13g2_nand2b_1`, `sg13g2_xnor2_1` and `sg13g2_a221oi_1`. The rings `nand2_a` and `nand2_b` have
+eleven `sg13g2_nand2_1` each, switching through A with B high and through B with A high, so they
+toggle the two devices of the NMOS stack in turn. Each stage drives a Metal2 wire of the wire-load
+model's fanout-1 length. OpenSTA times each ring cut at its first stage, once with our pi and
+Elmore delays and once with SPEF, and ngspice runs the closed ring from the kit's transistor
+netlists. The prediction is timed on a copy of the library in the build folder whose ranges hold
+the written values, and it must stay within 10 % of ngspice for every ring at every corner
+(`reports/ring_period.md` and `.csv`, with each stage's delay). The library as written, in min and
+in max analysis, gives the period's bracket, and a ring and corner whose ngspice period lies outside
+it stands in `signoff/pending`. Every stage is also run alone from the operating point, with the
+ring's own waveform replayed at its input, and the report gives how much faster or slower the ring
+runs than those stages, because the tables start from the operating point too.
 
 Everything else in the plan stands in `signoff/pending` with its reason.
 The libraries, `lib/sample/` and `reports/` are generated and committed with the command that made them.
@@ -187,7 +193,8 @@ The libraries, `lib/sample/` and `reports/` are generated and committed with the
 | `isochron/arcs/` | arc enumeration, side-state groups, measurement, tables, the unseen-point check, pin capacitance, three-state benches |
 | `isochron/liberty/` | header reader and Liberty writer |
 | `isochron/paths/` | timed-path netlists, the OpenSTA script and the path gate |
-| `isochron/ring/` | the ring's stages, OpenSTA's period of the cut ring and ngspice's of the closed one, the period table |
+| `isochron/ring/` | the rings of `rings.toml`, OpenSTA's period of each cut ring and ngspice's of the closed one, the stages from the operating point, the period table |
+| `rings.toml` | the rings and their stages |
 | `isochron/wires/` | layer RC from the extraction rules and technology LEF, the pi and Elmore delay, segments and SPEF, the pi check, the counter flow, the wire-load fit and the mapped design |
 | `flow/` | the counter, its next-state logic, and the Yosys, OpenROAD and OpenSTA scripts |
 | `signoff/` | `sg13g2.toml`, the generated `waveform.toml`, `pending` |
