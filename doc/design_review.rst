@@ -12,7 +12,7 @@ found while choosing the new definition. T3 to T6 came up when ``sg13g2_xnor2_1`
 ``sg13g2_a221oi_1`` joined the library and the timed paths, T7 to T10 with ``sg13g2_mux4_1``, and
 T11 to T14 with ``sg13g2_ebufn_2``, T15 and T16 with the corners ss_1p14V_125C,
 ff_1p26V_m40C, ss_1p08V_125C and ff_1p32V_m40C, and T17 to T19 with the wire-load models, the
-enable tables' own index and the ring. T20 came up when the wire-load counter was widened.
+enable tables' own index and the ring. T20 came up when the wire-load counter was widened, and T21 with the NAND-stage rings.
 The table holds every finding with the failing case, its
 severity, the fix and the test or run that covers it. A finding whose part is not built yet says
 so, and that part has a row in ``signoff/pending``.
@@ -854,6 +854,13 @@ so, and that part has a row in ``signoff/pending``.
        the same ngspice rings while the pi of each wire held the kit's single pin values. Since
        the pi carries the end of each range that its analysis reads (R26), they read -0.66 %,
        -1.07 % and +1.83 % in max analysis at b07a144, because the kit's ranges are wide.
+       Since f5b418f every stage is also run alone from the operating point, with the ring's
+       waveform replayed at its input (``reports/ring_period.md``, "Stages from the operating
+       point"). In the ring the ``sg13g2_a221oi_1`` stage with Y rising is 9.2 % to 11.1 %
+       faster than alone, which puts its delay alone 10.1 % to 12.5 % above its ring delay.
+       That is about what OpenSTA reads it long, so the stage error is the history of its
+       stack and not the table. The inverting ring runs 1.35 % to 1.67 % faster than
+       its stages alone.
    * - T20
      - high
      - ``isochron wires`` printed FAIL when the wire-load model missed its 10 % gate on the second
@@ -861,3 +868,16 @@ so, and that part has a row in ``signoff/pending``.
        accuracy gate. It was found while the score of the wider counter was added.
      - A gate past its bound is one of the run's problems, and the run exits with status 1.
      - ``tests/test_flow.py`` fails a median of 10.01 % and passes 10.0 %.
+   * - T21
+     - medium
+     - In the NAND rings the ngspice period lies below the bracket of the library as written:
+       ``nand2_b`` at every corner (by pi at ss_1p08V_125C only, where min analysis reads
+       +0.02 %) and ``nand2_a`` at the two fast corners (+0.62 % and +1.30 %). The pins of
+       ``sg13g2_nand2_1`` have one side state each, so the bottom of each range is the written
+       value, and min analysis reads the prediction itself. Through B the ring runs 1.34 % to
+       1.52 % faster than its stages alone from the operating point, which the tables cannot
+       see, and through A 0.23 % to 0.30 % slower.
+     - None to the tables or the ranges. Each ring and corner outside its bracket stands in
+       ``signoff/pending`` as ``isochron:ring:bracket/RING/CORNER`` with its figures. The 10 %
+       gate holds: ``nand2_a`` reads -1.86 % to +1.30 %, ``nand2_b`` +0.02 % to +4.03 %.
+     - ``isochron ring`` at every corner at f5b418f (``reports/ring_period.md``).
