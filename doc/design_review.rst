@@ -520,8 +520,10 @@ so, and that part has a row in ``signoff/pending``.
        (*isochron-wire architecture*, "Sequential cells").
      - Not built yet. The path stands in ``signoff/pending`` as ``isochron:paths:register`` and
        is built with the register path of ``sg13g2_dfrbp_1``, after that cell
-       (``isochron:cell:sg13g2_dfrbp_1``). The counter is now 32 bits wide (T17), so its worst
-       path runs from ``count[0]`` to ``next[31]`` and switches only from state 0x7FFFFFFE.
+       (``isochron:cell:sg13g2_dfrbp_1``). The counter is now 32 bits wide (T17). Mapped with
+       our libraries, its next-state logic's worst path ran from ``count[0]`` to ``next[31]`` at
+       b07a144, and from ``en`` to ``next[31]`` since ``sg13g2_nand2_1`` joined them (f5b418f).
+       The carry into the top bit switches only from state 0x7FFFFFFE.
    * - R29
      - medium
      - The budgets had no row for the flop or for the new ring rows. A flop run with a short

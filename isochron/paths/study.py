@@ -245,8 +245,9 @@ def markdown(studies, table, chosen, tables, ends, command):
                      f" | {100 * row['worst']:.2f} % | {row['bench']:.2f} | {'yes' if row['meets'] else 'no'} |")
     for end, analysis, side in (("top", "max", "short"), ("bottom", "min", "long")):
         order = "least" if end == "top" else "greatest"
+        reads = "greatest" if end == "top" else "least"
         lines += ["", f"## Range {end}", "",
-                  f"Each candidate as written, in {analysis} analysis, where OpenSTA reads the {order} side state "
+                  f"Each candidate as written, in {analysis} analysis, where OpenSTA reads the {reads} side state "
                   f"of each pin. A definition meets this end if {analysis} analysis reads at most "
                   f"{100 * ANALYSIS_ALLOWANCE:g} % {side} on every path at every corner, every path stays within "
                   f"the {100 * PATH_DELAY_BOUND:g} % gate, and its values lie on the {end}'s side of the written "
