@@ -68,8 +68,9 @@ of its three choices is not the one in the code.
 * **Written value.** Each candidate is timed on a copy whose ranges hold its written values. A
   definition is kept if every path is within 10 %, the fanout-1 chain within 3 % and the second
   bench (below) within its bound at every corner, and the kept definition with the least worst
-  path error wins. The delay fit behind ``sg13g2_inv_1`` at 1454.1 ps wins with a worst of 8.09 %
-  (fanout-4 chain at ss_1p08V_125C), and its fanout-1 chain reads -0.82 % to +1.77 %.
+  path error wins. The delay fit behind ``sg13g2_inv_1`` at 1454.1 ps wins with a worst of 8.39 %
+  (fanout-4 chain at ss_1p08V_125C), and its fanout-1 chain reads -0.95 % to +1.77 % (study run at
+  03cdeca, with ``sg13g2_nand2_1`` in the chains).
 * **Top.** Each candidate as written, in max analysis. A definition meets the top if max analysis
   reads at most 2 % short on every path at every corner, every path stays within the 10 % gate,
   and its greatest side state lies at or above the written value at every pin. Of those, the one
@@ -83,10 +84,10 @@ of its three choices is not the one in the code.
   +1.71 % long (the enable path at ff_1p32V_m40C).
 
 A delay fit cannot serve as the top even at the slowest slew of the grid. Behind ``sg13g2_inv_1``
-at 2507.4 ps the fanout-4 chain still reads -5.02 % to -6.52 % in max analysis at the four slow
+at 2507.4 ps the fanout-4 chain still reads -5.28 % to -6.84 % in max analysis at the four slow
 and typical corners (finding R26).
 Smaller bottoms keep min analysis short as well, but the least ones take the fanout-4 chain past
-the 10 % gate in min analysis (the delay fit at 18.6 ps reads it -12.94 % at tt_1p20V_25C), and the
+the 10 % gate in min analysis (the delay fit at 18.6 ps reads it -13.22 % at tt_1p20V_25C), and the
 rule takes the greatest bottom that meets the allowance.
 
 Where no definition meets an end, the study takes the one that misses it least, and each path
