@@ -5,12 +5,11 @@ import time
 import numpy as np
 
 from ..arcs.measure import crossings
-from ..kit import subckt_ports
 from ..paths.netlist import other_edge
-from ..spice.decks import node
 from ..spice.session import SpiceError
 from ..wires.check import SEGMENTS
 from ..wires.detail import segment_lines
+from .ring import stage_instance
 
 # The ring's waveform at a stage's driving node is replayed from this share of a period before its
 # crossing to this share after it. A period holds twice as many stage delays as the ring has stages,
@@ -23,22 +22,6 @@ STEPS_PER_STAGE = 20
 
 class HistoryError(RuntimeError):
     pass
-
-
-def _stage_lines(kit, stage, nets, label):
-    ports = []
-    for port in subckt_ports(kit, stage.cell):
-        if port.upper() in ("VDD", "VSS"):
-            ports.append(port.lower())
-        elif port.upper() in nets:
-            ports.append(node(nets[port.upper()]))
-        else:
-            raise HistoryError(f"{label}: {stage.cell} port {port} is left unconnected")
-    return f"x{label} {' '.join(ports)} {stage.cell}"
-
-
-def _side(stage):
-    return {pin.upper(): "vdd" if level else "vss" for pin, level in stage.side}
 
 
 def settled_crossing(times, volts, level, rising, period, what):
@@ -83,13 +66,10 @@ def copies(kit, path, vectors, period, vdd, threshold):
             points = " ".join(f"{time:.6e} {volt:.6e}" for time, volt in zip(shifted, volts))
             lines.append(f"v{label} {label}_in 0 pwl({points})")
             lines += segment_lines(f"{label}_before", f"{label}_in", f"{label}_a", wires[before], SEGMENTS)
-            lines.append(_stage_lines(kit, stage, {stage.pin.upper(): f"{label}_a", stage.output.upper(): f"{label}_y"}
-                                      | _side(stage), label))
+            lines.append(stage_instance(kit, stage, f"{label}_a", f"{label}_y", label))
             lines += segment_lines(f"{label}_own", f"{label}_y", f"{label}_b", wires[index], SEGMENTS)
             following = path.stages[after - 1]
-            lines.append(_stage_lines(kit, following, {following.pin.upper(): f"{label}_b",
-                                                       following.output.upper(): f"{label}_z"} | _side(following),
-                                      f"{label}_next"))
+            lines.append(stage_instance(kit, following, f"{label}_b", f"{label}_z", f"{label}_next"))
             lines += segment_lines(f"{label}_next", f"{label}_z", f"{label}_zf", wires[after], SEGMENTS)
             saves += [f"v({label}_in)", f"v({label}_y)"]
             rows.append({"stage": index, "edge": edge, "label": label, "ring": float(output[0]) - moment})

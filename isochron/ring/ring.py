@@ -193,23 +193,29 @@ def sta_ring(library, path, found, folder, analysis="max"):
 
 # ngspice
 
+def stage_instance(kit, stage, input_net, output_net, name):
+    """The subcircuit line of one stage: its switching pin on input_net, its output on output_net and its
+    tied pins on the rails."""
+    nets = {stage.pin.upper(): input_net, stage.output.upper(): output_net}
+    nets |= {pin.upper(): "vdd" if level else "vss" for pin, level in stage.side}
+    ports = []
+    for port in subckt_ports(kit, stage.cell):
+        if port.upper() in ("VDD", "VSS"):
+            ports.append(port.lower())
+        elif port.upper() in nets:
+            ports.append(node(nets[port.upper()]))
+        else:
+            raise RingError(f"ring instance x{name}: {stage.cell} port {port} is left unconnected")
+    return f"x{name} {' '.join(ports)} {stage.cell}"
+
+
 def ring_netlist(kit, path):
     """The closed ring: stage k reads the far end of the wire of stage k - 1, the first stage the last's."""
     count = len(path.stages)
     lines = []
     for index, stage in enumerate(path.stages, 1):
         source = count if index == 1 else index - 1
-        nets = {stage.pin.upper(): f"n{source}_far", stage.output.upper(): f"n{index}"}
-        nets |= {pin.upper(): "vdd" if level else "vss" for pin, level in stage.side}
-        ports = []
-        for port in subckt_ports(kit, stage.cell):
-            if port.upper() in ("VDD", "VSS"):
-                ports.append(port.lower())
-            elif port.upper() in nets:
-                ports.append(node(nets[port.upper()]))
-            else:
-                raise RingError(f"ring: {stage.cell} port {port} of stage {index} is left unconnected")
-        lines.append(f"xs{index} {' '.join(ports)} {stage.cell}")
+        lines.append(stage_instance(kit, stage, f"n{source}_far", f"n{index}", f"s{index}"))
     for index, wire in path.wires:
         lines += segment_lines(f"wire{index}", f"n{index}", f"n{index}_far", wire, SEGMENTS)
     return "\n".join(lines)
