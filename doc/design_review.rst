@@ -523,7 +523,8 @@ so, and that part has a row in ``signoff/pending``.
        (``isochron:cell:sg13g2_dfrbp_1``). The counter is now 32 bits wide (T17). Mapped with
        our libraries, its next-state logic's worst path ran from ``count[0]`` to ``next[31]`` at
        b07a144, and from ``en`` to ``next[31]`` since ``sg13g2_nand2_1`` joined them (f5b418f).
-       The carry into the top bit switches only from state 0x7FFFFFFE.
+       The carry into the top bit rises only when the low 31 bits are all ones, about 2^31
+       cycles after reset.
    * - R29
      - medium
      - The budgets had no row for the flop or for the new ring rows. A flop run with a short
@@ -809,7 +810,7 @@ so, and that part has a row in ``signoff/pending``.
        nets). The gate stays on seed 1. Seeds 2 to 12 are a score whose median should be within
        10 % and at least 9 of 11 orders, and a missed aim stands in ``signoff/pending``
        (``isochron:wires:score/``). Before choosing 32 bits, which the plan names, we also placed
-       24 and 48 bits. They gave 10 and 6 of 11 orders within 10 %, and the width was not chosen
+       24 and 48 bits in a trial outside the repository, whose script was not kept. They gave 10 and 6 of 11 orders within 10 %, and the width was not chosen
        by those figures.
      - ``tests/test_wireload.py`` fits a fanout of 10 nets and leaves out one of 9, reads the
        table by hand between fanouts, past the last and below the first, and takes the score's
@@ -881,5 +882,6 @@ so, and that part has a row in ``signoff/pending``.
        see, and through A 0.23 % to 0.30 % slower.
      - None to the tables or the ranges. Each ring and corner outside its bracket stands in
        ``signoff/pending`` as ``isochron:ring:bracket/RING/CORNER`` with its figures. The 10 %
-       gate holds: ``nand2_a`` reads -1.86 % to +1.30 %, ``nand2_b`` +0.02 % to +4.03 %.
+       gate holds: by pi ``nand2_a`` reads -1.86 % to +1.30 % and ``nand2_b`` +0.02 % to +4.03 %,
+       and by SPEF -1.97 % to +1.39 % and -0.12 % to +3.52 %.
      - ``isochron ring`` at every corner at f5b418f (``reports/ring_period.md``).

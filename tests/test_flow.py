@@ -89,6 +89,8 @@ def test_counter_width_is_read_from_its_count_port(tmp_path):
     other.write_text("module counter (input wire clk, output wire [7:0] value);\nendmodule\n")
     with pytest.raises(FlowError, match=r"counter\.v: no 'output reg \[N:0\] count' port"):
         counter_width(other)
+    with pytest.raises(FlowError, match=r"missing\.v: cannot be read"):
+        counter_width(tmp_path / "missing.v")
 
 
 @pytest.mark.parametrize("median, failed", [(0.1001, True), (0.10, False)])
@@ -98,7 +100,7 @@ def test_wire_load_gate_just_past_its_bound_fails_the_run(median, failed):
     found = problems(summary)
     assert bool(found) is failed
     if failed:
-        assert "10.0 % over fanouts, past the bound of 10 %" in found[0]
+        assert "10.01 % over fanouts, past the bound of 10 %" in found[0]
 
 
 def test_failing_tool_gives_its_last_output(tmp_path):

@@ -86,6 +86,11 @@ def test_opensta_reads_the_table_as_read_length_does(library, tmp_path, net, fan
     assert float(found.group(2)) == pytest.approx(length * capacitance, rel=2e-4, abs=0)
 
 
+def test_every_corner_has_a_committed_library_and_a_sample():
+    assert len(list(Path("lib").glob("*.lib")) + list(Path("lib/reference").glob("*.lib"))) == 6
+    assert len(list(Path("lib/sample").glob("*.lib"))) == 4
+
+
 @pytest.mark.parametrize("path", sorted(Path("lib").glob("*.lib")) + sorted(Path("lib/reference").glob("*.lib"))
                          + sorted(Path("lib/sample").glob("*.lib")), ids=str)
 def test_every_committed_library_carries_the_committed_model(path):

@@ -13,7 +13,7 @@ def _summary(scores):
         "placement_seconds": {"first": 0.2, "second": 0.2, "dense": 0.2, "scores": 2.1},
         "utilisation": 40, "density": 0.6, "dense_density": 0.75, "pin_seed": 1, "internal_nets": 88, "port_nets": 35,
         "model": {"1": {"length": 3.0, "nets": 65}, "4": {"length": 18.0, "nets": 17}}, "slope": 5.0,
-        "excluded": {"2": 2}, "second": {"1": {"length": 3.3, "nets": 65}, "4": {"length": 18.0, "nets": 17}},
+        "second": {"1": {"length": 3.3, "nets": 65}, "4": {"length": 18.0, "nets": 17}},
         "dense": {"1": {"length": 2.9, "nets": 65}}, "ports": {"3": {"length": 40.0, "nets": 11}},
         "totals": {"first": 2000.0, "second": 2010.0, "dense": 1800.0},
         "errors": {"1": 0.0909, "4": 0.0}, "median": 0.04545, "bound": 0.10, "passed": True, "min_nets": 10,

@@ -192,3 +192,9 @@ def test_missed_score_must_stand_in_the_list_with_its_figures():
 def test_listed_score_that_is_met_is_refused():
     key = SCORE_PREFIX + "median"
     assert "meets it" in score_problems(_eleven(0), {key: "unmet: 11 other pin orders"})[0]
+
+
+@pytest.mark.parametrize("median, missed", [(0.10, False), (0.1001, True)])
+def test_score_median_just_past_its_bound_is_missed(median, missed):
+    found = score({"2": median - 0.05, "3": median, "4": median + 0.05})
+    assert (SCORE_PREFIX + "median" in score_misses(found)) is missed

@@ -40,13 +40,21 @@ def replay(times, volts, start, stop, points=POINTS):
     return grid - start, np.interp(grid, times, volts)
 
 
+def _vector(vectors, name):
+    try:
+        return vectors[name]
+    except KeyError:
+        raise HistoryError(f"the ring run lacks {name}") from None
+
+
 def copies(kit, path, vectors, period, vdd, threshold):
     """Deck lines, saves and the ring's own delays of one copy per stage and output edge. Each copy
     replays the ring's waveform at the node that drives the stage, through that wire, into the stage,
-    its own wire and the next stage, as in the ring."""
+    its own wire and the next stage. The next stage drives its own wire, whose far end is left open,
+    so the stage after it is left out."""
     count = len(path.stages)
     wires = dict(path.wires)
-    times = vectors["time"]
+    times = _vector(vectors, "time")
     lines, saves, rows = [], [], []
     for index, stage in enumerate(path.stages, 1):
         before = count if index == 1 else index - 1
@@ -54,10 +62,10 @@ def copies(kit, path, vectors, period, vdd, threshold):
         for edge in ("rise", "fall"):
             label = f"h{index}{edge[0]}"
             rising_input = other_edge(edge) == "rise"
-            driving = vectors[f"v(n{before})"]
+            driving = _vector(vectors, f"v(n{before})")
             moment = settled_crossing(times, driving, threshold * vdd, rising_input, period,
                                       f"stage {index} input in the ring")
-            output = crossings(times, vectors[f"v(n{index})"], threshold * vdd, edge == "rise")
+            output = crossings(times, _vector(vectors, f"v(n{index})"), threshold * vdd, edge == "rise")
             output = output[output > moment]
             if not len(output):
                 raise HistoryError(f"stage {index} has no {edge} edge after its input in the ring")
@@ -81,10 +89,7 @@ def history_run(bench, kit, corner, header, path, spice, options):
     "figure": the ring's summed delays over the summed delays from the operating point, less one}."""
     clock = time.perf_counter()
     threshold = header.output_fraction("rise")
-    try:
-        lines, saves, rows = copies(kit, path, spice.vectors, spice.period, corner.vdd, threshold)
-    except (KeyError, ValueError) as error:
-        raise HistoryError(f"stages at {corner.name}: the ring run lacks {error}") from None
+    lines, saves, rows = copies(kit, path, spice.vectors, spice.period, corner.vdd, threshold)
     fields = dict(corner=corner.name, corner_lib=kit.corner_lib, mos=corner.mos, netlist=kit.netlist,
                   temp=corner.temp, vdd=corner.vdd, options=options, instances="\n".join(lines),
                   saves=" ".join(saves))
@@ -97,8 +102,8 @@ def history_run(bench, kit, corner, header, path, spice, options):
     for row in rows:
         label, edge = row.pop("label"), row["edge"]
         level = threshold * corner.vdd
-        inputs = crossings(vectors["time"], vectors[f"v({label}_in)"], level, edge == "fall")
-        outputs = crossings(vectors["time"], vectors[f"v({label}_y)"], level, edge == "rise")
+        inputs = crossings(vectors["time"], _vector(vectors, f"v({label}_in)"), level, edge == "fall")
+        outputs = crossings(vectors["time"], _vector(vectors, f"v({label}_y)"), level, edge == "rise")
         if len(inputs) != 1:
             raise HistoryError(f"stage {row['stage']} from the operating point: its input crosses {len(inputs)} times, "
                                "not once")
@@ -107,7 +112,7 @@ def history_run(bench, kit, corner, header, path, spice, options):
             raise HistoryError(f"stage {row['stage']} from the operating point: no {edge} output edge")
         row["operating_point"] = float(later[0] - inputs[0])
         row["error"] = row["ring"] / row["operating_point"] - 1
-    return {"rows": rows, "figure": history_figure(rows), "runs": 1, "seconds": time.perf_counter() - clock}
+    return {"rows": rows, "figure": history_figure(rows), "seconds": time.perf_counter() - clock}
 
 
 def worst_history(rows):

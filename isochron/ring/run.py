@@ -6,7 +6,7 @@ import json
 import sys
 from pathlib import Path
 
-from ..corners import load_corner, shipped_combinations
+from ..corners import load_corner, load_corners, shipped_combinations
 from ..kit import KitError, find_kit
 from ..liberty.header import HeaderError, read_header
 from ..liberty.writer import write_atomic
@@ -21,7 +21,7 @@ from ..paths.sta import ANALYSES
 from .history import HistoryError, history_run, worst_history
 from .ring import (AVERAGED, LAYER, OPTIONS, PERIODS, RING_BOUND, ROUTES, RingError, bracket, pin_capacitances, period_error, ring_arcs,
                    ring_path, spice_ring, sta_ring, stage_names, stage_rows, wire_length, worst_stage)
-from .rings import RINGS_FILE, RingFileError, pick, read_rings
+from .rings import RingFileError, pick, read_rings
 
 BRACKET_PREFIX = "isochron:ring:bracket/"
 
@@ -134,6 +134,28 @@ def bracket_problems(result, listed, pending="the pending list"):
     return []
 
 
+def named_summary(arguments, ring):
+    """ring_summary, with the ring and corner named in any error that does not name them."""
+    try:
+        return ring_summary(arguments.corner, arguments.lib, arguments.wire_load, ring, arguments.build,
+                            arguments.corners)
+    except (RingError, HistoryError) as error:
+        raise RingError(f"ring {ring.name} at {arguments.corner}: {error}") from None
+
+
+def stale_brackets(listed, rings, corners, pending="the pending list"):
+    """A bracket row must name a ring of the rings file and a corner of the corners file, and nothing more."""
+    problems = []
+    for key, _ in listed:
+        if not key.startswith(BRACKET_PREFIX):
+            continue
+        parts = key.removeprefix(BRACKET_PREFIX).split("/")
+        if len(parts) != 2 or parts[0] not in rings or parts[1] not in corners:
+            problems.append(f"{key} in {pending} does not name a ring ({', '.join(rings)}) and a corner "
+                            f"({', '.join(corners)})")
+    return problems
+
+
 def ring_command(arguments):
     if arguments.json:
         Path(arguments.json).unlink(missing_ok=True)
@@ -143,8 +165,8 @@ def ring_command(arguments):
         rings = pick(declared, arguments.ring or [], arguments.rings)
         for ring in rings:
             ring_arcs(find_kit(), ring, arguments.lib)
-        results = [ring_summary(arguments.corner, arguments.lib, arguments.wire_load, ring, arguments.build,
-                                arguments.corners) for ring in rings]
+        results = [named_summary(arguments, ring) for ring in rings]
+        corners = list(load_corners(arguments.corners, find_kit()))
     except (RingError, RingFileError, HistoryError, PathError, KitError, HeaderError, LayerError, WireLoadError,
             OSError) as error:
         print(f"isochron ring: {error}", file=sys.stderr)
@@ -157,10 +179,7 @@ def ring_command(arguments):
     for result in results:
         print(printed(result))
         problems += bracket_problems(result, dict(listed), arguments.pending)
-    for key, _ in listed:
-        ring, _, corner = key.removeprefix(BRACKET_PREFIX).partition("/")
-        if key.startswith(BRACKET_PREFIX) and (ring not in declared or not corner):
-            problems.append(f"{key} in {arguments.pending} names no ring of {arguments.rings} and corner")
+    problems += stale_brackets(listed, declared, corners, arguments.pending)
     for problem in problems:
         print(f"isochron ring: {problem}", file=sys.stderr)
     return 0 if all(result["passed"] for result in results) and not problems else 1
@@ -192,6 +211,12 @@ def _load(path):
         for key in RESULT_KEYS:
             if key not in result:
                 raise RingError(f"{path}: no '{key}' in the result of ring {result.get('ring', '?')}")
+        history = result["history"]
+        rows = history.get("rows") if isinstance(history, dict) else None
+        if (not isinstance(rows, list) or not rows or not all(isinstance(row, dict) and {"stage", "edge", "ring",
+                                                                  "operating_point", "error"} <= set(row) for row in rows)
+                or not all(isinstance(history.get(key), (int, float)) for key in ("figure", "seconds"))):
+            raise RingError(f"{path}: the stages from the operating point of ring {result['ring']} are garbled")
     return results
 
 
@@ -276,7 +301,8 @@ def markdown(results, command):
               "inner nodes of its stacks start where the last edge left them. Each stage is therefore run once more "
               "for each output edge, alone and from the operating point. A source replays the ring's own waveform at "
               "the node that drives the stage, through that wire, and the stage drives its own wire and the next "
-              "stage, as in the ring. The figure is the sum of the ring's stage delays over the sum of the same "
+              "stage, as in the ring. The next stage drives its own wire with the far end left open, so the stage "
+              "after it, and the Miller share of its input, are left out. The figure is the sum of the ring's stage delays over the sum of the same "
               "delays from the operating point, less one, so a negative figure means that the ring runs faster than "
               "its stages from the operating point. The worst stage is the one whose two delays differ most.", "",
               "| ring | corner | ring against its stages alone | worst stage | its edge | in the ring (ps) | alone (ps) | "

@@ -258,10 +258,10 @@ def run_flow(build="build/wires", kit=None, pin_seed=PIN_SEED, score_seeds=SCORE
     denser placement, and more shuffles whose figures are reported as a score. Each run has its own
     folder."""
     kit = kit or find_kit()
-    clock = time.perf_counter()
     root = Path(build)
     versions = {"yosys": _version([YOSYS, "-V"]), "openroad": _version([OPENROAD, "-version"])}
     width = counter_width()
+    clock = time.perf_counter()
     netlist = synthesise(root / "synth", kit)
     synthesis_seconds = time.perf_counter() - clock
     first = place(netlist, root / "first", kit)

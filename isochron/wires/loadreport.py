@@ -23,7 +23,7 @@ def wire_load_summary(build, kit):
         found = judge(model, fit(placement.nets))
         scores[str(seed)] = found.median
         score_errors[str(seed)] = {str(fanout): error for fanout, error in found.errors.items()}
-    found = score(scores) if scores else None
+    found = score(scores)
     readings = {str(fanout): {"nets": count, "read": length, "how": how, "first": first, "second": placed}
                 for fanout, (count, length, how, (first, placed)) in unfitted(model, model, second).items()}
     return model, {
@@ -34,7 +34,7 @@ def wire_load_summary(build, kit):
         "utilisation": UTILISATION, "density": DENSITY, "dense_density": DENSE, "pin_seed": PIN_SEED,
         "internal_nets": sum(not net.port for net in flow.first.nets),
         "port_nets": sum(net.port for net in flow.first.nets),
-        "model": _fanouts(model), "slope": model.slope, "excluded": {str(key): value for key, value in model.excluded.items()},
+        "model": _fanouts(model), "slope": model.slope,
         "second": _fanouts(second), "dense": _fanouts(dense),
         "ports": {str(fanout): {"length": length, "nets": model.port_counts[fanout]}
                   for fanout, length in model.port_lengths.items()},
@@ -43,7 +43,7 @@ def wire_load_summary(build, kit):
         "bound": WIRE_LOAD_BOUND, "passed": verdict.passed, "scores": scores, "score_errors": score_errors,
         "unfitted": readings,
         "min_nets": MIN_NETS,
-        "score": {"median": found.median, "within": found.within, "goal": found.goal} if found else None,
+        "score": {"median": found.median, "within": found.within, "goal": found.goal},
     }
 
 

@@ -88,10 +88,9 @@ def printed(summary):
                  + ", ".join(f"{fanout}: {entry['length']:.3f} um" for fanout, entry in load["model"].items())
                  + f"; median error on the second placement {100 * load['median']:.1f} % against "
                  f"{100 * load['bound']:g} %: " + ("pass" if load["passed"] else "FAIL"))
-    if load["score"]:
-        found = load["score"]
-        lines.append(f"wire load score: median {100 * found['median']:.1f} % over {len(load['scores'])} other pin "
-                     f"orders, {found['within']} within {100 * load['bound']:g} % (aim {found['goal']})")
+    found = load["score"]
+    lines.append(f"wire load score: median {100 * found['median']:.1f} % over {len(load['scores'])} other pin "
+                 f"orders, {found['within']} within {100 * load['bound']:g} % (aim {found['goal']})")
     return "\n".join(lines)
 
 
@@ -111,7 +110,7 @@ def problems(summary):
     load = summary["wire_load"]
     if not load["passed"]:
         found.append(f"{summary['corner']}: the wire-load model misses the second placement by a median of "
-                     f"{100 * load['median']:.1f} % over fanouts, past the bound of {100 * load['bound']:g} %")
+                     f"{100 * load['median']:.2f} % over fanouts, past the bound of {100 * load['bound']:g} %")
     return found
 
 
@@ -149,9 +148,7 @@ def wires_command(arguments):
         write_atomic(arguments.json, json.dumps(summary, indent=1) + "\n")
     print(printed(summary))
     faults += problems(summary)
-    scores = summary["wire_load"]["scores"]
-    if scores:
-        faults += score_problems(score(scores), dict(listed), arguments.pending)
+    faults += score_problems(score(summary["wire_load"]["scores"]), dict(listed), arguments.pending)
     for problem in faults:
         print(f"isochron wires: {problem}", file=sys.stderr)
     return 1 if faults else 0

@@ -183,8 +183,8 @@ def score(medians, bound=WIRE_LOAD_BOUND, goal=SCORE_GOAL):
 def score_misses(found):
     """{pending key: figure text} of the score's missed figures."""
     values = sorted(found.medians.values())
-    spread = (f"{len(values)} other pin orders read {100 * values[0]:.1f} % to {100 * values[-1]:.1f} %, "
-              f"median {100 * found.median:.1f} %, and {found.within} of {len(values)} are within "
+    spread = (f"{len(values)} other pin orders read {100 * values[0]:.2f} % to {100 * values[-1]:.2f} %, "
+              f"median {100 * found.median:.2f} %, and {found.within} of {len(values)} are within "
               f"{100 * found.bound:g} %")
     misses = {}
     if found.median > found.bound:
