@@ -816,9 +816,9 @@ so, and that part has a row in ``signoff/pending``.
        table by hand between fanouts, past the last and below the first, and takes the score's
        median of unequal figures in both orders. ``tests/test_flow.py`` holds the placed tables of
        the wider counter and fails a counter that Yosys cannot read with the file named. Run by
-       ``isochron wires`` at b07a144 (``reports/wire_load.md``). The gate reads 5.3 %. The score's median is
-       4.3 %, and 8 of 11 orders are within 10 %, one short of the aim, so
-       ``isochron:wires:score/within`` stands in ``signoff/pending``.
+       ``isochron wires`` at d834640 (``reports/wire_load.md``, the same figures as at b07a144).
+       The gate reads 5.3 %. The score's median is 4.3 %, and 8 of 11 orders are within 10 %, one
+       short of the aim, so ``isochron:wires:score/within`` stands in ``signoff/pending``.
    * - T18
      - high
      - The enable tables of ``sg13g2_ebufn_2`` miss between their points where the delay falls
