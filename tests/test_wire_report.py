@@ -2,6 +2,7 @@ import pytest
 
 from isochron.kit import find_kit
 from isochron.wires.loadreport import markdown
+from isochron.wires.wireload import score, score_misses
 
 
 def _summary(scores):
@@ -19,7 +20,8 @@ def _summary(scores):
         "errors": {"1": 0.0909, "4": 0.0}, "median": 0.04545, "bound": 0.10, "passed": True, "min_nets": 10,
         "unfitted": {"2": {"nets": 2, "read": 8.0, "how": "between fanouts 1 and 4", "first": 8.0, "second": 10.0}},
         "scores": scores, "score_errors": {seed: {"1": value, "4": value} for seed, value in scores.items()},
-        "score": {"median": values[len(values) // 2], "within": within, "goal": 9},
+        "score": {"median": values[len(values) // 2], "within": within, "goal": 9,
+                  "missed": [key.rsplit("/", 1)[1] for key in score_misses(score(scores))]},
     }
 
 

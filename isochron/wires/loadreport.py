@@ -4,7 +4,7 @@ from ..liberty.header import HeaderError, library_group
 from ..liberty.reader import text
 from .flow import DENSE, DENSITY, PIN_SEED, UTILISATION, FlowError, run_flow
 from .wireload import (LAYERS, MIN_NETS, NAME, WIRE_LOAD_BOUND, WireLoadError, check_distinct, fit,
-                       judge, score, unfitted)
+                       judge, score, score_misses, unfitted)
 
 
 def _fanouts(found):
@@ -43,7 +43,8 @@ def wire_load_summary(build, kit):
         "bound": WIRE_LOAD_BOUND, "passed": verdict.passed, "scores": scores, "score_errors": score_errors,
         "unfitted": readings,
         "min_nets": MIN_NETS,
-        "score": {"median": found.median, "within": found.within, "goal": found.goal},
+        "score": {"median": found.median, "within": found.within, "goal": found.goal,
+                  "missed": [key.rsplit("/", 1)[1] for key in score_misses(found)]},
     }
 
 
@@ -110,7 +111,6 @@ def markdown(summary, corners, command, commit, kit_library):
     if scores:
         found = summary["score"]
         values = sorted(scores.values())
-        met = found["median"] <= summary["bound"] and found["within"] >= found["goal"]
         lines += ["", "## Other pin orders", "",
                   "The same slots are filled in the orders of other seeds, and each order is judged as the gate's "
                   "second placement is. These figures are a score, not a gate: their median should be within "
@@ -118,12 +118,9 @@ def markdown(summary, corners, command, commit, kit_library):
                   "A missed figure stands in `signoff/pending`.", "",
                   f"The figure runs from {100 * values[0]:.1f} % to {100 * values[-1]:.1f} %, median "
                   f"**{100 * found['median']:.1f} %**, and {found['within']} of {len(values)} orders are within "
-                  f"{100 * summary['bound']:g} %. " + ("Both aims are met." if met else
-                                                       "The score misses " + " and ".join(
-                                                           part for part, missed in (
-                                                               ("its median", found["median"] > summary["bound"]),
-                                                               (f"its count of {found['goal']}", found["within"] < found["goal"]))
-                                                           if missed) + "."), "",
+                  f"{100 * summary['bound']:g} %. " + ("The score misses " + " and ".join(
+                      {"median": "its median", "within": f"its count of {found['goal']}"}[aim] for aim in found["missed"])
+                      + "." if found["missed"] else "Both aims are met."), "",
                   "| seed | " + " | ".join(scores) + " |", "|---|" + "---|" * len(scores),
                   "| median error | " + " | ".join(f"{100 * value:.1f} %" for value in scores.values()) + " |"]
         for fanout in summary["model"]:
