@@ -5,15 +5,20 @@ VENV := .venv
 BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 
-CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nand2b_1 sg13g2_xnor2_1 sg13g2_a221oi_1 sg13g2_mux4_1 sg13g2_buf_8 sg13g2_ebufn_2
+CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nand2b_1 sg13g2_xnor2_1 sg13g2_a221oi_1 sg13g2_mux4_1 sg13g2_buf_8 sg13g2_ebufn_2 \
+	sg13g2_dfrbp_1
 SAMPLE := sg13g2_nand2b_1 sg13g2_xnor2_1 sg13g2_a221oi_1 sg13g2_ebufn_2
+# A flop corner costs about as much as the rest of the sample together, so CI rebuilds the flop at
+# the reference corner alone.
+SAMPLE_FLOPS := sg13g2_dfrbp_1
 # tt gives the driver edge that signoff replays. The other reference corners are the kit's slow and
 # fast combinations; CI does not rebuild them, and signoff judges their committed libraries.
 REFERENCE := tt_1p20V_25C
 KIT_CORNERS := ss_1p08V_125C ff_1p32V_m40C
 NEW := ss_1p08V_150C ss_1p14V_125C ff_1p26V_m40C
-SAMPLED := $(REFERENCE) $(NEW)
-CORNERS := $(SAMPLED) $(KIT_CORNERS)
+# CI rebuilds the sample at the reference corner and the hottest new corner
+SAMPLED := $(REFERENCE) ss_1p08V_150C
+CORNERS := $(REFERENCE) $(NEW) $(KIT_CORNERS)
 # A reference corner's library goes to lib/reference/, a new corner's to lib/.
 # The edge shape given to signoff, the one whose worst row isochron stimulus finds least
 SHAPE := mean
@@ -25,7 +30,7 @@ GROUPS := cells/groups.toml
 same = { cmp -s $(1) $(2) || { echo "$(2) differs from what isochron wires writes now; run make wires-lib"; exit 1; }; }
 layer_rc = $(if $(filter $(1),$(REFERENCE) $(KIT_CORNERS)),lib/reference/$(1).rc.tcl,lib/$(1).rc.tcl)
 
-.PHONY: all test unit sample signoff pending bench reports clean wires wires-lib groups together
+.PHONY: all test unit sample signoff pending bench bench-sequential reports clean wires wires-lib groups together
 
 all: $(BIN)/isochron
 	$(BIN)/isochron waveform --corner $(REFERENCE) --shape $(SHAPE)
@@ -49,7 +54,8 @@ unit: $(BIN)/isochron
 	$(BIN)/python -m pytest -q
 
 sample: $(BIN)/isochron
-	$(foreach corner,$(SAMPLED),$(BIN)/isochron characterise --corner $(corner) --cells $(SAMPLE) -j $(JOBS) \
+	$(foreach corner,$(SAMPLED),$(BIN)/isochron characterise --corner $(corner) \
+		--cells $(SAMPLE) $(if $(filter $(corner),$(REFERENCE)),$(SAMPLE_FLOPS)) -j $(JOBS) \
 		--wire-load $(WIRE_LOAD) --groups $(GROUPS) --pending signoff/pending --out build/sample/$(corner).lib \
 		--report build/sample/$(corner).json &&) true
 
@@ -132,6 +138,10 @@ pincap-study: $(BIN)/isochron
 bench: $(BIN)/isochron
 	$(BIN)/isochron bench --corners $(CORNERS) --cells $(CELLS) -j $(JOBS) --full-grid-corners $(REFERENCE) \
 		--out reports/bench.md --before reports/bench_before.md
+
+# The flops at the reference corner alone, counted before they run at every corner
+bench-sequential: $(BIN)/isochron
+	$(BIN)/isochron bench --corners $(REFERENCE) --cells $(SAMPLE_FLOPS) -j $(JOBS) --out reports/bench_sequential.md
 
 clean:
 	rm -rf build

@@ -7,6 +7,8 @@ from pathlib import Path
 from .reports import commit
 
 FULL_GRID = " with --full-grid"
+# A row that counts a share of the cell's runs above it, and is left out of the sums
+SHARE = ": of which "
 
 
 def benchmark(corners, cells, jobs, build, characterise, full_grid=False):
@@ -33,13 +35,19 @@ def benchmark(corners, cells, jobs, build, characterise, full_grid=False):
             found = summary["cells"][0]
             rows.append((label, cell, found["runs"], time.perf_counter() - start, found["worker_seconds"],
                          found["spice_seconds"]))
+            searches = found.get("constraint_runs")
+            if searches:
+                rows.append((label, f"{cell}{SHARE}setup and hold searches", searches["runs"], None,
+                             searches["worker_seconds"], searches["spice_seconds"]))
     return rows
 
 
 def fill_comparison(rows):
     """Lines comparing each corner run with the fill against the same corner run with --full-grid."""
     totals = {}
-    for corner, _, runs, seconds, *_ in rows:
+    for corner, part, runs, seconds, *_ in rows:
+        if SHARE in part:
+            continue
         entry = totals.setdefault(corner, [0, 0.0])
         entry[0] += runs
         entry[1] += seconds
@@ -72,12 +80,12 @@ def bench_markdown(rows, jobs, command):
 
     def line(corner, part, runs, seconds, worker, spice):
         per_run = f"{1000 * spice / runs:.0f}" if runs else "no runs"
-        return (f"| {corner} | {part} | {runs} | {seconds:.1f} | {worker:.1f} | {spice:.1f} | {per_run} | "
-                f"{spice / seconds:.2f} |")
+        wall, over = ("-", "-") if seconds is None else (f"{seconds:.1f}", f"{spice / seconds:.2f}")
+        return f"| {corner} | {part} | {runs} | {wall} | {worker:.1f} | {spice:.1f} | {per_run} | {over} |"
 
     for corner in dict.fromkeys(row[0] for row in rows):
-        mine = [row for row in rows if row[0] == corner]
-        lines += [line(*row) for row in mine]
+        lines += [line(*row) for row in rows if row[0] == corner]
+        mine = [row for row in rows if row[0] == corner and SHARE not in row[1]]
         lines.append(line(corner, "**corner**", *(sum(row[index] for row in mine) for index in range(2, 6))))
     lines += fill_comparison(rows)
     return "\n".join(lines) + "\n"

@@ -3,13 +3,14 @@
 import json
 import os
 import signal
+import threading
 import time
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import kit as kit_module
 from . import pool as workers
-from .arcs import capacitance, tables
+from .arcs import capacitance, constraints, sequential, tables
 from .arcs.chosen import CHOSEN, RANGE_ENDS, run_slews
 from .arcs.curvature import CurvedCell, curvature_plan, curvature_rows
 from .arcs.grids import all_slews, cell_grid
@@ -19,7 +20,8 @@ from .arcs.model import with_definition
 from .arcs.outcome import SideRuns, cell_outcome
 from .arcs.pins import bench_jobs, pins_summary, second_bench
 from .arcs.sweep import probe_state, sweep_arcs
-from .arcs.tasks import arc_tasks, disable_tasks, output_tasks, pin_sides, pin_tasks, refuse_unbuilt
+from .arcs.tasks import (arc_tasks, cell_pins, disable_tasks, flop_roles, output_tasks, pin_sides, pin_tasks,
+                         refuse_unbuilt)
 from .corners import load_corner
 from .interrupt import Interrupted
 from .liberty import writer
@@ -84,6 +86,39 @@ def every_corner(pending):
 
 
 # stages
+
+def start_constraints(pool, plan, edges):
+    """The setup and hold searches of every flop, in a thread of their own, so that their rounds run
+    beside the tables. Returns a function that waits for {cell: Searched}."""
+    plans = []
+    for name in plan.cells:
+        roles = flop_roles(plan.kit, name)
+        if roles is not None:
+            _, ports, inputs, outputs = cell_pins(plan.kit, name)
+            plans.append(constraints.flop_plan(plan.kit, plan.corner, name, plan.grids[name], edges, plan.header,
+                                               roles, sequential.read_preamble(), ports, inputs, outputs))
+    found, problem = {}, []
+
+    def run(tasks):
+        return pool.map(workers.constraint_job, tasks, chunksize=1) if tasks else []
+
+    def every_flop():
+        try:
+            for flop in plans:
+                found[flop.cell] = constraints.search_tables(flop, run)
+        except BaseException as error:
+            problem.append(error)
+
+    thread = threading.Thread(target=every_flop, name="constraint searches", daemon=True)
+    thread.start()
+
+    def results():
+        thread.join()
+        if problem:
+            raise problem[0]
+        return found
+    return results
+
 
 def capacitor_sweeps(pool, plan, edges):
     """{(condition, edge): (capacitors, delays, slews)} shared by every pin, the first error and the Tally."""
@@ -218,6 +253,7 @@ def run_corner(plan, settings, build, use_cache, started):
     with workers.open_pool(settings.jobs, kit, build, plan.header, use_cache) as pool:
         edges, edge_count, driver = workers.driver_edges(pool, corner, plan.driver_targets(plan.slews))
         driver_edges = {direction: {slew: edges[direction][slew] for slew in plan.slews} for direction in EDGES}
+        searches = start_constraints(pool, plan, edges)
         sweeps, sweep_error, sweep = capacitor_sweeps(pool, plan, driver_edges)
         sides = {cell: pin_sides(kit, cell) for cell in plan.cells}
         side_runs = start_side_jobs(pool, plan, sides, edges, driver_edges)
@@ -227,9 +263,10 @@ def run_corner(plan, settings, build, use_cache, started):
                                      settings.full_grid, settings.chosen_groups)
         curved = curvature_stage(pool, plan, results, merged, edges, driver)
         found = side_runs()
+        searched = searches()
         outcomes = [cell_outcome(kit, corner, cell, results, found, (sweeps, sweep_error, sides[cell], plan.definitions),
                                  plan.grids[cell], merged, curved.get(cell), settings.leave_out, plan.chosen,
-                                 plan.ends)
+                                 plan.ends, searched.get(cell) if flop_roles(kit, cell) else None)
                     for cell in plan.cells]
         bench = run_second_bench(pool, plan, outcomes, settings.name, settings.comment, settings.group, driver_edges)
 
@@ -279,7 +316,9 @@ def corner_summary(plan, settings, outcomes, counts):
                    "bench": outcome.bench, "groups": outcome.groups, "outputs": outcome.outputs,
                    "disable_check": outcome.disable_check, "pull_check": outcome.pull_check,
                    "fill": outcome.fill, "fixed": outcome.fixed, "table_points": outcome.table_points,
-                   "full_points": outcome.full_points}
+                   "full_points": outcome.full_points, "constraints": outcome.constraints,
+                   "constraint_rounds": outcome.constraint_rounds,
+                   "constraint_runs": outcome.constraint_tally.rounded() if outcome.constraint_tally else None}
                   for outcome in outcomes],
         "seconds": counts["seconds"], "library_bytes": counts["library_bytes"],
     }

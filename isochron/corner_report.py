@@ -48,6 +48,7 @@ def corner_report(summary, figures, command, kit_classes=None, role=None, wires=
     if sweep:
         lines += pin_capacitance_section(summary)
     lines += three_state_section(summary)
+    lines += constraint_section(summary)
     lines += wires_section(wires)
     if not wires:
         lines += ["", "Not read for this report: the wires and the wire-load model of `isochron wires`."]
@@ -373,4 +374,48 @@ def three_state_section(summary):
                          f"{worst['gate_level']:.4f} | {worst['slew'] * 1e9:.4g} | {worst['table'] * 1e12:.3f} | "
                          f"{worst['check'] * 1e12:.3f} | {worst['ratio']:.2f} | "
                          f"{'pass' if all(row['ratio'] <= 1 for row in rows) else 'miss'} |")
+    return lines
+
+
+def _ps(value):
+    return f"{value * 1e12:.1f}"
+
+
+def constraint_section(summary):
+    """Setup and hold of each flop: the written tables, their unseen points and the rounds they took."""
+    flops = [cell for cell in summary["cells"] if cell.get("constraints")]
+    if not flops:
+        return []
+    lines = ["", "## Setup and hold", "",
+             "Each entry is a signed search, in ps, from a bracket on both sides of the clock edge, bisected to "
+             "0.5 ps: setup is positive before the clock's 50 % point and hold positive after it. A flop passes when "
+             "Q reaches the captured value and keeps it within 10 % of the swing, and its clock-to-output delay "
+             "is at most 10 % above that at the bracket's passing end. The searches run at the second point of "
+             "the load index. Rows are the `D` slew and columns the `CLK` slew."]
+    for cell in flops:
+        written = {group["kind"]: group for group in cell["groups"] if group.get("class") == "constraint"}
+        for table in cell["constraints"]:
+            group = written.get(table["timing_type"], {})
+            state = "written" if group.get("written") else "left out"
+            lines += ["", f"### {cell['name']} {table['timing_type']} {table['edge']}_constraint ({state})", "",
+                      "| D slew (ps) | " + " | ".join(_ps(slew) for slew in table["related_slews"]) + " |",
+                      "|---" * (len(table["related_slews"]) + 1) + "|"]
+            for slew, row in zip(table["pin_slews"], table["values"]):
+                lines.append(f"| {_ps(slew)} | " + " | ".join(_ps(value) for value in row) + " |")
+            lines += ["", "| unseen point (D, CLK slew, ps) | table (ps) | direct search (ps) | error (ps) | "
+                      "share of the bound |", "|---|---|---|---|---|"]
+            for row in table["unseen"]:
+                lines.append(f"| {_ps(row['pin_slew'])}, {_ps(row['related_slew'])} | {_ps(row['table_value'])} | "
+                             f"{_ps(row['direct'])} | {row['error'] * 1e12:+.2f} | {row['ratio']:.2f} |")
+        rounds = cell.get("constraint_rounds") or []
+        if rounds:
+            lines += ["", "| round | searches | setup index | hold index | unseen points missed |",
+                      "|---|---|---|---|---|"]
+            for entry in rounds:
+                indices = entry["indices"]
+                missed = "; ".join(f"{kind}: {len(points)}" for kind, points in entry["missed"].items()) or "none"
+                lines.append(f"| {entry['round']} | {entry['searches']} | "
+                             + " | ".join(f"{len(indices[kind][0])} x {len(indices[kind][1])}"
+                                          for kind in ("setup_rising", "hold_rising") if kind in indices)
+                             + f" | {missed} |")
     return lines

@@ -9,6 +9,8 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.tokenized import ParserError
 
+from .liberty.writer import STATE_ATTRIBUTES, StateGroup, is_value_text
+
 KIT_NAME = "ihp-sg13g2"
 LIBRARY = "sg13g2_stdcell"
 
@@ -186,6 +188,115 @@ def _unquote(value):
 def cell_logic(kit, cell):
     return {name: {"direction": direction, "function": function, "three_state": three_state}
             for name, direction, function, three_state in _cell_pins(kit.typ_liberty, cell)}
+
+
+# Liberty state groups
+
+# Groups of a cell that hold state which sequential_logic does not read
+OTHER_STATE_GROUPS = ("statetable", "ff_bank", "latch_bank")
+# An ff needs its clock and next state, a latch its enable and data
+STATE_NEEDS = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
+
+
+@dataclass(frozen=True)
+class KitTiming:
+    """One timing group of a kit cell as the kit writes it, without its numbers. tables holds the names
+    of its tables in order, such as cell_rise or rise_constraint; timing_sense is None where the
+    group has none, as in a constraint group."""
+    pin: str
+    related_pin: str
+    timing_type: str
+    timing_sense: str
+    tables: tuple
+    when: str = None
+
+
+@dataclass(frozen=True)
+class SequentialLogic:
+    """A sequential cell's state group, its clock pins, the nextstate_type of each input pin that
+    has one as ((pin, type), ...), and every timing group of the cell in the kit's order."""
+    state: StateGroup
+    clocks: tuple
+    nextstate_types: tuple
+    timings: tuple
+
+    def nextstate_type(self, pin):
+        return dict(self.nextstate_types).get(pin)
+
+
+def _written(value):
+    """An attribute value as the kit writes it: quoted strings keep their quotes."""
+    if isinstance(value, (list, tuple)) or value is None:
+        return None
+    return str(value)
+
+
+def _state_group(path, cell, group):
+    kind = group.group_name
+    where = f"{path}: cell {cell}: {kind} group"
+    variables = tuple(_unquote(name) for name in group.args)
+    if len(variables) != 2 or not all(variables):
+        raise KitError(f"{where}: needs two variable names, not ({', '.join(map(str, group.args))})")
+    if group.groups:
+        raise KitError(f"{where}: holds a {group.groups[0].group_name} group")
+    attributes = []
+    for attribute in group.attributes:
+        value = _written(attribute.value)
+        if attribute.name not in STATE_ATTRIBUTES[kind]:
+            raise KitError(f"{where}: {attribute.name} is no attribute of {kind}")
+        if not is_value_text(value):
+            raise KitError(f"{where}: {attribute.name} does not read as one value ({attribute.value!r})")
+        if attribute.name in dict(attributes):
+            raise KitError(f"{where}: {attribute.name} is given twice")
+        attributes.append((attribute.name, value))
+    missing = [name for name in STATE_NEEDS[kind] if name not in dict(attributes)]
+    if missing:
+        raise KitError(f"{where}: has no {' and no '.join(missing)}")
+    return StateGroup(kind, variables, tuple(attributes))
+
+
+@lru_cache(maxsize=64)
+def _sequential_logic(path, cell):
+    group = cell_group(path, cell)
+    _cell_pins(path, cell)  # refuses a pin of an unknown direction
+    state = [found for kind in STATE_ATTRIBUTES for found in group.get_groups(kind)]
+    others = [found.group_name for kind in OTHER_STATE_GROUPS for found in group.get_groups(kind)]
+    if others:
+        raise KitError(f"{path}: cell {cell}: holds a {others[0]} group, which is not read")
+    if not state:
+        return None
+    if len(state) > 1:
+        raise KitError(f"{path}: cell {cell}: holds {len(state)} state groups "
+                       f"({', '.join(found.group_name for found in state)}), not one")
+    found = _state_group(path, cell, state[0])
+
+    clocks, nextstate, timings = [], [], []
+    for pin in group.get_groups("pin"):
+        direction = _unquote(pin.get("direction"))
+        if direction == "internal":
+            continue
+        clock = _unquote(pin.get("clock"))
+        if clock not in (None, "true", "false"):
+            raise KitError(f"{path}: cell {cell}: pin {_unquote(pin.args[0])}: clock is {clock!r}")
+        kind = _unquote(pin.get("nextstate_type"))
+        for name in map(_unquote, pin.args):
+            if clock == "true":
+                clocks.append(name)
+            if kind is not None and direction == "input":
+                nextstate.append((name, kind))
+            for timing in pin.get_groups("timing"):
+                timings.append(KitTiming(name, _unquote(timing.get("related_pin")),
+                                         _unquote(timing.get("timing_type")) or "combinational",
+                                         _unquote(timing.get("timing_sense")),
+                                         tuple(table.group_name for table in timing.groups),
+                                         _unquote(timing.get("when"))))
+    return SequentialLogic(found, tuple(clocks), tuple(nextstate), tuple(timings))
+
+
+def sequential_logic(kit, cell):
+    """The state group, clock pins, nextstate_type and timing groups of a sequential cell in the kit's
+    typical Liberty, or None for a cell without an ff or latch group. No numbers are read."""
+    return _sequential_logic(kit.typ_liberty, cell)
 
 
 # SPICE ports

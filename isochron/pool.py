@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from . import kit as kit_module
-from .arcs import capacitance, cellrun, measure, tables, threestate
+from .arcs import capacitance, cellrun, constraints, measure, sequential, tables, threestate
 from .arcs.capacitance import CapacitanceError
 from .arcs.threestate import ThreeStateError
 from .interrupt import leave_to_parent
@@ -23,7 +23,8 @@ _worker = {}
 
 def measurement_digest(header):
     """Changes whenever the code or a parameter that turns vectors into numbers changes."""
-    return source_code_digest(measure, cellrun, capacitance, driver, spline, tables, threestate, pull) + repr(header)
+    return source_code_digest(measure, cellrun, capacitance, driver, spline, tables, threestate, pull,
+                              sequential, constraints) + repr(header)
 
 
 def start_worker(counter, kit_root, build, header, use_cache):
@@ -125,6 +126,11 @@ def points_job(job):
     return cellrun.run_points(_worker["bench"], _worker["kit"], task, points, delays, slews)
 
 
+@counted
+def constraint_job(task):
+    return constraints.run_constraint(_worker["bench"], _worker["kit"], task)
+
+
 # The jobs that the table sweep submits, by the kind of step.
 TABLE_JOBS = {"probe": probe_job, "check": check_job, "row": row_job, "unseen": unseen_job, "off-grid": points_job}
 
@@ -151,7 +157,8 @@ def pin_job(task):
     clock = time.perf_counter()
     try:
         found, runs, hits = capacitance.pin_runs(bench, kit, task.corner, task.header, task.edges, task.condition,
-                                                 task.cell, task.ports, task.pin, task.inputs, task.outputs, task.sides)
+                                                 task.cell, task.ports, task.pin, task.inputs, task.outputs, task.sides,
+                                                 roles=task.roles, preamble=task.preamble)
     except CapacitanceError as error:
         return {"error": str(error), "runs": 0, "hits": 0, "seconds": time.perf_counter() - clock}
     return {"found": found, "runs": runs, "hits": hits, "seconds": time.perf_counter() - clock}

@@ -116,10 +116,9 @@ def test_report_names_cells_and_checks(tmp_path):
     assert all(check["ratio"] >= 0 for check in checks)
 
 
-def test_sequential_cell_is_refused_before_any_run(tmp_path):
-    # A flip-flop's function names its state, which these benches do not set.
-    with pytest.raises(NotBuilt, match="sg13g2_dfrbp_1 is sequential: output Q follows its internal state IQ") as found:
-        characterise("tt_1p20V_25C", ["sg13g2_dfrbp_1"], tmp_path / "x.lib", 1, build=str(tmp_path / "build"))
+def test_a_latch_is_refused_before_any_run(tmp_path):
+    with pytest.raises(NotBuilt, match="sg13g2_dlhq_1: a latch group is not built yet") as found:
+        characterise("tt_1p20V_25C", ["sg13g2_dlhq_1"], tmp_path / "x.lib", 1, build=str(tmp_path / "build"))
     assert "signoff/pending" not in str(found.value)
     assert not (tmp_path / "x.lib").exists()
 

@@ -88,7 +88,7 @@ def test_opensta_reads_the_table_as_read_length_does(library, tmp_path, net, fan
 
 def test_every_corner_has_a_committed_library_and_a_sample():
     assert len(list(Path("lib").glob("*.lib")) + list(Path("lib/reference").glob("*.lib"))) == 6
-    assert len(list(Path("lib/sample").glob("*.lib"))) == 4
+    assert len(list(Path("lib/sample").glob("*.lib"))) == 2
 
 
 @pytest.mark.parametrize("path", sorted(Path("lib").glob("*.lib")) + sorted(Path("lib/reference").glob("*.lib"))

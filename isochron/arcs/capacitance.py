@@ -11,6 +11,7 @@ from scipy.optimize import minimize_scalar
 from ..spice.bench import pwl_command
 from ..spice.decks import OPTIONS, node
 from ..spice.session import SpiceError
+from . import sequential
 from .measure import NotCrossed, output_edge
 
 START = 20e-12
@@ -108,13 +109,13 @@ def _tmax(edge):
     return max(0.2e-12, min(edge.slew, _guess(edge)) / STEPS_PER_SLEW)
 
 
-def edge_at_pin(bench, corner, header, edge, direction, commands, label):
+def edge_at_pin(bench, corner, header, edge, direction, commands, label, start=START):
     """Delay from the driver's input threshold to the pin's, and the pin's slew; the window doubles until complete."""
     vdd = corner.vdd
-    times, volts = edge.pwl(START, vdd)
+    times, volts = edge.pwl(start, vdd)
     lines = [pwl_command("vdrive", [0.0, *times], [volts[0], *volts]), *commands]
-    input_time = edge.middle(START, header.input_fraction(edge.direction))
-    stop = START + edge.duration + SETTLE + 4 * _guess(edge)
+    input_time = edge.middle(start, header.input_fraction(edge.direction))
+    stop = start + edge.duration + SETTLE + 4 * _guess(edge)
     key = bench.key(lines + [f"pin window {stop:.6e}"])
     if bench.cache is not None:
         found = bench.cache.get(key)
@@ -169,21 +170,29 @@ def sweep(bench, kit, corner, header, edges, condition, direction, capacitors=SW
     return list(capacitors), delays, slews, runs, hits
 
 
-def pin_runs(bench, kit, corner, header, edges, condition, cell, ports, pin, inputs, outputs, sides, extra=None):
-    """{(side, direction): {delay, slew}} of the driver into the real pin, one run per side state and edge."""
+def pin_runs(bench, kit, corner, header, edges, condition, cell, ports, pin, inputs, outputs, sides, extra=None,
+             roles=None, preamble=None):
+    """{(side, direction): {delay, slew}} of the driver into the real pin, one run per side state and edge.
+    A flop's pin moves after the preamble, which sets its stored value first."""
     fields = cell_fields(kit, corner, condition, cell, ports, pin, inputs, outputs, extra)
     _load(bench, f"pincap_{corner.name}_{condition.driver}_{cell}_{node(pin)}", fields,
           f"{cell} {pin} behind {condition.label} at {corner.name}")
     found, runs, hits = {}, 0, 0
+    start = preamble.end if roles is not None else START
     for side in sides:
-        levels = [pwl_command(f"v{node(other)}", [0.0, 1.0], [level * corner.vdd] * 2) for other, level in side]
+        if roles is not None:
+            points = sequential.pin_side_points(roles, preamble, corner.vdd, side)
+            levels = [pwl_command(f"v{node(other)}", [time for time, _ in found_points],
+                                  [volts for _, volts in found_points]) for other, found_points in points.items()]
+        else:
+            levels = [pwl_command(f"v{node(other)}", [0.0, 1.0], [level * corner.vdd] * 2) for other, level in side]
         state = " ".join(f"{other}={level}" for other, level in side) or "no side pins"
         for direction in ("rise", "fall"):
             label = f"{cell} {pin} ({direction}) [{state}] behind {condition.label} at {corner.name}"
             before = bench.runs
             found[(side, direction)], hit = edge_at_pin(bench, corner, header,
                                                         driver_edge(edges, direction, condition.slew), direction,
-                                                        levels, label)
+                                                        levels, label, start)
             runs += bench.runs - before
             hits += hit
     return found, runs, hits

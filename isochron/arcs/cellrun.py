@@ -9,9 +9,9 @@ from ..spice import pull
 from ..spice.bench import cell_deck_fields, pwl_command
 from ..spice.decks import node
 from ..spice.session import SpiceError
-from .logic import COMBINATIONAL, DISABLE, ENABLE, other_edge
+from .logic import COMBINATIONAL, DISABLE, ENABLE, SEQUENTIAL, other_edge
 from .measure import NotCrossed, charge, current_off, output_edge
-from . import tables
+from . import sequential, tables
 
 START = 20e-12
 WINDOW_DOUBLINGS = 4
@@ -56,10 +56,16 @@ class ArcTask:
     pull: float = None
     currents: tuple = ()
     fill_points: tuple = ()
+    # A flop's pin roles and preamble; its measured edge starts when the preamble ends
+    roles: object = None
+    preamble: object = None
+
+    def start(self, load):
+        return self.preamble.start(load) if self.kind in SEQUENTIAL else START
 
     @property
     def output_edge(self):
-        if self.kind == ENABLE:
+        if self.kind == ENABLE or self.kind in SEQUENTIAL:
             return "rise" if self.level else "fall"
         if self.kind == DISABLE:
             return "fall" if self.level else "rise"
@@ -110,7 +116,13 @@ def _commands(task, edge, load):
     if load < 0:
         raise RunFailed(f"{task.label}: a {load * 1e15:.4g} fF external capacitor is negative")
     lines = []
-    for pin in task.inputs:
+    if task.kind in SEQUENTIAL:
+        try:
+            stimulus = sequential.arc_stimulus(task, edge, task.roles, task.preamble, load)
+        except sequential.SequentialError as error:
+            raise RunFailed(str(error)) from None
+        lines += [pwl_command(f"v{node(pin)}", *stimulus[pin]) for pin in task.inputs]
+    for pin in task.inputs if task.kind not in SEQUENTIAL else ():
         source = f"v{node(pin)}"
         if pin == task.pin:
             times, volts = edge.pwl(START, vdd)
@@ -147,9 +159,12 @@ def _point(bench, task, edge, load, window, guess_slew, whole_edge=True):
     """
     header = task.header
     commands = _commands(task, edge, load)
-    input_time = edge.middle(START, header.input_fraction(task.input_edge))
-    stop = max(input_time + window, START + edge.duration) if whole_edge else input_time + window
-    key = bench.key(commands + [f"window {stop:.6e}"])
+    start = task.start(load)
+    input_time = edge.middle(start, header.input_fraction(task.input_edge))
+    stop = max(input_time + window, start + edge.duration) if whole_edge else input_time + window
+    # A flop's outputs share every run, so the key names the output measured.
+    measured = [f"measure {task.output} {task.output_edge}"] if task.kind in SEQUENTIAL else []
+    key = bench.key(commands + [f"window {stop:.6e}"] + measured)
     if bench.cache is not None:
         found = bench.cache.get(key)
         if found is not None:
@@ -164,6 +179,9 @@ def _point(bench, task, edge, load, window, guess_slew, whole_edge=True):
         except SpiceError as error:
             raise RunFailed(f"{task.label}, slew {edge.target * 1e12:.4g} ps, load {load * 1e15:.4g} fF: {error}")
         try:
+            if task.kind in SEQUENTIAL:
+                sequential.check_rail(vectors["time"], vectors[node(task.output)], task.corner.vdd,
+                                      0 if task.output_edge == "rise" else 1, start, task.label)
             delay, slew = _measure(task, vectors, input_time)
         except NotCrossed as error:
             problem = error
@@ -177,7 +195,7 @@ def _point(bench, task, edge, load, window, guess_slew, whole_edge=True):
         if not rerun and tmax > STEP_SLACK * max(SMALLEST_STEP, slew / STEPS_PER_SLEW):
             guess_slew, rerun = slew, True
             continue
-        inside = (vectors["time"] >= START) & (vectors["time"] <= START + edge.duration)
+        inside = (vectors["time"] >= start) & (vectors["time"] <= start + edge.duration)
         current = vectors[f"v{node(task.pin)}#branch"]
         result = {"delay": delay, "slew": slew, "charge": charge(vectors["time"][inside], current[inside])}
         if not all(np.isfinite(list(result.values()))):
@@ -267,7 +285,8 @@ class FillCheck:
 def _use_cell(bench, kit, task):
     fields = cell_deck_fields(kit, task.corner, task.cell, task.ports, task.inputs, task.outputs, task.three_state,
                               task.currents)
-    bench.use(f"{task.corner.name}_{task.cell}", "cell.sp", **fields)
+    template = sequential.TEMPLATE if task.kind in SEQUENTIAL else "cell.sp"
+    bench.use(f"{task.corner.name}_{task.cell}", template, **fields)
 
 
 def _up_window(previous, ratio):

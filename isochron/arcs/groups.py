@@ -17,7 +17,8 @@ OUTPUT_EDGES = ("rise", "fall")
 # Arc classes of the reports and histograms
 SINGLE, WHEN_UNATE, WHEN_NON_UNATE, DEFAULT = ("single state", "when, one sense", "when, non-unate pin", "default")
 THREE_STATE = "three-state"
-CLASSES = (SINGLE, WHEN_UNATE, WHEN_NON_UNATE, DEFAULT, THREE_STATE)
+SEQUENTIAL = "flip-flop"
+CLASSES = (SINGLE, WHEN_UNATE, WHEN_NON_UNATE, DEFAULT, THREE_STATE, SEQUENTIAL)
 SENSES = ("positive_unate", "negative_unate")
 
 
@@ -180,7 +181,7 @@ class Written:
     when: str
     tables: dict
     states: list
-    kind: str  # single, when, default, three_state
+    kind: str  # single, when, default, three_state, sequential
     pin_sense: str = None
     timing_type: str = "combinational"
 
@@ -188,6 +189,8 @@ class Written:
     def arc_class(self):
         if self.kind == "three_state":
             return THREE_STATE
+        if self.kind == "sequential":
+            return SEQUENTIAL
         if self.kind == "single":
             return SINGLE
         if self.kind == "default":
@@ -241,8 +244,8 @@ def timing_groups(states, merged=None):
     return written
 
 
-def three_state_group(states, timing_type):
-    """One enable or disable group, each output edge taken from the one side state that gives it."""
+def three_state_group(states, timing_type, kind="three_state"):
+    """One enable, disable or flop group, each output edge taken from the one side state that gives it."""
     if not states:
         raise GroupError(f"no side state for the {timing_type} group")
     senses = {state.sense for state in states}
@@ -259,7 +262,7 @@ def three_state_group(states, timing_type):
             for name in (delay_table(edge), transition_table(edge)):
                 if name in having[0].tables:
                     tables[name] = np.asarray(having[0].tables[name], dtype=float).tolist()
-    return Written(senses.pop(), None, tables, list(states), "three_state", None, timing_type)
+    return Written(senses.pop(), None, tables, list(states), kind, None, timing_type)
 
 
 def check_when(function, inputs, pin, when, sense, where):
@@ -306,7 +309,7 @@ def unseen_checks(table_label, grid, written, where):
         else:
             # A three-state group takes each edge from one state, so only that state is compared.
             covering = [state for state in written.states
-                        if written.kind != "three_state" or delay_table(edge) in state.tables]
+                        if written.kind not in ("three_state", "sequential") or delay_table(edge) in state.tables]
             missing = [state.label for state in covering if edge not in state.unseen]
             if missing:
                 raise GroupError(f"{where}: no unseen point was run for [{missing[0]}] on the {edge} edge")

@@ -130,6 +130,10 @@ class Function:
 COMBINATIONAL = "combinational"
 ENABLE = "three_state_enable"
 DISABLE = "three_state_disable"
+RISING_EDGE = "rising_edge"
+CLEAR = "clear"
+PRESET = "preset"
+SEQUENTIAL = (RISING_EDGE, CLEAR, PRESET)
 
 
 def other_edge(edge):
@@ -151,6 +155,8 @@ class SideArc:
     sense: str
     kind: str = COMBINATIONAL
     level: int = None
+    # The one input edge of a flop's arc: the clock's active edge, or the edge that asserts the clear
+    edge: str = None
 
     @property
     def when(self):
@@ -160,11 +166,13 @@ class SideArc:
     def input_edges(self):
         if self.kind == COMBINATIONAL:
             return ("rise", "fall")
+        if self.kind in SEQUENTIAL:
+            return (self.edge,)
         rising = self.sense == "positive_unate"
         return ("rise",) if rising else ("fall",)
 
     def output_edge(self, input_edge):
-        if self.kind == ENABLE:
+        if self.kind == ENABLE or self.kind in SEQUENTIAL:
             return "rise" if self.level else "fall"
         if self.kind == DISABLE:
             return "fall" if self.level else "rise"

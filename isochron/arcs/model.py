@@ -8,7 +8,7 @@ from .. import kit as kit_module
 from ..liberty import writer
 from ..spice import pull
 from . import groups, logic, tables
-from .logic import COMBINATIONAL, DISABLE
+from .logic import COMBINATIONAL, DISABLE, SEQUENTIAL
 
 
 def pin_states(results, output):
@@ -33,7 +33,7 @@ def pin_states(results, output):
 
 def group_label(cell, pin, output, kind, written):
     part = {"single": "", "when": f"/when {written.when}", "default": "/default",
-            "three_state": f"/{kind}"}[written.kind]
+            "three_state": f"/{kind}", "sequential": f"/{kind}"}[written.kind]
     return f"{cell}/{pin}->{output}{part}"
 
 
@@ -49,6 +49,8 @@ def cell_groups(results, merged, name):
                 continue
             if kind == COMBINATIONAL:
                 written = groups.timing_groups(states, (merged or {}).get((name, output, pin, kind, ohms)))
+            elif kind in SEQUENTIAL:
+                written = [groups.three_state_group(states, kind, "sequential")]
             else:
                 written = [groups.three_state_group(states, kind)]
             runs = {(result.task.side, result.task.output_edge): result for result in of_output
@@ -101,10 +103,61 @@ def model_pins(pins, grid, timings, pin_values, output_values, range_values=None
     return found
 
 
+class SequentialModelError(ValueError):
+    pass
+
+
+def constraint_missed(tables, kind):
+    """The worst unseen row of a constraint group's tables past its bound, or None."""
+    rows = [row for (found, _), table in tables.items() if found == kind for row in table.unseen]
+    missed = [row for row in rows if row["ratio"] > 1]
+    return max(missed, key=lambda row: row["ratio"]) if missed else None
+
+
+def flop_parts(kit, name, found_pins, constraints, leave_out=None):
+    """A flop's clock and nextstate_type attributes and its constraint groups, in the kit's order, on
+    its input pins. A constraint group whose unseen point missed, here or at another corner, is left
+    out on its own. Returns the kit's state group and the summary rows of the constraint groups."""
+    found = kit_module.sequential_logic(kit, name)
+    by_name = {entry.name: entry for entry in found_pins}
+    ours = sorted((entry.name, timing.related_pin, timing.timing_type, timing.sense)
+                  for entry in found_pins for timing in entry.timings)
+    kit_delays = sorted((timing.pin, timing.related_pin, timing.timing_type, timing.timing_sense)
+                        for timing in found.timings if timing.timing_type in SEQUENTIAL)
+    if ours != kit_delays:
+        raise SequentialModelError(f"{name}: the delay groups {ours} differ from the kit's {kit_delays}")
+    for entry in found_pins:
+        entry.clock = entry.name in found.clocks
+        entry.nextstate_type = found.nextstate_type(entry.name)
+    rows = []
+    for timing in found.timings:
+        table = [found_table for (kind, _), found_table in constraints.items() if kind == timing.timing_type]
+        if not table:
+            continue
+        if timing.timing_sense is not None:
+            raise SequentialModelError(f"{name}: the kit's {timing.timing_type} group on {timing.pin} has a sense")
+        elsewhere = (leave_out or {}).get((name, timing.related_pin, timing.pin, timing.timing_type))
+        worst = constraint_missed(constraints, timing.timing_type)
+        left_out = worst is not None or bool(elsewhere)
+        rows.append({"pin": timing.related_pin, "output": timing.pin, "kind": timing.timing_type, "sense": None,
+                     "when": None, "states": [], "class": "constraint", "timing_type": timing.timing_type,
+                     "written": not left_out, "left_out_by": elsewhere if left_out else None,
+                     "missed": worst})
+        if left_out:
+            continue
+        tables_of = {f"{entry.edge}_constraint": entry for entry in table}
+        first = next(iter(tables_of.values()))
+        by_name[timing.pin].timings.append(writer.Timing(
+            timing.related_pin, None, None, {name: entry.values for name, entry in tables_of.items()},
+            timing.timing_type, first.pin_slews, None, first.related_slews))
+    return found.state, rows
+
+
 def cell_model(kit, name, results, grid, pin_values, merged=None, output_values=None, curvature=None,
-               leave_out=None, range_values=None):
+               leave_out=None, range_values=None, constraints=None):
     """Timing groups, pin capacitance and the unseen-point check of every written table of one cell.
-    range_values gives each input pin's {"bottom": values, "top": values}, the ends of its range."""
+    range_values gives each input pin's {"bottom": values, "top": values}, the ends of its range.
+    constraints gives a flop's {(timing_type, edge): ConstraintTable}."""
     pins = kit_module.cell_logic(kit, name)
     inputs = [pin for pin, info in pins.items() if info["direction"] == "input"]
     outputs = [pin for pin, info in pins.items() if info["direction"] == "output"]
@@ -138,5 +191,9 @@ def cell_model(kit, name, results, grid, pin_values, merged=None, output_values=
                                "class": written.arc_class, "timing_type": written.timing_type,
                                "written": not left_out, "left_out_by": elsewhere if left_out else None})
     found_pins = model_pins(pins, grid, timings, pin_values, output_values, range_values)
-    model = writer.CellModel(name, kit_module.cell_area(kit, name), found_pins, grid.slews, grid.loads)
+    state = None
+    if constraints is not None:
+        state, rows = flop_parts(kit, name, found_pins, constraints, leave_out)
+        written_groups += rows
+    model = writer.CellModel(name, kit_module.cell_area(kit, name), found_pins, grid.slews, grid.loads, state)
     return model, checks, written_groups

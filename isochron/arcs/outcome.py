@@ -9,7 +9,7 @@ from ..spice.tally import Tally
 from . import groups, threestate
 from .capacitance import CapacitanceError
 from .logic import DISABLE
-from .model import cell_model
+from .model import SequentialModelError, cell_model
 from .pins import pin_report
 from .threestate import ThreeStateError
 
@@ -33,6 +33,10 @@ class CellOutcome:
     fixed: list = field(default_factory=list)
     table_points: int = 0
     full_points: int = 0
+    # A flop's setup and hold tables with their unseen points, and what each round of searches ran
+    constraints: list = None
+    constraint_rounds: list = None
+    constraint_tally: Tally = None
 
 
 @dataclass
@@ -155,8 +159,14 @@ def _tallied(name, corner, results, pins, others, curved):
     return outcome
 
 
+def constraint_summary(tables):
+    return [{"timing_type": table.kind, "edge": table.edge, "pin_slews": list(table.pin_slews),
+             "related_slews": list(table.related_slews), "values": table.values, "unseen": table.unseen}
+            for table in tables.values()]
+
+
 def cell_outcome(kit, corner, name, results, side_runs, capacitance_runs, grid, merged, curved, leave_out, chosen,
-                 ends=None):
+                 ends=None, constraints=None):
     """One cell's model and checks from every run of the corner, or the first error that leaves it out.
     `capacitance_runs` is (sweeps, sweep error, {pin: side states}, definitions). `ends` is the
     (bottom, top) definitions of the capacitance ranges, or None for ranges over the side states of
@@ -172,6 +182,18 @@ def cell_outcome(kit, corner, name, results, side_runs, capacitance_runs, grid, 
     errors += [result["error"] for result in others if "error" in result]
     if sweep_error:
         errors.append(f"capacitor sweep: {sweep_error}")
+    written_constraints = None
+    if constraints is not None:
+        outcome.constraint_tally = Tally()
+        for result in constraints.results:
+            outcome.tally.add(result)
+            outcome.constraint_tally.add(result)
+        if constraints.error:
+            errors.append(f"constraint search: {constraints.error}")
+        else:
+            written_constraints = constraints.tables
+            outcome.constraints = constraint_summary(written_constraints)
+            outcome.constraint_rounds = constraints.rounds
     if not errors:
         try:
             outcome.pins = pin_report(name, pins, sweeps, sides, mine, definitions)
@@ -191,10 +213,10 @@ def cell_outcome(kit, corner, name, results, side_runs, capacitance_runs, grid, 
     try:
         outcome.model, outcome.checks, outcome.groups = cell_model(kit, name, mine, grid, chosen_values, merged,
                                                                    outcome.outputs, curved.rows, leave_out,
-                                                                   range_values)
+                                                                   range_values, written_constraints)
         outcome.fixed = curved.fixed
         outcome.disable_check = disable_rows(name, side_runs.disable_tasks, side_runs.disable_results, outcome.model)
-    except (groups.GroupError, ThreeStateError) as error:
+    except (groups.GroupError, ThreeStateError, SequentialModelError) as error:
         outcome.error = f"timing groups: {error}"
         return outcome
     outcome.error = first_miss(outcome)

@@ -4,7 +4,7 @@ from dataclasses import dataclass, replace
 
 from .. import kit as kit_module
 from ..spice import pull
-from . import logic, tables, threestate
+from . import logic, sequential, tables, threestate
 from .cellrun import ArcTask
 from .grids import kind_grid
 from .logic import DISABLE
@@ -23,17 +23,40 @@ def cell_pins(kit, name):
     return pins, ports, inputs, outputs
 
 
-def output_arcs(inputs, output, info):
-    """Data arcs of one output, then its enable and disable arcs if it is three-state."""
+def flop_roles(kit, name):
+    """The pin roles of a flop from its kit state group, or None for a cell without one."""
+    found = kit_module.sequential_logic(kit, name)
+    if found is None:
+        return None
+    try:
+        return sequential.roles(name, found.state)
+    except sequential.SequentialError as error:
+        raise NotBuilt(str(error)) from None
+
+
+def output_arcs(inputs, output, info, roles=None):
+    """Data arcs of one output, then its enable and disable arcs if it is three-state. A flop's
+    output has its clock-to-output arcs and its clear arc."""
+    if roles is not None:
+        return sequential.flop_arcs(roles, inputs, output, info["function"])
     condition = logic.Function.parse(info["three_state"]) if info["three_state"] else None
     return logic.output_arcs(inputs, output, logic.Function.parse(info["function"]), condition)
 
 
 def refuse_unbuilt(kit, name):
     """Cells whose arc kinds are not built yet are refused before any run. This release builds
-    combinational and three-state cells."""
+    combinational and three-state cells and flip-flops."""
     pins = kit_module.cell_logic(kit, name)
     inputs = [pin for pin, info in pins.items() if info["direction"] == "input"]
+    roles = flop_roles(kit, name)
+    if roles is not None:
+        for output, info in pins.items():
+            if info["direction"] == "output":
+                try:
+                    output_arcs(inputs, output, info, roles)
+                except sequential.SequentialError as error:
+                    raise NotBuilt(f"{name}: {error}") from None
+        return
     for output, info in pins.items():
         if info["direction"] != "output":
             continue
@@ -54,10 +77,25 @@ def refuse_unbuilt(kit, name):
             raise NotBuilt(f"{name}: {error}") from None
 
 
+def flop_sides(roles, inputs):
+    """{input pin: [side states]} of a flop: the data pin with the clock at either level, the clock
+    with either data level, and the clear with either stored value."""
+    def side(pin, levels):
+        return tuple((other, levels[other]) for other in inputs if other != pin)
+
+    idle = roles.idle()
+    return {roles.data: [side(roles.data, {roles.clock: level, **idle}) for level in (0, 1)],
+            roles.clock: [side(roles.clock, {roles.data: level, **idle}) for level in (0, 1)],
+            roles.clear: [side(roles.clear, {roles.clock: 0, roles.data: level}) for level in (0, 1)]}
+
+
 def pin_sides(kit, name):
     """{input pin: [side states]} over every output that the pin sensitises or enables."""
     pins = kit_module.cell_logic(kit, name)
     inputs = [pin for pin, info in pins.items() if info["direction"] == "input"]
+    roles = flop_roles(kit, name)
+    if roles is not None:
+        return flop_sides(roles, inputs)
     sides = {pin: [] for pin in inputs}
     for output, info in pins.items():
         if info["direction"] != "output":
@@ -92,13 +130,16 @@ def arc_tasks(kit, corner, name, header, grid, edges, unseen):
     three_state = tuple(output for output in outputs if pins[output]["three_state"])
     devices = enabled_devices(kit, name)
     currents = tuple(dict.fromkeys(device.current for device in devices.values()))
+    roles = flop_roles(kit, name)
+    preamble = sequential.read_preamble() if roles is not None else None
     for output in outputs:
-        for arc in output_arcs(inputs, output, pins[output]):
+        for arc in output_arcs(inputs, output, pins[output], roles):
             own = kind_grid(name, arc.kind, grid)
             for input_edge in arc.input_edges:
                 task = ArcTask(corner, name, ports, inputs, outputs, arc.pin, output, arc.side, arc.sense,
                                input_edge, own.slews, own.loads, edges[input_edge], points[arc.pin],
-                               (own.middle[0], 0), header, arc.kind, arc.level, three_state, currents=currents)
+                               (own.middle[0], 0), header, arc.kind, arc.level, three_state, currents=currents,
+                               roles=roles, preamble=preamble)
                 # A refined grid runs in full, because its fill check would need an unseen slew in its
                 # own last interval.
                 if own != grid:
@@ -127,12 +168,16 @@ class PinTask:
     condition: object
     edges: dict
     header: object
+    roles: object = None
+    preamble: object = None
 
 
 def pin_tasks(kit, corner, name, sides, conditions, edges, header):
     """One task an input pin and driver condition of one cell."""
     _, ports, inputs, outputs = cell_pins(kit, name)
-    return [PinTask(corner, name, ports, inputs, outputs, pin, sides[pin], condition, edges, header)
+    roles = flop_roles(kit, name)
+    preamble = sequential.read_preamble() if roles is not None else None
+    return [PinTask(corner, name, ports, inputs, outputs, pin, sides[pin], condition, edges, header, roles, preamble)
             for pin in inputs for condition in conditions]
 
 

@@ -9,6 +9,7 @@ from ..reports import commit
 from ..corners import load_corner
 from ..kit import find_kit
 from ..wires.flow import FlowError
+from ..wires.counter import counter_timing
 from ..wires.mapped import mapped_timing
 from .library import PathError, library_arcs
 from .simulate import SpicePath, SpiceTiming, corner_paths, spice_timing
@@ -178,5 +179,9 @@ def time_paths(corner_name, library, build="build", corners_file="corners.toml",
         result["mapped"] = mapped_timing(library, Path(build) / "mapped" / corner_name)
     except FlowError as error:
         raise PathError(f"mapped design at {corner_name}: {error}") from None
+    try:
+        result["counter"] = counter_timing(library, Path(build) / "counter" / corner_name)
+    except FlowError as error:
+        raise PathError(f"mapped counter at {corner_name}: {error}") from None
     result["seconds"] = time.perf_counter() - clock
     return result

@@ -38,6 +38,13 @@ def printed(result):
         lines.append(f"mapped next-state logic: worst path {found['with']['startpoint']} to {found['with']['endpoint']}, "
                      f"{found['without']['arrival'] * 1e3:.1f} ps without and {found['with']['arrival'] * 1e3:.1f} ps "
                      f"with wire load {found['wire_load']}")
+    if result.get("counter"):
+        found = result["counter"]
+        setup, hold = found["setup"], found["hold"]
+        lines.append(f"mapped counter: {found['flops']} flops at a {found['period_ns']:g} ns clock, setup slack "
+                     f"{setup['slack'] * 1e3:.1f} ps {setup['start']} to {setup['end']}, hold slack "
+                     f"{hold['slack'] * 1e3:.1f} ps {hold['start']} to {hold['end']}, wire load "
+                     f"{100 * found['wire_share']:.1f} % of the worst path")
     for row in result["allowance"]:
         lines.append(f"past the {100 * ANALYSIS_ALLOWANCE:g} % allowance: {row['path']} {row['analysis']} delay, "
                      f"{row['start']} start, {_pct(row['error'])}")
@@ -213,6 +220,33 @@ def _mapped_design(results):
     return lines
 
 
+def _mapped_counter(results):
+    mapped = [result for result in results if result.get("counter")]
+    if not mapped:
+        return []
+    first = mapped[0]["counter"]
+    lines = ["", "## Mapped counter", "",
+             "Yosys maps the wire-load counter (`flow/counter.v`) onto each corner's library alone, with `dfflibmap` "
+             "and `abc` and without `hilomap`, so `RESET_B` of every `sg13g2_dfrbp_1` stays the constant 1 and "
+             f"OpenSTA reads it as such. OpenSTA times it with an ideal {first['period_ns']:g} ns clock on `clk`, "
+             f"`rst` and `en` arriving at the clock edge, the clock and both inputs at "
+             f"{first['input_slew_ns'] * 1e3:g} ps, every output loaded with {first['output_load_pf'] * 1e3:g} fF "
+             "and the library's `default_wire_load` in mode top. Setup slack is that of the worst "
+             "register-to-register path in max analysis and hold slack that of the worst in min analysis. The "
+             "wire-load share is the worst setup path's arrival with the model less its arrival without it, over "
+             "the arrival with it. Any warning fails the run, and a negative slack is given as it is. These are "
+             "OpenSTA's figures alone.", "",
+             "| corner | flops | setup slack (ps) | hold slack (ps) | worst path | wire-load share |",
+             "|---|---|---|---|---|---|"]
+    for result in mapped:
+        found = result["counter"]
+        setup = found["setup"]
+        lines.append(f"| {result['corner']} | {found['flops']} | {setup['slack'] * 1e3:.1f} | "
+                     f"{found['hold']['slack'] * 1e3:.1f} | {setup['start']} to {setup['end']} | "
+                     f"{100 * found['wire_share']:.1f} % |")
+    return lines
+
+
 def _corner_section(result):
     lines = ["", f"## {result['corner']}", "",
              f"Run by `{result['command']}` at commit {result['commit']}, with {result['ngspice']} and "
@@ -261,6 +295,7 @@ def markdown(results, command):
     lines += _worst_per_corner(results)
     lines += _both_analyses(results)
     lines += _mapped_design(results)
+    lines += _mapped_counter(results)
     for result in results:
         lines += _corner_section(result)
     return "\n".join(lines) + "\n"

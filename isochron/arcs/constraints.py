@@ -1,0 +1,419 @@
+"""Setup and hold of a flop: signed offsets, a checked bracket, then bisection with a fixed count."""
+
+import math
+import time
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .. import kit as kit_module
+from ..spice.bench import cell_deck_fields, pwl_command
+from ..spice.decks import node
+from ..spice.session import SpiceError
+from . import sequential, tables
+from .cellrun import RunFailed
+
+SETUP = "setup_rising"
+HOLD = "hold_rising"
+KINDS = (SETUP, HOLD)
+# Bisection stops at this width, so every search of one bracket takes the same count of runs
+RESOLUTION = 0.5e-12
+# A clock-to-output delay more than this share above its value far from the edge fails
+DEGRADATION = 0.10
+# Room for the clock-to-output delay on each side of the bracket, above the two edges' durations
+DELAY_ROOM = 0.5e-9
+# The run goes on this long after the last input edge, so a late output or a lost value shows
+WINDOW = 1e-9
+# At 5, 10, 20 and 50 ps, twelve searches at tt ended within 0.3 ps of each other
+STEP = 50e-12
+# A constraint table starts on these positions of the cell's slew index in both axes
+GRID_POINTS = (0, 3, 6, 9)
+# Rounds in which a table whose unseen point missed gains that point's slews
+ROUNDS = 2
+UNSEEN_FRACTION = 0.05
+UNSEEN_FLOOR = 2e-12
+
+
+class SearchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Found:
+    value: float
+    failing: float
+    runs: int
+
+
+def degraded(delay, reference, limit=DEGRADATION):
+    """True when a clock-to-output delay lies more than `limit` above its value far from the edge."""
+    for label, value in (("delay", delay), ("reference delay", reference)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise SearchError(f"the {label} {value!r} is not a number")
+    if not reference > 0:
+        raise SearchError(f"the reference delay {reference!r} s is not positive")
+    return delay > (1 + limit) * reference
+
+
+def bisections(width, resolution=RESOLUTION):
+    """Halvings that bring a bracket of `width` down to `resolution`."""
+    if not (math.isfinite(width) and width > 0):
+        raise SearchError(f"a bracket of width {width!r} s cannot be searched")
+    return max(0, math.ceil(math.log2(width / resolution)))
+
+
+def search(probe, passing, failing, what, resolution=RESOLUTION):
+    """The boundary between an offset where probe passes and one where it fails.
+
+    Offsets are signed and may lie on either side of the clock edge. Both ends run first and must
+    pass and fail as named. The bisection then takes a count of runs fixed by the bracket, and the
+    passing end of the last interval is returned, so a written constraint is one at which the cell
+    worked."""
+    if passing == failing:
+        raise SearchError(f"{what}: the bracket {passing * 1e12:.2f} ps has no width")
+    first, second = bool(probe(passing)), bool(probe(failing))
+    if not first or second:
+        raise SearchError(f"{what}: the bracket from {passing * 1e12:.2f} ps to {failing * 1e12:.2f} ps does not hold "
+                          f"a pass and a fail (the cell {'works' if first else 'fails'} at the first end and "
+                          f"{'works' if second else 'fails'} at the second)")
+    count = bisections(abs(failing - passing), resolution)
+    for _ in range(count):
+        middle = (passing + failing) / 2
+        if probe(middle):
+            passing = middle
+        else:
+            failing = middle
+    if abs(failing - passing) > resolution * (1 + 1e-9):
+        raise SearchError(f"{what}: {count} bisections left {abs(failing - passing) * 1e12:.3f} ps, wider than "
+                          f"{resolution * 1e12:g} ps")
+    return Found(passing, failing, count + 2)
+
+
+def judge(times, volts, vdd, captured, clock_time, where):
+    """(reached, delay) of the state output in one run: whether it crossed 50 % toward the captured
+    value after the clock's 50 % time and then stayed within RAIL_SHARE of that rail to the end, and
+    the delay of that crossing. A run that never crosses has no delay."""
+    times, volts = np.asarray(times, float), np.asarray(volts, float)
+    if len(times) < 2 or not np.all(np.isfinite(volts)):
+        raise ValueError(f"{where}: no usable output vector")
+    share = volts / vdd if captured else 1 - volts / vdd
+    after = times >= clock_time
+    if not np.any(after):
+        raise ValueError(f"{where}: the run ends before the clock edge")
+    first = int(np.argmax(after))
+    crossed = np.nonzero((share[first:-1] < 0.5) & (share[first + 1:] >= 0.5))[0]
+    if len(crossed) == 0:
+        return False, None
+    index = first + int(crossed[0])
+    fraction = (0.5 - share[index]) / (share[index + 1] - share[index])
+    delay = float(times[index] + fraction * (times[index + 1] - times[index]) - clock_time)
+    near = np.nonzero(share[index:] >= 1 - sequential.RAIL_SHARE)[0]
+    if len(near) == 0:
+        return False, delay
+    kept = bool(np.all(share[index + int(near[0]):] >= 1 - sequential.RAIL_SHARE))
+    return kept, delay
+
+
+@dataclass
+class ConstraintTask:
+    corner: object
+    cell: str
+    ports: list
+    inputs: list
+    outputs: list
+    kind: str
+    pin: str
+    related: str
+    edge: str
+    pin_slew: float
+    related_slew: float
+    load: float
+    edges: dict
+    header: object
+    roles: object
+    preamble: object
+    output: str
+    unseen: bool = False
+
+    @property
+    def label(self):
+        point = "unseen point" if self.unseen else "grid point"
+        return (f"{self.cell} {self.pin}({self.edge}) {self.kind} against {self.related}, {self.pin} slew "
+                f"{self.pin_slew * 1e12:.4g} ps, {self.related} slew {self.related_slew * 1e12:.4g} ps ({point}) "
+                f"at {self.corner.name}")
+
+    @property
+    def captured(self):
+        """The value that the clock edge must capture: the new one for setup, the old one for hold."""
+        rising = self.edge == "rise"
+        return int(rising) if self.kind == SETUP else int(not rising)
+
+
+@dataclass
+class ConstraintResult:
+    task: ConstraintTask
+    value: float = None
+    failing: float = None
+    reference: float = None
+    runs: int = 0
+    hits: int = 0
+    seconds: float = 0.0
+    error: str = None
+
+
+def bracket(task):
+    """(passing, failing) offsets: both edges and the delay room either way of the clock."""
+    far = task.edges[task.edge][task.pin_slew].duration + task.edges["rise"][task.related_slew].duration + DELAY_ROOM
+    return far, -far
+
+
+class Runs:
+    """The runs of one search in a worker's bench, each judged against the passing end's delay.
+
+    The clock edge of each run comes as early as the preamble and that run's data edge allow, so a
+    run near the edge is short. Between the preamble and the measured edges the flop is at rest."""
+
+    def __init__(self, bench, task):
+        self.bench, self.task = bench, task
+        self.reference = None
+        self.runs = self.hits = 0
+        self.vdd = task.corner.vdd
+        self.data_edge = task.edges[task.edge][task.pin_slew]
+        self.clock_edge = task.edges["rise"][task.related_slew]
+        self.data_middle = self.data_edge.middle(0.0, task.header.input_fraction(task.edge))
+        self.clock_middle = self.clock_edge.middle(0.0, task.header.input_fraction("rise"))
+        # Setup room of a hold run: the captured value is in place this long before the clock
+        self.room = self.clock_edge.duration + DELAY_ROOM
+
+    def commands(self, offset):
+        """(commands, stop, clock time) of one run at a signed offset."""
+        task, roles, preamble, vdd = self.task, self.task.roles, self.task.preamble, self.vdd
+        captured = task.captured
+        loaded = 1 - captured
+        ready = preamble.data + 2 * preamble.edge
+        if task.kind == SETUP:
+            # The data's 50 % point lies `offset` before the clock's.
+            lead = offset + self.data_middle
+        else:
+            # The data's 50 % point lies `offset` after the clock's, and the captured value arrives
+            # with a fast edge at least `room` before the clock, ahead of the data edge.
+            lead = max(self.room, -offset + self.data_middle + 2 * preamble.edge)
+        clock_time = max(preamble.start(task.load) + self.clock_middle, ready + lead)
+        clock_start = clock_time - self.clock_middle
+        points = sequential.preamble_points(roles, preamble, vdd, loaded, loaded, 0)
+        times, volts = self.clock_edge.pwl(clock_start, vdd)
+        points[roles.clock] = points[roles.clock] + list(zip(times, volts))
+        data = points[roles.data]
+        if task.kind == SETUP:
+            start = clock_time - offset - self.data_middle
+        else:
+            start = clock_time + offset - self.data_middle
+            move = clock_time - lead
+            data += [(move, loaded * vdd), (move + preamble.edge, captured * vdd)]
+        times, volts = self.data_edge.pwl(start, vdd)
+        if data[-1][0] >= times[0]:
+            raise RunFailed(f"{task.label}: at {offset * 1e12:.2f} ps the data edge would start at "
+                            f"{times[0] * 1e9:.4g} ns, before the preamble or the captured value is in place")
+        data += list(zip(times, volts))
+        points[roles.data] = data
+        stop = max(clock_start + self.clock_edge.duration, times[-1]) + WINDOW
+        lines = [pwl_command(f"v{node(pin)}", [time for time, _ in found], [level for _, level in found])
+                 for pin, found in points.items()]
+        lines += [f"alter cload_{node(output)} = {task.load:.6e}" for output in task.outputs]
+        return lines, stop, clock_time
+
+    def run(self, offset):
+        """(reached, delay) at one offset, from the cache where it holds the run."""
+        task = self.task
+        lines, stop, clock_time = self.commands(offset)
+        key = self.bench.key(lines + [f"constraint window {stop:.6e}", f"judge {task.output} {task.captured}"])
+        if self.bench.cache is not None:
+            found = self.bench.cache.get(key)
+            if found is not None:
+                self.hits += 1
+                return found["reached"], found["delay"]
+        try:
+            vectors = self.bench.simulate(lines, stop, STEP, [node(task.output)])
+        except SpiceError as error:
+            raise RunFailed(f"{task.label}, offset {offset * 1e12:.2f} ps: {error}") from None
+        self.runs += 1
+        where = f"{task.label}, offset {offset * 1e12:.2f} ps"
+        try:
+            sequential.check_rail(vectors["time"], vectors[node(task.output)], self.vdd, 1 - task.captured,
+                                  clock_time - self.clock_middle, where)
+            reached, delay = judge(vectors["time"], vectors[node(task.output)], self.vdd, task.captured,
+                                   clock_time, where)
+        except ValueError as error:
+            raise RunFailed(str(error)) from None
+        if self.bench.cache is not None:
+            self.bench.cache.put(key, {"reached": reached, "delay": delay})
+        return reached, delay
+
+    def passes(self, offset):
+        reached, delay = self.run(offset)
+        if self.reference is None:
+            if not reached:
+                return False
+            self.reference = delay
+            return True
+        return reached and not degraded(delay, self.reference)
+
+
+def run_constraint(bench, kit, task):
+    """One signed search of a setup or hold value."""
+    clock = time.perf_counter()
+    result = ConstraintResult(task)
+    fields = cell_deck_fields(kit, task.corner, task.cell, task.ports, task.inputs, task.outputs)
+    bench.use(f"{task.corner.name}_{task.cell}", sequential.TEMPLATE, **fields)
+    runs = Runs(bench, task)
+    try:
+        passing, failing = bracket(task)
+        found = search(runs.passes, passing, failing, task.label)
+        result.value, result.failing, result.reference = found.value, found.failing, runs.reference
+    except (SearchError, RunFailed) as error:
+        result.error = str(error)
+    result.runs, result.hits = runs.runs, runs.hits
+    result.seconds = time.perf_counter() - clock
+    return result
+
+
+@dataclass
+class FlopPlan:
+    """What every search of one flop at one corner shares."""
+    corner: object
+    cell: str
+    ports: list
+    inputs: list
+    outputs: list
+    slews: tuple
+    load: float
+    edges: dict
+    header: object
+    roles: object
+    preamble: object
+    output: str
+
+
+def flop_plan(kit, corner, name, grid, edges, header, roles, preamble, ports, inputs, outputs):
+    """Searches run at the second point of the load index, over the cell's own slew index."""
+    return FlopPlan(corner, name, ports, inputs, outputs, tuple(grid.slews), grid.loads[1], edges, header, roles,
+                    preamble, _state_output(kit, name, roles))
+
+
+def _state_output(kit, name, roles):
+    for pin, info in kit_module.cell_logic(kit, name).items():
+        if info["direction"] == "output" and info["function"] == roles.state:
+            return pin
+    raise sequential.SequentialError(f"{name}: no output carries the state {roles.state}")
+
+
+def _middle(low, high):
+    return (low + high) // 2 if high - low > 1 else None
+
+
+def unseen_positions(rows, columns):
+    """Two unseen points of a table on the index positions `rows` by `columns`: one off the grid in
+    both axes inside it, in the widest interval of the rows and the widest of the columns (the first
+    and the last of equal width, so the two axes differ), and one in the last interval of both."""
+    found = []
+    inner_rows = [(low, high) for low, high in zip(rows[:-2], rows[1:-1]) if high - low > 1]
+    inner_columns = [(low, high) for low, high in zip(columns[:-2], columns[1:-1]) if high - low > 1]
+    if inner_rows and inner_columns:
+        row = max(inner_rows, key=lambda pair: pair[1] - pair[0])
+        column = max(reversed(inner_columns), key=lambda pair: pair[1] - pair[0])
+        found.append((_middle(*row), _middle(*column)))
+    last = (_middle(*rows[-2:]), _middle(*columns[-2:]))
+    if None not in last:
+        found.append(last)
+    return found
+
+
+def point_task(plan, kind, edge, row, column, unseen):
+    return ConstraintTask(plan.corner, plan.cell, plan.ports, plan.inputs, plan.outputs, kind, plan.roles.data,
+                          plan.roles.clock, edge, plan.slews[row], plan.slews[column], plan.load, plan.edges,
+                          plan.header, plan.roles, plan.preamble, plan.output, unseen)
+
+
+def task_key(task):
+    return task.kind, task.edge, task.pin_slew, task.related_slew
+
+
+@dataclass
+class ConstraintTable:
+    kind: str
+    edge: str
+    pin_slews: tuple
+    related_slews: tuple
+    values: list
+    unseen: list = field(default_factory=list)
+
+
+def unseen_row(table, result):
+    """One unseen point against the table's bilinear value: within 5 % or 2 ps of the direct search."""
+    task = result.task
+    value = tables.bilinear(table.pin_slews, table.related_slews, table.values, task.pin_slew, task.related_slew)
+    bound = max(UNSEEN_FRACTION * abs(result.value), UNSEEN_FLOOR)
+    return {"table": f"{task.cell}/{task.pin}->{task.related}/{task.kind}/{task.edge}_constraint",
+            "pin_slew": task.pin_slew, "related_slew": task.related_slew, "table_value": value,
+            "direct": result.value, "error": value - result.value, "bound": bound,
+            "ratio": abs(value - result.value) / bound}
+
+
+@dataclass
+class Searched:
+    """A flop's constraint tables after every round, the searches run and the first error."""
+    tables: dict = field(default_factory=dict)
+    results: list = field(default_factory=list)
+    rounds: list = field(default_factory=list)
+    error: str = None
+
+
+def search_tables(plan, run, rounds=ROUNDS):
+    """Setup and hold tables of one flop on GRID_POINTS of its slew index, each group's index gaining
+    the coordinates of every unseen point that misses, for at most `rounds` rounds. `run` maps a list
+    of ConstraintTasks to their ConstraintResults, in order."""
+    indices = {kind: (GRID_POINTS, GRID_POINTS) for kind in KINDS}
+    done, found = {}, Searched()
+    for number in range(rounds + 1):
+        wanted = []
+        for kind, (rows, columns) in indices.items():
+            for edge in ("rise", "fall"):
+                wanted += [point_task(plan, kind, edge, row, column, False) for row in rows for column in columns]
+                wanted += [point_task(plan, kind, edge, row, column, True)
+                           for row, column in unseen_positions(rows, columns)]
+        new = [task for task in wanted if task_key(task) not in done]
+        for task, result in zip(new, run(new)):
+            done[task_key(task)] = result
+            found.results.append(result)
+        failed = [done[task_key(task)] for task in wanted if done[task_key(task)].error]
+        if failed:
+            found.error = failed[0].error
+            return found
+        missed = {}
+        for kind, (rows, columns) in indices.items():
+            for edge in ("rise", "fall"):
+                pin_slews = tuple(plan.slews[row] for row in rows)
+                related_slews = tuple(plan.slews[column] for column in columns)
+                values = [[done[(kind, edge, pin, related)].value for related in related_slews] for pin in pin_slews]
+                table = ConstraintTable(kind, edge, pin_slews, related_slews, values)
+                positions = unseen_positions(rows, columns)
+                if not positions:
+                    found.error = (f"{plan.cell} {kind} {edge}_constraint at {plan.corner.name}: its index holds every "
+                                   "point of the slew index, so no unseen point is left to check it")
+                    return found
+                for row, column in positions:
+                    entry = unseen_row(table, done[(kind, edge, plan.slews[row], plan.slews[column])])
+                    table.unseen.append(entry)
+                    if entry["ratio"] > 1:
+                        missed.setdefault(kind, set()).add((row, column))
+                found.tables[(kind, edge)] = table
+        found.rounds.append({"round": number, "searches": len(new),
+                             "indices": {kind: [list(rows), list(columns)] for kind, (rows, columns) in indices.items()},
+                             "missed": {kind: sorted(points) for kind, points in missed.items()}})
+        if not missed or number == rounds:
+            return found
+        for kind, points in missed.items():
+            rows, columns = indices[kind]
+            indices[kind] = (tuple(sorted({*rows, *(row for row, _ in points)})),
+                             tuple(sorted({*columns, *(column for _, column in points)})))
+    return found
