@@ -12,8 +12,17 @@ BASE = Path("lib/reference/tt_1p20V_25C.lib")
 FLOP_CELL = Path("tests/cases/counter_flop.lib")
 
 
+def _without_flop(text):
+    """A committed library with its own flop taken out, so that the made-up one stands alone."""
+    start = text.find(f"  cell ({FLOP}) {{\n")
+    if start < 0:
+        return text
+    end = text.index("\n  }\n", start) + len("\n  }\n")
+    return text[:start] + text[end:]
+
+
 def _library(folder, cell_text, name="flop.lib"):
-    text = BASE.read_text().rstrip()
+    text = _without_flop(BASE.read_text()).rstrip()
     assert text.endswith("}")
     path = Path(folder) / name
     path.write_text(text[:-1] + cell_text + "}\n")
@@ -127,3 +136,27 @@ def test_garbled_opensta_report_fails(library, tmp_path, monkeypatch, script, wo
     monkeypatch.setattr(counter, "TIME_SCRIPT", path)
     with pytest.raises(FlowError, match=re.escape(words)):
         time_counter(library, tmp_path / "none.v", tmp_path)
+
+
+def _without_hold(cell_text):
+    start = cell_text.index("      timing () {\n        related_pin : \"CLK\";\n        timing_type : hold_rising;")
+    end = cell_text.index("\n      }\n", start) + len("\n      }\n")
+    return cell_text[:start] + cell_text[end:]
+
+
+def test_a_flop_without_a_hold_check_leaves_hold_untimed(tmp_path):
+    text = _without_hold(FLOP_CELL.read_text())
+    assert "hold_rising" not in text
+    found = counter_timing(_library(tmp_path, text, "setup_only.lib"), tmp_path / "run")
+    assert found["hold"]["timed"] is False
+    assert "setup_only.lib holds no hold_rising group" in found["hold"]["reason"]
+    assert found["setup"]["slack"] > 0
+
+
+def test_a_hold_report_that_finds_a_path_without_a_hold_check_fails(tmp_path, monkeypatch):
+    plain = _library(tmp_path, _without_hold(FLOP_CELL.read_text()), "setup_only.lib")
+    path = tmp_path / "held.tcl"
+    path.write_text(SETUP + HOLD + NONE + END)
+    monkeypatch.setattr(counter, "TIME_SCRIPT", path)
+    with pytest.raises(FlowError, match="holds no hold_rising group, yet the hold report reads 'Startpoint"):
+        time_counter(plain, tmp_path / "none.v", tmp_path)

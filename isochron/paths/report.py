@@ -41,9 +41,10 @@ def printed(result):
     if result.get("counter"):
         found = result["counter"]
         setup, hold = found["setup"], found["hold"]
+        held = (f"hold slack {hold['slack'] * 1e3:.1f} ps {hold['start']} to {hold['end']}"
+                if hold.get("timed", True) else f"hold not timed: {hold['reason']}")
         lines.append(f"mapped counter: {found['flops']} flops at a {found['period_ns']:g} ns clock, setup slack "
-                     f"{setup['slack'] * 1e3:.1f} ps {setup['start']} to {setup['end']}, hold slack "
-                     f"{hold['slack'] * 1e3:.1f} ps {hold['start']} to {hold['end']}, wire load "
+                     f"{setup['slack'] * 1e3:.1f} ps {setup['start']} to {setup['end']}, {held}, wire load "
                      f"{100 * found['wire_share']:.1f} % of the worst path")
     for row in result["allowance"]:
         lines.append(f"past the {100 * ANALYSIS_ALLOWANCE:g} % allowance: {row['path']} {row['analysis']} delay, "
@@ -241,9 +242,14 @@ def _mapped_counter(results):
     for result in mapped:
         found = result["counter"]
         setup = found["setup"]
-        lines.append(f"| {result['corner']} | {found['flops']} | {setup['slack'] * 1e3:.1f} | "
-                     f"{found['hold']['slack'] * 1e3:.1f} | {setup['start']} to {setup['end']} | "
-                     f"{100 * found['wire_share']:.1f} % |")
+        hold = found["hold"]
+        held = f"{hold['slack'] * 1e3:.1f}" if hold.get("timed", True) else "not timed"
+        lines.append(f"| {result['corner']} | {found['flops']} | {setup['slack'] * 1e3:.1f} | {held} | "
+                     f"{setup['start']} to {setup['end']} | {100 * found['wire_share']:.1f} % |")
+    untimed = [result["counter"]["hold"]["reason"] for result in mapped
+               if not result["counter"]["hold"].get("timed", True)]
+    if untimed:
+        lines += ["", f"Hold is not timed where the library holds no hold check: {untimed[0]}."]
     return lines
 
 

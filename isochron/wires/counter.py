@@ -21,6 +21,7 @@ ROUNDING = 2e-6
 _INSTANCE = re.compile(r"^[ \t]*(\S+)[ \t]+(\S+)[ \t]*\((.*?)\);", re.M | re.S)
 _CONNECTION = re.compile(r"\.(\w+)\(([^()]*)\)")
 _FLOP_GROUP = re.compile(r"^\s*ff\s*\(", re.M)
+_HOLD_GROUP = re.compile(r"^\s*timing_type\s*:\s*hold_rising\s*;", re.M)
 _POINT = re.compile(r"^(Startpoint|Endpoint): (\S+) \(")
 _PATH_TYPE = re.compile(r"^Path Type: (\w+)$")
 _TIME = re.compile(r"^(-?\d+\.\d+)\s+data (arrival|required) time$")
@@ -88,6 +89,16 @@ def _number(text, where, line):
         raise FlowError(f"{where}: cannot read '{line.strip()}'") from None
 
 
+def untimed_hold(lines, library, where):
+    """A library whose flop holds no hold_rising group, where the hold report must find no path."""
+    said = [line.strip() for line in lines if line.strip()]
+    if said != ["No paths found."]:
+        raise FlowError(f"{where}: {library} holds no hold_rising group, yet the hold report reads "
+                        f"'{' | '.join(said[:3])}'")
+    return {"timed": False, "reason": f"{Path(library).name} holds no hold_rising group of {FLOP}, which is left "
+                                      "out and listed in signoff/pending"}
+
+
 def _section(name, lines, where):
     found = {}
     for line in lines:
@@ -146,7 +157,10 @@ def time_counter(library, netlist, folder):
     missing = [name for name in SECTIONS if name not in sections]
     if not ended or missing:
         raise FlowError(f"{where}: OpenSTA stopped before its {', '.join(missing) or 'last'} report")
-    found = {name: _section(name, lines, where) for name, lines in sections.items()}
+    held = bool(_HOLD_GROUP.search(Path(library).read_text()))
+    found = {name: _section(name, lines, where) for name, lines in sections.items() if held or name != "hold"}
+    if not held:
+        found["hold"] = untimed_hold(sections["hold"], library, where)
     setup, none = found["setup"], found["none"]
     if (none["startpoint"], none["endpoint"]) != (setup["startpoint"], setup["endpoint"]):
         raise FlowError(f"{where}: the path without wire load runs {none['startpoint']} to {none['endpoint']}, "
@@ -169,6 +183,8 @@ def counter_timing(library, folder):
     # Registers by the count bit they hold
     for analysis in ("setup", "hold"):
         path = found[analysis]
+        if path.get("timed") is False:
+            continue
         for point in (path["startpoint"], path["endpoint"]):
             if point not in registers:
                 raise FlowError(f"{Path(folder) / 'sta' / 'sta.log'}: the {analysis} path runs from or to {point}, "
