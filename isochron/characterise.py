@@ -20,8 +20,8 @@ from .arcs.model import with_definition
 from .arcs.outcome import SideRuns, cell_outcome
 from .arcs.pins import bench_jobs, pins_summary, second_bench
 from .arcs.sweep import probe_state, sweep_arcs
-from .arcs.tasks import (arc_tasks, cell_pins, disable_tasks, flop_roles, output_tasks, pin_sides, pin_tasks,
-                         refuse_unbuilt)
+from .arcs.tasks import (NotBuilt, arc_tasks, cell_pins, disable_tasks, flop_roles, output_tasks, pin_sides,
+                         pin_tasks, refuse_unbuilt)
 from .corners import load_corner
 from .interrupt import Interrupted
 from .liberty import writer
@@ -94,6 +94,10 @@ def start_constraints(pool, plan, edges):
     for name in plan.cells:
         roles = flop_roles(plan.kit, name)
         if roles is not None:
+            # The constraint tables start on fixed positions of the standard slew index.
+            if tuple(plan.grids[name].slews) != tables.Grid.standard().slews:
+                raise NotBuilt(f"{name}: its constraint tables need the standard slew index of "
+                               f"{len(tables.Grid.standard().slews)} points, not one of {len(plan.grids[name].slews)}")
             _, ports, inputs, outputs = cell_pins(plan.kit, name)
             plans.append(constraints.flop_plan(plan.kit, plan.corner, name, plan.grids[name], edges, plan.header,
                                                roles, sequential.read_preamble(), ports, inputs, outputs))

@@ -1,5 +1,6 @@
 import math
 from dataclasses import dataclass
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -269,3 +270,189 @@ def test_roles_refuse_what_is_not_built():
     latch = _State("latch", ("IQ", "IQN"), (("enable", '"GATE"'), ("data_in", '"D"')))
     with pytest.raises(sequential.SequentialError, match="latch"):
         sequential.roles("toy", latch)
+
+
+# the runs of one search
+
+class _Ramp:
+    """A straight edge of a given duration, as a driver edge shows itself to the benches."""
+
+    def __init__(self, direction, duration):
+        self.direction, self.duration = direction, duration
+
+    def pwl(self, start, vdd):
+        levels = [0.0, vdd] if self.direction == "rise" else [vdd, 0.0]
+        return [start, start + self.duration], levels
+
+    def middle(self, start, fraction=0.5):
+        return start + fraction * self.duration
+
+
+class _Header:
+    def input_fraction(self, edge):
+        return 0.5
+
+
+class _Bench:
+    def __init__(self):
+        self.keys = []
+        self.cache = self
+
+    def key(self, lines):
+        self.keys.append(tuple(lines))
+        return len(self.keys)
+
+    def get(self, key):
+        return {"delay": 100e-12, "slew": 20e-12, "charge": 0.0, "reached": True}
+
+
+def _edges(duration):
+    return {direction: {10e-12: _Ramp(direction, duration), 20e-12: _Ramp(direction, 40e-12)}
+            for direction in ("rise", "fall")}
+
+
+def _constraint(kind, edge, duration=1e-9):
+    corner = SimpleNamespace(name="toy", vdd=1.2)
+    return constraints.ConstraintTask(corner, "toy", [], ["CLK", "D", "RESET_B"], ["Q", "Q_N"], kind, "D", "CLK",
+                                      edge, 10e-12, 20e-12, 2e-15, _edges(duration), _Header(),
+                                      sequential.Roles("CLK", "RESET_B", 0, "D", "IQ", "IQN"),
+                                      sequential.read_preamble(), "Q")
+
+
+def _sources(lines):
+    found = {}
+    for line in lines:
+        if line.startswith("alter @v"):
+            name = line.split("@")[1].split("[")[0]
+            numbers = [float(word) for word in line.split("[", 2)[2].strip(" ]").split()]
+            found[name] = (np.array(numbers[0::2]), np.array(numbers[1::2]))
+    return found
+
+
+def _last_middle(times, volts, vdd=1.2):
+    crossing = [index for index in range(len(volts) - 1) if (volts[index] - vdd / 2) * (volts[index + 1] - vdd / 2) < 0]
+    index = crossing[-1]
+    return times[index] + (vdd / 2 - volts[index]) * (times[index + 1] - times[index]) / (volts[index + 1] - volts[index])
+
+
+@pytest.mark.parametrize("kind, edge, offset, first, last, captured", [
+    (constraints.SETUP, "rise", 150e-12, 0.0, 1.2, 1),
+    (constraints.SETUP, "fall", -40e-12, 1.2, 0.0, 0),
+    (constraints.HOLD, "rise", -200e-12, 1.2, 1.2, 0),
+    (constraints.HOLD, "fall", 60e-12, 0.0, 0.0, 1),
+])
+def test_the_data_edge_lies_at_its_signed_offset_from_the_clock(kind, edge, offset, first, last, captured):
+    task = _constraint(kind, edge)
+    runs = constraints.Runs(_Bench(), task)
+    lines, stop, clock_time = runs.commands(offset)
+    sources = _sources(lines)
+    data_times, data_volts = sources["vd"]
+    clock_times, clock_volts = sources["vclk"]
+    assert _last_middle(clock_times, clock_volts) == pytest.approx(clock_time)
+    # setup: the data settles `offset` before the clock; hold: it leaves `offset` after it
+    expected = clock_time - offset if kind == constraints.SETUP else clock_time + offset
+    assert _last_middle(data_times, data_volts) == pytest.approx(expected)
+    assert (data_volts[0], data_volts[-1]) == (first, last)
+    # the preamble loads the opposite of the captured value
+    assert task.captured == captured and first == (1 - captured) * 1.2
+    assert stop > max(data_times[-1], clock_times[-1])
+
+
+# the flop's arcs
+
+def test_the_arcs_of_both_outputs_and_their_senses():
+    roles = sequential.Roles("CLK", "RESET_B", 0, "D", "IQ", "IQN")
+    inputs = ["CLK", "D", "RESET_B"]
+    q = {(arc.kind, arc.level): arc for arc in sequential.flop_arcs(roles, inputs, "Q", "IQ")}
+    q_n = {(arc.kind, arc.level): arc for arc in sequential.flop_arcs(roles, inputs, "Q_N", "IQN")}
+    assert dict(q[("rising_edge", 1)].side) == {"D": 1, "RESET_B": 1}
+    assert dict(q_n[("rising_edge", 0)].side) == {"D": 1, "RESET_B": 1}
+    assert q[("clear", 0)].sense == "positive_unate" and q[("clear", 0)].input_edges == ("fall",)
+    assert q_n[("preset", 1)].sense == "negative_unate" and q_n[("preset", 1)].input_edges == ("fall",)
+    assert q[("rising_edge", 1)].output_edge("rise") == "rise"
+    assert q_n[("rising_edge", 0)].output_edge("rise") == "fall"
+    assert dict(q[("clear", 0)].side) == {"CLK": 0, "D": 1}
+
+
+def test_q_and_q_n_of_one_run_keep_their_own_cache_keys():
+    from isochron.arcs import cellrun
+    roles = sequential.Roles("CLK", "RESET_B", 0, "D", "IQ", "IQN")
+    corner = SimpleNamespace(name="toy", vdd=1.2)
+    keys = []
+    for output, level in (("Q", 1), ("Q_N", 0)):
+        bench = _Bench()
+        task = cellrun.ArcTask(corner, "toy", [], ["CLK", "D", "RESET_B"], ["Q", "Q_N"], "CLK", output,
+                               (("D", 1), ("RESET_B", 1)), "non_unate", "rise", (10e-12,), (2e-15,),
+                               {10e-12: _Ramp("rise", 30e-12)}, [], (0, 0), _Header(), "rising_edge", level,
+                               roles=roles, preamble=sequential.read_preamble())
+        found, hit = cellrun._point(bench, task, task.edges[10e-12], 2e-15, 200e-12, 20e-12, whole_edge=False)
+        assert hit
+        keys.append(bench.keys[-1])
+    # one stimulus, two measurements
+    assert keys[0][:-1] == keys[1][:-1]
+    assert keys[0] != keys[1]
+
+
+# the flop's groups in the model
+
+def _flop_pins():
+    from isochron.liberty.writer import Pin, Timing
+    outputs = {"Q": [Timing("CLK", "non_unate", timing_type="rising_edge"),
+                     Timing("RESET_B", "positive_unate", timing_type="clear")],
+               "Q_N": [Timing("CLK", "non_unate", timing_type="rising_edge"),
+                       Timing("RESET_B", "negative_unate", timing_type="preset")]}
+    pins = [Pin(name, "output", timings=timings) for name, timings in outputs.items()]
+    return pins + [Pin(name, "input") for name in ("CLK", "D", "RESET_B")]
+
+
+def _table(kind, edge, ratio, slews=(0.1e-9, 1e-9)):
+    return constraints.ConstraintTable(kind, edge, slews, slews, [[10e-12, 20e-12], [30e-12, 45e-12]],
+                                       [{"ratio": ratio, "table": f"toy/{kind}/{edge}"}])
+
+
+def test_a_constraint_group_that_missed_is_left_out_on_its_own():
+    from isochron.arcs.model import flop_parts
+    from isochron.kit import find_kit
+    tables = {(constraints.SETUP, "rise"): _table(constraints.SETUP, "rise", 0.99),
+              (constraints.SETUP, "fall"): _table(constraints.SETUP, "fall", 0.5),
+              (constraints.HOLD, "rise"): _table(constraints.HOLD, "rise", 0.2),
+              (constraints.HOLD, "fall"): _table(constraints.HOLD, "fall", 1.01)}
+    pins = _flop_pins()
+    state, rows = flop_parts(find_kit(), "sg13g2_dfrbp_1", pins, tables)
+    written = {row["kind"]: row for row in rows}
+    assert written[constraints.SETUP]["written"] and not written[constraints.HOLD]["written"]
+    assert written[constraints.HOLD]["missed"]["ratio"] == 1.01
+    data = next(pin for pin in pins if pin.name == "D")
+    assert [timing.timing_type for timing in data.timings] == [constraints.SETUP]
+    assert next(pin for pin in pins if pin.name == "CLK").clock
+    assert data.nextstate_type == "data" and state.kind == "ff"
+
+
+def test_a_group_left_out_at_another_corner_is_left_out_here():
+    from isochron.arcs.model import flop_parts
+    from isochron.kit import find_kit
+    tables = {(kind, edge): _table(kind, edge, 0.5) for kind in constraints.KINDS for edge in ("rise", "fall")}
+    key = "isochron:arc:sg13g2_dfrbp_1/nokit_corner/CLK->D/hold_rising"
+    pins = _flop_pins()
+    _, rows = flop_parts(find_kit(), "sg13g2_dfrbp_1", pins, tables,
+                         {("sg13g2_dfrbp_1", "CLK", "D", constraints.HOLD): key})
+    hold = next(row for row in rows if row["kind"] == constraints.HOLD)
+    assert not hold["written"] and hold["left_out_by"] == key and hold["missed"] is None
+
+
+def test_rise_and_fall_tables_of_one_group_on_different_indices_fail():
+    from isochron.arcs.model import SequentialModelError, flop_parts
+    from isochron.kit import find_kit
+    tables = {(kind, edge): _table(kind, edge, 0.5) for kind in constraints.KINDS for edge in ("rise", "fall")}
+    tables[(constraints.SETUP, "fall")] = _table(constraints.SETUP, "fall", 0.5, (0.1e-9, 2e-9))
+    with pytest.raises(SequentialModelError, match="different indices"):
+        flop_parts(find_kit(), "sg13g2_dfrbp_1", _flop_pins(), tables)
+
+
+def test_delay_groups_unlike_the_kit_fail():
+    from isochron.arcs.model import SequentialModelError, flop_parts
+    from isochron.kit import find_kit
+    pins = _flop_pins()
+    pins[0].timings[1].sense = "negative_unate"
+    with pytest.raises(SequentialModelError, match="differ from the kit"):
+        flop_parts(find_kit(), "sg13g2_dfrbp_1", pins, {})

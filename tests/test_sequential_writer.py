@@ -1,6 +1,3 @@
-"""The sequential parts of the Liberty writer: the ff group, clock and next-state pins, constraint
-groups and their templates, and the unchanged text of combinational and three-state cells."""
-
 import re
 import subprocess
 from pathlib import Path

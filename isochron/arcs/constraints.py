@@ -24,7 +24,7 @@ DEGRADATION = 0.10
 DELAY_ROOM = 0.5e-9
 # The run goes on this long after the last input edge, so a late output or a lost value shows
 WINDOW = 1e-9
-# At 5, 10, 20 and 50 ps, twelve searches at tt ended within 0.3 ps of each other
+# A cap on the step in the quiet stretches; ngspice's own control resolves the output's edge
 STEP = 50e-12
 # A constraint table starts on these positions of the cell's slew index in both axes
 GRID_POINTS = (0, 3, 6, 9)
@@ -195,12 +195,13 @@ class Runs:
             # The data's 50 % point lies `offset` before the clock's.
             lead = offset + self.data_middle
         else:
-            # The data's 50 % point lies `offset` after the clock's, and the captured value arrives
-            # with a fast edge at least `room` before the clock, ahead of the data edge.
-            lead = max(self.room, -offset + self.data_middle + 2 * preamble.edge)
+            # The data's 50 % point lies `offset` after the clock's. The captured value arrives with
+            # a fast edge and rests for at least `room`, both before the clock and before the data
+            # edge leaves it, so that a slow data edge near the clock still finds it settled.
+            lead = self.room + max(0.0, -offset + self.data_middle + 2 * preamble.edge)
         clock_time = max(preamble.start(task.load) + self.clock_middle, ready + lead)
         clock_start = clock_time - self.clock_middle
-        points = sequential.preamble_points(roles, preamble, vdd, loaded, loaded, 0)
+        points = sequential.preamble_points(roles, preamble, vdd, loaded, loaded)
         times, volts = self.clock_edge.pwl(clock_start, vdd)
         points[roles.clock] = points[roles.clock] + list(zip(times, volts))
         data = points[roles.data]
@@ -353,7 +354,7 @@ def unseen_row(table, result):
     task = result.task
     value = tables.bilinear(table.pin_slews, table.related_slews, table.values, task.pin_slew, task.related_slew)
     bound = max(UNSEEN_FRACTION * abs(result.value), UNSEEN_FLOOR)
-    return {"table": f"{task.cell}/{task.pin}->{task.related}/{task.kind}/{task.edge}_constraint",
+    return {"table": f"{task.cell}/{task.related}->{task.pin}/{task.kind}/{task.edge}_constraint",
             "pin_slew": task.pin_slew, "related_slew": task.related_slew, "table_value": value,
             "direct": result.value, "error": value - result.value, "bound": bound,
             "ratio": abs(value - result.value) / bound}

@@ -147,6 +147,9 @@ def flop_parts(kit, name, found_pins, constraints, leave_out=None):
             continue
         tables_of = {f"{entry.edge}_constraint": entry for entry in table}
         first = next(iter(tables_of.values()))
+        if any((entry.pin_slews, entry.related_slews) != (first.pin_slews, first.related_slews) for entry in table):
+            raise SequentialModelError(f"{name}: the {timing.timing_type} tables of {timing.pin} stand on different "
+                                       "indices, and one timing group holds one index")
         by_name[timing.pin].timings.append(writer.Timing(
             timing.related_pin, None, None, {name: entry.values for name, entry in tables_of.items()},
             timing.timing_type, first.pin_slews, None, first.related_slews))

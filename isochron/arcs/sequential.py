@@ -142,16 +142,15 @@ def _ramp(points, time, level, edge, vdd):
     points.append((time + edge, level * vdd))
 
 
-def preamble_points(roles, preamble, vdd, loaded, data_level, clock_level):
-    """{pin: [(time, volts)]} of the clock, clear and data pins up to the end of the preamble."""
+def preamble_points(roles, preamble, vdd, loaded, data_level):
+    """{pin: [(time, volts)]} of the clock, clear and data pins up to the end of the preamble. The clock
+    ends low."""
     edge = preamble.edge
     clear = [(0.0, roles.clear_level * vdd)]
     _ramp(clear, preamble.release, 1 - roles.clear_level, edge, vdd)
     clock = [(0.0, 0.0)]
     _ramp(clock, preamble.clock, 1, edge, vdd)
     _ramp(clock, preamble.clock_fall, 0, edge, vdd)
-    if clock_level:
-        _ramp(clock, preamble.data, 1, edge, vdd)
     data = [(0.0, loaded * vdd)]
     if data_level != loaded:
         _ramp(data, preamble.data, data_level, edge, vdd)
@@ -162,8 +161,10 @@ def arc_stimulus(task, edge, roles, preamble, load):
     """{pin: (times, volts)} of one arc run: the preamble, then the measured edge once the load has settled."""
     vdd = task.corner.vdd
     levels = dict(task.side)
+    if levels.get(roles.clock, 0):
+        raise SequentialError(f"{task.label}: the clock is held high as a side pin, which the preamble does not give")
     loaded = loaded_value(task.kind, task.side, roles)
-    points = preamble_points(roles, preamble, vdd, loaded, levels[roles.data], levels.get(roles.clock, 0))
+    points = preamble_points(roles, preamble, vdd, loaded, levels[roles.data])
     times, volts = edge.pwl(preamble.start(load), vdd)
     measured = points[task.pin]
     if abs(measured[-1][1] - volts[0]) > 1e-9:
