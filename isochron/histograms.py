@@ -12,7 +12,10 @@ from .liberty.reader import read_library, text
 from .reports import commit
 
 # A class is added by naming it here and in classify().
-CLASSES = ("single state", "when, one sense", "when, non-unate pin", "default", "three-state")
+CLASSES = ("single state", "when, one sense", "when, non-unate pin", "default", "three-state", "flip-flop")
+# A flop's delay groups form a class of their own, and its constraint groups hold no delay table.
+FLOP_TYPES = ("rising_edge", "clear", "preset")
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
 EDGES_PCT = (-math.inf, -10, -5, -2, -1, -0.5, 0, 0.5, 1, 2, 5, 10, math.inf)
 HEADER = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 TABLES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition", "fall_transition": "transition"}
@@ -62,11 +65,17 @@ def library_classes(path):
                         arcs.setdefault(pin, []).append((when, sense, timing_type))
 
                 for pin, groups in arcs.items():
-                    timed = [group for group in groups if not group[2].startswith("three_state")]
+                    groups = [group for group in groups if group[2] not in CONSTRAINT_TYPES]
+                    timed = [group for group in groups if not group[2].startswith("three_state")
+                             and group[2] not in FLOP_TYPES]
                     classes = iter(classify([(when, sense) for when, sense, _ in timed]))
                     for when, _, timing_type in groups:
-                        three_state = timing_type.startswith("three_state")
-                        group_class = "three-state" if three_state else next(classes)
+                        if timing_type.startswith("three_state"):
+                            group_class = "three-state"
+                        elif timing_type in FLOP_TYPES:
+                            group_class = "flip-flop"
+                        else:
+                            group_class = next(classes)
                         _, types = found.setdefault((name, pin, output, when), (group_class, set()))
                         types.add(timing_type)
 
@@ -279,7 +288,7 @@ def histograms_markdown(kit, ngspice, command, revision, corner):
              "*three-state*, and signoff simulates the enable groups only. signoff loads a three-state output "
              "without the declared capacitance that our index adds (design review T14), so its checks of those "
              "outputs, here in the three-state and single state classes, compare our tables with a heavier load "
-             "than the table point.", ""]
+             "than the table point. The clock-to-output, clear and preset groups of a flip-flop are *flip-flop*.", ""]
     for name in CLASSES:
         lines += class_section(name, kit[name], ngspice[name])
     return "\n".join(lines).rstrip("\n") + "\n"

@@ -99,7 +99,7 @@ def test_zero_net_load_times_as_no_wire_load_model(library, timed, tmp_path):
 
 def test_library_without_a_flop_fails_naming_it(tmp_path):
     plain = tmp_path / "plain.lib"
-    plain.write_text(BASE.read_text())
+    plain.write_text(_without_flop(BASE.read_text()))
     with pytest.raises(FlowError, match=r"plain\.lib: the library holds no flip-flop"):
         counter_timing(plain, tmp_path / "run")
 
@@ -160,3 +160,9 @@ def test_a_hold_report_that_finds_a_path_without_a_hold_check_fails(tmp_path, mo
     monkeypatch.setattr(counter, "TIME_SCRIPT", path)
     with pytest.raises(FlowError, match="holds no hold_rising group, yet the hold report reads 'Startpoint"):
         time_counter(plain, tmp_path / "none.v", tmp_path)
+
+
+def test_the_committed_libraries_map_and_time_the_counter(tmp_path):
+    found = counter_timing(BASE, tmp_path / "run")
+    assert found["flops"] == 32 and found["setup"]["slack"] > 0
+    assert 0 < found["wire_share"] < 1

@@ -156,3 +156,15 @@ def test_csv_not_named_for_a_corner_fails(tmp_path, name):
     csv = reference_csv(tmp_path, "histogram_inv.csv", name)
     with pytest.raises(HistogramError, match=re.escape(f"{csv}: is not named reference.CORNER.csv")):
         histograms(CORNER, csv, SIGNOFF, LIB)
+
+
+def test_flop_groups_are_a_class_of_their_own(tmp_path):
+    flop = open("tests/cases/counter_flop.lib").read()
+    base = open(LIB).read().rstrip()
+    path = tmp_path / "flop.lib"
+    path.write_text(base[:-1] + flop + "}\n")
+    classes = library_classes(path)
+    assert classes[("sg13g2_dfrbp_1", "CLK", "Q", None)] == ("flip-flop", {"rising_edge"})
+    assert classes[("sg13g2_dfrbp_1", "RESET_B", "Q_N", None)] == ("flip-flop", {"preset"})
+    # the setup and hold groups hold no delay table
+    assert not [key for key in classes if key[0] == "sg13g2_dfrbp_1" and key[2] == "D"]

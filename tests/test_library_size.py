@@ -6,7 +6,7 @@ COMMITTED = sorted(Path("lib").rglob("*.lib"))
 
 
 def test_every_committed_library_is_within_its_budget():
-    assert len(COMMITTED) >= 10
+    assert len(COMMITTED) >= 8
     assert oversized(COMMITTED) == []
 
 

@@ -170,6 +170,12 @@ def library_arcs(path):
             if found:
                 ranges[(name, pin)] = found
 
+        # A flop starts and ends register paths, which these combinational paths do not hold.
+        if cell.get_groups("ff") or cell.get_groups("latch"):
+            skipped += [(f"{name} {text(timing.get('related_pin'))}->{output}",
+                         f"{text(timing.get('timing_type'))}: a sequential cell, which no combinational path crosses")
+                        for output in outputs for timing in pins[output].get_groups("timing")]
+            continue
         for output in outputs:
             group = pins[output]
             where = f"{path}: cell {name} pin {output}"

@@ -39,6 +39,7 @@ Single steps:
 | `isochron centres --corners-list ... --libs ... --out FILE` | runs the centre of every grid cell of the enable tables against each library (`reports/enable_centres.md`) |
 | `isochron pending signoff/pending` | prints the open items and refuses an accuracy gate among them |
 | `make bench` | counts and times the runs, worker time and ngspice time per corner and cell at every corner (`reports/bench.md`, with the earlier `reports/bench_before.md` beside it) |
+| `make bench-sequential` | the same for the flops at tt_1p20V_25C alone, with their setup and hold searches on a row of their own (`reports/bench_sequential.md`) |
 | `make pincap-study` | times every candidate pin capacitance definition on the paths at every corner and chooses the written value and the two ends of each range (`reports/pin_capacitance.md`) |
 
 ## Using the libraries
@@ -58,7 +59,9 @@ our method against the kit and are no deliverable. A library holds NLDM delay an
 rise and fall pin capacitance with ranges that bound the timed paths, design rules taken from its own
 indices (`default_max_transition`, each input's `max_transition`, each output's `max_capacitance` and
 `default_max_capacitance`), and one wire-load group as its `default_wire_load`. It holds no power or
-leakage tables, no sequential cells and no CCS or LVF data.
+leakage tables and no CCS or LVF data. Its one sequential cell, `sg13g2_dfrbp_1`, has clock-to-output,
+clear and setup checks, but no hold, recovery, removal or pulse-width checks yet, so a hold analysis
+with these libraries finds no check to time (`signoff/pending`).
 
 The corners of one design are loaded into one OpenSTA session like this, and every library carries
 the same timing groups, so OpenSTA reads them without a warning:
@@ -91,11 +94,13 @@ layer RC of that corner for `estimate_parasitics`. The predicted ring period of 
 
 The reference corners are never deliverables: they measure our method against the kit's own
 tables. CI rebuilds the sample (`sg13g2_nand2b_1`, `sg13g2_xnor2_1`, `sg13g2_a221oi_1`,
-`sg13g2_ebufn_2`) at tt_1p20V_25C and at the three new corners and compares it with `lib/sample/`;
-signoff judges the committed libraries of every corner, and the timed paths run at every corner.
+`sg13g2_ebufn_2`) at tt_1p20V_25C and ss_1p08V_150C, with `sg13g2_dfrbp_1` at tt_1p20V_25C alone
+because one corner of the flop costs about as much as the rest of the sample, and compares it with
+`lib/sample/`. signoff judges the committed libraries of every corner, and the timed paths run at
+every corner.
 
 The cells are `sg13g2_inv_1`, `sg13g2_nand2_1`, `sg13g2_nand2b_1`, `sg13g2_xnor2_1`, `sg13g2_a221oi_1`,
-`sg13g2_mux4_1`, `sg13g2_buf_8` and `sg13g2_ebufn_2`, with 10 x 10 NLDM tables of delay and slew and
+`sg13g2_mux4_1`, `sg13g2_buf_8`, `sg13g2_ebufn_2` and the flip-flop `sg13g2_dfrbp_1`, with 10 x 10 NLDM tables of delay and slew and
 rise and fall pin capacitance. `sg13g2_ebufn_2` has 13 slew points, the standard ten and the
 midpoints of the last three intervals, because its enable delay falls steeply with a slow `TE_B`
 (finding T16), and its enable group has an index of its own, 21 slews by 22 loads, which cuts the
@@ -127,6 +132,29 @@ pin's states (finding T4 of `doc/design_review.rst`). A default is checked again
 the states' direct runs at each unseen point. Every table also gets one more unseen point, at the
 centre of the grid cell where the second differences of its own values predict the largest
 bilinear error, and the corner reports give the worst of those per cell.
+
+`sg13g2_dfrbp_1` takes its `ff` group, `clock : true`, the functions of `Q` and `Q_N` and each
+group's `timing_type` and `timing_sense` from the kit Liberty, because they are logic, and every
+number from our runs. A bistable cell has no operating point of its own, so each run starts with a
+preamble that is part of the deck template (`isochron/spice/decks/sequential.sp`): `RESET_B` low
+and released, then a fast clock edge that loads the opposite of the value to be captured. The
+measured edge follows once the load has settled, and a run whose output does not start within 10 %
+of the expected rail fails. The `rising_edge` groups on `Q` and `Q_N` and the `clear` and `preset`
+groups from `RESET_B` go through the same sweep, fill and checks as every table.
+
+Setup and hold follow the course's restriction control by correct output switching and delay
+degradation. `D` moves at a signed offset from the clock's 50 % point (setup positive before it,
+hold positive after it), and the flop passes when `Q` reaches the captured value, keeps it within
+10 % of the swing and its clock-to-output delay is at most 10 % above that at the far end of the
+bracket. Each search first runs both ends of a bracket that spans both sides of the clock edge
+(both edges' durations and 0.5 ns either way) and checks that one passes and the other fails, and
+then bisects to 0.5 ps with a count fixed by the bracket. The runs use the second point of the
+load index. Each table starts on 4 x 4 points of the slew index and is checked at two unseen
+points, searched directly: one off the grid in both axes and one in the last interval of both.
+Where one misses by more than 5 % or 2 ps, the group's index gains that point's slews, for at most
+two rounds, and a group that still misses is left out at every corner and listed in
+`signoff/pending` with its figure. The corner reports give every table, its unseen points and the
+rounds.
 
 Pin capacitance is an effective capacitance: the capacitor that, in the pin's place behind a kit
 driver, reproduces the edge at the pin. Three definitions of it are chosen on whole timed paths at
@@ -163,7 +191,11 @@ same slots in an order shuffled with seed 1, where the median error over fanouts
 10 %, and `isochron wires` fails past it. Eleven more orders are placed as a score, whose median
 should be within 10 % and at least 9 of them, and a missed aim stands in `signoff/pending`
 (`reports/wire_load.md`). `isochron paths` also maps the counter's
-next-state logic with each library and times it in OpenSTA with that wire-load model.
+next-state logic with each library and times it in OpenSTA with that wire-load model. It maps the
+whole counter onto each library alone too, with `dfflibmap` and `abc` and without `hilomap`, so
+`RESET_B` of each flop stays the constant 1, and OpenSTA times it with a 10 ns clock, giving
+register-to-register setup slack, hold slack where the library holds a hold check, and the worst
+path's wire-load share.
 
 `isochron ring` predicts the period of every ring in `rings.toml`, each a list of stages (cell,
 switching pin, tied pins). The `inverting` ring has eleven stages of eight `sg13g2_inv_1`,
@@ -190,7 +222,7 @@ The libraries, `lib/sample/` and `reports/` are generated and committed with the
 | `corners.toml` | corners and their RC scaling |
 | `isochron/spice/` | libngspice session, result cache, deck templates (`decks/*.sp`), pull networks of three-state outputs |
 | `isochron/stimulus/` | driver stage, spline edges, replay checks |
-| `isochron/arcs/` | arc enumeration, side-state groups, measurement, tables, the unseen-point check, pin capacitance, three-state benches |
+| `isochron/arcs/` | arc enumeration, side-state groups, measurement, tables, the unseen-point check, pin capacitance, three-state benches, the flop's preamble and its setup and hold searches |
 | `isochron/liberty/` | header reader and Liberty writer |
 | `isochron/paths/` | timed-path netlists, the OpenSTA script and the path gate |
 | `isochron/ring/` | the rings of `rings.toml`, OpenSTA's period of each cut ring and ngspice's of the closed one, the stages from the operating point, the period table |
