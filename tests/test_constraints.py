@@ -456,3 +456,13 @@ def test_delay_groups_unlike_the_kit_fail():
     pins[0].timings[1].sense = "negative_unate"
     with pytest.raises(SequentialModelError, match="differ from the kit"):
         flop_parts(find_kit(), "sg13g2_dfrbp_1", pins, {})
+
+
+def test_a_delay_group_left_out_is_not_asked_of_the_kit_comparison():
+    from isochron.arcs.model import flop_parts
+    from isochron.kit import find_kit
+    tables = {(kind, edge): _table(kind, edge, 0.5) for kind in constraints.KINDS for edge in ("rise", "fall")}
+    pins = _flop_pins()
+    del pins[0].timings[1]
+    _, rows = flop_parts(find_kit(), "sg13g2_dfrbp_1", pins, tables, omitted=[("Q", "RESET_B", "clear")])
+    assert all(row["written"] for row in rows)

@@ -114,16 +114,18 @@ def constraint_missed(tables, kind):
     return max(missed, key=lambda row: row["ratio"]) if missed else None
 
 
-def flop_parts(kit, name, found_pins, constraints, leave_out=None):
+def flop_parts(kit, name, found_pins, constraints, leave_out=None, omitted=()):
     """A flop's clock and nextstate_type attributes and its constraint groups, in the kit's order, on
     its input pins. A constraint group whose unseen point missed, here or at another corner, is left
-    out on its own. Returns the kit's state group and the summary rows of the constraint groups."""
+    out on its own. `omitted` names the (pin, related pin, timing type) of delay groups left out.
+    Returns the kit's state group and the summary rows of the constraint groups."""
     found = kit_module.sequential_logic(kit, name)
     by_name = {entry.name: entry for entry in found_pins}
     ours = sorted((entry.name, timing.related_pin, timing.timing_type, timing.sense)
                   for entry in found_pins for timing in entry.timings)
     kit_delays = sorted((timing.pin, timing.related_pin, timing.timing_type, timing.timing_sense)
-                        for timing in found.timings if timing.timing_type in SEQUENTIAL)
+                        for timing in found.timings if timing.timing_type in SEQUENTIAL
+                        and (timing.pin, timing.related_pin, timing.timing_type) not in omitted)
     if ours != kit_delays:
         raise SequentialModelError(f"{name}: the delay groups {ours} differ from the kit's {kit_delays}")
     for entry in found_pins:
@@ -179,8 +181,12 @@ def cell_model(kit, name, results, grid, pin_values, merged=None, output_values=
         # The when groups cover every sensitising state, so a default group that misses is left out
         # on its own and the cell is still written. One that missed at another corner is left out
         # here too, so every corner's library holds the same groups.
-        elsewhere = (leave_out or {}).get((name, pin, output, written.kind))
-        left_out = written.kind == "default" and (any(row["ratio"] > 1 for row in rows) or bool(elsewhere))
+        # A flop's group is named in the pending list by its timing type, and is left out where
+        # signoff's runs find it short of ngspice.
+        named = written.timing_type if written.kind == "sequential" else written.kind
+        elsewhere = (leave_out or {}).get((name, pin, output, named))
+        left_out = (written.kind == "default" and (any(row["ratio"] > 1 for row in rows) or bool(elsewhere))
+                    or written.kind == "sequential" and bool(elsewhere))
         for row in rows:
             row["left_out"] = left_out
         checks += rows
@@ -196,7 +202,9 @@ def cell_model(kit, name, results, grid, pin_values, merged=None, output_values=
     found_pins = model_pins(pins, grid, timings, pin_values, output_values, range_values)
     state = None
     if constraints is not None:
-        state, rows = flop_parts(kit, name, found_pins, constraints, leave_out)
+        omitted = [(group["output"], group["pin"], group["timing_type"]) for group in written_groups
+                   if group["kind"] == "sequential" and not group["written"]]
+        state, rows = flop_parts(kit, name, found_pins, constraints, leave_out, omitted)
         written_groups += rows
     model = writer.CellModel(name, kit_module.cell_area(kit, name), found_pins, grid.slews, grid.loads, state)
     return model, checks, written_groups
