@@ -77,7 +77,8 @@ def stimulus_markdown(rows, shapes, given, best):
              "does: the driver's falling and rising edges of "
              f"{shapes['falling'].slew * 1e12:.4g} ps and {shapes['rising'].slew * 1e12:.4g} ps at the reference "
              "corner, and their mean share at each time. Each is given against the replay. The replay must stay "
-             "within 1 % of the chain, and the shape given to signoff within 1 % of the replay.", "",
+             "within 1 % of the chain, and the shape given to signoff within 1 % of the replay. Sequential cells "
+             "are not in the table, because each of their runs starts from a preamble of its own.", "",
              "| shape | worst row against the replay |", "|---|---|"]
     lines += [f"| {name}{' (given to signoff)' if name == given else ''} | {100 * worst[name]:.2f} % |"
               for name in SHAPES]

@@ -80,3 +80,15 @@ def test_the_mean_shape_lies_between_the_falling_and_rising_shapes(setting):
     # the mean of a shape with itself keeps it, 20-80 time within the fit's tolerance
     assert same.slew == pytest.approx(falling.slew, rel=0.01, abs=0)
     assert mean.direction == "fall"
+
+
+def test_a_flop_is_not_replayed_against_the_chain(tmp_path):
+    from isochron.arcs.tables import Grid
+    from isochron.corners import load_corner
+    from isochron.kit import find_kit
+    from isochron.liberty.header import read_header
+    from isochron.stimulus.check import stimulus_rows
+    kit = find_kit()
+    corner = load_corner("corners.toml", kit, "tt_1p20V_25C")
+    assert stimulus_rows(kit, corner, ["sg13g2_dfrbp_1"], read_header(kit.typ_liberty), Grid.standard(), tmp_path,
+                         {}, "mean") == []

@@ -7,7 +7,7 @@ import numpy as np
 from ..arcs import cellrun, logic
 from ..arcs.cellrun import ArcTask
 from ..arcs.measure import last_crossing, output_edge
-from ..kit import cell_logic, subckt_ports
+from ..kit import cell_logic, sequential_logic, subckt_ports
 from ..spice.bench import Bench
 from ..spice.decks import OPTIONS, node
 from .driver import DRIVER, SHAPE_TOLERANCE, Edge, _ramp_command, driver_fields, find_edge
@@ -96,6 +96,9 @@ def stimulus_rows(kit, corner, cells, header, grid, folder, shapes, chosen):
     slew, load = grid.slews[7], grid.loads[5]
     rows = []
     for cell in cells:
+        # A flop's runs start from its preamble, so the replay against the chain holds no flop.
+        if sequential_logic(kit, cell) is not None:
+            continue
         pins = cell_logic(kit, cell)
         inputs = [pin for pin, info in pins.items() if info["direction"] == "input"]
         outputs = [pin for pin, info in pins.items() if info["direction"] == "output"]

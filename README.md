@@ -59,9 +59,9 @@ our method against the kit and are no deliverable. A library holds NLDM delay an
 rise and fall pin capacitance with ranges that bound the timed paths, design rules taken from its own
 indices (`default_max_transition`, each input's `max_transition`, each output's `max_capacitance` and
 `default_max_capacitance`), and one wire-load group as its `default_wire_load`. It holds no power or
-leakage tables and no CCS or LVF data. Its one sequential cell, `sg13g2_dfrbp_1`, has clock-to-output,
-clear and setup checks, but no hold, recovery, removal or pulse-width checks yet, so a hold analysis
-with these libraries finds no check to time (`signoff/pending`).
+leakage tables and no CCS or LVF data. Its one sequential cell, `sg13g2_dfrbp_1`, has clock-to-output
+and setup groups, but no clear, preset, hold, recovery, removal or pulse-width groups yet, so a hold
+analysis with these libraries finds no check to time (`signoff/pending`).
 
 The corners of one design are loaded into one OpenSTA session like this, and every library carries
 the same timing groups, so OpenSTA reads them without a warning:
@@ -140,7 +140,9 @@ preamble that is part of the deck template (`isochron/spice/decks/sequential.sp`
 and released, then a fast clock edge that loads the opposite of the value to be captured. The
 measured edge follows once the load has settled, and a run whose output does not start within 10 %
 of the expected rail fails. The `rising_edge` groups on `Q` and `Q_N` and the `clear` and `preset`
-groups from `RESET_B` go through the same sweep, fill and checks as every table.
+groups from `RESET_B` go through the same sweep, fill and checks as every table. The `clear` and
+`preset` groups are run with `CLK` low only, which signoff finds up to 16.5 % short of the state
+with `CLK` high, so they are left out of every library (design review T25).
 
 Setup and hold follow the course's restriction control by correct output switching and delay
 degradation. `D` moves at a signed offset from the clock's 50 % point (setup positive before it,
