@@ -16,6 +16,7 @@ CLASSES = ("single state", "when, one sense", "when, non-unate pin", "default", 
 # A flop's delay groups form a class of their own, and its constraint groups hold no delay table.
 FLOP_TYPES = ("rising_edge", "clear", "preset")
 CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 EDGES_PCT = (-math.inf, -10, -5, -2, -1, -0.5, 0, 0.5, 1, 2, 5, 10, math.inf)
 HEADER = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 TABLES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition", "fall_transition": "transition"}
@@ -141,6 +142,9 @@ def kit_errors(path, classes):
         if len(row) != len(HEADER):
             raise HistogramError(f"{where}: {len(row)} fields where {len(HEADER)} are expected")
         cell, arc, timing_type, table, index, own, kit = (field.strip() for field in row)
+        # A constraint entry is no delay or transition and may be negative; signoff does not judge it.
+        if timing_type in CONSTRAINT_TYPES and table in CONSTRAINT_TABLES:
+            continue
         own = _number(own, "own_ps", where)
         kit = _number(kit, "kit_ps", where)
         if kit <= 0:
@@ -288,7 +292,8 @@ def histograms_markdown(kit, ngspice, command, revision, corner):
              "*three-state*, and signoff simulates the enable groups only. signoff loads a three-state output "
              "without the declared capacitance that our index adds (design review T14), so its checks of those "
              "outputs, here in the three-state and single state classes, compare our tables with a heavier load "
-             "than the table point. The clock-to-output, clear and preset groups of a flip-flop are *flip-flop*.", ""]
+             "than the table point. The clock-to-output, clear and preset groups of a flip-flop are *flip-flop*. "
+             "Setup and hold entries are not binned, because they are no delay or transition.", ""]
     for name in CLASSES:
         lines += class_section(name, kit[name], ngspice[name])
     return "\n".join(lines).rstrip("\n") + "\n"

@@ -168,3 +168,13 @@ def test_flop_groups_are_a_class_of_their_own(tmp_path):
     assert classes[("sg13g2_dfrbp_1", "RESET_B", "Q_N", None)] == ("flip-flop", {"preset"})
     # the setup and hold groups hold no delay table
     assert not [key for key in classes if key[0] == "sg13g2_dfrbp_1" and key[2] == "D"]
+
+
+def test_constraint_entries_are_not_binned_and_another_table_fails(classes, tmp_path):
+    base = open("tests/cases/histogram_binning.csv").read()
+    path = tmp_path / f"reference.{CORNER}.csv"
+    path.write_text(base + "sg13g2_dfrbp_1,CLK-D,setup_rising,fall_constraint,0 0,118,-14.9\n")
+    assert kit_errors(path, classes) == kit_errors("tests/cases/histogram_binning.csv", classes)
+    path.write_text(base + "sg13g2_inv_1,A-Y,combinational,fall_constraint,0 0,118,114.9\n")
+    with pytest.raises(HistogramError, match="unknown table fall_constraint"):
+        kit_errors(path, classes)
