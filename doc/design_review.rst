@@ -12,7 +12,7 @@ found while choosing the new definition. T3 to T6 came up when ``sg13g2_xnor2_1`
 ``sg13g2_a221oi_1`` joined the library and the timed paths, T7 to T10 with ``sg13g2_mux4_1``, and
 T11 to T14 with ``sg13g2_ebufn_2``, T15 and T16 with the corners ss_1p14V_125C,
 ff_1p26V_m40C, ss_1p08V_125C and ff_1p32V_m40C, and T17 to T19 with the wire-load models, the
-enable tables' own index and the ring. T20 came up when the wire-load counter was widened, and T21 with the NAND-stage rings.
+enable tables' own index and the ring. T20 came up when the wire-load counter was widened, T21 with the NAND-stage rings, and T22 to T25 with ``sg13g2_dfrbp_1``.
 The table holds every finding with the failing case, its
 severity, the fix and the test or run that covers it. A finding whose part is not built yet says
 so, and that part has a row in ``signoff/pending``.
@@ -466,10 +466,14 @@ so, and that part has a row in ``signoff/pending``.
        ends, and bisects only when one end passes and the other fails. A search that finds no
        such bracket, or does not converge within its count of runs, fails the table
        (*isochron-wire architecture*, "Sequential cells").
-     - Not built yet. ``sg13g2_dfrbp_1`` stands in ``signoff/pending`` as
-       ``isochron:cell:sg13g2_dfrbp_1``. The signed offsets and the bracketed search are built
-       with the setup and hold tables of that cell, and its recovery and removal tables use the
-       same search.
+     - Built for setup and hold in ``isochron/arcs/constraints.py`` (``search``), with the
+       bracket's passing end as the reference delay of the degradation rule.
+       ``tests/test_constraints.py`` finds a hold of -137.3 ps on a toy with a known threshold in
+       a count of runs fixed by its bracket, fails a bracket that passes at both ends, fails at
+       both ends or has its ends swapped, and holds the 10 % rule at 9.9 % and 10.1 %. At tt the
+       hold tables run from -339.8 ps to +205.5 ps, and 24 of the 32 entries of the 4 x 4 start are
+       negative. Recovery and removal are not built yet
+       (``isochron:cell:sg13g2_dfrbp_1/recovery_removal``).
    * - R26
      - high
      - A range whose top is the pin's delay fit at the slowest slew cannot make max analysis long.
@@ -503,8 +507,10 @@ so, and that part has a row in ``signoff/pending``.
        row and loads a written library into OpenSTA, which must give no warning, and into Yosys.
        ``tests/test_library_size.py`` still holds every committed library under 300,000 bytes.
        ``sg13g2_nand2_1`` was sized from the writer at tt before it landed (7.7 kB). With it
-       the six libraries hold 252,104 to 261,216 bytes (written at bbc0c04). Sizing
-       ``sg13g2_dfrbp_1`` is left to the issue that builds it (``isochron:cell:sg13g2_dfrbp_1``).
+       the six libraries hold 252,104 to 261,216 bytes (written at bbc0c04). ``sg13g2_dfrbp_1`` adds 9,440 bytes to the tt
+       library (257,136 to 266,576) with its setup group on 6 x 6 points and without its hold,
+       clear and preset groups, and the six libraries hold 261,277 to 270,759 bytes (written at
+       0f04a9b).
    * - R28
      - medium
      - The register path of the wire-load counter cannot be run in ngspice on the whole counter.
@@ -518,9 +524,16 @@ so, and that part has a row in ``signoff/pending``.
        path, and OpenSTA is given the same ties under ``set_case_analysis``. The counter is
        mapped without ``hilomap``, and ``RESET_B`` then stays a constant that OpenSTA reads
        (*isochron-wire architecture*, "Sequential cells").
-     - Not built yet. The path stands in ``signoff/pending`` as ``isochron:paths:register`` and
-       is built with the register path of ``sg13g2_dfrbp_1``, after that cell
-       (``isochron:cell:sg13g2_dfrbp_1``). The counter is now 32 bits wide (T17). Mapped with
+     - The mapping is built in ``isochron/wires/counter.py``. Yosys maps the counter onto each
+       corner's library alone with ``dfflibmap`` and ``abc``, every ``RESET_B`` stays ``1'h1``, and
+       ``isochron paths`` fails unless there are exactly 32 ``sg13g2_dfrbp_1`` and OpenSTA gives no
+       warning. At 0f04a9b OpenSTA times the path ``count[0]`` to ``count[31]`` with a
+       10 ns clock at every corner, with setup slack from 1575.3 ps (ss_1p08V_150C) to 6471.1 ps
+       (ff_1p32V_m40C) and a wire-load share of 12.8 % to 17.6 % (``reports/paths.md``). Hold
+       is not timed, because no library holds a hold check (T22). ``tests/test_counter.py`` maps the counter onto a made-up flop
+       and checks the wire-load share by hand from the two arrivals. The register path against
+       ngspice is not built yet and stands in ``signoff/pending`` as
+       ``isochron:paths:register``. The counter is now 32 bits wide (T17). Mapped with
        our libraries, its next-state logic's worst path ran from ``count[0]`` to ``next[31]`` at
        b07a144, and from ``en`` to ``next[31]`` since ``sg13g2_nand2_1`` joined them (f5b418f).
        The carry into the top bit rises only when the low 31 bits are all ones, about 2^31
@@ -539,8 +552,12 @@ so, and that part has a row in ``signoff/pending``.
      - The rings are built. ``isochron ring`` times each of its ngspice runs, and
        ``reports/ring_period.md`` gives the seconds of every ring and corner, with those of its
        stages from the operating point, so CI's log measures them too. The rings are not rows of
-       ``make bench``. The sequential rows are not built yet (``isochron:cell:sg13g2_dfrbp_1``
-       first, and a row for each other sequential cell of the kit).
+       ``make bench``. ``make bench-sequential`` counts and times ``sg13g2_dfrbp_1`` at
+       tt_1p20V_25C from an empty cache, with its setup and hold searches on a row of their own
+       (``reports/bench_sequential.md``). At 5285135 with four workers the flop took 3,748 runs,
+       500 s of wall time and 1,979 s of worker time, at 524 ms of ngspice a run, and 3,384 of
+       those runs were its setup and hold searches. Every other sequential cell of the kit
+       stands in ``signoff/pending`` as not built.
    * - T2
      - low
      - The joint fit trades the pin's 50 % time against its slew, so on a strongly nonlinear or
@@ -885,3 +902,54 @@ so, and that part has a row in ``signoff/pending``.
        gate holds: by pi ``nand2_a`` reads -1.86 % to +1.30 % and ``nand2_b`` +0.02 % to +4.03 %,
        and by SPEF -1.97 % to +1.39 % and -0.12 % to +3.52 %.
      - ``isochron ring`` at every corner at f5b418f (``reports/ring_period.md``).
+   * - T22
+     - high
+     - The hold tables of ``sg13g2_dfrbp_1`` miss their unseen points. Hold bends with both
+       slews, and many of its entries lie near zero, where the 2 ps floor of the bound governs.
+       After two rounds of added points the hold tables stand on 8 x 8 points. At tt the
+       ``fall_constraint`` table reads 21.56 ps at a ``D`` slew of 55.3 ps and a ``CLK`` slew of
+       283.6 ps, where a direct search finds 24.14 ps (1.29 of the bound). The same point misses
+       at the three slow corners (1.67 to 1.92 of the bound) and holds at the two fast ones (0.86
+       and 0.75). The setup tables hold their unseen points after one round, on 5 x 5 points at
+       the slow corners and 6 x 6 at the others, at 0.85 of the bound at most.
+     - None to the bound. The ``hold_rising`` group is left out at every corner and stands in
+       ``signoff/pending`` with its figure, so these libraries hold no hold check and the mapped
+       counter's hold is reported as not timed. A start on more points, or points placed where the
+       table's own second differences predict the largest error, is the next step.
+     - ``isochron characterise`` at every corner at 0f04a9b (the corner reports' "Setup and
+       hold" sections). ``tests/test_constraints.py`` leaves out a group whose unseen point reads
+       1.01 of its bound and keeps one at 0.99.
+   * - T23
+     - medium
+     - A clock-to-output run under the heaviest load began its measured edge before ``Q`` had
+       reached the rail that the preamble's clock edge sent it to, so the measured edge would
+       have started part way.
+     - The measured edge begins ``preamble_settle`` seconds a farad of load after the end of the
+       preamble (15 ps a fF), and every run checks that the output starts within 10 % of the
+       swing of the expected rail and fails otherwise.
+     - ``sequential.check_rail`` in every flop run; ``tests/test_constraints.py`` fails an output
+       left on the other rail and one 0.13 V off the low rail, and passes one 0.11 V off it.
+   * - T24
+     - medium
+     - In a hold run whose data edge leaves before the clock, the captured value rested for one
+       preamble edge (20 ps) before a slow data edge left it again, so the search measured hold
+       against a value that had barely arrived, not with setup held generous.
+     - The captured value rests for the clock edge's duration and 0.5 ns before the clock and
+       before the data edge leaves it.
+     - ``tests/test_constraints.py`` places the data edge of each kind and edge at its signed
+       offset from the clock on straight edges.
+   * - T25
+     - high
+     - The ``clear`` group of ``Q`` and the ``preset`` group of ``Q_N`` were timed with ``CLK``
+       low alone. signoff's ``arcs`` check times a group without ``when`` from its slowest side
+       state, and with ``CLK`` high and ``D`` low the clear reads longer, so max analysis would
+       read short of ngspice. In ``signoff run signoff/sg13g2.toml`` at 3d16059 the clear missed
+       at ss_1p08V_150C (-12.7 %) and ff_1p32V_m40C (-13.6 %, and -5.9 % between points) and
+       at ss_1p14V_125C between points (-5.8 %), and the preset at every corner but tt, by -6.6 %
+       to -16.5 %. Every ``rising_edge`` table passed.
+     - Both groups are left out at every corner and stand in ``signoff/pending`` with these
+       figures. The clear is to be run from every state of ``CLK`` and ``D`` with a 1 stored, and
+       its tables are to hold the greatest of them.
+     - ``signoff run signoff/sg13g2.toml`` at 3d16059, and the libraries of 0f04a9b, which hold
+       neither group. ``tests/test_constraints.py`` checks that a left-out delay group is not
+       asked of the comparison with the kit's groups.
