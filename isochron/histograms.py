@@ -8,15 +8,16 @@ from pathlib import Path
 
 import numpy as np
 
+from .arcs.logic import SEQUENTIAL
+from .liberty import writer
 from .liberty.reader import read_library, text
 from .reports import commit
 
 # A class is added by naming it here and in classify().
 CLASSES = ("single state", "when, one sense", "when, non-unate pin", "default", "three-state", "flip-flop")
 # A flop's delay groups form a class of their own, and its constraint groups hold no delay table.
-FLOP_TYPES = ("rising_edge", "clear", "preset")
-CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
-CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+FLOP_TYPES = SEQUENTIAL
+CONSTRAINT_TYPES = writer.CONSTRAINT_TYPES | {writer.PULSE_WIDTH}
 EDGES_PCT = (-math.inf, -10, -5, -2, -1, -0.5, 0, 0.5, 1, 2, 5, 10, math.inf)
 HEADER = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 TABLES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition", "fall_transition": "transition"}
@@ -143,7 +144,7 @@ def kit_errors(path, classes):
             raise HistogramError(f"{where}: {len(row)} fields where {len(HEADER)} are expected")
         cell, arc, timing_type, table, index, own, kit = (field.strip() for field in row)
         # A constraint entry is no delay or transition and may be negative; signoff does not judge it.
-        if timing_type in CONSTRAINT_TYPES and table in CONSTRAINT_TABLES:
+        if timing_type in CONSTRAINT_TYPES and table in writer.CONSTRAINT_TABLES:
             continue
         own = _number(own, "own_ps", where)
         kit = _number(kit, "kit_ps", where)
