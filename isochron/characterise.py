@@ -52,8 +52,13 @@ class Plan:
     ends: tuple = RANGE_ENDS
 
     def driver_targets(self, extra=()):
+        """Every slew that a run drives: the cells' indices and unseen slews and, for a flop, the
+        search slews that its constraint tables may stand on."""
+        flops = [name for name in self.cells if flop_roles(self.kit, name) is not None]
         return sorted({*(slew for name, found in self.grids.items() for slew in all_slews(name, found)),
-                       *(slew for found in self.unseen.values() for slew in found), *extra})
+                       *(slew for found in self.unseen.values() for slew in found),
+                       *(slew for name in flops for slew in constraints.search_slews(self.grids[name].slews)),
+                       *extra})
 
 
 def plan_corner(kit, corner, cells, grid=None, candidates=None):

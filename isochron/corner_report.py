@@ -175,7 +175,8 @@ def groups_section(summary):
              "their first loads and middle rows agree within 1 % or 0.5 ps, whichever is larger, and each group "
              "takes its tables from the state with the greatest delay there. A pin with more than one group also "
              "gets a default group that bounds every state: at each table point the greatest delay and, on its "
-             "own, the greatest transition.", "",
+             "own, the greatest transition. A flop's clear and preset are timed from every level of its clock and "
+             "data with the stored value in place, and grouped the same way.", "",
              "| cell | pin | side states | groups | when groups | merged states | default group |",
              "|---|---|---|---|---|---|---|"]
     for cell in summary["cells"]:
@@ -184,9 +185,9 @@ def groups_section(summary):
             by_pin.setdefault((group["pin"], group["output"]), []).append(group)
         for (pin, output), found in by_pin.items():
             states = {state for group in found for state in group["states"]}
-            when = [group for group in found if group["kind"] == "when"]
+            when = [group for group in found if group["when"]]
             merged = sum(len(group["states"]) for group in when if len(group["states"]) > 1)
-            default = [group for group in found if group["kind"] == "default"]
+            default = [group for group in found if group["kind"] in ("default", "sequential_default")]
             if not default:
                 state = "none needed"
             elif default[0]["written"]:

@@ -146,17 +146,38 @@ def test_a_preamble_whose_times_are_garbled_fails(tmp_path):
 # tables and their unseen points
 
 def test_unseen_points_lie_off_the_grid_in_both_axes_and_in_the_last_interval():
-    rows, columns = (0, 3, 6, 9), (0, 3, 6, 9)
+    # positions among the search slews: the cell's slews are the even ones
+    rows = columns = constraints.start_positions()
+    assert rows == (0, 6, 12, 18)
     inside, last = constraints.unseen_positions(rows, columns)
     assert inside[0] not in rows and inside[1] not in columns
-    assert 0 < inside[0] < 6 and 0 < inside[1] < 6
-    assert 6 < last[0] < 9 and 6 < last[1] < 9
-    # equal intervals: the rows take the first, the columns the last
-    assert inside == (1, 4)
+    assert 0 < inside[0] < 12 and 0 < inside[1] < 12
+    assert 12 < last[0] < 18 and 12 < last[1] < 18
+    # equal intervals: the rows take the first, the columns the last; each a slew of the cell's index
+    assert inside == (2, 8)
+    assert last == (14, 14)
+
+
+def test_neighbours_of_the_cell_index_get_the_mean_between_them():
+    rows = columns = tuple(range(0, 19, 2))
+    inside, last = constraints.unseen_positions(rows, columns)
+    assert inside == (1, 15) and last == (17, 17)
+    # an interval of one cell slew and one mean takes the cell slew between them
+    assert constraints._middle(3, 6) == 4 and constraints._middle(3, 5) == 4 and constraints._middle(4, 6) == 5
+    assert constraints._middle(4, 5) is None
 
 
 def test_no_unseen_point_is_left_on_a_full_index():
-    assert constraints.unseen_positions(tuple(range(10)), tuple(range(10))) == []
+    assert constraints.unseen_positions(tuple(range(19)), tuple(range(19))) == []
+
+
+def test_search_slews_by_hand():
+    found = constraints.search_slews((10e-12, 40e-12, 160e-12))
+    assert found == pytest.approx((10e-12, 20e-12, 40e-12, 80e-12, 160e-12))
+    assert found[0::2] == (10e-12, 40e-12, 160e-12)
+    for garbled in ((10e-12,), (40e-12, 10e-12), (0.0, 10e-12)):
+        with pytest.raises(sequential.SequentialError, match="not positive and rising"):
+            constraints.search_slews(garbled)
 
 
 @dataclass
@@ -194,7 +215,7 @@ class _Plan:
     ports: tuple = ()
     inputs: tuple = ()
     outputs: tuple = ()
-    slews: tuple = tuple(float(value) for value in np.geomspace(18.6e-12, 2507.4e-12, 10))
+    slews: tuple = constraints.search_slews(np.geomspace(18.6e-12, 2507.4e-12, 10))
     load: float = 2e-15
     edges: dict = None
     header: object = None
@@ -371,7 +392,23 @@ def test_the_arcs_of_both_outputs_and_their_senses():
     assert q_n[("preset", 1)].sense == "negative_unate" and q_n[("preset", 1)].input_edges == ("fall",)
     assert q[("rising_edge", 1)].output_edge("rise") == "rise"
     assert q_n[("rising_edge", 0)].output_edge("rise") == "fall"
-    assert dict(q[("clear", 0)].side) == {"CLK": 0, "D": 1}
+    # the clear is timed from every level of the clock and the data
+    clears = [dict(arc.side) for arc in sequential.flop_arcs(roles, inputs, "Q", "IQ") if arc.kind == "clear"]
+    assert sorted(tuple(side.items()) for side in clears) == [
+        (("CLK", 0), ("D", 0)), (("CLK", 0), ("D", 1)), (("CLK", 1), ("D", 0)), (("CLK", 1), ("D", 1))]
+
+
+def test_a_clear_run_with_the_clock_high_keeps_the_clock_high_after_loading():
+    roles = sequential.Roles("CLK", "RESET_B", 0, "D", "IQ", "IQN")
+    preamble = sequential.read_preamble()
+    high = sequential.preamble_points(roles, preamble, 1.2, 1, 0, clock_level=1)
+    low = sequential.preamble_points(roles, preamble, 1.2, 1, 0)
+    assert high["CLK"][-1] == (preamble.clock + preamble.edge, 1.2)
+    assert low["CLK"][-1] == (preamble.clock_fall + preamble.edge, 0.0)
+    # the data moves after the loading edge in both
+    assert high["D"] == low["D"] and high["D"][-1] == (preamble.data + preamble.edge, 0.0)
+    with pytest.raises(sequential.SequentialError, match="neither 0 nor 1"):
+        sequential.preamble_points(roles, preamble, 1.2, 1, 0, clock_level=2)
 
 
 def test_q_and_q_n_of_one_run_keep_their_own_cache_keys():

@@ -193,3 +193,57 @@ def test_states_checked_at_different_points_fail():
     two = with_unseen(state((1, 1), BASE), [(5e-11, 6e-15, 1e-10, 5e-11)])
     with pytest.raises(GroupError, match="different unseen points"):
         greatest_direct([one, two], "rise", "toy")
+
+
+# a flop's clear, timed from every level of its clock and data
+
+def fall_state(levels, delay, sense="positive_unate"):
+    delay = np.asarray(delay, dtype=float)
+    side = tuple(zip(("CLK", "D"), levels))
+    return State(side, sense, {"cell_fall": delay.tolist(), "fall_transition": (delay / 3).tolist()})
+
+
+def test_a_clear_whose_clock_levels_differ_gets_a_when_group_each_and_a_default():
+    from isochron.arcs.groups import flop_groups
+    states = [fall_state((0, 0), BASE), fall_state((0, 1), BASE * 1.004),
+              fall_state((1, 0), BASE * 1.15), fall_state((1, 1), BASE * 1.152)]
+    written = flop_groups(states, "clear")
+    assert [(group.kind, group.when) for group in written] == [
+        ("sequential", "!CLK"), ("sequential", "CLK"), ("sequential_default", None)]
+    assert all(group.timing_type == "clear" and group.arc_class == "flip-flop" for group in written)
+    # each group takes the greatest of its states; the default the greatest of all, in either order
+    assert np.ravel(written[0].tables["cell_fall"]).tolist() == pytest.approx((BASE * 1.004).ravel().tolist())
+    assert np.ravel(written[2].tables["cell_fall"]).tolist() == pytest.approx((BASE * 1.152).ravel().tolist())
+    swapped = flop_groups([states[3], states[2], states[1], states[0]], "clear")
+    assert np.ravel(swapped[-1].tables["cell_fall"]).tolist() == pytest.approx((BASE * 1.152).ravel().tolist())
+
+
+def test_a_clear_whose_states_agree_is_one_group():
+    from isochron.arcs.groups import flop_groups
+    written = flop_groups([fall_state(levels, BASE) for levels in ((0, 0), (0, 1), (1, 0), (1, 1))], "clear")
+    assert [(group.kind, group.when) for group in written] == [("sequential", None)]
+
+
+def test_clock_to_output_states_keep_one_group_with_an_edge_each():
+    from isochron.arcs.groups import flop_groups
+    rise = State((("D", 1),), "non_unate", {"cell_rise": BASE.tolist(), "rise_transition": BASE.tolist()})
+    fall = State((("D", 0),), "non_unate", {"cell_fall": BASE.tolist(), "fall_transition": BASE.tolist()})
+    written = flop_groups([rise, fall], "rising_edge")
+    assert len(written) == 1 and set(written[0].tables) == {"cell_rise", "rise_transition", "cell_fall",
+                                                            "fall_transition"}
+    # states that share one edge and differ in another fail
+    with pytest.raises(GroupError, match="different output edges"):
+        flop_groups([rise, State((("D", 0),), "non_unate", {**rise.tables, **fall.tables})], "rising_edge")
+
+
+def test_a_flop_when_that_allows_a_state_outside_its_group_fails():
+    from isochron.arcs.groups import Written
+    from isochron.arcs.model import SequentialModelError, check_flop_when
+    states = [fall_state((1, 0), BASE), fall_state((1, 1), BASE)]
+    check_flop_when(Written("positive_unate", "CLK", {}, states, "sequential", None, "clear"), "toy RESET_B->Q")
+    with pytest.raises(SequentialModelError, match=r"allows \[CLK=1 D=0\], where the group holds \[CLK=1 D=0; CLK=1 D=1\]"):
+        check_flop_when(Written("positive_unate", "CLK&!D", {}, states, "sequential", None, "clear"), "toy")
+    with pytest.raises(SequentialModelError, match="not side pins"):
+        check_flop_when(Written("positive_unate", "CLK&Q", {}, states, "sequential", None, "clear"), "toy")
+    with pytest.raises(SequentialModelError, match="when 'CLK&&'"):
+        check_flop_when(Written("positive_unate", "CLK&&", {}, states, "sequential", None, "clear"), "toy")

@@ -29,7 +29,7 @@ STEP = 50e-12
 # A constraint table starts on these positions of the cell's slew index in both axes
 GRID_POINTS = (0, 3, 6, 9)
 # Rounds in which a table whose unseen point missed gains that point's slews
-ROUNDS = 2
+ROUNDS = 6
 UNSEEN_FRACTION = 0.05
 UNSEEN_FLOOR = 2e-12
 
@@ -295,10 +295,29 @@ class FlopPlan:
     output: str
 
 
+def search_slews(slews):
+    """The slews that a constraint table may stand on: the cell's slew index with the geometric mean
+    of each pair of neighbours between them, to five figures. The cell's own slews take the even
+    positions, so a table gains a point between two neighbours once it holds both."""
+    slews = [float(value) for value in slews]
+    if len(slews) < 2 or any(not (later > earlier > 0) for earlier, later in zip(slews, slews[1:])):
+        raise sequential.SequentialError(f"the slew index {slews} is not positive and rising")
+    found = [slews[0]]
+    for earlier, later in zip(slews, slews[1:]):
+        found += [float(f"{math.sqrt(earlier * later):.5g}"), later]
+    return tuple(found)
+
+
+def start_positions(points=GRID_POINTS):
+    """The positions of GRID_POINTS of the cell's slew index among the search slews."""
+    return tuple(2 * point for point in points)
+
+
 def flop_plan(kit, corner, name, grid, edges, header, roles, preamble, ports, inputs, outputs):
-    """Searches run at the second point of the load index, over the cell's own slew index."""
-    return FlopPlan(corner, name, ports, inputs, outputs, tuple(grid.slews), grid.loads[1], edges, header, roles,
-                    preamble, _state_output(kit, name, roles))
+    """Searches run at the second point of the load index, over the cell's own slew index and the
+    means between its neighbours."""
+    return FlopPlan(corner, name, ports, inputs, outputs, search_slews(grid.slews), grid.loads[1], edges, header,
+                    roles, preamble, _state_output(kit, name, roles))
 
 
 def _state_output(kit, name, roles):
@@ -309,13 +328,21 @@ def _state_output(kit, name, roles):
 
 
 def _middle(low, high):
-    return (low + high) // 2 if high - low > 1 else None
+    """The position nearest the middle of an interval of the search slews, a slew of the cell's index
+    (an even position) where the interval holds one and else the mean between two neighbours; the
+    lower of two equally near. None where the interval holds no position."""
+    inside = range(low + 1, high)
+    if not inside:
+        return None
+    pool = [position for position in inside if position % 2 == 0] or list(inside)
+    return min(pool, key=lambda position: (abs(2 * position - low - high), position))
 
 
 def unseen_positions(rows, columns):
-    """Two unseen points of a table on the index positions `rows` by `columns`: one off the grid in
-    both axes inside it, in the widest interval of the rows and the widest of the columns (the first
-    and the last of equal width, so the two axes differ), and one in the last interval of both."""
+    """Two unseen points of a table on the positions `rows` by `columns` of the search slews: one off
+    the grid in both axes inside it, in the widest interval of the rows and the widest of the columns
+    (the first and the last of equal width, so the two axes differ), and one in the last interval of
+    both."""
     found = []
     inner_rows = [(low, high) for low, high in zip(rows[:-2], rows[1:-1]) if high - low > 1]
     inner_columns = [(low, high) for low, high in zip(columns[:-2], columns[1:-1]) if high - low > 1]
@@ -370,10 +397,12 @@ class Searched:
 
 
 def search_tables(plan, run, rounds=ROUNDS):
-    """Setup and hold tables of one flop on GRID_POINTS of its slew index, each group's index gaining
+    """Setup and hold tables of one flop on GRID_POINTS of its slew index, positions among the search
+    slews of `plan.slews`, each group's index gaining
     the coordinates of every unseen point that misses, for at most `rounds` rounds. `run` maps a list
     of ConstraintTasks to their ConstraintResults, in order."""
-    indices = {kind: (GRID_POINTS, GRID_POINTS) for kind in KINDS}
+    start = start_positions()
+    indices = {kind: (start, start) for kind in KINDS}
     done, found = {}, Searched()
     for number in range(rounds + 1):
         wanted = []

@@ -20,6 +20,8 @@ THREE_STATE = "three-state"
 SEQUENTIAL = "flip-flop"
 CLASSES = (SINGLE, WHEN_UNATE, WHEN_NON_UNATE, DEFAULT, THREE_STATE, SEQUENTIAL)
 SENSES = ("positive_unate", "negative_unate")
+# A flop's groups: one of a state or of a cube of states, and the default that bounds its states
+FLOP_KINDS = ("sequential", "sequential_default")
 
 
 class GroupError(ValueError):
@@ -181,7 +183,7 @@ class Written:
     when: str
     tables: dict
     states: list
-    kind: str  # single, when, default, three_state, sequential
+    kind: str  # single, when, default, three_state, sequential, sequential_default
     pin_sense: str = None
     timing_type: str = "combinational"
 
@@ -189,7 +191,7 @@ class Written:
     def arc_class(self):
         if self.kind == "three_state":
             return THREE_STATE
-        if self.kind == "sequential":
+        if self.kind in FLOP_KINDS:
             return SEQUENTIAL
         if self.kind == "single":
             return SINGLE
@@ -265,6 +267,29 @@ def three_state_group(states, timing_type, kind="three_state"):
     return Written(senses.pop(), None, tables, list(states), kind, None, timing_type)
 
 
+def flop_groups(states, timing_type):
+    """The groups of one flop arc. Where each output edge comes from one state (clock to output),
+    one group takes each edge from its state. Where several states give the same edges (a clear
+    timed from every level of the clock and the data), the states whose tables agree merge into cube
+    groups, each with its `when`, and a default group bounds them all, as for a combinational pin."""
+    if not states:
+        raise GroupError(f"no side state for the {timing_type} group")
+    edges = [{edge for edge in OUTPUT_EDGES if delay_table(edge) in state.tables} for state in states]
+    if all(not (first & second) for first, second in itertools.combinations(edges, 2)):
+        return [three_state_group(states, timing_type, "sequential")]
+    if any(found != edges[0] for found in edges):
+        raise GroupError(f"{timing_type}: the states give different output edges, some shared, which these "
+                         "benches do not write")
+    found = merge_senses(states)
+    if len(found) == 1:
+        return [Written(found[0].sense, None, group_tables(states), list(states), "sequential", None, timing_type)]
+    written = [Written(group.sense, group.when, group_tables(group.states), group.states, "sequential", None,
+                       timing_type) for group in found]
+    written.append(Written(pin_sense(states), None, group_tables(states), list(states), "sequential_default", None,
+                           timing_type))
+    return written
+
+
 def check_when(function, inputs, pin, when, sense, where):
     """Every input assignment that `when` allows toggles the output through `pin` with `sense`."""
     try:
@@ -304,7 +329,7 @@ def unseen_checks(table_label, grid, written, where):
     for edge in OUTPUT_EDGES:
         if delay_table(edge) not in written.tables:
             continue
-        if written.kind == "default":
+        if written.kind in ("default", "sequential_default"):
             compared = [("greatest of the states", greatest_direct(written.states, edge, where))]
         else:
             # A three-state group takes each edge from one state, so only that state is compared.

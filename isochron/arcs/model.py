@@ -1,5 +1,6 @@
 """A cell's timing groups and pins as the Liberty writer takes them."""
 
+import itertools
 from dataclasses import replace
 
 import numpy as np
@@ -33,7 +34,8 @@ def pin_states(results, output):
 
 def group_label(cell, pin, output, kind, written):
     part = {"single": "", "when": f"/when {written.when}", "default": "/default",
-            "three_state": f"/{kind}", "sequential": f"/{kind}"}[written.kind]
+            "three_state": f"/{kind}", "sequential": f"/{kind}" + (f"/when {written.when}" if written.when else ""),
+            "sequential_default": f"/{kind}/default"}[written.kind]
     return f"{cell}/{pin}->{output}{part}"
 
 
@@ -50,7 +52,7 @@ def cell_groups(results, merged, name):
             if kind == COMBINATIONAL:
                 written = groups.timing_groups(states, (merged or {}).get((name, output, pin, kind, ohms)))
             elif kind in SEQUENTIAL:
-                written = [groups.three_state_group(states, kind, "sequential")]
+                written = groups.flop_groups(states, kind)
             else:
                 written = [groups.three_state_group(states, kind)]
             runs = {(result.task.side, result.task.output_edge): result for result in of_output
@@ -107,6 +109,27 @@ class SequentialModelError(ValueError):
     pass
 
 
+def check_flop_when(written, where):
+    """A flop group's when allows exactly the side states that the group holds."""
+    try:
+        condition = logic.Function.parse(written.when)
+    except logic.FunctionError as error:
+        raise SequentialModelError(f"{where}: when '{written.when}': {error}") from None
+    pins = [pin for pin, _ in written.states[0].side]
+    unknown = condition.pins - set(pins)
+    if unknown:
+        raise SequentialModelError(f"{where}: when '{written.when}' names {', '.join(sorted(unknown))}, which are "
+                                   "not side pins of the group")
+    allowed = {tuple(zip(pins, levels)) for levels in itertools.product((0, 1), repeat=len(pins))
+               if condition(dict(zip(pins, levels)))}
+    held = {state.side for state in written.states}
+    if allowed != held:
+        def text(sides):
+            return "; ".join(" ".join(f"{pin}={level}" for pin, level in side) for side in sorted(sides)) or "none"
+        raise SequentialModelError(f"{where}: when '{written.when}' allows [{text(allowed)}], where the group "
+                                   f"holds [{text(held)}]")
+
+
 def constraint_missed(tables, kind):
     """The worst unseen row of a constraint group's tables past its bound, or None."""
     rows = [row for (found, _), table in tables.items() if found == kind for row in table.unseen]
@@ -121,8 +144,8 @@ def flop_parts(kit, name, found_pins, constraints, leave_out=None, omitted=()):
     Returns the kit's state group and the summary rows of the constraint groups."""
     found = kit_module.sequential_logic(kit, name)
     by_name = {entry.name: entry for entry in found_pins}
-    ours = sorted((entry.name, timing.related_pin, timing.timing_type, timing.sense)
-                  for entry in found_pins for timing in entry.timings)
+    ours = sorted({(entry.name, timing.related_pin, timing.timing_type, timing.sense)
+                   for entry in found_pins for timing in entry.timings})
     kit_delays = sorted((timing.pin, timing.related_pin, timing.timing_type, timing.timing_sense)
                         for timing in found.timings if timing.timing_type in SEQUENTIAL
                         and (timing.pin, timing.related_pin, timing.timing_type) not in omitted)
@@ -173,7 +196,11 @@ def cell_model(kit, name, results, grid, pin_values, merged=None, output_values=
         task = next(iter(runs.values())).task
         own = tables.Grid(tuple(task.slews), tuple(task.loads))
         where = f"{name} {pin}->{output}"
-        if written.when:
+        # A flop's when names levels of its side pins at which the stored value holds, which the
+        # output's function of the state does not show, so it is checked against the states instead.
+        if written.when and written.kind in groups.FLOP_KINDS:
+            check_flop_when(written, where)
+        elif written.when:
             groups.check_when(functions[output], inputs, pin, written.when, written.sense, where)
         label = group_label(name, pin, output, kind, written)
         rows = groups.unseen_checks(label, own, written, where)
@@ -183,10 +210,11 @@ def cell_model(kit, name, results, grid, pin_values, merged=None, output_values=
         # here too, so every corner's library holds the same groups.
         # A flop's group is named in the pending list by its timing type, and is left out where
         # signoff's runs find it short of ngspice.
-        named = written.timing_type if written.kind == "sequential" else written.kind
+        flop = written.kind in groups.FLOP_KINDS
+        named = written.timing_type if flop else written.kind
         elsewhere = (leave_out or {}).get((name, pin, output, named))
-        left_out = (written.kind == "default" and (any(row["ratio"] > 1 for row in rows) or bool(elsewhere))
-                    or written.kind == "sequential" and bool(elsewhere))
+        bounding = written.kind in ("default", "sequential_default")
+        left_out = (bounding and any(row["ratio"] > 1 for row in rows)) or (bounding or flop) and bool(elsewhere)
         for row in rows:
             row["left_out"] = left_out
         checks += rows
@@ -202,8 +230,11 @@ def cell_model(kit, name, results, grid, pin_values, merged=None, output_values=
     found_pins = model_pins(pins, grid, timings, pin_values, output_values, range_values)
     state = None
     if constraints is not None:
-        omitted = [(group["output"], group["pin"], group["timing_type"]) for group in written_groups
-                   if group["kind"] == "sequential" and not group["written"]]
+        # A delay is omitted where none of its groups is written.
+        kept = {(group["output"], group["pin"], group["timing_type"]) for group in written_groups
+                if group["kind"] in groups.FLOP_KINDS and group["written"]}
+        omitted = sorted({(group["output"], group["pin"], group["timing_type"]) for group in written_groups
+                          if group["kind"] in groups.FLOP_KINDS} - kept)
         state, rows = flop_parts(kit, name, found_pins, constraints, leave_out, omitted)
         written_groups += rows
     model = writer.CellModel(name, kit_module.cell_area(kit, name), found_pins, grid.slews, grid.loads, state)

@@ -123,11 +123,14 @@ def flop_arcs(roles, inputs, output, function):
         levels = {roles.data: value, **roles.idle()}
         found.append(SideArc(roles.clock, output, side(levels), "non_unate", RISING_EDGE,
                              output_level(roles, function, value), "rise"))
-    # The preamble loads a 1, so the clear moves every output.
+    # The preamble loads a 1, so the clear moves every output. It is timed from every level of the
+    # clock and the data, because the stored 1 holds at each and the cell's delay differs.
     level = output_level(roles, function, 0)
     sense = "positive_unate" if level == roles.clear_level else "negative_unate"
-    found.append(SideArc(roles.clear, output, side({roles.clock: 0, roles.data: 1}), sense,
-                         PRESET if level else CLEAR, level, "rise" if roles.clear_level else "fall"))
+    for clock in (0, 1):
+        for data in (0, 1):
+            found.append(SideArc(roles.clear, output, side({roles.clock: clock, roles.data: data}), sense,
+                                 PRESET if level else CLEAR, level, "rise" if roles.clear_level else "fall"))
     return found
 
 
@@ -142,15 +145,19 @@ def _ramp(points, time, level, edge, vdd):
     points.append((time + edge, level * vdd))
 
 
-def preamble_points(roles, preamble, vdd, loaded, data_level):
+def preamble_points(roles, preamble, vdd, loaded, data_level, clock_level=0):
     """{pin: [(time, volts)]} of the clock, clear and data pins up to the end of the preamble. The clock
-    ends low."""
+    falls again after its edge unless `clock_level` holds it high; the data moves only after that
+    edge, so the flop keeps the loaded value either way."""
+    if clock_level not in (0, 1):
+        raise SequentialError(f"the clock level {clock_level!r} is neither 0 nor 1")
     edge = preamble.edge
     clear = [(0.0, roles.clear_level * vdd)]
     _ramp(clear, preamble.release, 1 - roles.clear_level, edge, vdd)
     clock = [(0.0, 0.0)]
     _ramp(clock, preamble.clock, 1, edge, vdd)
-    _ramp(clock, preamble.clock_fall, 0, edge, vdd)
+    if not clock_level:
+        _ramp(clock, preamble.clock_fall, 0, edge, vdd)
     data = [(0.0, loaded * vdd)]
     if data_level != loaded:
         _ramp(data, preamble.data, data_level, edge, vdd)
@@ -161,10 +168,11 @@ def arc_stimulus(task, edge, roles, preamble, load):
     """{pin: (times, volts)} of one arc run: the preamble, then the measured edge once the load has settled."""
     vdd = task.corner.vdd
     levels = dict(task.side)
-    if levels.get(roles.clock, 0):
-        raise SequentialError(f"{task.label}: the clock is held high as a side pin, which the preamble does not give")
+    clock_level = levels.get(roles.clock, 0)
+    if clock_level and task.kind == RISING_EDGE:
+        raise SequentialError(f"{task.label}: a clock-to-output run holds the clock high as a side pin")
     loaded = loaded_value(task.kind, task.side, roles)
-    points = preamble_points(roles, preamble, vdd, loaded, levels[roles.data])
+    points = preamble_points(roles, preamble, vdd, loaded, levels[roles.data], clock_level)
     times, volts = edge.pwl(preamble.start(load), vdd)
     measured = points[task.pin]
     if abs(measured[-1][1] - volts[0]) > 1e-9:
