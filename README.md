@@ -59,9 +59,9 @@ our method against the kit and are no deliverable. A library holds NLDM delay an
 rise and fall pin capacitance with ranges that bound the timed paths, design rules taken from its own
 indices (`default_max_transition`, each input's `max_transition`, each output's `max_capacitance` and
 `default_max_capacitance`), and one wire-load group as its `default_wire_load`. It holds no power or
-leakage tables and no CCS or LVF data. Its one sequential cell, `sg13g2_dfrbp_1`, has clock-to-output
-and setup groups, but no clear, preset, hold, recovery, removal or pulse-width groups yet, so a hold
-analysis with these libraries finds no check to time (`signoff/pending`).
+leakage tables and no CCS or LVF data. Its one sequential cell, `sg13g2_dfrbp_1`, has clock-to-output,
+clear, preset, setup and hold groups, but no recovery, removal or pulse-width groups yet
+(`signoff/pending`).
 
 The corners of one design are loaded into one OpenSTA session like this, and every library carries
 the same timing groups, so OpenSTA reads them without a warning:
@@ -141,8 +141,11 @@ and released, then a fast clock edge that loads the opposite of the value to be 
 measured edge follows once the load has settled, and a run whose output does not start within 10 %
 of the expected rail fails. The `rising_edge` groups on `Q` and `Q_N` and the `clear` and `preset`
 groups from `RESET_B` go through the same sweep, fill and checks as every table. The `clear` and
-`preset` groups are run with `CLK` low only, which signoff finds up to 16.5 % short of the state
-with `CLK` high, so they are left out of every library (design review T25).
+`preset` groups are run from all four levels of `CLK` and `D` with a 1 stored, because the cell is
+up to 16.5 % slower with `CLK` high (design review T25). States whose tables agree within 1 % or
+0.5 ps merge, as for a combinational pin: each output gets a `when : "!CLK"` and a `when : "CLK"`
+group and a default group that holds the greatest of the four states at each point, so max analysis
+reads the slowest state and min analysis the fastest.
 
 Setup and hold follow the course's restriction control by correct output switching and delay
 degradation. `D` moves at a signed offset from the clock's 50 % point (setup positive before it,
@@ -152,10 +155,11 @@ bracket. Each search first runs both ends of a bracket that spans both sides of 
 (both edges' durations and 0.5 ns either way) and checks that one passes and the other fails, and
 then bisects to 0.5 ps with a count fixed by the bracket. The runs use the second point of the
 load index. Each table starts on 4 x 4 points of the slew index and is checked at two unseen
-points, searched directly: one off the grid in both axes and one in the last interval of both.
-Where one misses by more than 5 % or 2 ps, the group's index gains that point's slews, for at most
-two rounds, and a group that still misses is left out at every corner and listed in
-`signoff/pending` with its figure. The corner reports give every table, its unseen points and the
+points, searched directly: one off the grid in both axes and one in the last interval of both. An
+unseen point takes a slew of the cell's index where the interval holds one, and else the geometric
+mean of the interval's ends. Where one misses by more than 5 % or 2 ps, the group's index gains
+that point's slews, for at most six rounds, and a group that still misses is left out at every
+corner and listed in `signoff/pending` with its figure. The corner reports give every table, its unseen points and the
 rounds.
 
 Pin capacitance is an effective capacitance: the capacitor that, in the pin's place behind a kit
