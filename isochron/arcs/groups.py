@@ -1,7 +1,7 @@
 """Side states of one pin grouped into Liberty timing groups: cube `when` merges and default groups that bound them."""
 
 import itertools
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -280,14 +280,10 @@ def flop_groups(states, timing_type):
     if any(found != edges[0] for found in edges):
         raise GroupError(f"{timing_type}: the states give different output edges, some shared, which these "
                          "benches do not write")
-    found = merge_senses(states)
-    if len(found) == 1:
-        return [Written(found[0].sense, None, group_tables(states), list(states), "sequential", None, timing_type)]
-    written = [Written(group.sense, group.when, group_tables(group.states), group.states, "sequential", None,
-                       timing_type) for group in found]
-    written.append(Written(pin_sense(states), None, group_tables(states), list(states), "sequential_default", None,
-                           timing_type))
-    return written
+    # The same groups as a combinational pin's, under the flop's kinds and timing type.
+    kinds = {"single": "sequential", "when": "sequential", "default": "sequential_default"}
+    return [replace(group, kind=kinds[group.kind], pin_sense=None, timing_type=timing_type)
+            for group in timing_groups(states)]
 
 
 def check_when(function, inputs, pin, when, sense, where):
