@@ -392,7 +392,11 @@ def constraint_section(summary):
              "0.5 ps: setup is positive before the clock's 50 % point and hold positive after it. A flop passes when "
              "Q reaches the captured value and keeps it within 10 % of the swing, and its clock-to-output delay "
              "is at most 10 % above that at the bracket's passing end. The searches run at the second point of "
-             "the load index. Rows are the `D` slew and columns the `CLK` slew."]
+             "the load index. Rows are the `D` slew and columns the `CLK` slew. Every table is checked at the "
+             "centre of each of its grid cells, within 5 % or 2 ps, and a cell whose centre misses gains that "
+             "centre's slews in the next round. A centre is searched over the values that meet its bound, so a "
+             "search that finds a pass and a fail there meets it, and its value is found to an eighth of that span "
+             "(a quarter of the bound). A centre outside the span is searched from the full bracket to 0.5 ps."]
     for cell in flops:
         written = {group["kind"]: group for group in cell["groups"] if group.get("class") == "constraint"}
         for table in cell["constraints"]:
@@ -403,11 +407,11 @@ def constraint_section(summary):
                       "|---" * (len(table["related_slews"]) + 1) + "|"]
             for slew, row in zip(table["pin_slews"], table["values"]):
                 lines.append(f"| {_ps(slew)} | " + " | ".join(_ps(value) for value in row) + " |")
-            lines += ["", "| unseen point (D, CLK slew, ps) | table (ps) | direct search (ps) | error (ps) | "
-                      "share of the bound |", "|---|---|---|---|---|"]
-            for row in table["unseen"]:
-                lines.append(f"| {_ps(row['pin_slew'])}, {_ps(row['related_slew'])} | {_ps(row['table_value'])} | "
-                             f"{_ps(row['direct'])} | {row['error'] * 1e12:+.2f} | {row['ratio']:.2f} |")
+            worst = max(table["unseen"], key=lambda row: row["ratio"])
+            lines += ["", f"The centre of each of the {len(table['unseen'])} grid cells was searched directly. The "
+                      f"worst lies at {_ps(worst['pin_slew'])} ps on D and {_ps(worst['related_slew'])} ps on CLK, where "
+                      f"the table reads {_ps(worst['table_value'])} ps and the search {_ps(worst['direct'])} ps "
+                      f"({worst['error'] * 1e12:+.2f} ps, {worst['ratio']:.2f} of the bound)."]
         rounds = cell.get("constraint_rounds") or []
         if rounds:
             lines += ["", "| round | searches | setup index | hold index | unseen points missed |",

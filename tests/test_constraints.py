@@ -53,6 +53,78 @@ def test_the_search_returns_the_passing_end_whichever_side_it_lies():
     assert found.failing > 42e-12
 
 
+class _Threshold:
+    """A toy flop that passes at offsets above a threshold, counting its runs."""
+
+    def __init__(self, threshold):
+        self.threshold, self.offsets = threshold, []
+
+    def __call__(self, offset):
+        self.offsets.append(offset)
+        return offset > self.threshold
+
+
+def test_the_near_bracket_of_a_grid_point_by_hand():
+    task = SimpleNamespace(estimate=100e-12, unseen=False)
+    assert constraints.near_bracket(task, 1e-9, -1e-9) == pytest.approx((110e-12, 90e-12, 0.5e-12))
+    # the 2 ps floor, and the full bracket's ends
+    task = SimpleNamespace(estimate=-10e-12, unseen=False)
+    assert constraints.near_bracket(task, 1e-9, -1e-9) == pytest.approx((-6e-12, -14e-12, 0.5e-12))
+    assert constraints.near_bracket(task, -8e-12, -12e-12)[:2] == pytest.approx((-8e-12, -12e-12))
+
+
+@pytest.mark.parametrize("value, high, low", [
+    (100e-12, 100e-12 / 0.95, 100e-12 / 1.05),
+    (-100e-12, -100e-12 / 1.05, -100e-12 / 0.95),
+    (10e-12, 12e-12, 8e-12),
+    (-10e-12, -8e-12, -12e-12),
+])
+def test_the_values_within_the_bound_by_hand(value, high, low):
+    found = constraints.within_bound(value)
+    assert found == pytest.approx((high, low), abs=2e-15)
+    # both ends meet the bound of unseen_row, and a step past either does not
+    for end, step in ((found[0], 0.01e-12), (found[1], -0.01e-12)):
+        task = _Task(pin_slew=0.5e-9, related_slew=0.5e-9)
+        flat = constraints.ConstraintTable(constraints.SETUP, "rise", (0.1e-9, 1e-9), (0.1e-9, 1e-9),
+                                           [[value, value], [value, value]])
+        assert constraints.unseen_row(flat, ConstraintResult(task, value=end))["ratio"] <= 1
+        assert constraints.unseen_row(flat, ConstraintResult(task, value=end + step))["ratio"] > 1
+
+
+def test_a_centre_within_its_bound_takes_six_runs():
+    toy = _Threshold(-37.3e-12)
+    found = constraints.search_task(toy, 1e-9, -1e-9, SimpleNamespace(estimate=-36e-12, unseen=True, label="toy"))
+    assert len(toy.offsets) == 1 + 2 + 3
+    assert found.value > -37.3e-12 >= found.failing
+    assert found.value - found.failing <= (4e-12 / 8) * (1 + 1e-9)
+
+
+def test_a_centre_past_its_bound_is_searched_in_full():
+    toy = _Threshold(-42.3e-12)
+    found = constraints.search_task(toy, 1e-9, -1e-9, SimpleNamespace(estimate=-36e-12, unseen=True, label="toy"))
+    assert found.value > -42.3e-12 >= found.failing
+    assert found.value - found.failing <= constraints.RESOLUTION * (1 + 1e-9)
+
+
+@pytest.mark.parametrize("estimate", [-40e-12, -30e-12, -400e-12, 300e-12])
+def test_a_search_near_an_estimate_finds_what_the_full_search_finds(estimate):
+    full = _Threshold(-37.3e-12)
+    expected = constraints.search(full, 1e-9, -1e-9, "toy")
+    near = _Threshold(-37.3e-12)
+    found = constraints.search_task(near, 1e-9, -1e-9, SimpleNamespace(estimate=estimate, unseen=False, label="toy"))
+    assert abs(found.value - expected.value) <= constraints.RESOLUTION
+    assert found.value > -37.3e-12 >= found.failing
+    # the far passing end runs first, for the reference delay
+    assert near.offsets[0] == 1e-9
+    if abs(estimate + 37.3e-12) < 4e-12:
+        assert len(near.offsets) < len(full.offsets)
+
+
+def test_a_search_near_an_estimate_fails_when_the_far_end_fails():
+    with pytest.raises(constraints.SearchError, match="passing end"):
+        constraints.search_task(_Threshold(2e-9), 1e-9, -1e-9, SimpleNamespace(estimate=0.0, unseen=True, label="toy"))
+
+
 def test_the_count_of_bisections_for_a_bracket():
     assert constraints.bisections(1e-12) == 1
     assert constraints.bisections(1.01e-12) == 2
@@ -145,36 +217,44 @@ def test_a_preamble_whose_times_are_garbled_fails(tmp_path):
 
 # tables and their unseen points
 
-def test_unseen_points_lie_off_the_grid_in_both_axes_and_in_the_last_interval():
-    # positions among the search slews: the cell's slews are the even ones
+def test_every_grid_cell_is_checked_at_its_centre():
     rows = columns = constraints.start_positions()
-    assert rows == (0, 6, 12, 18)
-    inside, last = constraints.unseen_positions(rows, columns)
-    assert inside[0] not in rows and inside[1] not in columns
-    assert 0 < inside[0] < 12 and 0 < inside[1] < 12
-    assert 12 < last[0] < 18 and 12 < last[1] < 18
-    # equal intervals: the rows take the first, the columns the last; each a slew of the cell's index
-    assert inside == (2, 8)
-    assert last == (14, 14)
+    assert rows == (0, 24, 48, 72)
+    cells = constraints.grid_cells(rows, (0, 24, 36, 72))
+    assert len(cells) == 3 * 3
+    assert all(low < row < high and left < column < right for (low, high), (left, right), (row, column) in cells)
+    # the last interval of both axes
+    assert ((48, 72), (36, 72), (60, 54)) in cells
+    # the first cell of the rows against the second of the columns
+    assert ((0, 24), (24, 36), (12, 30)) in cells
 
 
-def test_neighbours_of_the_cell_index_get_the_mean_between_them():
-    rows = columns = tuple(range(0, 19, 2))
-    inside, last = constraints.unseen_positions(rows, columns)
-    assert inside == (1, 15) and last == (17, 17)
-    # an interval of one cell slew and one mean takes the cell slew between them
-    assert constraints._middle(3, 6) == 4 and constraints._middle(3, 5) == 4 and constraints._middle(4, 6) == 5
-    assert constraints._middle(4, 5) is None
+def test_the_centre_of_an_interval_by_hand():
+    assert constraints.centre(0, 24) == 12 and constraints.centre(24, 36) == 30
+    # two equally near: the coarser level, whichever is lower
+    assert constraints.centre(36, 39) == 38 and constraints.centre(37, 40) == 38
+    # the lower of two on one level
+    assert constraints.centre(1, 4) == 2 and constraints.centre(5, 8) == 6
+    with pytest.raises(ValueError, match="no centre"):
+        constraints.centre(4, 5)
 
 
-def test_no_unseen_point_is_left_on_a_full_index():
-    assert constraints.unseen_positions(tuple(range(19)), tuple(range(19))) == []
+def test_a_missed_cell_is_split_only_where_both_halves_keep_a_centre():
+    rows, columns = (0, 24, 48, 72), (0, 3, 72)
+    # wide in both axes
+    assert constraints.split(rows, columns, [((24, 48), (3, 72), (36, 38))]) == ((0, 24, 36, 48, 72), (0, 3, 38, 72))
+    # three search slews wide in the columns: the rows alone are split
+    assert constraints.split(rows, columns, [((0, 24), (0, 3), (12, 2))]) == ((0, 12, 24, 48, 72), (0, 3, 72))
+    # just past the limit in both axes, then just at it
+    assert constraints.split((0, 3), (0, 3), [((0, 3), (0, 3), (2, 2))]) == ((0, 3), (0, 3))
+    assert constraints.split((0, 4), (0, 4), [((0, 4), (0, 4), (2, 2))]) == ((0, 2, 4), (0, 2, 4))
 
 
 def test_search_slews_by_hand():
-    found = constraints.search_slews((10e-12, 40e-12, 160e-12))
-    assert found == pytest.approx((10e-12, 20e-12, 40e-12, 80e-12, 160e-12))
-    assert found[0::2] == (10e-12, 40e-12, 160e-12)
+    found = constraints.search_slews((10e-12, 160e-12, 2560e-12), parts=4)
+    assert found == pytest.approx((10e-12, 20e-12, 40e-12, 80e-12, 160e-12, 320e-12, 640e-12, 1280e-12, 2560e-12))
+    assert found[0::4] == (10e-12, 160e-12, 2560e-12)
+    assert len(constraints.search_slews(np.geomspace(18.6e-12, 2507.4e-12, 10))) == 9 * constraints.PARTS + 1
     for garbled in ((10e-12,), (40e-12, 10e-12), (0.0, 10e-12)):
         with pytest.raises(sequential.SequentialError, match="not positive and rising"):
             constraints.search_slews(garbled)
@@ -242,20 +322,60 @@ def test_a_plane_holds_on_the_first_grid():
     assert len(found.rounds) == 1
     table = found.tables[(constraints.HOLD, "fall")]
     assert len(table.pin_slews) == len(table.related_slews) == 4
+    assert len(table.unseen) == 9
     assert all(row["ratio"] < 1e-6 for row in table.unseen)
 
 
-def test_a_bent_table_gains_the_points_where_it_missed():
-    def bent(task):
-        return 100e-12 * math.sqrt(task.pin_slew / 1e-9) + (task.kind == constraints.HOLD) * 1e-12
-    found = constraints.search_tables(_Plan(_Corner()), _run_with(bent), rounds=1)
+def _bent(task):
+    return 100e-12 * math.sqrt(task.pin_slew / 1e-9) + (task.kind == constraints.HOLD) * 1e-12
+
+
+def test_a_bent_table_gains_the_centres_where_it_missed():
+    found = constraints.search_tables(_Plan(_Corner()), _run_with(_bent), rounds=1)
     first = found.rounds[0]
     assert first["missed"]
-    # the second round's index holds the positions of the first round's misses
+    # the second round's index holds the centres of the first round's misses in both axes
     for kind, points in first["missed"].items():
         rows, columns = found.rounds[1]["indices"][kind]
         assert all(row in rows and column in columns for row, column in points)
     assert found.rounds[1]["searches"] > 0
+    # every cell of the last round's tables was checked
+    for (kind, _), table in found.tables.items():
+        rows, columns = found.rounds[-1]["indices"][kind]
+        assert len(table.unseen) == (len(rows) - 1) * (len(columns) - 1)
+
+
+def test_a_bent_table_holds_once_its_rows_are_fine_enough():
+    found = constraints.search_tables(_Plan(_Corner()), _run_with(_bent))
+    assert found.error is None
+    assert all(row["ratio"] <= 1 for table in found.tables.values() for row in table.unseen)
+    assert not found.rounds[-1]["missed"]
+
+
+def test_a_table_that_cannot_be_split_further_keeps_its_miss():
+    # a step inside the first interval of the rows that no centre can reach
+    def step(task):
+        return 0.0 if task.pin_slew <= 18.7e-12 else 50e-12
+    found = constraints.search_tables(_Plan(_Corner()), _run_with(step))
+    assert found.error is None
+    last = found.rounds[-1]
+    assert last["missed"] and len(found.rounds) < constraints.ROUNDS + 1
+    rows, _ = last["indices"][constraints.SETUP]
+    assert rows[:2] == [0, 3]
+
+
+def test_points_between_the_last_round_s_points_are_searched_near_their_value():
+    seen = []
+
+    def run(tasks):
+        seen.extend(tasks)
+        return [ConstraintResult(task, value=_bent(task)) for task in tasks]
+    found = constraints.search_tables(_Plan(_Corner()), run, rounds=1)
+    first = found.rounds[0]["searches"]
+    assert all(task.estimate is None for task in seen[:first] if not task.unseen)
+    assert all(task.estimate is not None for task in seen if task.unseen)
+    later = [task for task in seen[first:] if not task.unseen]
+    assert later and all(task.estimate is not None for task in later)
 
 
 def test_a_failed_search_fails_the_tables():

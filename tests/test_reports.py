@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from isochron.corner_report import unseen_section
+from isochron.corner_report import constraint_section, unseen_section
 from isochron.reports import commit
 
 
@@ -62,3 +62,21 @@ def test_the_commit_label_outside_a_repository(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
     assert commit() == "no git commit"
+
+
+def centre(pin_slew, ratio):
+    return {"pin_slew": pin_slew, "related_slew": 200e-12, "table_value": 50e-12, "direct": 48e-12, "error": 2e-12,
+            "ratio": ratio}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_constraint_table_names_its_worst_centre_in_either_order(order):
+    table = {"timing_type": "setup_rising", "edge": "rise", "pin_slews": [20e-12, 2500e-12],
+             "related_slews": [20e-12, 2500e-12], "values": [[1e-11, 2e-11], [3e-11, 4e-11]],
+             "unseen": [centre(100e-12, 0.3), centre(700e-12, 0.9)][::order]}
+    flop = {"name": "toy", "constraints": [table], "groups": [
+        {"class": "constraint", "kind": "setup_rising", "written": True}]}
+    text = "\n".join(constraint_section({"cells": [flop]}))
+    assert "### toy setup_rising rise_constraint (written)" in text
+    assert "The centre of each of the 2 grid cells was searched directly. The worst lies at 700.0 ps on D" in text
+    assert "(+2.00 ps, 0.90 of the bound)" in text

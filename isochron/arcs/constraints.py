@@ -28,8 +28,16 @@ WINDOW = 1e-9
 STEP = 50e-12
 # A constraint table starts on these positions of the cell's slew index in both axes
 GRID_POINTS = (0, 3, 6, 9)
+# Search slews between two neighbours of the cell's slew index, at equal ratios
+PARTS = 8
+# Only an interval this many search slews wide is split, so that both halves keep a centre
+SPLIT_WIDTH = 4
 # Rounds in which a table whose unseen point missed gains that point's slews
 ROUNDS = 6
+# A grid point searched near the last round's table value first tries this many bounds either side
+NEAR_BOUNDS = 2
+# A centre is searched within the values that meet its bound, to this share of their span
+CENTRE_STEPS = 8
 UNSEEN_FRACTION = 0.05
 UNSEEN_FLOOR = 2e-12
 
@@ -134,6 +142,7 @@ class ConstraintTask:
     preamble: object
     output: str
     unseen: bool = False
+    estimate: float = None
 
     @property
     def label(self):
@@ -177,6 +186,7 @@ class Runs:
         self.bench, self.task = bench, task
         self.reference = None
         self.runs = self.hits = 0
+        self.seen = {}
         self.vdd = task.corner.vdd
         self.data_edge = task.edges[task.edge][task.pin_slew]
         self.clock_edge = task.edges["rise"][task.related_slew]
@@ -224,7 +234,13 @@ class Runs:
         return lines, stop, clock_time
 
     def run(self, offset):
-        """(reached, delay) at one offset, from the cache where it holds the run."""
+        """(reached, delay) at one offset, from this search's own runs or the cache where they hold it."""
+        if offset in self.seen:
+            return self.seen[offset]
+        self.seen[offset] = self._run(offset)
+        return self.seen[offset]
+
+    def _run(self, offset):
         task = self.task
         lines, stop, clock_time = self.commands(offset)
         key = self.bench.key(lines + [f"constraint window {stop:.6e}", f"judge {task.output} {task.captured}"])
@@ -260,6 +276,49 @@ class Runs:
         return reached and not degraded(delay, self.reference)
 
 
+def within_bound(value):
+    """(high, low): the span of direct values that lie within 5 % or 2 ps of a table's `value`, 1 fs
+    inside its ends so that a search result in it never reads past the bound by rounding."""
+    if value >= 0:
+        low, high = min(value - UNSEEN_FLOOR, value / (1 + UNSEEN_FRACTION)), \
+            max(value + UNSEEN_FLOOR, value / (1 - UNSEEN_FRACTION))
+    else:
+        low, high = min(value - UNSEEN_FLOOR, value / (1 - UNSEEN_FRACTION)), \
+            max(value + UNSEEN_FLOOR, value / (1 + UNSEEN_FRACTION))
+    return high - 1e-15, low + 1e-15
+
+
+def near_bracket(task, passing, failing):
+    """(passing, failing, resolution) of a search near the task's estimate, inside the full bracket.
+    A centre is searched over the values that meet its bound, to CENTRE_STEPS of their span, so one
+    that holds a pass and a fail meets the bound. A grid point is searched NEAR_BOUNDS bounds either
+    side of its estimate, to RESOLUTION."""
+    if task.unseen:
+        high, low = within_bound(task.estimate)
+        resolution = (high - low) / CENTRE_STEPS
+    else:
+        margin = NEAR_BOUNDS * max(UNSEEN_FRACTION * abs(task.estimate), UNSEEN_FLOOR)
+        high, low, resolution = task.estimate + margin, task.estimate - margin, RESOLUTION
+    return min(high, passing), max(low, failing), resolution
+
+
+def search_task(probe, passing, failing, task):
+    """The search of one task between the full bracket's ends.
+
+    A task with an estimate is first searched near it. The full bracket's passing end still runs
+    first and gives the reference delay, so both searches judge their runs alike, and a near bracket
+    without a pass and a fail falls back to the full one, to RESOLUTION."""
+    if task.estimate is None:
+        return search(probe, passing, failing, task.label)
+    if not probe(passing):
+        raise SearchError(f"{task.label}: the cell fails at the bracket's passing end {passing * 1e12:.2f} ps")
+    near_passing, near_failing, resolution = near_bracket(task, passing, failing)
+    try:
+        return search(probe, near_passing, near_failing, task.label, resolution)
+    except SearchError:
+        return search(probe, passing, failing, task.label)
+
+
 def run_constraint(bench, kit, task):
     """One signed search of a setup or hold value."""
     clock = time.perf_counter()
@@ -269,7 +328,7 @@ def run_constraint(bench, kit, task):
     runs = Runs(bench, task)
     try:
         passing, failing = bracket(task)
-        found = search(runs.passes, passing, failing, task.label)
+        found = search_task(runs.passes, passing, failing, task)
         result.value, result.failing, result.reference = found.value, found.failing, runs.reference
     except (SearchError, RunFailed) as error:
         result.error = str(error)
@@ -295,22 +354,23 @@ class FlopPlan:
     output: str
 
 
-def search_slews(slews):
-    """The slews that a constraint table may stand on: the cell's slew index with the geometric mean
-    of each pair of neighbours between them, to five figures. The cell's own slews take the even
-    positions, so a table gains a point between two neighbours once it holds both."""
+def search_slews(slews, parts=PARTS):
+    """The slews that a constraint table may stand on: the cell's slew index and `parts` - 1 slews
+    at equal ratios between each pair of neighbours, to five figures. The cell's own slews take the
+    positions that are multiples of `parts`."""
     slews = [float(value) for value in slews]
     if len(slews) < 2 or any(not (later > earlier > 0) for earlier, later in zip(slews, slews[1:])):
         raise sequential.SequentialError(f"the slew index {slews} is not positive and rising")
     found = [slews[0]]
     for earlier, later in zip(slews, slews[1:]):
-        found += [float(f"{math.sqrt(earlier * later):.5g}"), later]
+        found += [float(f"{earlier * (later / earlier) ** (step / parts):.5g}") for step in range(1, parts)]
+        found.append(later)
     return tuple(found)
 
 
-def start_positions(points=GRID_POINTS):
+def start_positions(points=GRID_POINTS, parts=PARTS):
     """The positions of GRID_POINTS of the cell's slew index among the search slews."""
-    return tuple(2 * point for point in points)
+    return tuple(parts * point for point in points)
 
 
 def flop_plan(kit, corner, name, grid, edges, header, roles, preamble, ports, inputs, outputs):
@@ -327,39 +387,44 @@ def _state_output(kit, name, roles):
     raise sequential.SequentialError(f"{name}: no output carries the state {roles.state}")
 
 
-def _middle(low, high):
-    """The position nearest the middle of an interval of the search slews, a slew of the cell's index
-    (an even position) where the interval holds one and else the mean between two neighbours; the
-    lower of two equally near. None where the interval holds no position."""
+def centre(low, high):
+    """The position nearest the middle of an interval of the search slews. Of two equally near, the
+    one on the coarser level of the search slews, then the lower."""
     inside = range(low + 1, high)
     if not inside:
-        return None
-    pool = [position for position in inside if position % 2 == 0] or list(inside)
-    return min(pool, key=lambda position: (abs(2 * position - low - high), position))
+        raise ValueError(f"the interval from position {low} to {high} of the search slews holds no centre")
+    # the lowest set bit of a position is larger on a coarser level
+    return min(inside, key=lambda position: (abs(2 * position - low - high), -(position & -position), position))
 
 
-def unseen_positions(rows, columns):
-    """Two unseen points of a table on the positions `rows` by `columns` of the search slews: one off
-    the grid in both axes inside it, in the widest interval of the rows and the widest of the columns
-    (the first and the last of equal width, so the two axes differ), and one in the last interval of
-    both."""
-    found = []
-    inner_rows = [(low, high) for low, high in zip(rows[:-2], rows[1:-1]) if high - low > 1]
-    inner_columns = [(low, high) for low, high in zip(columns[:-2], columns[1:-1]) if high - low > 1]
-    if inner_rows and inner_columns:
-        row = max(inner_rows, key=lambda pair: pair[1] - pair[0])
-        column = max(reversed(inner_columns), key=lambda pair: pair[1] - pair[0])
-        found.append((_middle(*row), _middle(*column)))
-    last = (_middle(*rows[-2:]), _middle(*columns[-2:]))
-    if None not in last:
-        found.append(last)
-    return found
+def grid_cells(rows, columns):
+    """Every cell of a table on the positions `rows` by `columns` of the search slews, as
+    (row interval, column interval, centre)."""
+    return [((low, high), (left, right), (centre(low, high), centre(left, right)))
+            for low, high in zip(rows, rows[1:]) for left, right in zip(columns, columns[1:])]
 
 
-def point_task(plan, kind, edge, row, column, unseen):
+def split(rows, columns, missed, width=SPLIT_WIDTH):
+    """The rows and columns of a table after each missed cell gains its centre, in every axis where
+    the cell is at least `width` search slews wide."""
+    rows, columns = set(rows), set(columns)
+    for (low, high), (left, right), (row, column) in missed:
+        if high - low >= width:
+            rows.add(row)
+        if right - left >= width:
+            columns.add(column)
+    return tuple(sorted(rows)), tuple(sorted(columns))
+
+
+def point_task(plan, kind, edge, row, column, unseen, table=None):
+    """The search of one point, near the table's value there where a table is given."""
+    pin_slew, related_slew = plan.slews[row], plan.slews[column]
+    estimate = None
+    if table is not None:
+        estimate = tables.bilinear(table.pin_slews, table.related_slews, table.values, pin_slew, related_slew)
     return ConstraintTask(plan.corner, plan.cell, plan.ports, plan.inputs, plan.outputs, kind, plan.roles.data,
-                          plan.roles.clock, edge, plan.slews[row], plan.slews[column], plan.load, plan.edges,
-                          plan.header, plan.roles, plan.preamble, plan.output, unseen)
+                          plan.roles.clock, edge, pin_slew, related_slew, plan.load, plan.edges,
+                          plan.header, plan.roles, plan.preamble, plan.output, unseen, estimate)
 
 
 def task_key(task):
@@ -397,20 +462,16 @@ class Searched:
 
 
 def search_tables(plan, run, rounds=ROUNDS):
-    """Setup and hold tables of one flop on GRID_POINTS of its slew index, positions among the search
-    slews of `plan.slews`, each group's index gaining
-    the coordinates of every unseen point that misses, for at most `rounds` rounds. `run` maps a list
-    of ConstraintTasks to their ConstraintResults, in order."""
+    """Setup and hold tables of one flop, starting on GRID_POINTS of its slew index and checked at
+    the centre of every grid cell. A cell whose centre misses gains that centre's slews, for at most
+    `rounds` rounds; positions are among the search slews of `plan.slews`. A point between the
+    points of the last round's table is searched near its value there. `run` maps a list of
+    ConstraintTasks to their ConstraintResults, in order."""
     start = start_positions()
     indices = {kind: (start, start) for kind in KINDS}
-    done, found = {}, Searched()
-    for number in range(rounds + 1):
-        wanted = []
-        for kind, (rows, columns) in indices.items():
-            for edge in ("rise", "fall"):
-                wanted += [point_task(plan, kind, edge, row, column, False) for row in rows for column in columns]
-                wanted += [point_task(plan, kind, edge, row, column, True)
-                           for row, column in unseen_positions(rows, columns)]
+    done, found, last = {}, Searched(), {}
+
+    def searched(wanted):
         new = [task for task in wanted if task_key(task) not in done]
         for task, result in zip(new, run(new)):
             done[task_key(task)] = result
@@ -418,32 +479,40 @@ def search_tables(plan, run, rounds=ROUNDS):
         failed = [done[task_key(task)] for task in wanted if done[task_key(task)].error]
         if failed:
             found.error = failed[0].error
+        return len(new)
+
+    for number in range(rounds + 1):
+        count = searched([point_task(plan, kind, edge, row, column, False, last.get((kind, edge)))
+                          for kind, (rows, columns) in indices.items() for edge in ("rise", "fall")
+                          for row in rows for column in columns])
+        if found.error:
             return found
-        missed = {}
+        tables_now = {}
         for kind, (rows, columns) in indices.items():
             for edge in ("rise", "fall"):
                 pin_slews = tuple(plan.slews[row] for row in rows)
                 related_slews = tuple(plan.slews[column] for column in columns)
                 values = [[done[(kind, edge, pin, related)].value for related in related_slews] for pin in pin_slews]
-                table = ConstraintTable(kind, edge, pin_slews, related_slews, values)
-                positions = unseen_positions(rows, columns)
-                if not positions:
-                    found.error = (f"{plan.cell} {kind} {edge}_constraint at {plan.corner.name}: its index holds every "
-                                   "point of the slew index, so no unseen point is left to check it")
-                    return found
-                for row, column in positions:
-                    entry = unseen_row(table, done[(kind, edge, plan.slews[row], plan.slews[column])])
-                    table.unseen.append(entry)
-                    if entry["ratio"] > 1:
-                        missed.setdefault(kind, set()).add((row, column))
-                found.tables[(kind, edge)] = table
-        found.rounds.append({"round": number, "searches": len(new),
-                             "indices": {kind: [list(rows), list(columns)] for kind, (rows, columns) in indices.items()},
-                             "missed": {kind: sorted(points) for kind, points in missed.items()}})
-        if not missed or number == rounds:
+                tables_now[(kind, edge)] = ConstraintTable(kind, edge, pin_slews, related_slews, values)
+        count += searched([point_task(plan, kind, edge, row, column, True, tables_now[(kind, edge)])
+                           for kind, (rows, columns) in indices.items() for edge in ("rise", "fall")
+                           for _, _, (row, column) in grid_cells(rows, columns)])
+        if found.error:
             return found
-        for kind, points in missed.items():
-            rows, columns = indices[kind]
-            indices[kind] = (tuple(sorted({*rows, *(row for row, _ in points)})),
-                             tuple(sorted({*columns, *(column for _, column in points)})))
+        missed = {}
+        for (kind, edge), table in tables_now.items():
+            for cell in grid_cells(*indices[kind]):
+                row, column = cell[2]
+                entry = unseen_row(table, done[(kind, edge, plan.slews[row], plan.slews[column])])
+                table.unseen.append(entry)
+                if entry["ratio"] > 1:
+                    missed.setdefault(kind, set()).add(cell)
+        found.tables, last = tables_now, tables_now
+        found.rounds.append({"round": number, "searches": count,
+                             "indices": {kind: [list(rows), list(columns)] for kind, (rows, columns) in indices.items()},
+                             "missed": {kind: sorted(cell[2] for cell in cells) for kind, cells in missed.items()}})
+        grown = {kind: split(*indices[kind], cells) for kind, cells in missed.items()}
+        if number == rounds or all(grown[kind] == indices[kind] for kind in grown):
+            return found
+        indices.update(grown)
     return found

@@ -154,13 +154,15 @@ hold positive after it), and the flop passes when `Q` reaches the captured value
 bracket. Each search first runs both ends of a bracket that spans both sides of the clock edge
 (both edges' durations and 0.5 ns either way) and checks that one passes and the other fails, and
 then bisects to 0.5 ps with a count fixed by the bracket. The runs use the second point of the
-load index. Each table starts on 4 x 4 points of the slew index and is checked at two unseen
-points, searched directly: one off the grid in both axes and one in the last interval of both. An
-unseen point takes a slew of the cell's index where the interval holds one, and else the geometric
-mean of the interval's ends. Where one misses by more than 5 % or 2 ps, the group's index gains
-that point's slews, for at most six rounds, and a group that still misses is left out at every
-corner and listed in `signoff/pending` with its figure. The corner reports give every table, its unseen points and the
-rounds.
+load index. Each table starts on 4 x 4 points of the slew index and is checked at the centre of
+every grid cell, searched directly. The centres lie among slews at equal ratios, eight to each step
+of the cell's slew index. A centre is searched over the values within 5 % or 2 ps of the table
+there, to an eighth of that span, and one that finds no pass and fail there is searched from the
+full bracket. Where a centre misses, the group's index gains that centre's slews in each axis
+where the cell is at least four of those slews wide, for at most six rounds. A point that a round
+adds is searched first within two bounds of the last round's table. A group that still misses is
+left out at every corner and listed in `signoff/pending` with its figure. The corner reports give
+every table, its worst centre and the rounds.
 
 Pin capacitance is an effective capacitance: the capacitor that, in the pin's place behind a kit
 driver, reproduces the edge at the pin. Three definitions of it are chosen on whole timed paths at
