@@ -12,7 +12,8 @@ found while choosing the new definition. T3 to T6 came up when ``sg13g2_xnor2_1`
 ``sg13g2_a221oi_1`` joined the library and the timed paths, T7 to T10 with ``sg13g2_mux4_1``, and
 T11 to T14 with ``sg13g2_ebufn_2``, T15 and T16 with the corners ss_1p14V_125C,
 ff_1p26V_m40C, ss_1p08V_125C and ff_1p32V_m40C, and T17 to T19 with the wire-load models, the
-enable tables' own index and the ring. T20 came up when the wire-load counter was widened, T21 with the NAND-stage rings, and T22 to T25 with ``sg13g2_dfrbp_1``.
+enable tables' own index and the ring. T20 came up when the wire-load counter was widened, T21
+with the NAND-stage rings, and T22 to T26 with ``sg13g2_dfrbp_1``.
 The table holds every finding with the failing case, its
 severity, the fix and the test or run that covers it. A finding whose part is not built yet says
 so, and that part has a row in ``signoff/pending``.
@@ -510,7 +511,8 @@ so, and that part has a row in ``signoff/pending``.
        the six libraries hold 252,104 to 261,216 bytes (written at bbc0c04). ``sg13g2_dfrbp_1`` adds 9,440 bytes to the tt
        library (257,136 to 266,576) with its setup group on 6 x 6 points and without its hold,
        clear and preset groups, and the six libraries hold 261,277 to 270,759 bytes (written at
-       0f04a9b).
+       0f04a9b). With every group of the flop and its constraint tables checked at the centre of
+       every grid cell (T26), they hold 277,507 to 285,039 bytes (committed at 87f54b1).
    * - R28
      - medium
      - The register path of the wire-load counter cannot be run in ngspice on the whole counter.
@@ -527,10 +529,11 @@ so, and that part has a row in ``signoff/pending``.
      - The mapping is built in ``isochron/wires/counter.py``. Yosys maps the counter onto each
        corner's library alone with ``dfflibmap`` and ``abc``, every ``RESET_B`` stays ``1'h1``, and
        ``isochron paths`` fails unless there are exactly 32 ``sg13g2_dfrbp_1`` and OpenSTA gives no
-       warning. At 0f04a9b OpenSTA times the path ``count[0]`` to ``count[31]`` with a
-       10 ns clock at every corner, with setup slack from 1575.3 ps (ss_1p08V_150C) to 6471.1 ps
-       (ff_1p32V_m40C) and a wire-load share of 12.8 % to 17.6 % (``reports/paths.md``). Hold
-       is not timed, because no library holds a hold check (T22). ``tests/test_counter.py`` maps the counter onto a made-up flop
+       warning. At 87f54b1 OpenSTA times the path ``count[0]`` to ``count[31]`` with a
+       10 ns clock at every corner, with setup slack from 1577.2 ps (ss_1p08V_150C) to 6473.5 ps
+       (ff_1p32V_m40C), hold slack on ``count[0]`` from 231.1 ps (ff_1p32V_m40C) to 542.3 ps
+       (ss_1p08V_125C) and a wire-load share of 12.8 % to 17.6 % (``reports/paths.md``).
+       ``tests/test_counter.py`` maps the counter onto a made-up flop
        and checks the wire-load share by hand from the two arrivals. The register path against
        ngspice is not built yet and stands in ``signoff/pending`` as
        ``isochron:paths:register``. The counter is now 32 bits wide (T17). Mapped with
@@ -554,8 +557,8 @@ so, and that part has a row in ``signoff/pending``.
        stages from the operating point, so CI's log measures them too. The rings are not rows of
        ``make bench``. ``make bench-sequential`` counts and times ``sg13g2_dfrbp_1`` at
        tt_1p20V_25C from an empty cache, with its setup and hold searches on a row of their own
-       (``reports/bench_sequential.md``). At 5285135 with four workers the flop took 3,748 runs,
-       500 s of wall time and 1,979 s of worker time, at 524 ms of ngspice a run, and 3,384 of
+       (``reports/bench_sequential.md``). At 87f54b1 with four workers the flop took 7,632 runs,
+       990 s of wall time and 3,884 s of worker time, at 506 ms of ngspice a run, and 6,881 of
        those runs were its setup and hold searches. Every other sequential cell of the kit
        stands in ``signoff/pending`` as not built.
    * - T2
@@ -912,13 +915,10 @@ so, and that part has a row in ``signoff/pending``.
        at the three slow corners (1.67 to 1.92 of the bound) and holds at the two fast ones (0.86
        and 0.75). The setup tables hold their unseen points after one round, on 5 x 5 points at
        the slow corners and 6 x 6 at the others, at 0.85 of the bound at most.
-     - None to the bound. The ``hold_rising`` group is left out at every corner and stands in
-       ``signoff/pending`` with its figure, so these libraries hold no hold check and the mapped
-       counter's hold is reported as not timed. A start on more points, or points placed where the
-       table's own second differences predict the largest error, is the next step.
-     - ``isochron characterise`` at every corner at 0f04a9b (the corner reports' "Setup and
-       hold" sections). ``tests/test_constraints.py`` leaves out a group whose unseen point reads
-       1.01 of its bound and keeps one at 0.99.
+     - The tables gain index points where their checks miss, on slews between those of the
+       index (T26). The ``hold_rising`` group is written at every corner.
+     - The corner reports' "Setup and hold" sections at 87f54b1. ``tests/test_constraints.py``
+       leaves out a group whose unseen point reads 1.01 of its bound and keeps one at 0.99.
    * - T23
      - medium
      - A clock-to-output run under the heaviest load began its measured edge before ``Q`` had
@@ -947,9 +947,14 @@ so, and that part has a row in ``signoff/pending``.
        at ss_1p08V_150C (-12.7 %) and ff_1p32V_m40C (-13.6 %, and -5.9 % between points) and
        at ss_1p14V_125C between points (-5.8 %), and the preset at every corner but tt, by -6.6 %
        to -16.5 %. Every ``rising_edge`` table passed.
-     - Both groups are left out at every corner and stand in ``signoff/pending`` with these
-       figures. The clear is to be run from every state of ``CLK`` and ``D`` with a 1 stored, and
-       its tables are to hold the greatest of them.
-     - ``signoff run signoff/sg13g2.toml`` at 3d16059, and the libraries of 0f04a9b, which hold
-       neither group. ``tests/test_constraints.py`` checks that a left-out delay group is not
-       asked of the comparison with the kit's groups.
+     - The clear and the preset are timed from every level of ``CLK`` and ``D`` with a 1 stored.
+       Each output gets a ``when : "!CLK"`` group, a ``when : "CLK"`` group and a default group
+       with the greatest state at each point, and both are written at every corner.
+     - ``signoff run signoff/sg13g2.toml`` at 87f54b1. ``tests/test_constraints.py`` times the
+       clear from all four levels of ``CLK`` and ``D``.
+   * - T26
+     - high
+     - Constraint tables were checked at two unseen points. At ss_1p08V_150C grid-cell centres
+       missed by up to 12.47 bounds.
+     - Every cell's centre is searched, and a miss adds its slews.
+     - ``tests/test_constraints.py``, corner reports.
