@@ -13,7 +13,8 @@ found while choosing the new definition. T3 to T6 came up when ``sg13g2_xnor2_1`
 T11 to T14 with ``sg13g2_ebufn_2``, T15 and T16 with the corners ss_1p14V_125C,
 ff_1p26V_m40C, ss_1p08V_125C and ff_1p32V_m40C, and T17 to T19 with the wire-load models, the
 enable tables' own index and the ring. T20 came up when the wire-load counter was widened, T21
-with the NAND-stage rings, and T22 to T26 with ``sg13g2_dfrbp_1``.
+with the NAND-stage rings, T22 to T26 with ``sg13g2_dfrbp_1``, and T27 with the description of
+the layer RC files.
 The table holds every finding with the failing case, its
 severity, the fix and the test or run that covers it. A finding whose part is not built yet says
 so, and that part has a row in ``signoff/pending``.
@@ -324,12 +325,12 @@ so, and that part has a row in ``signoff/pending``.
        183 aF/um, and one neighbour at the 0.48 um pitch adds 166 aF/um by the rules' own
        sidewall term. The wire-load groups and the ring wires would inherit the low value, and no
        gate would see it, because OpenSTA and ngspice would take the same value.
-     - The written capacitance per micron is that of a wire with one neighbour at the routing
-       pitch, 239 aF/um for Metal2. The report gives the bounds, the wire alone and with both
+     - The written capacitance per micron is the sum of the rules' area, fringe and sidewall
+       terms for a wire with one neighbour at the routing pitch, 239 aF/um for Metal2. The report gives the bounds, the wire alone and with both
        neighbours, and sets the flow's correlated values beside them as a reference
        (*isochron-wire architecture*, "Wires").
      - Built in ``isochron/wires/layers.py``. ``isochron wires`` writes each corner's layer RC
-       for OpenROAD with one neighbour at the routing pitch (Metal2 239.1 aF/um at nominal), and
+       for OpenROAD from that sum (Metal2 239.1 aF/um at nominal), and
        the corner report gives the wire alone, with both neighbours and the flow's values
        beside it. ``tests/test_wires.py`` holds Metal2 against the hand figure
        ``18.18 * 0.2 + 2 * 34.798 + 40.981 / (0.28 - 0.033)``, its area term against a parallel
@@ -958,3 +959,9 @@ so, and that part has a row in ``signoff/pending``.
        missed by up to 12.47 bounds.
      - Every cell's centre is searched, and a miss adds its slews.
      - ``tests/test_constraints.py``, corner reports.
+   * - T27
+     - medium
+     - The README called a layer's capacitance a wire of the kit's Magic rules beside one
+       neighbour. It is the rules' coefficient sum, fringe unshielded, above Magic's extraction.
+     - The README and each layer RC file say so.
+     - README, ``lib/*.rc.tcl``.

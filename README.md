@@ -182,10 +182,13 @@ more than 10 % on any of them in either analysis. A path whose max analysis read
 short, or whose min analysis reads more than 2 % long, stands in `signoff/pending` with its figure.
 
 Each corner also has its layer RC, `lib/CORNER.rc.tcl` (`lib/reference/` for the reference
-corners), with `set_layer_rc` lines in OpenROAD's units (kohm/um and pF/um). A layer's value is a
-minimum-width wire of the kit's Magic extraction rules in the variant that `corners.toml` names
-(`nominal`, `high` or `low`), with one neighbour at the routing pitch, and its resistance is scaled
-from 27 C by the TC1 of the SG13G2 process specification, section 2.13. Each wire reaches OpenSTA
+corners), with `set_layer_rc` lines in OpenROAD's units (kohm/um and pF/um). A layer's capacitance
+is the sum of the kit's Magic extraction-rule coefficients for a minimum-width wire at the
+technology LEF's pitch, in the variant that `corners.toml` names (`nominal`, `high` or `low`): the
+area term, the fringe of both edges in full and the sidewall to one neighbour. The neighbour's
+shielding of the fringe is not taken off, so the value lies above what Magic extracts for that
+wire. Its resistance is scaled from 27 C by the TC1 of the SG13G2 process specification, section
+2.13. Each wire reaches OpenSTA
 as the O'Brien-Savarino pi of its admittance, which includes the load pins, and the Elmore delay to
 each load pin. ngspice and SPEF get the wire as eight symmetric segments.
 
