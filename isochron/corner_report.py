@@ -396,7 +396,9 @@ def constraint_section(summary):
              "centre of each of its grid cells, within 5 % or 2 ps, and a cell whose centre misses gains that "
              "centre's slews in the next round. A centre is searched over the values that meet its bound, so a "
              "search that finds a pass and a fail there meets it, and its value is found to an eighth of that span "
-             "(a quarter of the bound). A centre outside the span is searched from the full bracket to 0.5 ps."]
+             "(a quarter of the bound). A centre outside the span is searched from the full bracket to 0.5 ps. A "
+             "centre that met its bound becomes a grid point when cells of its row and of its column miss, and "
+             "that entry keeps its centre search."]
     for cell in flops:
         written = {group["kind"]: group for group in cell["groups"] if group.get("class") == "constraint"}
         for table in cell["constraints"]:

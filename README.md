@@ -160,8 +160,10 @@ of the cell's slew index. A centre is searched over the values within 5 % or 2 p
 there, to an eighth of that span, and one that finds no pass and fail there is searched from the
 full bracket. Where a centre misses, the group's index gains that centre's slews in each axis
 where the cell is at least four of those slews wide, for at most six rounds. A point that a round
-adds is searched first within two bounds of the last round's table. A group that still misses is
-left out at every corner and listed in `signoff/pending` with its figure. The corner reports give
+adds is searched first within two bounds of the last round's table. A centre that met its bound
+becomes a grid point when cells of its row and of its column miss, and it keeps its centre search,
+found on the passing side to a quarter of the bound instead of to 0.5 ps. A group that still
+misses is left out at every corner and listed in `signoff/pending` with its figure. The corner reports give
 every table, its worst centre and the rounds.
 
 Pin capacitance is an effective capacitance: the capacitor that, in the pin's place behind a kit
