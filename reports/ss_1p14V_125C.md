@@ -461,7 +461,7 @@ The second bench takes the gate voltage at which the enabled device's DC current
 
 ## Setup and hold
 
-Each entry is a signed search, in ps, from a bracket on both sides of the clock edge, bisected to 0.5 ps: setup is positive before the clock's 50 % point and hold positive after it. A flop passes when Q reaches the captured value and keeps it within 10 % of the swing, and its clock-to-output delay is at most 10 % above that at the bracket's passing end. The searches run at the second point of the load index. Rows are the `D` slew and columns the `CLK` slew. Every table is checked at the centre of each of its grid cells, within 5 % or 2 ps, and a cell whose centre misses gains that centre's slews in the next round. A centre is searched over the values that meet its bound, so a search that finds a pass and a fail there meets it, and its value is found to an eighth of that span (a quarter of the bound). A centre outside the span is searched from the full bracket to 0.5 ps.
+Each entry is a signed search, in ps, from a bracket on both sides of the clock edge, bisected to 0.5 ps: setup is positive before the clock's 50 % point and hold positive after it. A flop passes when Q reaches the captured value and keeps it within 10 % of the swing, and its clock-to-output delay is at most 10 % above that at the bracket's passing end. The searches run at the second point of the load index. Rows are the `D` slew and columns the `CLK` slew. Every table is checked at the centre of each of its grid cells, within 5 % or 2 ps, and a cell whose centre misses gains that centre's slews in the next round. A centre is searched over the values that meet its bound, so a search that finds a pass and a fail there meets it, and its value is found to an eighth of that span (a quarter of the bound). A centre outside the span is searched from the full bracket to 0.5 ps. A centre that met its bound becomes a grid point when cells of its row and of its column miss, and that entry keeps its centre search.
 
 ### sg13g2_dfrbp_1 setup_rising rise_constraint (written)
 
