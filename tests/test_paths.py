@@ -12,7 +12,8 @@ from isochron.liberty.point import point_text
 from isochron.paths import report, simulate, sta
 from isochron.paths.gate import PATH_DELAY_BOUND, PathFigure, judge, summary
 from isochron.paths.library import EDGES, Arc, PathError, library_arcs
-from isochron.paths.netlist import OFF_PATH_LOAD, build_paths, off_path_outputs, spice_loads, verilog, path_arcs
+from isochron.paths.netlist import (OFF_PATH_LOAD, build_paths, instances, off_path_outputs, spice_instances,
+                                    spice_loads, verilog, path_arcs)
 from isochron.paths.simulate import SpicePath, SpiceTiming
 from isochron.spice.bench import Bench
 from isochron.spice.pull import ENABLE_PULL, SWITCH_MODEL
@@ -79,7 +80,7 @@ def test_non_finite_figure_fails():
 
 def test_chain_passes_every_arc_with_both_edges():
     found = library_arcs(LINEAR)
-    fanout1, fanout4, load = build_paths(found)
+    fanout1, fanout4, load = build_paths(found)[:3]
 
     assert 9 <= len(fanout1.stages) <= 12
     assert {arc.label for arc in fanout1.stages} == {arc.label for arc in found.arcs}
@@ -107,11 +108,52 @@ def test_fanout4_netlist_has_three_copies_per_stage():
 
 
 def test_every_output_off_the_path_is_loaded():
-    fanout1, fanout4, _ = build_paths(library_arcs(LINEAR))
+    fanout1, fanout4, _ = build_paths(library_arcs(LINEAR))[:3]
     assert off_path_outputs(fanout1) == ["out"]
     assert len(off_path_outputs(fanout4)) == 1 + 3 * len(fanout4.stages)
     loads = spice_loads(fanout4)
     assert all(f" {net} 0 {OFF_PATH_LOAD:.6e}" in loads for net in off_path_outputs(fanout4))
+
+
+def _inverter_chains(library=LINEAR):
+    return [path for path in build_paths(library_arcs(library)) if path.input_slew is not None]
+
+
+def test_the_inverter_chain_drives_one_more_inverter_from_each_copy():
+    chains = _inverter_chains()
+    assert [(path.name, path.input_slew) for path in chains] == [("inv_fanout4_50ps", 50e-12),
+                                                                  ("inv_fanout4_400ps", 400e-12)]
+    path = chains[0]
+    assert {stage.cell for stage in path.stages} == {"sg13g2_inv_1"} and len(path.stages) == 6
+    named = {name: nets for name, _, nets in instances(path)}
+    # every stage output: the next stage and three copies, each copy's output one more inverter pin
+    assert sum(nets.get("A") == "n3" for nets in named.values()) == 4
+    assert named["s3_c2"]["Y"] == "s3_c2_out" and named["s3_c2_load"] == {"A": "s3_c2_out"}
+    assert off_path_outputs(path) == ["out"] + [f"s{index}_c{copy}_load_y" for index in range(1, 7) for copy in (1, 2, 3)]
+    text = verilog(path)
+    assert "  wire s6_c3_out;" in text and text.count("sg13g2_inv_1 s") == 1 + 6 + 6 * 3 * 2
+
+
+def test_the_inverter_chain_takes_its_input_edge_without_the_buffer(setting):
+    kit = setting[0]
+    lines = spice_instances(kit, _inverter_chains()[1]).splitlines()
+    assert lines[0] == "vlink ramp in 0"
+    assert not any("sg13g2_buf_2" in line for line in lines)
+    assert any(line.startswith("xbuf ") for line in spice_instances(kit, build_paths(library_arcs(LINEAR))[0]).splitlines())
+    # the two input slews are two circuits, run apart
+    assert len({simulate.circuit(path) for path in _inverter_chains()}) == 2
+
+
+def test_the_replayed_edge_at_the_path_input_by_hand():
+    class Ramp:
+        duration = 100e-12
+
+        def pwl(self, start, vdd):
+            return np.array([start, start + 100e-12]), np.array([vdd, 0.0])
+    path = _inverter_chains()[0]
+    command = simulate.ramp_command(path, "fall", 1.2, 0.0, 1e-9, {"fall": Ramp()})
+    numbers = [float(word) for word in command.split("[", 2)[2].strip(" ]").split()]
+    assert numbers == pytest.approx([0.0, 1.2, 50e-12, 1.2, 150e-12, 0.0, 1e-9, 0.0])
 
 
 def test_when_groups_set_the_side_state():
@@ -245,6 +287,19 @@ def test_edge_that_does_not_cross_names_path_and_corner(setting, tmp_path, monke
     monkeypatch.setattr(simulate, "first_window", lambda path, arrival=None: 20e-12)
     with pytest.raises(PathError, match=r"path fanout1 at tt_1p20V_25C, rise start: .*has not completed .* after 1 doublings"):
         simulate.run_path(bench, kit, corner, header, paths[0], found.name)
+
+
+def test_inverter_chain_input_is_the_driver_edge_end_to_end(setting, tmp_path):
+    kit, corner, header, found, paths = setting
+    path = [found_path for found_path in paths if found_path.name == "inv_fanout4_50ps"][0]
+    bench = Bench(kit, tmp_path / "run", None, "test")
+    measured = simulate.run_path(bench, kit, corner, header, path, found.name, ("rise",))
+    times, volts = bench.session.vector("time"), bench.session.vector("in")
+    direct = _direct_slew(times, volts, corner.vdd, simulate.START, times[-1])
+    assert measured.input_slew["rise"] == pytest.approx(direct, rel=0.005, abs=0)
+    assert measured.input_slew["rise"] == pytest.approx(50e-12, rel=0.01, abs=0)
+    assert len(measured.arrivals["rise"]) == 7 and all(later > earlier for earlier, later in
+                                                       zip(measured.arrivals["rise"], measured.arrivals["rise"][1:]))
 
 
 def test_first_window_follows_the_opensta_arrival_and_else_the_path_size():
@@ -520,7 +575,8 @@ def test_enable_path_has_one_start_and_ties_for_both_output_edges():
     found = library_arcs(WHEN)
     path = _enable_path(WHEN)
 
-    assert [path.name for path in build_paths(found)] == ["fanout1", "fanout4", "load", "enable"]
+    assert [path.name for path in build_paths(found)] == ["fanout1", "fanout4", "load", "enable", "inv_fanout4_50ps",
+                                                           "inv_fanout4_400ps"]
     assert path.starts == ("rise",)
     assert [stage.label for stage in path.stages] == [
         "sg13g2_inv_1 A->Y", "sg13g2_ebufn_2 TE_B->Z enable [A=1]", "sg13g2_inv_1 A->Y",

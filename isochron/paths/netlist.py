@@ -27,6 +27,12 @@ WIRED_ROUTES = ("pi", "spef")
 WIRES = ((1, "Metal2", 10.0), (2, "Metal2", 100.0), (3, "Metal1", 100.0), (4, "Metal2", 1000.0))
 WIRED_STAGES = 6
 STRONG = "sg13g2_buf_8"
+# The fanout-4 chain of the inverter alone, each fanout copy driving one more inverter, from driver
+# edges of these slews (20 to 80 %) at the path input. Its nets carry only inverter pins, so it reads
+# the pin capacitance of sg13g2_inv_1 on slow edges.
+INVERTER_CHAIN = "inv_fanout4"
+INVERTER_STAGES = 6
+INVERTER_SLEWS = (50e-12, 400e-12)
 EDGE_WORDS = {"rise": "rising", "fall": "falling"}
 
 
@@ -42,6 +48,10 @@ class TimedPath:
     # delay, or SPEF that OpenSTA reduces itself
     wires: tuple = ()
     route: str = None
+    # 20-80 % slew of a driver edge replayed at the path input, in place of the sg13g2_buf_2
+    input_slew: float = None
+    # An arc whose pin each fanout copy's output drives, in place of the off-path capacitor
+    copy_load: Arc = None
 
     @property
     def wired(self):
@@ -72,6 +82,9 @@ class TimedPath:
             placed = ", ".join(f"{wire.length:g} um of {wire.layer} after stage {index}" for index, wire in self.wires)
             how = "our pi and Elmore delays" if self.route == "pi" else "SPEF, which OpenSTA reduces itself"
             return f"wired path, {placed}, read by OpenSTA as {how} and run in ngspice as segments"
+        if self.copy_load is not None:
+            return (f"fanout-{self.fanout} chain of {self.stages[0].cell} alone, each copy driving one more "
+                    f"{self.copy_load.cell}, from a driver edge of {self.input_slew * 1e12:g} ps")
         if self.fanout > 1:
             return f"fanout-{self.fanout} chain"
         if self.name == LARGE:
@@ -159,6 +172,8 @@ def build_paths(found, layers=None):
             edge = arc.enabled_edge
         stages.append(inverter)
         paths.append(TimedPath(ENABLE, tuple(stages), inverter, 1, (0.0,) * len(stages), (start,)))
+    paths += [TimedPath(f"{INVERTER_CHAIN}_{slew * 1e12:g}ps", (inverter,) * INVERTER_STAGES, inverter, FANOUT,
+                        (0.0,) * INVERTER_STAGES, input_slew=slew, copy_load=inverter) for slew in INVERTER_SLEWS]
     if layers is not None:
         paths += wired_paths(found, inverter, layers)
     return paths
@@ -200,7 +215,13 @@ def instances(path):
     for index, stage in enumerate(path.stages, 1):
         for copy in range(1, path.fanout):
             load = following[index - 1]
-            found.append((f"s{index}_c{copy}", load, {load.pin: f"n{index}", **_ties(load)}))
+            name = f"s{index}_c{copy}"
+            nets = {load.pin: f"n{index}", **_ties(load)}
+            if path.copy_load is None:
+                found.append((name, load, nets))
+                continue
+            found.append((name, load, {**nets, load.output: f"{name}_out"}))
+            found.append((f"{name}_load", path.copy_load, {path.copy_load.pin: f"{name}_out", **_ties(path.copy_load)}))
     return found
 
 
@@ -217,6 +238,7 @@ def verilog(path):
     lines = [f"module {path.name} (in, out, tie0, tie1);", "  input in;", "  input tie0;", "  input tie1;",
              "  output out;"]
     lines += [f"  wire n{index};" for index in range(1, len(path.stages) + 1)]
+    lines += [f"  wire {name}_out;" for name, arc, nets in instances(path) if nets.get(arc.output) == f"{name}_out"]
     for name, arc, nets in instances(path):
         connections = [f".{pin}({nets[pin]})" for pin in arc.inputs]
         connections += [f".{pin}({nets.get(pin, '')})" for pin in arc.outputs]
@@ -240,7 +262,9 @@ def wire_loads(path):
 
 
 def spice_instances(kit, path):
-    cells = [("buf", DRIVER, {"A": "ramp", "X": "in"}, ())]
+    """The cells of the path behind its input driver: the sg13g2_buf_2 from the ramp, or a link that
+    puts the ramp source's replayed driver edge on the path input itself."""
+    cells = [("buf", DRIVER, {"A": "ramp", "X": "in"}, ())] if path.input_slew is None else []
     far = {f"n{index}": far_net(index) for index, _ in path.wires}
     for name, arc, nets in instances(path):
         nets = {pin: far.get(net, net) if pin != arc.output else net for pin, net in nets.items()}
@@ -260,6 +284,8 @@ def spice_instances(kit, path):
             else:
                 raise PathError(f"path {path.name}: {cell} port {port} of instance {name} is left unconnected")
         lines.append(f"x{name} {' '.join(ports)} {cell}")
+    if path.input_slew is not None:
+        lines.insert(0, f"vlink {node('ramp')} {node('in')} 0")
     return "\n".join(lines)
 
 

@@ -6,13 +6,14 @@ import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from ..arcs.measure import crossings
+from ..arcs.measure import NotCrossed, crossings
 from ..corners import load_corner
 from ..kit import find_kit
 from ..liberty.header import read_header
 from ..spice.bench import Bench, pwl_command
 from ..spice.pull import ENABLE_PULL, SWITCH_MODEL, pull_lines
 from ..spice.session import Session, SpiceError
+from ..stimulus.driver import DriverError, driver_fields, find_edge
 from ..wires.layers import LayerError, corner_layers
 from .library import PathError, library_arcs
 from .netlist import build_paths, spice_instances, spice_loads
@@ -127,6 +128,30 @@ def spice_pulls(path, vdd):
     return "\n".join([SWITCH_MODEL, *lines]) if lines else ""
 
 
+def input_edges(bench, kit, corner, path, starts):
+    """{start: Edge} of the driver edges that a path replays at its input, or None for the ramp into
+    sg13g2_buf_2."""
+    if path.input_slew is None:
+        return None
+    bench.use(f"driver_{corner.name}", "driver.sp", **driver_fields(kit, corner))
+    found = {}
+    for start in starts:
+        try:
+            found[start] = find_edge(bench, corner, start, path.input_slew)[0]
+        except (DriverError, NotCrossed, SpiceError) as error:
+            raise PathError(f"{_where(path, corner)}: no {start} driver edge of {path.input_slew * 1e12:g} ps: "
+                            f"{error}") from None
+    return found
+
+
+def ramp_command(path, start, low, high, stop, edges=None):
+    """The source at the path input: a RAMP into sg13g2_buf_2, or the replayed driver edge."""
+    if edges is None:
+        return pwl_command("vramp", [0.0, START, START + RAMP, stop], [low, low, high, high])
+    times, volts = edges[start].pwl(START, max(low, high))
+    return pwl_command("vramp", [0.0, *times, stop], [low, *volts, high])
+
+
 def run_path(bench, kit, corner, header, path, library, starts=None, arrival=None):
     """One run a start edge, every start of the path unless told. The first window follows `arrival`
     (see first_window) and doubles until every stage completes its edge."""
@@ -136,6 +161,7 @@ def run_path(bench, kit, corner, header, path, library, starts=None, arrival=Non
     for start in starts:
         if start not in path.starts:
             raise PathError(f"{where}: no {start} start, the path has {' and '.join(path.starts)} only")
+    edges = input_edges(bench, kit, corner, path, starts)
     saves = ["in", *(f"n{index}" for index in range(1, len(path.stages) + 1))]
     fields = dict(path=path.name, library=library, corner=corner.name, corner_lib=kit.corner_lib, mos=corner.mos,
                   netlist=kit.netlist, temp=corner.temp, vdd=corner.vdd, options=OPTIONS,
@@ -155,8 +181,9 @@ def run_path(bench, kit, corner, header, path, library, starts=None, arrival=Non
         window = first_window(path, arrival)
         low, high = (0.0, corner.vdd) if start == "rise" else (corner.vdd, 0.0)
         for _ in range(WINDOW_DOUBLINGS + 1):
-            stop = START + window
-            ramp = pwl_command("vramp", [0.0, START, START + RAMP, stop], [low, low, high, high])
+            # A replayed driver edge is in the window on top of its own length.
+            stop = START + window + (edges[start].duration if edges else 0.0)
+            ramp = ramp_command(path, start, low, high, stop, edges)
             try:
                 vectors = bench.simulate([ramp], stop, TIME_STEP, saves)
             except SpiceError as error:
@@ -186,7 +213,7 @@ def corner_paths(kit, corner, found):
 
 
 def circuit(path):
-    return path.stages, path.tail, path.fanout, path.loads, path.starts, path.wires
+    return path.stages, path.tail, path.fanout, path.loads, path.starts, path.wires, path.input_slew, path.copy_load
 
 
 def _setting(corner_name, library, corners_file, kit_root):
