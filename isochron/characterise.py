@@ -11,7 +11,7 @@ from pathlib import Path
 from . import kit as kit_module
 from . import pool as workers
 from .arcs import capacitance, constraints, sequential, tables
-from .arcs.chosen import CHOSEN, RANGE_ENDS, run_slews
+from .arcs.chosen import choice, run_slews
 from .arcs.curvature import CurvedCell, curvature_plan, curvature_rows
 from .arcs.grids import all_slews, cell_grid
 from .arcs.grouping import GroupingError, read_grouping
@@ -48,8 +48,9 @@ class Plan:
     slews: list
     conditions: list
     definitions: list
-    chosen: object = CHOSEN
-    ends: tuple = RANGE_ENDS
+    # The corner's written definition and the bottom and top of its ranges
+    chosen: object
+    ends: tuple
 
     def driver_targets(self, extra=()):
         """Every slew that a run drives: the cells' indices and unseen slews and, for a flop, the
@@ -70,9 +71,10 @@ def plan_corner(kit, corner, cells, grid=None, candidates=None):
         kit_module.subckt_ports(kit, name)
         refuse_unbuilt(kit, name)
     # A definition study tries more driver slews and writes one library a candidate definition.
-    slews = capacitance.STUDY_SLEWS if candidates else run_slews()
+    slews = capacitance.STUDY_SLEWS if candidates else run_slews(corner.name)
+    found = choice(corner.name)
     return Plan(kit, corner, header, cells, grids, unseen, slews, capacitance.conditions(slews),
-                capacitance.definitions(slews))
+                capacitance.definitions(slews), found.written, found.ends)
 
 
 def every_corner(pending):
@@ -321,7 +323,8 @@ def corner_summary(plan, settings, outcomes, counts):
         "pulls": {"enable": pull.ENABLE_PULL, "disable": pull.DISABLE_PULL, "disable_doubled": 2 * pull.DISABLE_PULL},
         "cells": [{"name": outcome.name, "written": outcome.error is None, "error": outcome.error,
                    **outcome.tally.rounded(),
-                   "checks": outcome.checks, "pins": pins_summary(outcome.pins, plan.conditions, plan.ends),
+                   "checks": outcome.checks,
+                   "pins": pins_summary(outcome.pins, plan.conditions, plan.chosen, plan.ends),
                    "bench": outcome.bench, "groups": outcome.groups, "outputs": outcome.outputs,
                    "disable_check": outcome.disable_check, "pull_check": outcome.pull_check,
                    "fill": outcome.fill, "fixed": outcome.fixed, "table_points": outcome.table_points,

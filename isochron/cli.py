@@ -94,24 +94,29 @@ def stimulus_markdown(rows, shapes, given, best):
 
 
 def pincap_study_command(arguments):
+    results = {}
     try:
-        studies = {name: study.corner_study(name, arguments.study, arguments.build, arguments.corners,
-                                            arguments.jobs or os.cpu_count()) for name in arguments.names}
-        chosen, table = study.choose(studies, arguments.names)
-        if chosen is None:
-            raise PathError("no candidate definition keeps every path within the gate and the second bench within "
-                            "its bound, so there is no written value")
-        ends, tables = study.choose_ends(studies, chosen, arguments.names)
+        for name in arguments.names:
+            studies = {name: study.corner_study(name, arguments.study, arguments.build, arguments.corners,
+                                                arguments.jobs or os.cpu_count())}
+            chosen, table = study.choose(studies)
+            if chosen is None:
+                raise PathError(f"at {name} no candidate definition keeps every path within the gate and the "
+                                "second bench within its bound, so there is no written value")
+            ends, tables = study.choose_ends(studies, chosen)
+            results[name] = (studies, table, chosen, tables, ends)
     except PathError as error:
         print(f"isochron pincap-study: {error}", file=sys.stderr)
         return 2
     command = f"isochron pincap-study --corners-list {' '.join(arguments.names)} --study {arguments.study}"
-    text = study.markdown(studies, table, chosen, tables, ends, command)
+    text = study.markdown(results, command)
     write_atomic(arguments.out, text)
     print(text)
-    problems = study.code_problems(chosen, ends)
+    problems = [problem for name, (_, _, chosen, _, ends) in results.items()
+                for problem in study.code_problems(name, chosen, ends)]
     listed = {key for key, _ in reports.pending_rows(arguments.pending)[0]}
-    misses = study.fanout1_misses(studies, chosen)
+    misses = {corner: error for studies, _, chosen, _, _ in results.values()
+              for corner, error in study.fanout1_misses(studies, chosen).items()}
     wanted = {f"isochron:pincap:fanout1/{corner}" for corner in misses}
     for corner, error in misses.items():
         if f"isochron:pincap:fanout1/{corner}" not in listed:

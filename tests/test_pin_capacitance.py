@@ -5,7 +5,7 @@ import pytest
 
 from isochron.arcs import capacitance as cap
 from isochron.arcs.capacitance import CapacitanceError
-from isochron.arcs.chosen import CHOSEN, RANGE_ENDS, run_slews
+from isochron.arcs.chosen import CHOICES, choice, run_slews
 from isochron.arcs.pins import pin_fits, pin_report
 from isochron.corners import load_corners
 from isochron.kit import find_kit
@@ -16,6 +16,7 @@ from isochron.stimulus.driver import driver_fields, find_edge
 
 CASES = Path(__file__).parent / "cases"
 CORNER = "tt_1p20V_25C"
+WRITTEN = choice(CORNER).written
 PORTS = ["A", "VDD", "VSS"]
 EDGES = ("rise", "fall")
 PLAIN = 3e-15
@@ -28,7 +29,7 @@ def setup(tmp_path_factory):
     header = read_header(kit.typ_liberty)
     bench = Bench(kit, tmp_path_factory.mktemp("pincap"), None, "test")
     bench.use("driver", "driver.sp", **driver_fields(kit, corner))
-    condition = CHOSEN.condition
+    condition = WRITTEN.condition
     edges = {direction: {condition.slew: find_edge(bench, corner, direction, condition.slew)[0]}
              for direction in EDGES}
     return SimpleNamespace(kit=kit, corner=corner, header=header, bench=bench, condition=condition, edges=edges)
@@ -296,23 +297,30 @@ def test_unknown_cell_fails_as_a_capacitance_error(setup):
 # pin report in characterise
 
 def test_pin_report_carries_the_chosen_definition(sweeps, gate):
-    condition = CHOSEN.condition
+    condition = WRITTEN.condition
     task = SimpleNamespace(pin="A", condition=condition)
     table = {(condition, direction): sweeps[direction] for direction in EDGES}
-    report = pin_report("isochron_nmos_gate", [(task, {"found": gate})], table, {"A": [()]}, [], [CHOSEN])
-    values = report["A"]["definitions"][CHOSEN.label]["values"]
-    fitted = _fitted(sweeps, gate, CHOSEN.fit)
+    report = pin_report("isochron_nmos_gate", [(task, {"found": gate})], table, {"A": [()]}, [], [WRITTEN])
+    values = report["A"]["definitions"][WRITTEN.label]["values"]
+    fitted = _fitted(sweeps, gate, WRITTEN.fit)
     assert values["rise"] == pytest.approx([fitted["rise"]], rel=1e-9, abs=0)
     assert values["fall"] == pytest.approx([fitted["fall"]], rel=1e-9, abs=0)
 
 
 def test_chosen_definitions_are_run_at_every_corner():
-    for definition in (CHOSEN, *RANGE_ENDS):
-        assert definition in cap.definitions(run_slews())
-        assert definition in cap.definitions(cap.STUDY_SLEWS)
-    assert set(cap.DRIVER_SLEWS) <= set(run_slews())
+    assert set(CHOICES) == set(load_corners(Path(__file__).parent.parent / "corners.toml", find_kit()))
+    for corner, found in CHOICES.items():
+        for definition in (found.written, *found.ends):
+            assert definition in cap.definitions(run_slews(corner))
+            assert definition in cap.definitions(cap.STUDY_SLEWS)
+        assert set(cap.DRIVER_SLEWS) <= set(run_slews(corner))
+
+
+def test_a_corner_without_chosen_definitions_fails():
+    with pytest.raises(CapacitanceError, match="nocorner: no pin capacitance definition was chosen"):
+        run_slews("nocorner")
 
 
 def test_pin_without_a_side_state_fails():
     with pytest.raises(CapacitanceError, match="sg13g2_inv_1 A: no side state"):
-        pin_fits({}, {}, CHOSEN, "sg13g2_inv_1", "A", [])
+        pin_fits({}, {}, WRITTEN, "sg13g2_inv_1", "A", [])

@@ -1,7 +1,8 @@
 import pytest
 
 from isochron.paths.library import PathError
-from isochron.paths.study import FANOUT1_BOUND, choose, choose_ends, code_problems, fanout1_misses, worst_by_path
+from isochron.paths.study import (FANOUT1_BOUND, choose, choose_ends, code_problems, fanout1_misses, markdown,
+                                  worst_by_path)
 from isochron.paths.gate import PathFigure
 
 PF = 1e-15
@@ -12,9 +13,10 @@ def rows(worst, fanout1, bench=0.5, maximum=None, minimum=None, values=(2.5, 2.4
     """One candidate at one corner: its best-estimate figures, its max and min analysis figures and its
     (value, bottom, top) in fF."""
     value, bottom, top = values
-    return {"paths": {"point": {"fanout1": fanout1, "fanout4": worst, "load": 0.01},
-                      "max": maximum or {"fanout1": 0.01, "fanout4": 0.01}, "min": minimum or {"fanout1": -0.01,
-                                                                                                 "fanout4": -0.01}},
+    maximum = maximum or {"fanout1": 0.01, "fanout4": 0.01}
+    minimum = minimum or {"fanout1": -0.01, "fanout4": -0.01}
+    return {"paths": {"point": {"fanout1": fanout1, "fanout4": worst, "load": 0.01}, "max": maximum, "min": minimum,
+                      "max_size": dict(maximum), "min_size": dict(minimum)},
             "bench": bench, "values": {"value": {KEY: value * PF}, "bottom": {KEY: bottom * PF}, "top": {KEY: top * PF}}}
 
 
@@ -126,8 +128,47 @@ def test_worst_by_path_takes_the_shortest_max_and_the_longest_min_start():
         assert worst["point"]["fanout4"] == pytest.approx(-0.05)
 
 
+def test_worst_by_path_keeps_the_largest_start_in_size_of_each_analysis():
+    found = [PathFigure("chain", "min", "rise", 0.99, 1.0), PathFigure("chain", "min", "fall", 0.88, 1.0),
+             PathFigure("chain", "max", "rise", 1.02, 1.0), PathFigure("chain", "max", "fall", 0.96, 1.0)]
+    for order in (found, found[::-1]):
+        worst = worst_by_path(order)
+        assert worst["min"]["chain"] == pytest.approx(-0.01)
+        assert worst["min_size"]["chain"] == pytest.approx(-0.12)
+        assert worst["max_size"]["chain"] == pytest.approx(-0.04)
+
+
+@pytest.mark.parametrize("short, kept", [(-0.099, True), (-0.101, False)])
+def test_a_bottom_whose_other_start_is_past_the_gate_is_not_kept(short, kept):
+    # a reads its longest start within the allowance, but its other start of the same path short of the gate.
+    found = candidates({"a": (-0.05, 0.01, 2.3, 2.6), "b": (-0.05, 0.005, 2.0, 2.6)}, ("a", "b"))
+    found["tt"]["a"]["paths"]["min_size"]["fanout4"] = short
+    ends, _ = choose_ends(found, "w")
+    assert ends["bottom"] == ("a" if kept else "b")
+
+
 def test_a_choice_other_than_the_code_is_a_problem():
-    from isochron.arcs.chosen import CHOSEN, RANGE_BOTTOM, RANGE_TOP
-    assert code_problems(CHOSEN.label, {"bottom": RANGE_BOTTOM.label, "top": RANGE_TOP.label}) == []
-    problems = code_problems(CHOSEN.label, {"bottom": RANGE_TOP.label, "top": RANGE_TOP.label})
-    assert len(problems) == 1 and "range bottom" in problems[0]
+    from isochron.arcs.chosen import choice
+    found = choice("tt_1p20V_25C")
+    assert code_problems("tt_1p20V_25C", found.written.label, {"bottom": found.bottom.label,
+                                                               "top": found.top.label}) == []
+    problems = code_problems("tt_1p20V_25C", found.written.label, {"bottom": found.top.label,
+                                                                   "top": found.top.label})
+    assert len(problems) == 1 and "range bottom" in problems[0] and "tt_1p20V_25C" in problems[0]
+
+
+def test_a_corner_that_the_code_does_not_hold_is_a_problem():
+    assert code_problems("nocorner", "a", {"bottom": "a", "top": "a"}) == ["the code holds no definitions for nocorner"]
+
+
+def test_the_report_gives_each_corner_its_own_choice():
+    found = studies({"a": (0.02, 0.01), "b": (0.05, 0.02)}, {"a": (0.06, 0.01), "b": (0.03, 0.02)})
+    results = {}
+    for corner in ("tt", "ff"):
+        single = {corner: found[corner]}
+        chosen, table = choose(single)
+        ends, tables = choose_ends(single, chosen)
+        results[corner] = (single, table, chosen, tables, ends)
+    text = markdown(results, "a test")
+    assert "| tt | a | " in text and "| ff | b | " in text
+    assert "## tt" in text and "## ff" in text

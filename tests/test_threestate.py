@@ -7,7 +7,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from isochron.arcs import cellrun, threestate
-from isochron.arcs.chosen import CHOSEN
+from isochron.arcs.chosen import choice
 from isochron.arcs.cellrun import ArcTask, RunFailed
 from isochron.arcs.logic import DISABLE, ENABLE, Function, FunctionError, output_arcs, three_state_arcs
 from isochron.arcs.measure import NotCrossed, current_off
@@ -23,6 +23,7 @@ from isochron.stimulus.driver import driver_fields, find_edge
 
 CASES = Path(__file__).parent / "cases"
 CORNER = "tt_1p20V_25C"
+WRITTEN = choice(CORNER).written
 EBUFN = "sg13g2_ebufn_2"
 
 
@@ -243,14 +244,14 @@ def setup(tmp_path_factory):
     header = read_header(kit.typ_liberty)
     bench = Bench(kit, tmp_path_factory.mktemp("threestate"), None, "test")
     bench.use("driver", "driver.sp", **driver_fields(kit, corner))
-    slew = CHOSEN.condition.slew
+    slew = WRITTEN.condition.slew
     edges = {direction: {slew: find_edge(bench, corner, direction, slew)[0], 18.6e-12:
                          find_edge(bench, corner, direction, 18.6e-12)[0]} for direction in ("rise", "fall")}
     return SimpleNamespace(kit=kit, corner=corner, header=header, bench=bench, edges=edges)
 
 
 def test_charge_over_swing_of_capacitors_is_their_sum(setup):
-    found, _ = threestate.output_runs(setup.bench, setup.kit, setup.corner, setup.edges, CHOSEN.condition,
+    found, _ = threestate.output_runs(setup.bench, setup.kit, setup.corner, setup.edges, WRITTEN.condition,
                                       "isochron_plain_output", ["Z", "A", "TE_B", "VDD", "VSS"], "Z", ["A", "TE_B"],
                                       [(("A", 0), ("TE_B", 1))], extra=str(CASES / "plain_output.sp"))
 
@@ -301,14 +302,14 @@ def test_disable_table_point_and_second_bench_agree_on_ebufn(setup):
 
 
 def test_output_report_writes_the_chosen_mean_and_the_whole_spread():
-    other = replace(CHOSEN.condition, slew=18.6e-12)
-    tasks = [SimpleNamespace(cell="c", output="Z", condition=condition) for condition in (CHOSEN.condition, other)]
+    other = replace(WRITTEN.condition, slew=18.6e-12)
+    tasks = [SimpleNamespace(cell="c", output="Z", condition=condition) for condition in (WRITTEN.condition, other)]
     results = [{"found": {((("A", 0),), "rise"): 4e-15, ((("A", 1),), "rise"): 6e-15,
                           ((("A", 0),), "fall"): 5e-15, ((("A", 1),), "fall"): 5e-15}},
                {"found": {((("A", 0),), "rise"): 3e-15, ((("A", 1),), "rise"): 7e-15,
                           ((("A", 0),), "fall"): 5.5e-15, ((("A", 1),), "fall"): 4.5e-15}}]
 
-    report = output_report("c", tasks, results, CHOSEN.condition)
+    report = output_report("c", tasks, results, WRITTEN.condition)
 
     assert report["Z"]["rise"] == pytest.approx(5e-15, abs=0)
     assert report["Z"]["fall"] == pytest.approx(5e-15, abs=0)

@@ -4,7 +4,6 @@ import numpy as np
 
 from . import capacitance
 from .capacitance import CapacitanceError
-from .chosen import CHOSEN
 
 EDGES = ("rise", "fall")
 
@@ -71,7 +70,7 @@ def pin_report(name, pin_mine, sweeps, sides, arc_results, definitions):
     return report
 
 
-def pins_summary(pins, conditions, ends):
+def pins_summary(pins, conditions, chosen, ends):
     """Per pin and edge: the written value and range, the chosen definition's side states and its spread over
     drivers and slews, and every definition's mean."""
     if not pins:
@@ -79,14 +78,14 @@ def pins_summary(pins, conditions, ends):
     rows = []
     for pin, values in pins.items():
         for direction in EDGES:
-            chosen = values["definitions"][CHOSEN.label]["values"][direction]
+            states = values["definitions"][chosen.label]["values"][direction]
             bottom = values["definitions"][ends[0].label]["values"][direction]
             top = values["definitions"][ends[1].label]["values"][direction]
-            spread = [float(np.mean(values["definitions"][capacitance.Definition(condition, CHOSEN.fit).label]
+            spread = [float(np.mean(values["definitions"][capacitance.Definition(condition, chosen.fit).label]
                                     ["values"][direction])) for condition in conditions]
-            rows.append({"pin": pin, "edge": direction, "written": float(np.mean(chosen)),
-                         "range": [min(bottom), max(top)], "states": [min(chosen), max(chosen)],
-                         "side_states": len(chosen),
+            rows.append({"pin": pin, "edge": direction, "written": float(np.mean(states)),
+                         "range": [min(bottom), max(top)], "states": [min(states), max(states)],
+                         "side_states": len(states),
                          "spread": [min(spread), max(spread)], "charge": values["charge"][direction],
                          "definitions": {label: {"value": float(np.mean(entry["values"][direction])),
                                                  "bench_estimate": entry["bench_estimate"][direction]}

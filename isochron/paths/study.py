@@ -8,7 +8,8 @@ import re
 from pathlib import Path
 
 from ..arcs import capacitance
-from ..arcs.chosen import CHOSEN, RANGE_BOTTOM, RANGE_TOP
+from ..arcs.capacitance import CapacitanceError
+from ..arcs.chosen import choice
 from ..liberty.point import PointError, point_text
 from ..liberty.writer import write_atomic
 from ..reports import commit
@@ -67,11 +68,15 @@ def pin_values(library):
 
 def worst_by_path(found):
     """{analysis: {path: error}}: per path, the start of largest error in size ("point"), the shortest in
-    max analysis and the longest in min analysis."""
-    worst = {"point": {}, "max": {}, "min": {}}
+    max analysis and the longest in min analysis, and in each analysis the start of largest error in size
+    ("max_size", "min_size"), which the gate judges."""
+    worst = {"point": {}, "max": {}, "min": {}, "max_size": {}, "min_size": {}}
     for figure in found:
         if figure.analysis == "max" and abs(figure.error) >= abs(worst["point"].get(figure.path, 0.0)):
             worst["point"][figure.path] = figure.error
+        size = worst[f"{figure.analysis}_size"]
+        if abs(figure.error) >= abs(size.get(figure.path, 0.0)):
+            size[figure.path] = figure.error
         pick = min if figure.analysis == "max" else max
         previous = worst[figure.analysis].get(figure.path)
         worst[figure.analysis][figure.path] = figure.error if previous is None else pick(previous, figure.error)
@@ -87,7 +92,7 @@ def _time_candidate(job):
         best = worst_by_path(figures(compare(spice, sta_timing(point, spice, build=build, wanted=("max",)))))
     except (PathError, PointError, OSError) as error:
         return str(error)
-    return {"point": best["point"], "max": written["max"], "min": written["min"]}
+    return {"point": best["point"], **{key: written[key] for key in ("max", "min", "max_size", "min_size")}}
 
 
 def corner_study(corner, study, build="build", corners_file="corners.toml", jobs=1):
@@ -175,10 +180,11 @@ def choose_ends(studies, written, corners=None):
     for end, analysis in (("top", "max"), ("bottom", "min")):
         table = []
         for label in _common(studies, corners):
-            errors = [error for corner in studies for error in studies[corner][label]["paths"][analysis].values()]
-            past = max(-error if analysis == "max" else error for error in errors)
-            bounded = max(abs(error) for error in errors) <= PATH_DELAY_BOUND and _holds_written(studies, label, end,
-                                                                                                 written)
+            paths = [studies[corner][label]["paths"] for corner in studies]
+            sign = -1 if analysis == "max" else 1
+            past = max(sign * error for found in paths for error in found[analysis].values())
+            largest = max(abs(error) for found in paths for error in found[f"{analysis}_size"].values())
+            bounded = largest <= PATH_DELAY_BOUND and _holds_written(studies, label, end, written)
             table.append({"definition": label, "past": past, "bounded": bounded, "mean": _mean_value(studies, label, end),
                           "meets": bounded and past <= ANALYSIS_ALLOWANCE})
         # Least values first for the top, greatest first for the bottom
@@ -197,13 +203,26 @@ def fanout1_misses(studies, label):
             if abs(rows[label]["paths"]["point"]["fanout1"]) > FANOUT1_BOUND}
 
 
-def code_problems(chosen, ends):
-    """The choices of the study that differ from those in the code."""
+def _in_code(corner):
+    """{part: label} of the corner's definitions in the code, or None where the code has none."""
+    try:
+        found = choice(corner)
+    except CapacitanceError:
+        return None
+    return {"written": found.written.label, "bottom": found.bottom.label, "top": found.top.label}
+
+
+def code_problems(corner, chosen, ends):
+    """The choices of the study at one corner that differ from those in the code."""
+    used = _in_code(corner)
+    if used is None:
+        return [f"the code holds no definitions for {corner}"]
     problems = []
-    for what, found, used in (("written value", chosen, CHOSEN), ("range bottom", ends["bottom"], RANGE_BOTTOM),
-                              ("range top", ends["top"], RANGE_TOP)):
-        if found != used.label:
-            problems.append(f"the study chose the {found} for the {what}, but the code uses the {used.label}")
+    for part, what, found in (("written", "written value", chosen), ("bottom", "range bottom", ends["bottom"]),
+                              ("top", "range top", ends["top"])):
+        if found != used[part]:
+            problems.append(f"at {corner} the study chose the {found} for the {what}, but the code uses the "
+                            f"{used[part]}")
     return problems
 
 
@@ -211,59 +230,77 @@ def _pct(value):
     return f"{100 * value:+.2f} %"
 
 
-def markdown(studies, table, chosen, tables, ends, command):
-    corners = list(studies)
+# Paths whose figures the report shows for each chosen definition, in this order
+SHOWN = ("fanout1", "fanout4", "inv_fanout4_50ps", "inv_fanout4_400ps", "load", "large", "enable", "wired_pi",
+         "wired_spef")
+
+
+def _rows_by_label(table):
+    return {row["definition"]: row for row in table}
+
+
+def markdown(results, command):
+    """results is {corner: (studies of the corner, written table, written choice, end tables, end choices)}."""
     lines = ["# Pin capacitance definitions", "",
              f"Generated by `{command}` at commit {commit()}. Each candidate library holds the same tables and "
              "differs only in its input pin capacitance, which is the capacitor that reproduces the pin's edge "
              "behind the named driver and input slew, fitted to the 50 % delay, the 20-80 % slew or both. A "
              "candidate's written value is the mean over the pin's sensitising side states and its range spans "
-             "them. OpenSTA times the paths of `isochron paths` with each, against one ngspice run a path. Three "
-             "definitions are chosen: the written value, which is our best estimate, and the bottom and top of "
-             "every input pin's range, which OpenSTA reads in min and in max analysis.", "",
-             "| part | chosen | in the code |", "|---|---|---|"]
-    for what, found, used in (("written value", chosen, CHOSEN), ("range bottom", ends["bottom"], RANGE_BOTTOM),
-                              ("range top", ends["top"], RANGE_TOP)):
-        lines.append(f"| {what} | {found or 'none'} | {'yes' if found == used.label else used.label} |")
-    lines += ["", "## Written value", "",
-              "Timed on a copy of each candidate whose ranges hold its written values, in max analysis. A definition "
-              f"is kept if every path is within {100 * PATH_DELAY_BOUND:g} %, the fanout-1 chain within "
-              f"{100 * FANOUT1_BOUND:g} % and the second bench within its bound (ratio at most 1, read off the "
-              "capacitor sweep) at every corner. The kept definition with the least worst error over every corner "
-              "wins. Where none keeps the fanout-1 chain, the least worst of those that meet the other two wins, "
-              "and each corner where its fanout-1 chain misses stands in `signoff/pending`. A path's figure is its "
-              "start of largest error in size, positive when OpenSTA is long.", "",
-              "| definition | " + " | ".join(f"{corner} fanout-1 | {corner} fanout-4 | {corner} load"
-                                              for corner in corners) + " | worst | bench ratio | kept |",
-              "|---|" + "---|---|---|" * len(corners) + "---|---|---|"]
-    for row in table:
-        cells = []
-        for corner in corners:
-            paths = studies[corner][row["definition"]]["paths"]["point"]
-            cells += [_pct(paths.get(name, float("nan"))) for name in ("fanout1", "fanout4", "load")]
-        lines.append(f"| {row['definition']} | " + " | ".join(cells) +
-                     f" | {100 * row['worst']:.2f} % | {row['bench']:.2f} | {'yes' if row['meets'] else 'no'} |")
-    for end, analysis, side in (("top", "max", "short"), ("bottom", "min", "long")):
-        order = "least" if end == "top" else "greatest"
-        reads = "greatest" if end == "top" else "least"
-        lines += ["", f"## Range {end}", "",
-                  f"Each candidate as written, in {analysis} analysis, where OpenSTA reads the {reads} side state "
-                  f"of each pin. A definition meets this end if {analysis} analysis reads at most "
-                  f"{100 * ANALYSIS_ALLOWANCE:g} % {side} on every path at every corner, every path stays within "
-                  f"the {100 * PATH_DELAY_BOUND:g} % gate, and its values lie on the {end}'s side of the written "
-                  f"value at every pin. Of those that meet it, the one of {order} values wins, measured by the "
-                  "geometric mean of its values over every pin, edge and corner. A path's figure is its start that "
-                  f"reads most {side}, and the worst is the furthest {side} over every path and corner.", "",
-                  "| definition | " + " | ".join(f"{corner} fanout-1 | {corner} fanout-4" for corner in corners)
-                  + f" | worst {side} | mean value (fF) | meets |",
-                  "|---|" + "---|---|" * len(corners) + "---|---|---|"]
-        for row in tables[end]:
-            cells = []
-            for corner in corners:
-                paths = studies[corner][row["definition"]]["paths"][analysis]
-                cells += [_pct(paths.get(name, float("nan"))) for name in ("fanout1", "fanout4")]
-            meets = "yes" if row["meets"] else ("no" if row["bounded"] else "no, out of the gate or the written value")
-            worst = -row["past"] if end == "top" else row["past"]
-            lines.append(f"| {row['definition']} | " + " | ".join(cells) +
-                         f" | {_pct(worst)} | {row['mean'] * 1e15:.3f} | {meets} |")
+             "them. OpenSTA times the paths of `isochron paths` with each, against one ngspice run a path. At "
+             "each corner three definitions are chosen on that corner's paths: the written value, which is our "
+             "best estimate, and the bottom and top of every input pin's range, which OpenSTA reads in min and "
+             "in max analysis.", "",
+             "| corner | written value | range bottom | range top | in the code |", "|---|---|---|---|---|"]
+    for corner, (_, _, chosen, _, ends) in results.items():
+        used = _in_code(corner)
+        same = used is not None and used == {"written": chosen, "bottom": ends["bottom"], "top": ends["top"]}
+        lines.append(f"| {corner} | {chosen or 'none'} | {ends['bottom'] or 'none'} | {ends['top'] or 'none'} | "
+                     f"{'yes' if same else 'no'} |")
+    lines += ["", "## Rules", "",
+              "**Written value.** Each candidate is timed on a copy whose ranges hold its written values, in max "
+              f"analysis. A definition is kept if every path is within {100 * PATH_DELAY_BOUND:g} %, the "
+              f"fanout-1 chain within {100 * FANOUT1_BOUND:g} % and the second bench within its bound (ratio at "
+              "most 1, read off the capacitor sweep). The kept definition with the least worst error wins. Where "
+              "none keeps the fanout-1 chain, the least worst of those that meet the other two wins, and the "
+              "corner stands in `signoff/pending`. A path's figure is its start of largest error in size, "
+              "positive when OpenSTA is long.", "",
+              f"**Range top.** Each candidate as written, in max analysis, where OpenSTA reads the greatest side "
+              f"state of each pin. A definition meets the top if max analysis reads at most "
+              f"{100 * ANALYSIS_ALLOWANCE:g} % short on every path, every start of every path stays within the "
+              f"{100 * PATH_DELAY_BOUND:g} % gate, and its values lie at or above the written value at every pin. "
+              "Of those, the one of least values wins, measured by the geometric mean of its values over every "
+              "pin and edge.", "",
+              f"**Range bottom.** The mirror of the top, in min analysis: at most {100 * ANALYSIS_ALLOWANCE:g} % "
+              "long, within the gate, at or below the written value, and the greatest values win.", "",
+              "## The chosen definitions on each path", "",
+              "Each start of largest error in size: on the copy that holds the written values in max analysis, "
+              "and on the library as written in max analysis for the top and in min analysis for the bottom.", "",
+              "| corner | part | definition | " + " | ".join(SHOWN) + " |", "|---|---|---|" + "---|" * len(SHOWN)]
+    for corner, (studies, _, chosen, _, ends) in results.items():
+        for part, label, key in (("written", chosen, "point"), ("bottom", ends["bottom"], "min_size"),
+                                 ("top", ends["top"], "max_size")):
+            if label is None:
+                continue
+            paths = studies[corner][label]["paths"][key]
+            lines.append(f"| {corner} | {part} | {label} | " +
+                         " | ".join(_pct(paths[name]) if name in paths else "-" for name in SHOWN) + " |")
+    for corner, (studies, table, _, tables, _) in results.items():
+        tops, bottoms = _rows_by_label(tables["top"]), _rows_by_label(tables["bottom"])
+        lines += ["", f"## {corner}", "",
+                  "| definition | worst | fanout-1 | bench ratio | kept | top: worst short | top: mean (fF) | "
+                  "top: meets | bottom: worst long | bottom: mean (fF) | bottom: meets |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|"]
+        for row in table:
+            label = row["definition"]
+            point = studies[corner][label]["paths"]["point"]
+            worst_path = max(point, key=lambda name: (abs(point[name]), name))
+            top, bottom = tops[label], bottoms[label]
+
+            def meets(end):
+                return "yes" if end["meets"] else ("no" if end["bounded"] else "no, gate or written value")
+
+            lines.append(f"| {label} | {_pct(point[worst_path])} ({worst_path}) | {_pct(point['fanout1'])} | "
+                         f"{row['bench']:.2f} | {'yes' if row['meets'] else 'no'} | {_pct(-top['past'])} | "
+                         f"{top['mean'] * 1e15:.3f} | {meets(top)} | {_pct(bottom['past'])} | "
+                         f"{bottom['mean'] * 1e15:.3f} | {meets(bottom)} |")
     return "\n".join(lines) + "\n"
