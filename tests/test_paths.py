@@ -510,9 +510,10 @@ def test_a_cell_that_drives_past_300_ff_gets_the_large_load_path(tmp_path, max_l
     paths = build_paths(library_arcs(_buffer_library(tmp_path, max_load)))
 
     names = [path.name for path in paths]
-    assert names == (["fanout1", "fanout4", "load", "large"] if large else ["fanout1", "fanout4", "load"])
+    chains = ["inv_fanout4_50ps", "inv_fanout4_400ps"]
+    assert names == ["fanout1", "fanout4", "load"] + (["large"] if large else []) + chains
     if large:
-        path = paths[-1]
+        path = paths[names.index("large")]
         loaded = [(stage.cell, load) for stage, load in zip(path.stages, path.loads) if load > 0]
         assert loaded == [("sg13g2_buf_8", pytest.approx(max_load, rel=1e-4, abs=0))]
         assert {edge for start in EDGES for stage, edge in zip(path.stages, path.edges(start))

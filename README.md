@@ -167,16 +167,18 @@ misses is left out at every corner and listed in `signoff/pending` with its figu
 every table, its worst centre and the rounds.
 
 Pin capacitance is an effective capacitance: the capacitor that, in the pin's place behind a kit
-driver, reproduces the edge at the pin. Three definitions of it are chosen on whole timed paths at
-all six corners (`make pincap-study`, `doc/pin_capacitance.rst`). The written value is our best
-estimate and is checked by a second bench. Each pin's `rise_capacitance_range` and
+driver, reproduces the edge at the pin. At each corner three definitions of it are chosen on that
+corner's timed paths (`make pincap-study`, `doc/pin_capacitance.rst`), because no one definition
+serves the slow and the fast corners alike. The written value is our best estimate and is checked
+by a second bench. Each pin's `rise_capacitance_range` and
 `fall_capacitance_range` run from a bottom to a top definition over the pin's side states, so that
 max analysis, which reads the top, is not optimistic on a setup check and min analysis, which reads
 the bottom, is not pessimistic on a hold check.
 
 `isochron paths` times a fanout-1
 chain, a fanout-4 chain and a load path at every built corner through one `when` group of each
-pin and sense, a large-load path with `sg13g2_buf_8` into 2.4 pF and an enable path through
+pin and sense, a fanout-4 chain of `sg13g2_inv_1` alone from driver edges of 50 ps and 400 ps, a
+large-load path with `sg13g2_buf_8` into 2.4 pF and an enable path through
 `sg13g2_ebufn_2` `TE_B` to `Z`, and a wired path whose stages drive 10 um, 100 um and 1000 um of
 Metal2 and 100 um of Metal1. OpenSTA reads those wires once as our pi and Elmore delays and once as
 SPEF, and times every path in max and in min analysis. It fails when OpenSTA and ngspice differ by
