@@ -13,8 +13,8 @@ found while choosing the new definition. T3 to T6 came up when ``sg13g2_xnor2_1`
 T11 to T14 with ``sg13g2_ebufn_2``, T15 and T16 with the corners ss_1p14V_125C,
 ff_1p26V_m40C, ss_1p08V_125C and ff_1p32V_m40C, and T17 to T19 with the wire-load models, the
 enable tables' own index and the ring. T20 came up when the wire-load counter was widened, T21
-with the NAND-stage rings, T22 to T26 with ``sg13g2_dfrbp_1``, and T27 with the description of
-the layer RC files.
+with the NAND-stage rings, T22 to T26 with ``sg13g2_dfrbp_1``, T27 with the description of
+the layer RC files, and T28 with the fanout-4 chain of ``sg13g2_inv_1``.
 The table holds every finding with the failing case, its
 severity, the fix and the test or run that covers it. A finding whose part is not built yet says
 so, and that part has a row in ``signoff/pending``.
@@ -249,12 +249,10 @@ so, and that part has a row in ``signoff/pending``.
        edge at the pin behind a reference driver, fitted to its 50 % time and its slew together.
        The driver, slew and fit were chosen on whole timed paths, and ``isochron paths`` gates
        every corner at 10 % (*isochron-wire architecture*, "Arcs" and "Timed paths").
-     - Built. ``isochron/arcs/capacitance.py`` fits the joint capacitor behind ``sg13g2_inv_4`` at
-       1454.1 ps, and ``make pincap-study`` times 42 candidate definitions on the paths
-       (``reports/pin_capacitance.md``, explained in ``doc/pin_capacitance.rst``). With the new
-       values the fanout-1 chain of ``isochron paths`` is +2.85 % at tt and +1.38 % at
-       ss_1p08V_150C, and the worst path of each corner is -3.08 % and -5.13 %
-       (``reports/paths.md``). ``make test`` runs the gate.
+     - Built. ``isochron/arcs/capacitance.py`` fits the capacitors, and ``make pincap-study``
+       times 42 candidate definitions on the paths and chooses the driver, slew and fit at each
+       corner (``reports/pin_capacitance.md``, explained in ``doc/pin_capacitance.rst``).
+       ``make test`` runs the gate.
    * - R11
      - high
      - The path gate cannot catch a wrong pin capacitance on its own. On a ring timed from the
@@ -300,11 +298,10 @@ so, and that part has a row in ``signoff/pending``.
      - Ranges span side states only, fitted at one condition chosen on the timed paths, and the
        written value is their mean. The spread over drivers and slews goes in the corner report.
        One path per corner is also timed for min delay.
-     - Built, and changed by R26. Both ends of a range are now fitted behind one driver at one
-       slew, ``sg13g2_inv_1`` at 1454.1 ps: the bottom is the written definition's least side
-       state and the top the greatest side state of the joint fit there. The spread over
-       ``sg13g2_inv_1`` and ``sg13g2_inv_4`` at 18.6 ps and 1454.1 ps is in
-       ``reports/<corner>.md`` and not in the library. Every path is timed in min and in max
+     - Built, and changed by R26 and T28. Each end of a range is one definition (a driver, a
+       slew and a fit) chosen at each corner, and spans the side states. The spread of the
+       written fit over ``sg13g2_inv_1`` and ``sg13g2_inv_4`` at the characterisation's slews is
+       in ``reports/<corner>.md`` and not in the library. Every path is timed in min and in max
        analysis at every corner (``reports/paths.md``).
    * - R15
      - high
@@ -487,11 +484,9 @@ so, and that part has a row in ``signoff/pending``.
        2 % short on every path, and the bottom the one of greatest values with which min analysis
        reads at most 2 % long, both inside the 10 % gate (*isochron-wire architecture*, "Arcs").
      - Built in ``isochron/paths/study.py`` (``choose_ends``) and ``isochron/arcs/chosen.py``.
-       ``make pincap-study`` (``reports/pin_capacitance.md``) chose the joint fit behind
-       ``sg13g2_inv_1`` at 1454 ps for the top and the written definition, the delay fit behind
-       ``sg13g2_inv_1`` at 1454 ps, for the bottom. On the libraries of this choice no path reads
-       short in max analysis at any corner (fanout-4 chain +0.29 % to +2.73 %) and min analysis
-       reads at most +1.71 % long, from ``reports/paths.md``. ``tests/test_study.py`` picks each
+       ``make pincap-study`` (``reports/pin_capacitance.md``) chooses both ends at each corner
+       (finding T28), and ``reports/paths.md`` gives every path in both analyses on the libraries
+       of that choice. ``tests/test_study.py`` picks each
        end from two candidates in both orders, just inside and just past the allowance, and
        refuses an end on the wrong side of the written value. ``tests/test_ranges.py`` lists a
        path 2.1 % past the allowance and not one 1.9 % past it, in both analyses, and takes each
@@ -965,3 +960,9 @@ so, and that part has a row in ``signoff/pending``.
        neighbour. It is the rules' coefficient sum, fringe unshielded, above Magic's extraction.
      - The README and each layer RC file say so.
      - README, ``lib/*.rc.tcl``.
+   * - T28
+     - high
+     - A fanout-4 chain of ``sg13g2_inv_1`` read 12.50 % short in min analysis at
+       ss_1p08V_125C, and no one definition for every corner mends it.
+     - Definitions are chosen at each corner.
+     - ``tests/test_study.py``, ``reports/pin_capacitance.md``, ``reports/paths.md``.

@@ -106,10 +106,10 @@ Output capacitance
 
 STA adds a three-state output's own capacitance to its net. We write it as the charge over swing
 into ``Z`` while ``TE_B`` is high and a second driver moves ``Z``, with a sense source at ``Z``
-and the swing that ``Z`` actually made. The driver is the reference driver of the input pins
-(``sg13g2_inv_4`` at 1454.1 ps), and the written value is the mean over the states that turn the
-driver off (``A`` low and high). The bench also runs ``sg13g2_inv_1`` and the other slew, and the
-corner report gives the spread.
+and the swing that ``Z`` actually made. The driver is the reference driver of the input pins'
+written value at the corner (``doc/pin_capacitance.rst``), and the written value is the mean over
+the states that turn the driver off (``A`` low and high). The bench also runs the other drivers and
+slews of the characterisation, and the corner report gives the spread.
 
 Each range is a single point equal to the written value. STA adds the greatest value of a range in
 max analysis and the least in min, while the tables can be indexed by one value only (finding
