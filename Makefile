@@ -47,8 +47,10 @@ $(BIN)/isochron: pyproject.toml
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
+# The single-threaded steps run two at a time, then the sample and the steps that read it.
 test: $(BIN)/isochron
-	$(MAKE) unit wires sample together signoff paths ring pending
+	$(MAKE) --output-sync=target -j 2 unit wires ring together
+	$(MAKE) sample signoff paths pending
 
 unit: $(BIN)/isochron
 	$(BIN)/python -m pytest -q

@@ -11,7 +11,7 @@ characterization) and section 9 (IP blocks characterization speed-up).
 On a new machine these two commands are the whole set-up:
 
     make          # builds .venv, characterises every built corner, writes lib/, signs off and writes reports/
-    make test     # unit tests, wires, the CI sample, the six libraries together, `signoff run signoff/sg13g2.toml`, the timed paths, the rings, then signoff/pending
+    make test     # unit tests, wires, the rings and the six libraries together (two at a time), then the CI sample, `signoff run signoff/sg13g2.toml`, the timed paths and signoff/pending
 
 The project needs these tools on `PATH`: ngspice with libngspice, OpenSTA (`sta`), Yosys, OpenROAD and
 `signoff`, the sign-off command of this workplace. Only a last line of `SIGNOFF PASS` from `signoff run`
