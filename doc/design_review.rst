@@ -508,7 +508,9 @@ so, and that part has a row in ``signoff/pending``.
        library (257,136 to 266,576) with its setup group on 6 x 6 points and without its hold,
        clear and preset groups, and the six libraries hold 261,277 to 270,759 bytes (written at
        0f04a9b). With every group of the flop and its constraint tables checked at the centre of
-       every grid cell (T26), they hold 277,507 to 285,039 bytes (committed at 87f54b1).
+       every grid cell (T26), they hold 277,507 to 285,039 bytes (committed at 87f54b1), and with
+       each corner's own pin capacitance definitions (T28) 277,494 to 285,032 bytes (committed at
+       ee08d9a).
    * - R28
      - medium
      - The register path of the wire-load counter cannot be run in ngspice on the whole counter.
@@ -525,10 +527,10 @@ so, and that part has a row in ``signoff/pending``.
      - The mapping is built in ``isochron/wires/counter.py``. Yosys maps the counter onto each
        corner's library alone with ``dfflibmap`` and ``abc``, every ``RESET_B`` stays ``1'h1``, and
        ``isochron paths`` fails unless there are exactly 32 ``sg13g2_dfrbp_1`` and OpenSTA gives no
-       warning. At 87f54b1 OpenSTA times the path ``count[0]`` to ``count[31]`` with a
-       10 ns clock at every corner, with setup slack from 1577.2 ps (ss_1p08V_150C) to 6473.5 ps
-       (ff_1p32V_m40C), hold slack on ``count[0]`` from 231.1 ps (ff_1p32V_m40C) to 542.3 ps
-       (ss_1p08V_125C) and a wire-load share of 12.8 % to 17.6 % (``reports/paths.md``).
+       warning. On the libraries of ee08d9a OpenSTA times the path ``count[0]`` to ``count[31]``
+       with a 10 ns clock at every corner, with setup slack from 1577.2 ps (ss_1p08V_150C) to
+       6627.1 ps (ff_1p32V_m40C), hold slack on ``count[0]`` from 229.4 ps (ff_1p32V_m40C) to
+       551.6 ps (ss_1p08V_125C) and a wire-load share of 13.5 % to 17.6 % (``reports/paths.md``).
        ``tests/test_counter.py`` maps the counter onto a made-up flop
        and checks the wire-load share by hand from the two arrivals. The register path against
        ngspice is not built yet and stands in ``signoff/pending`` as

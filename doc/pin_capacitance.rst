@@ -83,7 +83,9 @@ value, because the index of its tables adds that value (finding R12).
 The code is ``isochron/arcs/capacitance.py`` with the deck ``isochron/spice/decks/pincap.sp``.
 It is part of the cache key, so a change to it runs every pin again. The choices live in
 ``isochron/arcs/chosen.py``, outside the key, and a corner without a choice there cannot be
-characterised.
+characterised. ``make pincap-study`` writes each corner's own library beside the candidates, so a
+new corner first gets a provisional choice, and the study fails until that choice is the one that
+the study makes.
 
 How they were chosen
 --------------------
